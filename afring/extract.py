@@ -1,0 +1,259 @@
+"""Parameter extraction"""
+
+import dataclasses
+
+import lmfit
+import numpy as np
+from scipy import optimize
+
+from . import katto
+
+LATTICE = 0.05
+VT_LINE = 0.02
+GATE_FLOOR = -0.3
+
+# One lattice pitch below the gate's floor, so that every held-out point lies between fit points
+FIT_FLOOR = GATE_FLOOR - LATTICE
+BOUNDS = {"above": 0.05, "below": 0.20}
+REGIONS = ("linear", "saturation", "bridge", "sub-threshold")
+REFINE_ITERATIONS = 100
+REFINE_EVALUATIONS = 400
+LMFIT_EVALUATIONS = 2000
+
+
+class ExtractError(ValueError):
+    pass
+
+
+def on_lattice(values, pitch=LATTICE):
+    steps = np.asarray(values) / pitch
+    return np.abs(steps - np.round(steps)) < 1e-6
+
+
+def fit_mask(sweep):
+    """Fit points: VG and VD both on the 50 mV lattice, or the 20 mV VT line."""
+    vg, vd = np.meshgrid(sweep.vg, sweep.vd)
+    return (on_lattice(vg) & on_lattice(vd)) | (np.abs(vd - VT_LINE) < 1e-9)
+
+
+def threshold_from_gm(vg, current):
+    """Step 1: tangent at maximum transconductance, extrapolated to zero current."""
+    vg, current = np.asarray(vg, float), np.asarray(current, float)
+    if vg.size < 3 or vg.shape != current.shape or not np.all(np.isfinite(current)):
+        raise ExtractError("VT line has too few points or non-finite current")
+    gm = np.gradient(current, vg)
+    peak = int(np.argmax(gm))
+    if gm[peak] <= 0:
+        raise ExtractError("VT line has no positive transconductance")
+    return float(vg[peak] - current[peak] / gm[peak])
+
+
+def constant_current_threshold(vg, current, level):
+    """Gate voltage at which |I| first reaches level, by linear interpolation in log current on a signed sweep."""
+    vg, magnitude = np.asarray(vg, float), np.abs(np.asarray(current, float))
+    above = np.nonzero(magnitude >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise ExtractError(f"current never crosses {level:g} A inside the sweep")
+    i = above[0]
+    x0, x1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
+    return float(vg[i - 1] + (np.log(level) - x0) / (x1 - x0) * (vg[i] - vg[i - 1]))
+
+
+@dataclasses.dataclass
+class Points:
+    vg: np.ndarray
+    vd: np.ndarray
+    current: np.ndarray
+    vgt: np.ndarray  # against the step 1 threshold, fixed for the geometry
+
+
+def points(sweep, mask, vt):
+    vg, vd = np.meshgrid(sweep.vg, sweep.vd)
+    keep = mask & (vd > 0)
+    return Points(vg[keep], vd[keep], sweep.current[keep], vg[keep] - vt)
+
+
+def step2_linear(data, device, vt):
+    """theta, b and Ai from the linear region: a linear start and a relative lmfit refinement."""
+    beta = device.beta
+    pick = (beta * data.vgt > 2) & (data.vd <= 0.5 * data.vgt)
+    if pick.sum() < 10:
+        raise ExtractError(f"only {pick.sum()} linear-region fit points")
+    vgt, vd, current = data.vgt[pick], data.vd[pick], data.current[pick]
+
+    # I = Ai N - theta VGt I - b VD I, solved on relative rows
+    n = vgt * vd - vd**2 / 2
+    matrix = np.column_stack([n, -vgt * current, -vd * current]) / current[:, None]
+    (ai, theta, b), *_ = np.linalg.lstsq(matrix, np.ones_like(current), rcond=None)
+
+    params = lmfit.Parameters()
+    params.add("ai", value=ai, min=0)
+    params.add("theta", value=theta)
+    params.add("b", value=b)
+
+    def residual(p):
+        return katto.eq8(p["ai"].value, p["theta"].value, p["b"].value, vgt, vd) / current - 1
+
+    result = lmfit.minimize(residual, params, max_nfev=LMFIT_EVALUATIONS)
+    values = result.params.valuesdict()
+    return values["ai"], values["theta"], values["b"]
+
+
+def step3_saturation(data, device, ai, theta, b):
+    """delta from the saturation region with theta, b and Ai held."""
+    beta = device.beta
+    vdsat = katto.eq10(theta, b, np.maximum(data.vgt, 1e-9))
+    pick = (beta * data.vgt > 2) & (data.vd >= vdsat)
+    if pick.sum() < 5:
+        raise ExtractError(f"only {pick.sum()} saturation-region fit points")
+    vgt, vd, current = data.vgt[pick], data.vd[pick], data.current[pick]
+
+    params = lmfit.Parameters()
+    params.add("delta", value=0.1)
+
+    def residual(p):
+        return katto.eq11(ai, theta, b, p["delta"].value, vgt, vd) / current - 1
+
+    result = lmfit.minimize(residual, params, max_nfev=LMFIT_EVALUATIONS)
+    return result.params["delta"].value
+
+
+def step4_subthreshold(data, device, ai):
+    """eta from the slope of ln I, then NA and a_sub, then b0 and b1 from the VD dependence."""
+    beta = device.beta
+    pick = (beta * data.vgt < -2) & (data.vgt >= FIT_FLOOR)
+    if pick.sum() < 6:
+        raise ExtractError(f"only {pick.sum()} sub-threshold fit points")
+    vgt, vd, current = data.vgt[pick], data.vd[pick], data.current[pick]
+
+    # common slope of ln I against VG, one intercept per VD
+    levels, column = np.unique(vd, return_inverse=True)
+    matrix = np.zeros((vgt.size, 1 + levels.size))
+    matrix[:, 0] = vgt
+    matrix[np.arange(vgt.size), 1 + column] = 1
+    solution, *_ = np.linalg.lstsq(matrix, np.log(current), rcond=None)
+    slope = solution[0]
+    if slope <= 0:
+        raise ExtractError("sub-threshold current does not rise with VG")
+    eta = beta / slope
+    na = katto.na_from_eta(eta, device.cox, beta)
+    a_sub = katto.a_sub_from_na(na, device.cox, beta)
+
+    # b0 + b1 VD on relative rows
+    shape = ai * (a_sub / beta**2) * (1 - np.exp(-beta * vd)) * np.exp(beta / eta * vgt)
+    ratio = current / shape
+    matrix = np.column_stack([np.ones_like(vd), vd]) / ratio[:, None]
+    (b0, b1), *_ = np.linalg.lstsq(matrix, np.ones_like(vd), rcond=None)
+    return eta, na, a_sub, b0, b1
+
+
+def with_a_sub(values, device):
+    """Parameters with NA and a_sub that follow from eta."""
+    p = dict(values)
+    p["na"] = katto.na_from_eta(p["eta"], device.cox, device.beta)
+    p["a_sub"] = katto.a_sub_from_na(p["na"], device.cox, device.beta)
+    return p
+
+
+def four_steps(sweep, device):
+    mask = fit_mask(sweep)
+    lin_row = int(np.argmin(np.abs(sweep.vd - VT_LINE)))
+    vt = threshold_from_gm(sweep.vg, sweep.current[lin_row])
+    data = points(sweep, mask, vt)
+    ai, theta, b = step2_linear(data, device, vt)
+    delta = step3_saturation(data, device, ai, theta, b)
+    eta, na, a_sub, b0, b1 = step4_subthreshold(data, device, ai)
+    mu0 = ai * device.length / (device.cox * device.width)
+    p = dict(vt=vt, theta=theta, b=b, mu0=mu0, delta=delta, eta=eta, b0=b0, b1=b1)
+    return with_a_sub(p, device)
+
+
+def gate_weights(vgt):
+    """Inverse bound for each point: 1/5% above threshold, 1/20% below."""
+    return np.where(vgt >= 0, 1 / BOUNDS["above"], 1 / BOUNDS["below"])
+
+
+def refine(start, data, device):
+    """Step 5: joint minimax refinement of the written set on fit points, weighted by the bounds."""
+    keep = data.vgt >= FIT_FLOOR
+    vg, vd, current = data.vg[keep], data.vd[keep], data.current[keep]
+    weight = gate_weights(data.vgt[keep])
+    names = katto.PARAMETERS
+    floor = dict(vt=0.1, theta=0.1, b=0.1, mu0=0.005, delta=0.05, eta=0.2, b0=0.5, b1=0.5)
+    scale = np.array([max(abs(start[name]), floor[name]) for name in names])
+    x0 = np.array([start[name] for name in names]) / scale
+
+    def errors(x):
+        p = dict(zip(names, x * scale))
+        try:
+            p = with_a_sub(p, device)
+        except ValueError:
+            return np.full(current.size, 1e3)
+        model = katto.written(p, device, vg, vd)
+        error = weight * (model / current - 1)
+        return np.where(np.isfinite(error), error, 1e3)
+
+    # least squares, then rising powers towards the minimax
+    x = x0
+    for power in (2, 4, 8, 16):
+        def lifted(x, power=power):
+            error = errors(x)
+            return np.sign(error) * np.abs(error) ** (power / 2)
+        x = optimize.least_squares(lifted, x, method="lm", max_nfev=REFINE_EVALUATIONS).x
+
+    # epigraph polish: minimise t with -t <= error <= t
+    worst_start = np.abs(errors(x)).max()
+    z0 = np.append(x, worst_start)
+    constraints = [{"type": "ineq", "fun": lambda z: z[-1] - errors(z[:-1])},
+                   {"type": "ineq", "fun": lambda z: z[-1] + errors(z[:-1])}]
+    result = optimize.minimize(lambda z: z[-1], z0, method="SLSQP", constraints=constraints,
+                               options={"maxiter": REFINE_ITERATIONS, "ftol": 1e-9})
+    best = result.x[:-1] if np.abs(errors(result.x[:-1])).max() < worst_start else x
+    return with_a_sub(dict(zip(names, best * scale)), device), float(np.abs(errors(best)).max())
+
+
+def classify(vgt, vd, p, beta):
+    """Region of each point for the histograms, with VGt from the step 1 threshold."""
+    vdsat = katto.eq10(p["theta"], p["b"], np.maximum(vgt, 1e-9))
+    return np.select([beta * vgt < -2, beta * vgt <= 2, vd < vdsat], ["sub-threshold", "bridge", "linear"], "saturation")
+
+
+def held_out_errors(sweep, device, p, form, vt):
+    """Relative errors of one form on the held-out points inside the gate's domain."""
+    data = points(sweep, ~fit_mask(sweep), vt)
+    keep = data.vgt >= GATE_FLOOR
+    vg, vd, current, vgt = data.vg[keep], data.vd[keep], data.current[keep], data.vgt[keep]
+    model = katto.FORMS[form](p, device, vg, vd)
+    return dict(vg=vg, vd=vd, vgt=vgt, error=model / current - 1)
+
+
+def worst(errors, vgt):
+    """(worst above threshold, worst below) as fractions, from errors on the gate's domain."""
+    errors, vgt = np.asarray(errors, float), np.asarray(vgt, float)
+    if errors.shape != vgt.shape:
+        raise ExtractError("errors and VGt differ in shape")
+    if not np.all(np.isfinite(errors)):
+        raise ExtractError("a model current is not finite")
+    above, below = vgt >= 0, (vgt < 0) & (vgt >= GATE_FLOOR)
+    if not above.any() or not below.any():
+        raise ExtractError("a region of the gate has no held-out point")
+    return float(np.abs(errors[above]).max()), float(np.abs(errors[below]).max())
+
+
+def passes(above, below):
+    return above <= BOUNDS["above"] and below <= BOUNDS["below"]
+
+
+def extract(sweep, device):
+    """Both parameter sets of one geometry, with their held-out errors."""
+    four = four_steps(sweep, device)
+    vt = four["vt"]
+    data = points(sweep, fit_mask(sweep), vt)
+    refined, fit_worst = refine(four, data, device)
+    result = dict(four_step=four, refined=refined, fit_worst_weighted=fit_worst, gate_vt=vt)
+    for form, p in (("reference", four), ("written", refined)):
+        held = held_out_errors(sweep, device, p, form, vt)
+        above, below = worst(held["error"], held["vgt"])
+        held["region"] = classify(held["vgt"], held["vd"], four, device.beta)
+        result[form] = dict(above=above, below=below, points=int(held["error"].size), held=held)
+    return result

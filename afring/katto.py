@@ -1,0 +1,181 @@
+"""Katto 2006 channel-current model"""
+
+import dataclasses
+
+import numpy as np
+
+Q = 1.602176634e-19
+K_BOLTZMANN = 1.380649e-23
+EPS0 = 8.8541878128e-12
+EPS_SI = 11.7 * EPS0
+EPS_OX = 3.9 * EPS0
+
+# Intrinsic carrier density, held at its 300 K value for the 25 C corner
+NI = 1.0e16
+
+# Exponent of the smooth minimum that replaces min(VD, VDsat) in the written form
+SMOOTH_VDSAT_EXPONENT = 4.0
+
+PARAMETERS = ("vt", "theta", "b", "mu0", "delta", "eta", "b0", "b1")
+
+
+def thermal_beta(temp_celsius):
+    """q/kT in 1/V."""
+    return Q / (K_BOLTZMANN * (temp_celsius + 273.15))
+
+
+@dataclasses.dataclass
+class Device:
+    """Geometry and constants that are not fitted: W and L in m, Cox in F/m2."""
+    width: float
+    length: float
+    cox: float
+    beta: float
+
+    def ai(self, mu0):
+        return self.cox * mu0 * self.width / self.length
+
+
+# Section 2.5 and Section 4: body factor, eta, a_sub and NA
+
+def body_factor(na, cox, beta):
+    """Non-dimensional body factor G = beta * 2 q eps_Si NA / Cox^2 (NA in 1/m3)."""
+    return beta * 2 * Q * EPS_SI * na / cox**2
+
+
+def fermi_potential(na):
+    """U_F = ln(NA / ni), in units of kT/q."""
+    return np.log(na / NI)
+
+
+def eta_from_na(na, cox, beta):
+    return 1 + np.sqrt(body_factor(na, cox, beta) / fermi_potential(na)) / 2
+
+
+def a_sub_from_na(na, cox, beta):
+    g, uf = body_factor(na, cox, beta), fermi_potential(na)
+    eta = 1 + np.sqrt(g / uf) / 2
+    return (2 * uf) ** (1 / eta) * np.sqrt(g / uf) / 4
+
+
+def na_from_eta(eta, cox, beta, iterations=60):
+    """NA that gives this eta, by bisection in log NA over 1e20 to 1e27 1/m3."""
+    if not eta > 1:
+        raise ValueError(f"eta must exceed 1 to give a doping density, got {eta}")
+    low, high = np.log(1e20), np.log(1e27)
+    if not eta_from_na(np.exp(low), cox, beta) < eta < eta_from_na(np.exp(high), cox, beta):
+        raise ValueError(f"eta {eta} lies outside the range of NA from 1e14 to 1e21 cm-3")
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        if eta_from_na(np.exp(middle), cox, beta) < eta:
+            low = middle
+        else:
+            high = middle
+    return float(np.exp((low + high) / 2))
+
+
+# Reference form: the paper's equations as printed
+
+def eq8(ai, theta, b, vgt, vd):
+    """Linear region, Eq. 8."""
+    return ai * (vgt * vd - vd**2 / 2) / (1 + theta * vgt + b * vd)
+
+
+def eq10(theta, b, vgt):
+    """VDsat, Eq. 10."""
+    return 2 * vgt / (1 + np.sqrt(1 + 2 * b * vgt / (1 + theta * vgt)))
+
+
+def eq11(ai, theta, b, delta, vgt, vd):
+    """Saturation region, Eq. 11 with IDsat from Eq. 8 at VDsat."""
+    vdsat = eq10(theta, b, vgt)
+    return eq8(ai, theta, b, vgt, vdsat) * (1 + delta * (vd - vdsat) / vgt)
+
+
+def eq14(ai, a_sub, eta, b0, b1, beta, vgt, vd):
+    """Sub-threshold region, Eq. 14."""
+    return ai * (a_sub / beta**2) * (b0 + b1 * vd) * (1 - np.exp(-beta * vd)) * np.exp(beta / eta * vgt)
+
+
+def _above_reference(ai, p, vgt, vd):
+    vdsat = eq10(p["theta"], p["b"], vgt)
+    return np.where(vd < vdsat, eq8(ai, p["theta"], p["b"], vgt, vd), eq11(ai, p["theta"], p["b"], p["delta"], vgt, vd))
+
+
+def _bridged(above, below, beta, vgt, vd, p):
+    """Join the sub-threshold and above-threshold currents by logarithmic averaging over |beta VGt| <= 2."""
+    edge = 2 / beta
+    vgt, vd = np.broadcast_arrays(np.asarray(vgt, float), np.asarray(vd, float))
+    low, high = below(np.full_like(vgt, -edge), vd), above(np.full_like(vgt, edge), vd)
+    share = (vgt + edge) / (2 * edge)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        bridge = np.exp((1 - share) * np.log(low) + share * np.log(high))
+        result = np.where(beta * vgt > 2, above(np.maximum(vgt, edge), vd),
+                          np.where(beta * vgt < -2, below(vgt, vd), bridge))
+    return result
+
+
+def reference(p, device, vg, vd):
+    """Drain current of the paper's form: Eq. 8, 10, 11, 14 and the logarithmic bridge."""
+    ai, beta = device.ai(p["mu0"]), device.beta
+    vgt = np.asarray(vg, float) - p["vt"]
+
+    def above(x, y):
+        return _above_reference(ai, p, x, y)
+
+    def below(x, y):
+        return eq14(ai, p["a_sub"], p["eta"], p["b0"], p["b1"], beta, x, y)
+
+    return _bridged(above, below, beta, vgt, vd, p)
+
+
+# Written form
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def channel_integral(x, eta, beta):
+    """F(x): x^2/2 in strong inversion, decaying with slope beta/eta below threshold."""
+    scale = 2 * eta / beta
+    return scale**2 / 2 * softplus(x / scale) ** 2
+
+
+def effective_drive(vgt, eta, beta):
+    """VGe: VGt in strong inversion, positive everywhere."""
+    scale = 2 * eta / beta
+    return scale * softplus(vgt / scale)
+
+
+def written_above(ai, p, beta, vgt, vd):
+    """Above-threshold current of the written form, defined at every VGt."""
+    theta, b, delta, eta = p["theta"], p["b"], p["delta"], p["eta"]
+    drive = effective_drive(vgt, eta, beta)
+    m = SMOOTH_VDSAT_EXPONENT
+    vdsat = eq10(theta, b, drive)
+    vdeff = vd / (1 + (vd / vdsat) ** m) ** (1 / m)
+    numerator = channel_integral(vgt, eta, beta) - channel_integral(vgt - vdeff, eta, beta)
+    return ai * numerator / (1 + theta * drive + b * vdeff) * (1 + delta * (vd - vdeff) / drive)
+
+
+def written(p, device, vg, vd):
+    """Drain current of the written form: Eq. 14 below threshold, a ratio bridge, and the written above-threshold current."""
+    ai, beta = device.ai(p["mu0"]), device.beta
+    vgt = np.asarray(vg, float) - p["vt"]
+
+    def above(x, y):
+        return written_above(ai, p, beta, x, y)
+
+    def below(x, y):
+        return eq14(ai, p["a_sub"], p["eta"], p["b0"], p["b1"], beta, x, y)
+
+    edge = 2 / beta
+    vgt, vd = np.broadcast_arrays(vgt, np.asarray(vd, float))
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        ratio = np.log(below(np.full_like(vgt, -edge), vd) / above(np.full_like(vgt, -edge), vd))
+        share = np.clip((vgt + edge) / (2 * edge), 0, 1)
+        current = above(vgt, vd) * np.exp((1 - share) * ratio)
+        return np.where(beta * vgt < -2, below(vgt, vd), current)
+
+
+FORMS = {"reference": reference, "written": written}

@@ -1,0 +1,60 @@
+"""ngspice runner"""
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import raw
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                        r"unable to open|undefined parameter|could not find|not found", re.I | re.M)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def run(kit, folder, deck, raws):
+    """Run one deck in its own folder and read the raw files that it must write."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.cir").write_text(deck)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+
+    # one thread per run, so that workers share the cores
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=kit.environment(),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / "ngspice.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited with {done.returncode} in {folder}; see {folder / 'ngspice.log'}")
+    if found := ERROR_LINE.search(done.stdout):
+        line = done.stdout[found.start():].split("\n", 1)[0].strip()
+        raise RunError(f"ngspice reported '{line}' in {folder}")
+
+    plots = {}
+    for name in raws:
+        path = folder / name
+        if not path.is_file():
+            raise RunError(f"ngspice left no {name} in {folder}")
+        try:
+            plots[name] = raw.read(path)
+        except raw.RawError as error:
+            raise RunError(f"{error} (run folder {folder})") from None
+    return plots
+
+
+def run_all(kit, jobs, workers):
+    """Run (folder, deck, raws) jobs on a fixed number of workers, in order of the list."""
+    workers = max(1, int(workers))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, kit, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def default_workers():
+    return len(os.sched_getaffinity(0))
