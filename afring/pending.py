@@ -120,3 +120,15 @@ def main(argv):
     for row in refused:
         print(f"accuracy gate on the pending list: {row.key}")
     return 1 if refused else 0
+
+
+def set_row(path, key, reason):
+    """Replace, add or (with reason None) drop one row, keeping every other line as it stands."""
+    path = pathlib.Path(path)
+    lines = path.read_text().split("\n") if path.is_file() else []
+    kept = [line for line in lines if not (line.split(None, 1) or [""])[0] == key]
+    if reason is not None:
+        while kept and not kept[-1].strip():
+            kept.pop()
+        kept.append(f"{key}  {reason}")
+    path.write_text("\n".join(kept).rstrip("\n") + "\n")

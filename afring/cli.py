@@ -1,0 +1,202 @@
+"""afring command line"""
+
+import argparse
+import datetime
+import json
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import extract, katto, kit as kits, pending, report, runner, sweep
+
+DEVICES_NETLIST = "signoff/devices.spice"
+CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
+VT_CHECK_MV = 150
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+        return head + ("+changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+
+
+def _extract_one(item):
+    measured, cox, beta = item
+    geometry = measured.geometry
+    device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, cox, beta)
+    result = extract.extract(measured, device)
+    result["geometry"] = geometry
+    result["cox"] = cox
+    result["signed_vt"] = sweep.signed_threshold(geometry, result["four_step"]["vt"])
+    result["cc_vt"] = extract.constant_current_threshold(measured.signed_vg, measured.signed_lin,
+                                                         CONSTANT_CURRENT * geometry.width / geometry.length)
+    result["written_ok"] = extract.passes(result["written"]["above"], result["written"]["below"])
+    result["run_folder"] = measured.run
+    return result
+
+
+def figures(results):
+    """The figures that the extract spec rows bound, per device type."""
+    values = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        mine = [result for result in results if result["geometry"].device == device]
+        written = [result for result in mine if result["written_ok"]]
+        if written:
+            values[f"{device}_above_vt_worst_pct"] = round(100 * max(result["written"]["above"] for result in written), 3)
+            values[f"{device}_below_vt_worst_pct"] = round(100 * max(result["written"]["below"] for result in written), 3)
+        values[f"{device}_held_out_points"] = sum(result["written"]["points"] for result in written)
+        values[f"{device}_geometries_swept"] = len(mine)
+        values[f"{device}_geometries_left_out"] = len(mine) - len(written)
+        values[f"{device}_vt_cc_worst_mv"] = round(1000 * max(abs(result["signed_vt"] - result["cc_vt"]) for result in mine), 1)
+    return values
+
+
+def model_files(results, folder, corner, temp, run):
+    folder.mkdir(parents=True, exist_ok=True)
+    for model in sorted({result["geometry"].model for result in results}):
+        mine = [result for result in results if result["geometry"].model == model]
+        entries = []
+        for result in mine:
+            if not result["written_ok"]:
+                continue
+            geometry = result["geometry"]
+            entries.append({
+                "name": geometry.name, "w_um": geometry.width, "l_um": geometry.length, "ng": geometry.fingers,
+                "refined": {key: float(value) for key, value in result["refined"].items()},
+                "four_step": {key: float(value) for key, value in result["four_step"].items()},
+                "fitted_by": {"vt": "step 1", "theta": "step 2", "b": "step 2", "mu0": "step 2", "delta": "step 3",
+                              "eta": "step 4", "b0": "step 4", "b1": "step 4", "na": "from eta", "a_sub": "from eta",
+                              "refined": "step 5"},
+                "signed_vt": float(result["signed_vt"]),
+                "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"],
+                                    "points": result[form]["points"]} for form in report.FORMS},
+            })
+        data = {"device": model, "corner": corner, "temp": temp, "cox_f_per_m2": float(mine[0]["cox"]),
+                "run": run, "geometries": entries}
+        (folder / f"{model}.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def left_out_rows(results, run):
+    rows = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        missed = [result for result in results if result["geometry"].device == device and not result["written_ok"]]
+        key = f"extract:spec:{device}_left_out"
+        if not missed:
+            rows[key] = None
+            continue
+        names = "; ".join(f"{result['geometry'].name} {100 * result['written']['above']:.2f}% above, "
+                          f"{100 * result['written']['below']:.2f}% below" for result in missed)
+        rows[key] = (f"{len(missed)} geometries miss a held-out bound and are left out of the model file: {names} "
+                     f"(afring extract at {run['corner']}, commit {run['commit']})")
+    return rows
+
+
+def cmd_extract(args):
+    started = time.time()
+    kit = kits.Kit(args.kit)
+    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    if args.header and not Path(args.header).is_file():
+        raise kits.KitError(f"header {args.header} does not exist")
+    netlist = Path(args.netlist)
+    swept, cox_devices = sweep.read_netlist(netlist)
+    types = {geometry.type for geometry in swept}
+    if not types <= {geometry.type for geometry in cox_devices}:
+        raise sweep.SweepError(f"{netlist} lacks a Cox device for every device type")
+    include = f'.include "{netlist.resolve()}"'
+
+    # Run the sweeps
+    runs = Path(args.runs or f"build/runs/extract-{args.corner}")
+    jobs = [sweep.dc_job(geometry, header, include, runs) for geometry in swept]
+    jobs += [sweep.cv_job(geometry, header, include, runs) for geometry in cox_devices]
+    progress(f"running {len(jobs)} ngspice decks on {args.workers} workers in {runs}")
+    plots = runner.run_all(kit, jobs, args.workers)
+    measured = [sweep.read_dc(geometry, plot, job[0]) for geometry, plot, job in zip(swept, plots, jobs)]
+    coxes = {geometry.type: sweep.read_cv(geometry, plot, job[0])
+             for geometry, plot, job in zip(cox_devices, plots[len(swept):], jobs[len(swept):])}
+    simulated = time.time() - started
+
+    # Fit every geometry
+    beta = katto.thermal_beta(args.temp)
+    progress(f"fitting {len(measured)} geometries")
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+        results = list(pool.map(_extract_one, [(item, coxes[item.geometry.type], beta) for item in measured]))
+    for result in results:
+        progress(f"  {result['geometry'].name:24s} written {100 * result['written']['above']:5.2f}% / "
+                 f"{100 * result['written']['below']:5.2f}%  {'written' if result['written_ok'] else 'left out'}")
+
+    # Write the model files and the report
+    run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner, "temp": args.temp,
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
+           "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
+    values = figures(results)
+    model_files(results, Path(args.out) / args.corner, args.corner, args.temp, run)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report.markdown(results, run, values))
+    if args.pending:
+        for key, reason in left_out_rows(results, run).items():
+            pending.set_row(args.pending, key, reason)
+
+    # Print the histograms and the figures
+    for line in report.histogram_lines(results):
+        print(line)
+    for name, value in values.items():
+        print(f"{name} = {value:g}")
+    progress(f"extraction took {time.time() - started:.1f} s, of which {simulated:.1f} s simulation")
+    return 0
+
+
+def cmd_devices(args):
+    swept, cox = sweep.table()
+    Path(args.output).write_text(sweep.netlist_text(swept, cox))
+    progress(f"wrote {len(swept)} geometries and {len(cox)} Cox devices to {args.output}")
+    return 0
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="afring")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("extract", help="sweep the kit's devices and extract both parameter sets")
+    run.add_argument("--kit", default="ihp-sg13g2")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--temp", type=float, default=25.0)
+    run.add_argument("--workers", type=int, default=runner.default_workers())
+    run.add_argument("--netlist", default=DEVICES_NETLIST, help="devices netlist, one subcircuit per geometry")
+    run.add_argument("--header", help="model header to include in place of the kit's corner library")
+    run.add_argument("--runs", help="folder for the run folders (default build/runs/extract-CORNER)")
+    run.add_argument("--out", default="build/models", help="model files go to OUT/CORNER/DEVICE.json")
+    run.add_argument("--report", help="write the markdown report here")
+    run.add_argument("--pending", help="rewrite the left-out rows of this pending list")
+
+    devices = commands.add_parser("devices", help="write the devices netlist from the geometry table")
+    devices.add_argument("--output", default=DEVICES_NETLIST)
+
+    listing = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
+    listing.add_argument("rest", nargs=argparse.REMAINDER)
+
+    args = parser.parse_args(argv)
+    args.argv = argv
+    try:
+        if args.command == "pending":
+            return pending.main(args.rest)
+        return {"extract": cmd_extract, "devices": cmd_devices}[args.command](args)
+    except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError) as problem:
+        print(f"afring {args.command}: {problem}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+"""Extraction report"""
+
+import numpy as np
+
+from . import extract
+
+BINS = (0, 1, 2, 5, 10, 20, 50, np.inf)
+FORMS = ("reference", "written")
+
+
+def bin_labels():
+    return [f"{low:g}-{high:g}%" if np.isfinite(high) else f">{low:g}%" for low, high in zip(BINS[:-1], BINS[1:])]
+
+
+def histogram(errors):
+    counts, _ = np.histogram(100 * np.abs(np.asarray(errors, float)), bins=BINS)
+    return [int(count) for count in counts]
+
+
+def histograms(results):
+    """{(device, form, region): counts} over the held-out points of every swept geometry."""
+    table = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        for form in FORMS:
+            for region in extract.REGIONS:
+                errors = [result[form]["held"]["error"][result[form]["held"]["region"] == region]
+                          for result in results if result["geometry"].device == device]
+                table[device, form, region] = histogram(np.concatenate(errors) if errors else [])
+    return table
+
+
+def histogram_lines(results):
+    labels = bin_labels()
+    lines = [f"{'device':10s} {'form':9s} {'region':13s} " + " ".join(f"{label:>8s}" for label in labels)]
+    for (device, form, region), counts in histograms(results).items():
+        lines.append(f"{device:10s} {form:9s} {region:13s} " + " ".join(f"{count:8d}" for count in counts))
+    return lines
+
+
+def markdown(results, run, figures, lines_eq9=()):
+    labels = bin_labels()
+    out = [f"# Drain-current extraction at {run['corner']}", "",
+           f"Written by `afring extract` (`{run['command']}`) at commit {run['commit']} on {run['date']}, "
+           f"with {run['workers']} workers in {run['seconds']:.0f} s. "
+           "Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. "
+           f"A geometry is written when its written form stays within {100 * extract.BOUNDS['above']:g}% above threshold "
+           f"and {100 * extract.BOUNDS['below']:g}% for {extract.GATE_FLOOR:g} V <= VGt < 0.", "",
+           "## Geometries", "",
+           "| geometry | VT step 1 (V) | reference above (%) | reference below (%) | written above (%) | written below (%) | held-out points | written |",
+           "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        geometry = result["geometry"]
+        out.append(f"| {geometry.name} | {result['signed_vt']:.3f} | {100 * result['reference']['above']:.1f} | "
+                   f"{100 * result['reference']['below']:.1f} | {100 * result['written']['above']:.2f} | "
+                   f"{100 * result['written']['below']:.2f} | {result['written']['points']} | {'yes' if result['written_ok'] else 'no'} |")
+    out += ["", "## Gate figures", "", "| figure | value |", "|---|---|"]
+    out += [f"| {name} | {value:g} |" for name, value in figures.items()]
+    out += ["", "## Held-out error histograms", "",
+            "Point counts by |error| over every swept geometry, written or not.", "",
+            "| device | form | region | " + " | ".join(labels) + " |", "|---" * (3 + len(labels)) + "|"]
+    for (device, form, region), counts in histograms(results).items():
+        out.append(f"| {device} | {form} | {region} | " + " | ".join(str(count) for count in counts) + " |")
+    if lines_eq9:
+        out += ["", *lines_eq9]
+    return "\n".join(out) + "\n"

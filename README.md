@@ -1,0 +1,30 @@
+# afring
+
+afring extracts the eight-parameter compact MOSFET model of Katto 2006 ("A compact and accurate MOSFET model with simple expressions for linear, saturation and sub-threshold regions") from the PSP devices of the IHP SG13G2 kit, and will play it back in standard cells, write Liberty and invert ring-oscillator frequencies into a VT shift and a mobility factor. Every number comes from the project's own ngspice runs.
+
+## Set-up
+
+On a fresh machine of this project's kind, two commands do all the set-up:
+
+```sh
+make extract    # installs afring, sweeps the LV devices at tt and prints the held-out error histograms
+make test       # installs afring, runs the unit tests and signs off the extraction
+```
+
+`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread per run |
+| the IHP SG13G2 kit under `$PDK_ROOT` | PSP models and `.spiceinit` |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| OpenVAF, OpenSTA, Yosys | Verilog-A playback and Liberty checks of later releases; CI fails without them |
+| Python 3.11 with numpy, scipy, lmfit | extraction; pytest and spicelib for the tests |
+
+`signoff run signoff/extract.toml` runs the extraction as a command bench and judges its held-out errors against the locked limits. A verdict of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet. That list must be empty before a release.
+
+## Documents
+
+The user guide is `doc/guide.rst`, and the findings of the design review with the tests that cover them are in `doc/design_review.rst`.
