@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, katto, kit as kits, pending, report, runner, sweep
+from . import extract, katto, kit as kits, lengths, pending, report, runner, sweep
 
 DEVICES_NETLIST = "signoff/devices.spice"
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
@@ -60,6 +60,35 @@ def figures(results):
         values[f"{device}_geometries_left_out"] = len(mine) - len(written)
         values[f"{device}_vt_cc_worst_mv"] = round(1000 * max(abs(result["signed_vt"] - result["cc_vt"]) for result in mine), 1)
     return values
+
+
+def eq9_study(results):
+    """Eq. 9 lines of the step 1 to 4 theta and b for each device and width."""
+    groups = {}
+    for result in results:
+        geometry = result["geometry"]
+        groups.setdefault((geometry.device, geometry.width, geometry.fingers), []).append(result)
+    studies = []
+    for (device, width, fingers), mine in sorted(groups.items()):
+        if len({result["geometry"].length for result in mine}) < 2:
+            continue
+        four = [result["four_step"] for result in mine]
+        line = lengths.eq9_lines([result["geometry"].length * 1e-6 for result in mine], [p["theta"] for p in four],
+                                 [p["b"] for p in four], [p["mu0"] for p in four], mine[0]["cox"], width * 1e-6)
+        studies.append(((device, width, fingers), line))
+    return studies
+
+
+def eq9_lines_text(studies):
+    lines = ["## Eq. 9 lines", "",
+             "theta and b of steps 1 to 4 against 1/LG (LG in um), and theta0, R and vsat from Eq. 9 with mu0 the mean over lengths.", "",
+             "| device | W (um) | theta line | b line | theta0 (1/V) | R (ohm) | vsat (m/s) | mu0 (m2/Vs) |", "|---|---|---|---|---|---|---|---|"]
+    for (device, width, fingers), line in studies:
+        finger = f" ng={fingers}" if fingers > 1 else ""
+        lines.append(f"| {device} | {width:g}{finger} | {line.theta_slope * 1e6:.4f}/LG + {line.theta_intercept:.4f} | "
+                     f"{line.b_slope * 1e6:.4f}/LG + {line.b_intercept:.4f} | {line.theta0:.4f} | {line.r_ohm:.1f} | "
+                     f"{line.vsat:.3g} | {line.mu0:.5f} |")
+    return lines
 
 
 def model_files(results, folder, corner, temp, run):
@@ -140,10 +169,11 @@ def cmd_extract(args):
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
            "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
     values = figures(results)
+    studies = eq9_study(results)
     model_files(results, Path(args.out) / args.corner, args.corner, args.temp, run)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report.markdown(results, run, values))
+        Path(args.report).write_text(report.markdown(results, run, values, eq9_lines_text(studies)))
     if args.pending:
         for key, reason in left_out_rows(results, run).items():
             pending.set_row(args.pending, key, reason)
@@ -151,6 +181,10 @@ def cmd_extract(args):
     # Print the histograms and the figures
     for line in report.histogram_lines(results):
         print(line)
+    for (device, width, fingers), line in studies:
+        print(f"eq9 {device} W {width:g} um ng {fingers}: theta {line.theta_slope * 1e6:.4f}/LG + {line.theta_intercept:.4f}, "
+              f"b {line.b_slope * 1e6:.4f}/LG + {line.b_intercept:.4f}, theta0 {line.theta0:.4f} /V, R {line.r_ohm:.1f} ohm, "
+              f"vsat {line.vsat:.3g} m/s")
     for name, value in values.items():
         print(f"{name} = {value:g}")
     progress(f"extraction took {time.time() - started:.1f} s, of which {simulated:.1f} s simulation")

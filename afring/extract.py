@@ -51,10 +51,14 @@ def threshold_from_gm(vg, current):
 def constant_current_threshold(vg, current, level):
     """Gate voltage at which |I| first reaches level, by linear interpolation in log current on a signed sweep."""
     vg, magnitude = np.asarray(vg, float), np.abs(np.asarray(current, float))
+    if vg.shape != magnitude.shape or not np.all(np.isfinite(vg)) or not np.all(np.isfinite(magnitude)):
+        raise ExtractError("constant-current line has non-finite or mismatched values")
     above = np.nonzero(magnitude >= level)[0]
     if above.size == 0 or above[0] == 0:
         raise ExtractError(f"current never crosses {level:g} A inside the sweep")
     i = above[0]
+    if magnitude[i - 1] <= 0:
+        raise ExtractError(f"current is zero just below the crossing of {level:g} A")
     x0, x1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
     return float(vg[i - 1] + (np.log(level) - x0) / (x1 - x0) * (vg[i] - vg[i - 1]))
 

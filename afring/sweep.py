@@ -169,6 +169,9 @@ def read_dc(geometry, plots, folder):
         raise SweepError(f"{folder}: sweep has {vg_lin.size} and {vg_out.size} points, expected {columns} and {rows * columns}")
 
     # nested sweep: VG runs fastest
+    expected_vg = VG_STEP * np.arange(columns)
+    if np.abs(vg_lin - expected_vg).max() > 1e-9 or np.abs(vd_lin - VD_LIN).max() > 1e-9:
+        raise SweepError(f"{folder}: the VT line is not VD = {VD_LIN} V over the {VG_STEP} V gate grid")
     vg = vg_lin
     vd = np.concatenate([[VD_LIN], vd_out.reshape(rows, columns)[:, 0]])
     current = np.vstack([id_lin, id_out.reshape(rows, columns)])
