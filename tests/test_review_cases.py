@@ -1,0 +1,44 @@
+import re
+import shutil
+import subprocess
+
+from afring import kit as kits
+
+
+def test_body_bias_moves_current(tmp_path):
+    """Second design review, case 1: 0.1 V of source-bulk bias moves the PSP current well past 5% near threshold."""
+    kit = kits.Kit()
+    shutil.copy("tests/cases/body_bias.cir", tmp_path / "deck.cir")
+    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, env=kit.environment(), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    change = float(re.search(r"change = (\S+)", done.stdout)[1])
+    print(f"PSP current change at VSB = 0.1 V: {100 * change:.1f}%")
+    assert change < -0.05
+
+
+def test_gate_threshold_is_step_one():
+    """Second design review, case 3: the gate and the fit weights use the step 1 VT, whatever the refinement does to VT."""
+    import numpy as np
+
+    from afring import extract, katto, sweep
+
+    beta = katto.thermal_beta(25)
+    device = katto.Device(0.74e-6, 0.5e-6, 0.0127, beta)
+    truth = extract.with_a_sub(dict(vt=0.35, theta=0.3, b=0.2, mu0=0.03, delta=0.1, eta=1.3, b0=2.0, b1=0.3), device)
+    vg = sweep.VG_STEP * np.arange(54)
+    vd = np.concatenate([[sweep.VD_LIN], sweep.VD_START + sweep.VD_STEP * np.arange(53)])
+    grid_vg, grid_vd = np.meshgrid(vg, vd)
+    current = katto.written(truth, device, grid_vg, grid_vd) + 1e-13
+    measured = sweep.Sweep(sweep.Geometry("sg13_lv_nmos", 0.74, 0.5), vg, vd, current, "synthetic")
+
+    result = extract.extract(measured, device)
+    step_one, refined = result["four_step"]["vt"], result["refined"]["vt"]
+    print(f"step 1 VT {step_one:.4f} V, refined VT {refined:.4f} V, gate VT {result['gate_vt']:.4f} V")
+    assert result["gate_vt"] == step_one
+    held = result["written"]["held"]
+    assert np.allclose(held["vgt"], held["vg"] - step_one)
+    assert held["vgt"].min() >= extract.GATE_FLOOR
+    assert abs(refined - truth["vt"]) < 2e-3
+    print(f"written form on its own synthetic data: {100 * result['written']['above']:.3f}% above, {100 * result['written']['below']:.3f}% below")
+    assert result["written"]["above"] < 0.005 and result["written"]["below"] < 0.02
