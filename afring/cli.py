@@ -116,6 +116,18 @@ def model_files(results, folder, corner, temp, run):
         (folder / f"{model}.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
+def summary(results, path, run):
+    """Every swept geometry, written or not, with its run folder, for plots and later stages."""
+    entries = [{"name": result["geometry"].name, "model": result["geometry"].model, "w_um": result["geometry"].width,
+                "l_um": result["geometry"].length, "ng": result["geometry"].fingers, "cox_f_per_m2": float(result["cox"]),
+                "run_folder": str(Path(result["run_folder"]).resolve()), "written": bool(result["written_ok"]),
+                "four_step": {key: float(value) for key, value in result["four_step"].items()},
+                "refined": {key: float(value) for key, value in result["refined"].items()},
+                "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"]}
+                             for form in report.FORMS}} for result in results]
+    path.write_text(json.dumps({"run": run, "geometries": entries}, indent=1) + "\n")
+
+
 def left_out_rows(results, run):
     rows = {}
     for device in sorted({result["geometry"].device for result in results}):
@@ -171,6 +183,7 @@ def cmd_extract(args):
     values = figures(results)
     studies = eq9_study(results)
     model_files(results, Path(args.out) / args.corner, args.corner, args.temp, run)
+    summary(results, Path(args.out) / args.corner / "extraction.json", run)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(report.markdown(results, run, values, eq9_lines_text(studies)))
@@ -198,6 +211,14 @@ def cmd_devices(args):
     return 0
 
 
+def cmd_plot(args):
+    from . import plot
+
+    paths = plot.main(Path(args.models) / args.corner, args.output, args.temp)
+    progress(f"wrote {len(paths)} plots to {args.output}")
+    return 0
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="afring")
@@ -218,6 +239,12 @@ def main(argv=None):
     devices = commands.add_parser("devices", help="write the devices netlist from the geometry table")
     devices.add_argument("--output", default=DEVICES_NETLIST)
 
+    drawing = commands.add_parser("plot", help="draw model against PSP and the Eq. 9 lines as PNG files")
+    drawing.add_argument("--models", default="build/models")
+    drawing.add_argument("--corner", default="tt")
+    drawing.add_argument("--temp", type=float, default=25.0)
+    drawing.add_argument("--output", default="build/plots")
+
     listing = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
     listing.add_argument("rest", nargs=argparse.REMAINDER)
 
@@ -226,7 +253,7 @@ def main(argv=None):
     try:
         if args.command == "pending":
             return pending.main(args.rest)
-        return {"extract": cmd_extract, "devices": cmd_devices}[args.command](args)
+        return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot}[args.command](args)
     except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)
         return 1

@@ -1,0 +1,177 @@
+Design review findings
+======================
+
+This table keeps every finding of the design review of the plan (R1 to R8)
+and the four cases of a second review of the plan (S1 to S4). Each row names
+the test or run that covers the finding, or the release that will build it.
+The keys in the Status column are rows of ``signoff/pending``.
+
+The project's own extraction confirms R1. As measured by ``afring extract`` at
+tt (the run in ``reports/extract-tt.md``), the reference form's worst held-out
+error above threshold is 53% to 61% on every swept geometry, so the paper's
+form on its own misses the 5% bound by more than a factor of ten.
+
+Note that the 3 ps setup and hold bound is never widened in this project.
+The 6 ps allowance in the design review of the plan (R2) and in the architecture
+plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 17 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The paper's form, fitted by its four steps, misses the 5% held-out
+       bound near threshold at every geometry. ``sg13_lv_nmos`` 0.74/0.13 um
+       is 59% low at VG = 0.60 V, VD = 0.125 V, and 0.42/0.13 um is 35% low
+       at VG = 0.625 V, VD = 25 mV. A parameter-free best line of Eq. 11
+       still misses by 6.9% to 8.1% at VGt = 0.06 to 0.12 V, and a bridge
+       built on PSP's own end values misses by 7.4% to 12.9%.
+     - high
+     - The paper's form is kept and reported as the reference form. The
+       written form keeps the eight parameters, the regions and the bridge.
+       It adds a forward minus reverse numerator, a smooth VDsat and a ratio
+       bridge, none of which is fitted, and a fifth joint step weighted by
+       the bounds. Held-out points choose nothing, and the gate is unchanged.
+     - ``reports/extract-tt.md`` (held-out histograms of both forms for each
+       region), the ``extract`` spec rows run in CI by
+       ``signoff run signoff/extract.toml``, and
+       ``tests/test_review_cases.py::test_gate_threshold_is_step_one`` (the
+       written form and step 5 recover their own synthetic data)
+     - Written form built. A geometry whose written form misses a bound is
+       left out and listed with its measured errors under
+       ``extract:spec:lv_nmos_left_out`` or
+       ``extract:spec:lv_pmos_left_out``.
+   * - R2
+     - A 5% change of NMOS current moves the ``sg13g2_dfrbp_1`` setup by
+       17 ps at a 2.51 ns data slew and by 4 ps at 18.6 ps slews. A model
+       that only just meets the device gate would miss the 3 ps bound, and
+       the master-latch fault would have no passing item to break.
+     - high
+     - The device budget for cell timing is derived from the measured
+       sensitivity (about 1% of current near VDD/2). The inverter trip point
+       and peak current are compared with PSP before any cell is
+       characterised. An arc class that misses 3 ps is left out and listed.
+     - Release 2: trip-point test, setup sensitivity report and setup
+       comparison
+     - Not built. ``r2:trip-point``, ``r2:setup-hold``
+   * - R3
+     - The doubled-length fault depends on the transistor chosen. At the
+       fastest slews XN8 moves setup by +17.8 ps and XP4 by +10.0 ps, but
+       XN4 (master transmission gate) moves it by only -0.5 ps and XN6 by
+       +2.4 ps, both inside 3 ps.
+     - medium
+     - The fault doubles a forward-path master-latch transistor (XN8 or XP8)
+       and is caught at the fast-slew point, where the clean model passes.
+       Its build re-simulates that point only.
+     - Release 2: the ``[[fault]]`` master-latch entry
+     - Not built. ``fault:master-latch``
+   * - R4
+     - Clock-to-output pushout is undefined for latch setup, latch hold and
+       removal. In the ``sg13g2_dlhq_1`` setup_falling arc, Q rises 126 ps
+       before GATE falls, so the delay is negative. In a passing hold or
+       removal the output does not move at all.
+     - high
+     - Each check type has its own pass criterion. Flip-flop setup, hold and
+       recovery use pushout. Latch setup uses data-to-output pushout and the
+       stored value. Latch hold, removal and clock-gating hold use a 10%
+       glitch bound on the stored output.
+     - Release 2: constraint testbench tests for each check type
+     - Not built. ``r2:setup-hold`` and the ``r2:cell:*`` rows
+   * - R5
+     - ``sg13g2_dfrbp_1`` alone, with both model sets, full 4x4 constraint
+       tables and a 13-step bisection, takes 67 to 145 min on 2 cores
+       against a 20 min line and a 60 min CI. A cheaper 10 ps time step
+       moved the Q crossing by 0.45 ps.
+     - high
+     - A bracketed secant search, seeded from the neighbouring point and
+       limited in run count, replaces the bisection. CI characterises a
+       sample with constraints at the four corners of the grid, and the full
+       tables come from ``make liberty``. The time step is chosen so that a
+       change moves no crossing by more than 0.1 ps.
+     - ``reports/ci-time.md`` (each CI step timed on two workers). The search
+       tests come with Release 2.
+     - Search not built (Release 2)
+   * - R6
+     - A 10-stage ring latches, every period measure fails and the testbench
+       exits non-zero. Because signoff counts a crash as no catch, the fault
+       entry would fail on every CI run.
+     - medium
+     - The ring testbench and the inversion always print the stage count,
+       whether the ring oscillated and its edge count. Spec rows bound these
+       figures.
+     - The ``[[fault]]`` ring entry with the printed oscillation figures
+     - Not built. ``fault:ring-10-stages``, ``r2:ring-bench``
+   * - R7
+     - Under signoff, ``$SIGNOFF_NETLIST`` contains the kit's PSP cells, so a
+       compact-model testbench that includes it runs PSP. The ring comparison
+       then gives a ratio of exactly 1, and the inversion's Jacobian is zero.
+     - high
+     - The compact-model side of every testbench passes
+       ``$SIGNOFF_NETLIST`` through ``afring substitute``.
+     - A test that the compact-model deck contains no ``sg13_lv_`` instance,
+       which comes with the substitution
+     - Not built. ``r2:substitution``
+   * - R8
+     - ``[[rebuilt]]`` would hold the committed seven-cell library against
+       the two-cell CI build. That fails on every landing, or forces CI to
+       build all seven cells (about 7.4 hours on 2 cores).
+     - medium
+     - The CI sample has its own configurations and its own committed copy
+       under ``liberty/sample/``. The full library has separate
+       configurations, signed off by ``make signoff-full``.
+     - The ``sample_psp`` and ``sample_katto`` configurations
+     - Not built. ``sample_psp:configuration``,
+       ``sample_katto:configuration``
+   * - S1
+     - The compact model has no body effect, and every sweep ties source to
+       bulk. PSP ``sg13_lv_nmos`` 0.74/0.13 um at VGS = 0.66 V and
+       VDS = 0.6 V loses 10.5% of its current at VSB = 0.1 V, so the case
+       holds.
+     - high
+     - Before Release 1 closes, the sweeps and held-out points gain
+       source-bulk bias. The written form and the Verilog-A model gain a VT
+       shift computed from NA (already solved from eta) and VSB, with no new
+       fitted parameter.
+     - ``tests/test_review_cases.py::test_body_bias_moves_current``, which
+       runs the deck ``tests/cases/body_bias.cir``
+     - Open. ``r1:body-bias``
+   * - S2
+     - The inversion solves dVT and k_mu on compact-model ring runs, so any
+       difference between the compact and PSP ring frequency at tt would be
+       reported as a process shift. The ring period alone is only held to
+       10%.
+     - high
+     - Before solving, each compact ring frequency is multiplied by the tt
+       ratio of PSP to compact frequency at that supply. The PSP tt ring
+       must then return dVT = 0 and k_mu = 1.
+     - Release 3
+     - Not built. ``r3:tt-calibration``
+   * - S3
+     - The joint refinement moves VT, and VT decides whether a held-out
+       point is judged by the 5% or the 20% bound. The fit could therefore
+       move points from the 5% region into the 20% one.
+     - high
+     - The gate and the step 5 weights take VGt from the step 1 VT (the
+       maximum-gm tangent on the PSP sweep at VD = 20 mV). This VT is fixed
+       for each geometry before the refinement, and ``extract.extract``
+       keeps it as ``gate_vt``.
+     - ``tests/test_review_cases.py::test_gate_threshold_is_step_one``. On
+       synthetic data the refined VT is 0.3500 V against a gate VT of
+       0.3662 V, and the held-out VGt follows the gate VT.
+     - Fixed
+   * - S4
+     - The architecture plan lets a setup or hold bound be widened to 6 ps
+       for a class of arcs.
+     - medium
+     - The 3 ps bound holds at every setup and hold table point. An arc
+       class that misses it is left out of the compact library and listed
+       with its error. No bound is widened.
+     - Release 2
+     - Not built. The rule stands in the ``r2:setup-hold`` row and in this
+       table.
