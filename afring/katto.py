@@ -16,6 +16,11 @@ NI = 1.0e16
 # Exponent of the smooth minimum that replaces min(VD, VDsat) in the written form
 SMOOTH_VDSAT_EXPONENT = 4.0
 
+# Softplus width of the written form in units of eta/beta. It is wider than the value of 2 that
+# would match the Eq. 14 slope, because the slope factor rises from about VT - 0.15 V upwards.
+# It is fixed for every geometry.
+CHANNEL_SMOOTHING = 2.6
+
 PARAMETERS = ("vt", "theta", "b", "mu0", "delta", "eta", "b0", "b1")
 
 
@@ -136,14 +141,14 @@ def softplus(x):
 
 
 def channel_integral(x, eta, beta):
-    """F(x): x^2/2 in strong inversion, decaying with slope beta/eta below threshold."""
-    scale = 2 * eta / beta
+    """F(x): x^2/2 in strong inversion, decaying exponentially below threshold."""
+    scale = CHANNEL_SMOOTHING * eta / beta
     return scale**2 / 2 * softplus(x / scale) ** 2
 
 
 def effective_drive(vgt, eta, beta):
     """VGe: VGt in strong inversion, positive everywhere."""
-    scale = 2 * eta / beta
+    scale = CHANNEL_SMOOTHING * eta / beta
     return scale * softplus(vgt / scale)
 
 
@@ -174,6 +179,9 @@ def written(p, device, vg, vd):
     with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
         ratio = np.log(below(np.full_like(vgt, -edge), vd) / above(np.full_like(vgt, -edge), vd))
         share = np.clip((vgt + edge) / (2 * edge), 0, 1)
+
+        # fade the correction with a smoothstep so that ln I meets the above-threshold current with a continuous slope
+        share = share * share * (3 - 2 * share)
         current = above(vgt, vd) * np.exp((1 - share) * ratio)
         return np.where(beta * vgt < -2, below(vgt, vd), current)
 

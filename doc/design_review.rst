@@ -140,7 +140,7 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        fitted parameter.
      - ``tests/test_review_cases.py::test_body_bias_moves_current``, which
        runs the deck ``tests/cases/body_bias.cir``
-     - Open. ``r1:body-bias``
+     - Open. ``miss:body-bias``
    * - S2
      - The inversion solves dVT and k_mu on compact-model ring runs, so any
        difference between the compact and PSP ring frequency at tt would be
@@ -151,7 +151,7 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        ratio of PSP to compact frequency at that supply. The PSP tt ring
        must then return dVT = 0 and k_mu = 1.
      - Release 3
-     - Not built. ``r3:tt-calibration``
+     - Not built. ``r3:inversion``
    * - S3
      - The joint refinement moves VT, and VT decides whether a held-out
        point is judged by the 5% or the 20% bound. The fit could therefore
