@@ -177,7 +177,7 @@ def gate_weights(vgt):
     return np.where(vgt >= 0, 1 / BOUNDS["above"], 1 / BOUNDS["below"])
 
 
-def refine(start, data, device):
+def refine(start, data, device, form=katto.written):
     """Step 5: joint minimax refinement of the written set on fit points, weighted by the bounds."""
     keep = data.vgt >= FIT_FLOOR
     vg, vd, current = data.vg[keep], data.vd[keep], data.current[keep]
@@ -193,7 +193,7 @@ def refine(start, data, device):
             p = with_a_sub(p, device)
         except ValueError:
             return np.full(current.size, 1e3)
-        model = katto.written(p, device, vg, vd)
+        model = form(p, device, vg, vd)
         error = weight * (model / current - 1)
         return np.where(np.isfinite(error), error, 1e3)
 
@@ -248,16 +248,16 @@ def passes(above, below):
     return above <= BOUNDS["above"] and below <= BOUNDS["below"]
 
 
-def extract(sweep, device):
+def extract(sweep, device, form=katto.written):
     """Both parameter sets of one geometry, with their held-out errors."""
     four = four_steps(sweep, device)
     vt = four["vt"]
     data = points(sweep, fit_mask(sweep), vt)
-    refined, fit_worst = refine(four, data, device)
+    refined, fit_worst = refine(four, data, device, form)
     result = dict(four_step=four, refined=refined, fit_worst_weighted=fit_worst, gate_vt=vt)
-    for form, p in (("reference", four), ("written", refined)):
-        held = held_out_errors(sweep, device, p, form, vt)
+    for name, p in (("reference", four), ("written", refined)):
+        held = held_out_errors(sweep, device, p, name, vt)
         above, below = worst(held["error"], held["vgt"])
         held["region"] = classify(held["vgt"], held["vd"], four, device.beta)
-        result[form] = dict(above=above, below=below, points=int(held["error"].size), held=held)
+        result[name] = dict(above=above, below=below, points=int(held["error"].size), held=held)
     return result
