@@ -135,11 +135,14 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        holds.
      - high
      - Before Release 1 closes, the sweeps and held-out points gain
-       source-bulk bias. The written form and the Verilog-A model gain a VT
-       shift computed from NA (already solved from eta) and VSB, with no new
-       fitted parameter.
+       source-bulk bias, and the written form and the Verilog-A model gain a
+       VT shift for VSB. The suggested shift from the NA solved from eta
+       predicts -29.7% at the same point against the -10.5% of PSP, because
+       eta also carries short-channel effects, so the body factor must be
+       taken from a source-bulk sweep.
      - ``tests/test_review_cases.py::test_body_bias_moves_current``, which
-       runs the deck ``tests/cases/body_bias.cir``
+       runs the deck ``tests/cases/body_bias.cir``, and
+       ``test_body_bias_from_na``, a strict expected failure until the fix
      - Open. ``miss:body-bias``
    * - S2
      - The inversion solves dVT and k_mu on compact-model ring runs, so any

@@ -1,0 +1,143 @@
+afring user guide
+=================
+
+afring fits the eight-parameter channel-current model of Katto 2006 ("A compact and accurate MOSFET model with simple expressions for linear, saturation and sub-threshold regions") to the PSP devices ``sg13_lv_nmos`` and ``sg13_lv_pmos`` of the IHP SG13G2 kit. Every current it fits comes from its own ngspice 45 runs of the kit's models, with the MOS corner loaded from ``cornerMOSlv.lib``.
+
+Extraction
+----------
+
+``make extract`` sweeps every geometry of ``afring/geometries.toml`` at tt and 25 C and fits it. You can run the steps yourself:
+
+.. code-block:: sh
+
+   python3 -m afring devices            # regenerate signoff/devices.spice from the geometry table
+   python3 -m afring extract --workers 2 --report reports/extract-tt.md --pending signoff/pending
+   python3 -m afring plot               # PNG files under build/plots/ (needs the plot extra)
+
+The devices netlist holds one subcircuit per geometry (for example ``lv_nmos_w0p74_l0p13``) and one subcircuit per device type with a 5 um by 5 um transistor for Cox. The same netlist is what ``signoff`` hands to the extraction bench, so the project's own runs and the sign-off runs simulate the same instances.
+
+Each geometry gets one DC run. VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
+
+Cox is the gate capacitance per area of the 5 um device at ``|VG|`` = 1.2 V from an AC run at 1 MHz, with drain, source and bulk grounded. It includes the overlap and fringe capacitance of that device, which is about 1% of the total at this length.
+
+Fit points and held-out points
+------------------------------
+
+A bias point is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. Every other point is held out and used only by the gate. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that every held-out point of the gate lies between fit points.
+
+The four steps and the refinement
+---------------------------------
+
+The parameters are VT, theta, b, mu0, delta, eta, b0 and b1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Points
+     - Result
+   * - 1
+     - VD = 20 mV
+     - VT from the tangent at maximum transconductance, extrapolated to zero current
+   * - 2
+     - beta VGt > 2 and VD <= VGt/2
+     - Ai, theta and b from the linear least-squares form of Eq. 8, refined by lmfit on relative residuals; mu0 = Ai L / (Cox W)
+   * - 3
+     - beta VGt > 2 and VD >= VDsat
+     - delta of Eq. 11 with theta, b and Ai held
+   * - 4
+     - beta VGt < -2 and VGt >= -0.35 V
+     - eta from the common slope of ln I against VG, NA from eta, a_sub from NA, then b0 and b1 from the VD dependence of Eq. 14
+   * - 5
+     - every fit point with VGt >= -0.35 V
+     - all eight parameters of the written form, minimising the worst relative error weighted by 1/5% above threshold and 1/20% below
+
+Step 5 starts from steps 1 to 4 and runs a fixed sequence: least squares, then least squares on the errors raised to the powers 4, 8 and 16 (at most 400 evaluations each), then 100 iterations of SLSQP on the epigraph form of the minimax problem. VGt in the weights is taken from the step 1 threshold, which the refinement does not move. Steps 1 to 4 give the reference parameter set, and step 5 gives the written one.
+
+NA is solved from eta with the body factor G = beta 2 q eps_Si NA / Cox^2 and U_F = ln(NA/ni) (Katto 2006, Section 2.5), and a_sub follows from NA.
+
+.. list-table:: Fixed constants
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - ni
+     - 1.0e10 cm-3, held at its 300 K value for the 25 C corner
+   * - eps_Si / eps_0, eps_ox / eps_0
+     - 11.7 and 3.9, as in Katto 2006, Section 3
+   * - smooth VDsat exponent
+     - 4
+   * - softplus width of the written form
+     - 2.6 eta/beta
+   * - constant-current threshold level
+     - 100 nA times W/L
+   * - step 5 limits
+     - 400 evaluations per power, 100 SLSQP iterations
+
+Reference form and written form
+-------------------------------
+
+The reference form is the paper's model as printed: Eq. 8 in the linear region, Eq. 11 with VDsat from Eq. 10 in saturation, Eq. 14 below threshold, and logarithmic averaging over ``|beta VGt| < 2``. ``tests/test_paper.py`` checks each equation against a hand calculation.
+
+The written form keeps the eight parameters, the regions and the bridge, and adds changes that add no fitted parameter:
+
+* The numerator of Eq. 8 is written as F(VGt) - F(VGt - VD), with F(x) = (s^2/2) ln^2(1 + exp(x/s)) and s = 2.6 eta/beta. F is x^2/2 in strong inversion and decays exponentially below threshold. VGe = s ln(1 + exp(VGt/s)) takes the place of VGt in the denominator, in Eq. 10 and in the saturation factor.
+* The hard clamp at VDsat is replaced by VD/(1 + (VD/VDsat)^4)^(1/4).
+* The bridge interpolates ln of the ratio between Eq. 14 and the written above-threshold current, so the bridge keeps that current's shape.
+* The ratio fades across the bridge with a smoothstep, s^2 (3 - 2 s), so ln I meets the above-threshold current with a continuous slope.
+
+Each change was kept because it lowered the worst weighted error on fit points. The table below is generated by ``doc/change_table.py``, which refines every swept geometry with each step in turn. Held-out points played no part in it.
+
+.. include:: change_table.rst
+
+The following candidates were measured on the 14 geometries of the inverter widths (W = 0.74 um NMOS, W = 1.12 um PMOS) and rejected, because they raised the worst weighted fit error over those geometries above that of the form they were tried on (1.099 before the softplus width, 0.803 after the smoothstep):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Worst weighted fit error
+   * - Eq. 14 drawn from the channel integral F below threshold
+     - 1.232
+   * - EKV pinch-off numerator, VGt VD - eta VD^2 / 2 in strong inversion
+     - 1.714
+   * - thermal floor 2 eta/beta added to VGe in the saturation factor
+     - 1.401
+   * - smooth VDsat exponent 2 or 8
+     - 1.419 and 1.214
+   * - drain factor b0 exp(b1 VD / b0) in Eq. 14
+     - 1.181
+   * - DIBL shift above threshold, VGt + eta b1 VD / (beta b0)
+     - 2.801
+
+The gate
+--------
+
+For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows, so they are never typed by hand.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``build/models/CORNER/DEVICE.json``
+     - every written geometry with its refined and four-step parameters, NA, a_sub, the signed VT, the held-out errors of both forms, Cox and the run that made it
+   * - ``build/models/CORNER/extraction.json``
+     - every swept geometry, written or not, with its run folder, for plots and later stages
+   * - ``reports/extract-CORNER.md``
+     - per-geometry errors of both forms, the gate figures, held-out histograms per device, form and region, and the Eq. 9 lines
+   * - ``build/plots/*.png``
+     - model against PSP per geometry in linear and logarithmic current (as Katto 2006, Figs. 5 and 6), and theta and b against 1/LG (as Fig. 3)
+
+Length dependence
+-----------------
+
+For each device and width, the step 1 to 4 values of theta and b are fitted against 1/LG, and Eq. 9 gives theta0 from the theta intercept, R from the theta slope and vsat from the b slope, with mu0 the mean over lengths. On these devices theta hardly depends on length, so the R of Eq. 9 comes out close to zero (and slightly negative), and the b slope gives vsat of a few 1e5 m/s. The lines of every width are in the extraction report.
+
+Sign-off
+--------
+
+``signoff run signoff/extract.toml`` runs ``python3 -m afring extract`` as the command bench ``fit``, on the header and the devices netlist that signoff supplies, and judges the figures that it prints against the locked limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands in ``signoff/pending``. Two spec rows of the project's own check that the reported threshold keeps the device's sign: the worst difference between VT and a constant-current threshold read from the raw VD = 20 mV sweep must stay under 150 mV. The two planted faults of the configuration (theta and b swapped in Eq. 8, the PMOS sign dropped) are patches under ``tests/faults/``.
