@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices test ci
+.PHONY: install extract devices test ci bench-extract
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -21,3 +21,8 @@ test: install
 ci:
 	signoff run signoff/extract.toml
 	$(PYTHON) -m afring pending
+
+# Benchmark: the whole extraction at tt on two cores
+bench-extract: install
+	/usr/bin/time -f "extraction wall time on two cores: %e s" taskset -c 0,1 $(PYTHON) -m afring extract \
+	    --corner $(CORNER) --workers 2 --runs build/runs/bench-$(CORNER) --out build/bench-models > build/bench-extract.log
