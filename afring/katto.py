@@ -13,13 +13,18 @@ EPS_OX = 3.9 * EPS0
 # Intrinsic carrier density, held at its 300 K value for the 25 C corner
 NI = 1.0e16
 
-# Exponent of the smooth minimum that replaces min(VD, VDsat) in the written form
-SMOOTH_VDSAT_EXPONENT = 4.0
+# Exponent of the smooth minimum that replaces min(VD, VDsat) in the written form. A value of 3
+# gives the softer knee of the short-channel devices.
+SMOOTH_VDSAT_EXPONENT = 3.0
 
 # Softplus width of the written form in units of eta/beta. It is wider than the value of 2 that
 # would match the Eq. 14 slope, because the slope factor rises from about VT - 0.15 V upwards.
 # It is fixed for every geometry.
-CHANNEL_SMOOTHING = 2.6
+CHANNEL_SMOOTHING = 2.5
+
+# Floor added to VGe in the saturation factor, in units of 1/beta. Without it the output
+# conductance delta/VGe grows too steeply as VGe falls towards threshold.
+SATURATION_FLOOR = 1.0
 
 PARAMETERS = ("vt", "theta", "b", "mu0", "delta", "eta", "b0", "b1")
 
@@ -160,7 +165,8 @@ def written_above(ai, p, beta, vgt, vd):
     vdsat = eq10(theta, b, drive)
     vdeff = vd / (1 + (vd / vdsat) ** m) ** (1 / m)
     numerator = channel_integral(vgt, eta, beta) - channel_integral(vgt - vdeff, eta, beta)
-    return ai * numerator / (1 + theta * drive + b * vdeff) * (1 + delta * (vd - vdeff) / drive)
+    saturation = 1 + delta * (vd - vdeff) / (drive + SATURATION_FLOOR / beta)
+    return ai * numerator / (1 + theta * drive + b * vdeff) * saturation
 
 
 def written(p, device, vg, vd):

@@ -19,14 +19,15 @@ STEPS = [
     ("ratio bridge", dict(numerator="integral", vdsat="smooth", bridge="ratio", width=2.0, fade="linear")),
     (f"softplus width {katto.CHANNEL_SMOOTHING:g} eta/beta", dict(numerator="integral", vdsat="smooth", bridge="ratio", width=katto.CHANNEL_SMOOTHING, fade="linear")),
     ("smoothstep across the bridge", dict(numerator="integral", vdsat="smooth", bridge="ratio", width=katto.CHANNEL_SMOOTHING, fade="smoothstep")),
+    (f"saturation floor {katto.SATURATION_FLOOR:g}/beta", dict(numerator="integral", vdsat="smooth", bridge="ratio", width=katto.CHANNEL_SMOOTHING, fade="smoothstep", floor=katto.SATURATION_FLOOR)),
 ]
 
 
 class Form:
     """A written form assembled from the changes that a step has."""
 
-    def __init__(self, numerator, vdsat, bridge, width, fade):
-        self.numerator, self.vdsat, self.bridge, self.width, self.fade = numerator, vdsat, bridge, width, fade
+    def __init__(self, numerator, vdsat, bridge, width, fade, floor=0.0):
+        self.numerator, self.vdsat, self.bridge, self.width, self.fade, self.floor = numerator, vdsat, bridge, width, fade, floor
 
     def above(self, ai, p, beta, vgt, vd):
         theta, b, delta, eta = p["theta"], p["b"], p["delta"], p["eta"]
@@ -45,7 +46,7 @@ class Form:
             return scale**2 / 2 * katto.softplus(x / scale) ** 2
 
         numerator = integral(vgt) - integral(vgt - vdeff)
-        return ai * numerator / (1 + theta * drive + b * vdeff) * (1 + delta * (vd - vdeff) / drive)
+        return ai * numerator / (1 + theta * drive + b * vdeff) * (1 + delta * (vd - vdeff) / (drive + self.floor / beta))
 
     def __call__(self, p, device, vg, vd):
         ai, beta = device.ai(p["mu0"]), device.beta
@@ -105,9 +106,11 @@ def main():
              f"{summary['run']['commit']} ({summary['run']['date']}); do not edit.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Change (each step keeps the ones above)", "     - Worst weighted fit error, worst geometry",
-             "     - Mean over geometries", "     - Geometries under 1"]
+             "     - Mean over geometries", "     - Worst at L = 0.13 um", "     - Geometries under 1"]
+    shortest = np.array([entry["l_um"] == min(item["l_um"] for item in entries) for entry in entries])
     for (name, _), column in zip(STEPS, table.T):
-        lines += [f"   * - {name}", f"     - {column.max():.3f}", f"     - {column.mean():.3f}", f"     - {int((column < 1).sum())} of {column.size}"]
+        lines += [f"   * - {name}", f"     - {column.max():.4f}", f"     - {column.mean():.4f}",
+                  f"     - {column[shortest].max():.4f}", f"     - {int((column < 1).sum())} of {column.size}"]
     Path(args.output).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

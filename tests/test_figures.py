@@ -34,12 +34,13 @@ def test_written_form_by_hand():
 
     drive = scale * softplus(vgt / scale)
     vdsat = 2 * drive / (1 + math.sqrt(1 + 2 * 0.15 * drive / (1 + 0.4 * drive)))
-    vdeff = vd / (1 + (vd / vdsat) ** 4) ** 0.25
+    m = katto.SMOOTH_VDSAT_EXPONENT
+    vdeff = vd / (1 + (vd / vdsat) ** m) ** (1 / m)
 
     def integral(x):
         return scale**2 / 2 * softplus(x / scale) ** 2
 
-    hand = ai * (integral(vgt) - integral(vgt - vdeff)) / (1 + 0.4 * drive + 0.15 * vdeff) * (1 + 0.08 * (vd - vdeff) / drive)
+    hand = ai * (integral(vgt) - integral(vgt - vdeff)) / (1 + 0.4 * drive + 0.15 * vdeff) * (1 + 0.08 * (vd - vdeff) / (drive + katto.SATURATION_FLOOR / beta))
     model = float(katto.written(p, device, vg, vd))
     swapped = float(katto.written(dict(p, theta=0.15, b=0.4), device, vg, vd))
     print(f"written form {model:.6e} A, hand {hand:.6e} A, theta and b swapped {swapped:.6e} A")
