@@ -18,9 +18,9 @@ test: install
 	$(PYTHON) -m pytest -q
 	$(MAKE) ci
 
+# Print the pending list even when signoff fails, and fail on either
 ci:
-	signoff run signoff/extract.toml
-	$(PYTHON) -m afring pending
+	status=0; signoff run signoff/extract.toml || status=1; $(PYTHON) -m afring pending || status=1; exit $$status
 
 # Benchmark: the whole extraction at tt on two cores
 bench-extract: install

@@ -135,7 +135,7 @@ The candidates below were measured the same way and rejected, because they did n
 The gate
 --------
 
-For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows, so they are never typed by hand.
+For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows from the results of its run.
 
 Outputs
 -------
