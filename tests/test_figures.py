@@ -46,3 +46,13 @@ def test_written_form_by_hand():
     print(f"written form {model:.6e} A, hand {hand:.6e} A, theta and b swapped {swapped:.6e} A")
     assert abs(model / hand - 1) < 1e-12
     assert abs(swapped / hand - 1) > 0.01
+
+
+def test_devices_netlist_is_generated():
+    """signoff/devices.spice is exactly what 'afring devices' writes from the geometry table."""
+    from pathlib import Path
+
+    swept, cox = sweep.table()
+    committed = Path("signoff/devices.spice").read_text()
+    print(f"{len(swept)} geometries and {len(cox)} Cox devices in the table")
+    assert committed == sweep.netlist_text(swept, cox)
