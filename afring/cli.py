@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import json
+import re
 import subprocess
 import sys
 import time
@@ -41,7 +42,8 @@ def _extract_one(item):
     result["signed_vt"] = sweep.signed_threshold(geometry, result["four_step"]["vt"])
     result["cc_vt"] = extract.constant_current_threshold(measured.signed_vg, measured.signed_lin,
                                                          CONSTANT_CURRENT * geometry.width / geometry.length)
-    result["written_ok"] = extract.passes(result["written"]["above"], result["written"]["below"])
+    result["shape_faults"] = extract.shape_faults(result["refined"], device)
+    result["written_ok"] = extract.passes(result["written"]["above"], result["written"]["below"]) and not result["shape_faults"]
     result["run_folder"] = measured.run
     return result
 
@@ -108,6 +110,7 @@ def model_files(results, folder, corner, temp, run):
                               "eta": "step 4", "b0": "step 4", "b1": "step 4", "na": "from eta", "a_sub": "from eta",
                               "refined": "step 5"},
                 "signed_vt": float(result["signed_vt"]),
+                "signed_refined_vt": float(sweep.signed_threshold(geometry, result["refined"]["vt"])),
                 "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"],
                                     "points": result[form]["points"]} for form in report.FORMS},
             })
@@ -128,6 +131,22 @@ def summary(results, path, run):
     path.write_text(json.dumps({"run": run, "geometries": entries}, indent=1) + "\n")
 
 
+LISTED_NAME = re.compile(r"(lv_[np]mos_\S+) [-\d.]+% above")
+
+
+def listed_figures(results, path):
+    """1 for each device whose left-out geometries are exactly those named in its pending row, else 0."""
+    rows = {row.key: row.reason for row in pending.read(path)}
+    values = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        left_out = {result["geometry"].name for result in results if result["geometry"].device == device and not result["written_ok"]}
+        named = set(LISTED_NAME.findall(rows.get(f"extract:spec:{device}_left_out", "")))
+        values[f"{device}_left_out_listed"] = int(left_out == named)
+        if left_out != named:
+            progress(f"{device}: left out but not listed {sorted(left_out - named)}, listed but written {sorted(named - left_out)}")
+    return values
+
+
 def left_out_rows(results, run):
     rows = {}
     for device in sorted({result["geometry"].device for result in results}):
@@ -137,7 +156,8 @@ def left_out_rows(results, run):
             rows[key] = None
             continue
         names = "; ".join(f"{result['geometry'].name} {100 * result['written']['above']:.2f}% above, "
-                          f"{100 * result['written']['below']:.2f}% below" for result in missed)
+                          f"{100 * result['written']['below']:.2f}% below"
+                          + "".join(f", {fault}" for fault in result.get("shape_faults", [])) for result in missed)
         rows[key] = (f"{len(missed)} geometries miss a held-out bound and are left out of the model file: {names} "
                      f"(afring extract at {run['corner']}, commit {run['commit']})")
     return rows
@@ -181,6 +201,8 @@ def cmd_extract(args):
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
            "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
     values = figures(results)
+    if args.listed:
+        values |= listed_figures(results, args.listed)
     studies = eq9_study(results)
     model_files(results, Path(args.out) / args.corner, args.corner, args.temp, run)
     summary(results, Path(args.out) / args.corner / "extraction.json", run)
@@ -235,6 +257,7 @@ def main(argv=None):
     run.add_argument("--out", default="build/models", help="model files go to OUT/CORNER/DEVICE.json")
     run.add_argument("--report", help="write the markdown report here")
     run.add_argument("--pending", help="rewrite the left-out rows of this pending list")
+    run.add_argument("--listed", help="print whether the left-out geometries are exactly those that this pending list names")
 
     devices = commands.add_parser("devices", help="write the devices netlist from the geometry table")
     devices.add_argument("--output", default=DEVICES_NETLIST)
@@ -254,7 +277,7 @@ def main(argv=None):
         if args.command == "pending":
             return pending.main(args.rest)
         return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot}[args.command](args)
-    except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError) as problem:
+    except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)
         return 1
 

@@ -15,9 +15,15 @@ GATE_FLOOR = -0.3
 # One lattice pitch below the gate's floor, so that every held-out point lies between fit points
 FIT_FLOOR = GATE_FLOOR - LATTICE
 BOUNDS = {"above": 0.05, "below": 0.20}
+
+# Grid of the shape check, past the 1.32 V supplies that the cell benches use
+SHAPE_STOP, SHAPE_STEP = 1.4, 0.005
 REGIONS = ("linear", "saturation", "bridge", "sub-threshold")
 REFINE_ITERATIONS = 100
 REFINE_EVALUATIONS = 400
+
+# Start of step 5 for a delta that steps 1 to 4 left at or below zero
+DELTA_START = 1e-3
 LMFIT_EVALUATIONS = 2000
 
 
@@ -185,12 +191,20 @@ def refine(start, data, device, form=katto.written):
     names = katto.PARAMETERS
     floor = dict(vt=0.1, theta=0.1, b=0.1, mu0=0.005, delta=0.05, eta=0.2, b0=0.5, b1=0.5)
     scale = np.array([max(abs(start[name]), floor[name]) for name in names])
+    slot = names.index("delta")
+
+    # delta enters as the square of its variable, so that the output conductance cannot turn negative
+    def unpack(x):
+        values = x * scale
+        values[slot] = values[slot] ** 2 / scale[slot]
+        return dict(zip(names, values))
+
     x0 = np.array([start[name] for name in names]) / scale
+    x0[slot] = np.sqrt(max(start["delta"], DELTA_START) / scale[slot])
 
     def errors(x):
-        p = dict(zip(names, x * scale))
         try:
-            p = with_a_sub(p, device)
+            p = with_a_sub(unpack(x), device)
         except ValueError:
             return np.full(current.size, 1e3)
         model = form(p, device, vg, vd)
@@ -213,7 +227,7 @@ def refine(start, data, device, form=katto.written):
     result = optimize.minimize(lambda z: z[-1], z0, method="SLSQP", constraints=constraints,
                                options={"maxiter": REFINE_ITERATIONS, "ftol": 1e-9})
     best = result.x[:-1] if np.abs(errors(result.x[:-1])).max() < worst_start else x
-    return with_a_sub(dict(zip(names, best * scale)), device), float(np.abs(errors(best)).max())
+    return with_a_sub(unpack(best), device), float(np.abs(errors(best)).max())
 
 
 def classify(vgt, vd, p, beta):
@@ -242,6 +256,22 @@ def worst(errors, vgt):
     if not above.any() or not below.any():
         raise ExtractError("a region of the gate has no held-out point")
     return float(np.abs(errors[above]).max()), float(np.abs(errors[below]).max())
+
+
+def shape_faults(p, device, form="written", stop=SHAPE_STOP, step=SHAPE_STEP):
+    """Places where the current falls as VG or VD rises, on a grid finer than the sweep and a little beyond it."""
+    grid = np.arange(0, stop + step / 2, step)
+    vg, vd = np.meshgrid(grid, grid)
+    current = katto.FORMS[form](p, device, vg, vd)
+    if not np.all(np.isfinite(current)):
+        return ["a current is not finite"]
+    faults = []
+    tolerance = 1e-12 * np.abs(current).max()
+    if (np.diff(current[1:], axis=1) <= 0).any():
+        faults.append("the current does not rise with VG")
+    if (np.diff(current, axis=0) < -tolerance).any():
+        faults.append("the current falls as VD rises")
+    return faults
 
 
 def passes(above, below):

@@ -26,6 +26,9 @@ CHANNEL_SMOOTHING = 2.5
 # conductance delta/VGe grows too steeply as VGe falls towards threshold.
 SATURATION_FLOOR = 1.0
 
+# Drain voltage below which the bridge ratio is held, far under the 20 mV of the lowest swept VD
+RATIO_VD = 1e-6
+
 PARAMETERS = ("vt", "theta", "b", "mu0", "delta", "eta", "b0", "b1")
 
 
@@ -172,7 +175,12 @@ def written_above(ai, p, beta, vgt, vd):
 def written(p, device, vg, vd):
     """Drain current of the written form: Eq. 14 below threshold, a ratio bridge, and the written above-threshold current."""
     ai, beta = device.ai(p["mu0"]), device.beta
-    vgt = np.asarray(vg, float) - p["vt"]
+    vg, vd = np.broadcast_arrays(np.asarray(vg, float), np.asarray(vd, float))
+
+    # exchange source and drain for a negative VD, so the current is odd in VD
+    reverse = vd < 0
+    vgt = np.where(reverse, vg - vd, vg) - p["vt"]
+    vd = np.abs(vd)
 
     def above(x, y):
         return written_above(ai, p, beta, x, y)
@@ -180,16 +188,18 @@ def written(p, device, vg, vd):
     def below(x, y):
         return eq14(ai, p["a_sub"], p["eta"], p["b0"], p["b1"], beta, x, y)
 
+    # take the bridge ratio at no less than RATIO_VD, where both currents still carry their VD -> 0 limit
     edge = 2 / beta
-    vgt, vd = np.broadcast_arrays(vgt, np.asarray(vd, float))
+    near = np.maximum(vd, RATIO_VD)
     with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        ratio = np.log(below(np.full_like(vgt, -edge), vd) / above(np.full_like(vgt, -edge), vd))
+        ratio = np.log(below(np.full_like(vgt, -edge), near) / above(np.full_like(vgt, -edge), near))
         share = np.clip((vgt + edge) / (2 * edge), 0, 1)
 
         # fade the correction with a smoothstep so that ln I meets the above-threshold current with a continuous slope
         share = share * share * (3 - 2 * share)
         current = above(vgt, vd) * np.exp((1 - share) * ratio)
-        return np.where(beta * vgt < -2, below(vgt, vd), current)
+        current = np.where(beta * vgt < -2, below(vgt, vd), current)
+    return np.where(reverse, -current, current)
 
 
 FORMS = {"reference": reference, "written": written}

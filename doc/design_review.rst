@@ -1,14 +1,19 @@
 Design review findings
 ======================
 
-This table keeps every finding of the design review of the plan (R1 to R8)
-and the four cases of a second review of the plan (S1 to S4). Each row names
-the test or run that covers the finding, or the release that will build it.
+This table keeps every finding of the design review of the plan (R1 to R8),
+the four cases of a second review of the plan (S1 to S4), and the findings of
+a review of the changes that Release 1 made to the plan (T1 to T11). That last
+review covered the additions to the written form, the fit floor, the fixed
+gate threshold, the step 5 sequence, Cox, the narrowed pending list and the
+PMOS sign row, and each of its cases was measured on the extraction at tt.
+Each row names the test or run that covers the finding, or the release that
+will build it.
 The keys in the Status column are rows of ``signoff/pending``.
 
 The project's own extraction confirms R1. As measured by ``afring extract`` at
 tt (the run in ``reports/extract-tt.md``), the reference form's worst held-out
-error above threshold is 53% to 61% on every swept geometry, so the paper's
+error above threshold is 54% to 62% on every swept geometry, so the paper's
 form on its own misses the 5% bound by more than a factor of ten.
 
 Note that the 3 ps setup and hold bound is never widened in this project.
@@ -178,3 +183,116 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - Release 2
      - Not built. The rule stands in the ``r2:setup-hold`` row and in this
        table.
+   * - T1
+     - The written form was NaN at VD = 0 for VGt >= -2/beta, because the
+       bridge ratio became ln(0/0), and NaN or divergent at VD < 0
+       (5.8e11 A at VG = 0.2 V, VD = -1.2 V). A settled static cell holds
+       its conducting transistors at VDS = 0.
+     - high
+     - The bridge ratio is taken at no less than 1 uV of VD, and a negative
+       VD exchanges source and drain, so the current is zero at VD = 0 and
+       odd in VD.
+     - ``tests/test_shape.py``: zero current and a finite I/VD at VD = 0,
+       and odd symmetry on a 27 by 27 grid
+     - Fixed
+   * - T2
+     - d ln I / dVG steps at the lower bridge edge, because the smoothstep
+       gives a continuous slope only at the upper edge. On
+       ``lv_nmos_w0p74_l0p13`` at VD = 1.2 V, gm falls from 7.73e-5 S to
+       5.12e-5 S across the edge (34%).
+     - medium
+     - A Hermite fade that starts at the Eq. 14 slope removes the step and
+       adds no parameter, but it raised the worst weighted fit error on
+       three of the four geometries tried, so it must first pass the change
+       table.
+     - ``tests/test_shape.py::test_slope_continuous_at_lower_bridge_edge``,
+       a strict expected failure
+     - Open. ``miss:bridge-gm-step``
+   * - T3
+     - Step 5 wrote negative delta on eight long PMOS geometries, so the
+       current fell with VD (gds/I down to -0.082 /V). theta and b also
+       turned negative on a few short devices, which the plan expected.
+     - medium
+     - delta enters step 5 as the square of its variable, and a set whose
+       current falls with VD or fails to rise with VG on a 5 mV grid up to
+       1.4 V is not written.
+     - ``tests/test_shape.py``: the shape check refuses delta = -0.002 and
+       step 5 returns delta >= 0 from a negative start
+     - Fixed
+   * - T4
+     - XN8 of ``sg13g2_dfrbp_1`` at doubled length needs
+       ``lv_nmos_w0p74_l0p26``, which is left out at 5.26% above
+       threshold, so the planted master-latch fault would stop the
+       substitution, which is no catch.
+     - high
+     - Use XP8 (``lv_pmos_w1_l0p26``, written) once its setup shift is
+       measured at the fast-slew point, unless 0.74/0.26 passes first.
+     - Release 2, ``[[fault]]`` master-latch entry
+     - Not built. ``fault:master-latch`` states the rule
+   * - T5
+     - The held-out misses above threshold are bulges between lattice
+       points just above VT. Every one of the nine geometries that miss
+       5% misses at an off-lattice VG with VGt from +0.001 to +0.026 V (for
+       example fit points at 2.57% and 2.79% around a held-out 5.29% on
+       ``lv_pmos_w1_l0p18``). Step 5 is converged there.
+     - medium
+     - Constrain ln I between fit points with information from fit points
+       only (for example mid-lattice targets from a spline of the fit
+       points of each VD row), or change the plan's lattice near VT.
+     - The left-out rows with their measured errors
+     - Open. ``extract:spec:lv_nmos_left_out``,
+       ``extract:spec:lv_pmos_left_out``
+   * - T6
+     - The left-out rows covered any count of left-out geometries, so a
+       change that left out many more would still sign off as OPEN.
+     - medium
+     - The bench prints ``lv_nmos_left_out_listed`` and
+       ``lv_pmos_left_out_listed``, 1 only when the left-out geometries are
+       exactly those that the committed rows name, and two spec rows of
+       ``signoff/extract.toml`` require 1. CI never rewrites the rows.
+     - ``tests/test_listed.py`` and the spec rows in every CI run
+     - Fixed
+   * - T7
+     - The sign row checks only the step 1 VT. The refined VT that Release 2
+       plays back was stored as a magnitude.
+     - low
+     - The model file also holds ``signed_refined_vt``. The Verilog-A
+       agreement test of Release 2 covers the type sign.
+     - Release 2
+     - Open, with ``r2:verilog-a``
+   * - T8
+     - Held-out points at 1.325 V lie 25 mV beyond the last fit point, so
+       they are not between fit points, and 40 of 77 geometries have their
+       worst above-threshold point on that edge.
+     - low
+     - The user guide says so. The sweep grid is the specification's.
+     - ``doc/guide.rst``
+     - Stated
+   * - T9
+     - The Eq. 9 study does not resolve R (for example -6.0 +/- 5.7 ohm on
+       NMOS W = 0.74 um). The length dependence went into mu0 (0.70 times
+       at L = 0.13 um against 5 um), so vsat is biased.
+     - low
+     - Report the lines as measured and say that R is not resolved.
+     - ``reports/extract-tt.md`` and the user guide
+     - Stated
+   * - T10
+     - The off current at VG = 0, VD = 1.2 V is off by +76% to +92% on
+       short NMOS and -64% on long PMOS. It lies below the gate's floor, but
+       Release 2 reports leakage from it.
+     - low
+     - A leakage term or a floor of the fit domain that reaches VG = 0,
+       chosen on fit points, before Release 2 writes leakage.
+     - ``tests/test_review_cases.py::test_off_current``, a strict expected
+       failure
+     - Open. ``miss:off-current``
+   * - T11
+     - The saturation floor lowered the worst fit error over all geometries
+       by only 1e-4 and was argued from the worst at L = 0.13 um, and a
+       commit message named the written count, which is a gate result.
+     - low
+     - The change table prints both measures for every step. Held-out
+       points never enter a fit, and the selection rule stays the worst
+       weighted fit error.
+     - ``doc/change_table.py``
+     - Stated

@@ -47,32 +47,55 @@ def test_gate_threshold_is_step_one():
     assert result["written"]["above"] < 0.005 and result["written"]["below"] < 0.02
 
 
-@pytest.mark.xfail(strict=True, reason="miss:body-bias: a VT shift from the NA solved from eta overshoots the PSP body effect about threefold")
-def test_body_bias_from_na(tmp_path):
-    """Second design review, case 1: the suggested VT shift from NA and VSB, against PSP at VSB = 0.1 V."""
-    import numpy as np
-
+@pytest.fixture(scope="module")
+def inverter_nmos(tmp_path_factory):
+    """sg13_lv_nmos 0.74/0.13 um swept and extracted at tt: (sweep, device, refined set, Cox)."""
     from afring import extract, katto, runner, sweep
 
+    folder = tmp_path_factory.mktemp("inverter_nmos")
     kit = kits.Kit()
     geometry = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
     include = f'.include "{Path("signoff/devices.spice").resolve()}"'
     cox_device = sweep.Geometry("sg13_lv_nmos", 5.0, 5.0)
-    jobs = [sweep.dc_job(geometry, kit.header("tt", 25), include, tmp_path),
-            sweep.cv_job(cox_device, kit.header("tt", 25), include, tmp_path)]
+    jobs = [sweep.dc_job(geometry, kit.header("tt", 25), include, folder),
+            sweep.cv_job(cox_device, kit.header("tt", 25), include, folder)]
     plots = runner.run_all(kit, jobs, 2)
     measured = sweep.read_dc(geometry, plots[0], jobs[0][0])
     cox = sweep.read_cv(cox_device, plots[1], jobs[1][0])
-    beta = katto.thermal_beta(25)
-    device = katto.Device(0.74e-6, 0.13e-6, cox, beta)
-    p = extract.extract(measured, device)["refined"]
+    device = katto.Device(0.74e-6, 0.13e-6, cox, katto.thermal_beta(25))
+    return measured, device, extract.extract(measured, device)["refined"], cox
+
+
+@pytest.mark.xfail(strict=True, reason="miss:body-bias: a VT shift from the NA solved from eta overshoots the PSP body effect about threefold")
+def test_body_bias_from_na(inverter_nmos):
+    """Second design review, case 1: the suggested VT shift from NA and VSB, against PSP at VSB = 0.1 V."""
+    import numpy as np
+
+    from afring import katto
+
+    _, device, p, cox = inverter_nmos
 
     # VT shift of the body factor that NA gives
     gamma = np.sqrt(2 * katto.Q * katto.EPS_SI * p["na"]) / cox
-    surface = 2 * katto.fermi_potential(p["na"]) / beta
+    surface = 2 * katto.fermi_potential(p["na"]) / device.beta
     shift = gamma * (np.sqrt(surface + 0.1) - np.sqrt(surface))
     shifted = dict(p, vt=p["vt"] + shift)
     predicted = katto.written(shifted, device, 0.66, 0.6) / katto.written(p, device, 0.66, 0.6) - 1
     print(f"NA {p['na'] * 1e-6:.3g} cm-3, gamma {gamma:.3f} V^0.5, VT shift {1000 * shift:.1f} mV, "
           f"predicted change {100 * predicted:.1f}% against PSP -10.5%")
     assert abs(predicted - (-0.105)) < 0.02
+
+
+@pytest.mark.xfail(strict=True, reason="miss:off-current: the written form misses the PSP off current at VG = 0 by more than a factor 1.35")
+def test_off_current(inverter_nmos):
+    """Off current at VG = 0, VD = 1.2 V lies below the gate's floor, but Release 2 reports leakage from it."""
+    import numpy as np
+
+    from afring import katto
+
+    measured, device, p, _ = inverter_nmos
+    row = int(np.argmin(np.abs(measured.vd - 1.2)))
+    psp = measured.current[row, 0]
+    model = float(katto.written(p, device, 0.0, 1.2))
+    print(f"off current at VD = 1.2 V: PSP {psp:.3e} A, written form {model:.3e} A, ratio {model / psp:.2f}")
+    assert 1 / 1.35 <= model / psp <= 1.35

@@ -1,6 +1,6 @@
 # Drain-current extraction at tt
 
-Written by `afring extract` (`afring extract --corner tt --workers 6 --report reports/extract-tt.md --pending signoff/pending`) at commit d79ab38 on 2026-12-19, with 6 workers in 20 s. Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
+Written by `afring extract` (`afring extract --corner tt --workers 6 --report reports/extract-tt.md --pending signoff/pending`) at commit c02fccb+changes on 2026-12-19, with 6 workers in 38 s. Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
 
 ## Geometries
 
@@ -46,43 +46,43 @@ Written by `afring extract` (`afring extract --corner tt --workers 6 --report re
 | lv_pmos_w0p42_l0p26 | -0.429 | 59.2 | 37.7 | 2.71 | 10.18 | 1920 | yes |
 | lv_pmos_w0p42_l0p5 | -0.393 | 52.9 | 27.1 | 2.91 | 12.24 | 2000 | yes |
 | lv_pmos_w0p42_l1 | -0.374 | 57.1 | 22.0 | 5.10 | 12.14 | 2053 | no |
-| lv_pmos_w0p42_l2 | -0.365 | 53.6 | 31.5 | 4.92 | 15.36 | 2053 | yes |
-| lv_pmos_w0p42_l5 | -0.360 | 55.1 | 36.2 | 4.81 | 18.31 | 2053 | yes |
+| lv_pmos_w0p42_l2 | -0.365 | 53.6 | 31.5 | 4.06 | 15.58 | 2053 | yes |
+| lv_pmos_w0p42_l5 | -0.360 | 55.1 | 36.2 | 4.61 | 18.36 | 2053 | yes |
 | lv_pmos_w0p64_l0p13 | -0.485 | 55.2 | 31.0 | 2.72 | 12.96 | 1840 | yes |
 | lv_pmos_w0p64_l0p18 | -0.454 | 59.9 | 39.2 | 5.23 | 11.74 | 1893 | no |
 | lv_pmos_w0p64_l0p26 | -0.425 | 60.0 | 32.2 | 3.57 | 11.32 | 1973 | yes |
 | lv_pmos_w0p64_l0p5 | -0.391 | 53.3 | 28.8 | 2.96 | 11.05 | 2000 | yes |
 | lv_pmos_w0p64_l1 | -0.373 | 55.9 | 25.2 | 3.56 | 11.07 | 2053 | yes |
-| lv_pmos_w0p64_l2 | -0.364 | 53.6 | 31.7 | 4.86 | 15.06 | 2053 | yes |
-| lv_pmos_w0p64_l5 | -0.360 | 55.1 | 36.8 | 4.47 | 21.28 | 2053 | no |
+| lv_pmos_w0p64_l2 | -0.364 | 53.6 | 31.7 | 4.04 | 15.47 | 2053 | yes |
+| lv_pmos_w0p64_l5 | -0.360 | 55.1 | 36.8 | 4.57 | 21.92 | 2053 | no |
 | lv_pmos_w0p84_l0p13 | -0.480 | 56.2 | 34.5 | 2.75 | 12.64 | 1840 | yes |
 | lv_pmos_w0p84_l0p18 | -0.451 | 60.4 | 42.1 | 5.47 | 11.60 | 1893 | no |
 | lv_pmos_w0p84_l0p26 | -0.423 | 58.9 | 28.6 | 3.22 | 11.98 | 1973 | yes |
 | lv_pmos_w0p84_l0p5 | -0.390 | 53.4 | 29.3 | 2.91 | 11.01 | 2000 | yes |
 | lv_pmos_w0p84_l1 | -0.373 | 55.8 | 25.2 | 3.54 | 10.36 | 2053 | yes |
-| lv_pmos_w0p84_l2 | -0.365 | 53.5 | 31.4 | 4.90 | 15.04 | 2053 | yes |
-| lv_pmos_w0p84_l5 | -0.361 | 55.0 | 36.6 | 4.48 | 21.51 | 2053 | no |
+| lv_pmos_w0p84_l2 | -0.365 | 53.5 | 31.4 | 4.02 | 15.41 | 2053 | yes |
+| lv_pmos_w0p84_l5 | -0.361 | 55.0 | 36.6 | 4.57 | 21.11 | 2053 | no |
 | lv_pmos_w1_l0p13 | -0.478 | 56.7 | 36.0 | 2.74 | 13.02 | 1840 | yes |
 | lv_pmos_w1_l0p18 | -0.449 | 60.5 | 40.3 | 5.46 | 10.15 | 1920 | no |
 | lv_pmos_w1_l0p26 | -0.422 | 58.1 | 26.9 | 3.05 | 12.28 | 1973 | yes |
 | lv_pmos_w1_l0p5 | -0.390 | 53.4 | 29.5 | 2.89 | 11.00 | 2000 | yes |
 | lv_pmos_w1_l1 | -0.373 | 55.8 | 25.1 | 3.52 | 10.18 | 2053 | yes |
-| lv_pmos_w1_l2 | -0.365 | 53.4 | 31.4 | 4.33 | 15.02 | 2053 | yes |
-| lv_pmos_w1_l5 | -0.361 | 55.0 | 36.4 | 4.48 | 21.66 | 2053 | no |
+| lv_pmos_w1_l2 | -0.365 | 53.4 | 31.4 | 4.02 | 15.38 | 2053 | yes |
+| lv_pmos_w1_l5 | -0.361 | 55.0 | 36.4 | 4.56 | 21.32 | 2053 | no |
 | lv_pmos_w1p12_l0p13 | -0.477 | 56.9 | 36.9 | 2.77 | 13.24 | 1840 | yes |
 | lv_pmos_w1p12_l0p18 | -0.449 | 59.0 | 38.7 | 5.47 | 11.21 | 1920 | no |
 | lv_pmos_w1p12_l0p26 | -0.421 | 57.7 | 26.1 | 2.96 | 12.45 | 1973 | yes |
 | lv_pmos_w1p12_l0p5 | -0.390 | 53.4 | 29.5 | 2.89 | 10.99 | 2000 | yes |
 | lv_pmos_w1p12_l1 | -0.373 | 55.9 | 24.9 | 3.50 | 9.99 | 2053 | yes |
-| lv_pmos_w1p12_l2 | -0.365 | 53.7 | 33.0 | 4.36 | 14.97 | 2053 | yes |
-| lv_pmos_w1p12_l5 | -0.361 | 54.9 | 36.3 | 4.48 | 16.53 | 2053 | yes |
+| lv_pmos_w1p12_l2 | -0.365 | 53.7 | 33.0 | 4.01 | 15.33 | 2053 | yes |
+| lv_pmos_w1p12_l5 | -0.361 | 54.9 | 36.3 | 4.56 | 17.47 | 2053 | yes |
 | lv_pmos_w2p24_ng2_l0p13 | -0.477 | 56.9 | 36.9 | 2.77 | 13.24 | 1840 | yes |
 | lv_pmos_w2p24_ng2_l0p18 | -0.449 | 59.0 | 38.7 | 5.47 | 11.21 | 1920 | no |
 | lv_pmos_w2p24_ng2_l0p26 | -0.421 | 57.7 | 26.1 | 2.96 | 12.45 | 1973 | yes |
 | lv_pmos_w2p24_ng2_l0p5 | -0.390 | 53.4 | 29.5 | 2.89 | 10.99 | 2000 | yes |
 | lv_pmos_w2p24_ng2_l1 | -0.373 | 55.9 | 24.9 | 3.50 | 9.99 | 2053 | yes |
-| lv_pmos_w2p24_ng2_l2 | -0.365 | 53.7 | 32.8 | 4.36 | 14.97 | 2053 | yes |
-| lv_pmos_w2p24_ng2_l5 | -0.361 | 54.9 | 36.2 | 4.48 | 16.54 | 2053 | yes |
+| lv_pmos_w2p24_ng2_l2 | -0.365 | 53.7 | 32.8 | 4.01 | 15.33 | 2053 | yes |
+| lv_pmos_w2p24_ng2_l5 | -0.361 | 54.9 | 36.2 | 4.57 | 17.48 | 2053 | yes |
 
 ## Gate figures
 
@@ -94,8 +94,8 @@ Written by `afring extract` (`afring extract --corner tt --workers 6 --report re
 | lv_nmos_geometries_swept | 35 |
 | lv_nmos_geometries_left_out | 3 |
 | lv_nmos_vt_cc_worst_mv | 74.9 |
-| lv_pmos_above_vt_worst_pct | 4.917 |
-| lv_pmos_below_vt_worst_pct | 18.314 |
+| lv_pmos_above_vt_worst_pct | 4.607 |
+| lv_pmos_below_vt_worst_pct | 18.356 |
 | lv_pmos_held_out_points | 65460 |
 | lv_pmos_geometries_swept | 42 |
 | lv_pmos_geometries_left_out | 9 |
@@ -119,10 +119,10 @@ Point counts by |error| over every swept geometry, written or not.
 | lv_pmos | reference | saturation | 2578 | 2661 | 9784 | 15507 | 5802 | 2261 | 165 |
 | lv_pmos | reference | bridge | 117 | 95 | 618 | 745 | 1231 | 3739 | 335 |
 | lv_pmos | reference | sub-threshold | 4124 | 3660 | 5584 | 2639 | 685 | 81 | 0 |
-| lv_pmos | written | linear | 5292 | 6172 | 9343 | 0 | 0 | 0 | 0 |
-| lv_pmos | written | saturation | 15089 | 12520 | 11149 | 0 | 0 | 0 | 0 |
-| lv_pmos | written | bridge | 1280 | 1373 | 2179 | 1349 | 699 | 0 | 0 |
-| lv_pmos | written | sub-threshold | 1517 | 1524 | 4389 | 7287 | 1984 | 72 | 0 |
+| lv_pmos | written | linear | 5197 | 6130 | 9480 | 0 | 0 | 0 | 0 |
+| lv_pmos | written | saturation | 14968 | 12299 | 11491 | 0 | 0 | 0 | 0 |
+| lv_pmos | written | bridge | 1404 | 1361 | 2029 | 1332 | 754 | 0 | 0 |
+| lv_pmos | written | sub-threshold | 1518 | 1513 | 4347 | 7214 | 2110 | 71 | 0 |
 
 ## Eq. 9 lines
 
