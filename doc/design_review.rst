@@ -13,7 +13,7 @@ The keys in the Status column are rows of ``signoff/pending``.
 
 The project's own extraction confirms R1. As measured by ``afring extract`` at
 tt (the run in ``reports/extract-tt.md``), the reference form's worst held-out
-error above threshold is 54% to 62% on every swept geometry, so the paper's
+error above threshold is 53% to 61% on every swept geometry, so the paper's
 form on its own misses the 5% bound by more than a factor of ten.
 
 Note that the 3 ps setup and hold bound is never widened in this project.
@@ -288,7 +288,7 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - Open. ``miss:off-current``
    * - T11
      - The saturation floor lowered the worst fit error over all geometries
-       by only 1e-4 and was argued from the worst at L = 0.13 um, and a
+       by less than 1e-3 and was argued from the worst at L = 0.13 um, and a
        commit message named the written count, which is a gate result.
      - low
      - The change table prints both measures for every step. Held-out
