@@ -99,29 +99,16 @@ def test_run_spice_error(kit, tmp_path, deck, what):
     assert str(folder) in str(caught.value)
 
 
-def test_run_without_raw(kit, tmp_path):
-    folder = tmp_path / "silent"
-    print(f"deck without write in {folder} must raise")
-    with pytest.raises(runner.RunError, match="no out.raw") as caught:
-        runner.run(kit, folder, DIVIDER.format(write=""), ["out.raw"])
-    print("  ", caught.value)
-    assert str(folder) in str(caught.value)
-
-
-def test_run_ascii_raw(kit, tmp_path):
-    folder = tmp_path / "ascii"
-    print(f"ASCII raw file in {folder} must raise")
-    with pytest.raises(runner.RunError, match="ASCII") as caught:
-        runner.run(kit, folder, DIVIDER.format(write="set filetype=ascii\nwrite out.raw v(out)"), ["out.raw"])
-    print("  ", caught.value)
-    assert str(folder) in str(caught.value)
-
-
-def test_run_error_in_control_block(kit, tmp_path):
-    # ngspice exits with 0 here, so only the log shows the failure
-    folder = tmp_path / "control"
-    print(f"write of an unknown vector in {folder} must raise")
-    with pytest.raises(runner.RunError, match="ngspice reported") as caught:
-        runner.run(kit, folder, DIVIDER.format(write="write out.raw v(nowhere)"), ["out.raw"])
+# ngspice exits with 0 on a failed write in the control block, so only the log shows it
+@pytest.mark.parametrize("name, write, message", [
+    ("silent", "", "no out.raw"),
+    ("ascii", "set filetype=ascii\nwrite out.raw v(out)", "ASCII"),
+    ("control", "write out.raw v(nowhere)", "ngspice reported"),
+])
+def test_run_without_good_raw(kit, tmp_path, name, write, message):
+    folder = tmp_path / name
+    print(f"{name} deck in {folder} must raise")
+    with pytest.raises(runner.RunError, match=message) as caught:
+        runner.run(kit, folder, DIVIDER.format(write=write), ["out.raw"])
     print("  ", caught.value)
     assert str(folder) in str(caught.value)
