@@ -11,7 +11,7 @@ make extract    # installs afring, sweeps the LV devices at tt and prints the he
 make test       # installs afring, runs the unit tests and signs off the extraction
 ```
 
-`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`.
+`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`. After `pip install -e ".[plot]"`, `python3 -m afring plot` draws the model against PSP for every geometry under `build/plots/`.
 
 ## Tools
 
