@@ -202,9 +202,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        5.12e-5 S across the edge (34%).
      - medium
      - A Hermite fade that starts at the Eq. 14 slope removes the step and
-       adds no parameter, but it raised the worst weighted fit error on
-       three of the four geometries tried, so it must first pass the change
-       table.
+       adds no parameter. It was tried and rejected, because it lets the
+       current of the test set of ``tests/test_shape.py`` fall with VG at
+       VD = 5 mV. A fade that is both C1 and monotone is still needed.
      - ``tests/test_shape.py::test_slope_continuous_at_lower_bridge_edge``,
        a strict expected failure
      - Open. ``miss:bridge-gm-step``
@@ -237,8 +237,11 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        ``lv_pmos_w1_l0p18``). Step 5 is converged there.
      - medium
      - Constrain ln I between fit points with information from fit points
-       only (for example mid-lattice targets from a spline of the fit
-       points of each VD row), or change the plan's lattice near VT.
+       only, or change the plan's lattice near VT. Mid-lattice targets from
+       a spline of the fit points of each VD row were tried and rejected:
+       on the written form's own synthetic data they raise the worst
+       weighted fit error from 0.003 to 0.235, and they would make the gate
+       measure the model against a spline.
      - The left-out rows with their measured errors
      - Open. ``extract:spec:lv_nmos_left_out``,
        ``extract:spec:lv_pmos_left_out``

@@ -134,6 +134,13 @@ The candidates below were measured the same way and rejected, because they did n
      - 77
      - 0.937 and 0.959
 
+Two more candidates lowered the worst weighted fit error over the 77 geometries from 0.917 to 0.912 together, and both were rejected for reasons that need no held-out point:
+
+* Spline targets in step 5. A cubic spline of ln I through the fit points of each lattice row gives targets halfway between fit columns for VGt from -0.1 to +0.15 V, which enter the minimax with the fit points' weights. On synthetic data made by the written form itself, where the exact answer has no error, the targets raise the worst weighted fit error from 0.003 to 0.235 and move the refined VT by 1.6 mV, because the spline misses the form's own bend near threshold. The targets would also make the held-out gate measure the model against a spline of the fit points rather than against PSP alone.
+* A cubic Hermite fade of the bridge ratio that starts at the Eq. 14 slope, which removes the step of d ln I / dVG at the lower bridge edge. With it, the parameter set of ``tests/test_shape.py`` carries less current at VG = 0.495 V than at 0.49 V for VD = 5 mV, so the shape check refuses it.
+
+The slope step at the lower bridge edge therefore stays, and it is listed as ``miss:bridge-gm-step``.
+
 The gate
 --------
 
