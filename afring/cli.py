@@ -131,19 +131,30 @@ def summary(results, path, run):
     path.write_text(json.dumps({"run": run, "geometries": entries}, indent=1) + "\n")
 
 
-LISTED_NAME = re.compile(r"(lv_[np]mos_\S+) [-\d.]+% above")
+LISTED = re.compile(r"(?<![\w])(lv_[np]mos_\S+) ([-\d.]+)% above, ([-\d.]+)% below((?:, [^;()]+)?)")
+
+# Two decimals in the row, so a measured error may differ from it by rounding
+LISTED_TOLERANCE_PCT = 0.006
 
 
 def listed_figures(results, path):
-    """1 for each device whose left-out geometries are exactly those named in its pending row, else 0."""
+    """1 for each device whose left-out geometries, errors and shape faults are exactly those of its pending row, else 0."""
     rows = {row.key: row.reason for row in pending.read(path)}
     values = {}
     for device in sorted({result["geometry"].device for result in results}):
-        left_out = {result["geometry"].name for result in results if result["geometry"].device == device and not result["written_ok"]}
-        named = set(LISTED_NAME.findall(rows.get(f"extract:spec:{device}_left_out", "")))
-        values[f"{device}_left_out_listed"] = int(left_out == named)
-        if left_out != named:
-            progress(f"{device}: left out but not listed {sorted(left_out - named)}, listed but written {sorted(named - left_out)}")
+        listed = {name: (float(above), float(below), faults.removeprefix(", ").strip())
+                  for name, above, below, faults in LISTED.findall(rows.get(f"extract:spec:{device}_left_out", ""))
+                  if name.startswith(device + "_")}
+        measured = {result["geometry"].name: (100 * result["written"]["above"], 100 * result["written"]["below"],
+                                              ", ".join(result.get("shape_faults", [])))
+                    for result in results if result["geometry"].device == device and not result["written_ok"]}
+        stale = sorted(name for name in set(listed) & set(measured)
+                       if abs(listed[name][0] - measured[name][0]) > LISTED_TOLERANCE_PCT
+                       or abs(listed[name][1] - measured[name][1]) > LISTED_TOLERANCE_PCT or listed[name][2] != measured[name][2])
+        values[f"{device}_left_out_listed"] = int(set(listed) == set(measured) and not stale)
+        if values[f"{device}_left_out_listed"] == 0:
+            progress(f"{device}: left out but not listed {sorted(set(measured) - set(listed))}, "
+                     f"listed but written {sorted(set(listed) - set(measured))}, listed with other errors {stale}")
     return values
 
 

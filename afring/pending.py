@@ -15,6 +15,8 @@ ACCURACY_KEYS = (
     "extract:spec:lv_pmos_below_vt",
     "extract:spec:lv_nmos_held_out_points",
     "extract:spec:lv_pmos_held_out_points",
+    "extract:spec:lv_nmos_left_out_listed",
+    "extract:spec:lv_pmos_left_out_listed",
     "extract:arcs",
     "extract:reference",
     "sample_psp:arcs",

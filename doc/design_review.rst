@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 This table keeps every finding of the design review of the plan (R1 to R8),
-the four cases of a second review of the plan (S1 to S4), and the findings of
-a review of the changes that Release 1 made to the plan (T1 to T11). That last
+the four cases of a second review of the plan (S1 to S4), the findings of
+a review of the changes that Release 1 made to the plan (T1 to T11), and those
+of a further review of the fixes for T1, T3 and T6 (U1 to U6). That last
 review covered the additions to the written form, the fit floor, the fixed
 gate threshold, the step 5 sequence, Cox, the narrowed pending list and the
 PMOS sign row, and each of its cases was measured on the extraction at tt.
@@ -298,4 +299,58 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        points never enter a fit, and the selection rule stays the worst
        weighted fit error.
      - ``doc/change_table.py``
+     - Stated
+   * - U1
+     - A pending row such as ``extract:spec:lv_*_left_out_listed`` could
+       waive the T6 guard: signoff then reported OPEN and ``afring pending``
+       passed.
+     - medium
+     - Both ``*_left_out_listed`` keys are accuracy keys, so CI refuses a
+       row that covers them.
+     - ``tests/test_pending.py::test_listed_guard_cannot_be_waived``
+     - Fixed
+   * - U2
+     - The guard compared names only, so a left-out geometry whose error
+       grew from 6.85% to 30% kept the figure at 1.
+     - medium
+     - The guard also compares both errors (within the rounding of the
+       row) and the shape faults of every left-out geometry.
+     - ``tests/test_listed.py::test_errors_must_match_the_row``
+     - Fixed
+   * - U3
+     - The row writer and the guard's reader were never tested together,
+       and the reader accepted ``xlv_nmos_...`` and names of the other
+       device.
+     - low
+     - The name is anchored and must belong to the row's device. A test
+       writes rows with ``left_out_rows`` and reads them back.
+     - ``tests/test_listed.py``
+     - Fixed
+   * - U4
+     - The exchange of source and drain at negative VD moves the bulk with
+       the source, while in the sweeps and the cells the bulk stays on the
+       original rail. On ``sg13_lv_nmos`` 0.74/0.13 um at VG = 0.6 V the
+       written form is 6.7% under PSP at VD = -0.1 V.
+     - medium
+     - Keep the exchange. The body-bias term of S1 must take VSB from the
+       exchanged source and cover forward bias down to about -0.3 V.
+     - ``tests/test_review_cases.py::test_reverse_drain_voltage``, a strict
+       expected failure
+     - Open. ``miss:body-bias``
+   * - U5
+     - The test of the squared delta asserted only delta >= 0, which the
+       square guarantees, so it could not fail.
+     - low
+     - The test now recovers a true delta of 0.01 from starts of 0 and
+       -0.02.
+     - ``tests/test_shape.py::test_refinement_recovers_delta_from_below_zero``
+     - Fixed
+   * - U6
+     - The exchange gives a continuous current and gds at VD = 0, but the
+       second derivative flips sign there (-4.66e-3 to +4.66e-3 S/V at
+       VG = 1.2 V), which a Gummel symmetry test would show.
+     - low
+     - The user guide states it. DC and Newton convergence need only
+       continuous first derivatives.
+     - ``doc/guide.rst``
      - Stated

@@ -2,14 +2,15 @@ import pytest
 
 from afring import cli, pending, sweep
 
+RUN = {"corner": "tt", "commit": "abc1234"}
 
-def results_with(left_out):
+
+def results_with(left_out, above=0.0526, below=0.144):
     items = []
-    for name in ("lv_nmos_w0p74_l0p13", "lv_nmos_w0p74_l0p26", "lv_pmos_w1p12_l0p13"):
-        width, length = (0.74, 0.13) if "0p74" in name else (1.12, 0.13)
-        length = 0.26 if "l0p26" in name else length
-        model = "sg13_lv_nmos" if "nmos" in name else "sg13_lv_pmos"
-        items.append({"geometry": sweep.Geometry(model, width, length), "written_ok": name not in left_out})
+    for model, width, length in (("sg13_lv_nmos", 0.74, 0.13), ("sg13_lv_nmos", 0.74, 0.26), ("sg13_lv_pmos", 1.12, 0.13)):
+        geometry = sweep.Geometry(model, width, length)
+        items.append({"geometry": geometry, "written_ok": geometry.name not in left_out,
+                      "written": {"above": above, "below": below}, "shape_faults": []})
     return items
 
 
@@ -19,21 +20,54 @@ def pending_file(tmp_path, rows):
     return path
 
 
+NMOS_ROW = {"extract:spec:lv_nmos_left_out": "1 geometries miss: lv_nmos_w0p74_l0p26 5.26% above, 14.40% below (afring extract at tt)"}
+
+
 def test_listed_exactly(tmp_path):
-    path = pending_file(tmp_path, {"extract:spec:lv_nmos_left_out": "1 geometries miss: lv_nmos_w0p74_l0p26 5.26% above, 14.40% below"})
-    values = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}), path)
+    values = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}), pending_file(tmp_path, NMOS_ROW))
     print(values)
     assert values == {"lv_nmos_left_out_listed": 1, "lv_pmos_left_out_listed": 1}
 
 
 def test_unlisted_or_stale_names_fail(tmp_path):
     """One more geometry left out than listed, and one listed that is written, each give 0."""
-    path = pending_file(tmp_path, {"extract:spec:lv_nmos_left_out": "1 geometries miss: lv_nmos_w0p74_l0p26 5.26% above, 14.40% below"})
+    path = pending_file(tmp_path, NMOS_ROW)
     more = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26", "lv_nmos_w0p74_l0p13"}), path)
     fewer = cli.listed_figures(results_with(set()), path)
     print(more, fewer)
     assert more["lv_nmos_left_out_listed"] == 0 and fewer["lv_nmos_left_out_listed"] == 0
     assert more["lv_pmos_left_out_listed"] == 1 == fewer["lv_pmos_left_out_listed"]
+
+
+@pytest.mark.parametrize("above, below, expected", [(0.0526, 0.144, 1), (0.05265, 0.14395, 1), (0.0540, 0.144, 0),
+                                                    (0.0510, 0.144, 0), (0.0526, 0.150, 0)])
+def test_errors_must_match_the_row(tmp_path, above, below, expected):
+    """A left-out geometry whose measured errors moved past the row's rounding gives 0, in either direction."""
+    values = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}, above, below), pending_file(tmp_path, NMOS_ROW))
+    print(above, below, values)
+    assert values["lv_nmos_left_out_listed"] == expected
+
+
+def test_names_are_anchored_and_per_device(tmp_path):
+    """A name glued to another word, or a PMOS name in the NMOS row, does not count as listed."""
+    glued = {"extract:spec:lv_nmos_left_out": "1 geometries miss: xlv_nmos_w0p74_l0p26 5.26% above, 14.40% below"}
+    crossed = {"extract:spec:lv_pmos_left_out": "1 geometries miss: lv_nmos_w0p74_l0p26 5.26% above, 14.40% below"}
+    results = results_with({"lv_nmos_w0p74_l0p26"})
+    assert cli.listed_figures(results, pending_file(tmp_path, glued))["lv_nmos_left_out_listed"] == 0
+    assert cli.listed_figures(results, pending_file(tmp_path, crossed))["lv_nmos_left_out_listed"] == 0
+
+
+def test_round_trip_through_the_row_writer(tmp_path):
+    """Rows written by left_out_rows read back as exactly listed, shape faults included."""
+    results = results_with({"lv_nmos_w0p74_l0p26", "lv_pmos_w1p12_l0p13"}, 0.06851, 0.17384)
+    results[2]["shape_faults"] = ["the current falls as VD rises"]
+    path = tmp_path / "pending"
+    for key, reason in cli.left_out_rows(results, RUN).items():
+        pending.set_row(path, key, reason)
+    print(path.read_text())
+    assert cli.listed_figures(results, path) == {"lv_nmos_left_out_listed": 1, "lv_pmos_left_out_listed": 1}
+    results[2]["shape_faults"] = []
+    assert cli.listed_figures(results, path)["lv_pmos_left_out_listed"] == 0
 
 
 def test_missing_list_fails(tmp_path):

@@ -108,3 +108,12 @@ def test_main_bad_file(tmp_path, capsys):
     print("main on a missing file")
     assert pending.main(["--file", str(tmp_path / "absent")]) == 1
     assert "absent" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key", ["extract:spec:lv_nmos_left_out_listed", "extract:spec:lv_*_left_out_listed",
+                                 "extract:spec:*_listed", "extract:spec:lv_*_left_out*"])
+def test_listed_guard_cannot_be_waived(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(f"{key}  waived for a short while\n")
+    print("row", key)
+    assert pending.main(["--file", str(path)]) == 1

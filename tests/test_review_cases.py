@@ -99,3 +99,20 @@ def test_off_current(inverter_nmos):
     model = float(katto.written(p, device, 0.0, 1.2))
     print(f"off current at VD = 1.2 V: PSP {psp:.3e} A, written form {model:.3e} A, ratio {model / psp:.2f}")
     assert 1 / 1.35 <= model / psp <= 1.35
+
+
+@pytest.mark.xfail(strict=True, reason="miss:body-bias: a negative VD exchanges source and drain, so the written form moves the bulk with the source, and PSP does not")
+def test_reverse_drain_voltage(inverter_nmos, tmp_path):
+    """At VD = -0.1 V the bulk stays on the original source, so the exchanged source sees 0.1 V of forward body bias."""
+    from afring import katto
+
+    _, device, p, _ = inverter_nmos
+    kit = kits.Kit()
+    shutil.copy("tests/cases/reverse_drain.cir", tmp_path / "deck.cir")
+    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, env=kit.environment(), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    psp = float(re.search(r"drain = (\S+)", done.stdout)[1])
+    model = float(katto.written(p, device, 0.6, -0.1))
+    print(f"VG = 0.6 V, VD = -0.1 V: PSP {psp:.4e} A, written form {model:.4e} A, {100 * (model / psp - 1):+.1f}%")
+    assert abs(model / psp - 1) < 0.05

@@ -38,21 +38,22 @@ def test_shape_check():
     assert extract.shape_faults(dict(SET, mu0=float("nan")), DEVICE) == ["a current is not finite"]
 
 
-def test_refinement_keeps_delta_non_negative():
-    """Step 5 cannot return a negative delta, even from a negative start."""
+@pytest.mark.parametrize("start_delta", [0.0, -0.02])
+def test_refinement_recovers_delta_from_below_zero(start_delta):
+    """delta enters step 5 as a square, yet a true positive delta comes back from a start at or under zero."""
+    from afring import sweep
+
     vg = 0.025 * np.arange(54)
     vd = np.concatenate([[0.02], 0.025 + 0.025 * np.arange(53)])
     grid_vg, grid_vd = np.meshgrid(vg, vd)
-    truth = dict(SET, delta=-0.01)
-    current = np.abs(katto.written(truth, DEVICE, grid_vg, grid_vd)) + 1e-13
-    from afring import sweep
-
+    truth = dict(SET, delta=0.01)
+    current = katto.written(truth, DEVICE, grid_vg, grid_vd) + 1e-13
     measured = sweep.Sweep(sweep.Geometry("sg13_lv_nmos", 0.74, 0.13), vg, vd, current, "synthetic")
     four = extract.four_steps(measured, DEVICE)
     data = extract.points(measured, extract.fit_mask(measured), four["vt"])
-    refined, worst = extract.refine(dict(four, delta=-0.01), data, DEVICE)
-    print(f"refined delta {refined['delta']:.3e}, worst weighted fit error {worst:.3f}")
-    assert refined["delta"] >= 0
+    refined, worst = extract.refine(dict(four, delta=start_delta), data, DEVICE)
+    print(f"start {start_delta}: refined delta {refined['delta']:.5f} against 0.01, worst weighted fit error {worst:.4f}")
+    assert abs(refined["delta"] / 0.01 - 1) < 0.02
 
 
 @pytest.mark.xfail(strict=True, reason="miss:bridge-gm-step: d ln I / dVG steps at the lower bridge edge, VGt = -2/beta")
