@@ -1,6 +1,6 @@
 # Drain-current extraction at tt
 
-Written by `afring extract` (`afring extract --corner tt --workers 6 --report reports/extract-tt.md --pending signoff/pending`) at commit b5e7b77 on 2026-12-19, with 6 workers in 35 s. Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
+Written by `afring extract` (`afring extract --corner tt --workers 6 --report reports/extract-tt.md --pending signoff/pending`) at commit c3e205c on 2026-12-19, with 6 workers in 41 s. Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
 
 ## Geometries
 
