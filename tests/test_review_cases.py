@@ -8,14 +8,19 @@ import pytest
 from afring import kit as kits
 
 
+def printed(deck, name, folder):
+    """Run one deck of tests/cases with the kit and read the value that it prints under name."""
+    kit = kits.Kit()
+    shutil.copy(f"tests/cases/{deck}", folder / "deck.cir")
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=kit.environment(), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return float(re.search(rf"{name} = (\S+)", done.stdout)[1])
+
+
 def test_body_bias_moves_current(tmp_path):
     """Second design review, case 1: 0.1 V of source-bulk bias moves the PSP current well past 5% near threshold."""
-    kit = kits.Kit()
-    shutil.copy("tests/cases/body_bias.cir", tmp_path / "deck.cir")
-    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, env=kit.environment(), capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    change = float(re.search(r"change = (\S+)", done.stdout)[1])
+    change = printed("body_bias.cir", "change", tmp_path)
     print(f"PSP current change at VSB = 0.1 V: {100 * change:.1f}%")
     assert change < -0.05
 
@@ -107,12 +112,7 @@ def test_reverse_drain_voltage(inverter_nmos, tmp_path):
     from afring import katto
 
     _, device, p, _ = inverter_nmos
-    kit = kits.Kit()
-    shutil.copy("tests/cases/reverse_drain.cir", tmp_path / "deck.cir")
-    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, env=kit.environment(), capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    psp = float(re.search(r"drain = (\S+)", done.stdout)[1])
+    psp = printed("reverse_drain.cir", "drain", tmp_path)
     model = float(katto.written(p, device, 0.6, -0.1))
     print(f"VG = 0.6 V, VD = -0.1 V: PSP {psp:.4e} A, written form {model:.4e} A, {100 * (model / psp - 1):+.1f}%")
     assert abs(model / psp - 1) < 0.05
