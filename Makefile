@@ -25,4 +25,5 @@ ci:
 # Benchmark: the whole extraction at tt on two cores
 bench-extract: install
 	/usr/bin/time -f "extraction wall time on two cores: %e s" taskset -c 0,1 $(PYTHON) -m afring extract \
-	    --corner $(CORNER) --workers 2 --runs build/runs/bench-$(CORNER) --out build/bench-models > build/bench-extract.log
+	    --corner $(CORNER) --workers 2 --runs build/runs/bench-$(CORNER) --out build/bench-models > build/bench-extract.log 2>&1
+	tail -n 2 build/bench-extract.log
