@@ -22,7 +22,7 @@ def test_paper_lines():
     bs = 0.190 / lengths_um + 0.062
     lines = eq9_lines(lengths_um * UM, thetas, bs, 0.03, cox, width)
 
-    # hand calculation of R and vsat
+    # work R and vsat out by hand
     # Cox = 3.9 * 8.854e-12 / 5.5e-9 = 6.2784e-3 F/m2
     # R = 0.119e-6 / (2 * 6.2784e-3 * 0.03 * 15e-6) = 0.119e-6 / 5.6506e-9 = 21.06 ohm
     # vsat = 1 / (0.190e-6 / 0.03 + 21.06 * 6.2784e-3 * 15e-6) = 1 / (6.333e-6 + 1.983e-6) = 1.202e5 m/s
@@ -51,7 +51,7 @@ def test_hand_inversion():
     bs = 1e-7 / lengths + 0.05
     lines = eq9_lines(lengths, thetas, bs, [0.018, 0.020, 0.022], cox, width)
 
-    # hand inversion
+    # invert by hand
     # mu0 = (0.018 + 0.020 + 0.022) / 3 = 0.02 m2/Vs
     # R = 2e-7 / (2 * 0.01 * 0.02 * 10e-6) = 2e-7 / 4e-9 = 50 ohm
     # vsat = 1 / (1e-7 / 0.02 + 50 * 0.01 * 10e-6) = 1 / (5e-6 + 5e-6) = 1e5 m/s

@@ -111,7 +111,7 @@ def test_eta_and_a_sub_hand():
     cox = katto.EPS_OX / TOX
     beta = katto.thermal_beta(25.0)
 
-    # hand calculation
+    # work it out by hand
     # beta = 1.602176634e-19 / (1.380649e-23 * 298.15) = 38.921744 /V
     # Cox = 3.9 * 8.8541878128e-12 / 5.5e-9 = 6.2784241e-3 F/m2
     # G = beta * 2 q * 11.7 eps0 * NA / Cox^2 = 17.699449
