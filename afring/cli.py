@@ -10,13 +10,10 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from . import extract, katto, kit as kits, lengths, pending, report, runner, sweep
 
 DEVICES_NETLIST = "signoff/devices.spice"
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
-VT_CHECK_MV = 150
 
 
 def progress(message):

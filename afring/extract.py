@@ -12,19 +12,22 @@ LATTICE = 0.05
 VT_LINE = 0.02
 GATE_FLOOR = -0.3
 
-# One lattice pitch below the gate's floor, so that every held-out point lies between fit points
-FIT_FLOOR = GATE_FLOOR - LATTICE
 BOUNDS = {"above": 0.05, "below": 0.20}
+REGIONS = ("linear", "saturation", "bridge", "sub-threshold")
+
+# One lattice pitch below the gate's floor, so that the held-out points at that floor lie between fit points
+FIT_FLOOR = GATE_FLOOR - LATTICE
 
 # Grid of the shape check, past the 1.32 V supplies that the cell benches use
 SHAPE_STOP, SHAPE_STEP = 1.4, 0.005
-REGIONS = ("linear", "saturation", "bridge", "sub-threshold")
+
+# Step 5 and lmfit limits, by count
 REFINE_ITERATIONS = 100
 REFINE_EVALUATIONS = 400
+LMFIT_EVALUATIONS = 2000
 
 # Start of step 5 for a delta that steps 1 to 4 left at or below zero
 DELTA_START = 1e-3
-LMFIT_EVALUATIONS = 2000
 
 
 class ExtractError(ValueError):
@@ -278,12 +281,12 @@ def passes(above, below):
     return above <= BOUNDS["above"] and below <= BOUNDS["below"]
 
 
-def extract(sweep, device, form=katto.written):
+def extract(sweep, device):
     """Both parameter sets of one geometry, with their held-out errors."""
     four = four_steps(sweep, device)
     vt = four["vt"]
     data = points(sweep, fit_mask(sweep), vt)
-    refined, fit_worst = refine(four, data, device, form)
+    refined, fit_worst = refine(four, data, device)
     result = dict(four_step=four, refined=refined, fit_worst_weighted=fit_worst, gate_vt=vt)
     for name, p in (("reference", four), ("written", refined)):
         held = held_out_errors(sweep, device, p, name, vt)

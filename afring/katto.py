@@ -115,7 +115,7 @@ def _above_reference(ai, p, vgt, vd):
     return np.where(vd < vdsat, eq8(ai, p["theta"], p["b"], vgt, vd), eq11(ai, p["theta"], p["b"], p["delta"], vgt, vd))
 
 
-def _bridged(above, below, beta, vgt, vd, p):
+def _bridged(above, below, beta, vgt, vd):
     """Join the sub-threshold and above-threshold currents by logarithmic averaging over |beta VGt| <= 2."""
     edge = 2 / beta
     vgt, vd = np.broadcast_arrays(np.asarray(vgt, float), np.asarray(vd, float))
@@ -139,7 +139,7 @@ def reference(p, device, vg, vd):
     def below(x, y):
         return eq14(ai, p["a_sub"], p["eta"], p["b0"], p["b1"], beta, x, y)
 
-    return _bridged(above, below, beta, vgt, vd, p)
+    return _bridged(above, below, beta, vgt, vd)
 
 
 # Written form

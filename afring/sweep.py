@@ -176,8 +176,7 @@ def read_dc(geometry, plots, folder):
     vd = np.concatenate([[VD_LIN], vd_out.reshape(rows, columns)[:, 0]])
     current = np.vstack([id_lin, id_out.reshape(rows, columns)])
     grid_vg = np.vstack([vg_lin, vg_out.reshape(rows, columns)])
-    if (np.abs(grid_vg - vg[None, :]).max() > 1e-9 or np.abs(np.diff(vd) - np.r_[VD_START - VD_LIN, [VD_STEP] * (rows - 1)]).max() > 1e-9
-            or vg.min() < -1e-12):
+    if np.abs(grid_vg - vg[None, :]).max() > 1e-9 or np.abs(np.diff(vd) - np.r_[VD_START - VD_LIN, [VD_STEP] * (rows - 1)]).max() > 1e-9:
         raise SweepError(f"{folder}: sweep voltages are not the expected grid in the first quadrant after mirroring")
     if not np.all(np.isfinite(current)) or current[:, -1].min() <= 0:
         raise SweepError(f"{folder}: drain current is not finite or not positive in strong inversion after mirroring")

@@ -103,28 +103,22 @@ def pmos(length, above, below, **fields):
     return result("sg13_lv_pmos", 1.12, length, above, below, **fields)
 
 
+# a left-out geometry with a huge error must not enter the worst or the point count
 @pytest.mark.parametrize("order", [1, -1])
-def test_figures_take_worst_of_written(order):
-    results = [nmos(0.13, 0.01, 0.12, points=30), nmos(0.5, 0.03, 0.05, points=50)][::order]
+@pytest.mark.parametrize("second, above, below, points, left_out", [
+    ((0.5, 0.03, 0.05, 50), 3.0, 12.0, 80, 0),
+    ((1.0, 0.90, 3.0, 70), 1.0, 12.0, 30, 1),
+])
+def test_figures_take_worst_of_written(order, second, above, below, points, left_out):
+    length, worst_above, worst_below, count = second
+    results = [nmos(0.13, 0.01, 0.12, points=30), nmos(length, worst_above, worst_below, points=count)][::order]
     values = cli.figures(results)
     print("figures", values)
-    assert values["lv_nmos_above_vt_worst_pct"] == 3.0
-    assert values["lv_nmos_below_vt_worst_pct"] == 12.0
-    assert values["lv_nmos_held_out_points"] == 80
+    assert values["lv_nmos_above_vt_worst_pct"] == above
+    assert values["lv_nmos_below_vt_worst_pct"] == below
+    assert values["lv_nmos_held_out_points"] == points
     assert values["lv_nmos_geometries_swept"] == 2
-    assert values["lv_nmos_geometries_left_out"] == 0
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_figures_leave_out_failed_geometry(order):
-    results = [nmos(0.13, 0.02, 0.08, points=30), nmos(1.0, 0.90, 3.0, points=70)][::order]
-    values = cli.figures(results)
-    print("figures with one left out", values)
-    assert values["lv_nmos_above_vt_worst_pct"] == 2.0
-    assert values["lv_nmos_below_vt_worst_pct"] == 8.0
-    assert values["lv_nmos_held_out_points"] == 30
-    assert values["lv_nmos_geometries_swept"] == 2
-    assert values["lv_nmos_geometries_left_out"] == 1
+    assert values["lv_nmos_geometries_left_out"] == left_out
 
 
 def test_figures_device_with_nothing_written():
