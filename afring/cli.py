@@ -30,10 +30,10 @@ def commit():
 
 
 def _extract_one(item):
-    measured, cox, beta = item
+    measured, band, cox, beta = item
     geometry = measured.geometry
     device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, cox, beta)
-    result = extract.extract(measured, device)
+    result = extract.extract(measured, device, band)
     result["geometry"] = geometry
     result["cox"] = cox
     result["signed_vt"] = sweep.signed_threshold(geometry, result["four_step"]["vt"])
@@ -42,6 +42,7 @@ def _extract_one(item):
     result["shape_faults"] = extract.shape_faults(result["refined"], device)
     result["written_ok"] = extract.passes(result["written"]["above"], result["written"]["below"]) and not result["shape_faults"]
     result["run_folder"] = measured.run
+    result["band_folder"] = band.run
     return result
 
 
@@ -55,6 +56,8 @@ def figures(results):
             values[f"{device}_above_vt_worst_pct"] = round(100 * max(result["written"]["above"] for result in written), 3)
             values[f"{device}_below_vt_worst_pct"] = round(100 * max(result["written"]["below"] for result in written), 3)
         values[f"{device}_held_out_points"] = sum(result["written"]["points"] for result in written)
+        values[f"{device}_band_held_out_points"] = sum(result["written"]["band_points"] for result in written)
+        values[f"{device}_low_vd_held_out_points"] = sum(result["written"]["low_vd_points"] for result in written)
         values[f"{device}_geometries_swept"] = len(mine)
         values[f"{device}_geometries_left_out"] = len(mine) - len(written)
         values[f"{device}_vt_cc_worst_mv"] = round(1000 * max(abs(result["signed_vt"] - result["cc_vt"]) for result in mine), 1)
@@ -120,7 +123,8 @@ def summary(results, path, run):
     """Every swept geometry, written or not, with its run folder, for plots and later stages."""
     entries = [{"name": result["geometry"].name, "model": result["geometry"].model, "w_um": result["geometry"].width,
                 "l_um": result["geometry"].length, "ng": result["geometry"].fingers, "cox_f_per_m2": float(result["cox"]),
-                "run_folder": str(Path(result["run_folder"]).resolve()), "written": bool(result["written_ok"]),
+                "run_folder": str(Path(result["run_folder"]).resolve()),
+                "band_folder": str(Path(result["band_folder"]).resolve()), "written": bool(result["written_ok"]),
                 "four_step": {key: float(value) for key, value in result["four_step"].items()},
                 "refined": {key: float(value) for key, value in result["refined"].items()},
                 "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"]}
@@ -193,13 +197,21 @@ def cmd_extract(args):
     measured = [sweep.read_dc(geometry, plot, job[0]) for geometry, plot, job in zip(swept, plots, jobs)]
     coxes = {geometry.type: sweep.read_cv(geometry, plot, job[0])
              for geometry, plot, job in zip(cox_devices, plots[len(swept):], jobs[len(swept):])}
+
+    # Run the band around each step 1 threshold
+    thresholds = [extract.step_one(item) for item in measured]
+    jobs = [sweep.band_job(geometry, vt, header, include, runs) for geometry, vt in zip(swept, thresholds)]
+    progress(f"running {len(jobs)} band decks on {args.workers} workers")
+    plots = runner.run_all(kit, jobs, args.workers)
+    bands = [sweep.read_band(geometry, plot, job[0], vt) for geometry, plot, job, vt in zip(swept, plots, jobs, thresholds)]
     simulated = time.time() - started
 
     # Fit every geometry
     beta = katto.thermal_beta(args.temp)
     progress(f"fitting {len(measured)} geometries")
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        results = list(pool.map(_extract_one, [(item, coxes[item.geometry.type], beta) for item in measured]))
+        results = list(pool.map(_extract_one, [(item, band, coxes[item.geometry.type], beta)
+                                                for item, band in zip(measured, bands)]))
     for result in results:
         progress(f"  {result['geometry'].name:24s} written {100 * result['written']['above']:5.2f}% / "
                  f"{100 * result['written']['below']:5.2f}%  {'written' if result['written_ok'] else 'left out'}")

@@ -10,6 +10,14 @@ from . import katto
 
 LATTICE = 0.05
 VT_LINE = 0.02
+
+# band run: fit lattice of the gate inside the band, and the one fit row under the VT line
+BAND_LATTICE = 0.01
+LOW_FIT_VD = 0.01
+
+# coverage of the gate: the band just above threshold, and the drain rows under the VT line
+COVERAGE_BAND = 0.05
+COVERAGE_VD = 0.02
 GATE_FLOOR = -0.3
 
 BOUNDS = {"above": 0.05, "below": 0.20}
@@ -43,6 +51,23 @@ def fit_mask(sweep):
     """Fit points: VG and VD both on the 50 mV lattice, or the 20 mV VT line."""
     vg, vd = np.meshgrid(sweep.vg, sweep.vd)
     return (on_lattice(vg) & on_lattice(vd)) | (np.abs(vd - VT_LINE) < 1e-9)
+
+
+def fit_row(vd):
+    """Drain rows that carry fit points: the 50 mV lattice, the VT line and the 10 mV row."""
+    vd = np.asarray(vd, float)
+    return on_lattice(vd) | (np.abs(vd - VT_LINE) < 1e-9) | (np.abs(vd - LOW_FIT_VD) < 1e-9)
+
+
+def band_fit_masks(band):
+    """Fit points of the band run: every fourth band point of a fit row, and the 10 mV row's lattice points outside the band."""
+    from .sweep import band_start, in_band
+
+    fine_vg, fine_vd = np.meshgrid(band.fine.vg, band.fine.vd)
+    fine = fit_row(fine_vd) & on_lattice(fine_vg - band_start(band.vt), BAND_LATTICE)
+    low_vg, low_vd = np.meshgrid(band.low.vg, band.low.vd)
+    low = (np.abs(low_vd - LOW_FIT_VD) < 1e-9) & on_lattice(low_vg) & ~in_band(low_vg, band.vt)
+    return fine, low
 
 
 def threshold_from_gm(vg, current):
@@ -83,7 +108,33 @@ class Points:
 def points(sweep, mask, vt):
     vg, vd = np.meshgrid(sweep.vg, sweep.vd)
     keep = mask & (vd > 0)
-    return Points(vg[keep], vd[keep], sweep.current[keep], vg[keep] - vt)
+
+    # round VGt to 1 nV, so that the band point at the threshold is exactly 0 and counts above it
+    return Points(vg[keep], vd[keep], sweep.current[keep], np.round(vg[keep] - vt, 9))
+
+
+def joined(parts):
+    return Points(*(np.concatenate([getattr(part, name) for part in parts]) for name in ("vg", "vd", "current", "vgt")))
+
+
+def split(sweep, band, vt):
+    """(fit points, held-out points) of the first run and, where given, the band run."""
+    first = fit_mask(sweep)
+    fit, held = [points(sweep, first, vt)], [points(sweep, ~first, vt)]
+    if band is not None:
+        for grid, mask in zip((band.fine, band.low), band_fit_masks(band)):
+            fit.append(points(grid, mask, vt))
+            held.append(points(grid, ~mask, vt))
+    return joined(fit), joined(held)
+
+
+def coverage(vgt, vd):
+    """(points with 0 <= VGt < 50 mV, points with VD < 20 mV) among points inside the gate's domain."""
+    vgt, vd = np.asarray(vgt, float), np.asarray(vd, float)
+    inside = (vgt >= GATE_FLOOR) & (vd > 0)
+    band = inside & (vgt >= 0) & (vgt < COVERAGE_BAND)
+    low = inside & (vd < COVERAGE_VD - 1e-9)
+    return int(band.sum()), int(low.sum())
 
 
 def step2_linear(data, device, vt):
@@ -170,8 +221,7 @@ def with_a_sub(values, device):
 
 def four_steps(sweep, device):
     mask = fit_mask(sweep)
-    lin_row = int(np.argmin(np.abs(sweep.vd - VT_LINE)))
-    vt = threshold_from_gm(sweep.vg, sweep.current[lin_row])
+    vt = step_one(sweep)
     data = points(sweep, mask, vt)
     ai, theta, b = step2_linear(data, device, vt)
     delta = step3_saturation(data, device, ai, theta, b)
@@ -239,9 +289,8 @@ def classify(vgt, vd, p, beta):
     return np.select([beta * vgt < -2, beta * vgt <= 2, vd < vdsat], ["sub-threshold", "bridge", "linear"], "saturation")
 
 
-def held_out_errors(sweep, device, p, form, vt):
+def held_out_errors(data, device, p, form):
     """Relative errors of one form on the held-out points inside the gate's domain."""
-    data = points(sweep, ~fit_mask(sweep), vt)
     keep = data.vgt >= GATE_FLOOR
     vg, vd, current, vgt = data.vg[keep], data.vd[keep], data.current[keep], data.vgt[keep]
     model = katto.FORMS[form](p, device, vg, vd)
@@ -281,16 +330,26 @@ def passes(above, below):
     return above <= BOUNDS["above"] and below <= BOUNDS["below"]
 
 
-def extract(sweep, device):
-    """Both parameter sets of one geometry, with their held-out errors."""
+def step_one(sweep):
+    """Step 1 threshold of a first run, from its VT line."""
+    return threshold_from_gm(sweep.vg, sweep.current[int(np.argmin(np.abs(sweep.vd - VT_LINE)))])
+
+
+def extract(sweep, device, band=None):
+    """Both parameter sets of one geometry, with their held-out errors over the first run and the band run."""
+    vt = step_one(sweep)
+    if band is not None and abs(band.vt - vt) > 1e-12:
+        raise ExtractError(f"{band.run}: band run was centred on VT {band.vt:.6f} V, but step 1 gives {vt:.6f} V")
     four = four_steps(sweep, device)
-    vt = four["vt"]
-    data = points(sweep, fit_mask(sweep), vt)
-    refined, fit_worst = refine(four, data, device)
-    result = dict(four_step=four, refined=refined, fit_worst_weighted=fit_worst, gate_vt=vt)
+    fit, held_points = split(sweep, band, vt)
+    refined, fit_worst = refine(four, fit, device)
+    result = dict(four_step=four, refined=refined, fit_worst_weighted=fit_worst, gate_vt=vt,
+                  fit_points=int(fit.vg.size))
     for name, p in (("reference", four), ("written", refined)):
-        held = held_out_errors(sweep, device, p, name, vt)
+        held = held_out_errors(held_points, device, p, name)
         above, below = worst(held["error"], held["vgt"])
         held["region"] = classify(held["vgt"], held["vd"], four, device.beta)
-        result[name] = dict(above=above, below=below, points=int(held["error"].size), held=held)
+        band_points, low_vd_points = coverage(held["vgt"], held["vd"])
+        result[name] = dict(above=above, below=below, points=int(held["error"].size), held=held,
+                            band_points=band_points, low_vd_points=low_vd_points)
     return result

@@ -29,6 +29,31 @@ def histograms(results):
     return table
 
 
+def subsets(held):
+    """Masks of the held-out points in the threshold band and at drain voltages under the VT line."""
+    vgt, vd = held["vgt"], held["vd"]
+    return {"band": (vgt >= 0) & (vgt < extract.COVERAGE_BAND), "low VD": vd < extract.COVERAGE_VD - 1e-9}
+
+
+def subset_table(results):
+    """{(device, subset): (counts, written worst above %, written worst below %)} of the written form."""
+    table = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        mine = [result for result in results if result["geometry"].device == device]
+        for name in ("band", "low VD"):
+            errors, worst_above, worst_below = [], 0.0, 0.0
+            for result in mine:
+                held = result["written"]["held"]
+                pick = subsets(held)[name]
+                errors.append(held["error"][pick])
+                if result["written_ok"]:
+                    above, below = pick & (held["vgt"] >= 0), pick & (held["vgt"] < 0)
+                    worst_above = max(worst_above, 100 * np.abs(held["error"][above]).max(initial=0))
+                    worst_below = max(worst_below, 100 * np.abs(held["error"][below]).max(initial=0))
+            table[device, name] = (histogram(np.concatenate(errors)), worst_above, worst_below)
+    return table
+
+
 def histogram_lines(results):
     labels = bin_labels()
     lines = [f"{'device':10s} {'form':9s} {'region':13s} " + " ".join(f"{label:>8s}" for label in labels)]
@@ -42,7 +67,8 @@ def markdown(results, run, figures, lines_eq9=()):
     out = [f"# Drain-current extraction at {run['corner']}", "",
            f"Written by `afring extract` (`{run['command']}`) at commit {run['commit']} on {run['date']}, "
            f"with {run['workers']} workers in {run['seconds']:.0f} s. "
-           "Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. "
+           "Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), "
+           "with VGt taken from the step 1 threshold. "
            f"A geometry is written when its written form stays within {100 * extract.BOUNDS['above']:g}% above threshold "
            f"and {100 * extract.BOUNDS['below']:g}% for {extract.GATE_FLOOR:g} V <= VGt < 0.", "",
            "## Geometries", "",
@@ -60,6 +86,14 @@ def markdown(results, run, figures, lines_eq9=()):
             "| device | form | region | " + " | ".join(labels) + " |", "|---" * (3 + len(labels)) + "|"]
     for (device, form, region), counts in histograms(results).items():
         out.append(f"| {device} | {form} | {region} | " + " | ".join(str(count) for count in counts) + " |")
+    out += ["", "## Threshold band and low drain voltages", "",
+            f"Held-out points of the written form with 0 <= VGt < {1000 * extract.COVERAGE_BAND:g} mV (band) and with "
+            f"VD < {1000 * extract.COVERAGE_VD:g} mV (low VD), counted over every swept geometry; the worst errors are "
+            "over the written geometries. Most of these points come from the band run.", "",
+            "| device | points | written worst above (%) | written worst below (%) | " + " | ".join(labels) + " |",
+            "|---" * (4 + len(labels)) + "|"]
+    for (device, name), (counts, above, below) in subset_table(results).items():
+        out.append(f"| {device} | {name} | {above:.2f} | {below:.2f} | " + " | ".join(str(count) for count in counts) + " |")
     if lines_eq9:
         out += ["", *lines_eq9]
     return "\n".join(out) + "\n"

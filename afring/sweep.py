@@ -16,6 +16,10 @@ TABLE = Path(__file__).resolve().parent / "geometries.toml"
 VG_STOP, VG_STEP = 1.325, 0.025
 VD_LIN = 0.02
 VD_START, VD_STOP, VD_STEP = 0.025, 1.325, 0.025
+
+# band run around the step 1 threshold, and the drain rows under the VT line
+BAND_BELOW, BAND_ABOVE, BAND_STEP = 0.15, 0.10, 0.0025
+LOW_START, LOW_STOP, LOW_STEP = 0.005, 0.015, 0.005
 CV_FREQUENCY = 1e6
 CV_GATE = 1.2
 
@@ -141,6 +145,28 @@ def dc_job(geometry, header, netlist, folder):
     return (Path(folder) / geometry.name, deck, ["lin.raw", "out.raw"])
 
 
+def band_start(vt):
+    """First gate voltage of the band run, in magnitudes."""
+    return float(vt) - BAND_BELOW
+
+
+def in_band(vg, vt):
+    """True where a gate voltage lies inside the band of the threshold vt."""
+    vg = np.asarray(vg, float)
+    return (vg >= band_start(vt) - 1e-9) & (vg <= float(vt) + BAND_ABOVE + 1e-9)
+
+
+def band_job(geometry, vt, header, netlist, folder):
+    """Second DC run of a geometry: the band around its step 1 threshold vt and the rows under 20 mV."""
+    s = geometry.polarity
+    deck = render("dc_band.cir", subckt=geometry.name, header=header, netlist=netlist,
+                  band_start=s * band_start(vt), band_stop=s * (float(vt) + BAND_ABOVE), band_step=s * BAND_STEP,
+                  low_start=s * LOW_START, low_stop=s * LOW_STOP, low_step=s * LOW_STEP, vd_lin=s * VD_LIN,
+                  vd_start=s * VD_START, vd_stop=s * VD_STOP, vd_step=s * VD_STEP,
+                  vg_stop=s * VG_STOP, vg_step=s * VG_STEP)
+    return (Path(folder) / f"{geometry.name}-band", deck, ["band_low.raw", "band.raw", "low.raw"])
+
+
 def cv_job(geometry, header, netlist, folder):
     name = "cox_" + geometry.device
     deck = render("cv.cir", subckt=name, header=header, netlist=netlist,
@@ -181,6 +207,47 @@ def read_dc(geometry, plots, folder):
     if not np.all(np.isfinite(current)) or current[:, -1].min() <= 0:
         raise SweepError(f"{folder}: drain current is not finite or not positive in strong inversion after mirroring")
     return Sweep(geometry, vg, vd, current, str(folder), signed_vg=lin["v(g)"].copy(), signed_lin=-lin["i(vd)"].copy())
+
+
+@dataclasses.dataclass
+class Band:
+    """The band run: fine gate steps around vt at every drain row, and the rows under 20 mV on the first run's gate grid."""
+    geometry: Geometry
+    vt: float
+    fine: Sweep
+    low: Sweep
+    run: str
+
+
+def _grid(geometry, plot, vg, vd, folder, name):
+    """One nested sweep as rows of VD and columns of VG, checked against the voltages that the deck asked for."""
+    gate, drain, current = mirror(geometry, plot["v(g)"], plot["v(d)"], plot["i(vd)"])
+    if gate.size != vg.size * vd.size:
+        raise SweepError(f"{folder}: {name} has {gate.size} points, expected {vg.size * vd.size}")
+    if np.abs(gate.reshape(vd.size, vg.size) - vg[None, :]).max() > 1e-9 or np.abs(drain.reshape(vd.size, vg.size) - vd[:, None]).max() > 1e-9:
+        raise SweepError(f"{folder}: {name} voltages are not the expected grid in the first quadrant after mirroring")
+    current = current.reshape(vd.size, vg.size)
+    if not np.all(np.isfinite(current)) or current.min() <= 0:
+        raise SweepError(f"{folder}: {name} drain current is not finite or not positive after mirroring")
+    return current
+
+
+def read_band(geometry, plots, folder, vt):
+    """The band run of one geometry, read against the threshold vt that its deck was rendered with."""
+    columns = int(round((BAND_BELOW + BAND_ABOVE) / BAND_STEP)) + 1
+    band_vg = band_start(vt) + BAND_STEP * np.arange(columns)
+    low_rows = int(round((LOW_STOP - LOW_START) / LOW_STEP)) + 1
+    low_vd = LOW_START + LOW_STEP * np.arange(low_rows)
+    rows = int(round((VD_STOP - VD_START) / VD_STEP)) + 1
+    upper_vd = VD_START + VD_STEP * np.arange(rows)
+    coarse_vg = VG_STEP * np.arange(int(round(VG_STOP / VG_STEP)) + 1)
+
+    fine_vd = np.concatenate([low_vd, [VD_LIN], upper_vd])
+    fine = np.vstack([_grid(geometry, plots["band_low.raw"][0], band_vg, np.r_[low_vd, VD_LIN], folder, "band_low.raw"),
+                      _grid(geometry, plots["band.raw"][0], band_vg, upper_vd, folder, "band.raw")])
+    low = _grid(geometry, plots["low.raw"][0], coarse_vg, low_vd, folder, "low.raw")
+    return Band(geometry, float(vt), Sweep(geometry, band_vg, fine_vd, fine, str(folder)),
+                Sweep(geometry, coarse_vg, low_vd, low, str(folder)), str(folder))
 
 
 def read_cv(geometry, plots, folder):

@@ -76,11 +76,14 @@ class Form:
 def fit_worst(item):
     entry, steps = item
     geometry = sweep.Geometry(entry["model"], entry["w_um"], entry["l_um"], entry["ng"])
-    folder = Path(entry["run_folder"])
+    folder, band_folder = Path(entry["run_folder"]), Path(entry["band_folder"])
     measured = sweep.read_dc(geometry, {name: raw.read(folder / name) for name in ("lin.raw", "out.raw")}, folder)
+    vt = extract.step_one(measured)
+    band = sweep.read_band(geometry, {name: raw.read(band_folder / name) for name in ("band_low.raw", "band.raw", "low.raw")},
+                           band_folder, vt)
     device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, entry["cox_f_per_m2"], katto.thermal_beta(25))
     four = extract.four_steps(measured, device)
-    data = extract.points(measured, extract.fit_mask(measured), four["vt"])
+    data, _ = extract.split(measured, band, vt)
     values = []
     for _, switches in steps:
         form = Form(**switches)

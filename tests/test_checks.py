@@ -88,7 +88,7 @@ def test_worst_refuses_bad_input(errors, vgt, message):
 def result(model, width, length, above, below, points=40, signed_vt=0.4, cc_vt=0.4):
     return {
         "geometry": sweep.Geometry(model, width, length),
-        "written": {"above": above, "below": below, "points": points},
+        "written": {"above": above, "below": below, "points": points, "band_points": points // 4, "low_vd_points": points // 8},
         "written_ok": extract.passes(above, below),
         "signed_vt": signed_vt,
         "cc_vt": cc_vt,
@@ -105,11 +105,11 @@ def pmos(length, above, below, **fields):
 
 # a left-out geometry with a huge error must not enter the worst or the point count
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("second, above, below, points, left_out", [
-    ((0.5, 0.03, 0.05, 50), 3.0, 12.0, 80, 0),
-    ((1.0, 0.90, 3.0, 70), 1.0, 12.0, 30, 1),
+@pytest.mark.parametrize("second, above, below, points, left_out, band, low", [
+    ((0.5, 0.03, 0.05, 50), 3.0, 12.0, 80, 0, 7 + 12, 3 + 6),
+    ((1.0, 0.90, 3.0, 70), 1.0, 12.0, 30, 1, 7, 3),
 ])
-def test_figures_take_worst_of_written(order, second, above, below, points, left_out):
+def test_figures_take_worst_of_written(order, second, above, below, points, left_out, band, low):
     length, worst_above, worst_below, count = second
     results = [nmos(0.13, 0.01, 0.12, points=30), nmos(length, worst_above, worst_below, points=count)][::order]
     values = cli.figures(results)
@@ -117,6 +117,8 @@ def test_figures_take_worst_of_written(order, second, above, below, points, left
     assert values["lv_nmos_above_vt_worst_pct"] == above
     assert values["lv_nmos_below_vt_worst_pct"] == below
     assert values["lv_nmos_held_out_points"] == points
+    assert values["lv_nmos_band_held_out_points"] == band
+    assert values["lv_nmos_low_vd_held_out_points"] == low
     assert values["lv_nmos_geometries_swept"] == 2
     assert values["lv_nmos_geometries_left_out"] == left_out
 

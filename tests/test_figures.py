@@ -1,7 +1,6 @@
-import math
-
 import numpy as np
 
+import hand
 from afring import extract, katto, sweep
 
 
@@ -24,28 +23,12 @@ def test_written_form_by_hand():
     p = dict(vt=0.3, theta=0.4, b=0.15, mu0=0.03, delta=0.08, eta=1.3, b0=2.0, b1=0.3, a_sub=2.5)
     vg, vd = 1.0, 0.9
 
-    # hand calculation
-    ai = 0.012 * 0.03 * 1e-6 / 0.5e-6
-    scale = katto.CHANNEL_SMOOTHING * 1.3 / beta
-    vgt = vg - 0.3
-
-    def softplus(x):
-        return math.log1p(math.exp(x))
-
-    drive = scale * softplus(vgt / scale)
-    vdsat = 2 * drive / (1 + math.sqrt(1 + 2 * 0.15 * drive / (1 + 0.4 * drive)))
-    m = katto.SMOOTH_VDSAT_EXPONENT
-    vdeff = vd / (1 + (vd / vdsat) ** m) ** (1 / m)
-
-    def integral(x):
-        return scale**2 / 2 * softplus(x / scale) ** 2
-
-    hand = ai * (integral(vgt) - integral(vgt - vdeff)) / (1 + 0.4 * drive + 0.15 * vdeff) * (1 + 0.08 * (vd - vdeff) / (drive + katto.SATURATION_FLOOR / beta))
+    by_hand = hand.written(p, 1e-6, 0.5e-6, 0.012, beta, vg, vd)
     model = float(katto.written(p, device, vg, vd))
     swapped = float(katto.written(dict(p, theta=0.15, b=0.4), device, vg, vd))
-    print(f"written form {model:.6e} A, hand {hand:.6e} A, theta and b swapped {swapped:.6e} A")
-    assert abs(model / hand - 1) < 1e-12
-    assert abs(swapped / hand - 1) > 0.01
+    print(f"written form {model:.6e} A, hand {by_hand:.6e} A, theta and b swapped {swapped:.6e} A")
+    assert abs(model / by_hand - 1) < 1e-12
+    assert abs(swapped / by_hand - 1) > 0.01
 
 
 def test_devices_netlist_is_generated():

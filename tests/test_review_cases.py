@@ -52,25 +52,6 @@ def test_gate_threshold_is_step_one():
     assert result["written"]["above"] < 0.005 and result["written"]["below"] < 0.02
 
 
-@pytest.fixture(scope="module")
-def inverter_nmos(tmp_path_factory):
-    """sg13_lv_nmos 0.74/0.13 um swept and extracted at tt: (sweep, device, refined set, Cox)."""
-    from afring import extract, katto, runner, sweep
-
-    folder = tmp_path_factory.mktemp("inverter_nmos")
-    kit = kits.Kit()
-    geometry = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
-    include = f'.include "{Path("signoff/devices.spice").resolve()}"'
-    cox_device = sweep.Geometry("sg13_lv_nmos", 5.0, 5.0)
-    jobs = [sweep.dc_job(geometry, kit.header("tt", 25), include, folder),
-            sweep.cv_job(cox_device, kit.header("tt", 25), include, folder)]
-    plots = runner.run_all(kit, jobs, 2)
-    measured = sweep.read_dc(geometry, plots[0], jobs[0][0])
-    cox = sweep.read_cv(cox_device, plots[1], jobs[1][0])
-    device = katto.Device(0.74e-6, 0.13e-6, cox, katto.thermal_beta(25))
-    return measured, device, extract.extract(measured, device)["refined"], cox
-
-
 @pytest.mark.xfail(strict=True, reason="miss:body-bias: a VT shift from the NA solved from eta overshoots the PSP body effect about threefold")
 def test_body_bias_from_na(inverter_nmos):
     """Second design review, case 1: the suggested VT shift from NA and VSB, against PSP at VSB = 0.1 V."""
@@ -78,7 +59,7 @@ def test_body_bias_from_na(inverter_nmos):
 
     from afring import katto
 
-    _, device, p, cox = inverter_nmos
+    device, p, cox = inverter_nmos.device, inverter_nmos.p, inverter_nmos.cox
 
     # VT shift of the body factor that NA gives
     gamma = np.sqrt(2 * katto.Q * katto.EPS_SI * p["na"]) / cox
@@ -98,7 +79,7 @@ def test_off_current(inverter_nmos):
 
     from afring import katto
 
-    measured, device, p, _ = inverter_nmos
+    measured, device, p = inverter_nmos.measured, inverter_nmos.device, inverter_nmos.p
     row = int(np.argmin(np.abs(measured.vd - 1.2)))
     psp = measured.current[row, 0]
     model = float(katto.written(p, device, 0.0, 1.2))
@@ -111,7 +92,7 @@ def test_reverse_drain_voltage(inverter_nmos, tmp_path):
     """At VD = -0.1 V the bulk stays on the original source, so the exchanged source sees 0.1 V of forward body bias."""
     from afring import katto
 
-    _, device, p, _ = inverter_nmos
+    device, p = inverter_nmos.device, inverter_nmos.p
     psp = printed("reverse_drain.cir", "drain", tmp_path)
     model = float(katto.written(p, device, 0.6, -0.1))
     print(f"VG = 0.6 V, VD = -0.1 V: PSP {psp:.4e} A, written form {model:.4e} A, {100 * (model / psp - 1):+.1f}%")
