@@ -41,16 +41,17 @@ def subset_table(results):
     for device in sorted({result["geometry"].device for result in results}):
         mine = [result for result in results if result["geometry"].device == device]
         for name in ("band", "low VD"):
-            errors, worst_above, worst_below = [], 0.0, 0.0
+            errors, above, below = [], [], []
             for result in mine:
                 held = result["written"]["held"]
                 pick = subsets(held)[name]
                 errors.append(held["error"][pick])
                 if result["written_ok"]:
-                    above, below = pick & (held["vgt"] >= 0), pick & (held["vgt"] < 0)
-                    worst_above = max(worst_above, 100 * np.abs(held["error"][above]).max(initial=0))
-                    worst_below = max(worst_below, 100 * np.abs(held["error"][below]).max(initial=0))
-            table[device, name] = (histogram(np.concatenate(errors)), worst_above, worst_below)
+                    above.append(held["error"][pick & (held["vgt"] >= 0)])
+                    below.append(held["error"][pick & (held["vgt"] < 0)])
+            worst = [f"{100 * np.abs(np.concatenate(part)).max():.2f}" if np.concatenate(part or [[]]).size else "-"
+                     for part in (above, below)]
+            table[device, name] = (histogram(np.concatenate(errors)), *worst)
     return table
 
 
@@ -93,7 +94,7 @@ def markdown(results, run, figures, lines_eq9=()):
             "| device | points | written worst above (%) | written worst below (%) | " + " | ".join(labels) + " |",
             "|---" * (4 + len(labels)) + "|"]
     for (device, name), (counts, above, below) in subset_table(results).items():
-        out.append(f"| {device} | {name} | {above:.2f} | {below:.2f} | " + " | ".join(str(count) for count in counts) + " |")
+        out.append(f"| {device} | {name} | {above} | {below} | " + " | ".join(str(count) for count in counts) + " |")
     if lines_eq9:
         out += ["", *lines_eq9]
     return "\n".join(out) + "\n"

@@ -354,3 +354,45 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        continuous first derivatives.
      - ``doc/guide.rst``
      - Stated
+   * - W1
+     - Random draws of bias points that the project never sweeps, run with
+       PSP against the written sets of Release 1, found 22 of 65 written
+       geometries past a bound: 17 long ``sg13_lv_nmos`` sets in saturation
+       just above the step 1 VT (worst 7.7% on 0.42/5 um at VG = 0.251 V,
+       VD = 0.87 V), 3 ``sg13_lv_pmos`` sets near threshold at ``|VD|``
+       under 20 mV (7.3%), and 2 PMOS sets above threshold (9.1%). The 25 mV
+       grid puts about one point per row into 0 <= VGt < 25 mV.
+     - high
+     - A band run after step 1 sweeps VG in 2.5 mV steps from VT - 150 mV to
+       VT + 100 mV at every drain row and adds VD = 5, 10 and 15 mV. Its
+       held-out points join the gate, its fit points join step 5, and the
+       bench prints the band and low-VD point counts.
+     - The ``lv_*_band_points`` and ``lv_*_low_vd_points`` spec rows of
+       ``signoff/extract.toml``; the gate figures and band histograms of the
+       run in ``reports/extract-tt.md``; ``tests/test_band.py``
+     - Fixed. The geometries that now miss stand under
+       ``extract:spec:lv_nmos_left_out`` and ``extract:spec:lv_pmos_left_out``
+   * - V3
+     - The rows VD = 5, 10 and 15 mV were all held out, so no fit step could
+       correct them, and a change of form chosen on fit points could never be
+       chosen for them. Random draws found PMOS misses of up to 7.3% there.
+     - high
+     - VD = 10 mV is a fit row on the band's lattices (10 mV in the band,
+       50 mV outside it). The rows 5 and 15 mV stay held out.
+     - ``tests/test_band.py::test_ten_millivolt_row_on_its_lattices``; the
+       ``lv_*_low_vd_points`` spec rows and the low-VD histogram of the run
+       in ``reports/extract-tt.md``
+     - Fixed
+   * - V4
+     - The threshold of the unbiased sweep grades body-biased points (at
+       VSB = 0.6 V, VGS = 0.60 V is graded at 5% though it lies 26 mV under
+       its own threshold), and drain-induced barrier lowering moves the onset
+       of conduction at VD = 1.2 V about 105 mV below the step 1 VT, under a
+       band that reached only 100 mV down.
+     - medium
+     - The band reaches VT - 150 mV. Each VSB row gets its own step 1
+       threshold from its raw sweep (Release 2).
+     - ``tests/test_band.py::test_band_edges`` and the band run in
+       ``reports/extract-tt.md``; the VSB rows come with the body factor
+     - Band fixed. The VSB thresholds are open under ``miss:body-bias``
+

@@ -16,14 +16,14 @@ Extraction
 
 The devices netlist holds one subcircuit per geometry (for example ``lv_nmos_w0p74_l0p13``) and one subcircuit per device type with a 5 um by 5 um transistor for Cox. The same netlist is what ``signoff`` hands to the extraction bench, so the project's own runs and the sign-off runs simulate the same instances.
 
-Each geometry gets one DC run. VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
+Each geometry gets two DC runs. In the first, VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. The second run, the band run, is made after step 1 and is centred on the step 1 threshold. It sweeps VG in 2.5 mV steps from VT - 150 mV to VT + 100 mV at VD = 5, 10 and 15 mV and at every drain row of the first run, and it adds the rows VD = 5, 10 and 15 mV on the first run's 25 mV gate grid. The band reaches 150 mV below VT because drain-induced barrier lowering moves the onset of conduction at VD = 1.2 V about 105 mV (NMOS) and 113 mV (PMOS) below the step 1 threshold. The cells cross this band on every input edge, and every output settles through VD = 0, which the 25 mV grid samples too coarsely. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
 
 Cox is the gate capacitance per area of the 5 um device at ``|VG|`` = 1.2 V from an AC run at 1 MHz, with drain, source and bulk grounded. It is the inversion capacitance at that bias, which still rises slowly with VG, and it includes the overlap and fringe capacitance of the device, about 1% of the total at this length.
 
 Fit points and held-out points
 ------------------------------
 
-A bias point is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. Every other point is held out and used only by the gate. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that the held-out points at the gate's floor lie between fit points. Note that the held-out row VD = 1.325 V and column VG = 1.325 V lie 25 mV beyond the last fit point, where the written form extrapolates, and many geometries have their worst above-threshold error there.
+A bias point of the first run is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. In the band run, the fit rows are those of the first run and the row VD = 10 mV. On these rows every fourth band point (10 mV apart, starting at VT - 150 mV) is a fit point, and the 10 mV row also takes the 50 mV lattice points of its 25 mV grid outside the band. The rows VD = 5 and 15 mV are held out whole, so the gate keeps points on both sides of the lowest fit row. Every other point is held out and used only by the gate. Steps 1 to 4 use the first run's fit points, as the paper does, and step 5 uses the fit points of both runs. A geometry has 756 fit points in the first run and about 750 in the band run. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that the held-out points at the gate's floor lie between fit points. Note that the held-out row VD = 1.325 V and column VG = 1.325 V lie 25 mV beyond the last fit point, where the written form extrapolates, and many geometries have their worst above-threshold error there.
 
 The four steps and the refinement
 ---------------------------------
@@ -144,7 +144,9 @@ The slope step at the lower bridge edge therefore stays, and it is listed as ``m
 The gate
 --------
 
-For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows from the results of its run. CI never rewrites them. The sign-off bench prints ``lv_nmos_left_out_listed`` and ``lv_pmos_left_out_listed``, which are 1 only when the geometries left out are exactly those that the committed rows name, with the same errors to the rows' rounding and the same shape faults, so a change that leaves out more or fewer geometries fails until you rerun ``make extract`` and commit the rows.
+For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of both runs of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows from the results of its run. CI never rewrites them. The sign-off bench prints ``lv_nmos_left_out_listed`` and ``lv_pmos_left_out_listed``, which are 1 only when the geometries left out are exactly those that the committed rows name, with the same errors to the rows' rounding and the same shape faults, so a change that leaves out more or fewer geometries fails until you rerun ``make extract`` and commit the rows.
+
+The gate counts the held-out points in the band just above threshold (0 <= VGt < 50 mV) and those under the VT line (VD < 20 mV), inside the gate's domain, over the written geometries of each device type. The bench prints them as ``lv_nmos_band_held_out_points`` and ``lv_nmos_low_vd_held_out_points`` (and the PMOS pair), and locked spec rows hold each count at 2,000 or more, so a change that drops the band run fails. The extraction report gives the written form's error histogram and worst errors on both sets of points. The band point nearest VT lies at VGt = 0 after VGt is rounded to 1 nV, so it is judged against the 5% bound.
 
 Outputs
 -------

@@ -1,104 +1,108 @@
 # Drain-current extraction at tt
 
-Written by `afring extract` (`afring extract --corner tt --workers 6 --report reports/extract-tt.md --pending signoff/pending`) at commit c3e205c on 2026-12-19, with 6 workers in 41 s. Errors are |I_model - I_PSP| / I_PSP on held-out points, with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
+Written by `afring extract` (`afring extract --corner tt --workers 8 --report reports/extract-tt.md --pending signoff/pending`) at commit 1e16810+changes on 2026-12-20, with 8 workers in 39 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
 
 ## Geometries
 
 | geometry | VT step 1 (V) | reference above (%) | reference below (%) | written above (%) | written below (%) | held-out points | written |
 |---|---|---|---|---|---|---|---|
-| lv_nmos_w0p42_l0p13 | 0.568 | 60.9 | 53.6 | 4.14 | 17.74 | 1733 | yes |
-| lv_nmos_w0p42_l0p18 | 0.480 | 60.3 | 63.5 | 4.18 | 15.23 | 1840 | yes |
-| lv_nmos_w0p42_l0p26 | 0.410 | 57.8 | 32.6 | 3.89 | 14.01 | 1973 | yes |
-| lv_nmos_w0p42_l0p5 | 0.339 | 55.5 | 30.1 | 4.07 | 14.91 | 2080 | yes |
-| lv_nmos_w0p42_l1 | 0.298 | 59.3 | 34.2 | 4.35 | 16.81 | 2160 | yes |
-| lv_nmos_w0p42_l2 | 0.273 | 60.2 | 23.2 | 6.85 | 17.38 | 2160 | no |
-| lv_nmos_w0p42_l5 | 0.251 | 61.2 | 40.7 | 4.48 | 17.36 | 2160 | yes |
-| lv_nmos_w0p55_l0p13 | 0.564 | 59.2 | 44.6 | 4.06 | 16.50 | 1733 | yes |
-| lv_nmos_w0p55_l0p18 | 0.478 | 60.5 | 64.4 | 3.95 | 14.73 | 1840 | yes |
-| lv_nmos_w0p55_l0p26 | 0.410 | 57.6 | 32.6 | 4.16 | 14.16 | 1973 | yes |
-| lv_nmos_w0p55_l0p5 | 0.340 | 54.7 | 29.5 | 4.08 | 15.74 | 2080 | yes |
-| lv_nmos_w0p55_l1 | 0.300 | 60.6 | 38.8 | 4.45 | 16.05 | 2133 | yes |
-| lv_nmos_w0p55_l2 | 0.276 | 60.1 | 40.7 | 4.27 | 17.71 | 2160 | yes |
-| lv_nmos_w0p55_l5 | 0.253 | 60.6 | 42.5 | 4.46 | 17.37 | 2160 | yes |
-| lv_nmos_w0p64_l0p13 | 0.562 | 60.2 | 40.8 | 4.05 | 15.33 | 1733 | yes |
-| lv_nmos_w0p64_l0p18 | 0.477 | 60.8 | 65.0 | 4.04 | 15.29 | 1840 | yes |
-| lv_nmos_w0p64_l0p26 | 0.410 | 57.5 | 32.9 | 4.83 | 14.27 | 1973 | yes |
-| lv_nmos_w0p64_l0p5 | 0.341 | 54.4 | 29.9 | 4.20 | 16.17 | 2080 | yes |
-| lv_nmos_w0p64_l1 | 0.301 | 60.3 | 39.6 | 4.48 | 16.00 | 2133 | yes |
-| lv_nmos_w0p64_l2 | 0.277 | 59.9 | 40.4 | 4.20 | 17.88 | 2160 | yes |
-| lv_nmos_w0p64_l5 | 0.254 | 60.3 | 41.8 | 4.47 | 17.38 | 2160 | yes |
-| lv_nmos_w0p74_l0p13 | 0.560 | 61.1 | 41.5 | 4.20 | 14.70 | 1733 | yes |
-| lv_nmos_w0p74_l0p18 | 0.476 | 61.1 | 64.5 | 4.14 | 15.73 | 1840 | yes |
-| lv_nmos_w0p74_l0p26 | 0.409 | 57.6 | 33.5 | 5.26 | 14.40 | 1973 | no |
-| lv_nmos_w0p74_l0p5 | 0.341 | 54.3 | 29.9 | 4.29 | 16.53 | 2080 | yes |
-| lv_nmos_w0p74_l1 | 0.301 | 60.3 | 42.1 | 4.51 | 15.95 | 2133 | yes |
-| lv_nmos_w0p74_l2 | 0.277 | 59.6 | 40.0 | 4.14 | 18.02 | 2160 | yes |
-| lv_nmos_w0p74_l5 | 0.255 | 60.1 | 41.3 | 4.48 | 17.38 | 2160 | yes |
-| lv_nmos_w1p48_ng2_l0p13 | 0.560 | 61.1 | 41.5 | 4.20 | 14.70 | 1733 | yes |
-| lv_nmos_w1p48_ng2_l0p18 | 0.476 | 61.1 | 64.5 | 4.14 | 15.73 | 1840 | yes |
-| lv_nmos_w1p48_ng2_l0p26 | 0.409 | 57.6 | 33.5 | 5.26 | 14.42 | 1973 | no |
-| lv_nmos_w1p48_ng2_l0p5 | 0.341 | 54.2 | 29.9 | 4.29 | 16.53 | 2080 | yes |
-| lv_nmos_w1p48_ng2_l1 | 0.301 | 60.3 | 42.1 | 4.50 | 15.94 | 2133 | yes |
-| lv_nmos_w1p48_ng2_l2 | 0.277 | 59.7 | 40.0 | 4.12 | 17.95 | 2160 | yes |
-| lv_nmos_w1p48_ng2_l5 | 0.255 | 60.1 | 41.3 | 4.48 | 17.38 | 2160 | yes |
-| lv_pmos_w0p42_l0p13 | -0.495 | 56.1 | 26.5 | 2.99 | 12.89 | 1840 | yes |
-| lv_pmos_w0p42_l0p18 | -0.461 | 58.3 | 33.8 | 4.44 | 11.61 | 1893 | yes |
-| lv_pmos_w0p42_l0p26 | -0.429 | 59.2 | 37.7 | 2.71 | 10.18 | 1920 | yes |
-| lv_pmos_w0p42_l0p5 | -0.393 | 52.9 | 27.1 | 2.91 | 12.24 | 2000 | yes |
-| lv_pmos_w0p42_l1 | -0.374 | 57.1 | 22.0 | 5.10 | 12.14 | 2053 | no |
-| lv_pmos_w0p42_l2 | -0.365 | 53.6 | 31.5 | 4.06 | 15.58 | 2053 | yes |
-| lv_pmos_w0p42_l5 | -0.360 | 55.1 | 36.2 | 4.61 | 18.36 | 2053 | yes |
-| lv_pmos_w0p64_l0p13 | -0.485 | 55.2 | 31.0 | 2.72 | 12.96 | 1840 | yes |
-| lv_pmos_w0p64_l0p18 | -0.454 | 59.9 | 39.2 | 5.23 | 11.74 | 1893 | no |
-| lv_pmos_w0p64_l0p26 | -0.425 | 60.0 | 32.2 | 3.57 | 11.32 | 1973 | yes |
-| lv_pmos_w0p64_l0p5 | -0.391 | 53.3 | 28.8 | 2.96 | 11.05 | 2000 | yes |
-| lv_pmos_w0p64_l1 | -0.373 | 55.9 | 25.2 | 3.56 | 11.07 | 2053 | yes |
-| lv_pmos_w0p64_l2 | -0.364 | 53.6 | 31.7 | 4.04 | 15.47 | 2053 | yes |
-| lv_pmos_w0p64_l5 | -0.360 | 55.1 | 36.8 | 4.57 | 21.92 | 2053 | no |
-| lv_pmos_w0p84_l0p13 | -0.480 | 56.2 | 34.5 | 2.75 | 12.64 | 1840 | yes |
-| lv_pmos_w0p84_l0p18 | -0.451 | 60.4 | 42.1 | 5.47 | 11.60 | 1893 | no |
-| lv_pmos_w0p84_l0p26 | -0.423 | 58.9 | 28.6 | 3.22 | 11.98 | 1973 | yes |
-| lv_pmos_w0p84_l0p5 | -0.390 | 53.4 | 29.3 | 2.91 | 11.01 | 2000 | yes |
-| lv_pmos_w0p84_l1 | -0.373 | 55.8 | 25.2 | 3.54 | 10.36 | 2053 | yes |
-| lv_pmos_w0p84_l2 | -0.365 | 53.5 | 31.4 | 4.02 | 15.41 | 2053 | yes |
-| lv_pmos_w0p84_l5 | -0.361 | 55.0 | 36.6 | 4.57 | 21.11 | 2053 | no |
-| lv_pmos_w1_l0p13 | -0.478 | 56.7 | 36.0 | 2.74 | 13.02 | 1840 | yes |
-| lv_pmos_w1_l0p18 | -0.449 | 60.5 | 40.3 | 5.46 | 10.15 | 1920 | no |
-| lv_pmos_w1_l0p26 | -0.422 | 58.1 | 26.9 | 3.05 | 12.28 | 1973 | yes |
-| lv_pmos_w1_l0p5 | -0.390 | 53.4 | 29.5 | 2.89 | 11.00 | 2000 | yes |
-| lv_pmos_w1_l1 | -0.373 | 55.8 | 25.1 | 3.52 | 10.18 | 2053 | yes |
-| lv_pmos_w1_l2 | -0.365 | 53.4 | 31.4 | 4.02 | 15.38 | 2053 | yes |
-| lv_pmos_w1_l5 | -0.361 | 55.0 | 36.4 | 4.56 | 21.32 | 2053 | no |
-| lv_pmos_w1p12_l0p13 | -0.477 | 56.9 | 36.9 | 2.77 | 13.24 | 1840 | yes |
-| lv_pmos_w1p12_l0p18 | -0.449 | 59.0 | 38.7 | 5.47 | 11.21 | 1920 | no |
-| lv_pmos_w1p12_l0p26 | -0.421 | 57.7 | 26.1 | 2.96 | 12.45 | 1973 | yes |
-| lv_pmos_w1p12_l0p5 | -0.390 | 53.4 | 29.5 | 2.89 | 10.99 | 2000 | yes |
-| lv_pmos_w1p12_l1 | -0.373 | 55.9 | 24.9 | 3.50 | 9.99 | 2053 | yes |
-| lv_pmos_w1p12_l2 | -0.365 | 53.7 | 33.0 | 4.01 | 15.33 | 2053 | yes |
-| lv_pmos_w1p12_l5 | -0.361 | 54.9 | 36.3 | 4.56 | 17.47 | 2053 | yes |
-| lv_pmos_w2p24_ng2_l0p13 | -0.477 | 56.9 | 36.9 | 2.77 | 13.24 | 1840 | yes |
-| lv_pmos_w2p24_ng2_l0p18 | -0.449 | 59.0 | 38.7 | 5.47 | 11.21 | 1920 | no |
-| lv_pmos_w2p24_ng2_l0p26 | -0.421 | 57.7 | 26.1 | 2.96 | 12.45 | 1973 | yes |
-| lv_pmos_w2p24_ng2_l0p5 | -0.390 | 53.4 | 29.5 | 2.89 | 10.99 | 2000 | yes |
-| lv_pmos_w2p24_ng2_l1 | -0.373 | 55.9 | 24.9 | 3.50 | 9.99 | 2053 | yes |
-| lv_pmos_w2p24_ng2_l2 | -0.365 | 53.7 | 32.8 | 4.01 | 15.33 | 2053 | yes |
-| lv_pmos_w2p24_ng2_l5 | -0.361 | 54.9 | 36.2 | 4.57 | 17.48 | 2053 | yes |
+| lv_nmos_w0p42_l0p13 | 0.568 | 64.1 | 63.4 | 4.20 | 16.17 | 6875 | yes |
+| lv_nmos_w0p42_l0p18 | 0.480 | 61.8 | 67.6 | 4.21 | 15.37 | 6989 | yes |
+| lv_nmos_w0p42_l0p26 | 0.410 | 60.8 | 39.3 | 4.33 | 14.55 | 7130 | yes |
+| lv_nmos_w0p42_l0p5 | 0.339 | 59.7 | 50.2 | 4.32 | 18.90 | 7244 | yes |
+| lv_nmos_w0p42_l1 | 0.298 | 59.3 | 48.5 | 4.41 | 16.54 | 7329 | yes |
+| lv_nmos_w0p42_l2 | 0.273 | 60.2 | 39.5 | 4.64 | 17.40 | 7329 | yes |
+| lv_nmos_w0p42_l5 | 0.251 | 61.4 | 45.3 | 5.31 | 18.37 | 7329 | no |
+| lv_nmos_w0p55_l0p13 | 0.564 | 64.1 | 59.1 | 4.16 | 15.27 | 6875 | yes |
+| lv_nmos_w0p55_l0p18 | 0.478 | 61.6 | 66.0 | 4.79 | 16.01 | 6989 | yes |
+| lv_nmos_w0p55_l0p26 | 0.410 | 60.5 | 38.2 | 4.64 | 15.63 | 7130 | yes |
+| lv_nmos_w0p55_l0p5 | 0.340 | 59.3 | 48.3 | 4.55 | 17.32 | 7244 | yes |
+| lv_nmos_w0p55_l1 | 0.300 | 60.7 | 47.5 | 4.52 | 18.91 | 7300 | yes |
+| lv_nmos_w0p55_l2 | 0.276 | 60.3 | 40.7 | 4.67 | 17.56 | 7329 | yes |
+| lv_nmos_w0p55_l5 | 0.253 | 61.2 | 42.9 | 5.25 | 18.29 | 7329 | no |
+| lv_nmos_w0p64_l0p13 | 0.562 | 64.2 | 56.2 | 4.27 | 15.64 | 6875 | yes |
+| lv_nmos_w0p64_l0p18 | 0.477 | 61.5 | 65.0 | 4.96 | 16.53 | 6989 | yes |
+| lv_nmos_w0p64_l0p26 | 0.410 | 60.3 | 38.2 | 4.81 | 16.18 | 7130 | yes |
+| lv_nmos_w0p64_l0p5 | 0.341 | 59.2 | 47.2 | 4.66 | 16.51 | 7244 | yes |
+| lv_nmos_w0p64_l1 | 0.301 | 60.6 | 47.7 | 4.59 | 18.79 | 7300 | yes |
+| lv_nmos_w0p64_l2 | 0.277 | 60.2 | 40.4 | 4.72 | 17.74 | 7329 | yes |
+| lv_nmos_w0p64_l5 | 0.254 | 61.1 | 42.7 | 5.22 | 18.26 | 7329 | no |
+| lv_nmos_w0p74_l0p13 | 0.560 | 64.1 | 53.2 | 4.39 | 16.10 | 6875 | yes |
+| lv_nmos_w0p74_l0p18 | 0.476 | 61.4 | 64.5 | 5.10 | 16.95 | 6989 | no |
+| lv_nmos_w0p74_l0p26 | 0.409 | 60.2 | 38.3 | 4.94 | 15.25 | 7130 | yes |
+| lv_nmos_w0p74_l0p5 | 0.341 | 59.1 | 46.3 | 4.75 | 15.84 | 7244 | yes |
+| lv_nmos_w0p74_l1 | 0.301 | 60.5 | 42.1 | 4.65 | 18.68 | 7300 | yes |
+| lv_nmos_w0p74_l2 | 0.277 | 60.1 | 40.0 | 4.75 | 17.90 | 7329 | yes |
+| lv_nmos_w0p74_l5 | 0.255 | 61.0 | 42.6 | 5.20 | 18.25 | 7329 | no |
+| lv_nmos_w1p48_ng2_l0p13 | 0.560 | 64.1 | 53.2 | 4.39 | 16.10 | 6875 | yes |
+| lv_nmos_w1p48_ng2_l0p18 | 0.476 | 61.4 | 64.5 | 5.10 | 16.95 | 6989 | no |
+| lv_nmos_w1p48_ng2_l0p26 | 0.409 | 60.2 | 38.3 | 4.95 | 15.19 | 7130 | yes |
+| lv_nmos_w1p48_ng2_l0p5 | 0.341 | 59.1 | 46.3 | 4.75 | 15.84 | 7244 | yes |
+| lv_nmos_w1p48_ng2_l1 | 0.301 | 60.5 | 42.1 | 4.65 | 18.68 | 7300 | yes |
+| lv_nmos_w1p48_ng2_l2 | 0.277 | 60.1 | 40.0 | 4.74 | 17.84 | 7329 | yes |
+| lv_nmos_w1p48_ng2_l5 | 0.255 | 61.1 | 42.6 | 5.21 | 18.25 | 7329 | no |
+| lv_pmos_w0p42_l0p13 | -0.495 | 58.6 | 51.9 | 3.41 | 18.29 | 6989 | yes |
+| lv_pmos_w0p42_l0p18 | -0.461 | 61.4 | 52.6 | 3.51 | 17.91 | 7045 | yes |
+| lv_pmos_w0p42_l0p26 | -0.429 | 60.3 | 51.0 | 3.00 | 15.73 | 7074 | yes |
+| lv_pmos_w0p42_l0p5 | -0.393 | 57.2 | 38.1 | 3.28 | 11.32 | 7159 | yes |
+| lv_pmos_w0p42_l1 | -0.374 | 57.1 | 38.2 | 3.98 | 15.72 | 7215 | yes |
+| lv_pmos_w0p42_l2 | -0.365 | 56.4 | 39.4 | 4.59 | 17.85 | 7215 | yes |
+| lv_pmos_w0p42_l5 | -0.360 | 56.8 | 40.7 | 5.40 | 19.55 | 7215 | no |
+| lv_pmos_w0p64_l0p13 | -0.485 | 58.0 | 43.8 | 3.36 | 17.01 | 6989 | yes |
+| lv_pmos_w0p64_l0p18 | -0.454 | 60.9 | 46.8 | 3.28 | 16.33 | 7045 | yes |
+| lv_pmos_w0p64_l0p26 | -0.425 | 60.0 | 50.5 | 3.05 | 15.43 | 7130 | yes |
+| lv_pmos_w0p64_l0p5 | -0.391 | 57.0 | 38.0 | 3.27 | 10.14 | 7159 | yes |
+| lv_pmos_w0p64_l1 | -0.373 | 56.2 | 39.4 | 3.97 | 15.60 | 7215 | yes |
+| lv_pmos_w0p64_l2 | -0.364 | 56.3 | 39.4 | 4.55 | 18.01 | 7215 | yes |
+| lv_pmos_w0p64_l5 | -0.360 | 56.7 | 41.3 | 5.22 | 21.29 | 7215 | no |
+| lv_pmos_w0p84_l0p13 | -0.480 | 57.6 | 40.1 | 3.00 | 16.50 | 6989 | yes |
+| lv_pmos_w0p84_l0p18 | -0.451 | 60.5 | 60.3 | 3.34 | 15.56 | 7045 | yes |
+| lv_pmos_w0p84_l0p26 | -0.423 | 59.3 | 49.2 | 3.08 | 15.50 | 7130 | yes |
+| lv_pmos_w0p84_l0p5 | -0.390 | 56.9 | 38.0 | 3.27 | 10.96 | 7159 | yes |
+| lv_pmos_w0p84_l1 | -0.373 | 56.1 | 39.4 | 3.96 | 15.62 | 7215 | yes |
+| lv_pmos_w0p84_l2 | -0.365 | 56.2 | 39.3 | 4.53 | 18.03 | 7215 | yes |
+| lv_pmos_w0p84_l5 | -0.361 | 56.7 | 41.3 | 5.23 | 21.40 | 7215 | no |
+| lv_pmos_w1_l0p13 | -0.478 | 57.4 | 38.3 | 2.87 | 15.95 | 6989 | yes |
+| lv_pmos_w1_l0p18 | -0.449 | 60.5 | 60.8 | 3.32 | 15.67 | 7074 | yes |
+| lv_pmos_w1_l0p26 | -0.422 | 59.2 | 48.6 | 3.11 | 15.62 | 7130 | yes |
+| lv_pmos_w1_l0p5 | -0.390 | 56.8 | 38.0 | 3.27 | 11.25 | 7159 | yes |
+| lv_pmos_w1_l1 | -0.373 | 56.1 | 39.4 | 3.95 | 15.63 | 7215 | yes |
+| lv_pmos_w1_l2 | -0.365 | 56.2 | 39.4 | 4.54 | 17.99 | 7215 | yes |
+| lv_pmos_w1_l5 | -0.361 | 56.7 | 41.2 | 5.23 | 21.60 | 7215 | no |
+| lv_pmos_w1p12_l0p13 | -0.477 | 57.3 | 38.2 | 2.87 | 15.50 | 6989 | yes |
+| lv_pmos_w1p12_l0p18 | -0.449 | 59.0 | 60.3 | 3.42 | 14.40 | 7074 | yes |
+| lv_pmos_w1p12_l0p26 | -0.421 | 59.1 | 48.3 | 3.13 | 15.70 | 7130 | yes |
+| lv_pmos_w1p12_l0p5 | -0.390 | 56.8 | 38.0 | 3.27 | 11.40 | 7159 | yes |
+| lv_pmos_w1p12_l1 | -0.373 | 56.1 | 39.3 | 3.95 | 15.64 | 7215 | yes |
+| lv_pmos_w1p12_l2 | -0.365 | 56.2 | 40.6 | 4.54 | 17.97 | 7215 | yes |
+| lv_pmos_w1p12_l5 | -0.361 | 56.7 | 41.2 | 5.24 | 21.04 | 7215 | no |
+| lv_pmos_w2p24_ng2_l0p13 | -0.477 | 57.3 | 38.2 | 2.87 | 15.50 | 6989 | yes |
+| lv_pmos_w2p24_ng2_l0p18 | -0.449 | 59.0 | 60.3 | 3.42 | 14.40 | 7074 | yes |
+| lv_pmos_w2p24_ng2_l0p26 | -0.421 | 59.1 | 48.3 | 3.13 | 15.70 | 7130 | yes |
+| lv_pmos_w2p24_ng2_l0p5 | -0.390 | 56.8 | 38.0 | 3.17 | 12.93 | 7159 | yes |
+| lv_pmos_w2p24_ng2_l1 | -0.373 | 56.1 | 39.3 | 3.94 | 8.30 | 7215 | yes |
+| lv_pmos_w2p24_ng2_l2 | -0.365 | 56.2 | 40.5 | 4.54 | 17.97 | 7215 | yes |
+| lv_pmos_w2p24_ng2_l5 | -0.361 | 56.7 | 41.1 | 5.23 | 21.04 | 7215 | no |
 
 ## Gate figures
 
 | figure | value |
 |---|---|
-| lv_nmos_above_vt_worst_pct | 4.826 |
-| lv_nmos_below_vt_worst_pct | 18.023 |
-| lv_nmos_held_out_points | 64316 |
+| lv_nmos_above_vt_worst_pct | 4.958 |
+| lv_nmos_below_vt_worst_pct | 18.911 |
+| lv_nmos_held_out_points | 200386 |
+| lv_nmos_band_held_out_points | 30408 |
+| lv_nmos_low_vd_held_out_points | 11388 |
 | lv_nmos_geometries_swept | 35 |
-| lv_nmos_geometries_left_out | 3 |
+| lv_nmos_geometries_left_out | 7 |
 | lv_nmos_vt_cc_worst_mv | 74.9 |
-| lv_pmos_above_vt_worst_pct | 4.607 |
-| lv_pmos_below_vt_worst_pct | 18.356 |
-| lv_pmos_held_out_points | 65460 |
+| lv_pmos_above_vt_worst_pct | 4.587 |
+| lv_pmos_below_vt_worst_pct | 18.289 |
+| lv_pmos_held_out_points | 256549 |
+| lv_pmos_band_held_out_points | 39096 |
+| lv_pmos_low_vd_held_out_points | 14577 |
 | lv_pmos_geometries_swept | 42 |
-| lv_pmos_geometries_left_out | 9 |
+| lv_pmos_geometries_left_out | 6 |
 | lv_pmos_vt_cc_worst_mv | 27.9 |
 
 ## Held-out error histograms
@@ -107,22 +111,33 @@ Point counts by |error| over every swept geometry, written or not.
 
 | device | form | region | 0-1% | 1-2% | 2-5% | 5-10% | 10-20% | 20-50% | >50% |
 |---|---|---|---|---|---|---|---|---|---|
-| lv_nmos | reference | linear | 5983 | 4432 | 4615 | 3218 | 106 | 71 | 0 |
-| lv_nmos | reference | saturation | 2474 | 2830 | 7139 | 13624 | 4540 | 2005 | 103 |
-| lv_nmos | reference | bridge | 87 | 95 | 290 | 504 | 1249 | 3105 | 510 |
-| lv_nmos | reference | sub-threshold | 1532 | 1447 | 3800 | 2915 | 2835 | 856 | 57 |
-| lv_nmos | written | linear | 5571 | 4639 | 8215 | 0 | 0 | 0 | 0 |
-| lv_nmos | written | saturation | 6803 | 8320 | 17592 | 0 | 0 | 0 | 0 |
-| lv_nmos | written | bridge | 697 | 764 | 2525 | 1022 | 832 | 0 | 0 |
-| lv_nmos | written | sub-threshold | 799 | 739 | 2638 | 3782 | 5484 | 0 | 0 |
-| lv_pmos | reference | linear | 9280 | 3389 | 5098 | 2878 | 85 | 77 | 0 |
-| lv_pmos | reference | saturation | 2578 | 2661 | 9784 | 15507 | 5802 | 2261 | 165 |
-| lv_pmos | reference | bridge | 117 | 95 | 618 | 745 | 1231 | 3739 | 335 |
-| lv_pmos | reference | sub-threshold | 4124 | 3660 | 5584 | 2639 | 685 | 81 | 0 |
-| lv_pmos | written | linear | 5197 | 6130 | 9480 | 0 | 0 | 0 | 0 |
-| lv_pmos | written | saturation | 14968 | 12299 | 11491 | 0 | 0 | 0 | 0 |
-| lv_pmos | written | bridge | 1404 | 1361 | 2029 | 1332 | 754 | 0 | 0 |
-| lv_pmos | written | sub-threshold | 1518 | 1513 | 4347 | 7214 | 2110 | 71 | 0 |
+| lv_nmos | reference | linear | 7244 | 5291 | 5525 | 4040 | 1819 | 1746 | 15 |
+| lv_nmos | reference | saturation | 2790 | 3147 | 8091 | 15368 | 9898 | 22198 | 2193 |
+| lv_nmos | reference | bridge | 1449 | 1541 | 4518 | 7588 | 15992 | 40902 | 5303 |
+| lv_nmos | reference | sub-threshold | 6355 | 6382 | 18313 | 23318 | 20986 | 8629 | 368 |
+| lv_nmos | written | linear | 8946 | 6358 | 10369 | 7 | 0 | 0 | 0 |
+| lv_nmos | written | saturation | 18644 | 19163 | 25878 | 0 | 0 | 0 | 0 |
+| lv_nmos | written | bridge | 12866 | 15311 | 36018 | 8885 | 4213 | 0 | 0 |
+| lv_nmos | written | sub-threshold | 6857 | 7515 | 21257 | 23644 | 25078 | 0 | 0 |
+| lv_pmos | reference | linear | 11421 | 4370 | 5846 | 4196 | 2174 | 1386 | 0 |
+| lv_pmos | reference | saturation | 3096 | 3170 | 11348 | 18147 | 13210 | 25262 | 1695 |
+| lv_pmos | reference | bridge | 1885 | 1780 | 5759 | 8887 | 17384 | 51833 | 5086 |
+| lv_pmos | reference | sub-threshold | 19218 | 18727 | 36125 | 19401 | 6865 | 1537 | 31 |
+| lv_pmos | written | linear | 5991 | 7547 | 15847 | 8 | 0 | 0 | 0 |
+| lv_pmos | written | saturation | 26765 | 24397 | 24766 | 0 | 0 | 0 | 0 |
+| lv_pmos | written | bridge | 23939 | 24283 | 34197 | 10070 | 125 | 0 | 0 |
+| lv_pmos | written | sub-threshold | 12742 | 13059 | 35950 | 33843 | 6229 | 81 | 0 |
+
+## Threshold band and low drain voltages
+
+Held-out points of the written form with 0 <= VGt < 50 mV (band) and with VD < 20 mV (low VD), counted over every swept geometry; the worst errors are over the written geometries. Most of these points come from the band run.
+
+| device | points | written worst above (%) | written worst below (%) | 0-1% | 1-2% | 2-5% | 5-10% | 10-20% | 20-50% | >50% |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lv_nmos | band | 4.41 | 0.00 | 8323 | 10570 | 19117 | 0 | 0 | 0 | 0 |
+| lv_nmos | low VD | 4.96 | 18.91 | 4140 | 2691 | 3621 | 2511 | 1304 | 0 | 0 |
+| lv_pmos | band | 4.59 | 0.00 | 16086 | 16431 | 13089 | 6 | 0 | 0 | 0 |
+| lv_pmos | low VD | 4.59 | 18.29 | 2108 | 2807 | 8263 | 3345 | 509 | 5 | 0 |
 
 ## Eq. 9 lines
 
