@@ -1,6 +1,6 @@
 # Drain-current extraction at tt
 
-Written by `afring extract` (`afring extract --corner tt --workers 8 --report reports/extract-tt.md --pending signoff/pending`) at commit 1e16810+changes on 2026-12-20, with 8 workers in 39 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
+Written by `afring extract` (`afring extract --corner tt --workers 8 --report reports/extract-tt.md --pending signoff/pending`) at commit 72322ac on 2026-12-20, with 8 workers in 36 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
 
 ## Geometries
 
@@ -134,9 +134,9 @@ Held-out points of the written form with 0 <= VGt < 50 mV (band) and with VD < 2
 
 | device | points | written worst above (%) | written worst below (%) | 0-1% | 1-2% | 2-5% | 5-10% | 10-20% | 20-50% | >50% |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lv_nmos | band | 4.41 | 0.00 | 8323 | 10570 | 19117 | 0 | 0 | 0 | 0 |
+| lv_nmos | band | 4.41 | - | 8323 | 10570 | 19117 | 0 | 0 | 0 | 0 |
 | lv_nmos | low VD | 4.96 | 18.91 | 4140 | 2691 | 3621 | 2511 | 1304 | 0 | 0 |
-| lv_pmos | band | 4.59 | 0.00 | 16086 | 16431 | 13089 | 6 | 0 | 0 | 0 |
+| lv_pmos | band | 4.59 | - | 16086 | 16431 | 13089 | 6 | 0 | 0 | 0 |
 | lv_pmos | low VD | 4.59 | 18.29 | 2108 | 2807 | 8263 | 3345 | 509 | 5 | 0 |
 
 ## Eq. 9 lines
