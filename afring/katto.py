@@ -29,6 +29,9 @@ SATURATION_FLOOR = 1.0
 # Drain voltage below which the bridge ratio is held, far under the 20 mV of the lowest swept VD
 RATIO_VD = 1e-6
 
+# Floor and rounding of phi + VSB under forward body bias, in volts
+BODY_FLOOR, BODY_ROUNDING = 0.05, 0.01
+
 PARAMETERS = ("vt", "theta", "b", "mu0", "delta", "eta", "b0", "b1")
 
 
@@ -85,6 +88,20 @@ def na_from_eta(eta, cox, beta, iterations=60):
         else:
             high = middle
     return float(np.exp((low + high) / 2))
+
+
+def surface_potential(na, beta):
+    """Strong-inversion surface potential 2 U_F / beta of the square-root body law, in volts."""
+    return 2 * fermi_potential(na) / beta
+
+
+def _floored(x):
+    return BODY_FLOOR + 0.5 * ((x - BODY_FLOOR) + np.sqrt((x - BODY_FLOOR) ** 2 + 4 * BODY_ROUNDING**2))
+
+
+def body_shift(gamma, phi, vsb):
+    """VT shift gamma (sqrt(phi + VSB) - sqrt(phi)), with phi + VSB held smoothly above BODY_FLOOR under forward bias."""
+    return gamma * (np.sqrt(_floored(phi + np.asarray(vsb, float))) - np.sqrt(_floored(phi)))
 
 
 # Reference form: the paper's equations as printed
@@ -172,14 +189,18 @@ def written_above(ai, p, beta, vgt, vd):
     return ai * numerator / (1 + theta * drive + b * vdeff) * saturation
 
 
-def written(p, device, vg, vd):
-    """Drain current of the written form: Eq. 14 below threshold, a ratio bridge, and the written above-threshold current."""
+def written(p, device, vg, vd, vsb=0.0):
+    """Drain current of the written form at VGS, VDS and VSB: Eq. 14 below threshold, a ratio bridge, and the written
+    above-threshold current, with the threshold moved by the body factor gamma where the set has one."""
     ai, beta = device.ai(p["mu0"]), device.beta
-    vg, vd = np.broadcast_arrays(np.asarray(vg, float), np.asarray(vd, float))
+    vg, vd, vsb = np.broadcast_arrays(np.asarray(vg, float), np.asarray(vd, float), np.asarray(vsb, float))
 
-    # exchange source and drain for a negative VD, so the current is odd in VD
+    # exchange source and drain for a negative VD on the real terminals, so the bulk stays where it is
     reverse = vd < 0
+    vsb = np.where(reverse, vsb + vd, vsb)
     vgt = np.where(reverse, vg - vd, vg) - p["vt"]
+    if p.get("gamma", 0.0):
+        vgt = vgt - body_shift(p["gamma"], p["phi"], vsb)
     vd = np.abs(vd)
 
     def above(x, y):
