@@ -30,10 +30,10 @@ def commit():
 
 
 def _extract_one(item):
-    measured, band, cox, beta = item
+    measured, band, body, cox, beta = item
     geometry = measured.geometry
     device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, cox, beta)
-    result = extract.extract(measured, device, band)
+    result = extract.extract(measured, device, band, body)
     result["geometry"] = geometry
     result["cox"] = cox
     result["signed_vt"] = sweep.signed_threshold(geometry, result["four_step"]["vt"])
@@ -43,6 +43,7 @@ def _extract_one(item):
     result["written_ok"] = extract.passes(result["written"]["above"], result["written"]["below"]) and not result["shape_faults"]
     result["run_folder"] = measured.run
     result["band_folder"] = band.run
+    result["body_folder"] = next(iter(body.values())).run
     return result
 
 
@@ -58,6 +59,10 @@ def figures(results):
         values[f"{device}_held_out_points"] = sum(result["written"]["points"] for result in written)
         values[f"{device}_band_held_out_points"] = sum(result["written"]["band_points"] for result in written)
         values[f"{device}_low_vd_held_out_points"] = sum(result["written"]["low_vd_points"] for result in written)
+        if written:
+            values[f"{device}_body_above_vt_worst_pct"] = round(100 * max(result["body"]["above"] for result in written), 3)
+            values[f"{device}_body_below_vt_worst_pct"] = round(100 * max(result["body"]["below"] for result in written), 3)
+        values[f"{device}_body_held_out_points"] = sum(result["body"]["points"] for result in written)
         values[f"{device}_geometries_swept"] = len(mine)
         values[f"{device}_geometries_left_out"] = len(mine) - len(written)
         values[f"{device}_vt_cc_worst_mv"] = round(1000 * max(abs(result["signed_vt"] - result["cc_vt"]) for result in mine), 1)
@@ -108,7 +113,12 @@ def model_files(results, folder, corner, temp, run):
                 "four_step": {key: float(value) for key, value in result["four_step"].items()},
                 "fitted_by": {"vt": "step 1", "theta": "step 2", "b": "step 2", "mu0": "step 2", "delta": "step 3",
                               "eta": "step 4", "b0": "step 4", "b1": "step 4", "na": "from eta", "a_sub": "from eta",
-                              "refined": "step 5"},
+                              "refined": "step 5", "gamma": "body run, eight parameters held", "phi": "from na"},
+                "body": {"gamma": result["body"]["gamma"], "phi": result["body"]["phi"],
+                         "held_out": {"above_pct": 100 * result["body"]["above"], "below_pct": 100 * result["body"]["below"],
+                                      "points": result["body"]["points"]},
+                         "thresholds": {f"{bias:g}": sweep.signed_threshold(geometry, vt)
+                                        for bias, vt in sorted(result["body"]["thresholds"].items())}},
                 "signed_vt": float(result["signed_vt"]),
                 "signed_refined_vt": float(sweep.signed_threshold(geometry, result["refined"]["vt"])),
                 "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"],
@@ -124,7 +134,8 @@ def summary(results, path, run):
     entries = [{"name": result["geometry"].name, "model": result["geometry"].model, "w_um": result["geometry"].width,
                 "l_um": result["geometry"].length, "ng": result["geometry"].fingers, "cox_f_per_m2": float(result["cox"]),
                 "run_folder": str(Path(result["run_folder"]).resolve()),
-                "band_folder": str(Path(result["band_folder"]).resolve()), "written": bool(result["written_ok"]),
+                "band_folder": str(Path(result["band_folder"]).resolve()),
+                "body_folder": str(Path(result["body_folder"]).resolve()), "written": bool(result["written_ok"]),
                 "four_step": {key: float(value) for key, value in result["four_step"].items()},
                 "refined": {key: float(value) for key, value in result["refined"].items()},
                 "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"]}
@@ -204,17 +215,25 @@ def cmd_extract(args):
     progress(f"running {len(jobs)} band decks on {args.workers} workers")
     plots = runner.run_all(kit, jobs, args.workers)
     bands = [sweep.read_band(geometry, plot, job[0], vt) for geometry, plot, job, vt in zip(swept, plots, jobs, thresholds)]
+
+    # Run the source-bulk sweeps
+    jobs = [sweep.body_job(geometry, header, include, runs) for geometry in swept]
+    progress(f"running {len(jobs)} body decks on {args.workers} workers")
+    plots = runner.run_all(kit, jobs, args.workers)
+    bodies = [sweep.read_body(geometry, plot, job[0]) for geometry, plot, job in zip(swept, plots, jobs)]
     simulated = time.time() - started
 
     # Fit every geometry
     beta = katto.thermal_beta(args.temp)
     progress(f"fitting {len(measured)} geometries")
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        results = list(pool.map(_extract_one, [(item, band, coxes[item.geometry.type], beta)
-                                                for item, band in zip(measured, bands)]))
+        results = list(pool.map(_extract_one, [(item, band, body, coxes[item.geometry.type], beta)
+                                                for item, band, body in zip(measured, bands, bodies)]))
     for result in results:
         progress(f"  {result['geometry'].name:24s} written {100 * result['written']['above']:5.2f}% / "
-                 f"{100 * result['written']['below']:5.2f}%  {'written' if result['written_ok'] else 'left out'}")
+                 f"{100 * result['written']['below']:5.2f}%  {'written' if result['written_ok'] else 'left out'}, "
+                 f"gamma {result['body']['gamma']:.3f} V^0.5 with {100 * result['body']['above']:5.2f}% / "
+                 f"{100 * result['body']['below']:5.2f}% at VSB = {', '.join(f'{bias:g}' for bias in extract.BODY_HELD_ROWS)} V")
 
     # Write the model files and the report
     run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner, "temp": args.temp,

@@ -15,6 +15,12 @@ VT_LINE = 0.02
 BAND_LATTICE = 0.01
 LOW_FIT_VD = 0.01
 
+# body run: fit and held-out rows of VSB, search range of gamma and its iteration count
+BODY_FIT_ROWS = (0.2, 0.4, 0.6)
+BODY_HELD_ROWS = (0.1, 0.3, 0.5)
+GAMMA_RANGE = (0.0, 1.5)
+BODY_ITERATIONS = 60
+
 # coverage of the gate: the band just above threshold, and the drain rows under the VT line
 COVERAGE_BAND = 0.05
 COVERAGE_VD = 0.02
@@ -335,7 +341,50 @@ def step_one(sweep):
     return threshold_from_gm(sweep.vg, sweep.current[int(np.argmin(np.abs(sweep.vd - VT_LINE)))])
 
 
-def extract(sweep, device, band=None):
+def body_rows(body, rows, mask):
+    """Points of the body run's rows, each with VGt from its own step 1 threshold and its VSB."""
+    parts, biases, thresholds = [], [], {}
+    for bias in rows:
+        measured = body[bias]
+        thresholds[bias] = step_one(measured)
+        part = points(measured, mask(measured), thresholds[bias])
+        parts.append(part)
+        biases.append(np.full(part.vg.size, bias))
+    return joined(parts), np.concatenate(biases), thresholds
+
+
+def body_errors(p, device, data, vsb):
+    return katto.written(p, device, data.vg, data.vd, vsb) / data.current - 1
+
+
+def fit_body(p, device, body):
+    """Body factor gamma of the square-root law, with the eight parameters held, on the fit points of the fit rows.
+
+    The minimax weighted error is searched over GAMMA_RANGE by a bounded scalar search with a fixed iteration count.
+    """
+    data, vsb, thresholds = body_rows(body, BODY_FIT_ROWS, fit_mask)
+    keep = data.vgt >= FIT_FLOOR
+    data = Points(data.vg[keep], data.vd[keep], data.current[keep], data.vgt[keep])
+    vsb, weight = vsb[keep], gate_weights(data.vgt)
+    phi = katto.surface_potential(p["na"], device.beta)
+
+    def worst_weighted(gamma):
+        return float(np.abs(weight * body_errors(dict(p, gamma=gamma, phi=phi), device, data, vsb)).max())
+
+    result = optimize.minimize_scalar(worst_weighted, bounds=GAMMA_RANGE, method="bounded",
+                                      options={"maxiter": BODY_ITERATIONS, "xatol": 1e-5})
+    return float(result.x), float(phi), float(result.fun), thresholds
+
+
+def body_held_out(p, device, body):
+    """Held-out errors of the body-biased rows inside the gate's domain, graded by each row's own threshold."""
+    data, vsb, thresholds = body_rows(body, BODY_HELD_ROWS, lambda measured: np.ones(measured.current.shape, bool))
+    keep = data.vgt >= GATE_FLOOR
+    error = body_errors(p, device, Points(data.vg[keep], data.vd[keep], data.current[keep], data.vgt[keep]), vsb[keep])
+    return dict(vg=data.vg[keep], vd=data.vd[keep], vgt=data.vgt[keep], vsb=vsb[keep], error=error), thresholds
+
+
+def extract(sweep, device, band=None, body=None):
     """Both parameter sets of one geometry, with their held-out errors over the first run and the band run."""
     vt = step_one(sweep)
     if band is not None and abs(band.vt - vt) > 1e-12:
@@ -352,4 +401,13 @@ def extract(sweep, device, band=None):
         band_points, low_vd_points = coverage(held["vgt"], held["vd"])
         result[name] = dict(above=above, below=below, points=int(held["error"].size), held=held,
                             band_points=band_points, low_vd_points=low_vd_points)
+
+    # body factor on the written set
+    if body is not None:
+        gamma, phi, fit_worst_body, fit_thresholds = fit_body(refined, device, body)
+        refined.update(gamma=gamma, phi=phi)
+        held, held_thresholds = body_held_out(refined, device, body)
+        above, below = worst(held["error"], held["vgt"])
+        result["body"] = dict(gamma=gamma, phi=phi, fit_worst_weighted=fit_worst_body, above=above, below=below,
+                              points=int(held["error"].size), held=held, thresholds=fit_thresholds | held_thresholds)
     return result

@@ -55,6 +55,24 @@ def subset_table(results):
     return table
 
 
+def body_table(results):
+    """{(device, VSB): (counts over every swept geometry, written worst above %, written worst below %)}."""
+    table = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        mine = [result for result in results if result["geometry"].device == device]
+        for bias in extract.BODY_HELD_ROWS:
+            rows = [(result, result["body"]["held"]["vsb"] == bias) for result in mine]
+            errors = np.concatenate([result["body"]["held"]["error"][pick] for result, pick in rows])
+            worst = []
+            for region in (np.greater_equal, np.less):
+                parts = [result["body"]["held"]["error"][pick & region(result["body"]["held"]["vgt"], 0)]
+                         for result, pick in rows if result["written_ok"]]
+                joined = np.concatenate(parts) if parts else np.array([])
+                worst.append(f"{100 * np.abs(joined).max():.2f}" if joined.size else "-")
+            table[device, bias] = (histogram(errors), *worst)
+    return table
+
+
 def histogram_lines(results):
     labels = bin_labels()
     lines = [f"{'device':10s} {'form':9s} {'region':13s} " + " ".join(f"{label:>8s}" for label in labels)]
@@ -95,6 +113,22 @@ def markdown(results, run, figures, lines_eq9=()):
             "|---" * (4 + len(labels)) + "|"]
     for (device, name), (counts, above, below) in subset_table(results).items():
         out.append(f"| {device} | {name} | {above} | {below} | " + " | ".join(str(count) for count in counts) + " |")
+    if all("body" in result for result in results):
+        gammas = {device: [result["body"]["gamma"] for result in results if result["geometry"].device == device and result["written_ok"]]
+                  for device in sorted({result["geometry"].device for result in results})}
+        out += ["", "## Body factor", "",
+                "The written set of each geometry gets a body factor gamma, fitted on the source-bulk rows "
+                f"VSB = {', '.join(f'{bias:g}' for bias in extract.BODY_FIT_ROWS)} V with the eight parameters held, and applied "
+                "as the VT shift gamma (sqrt(phi + VSB) - sqrt(phi)) with phi = 2 U_F / beta from the NA of the set. "
+                f"The rows VSB = {', '.join(f'{bias:g}' for bias in extract.BODY_HELD_ROWS)} V are held out. Each row's points are "
+                "graded against that row's own step 1 threshold. The specification's gate stays at VSB = 0, so these errors "
+                "decide nothing about which geometry is written.", "",
+                "| device | gamma of the written sets (V^0.5) |", "|---|---|"]
+        out += [f"| {device} | {min(values):.3f} to {max(values):.3f} |" for device, values in gammas.items() if values]
+        out += ["", "| device | VSB (V) | written worst above (%) | written worst below (%) | " + " | ".join(labels) + " |",
+                "|---" * (4 + len(labels)) + "|"]
+        for (device, bias), (counts, above, below) in body_table(results).items():
+            out.append(f"| {device} | {bias:g} | {above} | {below} | " + " | ".join(str(count) for count in counts) + " |")
     if lines_eq9:
         out += ["", *lines_eq9]
     return "\n".join(out) + "\n"

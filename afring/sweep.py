@@ -20,6 +20,9 @@ VD_START, VD_STOP, VD_STEP = 0.025, 1.325, 0.025
 # band run around the step 1 threshold, and the drain rows under the VT line
 BAND_BELOW, BAND_ABOVE, BAND_STEP = 0.15, 0.10, 0.0025
 LOW_START, LOW_STOP, LOW_STEP = 0.005, 0.015, 0.005
+
+# source-bulk biases of the body run, as magnitudes
+BODY_BIASES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 CV_FREQUENCY = 1e6
 CV_GATE = 1.2
 
@@ -167,6 +170,15 @@ def band_job(geometry, vt, header, netlist, folder):
     return (Path(folder) / f"{geometry.name}-band", deck, ["band_low.raw", "band.raw", "low.raw"])
 
 
+def body_job(geometry, header, netlist, folder):
+    """Third DC run of a geometry: the first run's grid at each source-bulk bias, the bulk reverse-biased."""
+    s = geometry.polarity
+    deck = render("dc_body.cir", subckt=geometry.name, header=header, netlist=netlist,
+                  bulk_list=" ".join(f"{-s * bias:g}" for bias in BODY_BIASES), vd_lin=s * VD_LIN,
+                  vg_stop=s * VG_STOP, vg_step=s * VG_STEP, vd_start=s * VD_START, vd_stop=s * VD_STOP, vd_step=s * VD_STEP)
+    return (Path(folder) / f"{geometry.name}-body", deck, ["body.raw"])
+
+
 def cv_job(geometry, header, netlist, folder):
     name = "cox_" + geometry.device
     deck = render("cv.cir", subckt=name, header=header, netlist=netlist,
@@ -248,6 +260,22 @@ def read_band(geometry, plots, folder, vt):
     low = _grid(geometry, plots["low.raw"][0], coarse_vg, low_vd, folder, "low.raw")
     return Band(geometry, float(vt), Sweep(geometry, band_vg, fine_vd, fine, str(folder)),
                 Sweep(geometry, coarse_vg, low_vd, low, str(folder)), str(folder))
+
+
+def read_body(geometry, plots, folder):
+    """{VSB: Sweep} of the body run, each bias read and checked as the first run is."""
+    found = plots["body.raw"]
+    if len(found) != 2 * len(BODY_BIASES):
+        raise SweepError(f"{folder}: body.raw holds {len(found)} plots, expected {2 * len(BODY_BIASES)}")
+    rows = {}
+    for index, bias in enumerate(BODY_BIASES):
+        lin, out = found[2 * index], found[2 * index + 1]
+        bulk = -geometry.polarity * np.concatenate([lin["v(b)"], out["v(b)"]])
+        if np.abs(bulk - bias).max() > 1e-9:
+            raise SweepError(f"{folder}: plot pair {index} of body.raw is not at VSB = {bias:g} V")
+        measured = read_dc(geometry, {"lin.raw": [lin], "out.raw": [out]}, folder)
+        rows[bias] = measured
+    return rows
 
 
 def read_cv(geometry, plots, folder):

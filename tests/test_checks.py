@@ -89,6 +89,7 @@ def result(model, width, length, above, below, points=40, signed_vt=0.4, cc_vt=0
     return {
         "geometry": sweep.Geometry(model, width, length),
         "written": {"above": above, "below": below, "points": points, "band_points": points // 4, "low_vd_points": points // 8},
+        "body": {"above": 0.05, "below": 0.2, "points": points},
         "written_ok": extract.passes(above, below),
         "signed_vt": signed_vt,
         "cc_vt": cc_vt,

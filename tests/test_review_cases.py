@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from afring import kit as kits
+from afring import katto, kit as kits
 
 
 def printed(deck, name, folder):
@@ -52,24 +52,25 @@ def test_gate_threshold_is_step_one():
     assert result["written"]["above"] < 0.005 and result["written"]["below"] < 0.02
 
 
-@pytest.mark.xfail(strict=True, reason="miss:body-bias: a VT shift from the NA solved from eta overshoots the PSP body effect about threefold")
-def test_body_bias_from_na(inverter_nmos):
-    """Second design review, case 1: the suggested VT shift from NA and VSB, against PSP at VSB = 0.1 V."""
+def test_body_bias_against_psp(inverter_nmos, tmp_path):
+    """Second design review, case 1: the fitted body factor follows PSP's loss of current at VSB = 0.1 V."""
+    device, p = inverter_nmos.device, inverter_nmos.p
+    psp = printed("body_bias.cir", "change", tmp_path)
+    model = float(katto.written(p, device, 0.66, 0.6, 0.1) / katto.written(p, device, 0.66, 0.6, 0.0)) - 1
+    print(f"gamma {p['gamma']:.4f} V^0.5, phi {p['phi']:.3f} V: change at VSB = 0.1 V {100 * model:.2f}% against PSP {100 * psp:.2f}%")
+    assert abs(model - psp) < 0.02
+
+
+def test_body_shift_from_na_overshoots(inverter_nmos):
+    """The VT shift from the NA solved from eta overshoots the PSP body effect, so the body factor is fitted instead."""
     import numpy as np
 
-    from afring import katto
-
     device, p, cox = inverter_nmos.device, inverter_nmos.p, inverter_nmos.cox
-
-    # VT shift of the body factor that NA gives
     gamma = np.sqrt(2 * katto.Q * katto.EPS_SI * p["na"]) / cox
-    surface = 2 * katto.fermi_potential(p["na"]) / device.beta
-    shift = gamma * (np.sqrt(surface + 0.1) - np.sqrt(surface))
-    shifted = dict(p, vt=p["vt"] + shift)
-    predicted = katto.written(shifted, device, 0.66, 0.6) / katto.written(p, device, 0.66, 0.6) - 1
-    print(f"NA {p['na'] * 1e-6:.3g} cm-3, gamma {gamma:.3f} V^0.5, VT shift {1000 * shift:.1f} mV, "
+    predicted = float(katto.written(dict(p, gamma=gamma), device, 0.66, 0.6, 0.1) / katto.written(p, device, 0.66, 0.6, 0.0)) - 1
+    print(f"NA {p['na'] * 1e-6:.3g} cm-3, gamma from NA {gamma:.3f} V^0.5 against fitted {p['gamma']:.3f}: "
           f"predicted change {100 * predicted:.1f}% against PSP -10.5%")
-    assert abs(predicted - (-0.105)) < 0.02
+    assert predicted < -0.2
 
 
 @pytest.mark.xfail(strict=True, reason="miss:off-current: the written form misses the PSP off current at VG = 0 by more than a factor 1.35")
@@ -87,9 +88,9 @@ def test_off_current(inverter_nmos):
     assert 1 / 1.35 <= model / psp <= 1.35
 
 
-@pytest.mark.xfail(strict=True, reason="miss:body-bias: a negative VD exchanges source and drain, so the written form moves the bulk with the source, and PSP does not")
 def test_reverse_drain_voltage(inverter_nmos, tmp_path):
-    """At VD = -0.1 V the bulk stays on the original source, so the exchanged source sees 0.1 V of forward body bias."""
+    """At VD = -0.1 V the bulk stays on the original source, so the exchanged source sees 0.1 V of forward body bias,
+    which the body factor takes on the real terminals."""
     from afring import katto
 
     device, p = inverter_nmos.device, inverter_nmos.p
