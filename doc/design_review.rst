@@ -3,13 +3,14 @@ Design review findings
 
 This table keeps every finding of the design review of the plan (R1 to R8),
 the four cases of a second review of the plan (S1 to S4), the findings of
-a review of the changes that Release 1 made to the plan (T1 to T11), and those
-of a further review of the fixes for T1, T3 and T6 (U1 to U6). That last
-review covered the additions to the written form, the fit floor, the fixed
-gate threshold, the step 5 sequence, Cox, the narrowed pending list and the
-PMOS sign row, and each of its cases was measured on the extraction at tt.
-Each row names the test or run that covers the finding, or the release that
-will build it.
+a review of the changes that Release 1 made to the plan (T1 to T11), those
+of a further review of the fixes for T1, T3 and T6 (U1 to U6), the random
+draws after Release 1 (W1) and the review of the revised plan (V1 to V6).
+The review of the fixes covered the additions to the written form, the fit
+floor, the fixed gate threshold, the step 5 sequence, Cox, the narrowed
+pending list and the PMOS sign row, and each of its cases was measured on the
+extraction at tt. Each row names the test or run that covers the finding, or
+the release that will build it.
 The keys in the Status column are rows of ``signoff/pending``.
 
 The project's own extraction confirms R1. As measured by ``afring extract`` at
@@ -140,16 +141,18 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        VDS = 0.6 V loses 10.5% of its current at VSB = 0.1 V, so the case
        holds.
      - high
-     - Before Release 1 closes, the sweeps and held-out points gain
-       source-bulk bias, and the written form and the Verilog-A model gain a
-       VT shift for VSB. The suggested shift from the NA solved from eta
-       predicts -29.7% at the same point against the -10.5% of PSP, because
-       eta also carries short-channel effects, so the body factor must be
-       taken from a source-bulk sweep.
-     - ``tests/test_review_cases.py::test_body_bias_moves_current``, which
-       runs the deck ``tests/cases/body_bias.cir``, and
-       ``test_body_bias_from_na``, a strict expected failure until the fix
-     - Open. ``miss:body-bias``
+     - A source-bulk run per geometry (VSB = 0.1 to 0.6 V) and a body factor
+       gamma of the square-root law, fitted on the rows 0.2, 0.4 and 0.6 V
+       with the eight parameters held, applied as a VT shift in the written
+       form and the Verilog-A model. The suggested shift from the NA solved
+       from eta predicts -29.7% at the same point against the -10.5% of PSP,
+       because eta also carries short-channel effects, so it is not used.
+       The fitted factor gives -11.0% there.
+     - ``tests/test_review_cases.py::test_body_bias_moves_current`` (the deck
+       ``tests/cases/body_bias.cir``), ``test_body_bias_against_psp`` and
+       ``test_body_shift_from_na_overshoots``; the body rows of the run in
+       ``reports/extract-tt.md``
+     - Fixed
    * - S2
      - The inversion solves dVT and k_mu on compact-model ring runs, so any
        difference between the compact and PSP ring frequency at tt would be
@@ -334,9 +337,10 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - medium
      - Keep the exchange. The body-bias term of S1 must take VSB from the
        exchanged source and cover forward bias down to about -0.3 V.
-     - ``tests/test_review_cases.py::test_reverse_drain_voltage``, a strict
-       expected failure
-     - Open. ``miss:body-bias``
+     - ``tests/test_review_cases.py::test_reverse_drain_voltage`` (+0.5%
+       against PSP at VD = -0.1 V with the body factor) and
+       ``tests/test_body.py::test_reverse_drain_takes_the_bulk_on_the_real_terminals``
+     - Fixed
    * - U5
      - The test of the squared delta asserted only delta >= 0, which the
        square guarantees, so it could not fail.
@@ -394,5 +398,51 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        threshold from its raw sweep (Release 2).
      - ``tests/test_band.py::test_band_edges`` and the band run in
        ``reports/extract-tt.md``; the VSB rows come with the body factor
-     - Band fixed. The VSB thresholds are open under ``miss:body-bias``
+     - Fixed. ``tests/test_body.py::test_rows_are_graded_by_their_own_threshold``
+       covers the VSB thresholds
+   * - V6
+     - A plain VT shift fitted on the cell geometries misses 5% above
+       threshold at VSB = 0.5 V (9% to 10%) and 20% below (27% to 38%) on
+       every geometry, so a body-bias gate at the specification's bounds
+       would leave out every cell device.
+     - high
+     - The specification's gate stays at VSB = 0. The body-biased rows are
+       printed per device type against stretch rows at 5% and 20% and
+       reported per row, and their consequence is gated by the cell
+       comparisons of Release 2.
+     - The ``lv_*_body_*`` stretch rows and the ``lv_*_body_points`` rows of
+       ``signoff/extract.toml``; the body factor section of the run in
+       ``reports/extract-tt.md``
+     - Reported. In the run of ``reports/extract-tt.md`` the cell geometries
+       (L = 0.13 um) reach 10.1% above and 33.6% below threshold
+       (``sg13_lv_nmos``) and 12.7% and 39.2% (``sg13_lv_pmos``) over the
+       held-out rows, worst at VSB = 0.5 V, and the long devices reach 17.6%
+   * - V1
+     - CI budget. ``sg13g2_dfrbp_1`` constraints at the four corners of the
+       4x4 grid are 48 searches for both model sets, 35 to 125 min on two
+       workers, against a 15 min line.
+     - high
+     - CI takes one constraint point per table kind at the fast-slew corner,
+       and the full tables come from ``make liberty``.
+     - Release 2: ``reports/ci-time.md``
+     - Not built. ``r2:setup-hold``, ``sample_katto:configuration``
+   * - V2
+     - The 5% device gate cannot hold 3 ps of setup at the 2.51 ns data slew,
+       where 1 mV of trip point costs 3.5 ps.
+     - high
+     - The trip point is reported against a 1 mV stretch row, the setup
+       sensitivity is measured, and a slow-slew point that misses 3 ps is a
+       listed miss.
+     - Release 2: the ``ring`` spec rows and the setup comparison
+     - Not built. ``r2:trip-point``, ``r2:setup-hold``
+   * - V5
+     - The ring configuration was not in ``make ci``, two of the inverted
+       supplies were under no row, and after the tt scaling the PSP tt ring
+       inverts to (0, 1) by construction.
+     - medium
+     - ``make ci`` runs ``ring.toml`` at all five supplies. The solver is
+       proved by recovering a known shift and its sense at ff and ss.
+     - Release 2: the ``ring`` spec rows; Release 3: the recovery test and
+       the sense rows
+     - Not built. ``r2:ring-bench``, ``r3:inversion``
 

@@ -148,6 +148,21 @@ For each device type the gate figure is the worst relative error ``|I - I_PSP| /
 
 The gate counts the held-out points in the band just above threshold (0 <= VGt < 50 mV) and those under the VT line (VD < 20 mV), inside the gate's domain, over the written geometries of each device type. The bench prints them as ``lv_nmos_band_held_out_points`` and ``lv_nmos_low_vd_held_out_points`` (and the PMOS pair), and locked spec rows hold each count at 2,000 or more, so a change that drops the band run fails. The extraction report gives the written form's error histogram and worst errors on both sets of points. The band point nearest VT lies at VGt = 0 after VGt is rounded to 1 nV, so it is judged against the 5% bound.
 
+Body factor
+-----------
+
+The paper leaves out the substrate bias (Katto 2006, Section 1), but the cells stack transistors, and the upper device of a stack switches with its source above the rail. Each geometry therefore gets a third DC run with the first run's grid at VSB = 0.1 to 0.6 V in 0.1 V steps (the bulk is reverse-biased below the source, and PMOS runs are mirrored). The written form moves its threshold by the square-root law of Katto 2006, Section 2.5:
+
+.. math::
+
+   \Delta V_T = \gamma \left(\sqrt{\phi + V_{SB}} - \sqrt{\phi}\right), \qquad \phi = 2 U_F / \beta
+
+with U_F = ln(NA/ni) from the NA of the written set. Under forward bias, phi + VSB is held smoothly above 50 mV, so the shift stays finite. The body factor gamma is the ninth fitted quantity, an addition beyond the paper in the same way as the charges, and it is fitted per geometry with the eight parameters held, on the fit points of the rows 0.2, 0.4 and 0.6 V, by a bounded scalar search of the worst weighted error (60 iterations, gamma from 0 to 1.5 V^0.5). The rows 0.1, 0.3 and 0.5 V are held out. Each row gets its own threshold by the step 1 method on its raw VD = 20 mV line before any fit, and that threshold grades the row's points against the 5% or 20% bound. The fitted gamma never moves a point from one side to the other. The suggested shift from the NA that eta implies overshoots the PSP body effect about threefold, because eta carries short-channel effects, and it is not used.
+
+The reverse-VD exchange is made on the real terminals, so the bulk stays where it is: at VD < 0 the exchanged source is the drain node, and its VSB is VSB + VD. At VD = -0.1 V on ``sg13_lv_nmos`` 0.74/0.13 um the written form is within 0.5% of PSP.
+
+The specification's gate stays at VSB = 0, so the body-biased rows decide nothing about which geometry is written. The bench prints their worst held-out errors for each device type (``lv_nmos_body_above_vt_worst_pct`` and so on) against stretch rows at 5% and 20%, which gate nothing, and their point counts against rows that need at least 500. Their consequence is gated by the cell comparisons of Release 2 (ring period, arcs, setup and hold). The extraction report gives a histogram per held-out row.
+
 Outputs
 -------
 

@@ -1,6 +1,6 @@
 # Drain-current extraction at tt
 
-Written by `afring extract` (`afring extract --corner tt --workers 8 --report reports/extract-tt.md --pending signoff/pending`) at commit 72322ac on 2026-12-20, with 8 workers in 36 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
+Written by `afring extract` (`afring extract --corner tt --workers 4 --report reports/extract-tt.md --pending signoff/pending`) at commit 6771e65+changes on 2026-12-20, with 4 workers in 93 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
 
 ## Geometries
 
@@ -93,6 +93,9 @@ Written by `afring extract` (`afring extract --corner tt --workers 8 --report re
 | lv_nmos_held_out_points | 200386 |
 | lv_nmos_band_held_out_points | 30408 |
 | lv_nmos_low_vd_held_out_points | 11388 |
+| lv_nmos_body_above_vt_worst_pct | 17.614 |
+| lv_nmos_body_below_vt_worst_pct | 42.128 |
+| lv_nmos_body_held_out_points | 220320 |
 | lv_nmos_geometries_swept | 35 |
 | lv_nmos_geometries_left_out | 7 |
 | lv_nmos_vt_cc_worst_mv | 74.9 |
@@ -101,6 +104,9 @@ Written by `afring extract` (`afring extract --corner tt --workers 8 --report re
 | lv_pmos_held_out_points | 256549 |
 | lv_pmos_band_held_out_points | 39096 |
 | lv_pmos_low_vd_held_out_points | 14577 |
+| lv_pmos_body_above_vt_worst_pct | 15.018 |
+| lv_pmos_body_below_vt_worst_pct | 39.158 |
+| lv_pmos_body_held_out_points | 275184 |
 | lv_pmos_geometries_swept | 42 |
 | lv_pmos_geometries_left_out | 6 |
 | lv_pmos_vt_cc_worst_mv | 27.9 |
@@ -138,6 +144,24 @@ Held-out points of the written form with 0 <= VGt < 50 mV (band) and with VD < 2
 | lv_nmos | low VD | 4.96 | 18.91 | 4140 | 2691 | 3621 | 2511 | 1304 | 0 | 0 |
 | lv_pmos | band | 4.59 | - | 16086 | 16431 | 13089 | 6 | 0 | 0 | 0 |
 | lv_pmos | low VD | 4.59 | 18.29 | 2108 | 2807 | 8263 | 3345 | 509 | 5 | 0 |
+
+## Body factor
+
+The written set of each geometry gets a body factor gamma, fitted on the source-bulk rows VSB = 0.2, 0.4, 0.6 V with the eight parameters held, and applied as the VT shift gamma (sqrt(phi + VSB) - sqrt(phi)) with phi = 2 U_F / beta from the NA of the set. The rows VSB = 0.1, 0.3, 0.5 V are held out. Each row's points are graded against that row's own step 1 threshold. The specification's gate stays at VSB = 0, so these errors decide nothing about which geometry is written.
+
+| device | gamma of the written sets (V^0.5) |
+|---|---|
+| lv_nmos | 0.269 to 0.298 |
+| lv_pmos | 0.310 to 0.374 |
+
+| device | VSB (V) | written worst above (%) | written worst below (%) | 0-1% | 1-2% | 2-5% | 5-10% | 10-20% | 20-50% | >50% |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lv_nmos | 0.1 | 6.93 | 25.71 | 18111 | 20651 | 40022 | 7907 | 7380 | 321 | 0 |
+| lv_nmos | 0.3 | 12.66 | 35.92 | 17510 | 22322 | 30122 | 9838 | 8975 | 4005 | 0 |
+| lv_nmos | 0.5 | 17.61 | 42.13 | 17259 | 21426 | 25355 | 8926 | 11568 | 6671 | 1 |
+| lv_pmos | 0.1 | 5.43 | 20.90 | 30111 | 30178 | 38635 | 9592 | 1345 | 137 | 0 |
+| lv_pmos | 0.3 | 10.44 | 29.25 | 19933 | 20771 | 44661 | 16396 | 5104 | 757 | 0 |
+| lv_pmos | 0.5 | 15.02 | 39.16 | 9975 | 12390 | 45133 | 25157 | 10898 | 1639 | 0 |
 
 ## Eq. 9 lines
 
