@@ -2,7 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices test ci bench-extract
+.PHONY: install extract devices osdi test ci bench-extract bench-osdi
+
+OSDI = build/osdi/katto_mos.osdi
 
 install:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -14,7 +16,14 @@ extract: install
 devices:
 	$(PYTHON) -m afring devices
 
-test: install
+# Compiled compact model for ngspice
+osdi: $(OSDI)
+
+$(OSDI): veriloga/katto_mos.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+test: install osdi
 	$(PYTHON) -m pytest -q
 	$(MAKE) ci
 
@@ -27,3 +36,7 @@ bench-extract: install
 	/usr/bin/time -f "extraction wall time on two cores: %e s" taskset -c 0,1 $(PYTHON) -m afring extract \
 	    --corner $(CORNER) --workers 2 --runs build/runs/bench-$(CORNER) --out build/bench-models > build/bench-extract.log 2>&1
 	tail -n 2 build/bench-extract.log
+
+# Benchmark: the first-run sweep of sg13_lv_nmos 0.74/0.13 um with PSP and with the compiled model, on two cores
+bench-osdi: install osdi
+	taskset -c 0,1 $(PYTHON) -m afring.playback --models build/models/$(CORNER)/sg13_lv_nmos.json --runs build/runs/bench-osdi
