@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import extract, katto, kit as kits, lengths, pending, report, runner, sweep
+from . import extract, katto, kit as kits, lengths, pending, report, ring, runner, substitute, sweep
 
 DEVICES_NETLIST = "signoff/devices.spice"
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
@@ -272,6 +272,29 @@ def cmd_devices(args):
     return 0
 
 
+def cmd_ring(args):
+    kit = kits.Kit(args.kit)
+    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    netlist = args.netlist or str(kit.folder / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    supplies = args.vdd or list(ring.SUPPLIES)
+    runs = Path(args.runs or f"build/runs/ring-{args.corner}")
+    progress(f"running the ring and the transfer of {ring.CELL} at {', '.join(f'{vdd:g}' for vdd in supplies)} V "
+             f"on {args.workers} workers in {runs}")
+    results = ring.bench(kit, supplies, header, netlist, Path(args.models) / args.corner, args.osdi, runs, args.workers)
+    for entry in results:
+        progress(f"  {entry['vdd']:.2f} V: period PSP {entry['psp']['ring'].period * 1e12:.2f} ps, "
+                 f"compact {entry['compact']['ring'].period * 1e12:.2f} ps; trip point PSP {1000 * entry['psp']['trip']:.2f} mV, "
+                 f"compact {1000 * entry['compact']['trip']:.2f} mV; ring wall time PSP {entry['psp']['ring_seconds']:.1f} s, "
+                 f"compact {entry['compact']['ring_seconds']:.1f} s")
+        for name, value in entry["figures"].items():
+            print(f"{name} = {value:g}")
+    if args.report:
+        run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner,
+               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers}
+        Path(args.report).write_text(report.ring_markdown(results, run))
+    return 0
+
+
 def cmd_plot(args):
     from . import plot
 
@@ -301,6 +324,19 @@ def main(argv=None):
     devices = commands.add_parser("devices", help="write the devices netlist from the geometry table")
     devices.add_argument("--output", default=DEVICES_NETLIST)
 
+    rings = commands.add_parser("ring", help="run the inverter ring and transfer with PSP and with the compact model")
+    rings.add_argument("--kit", default="ihp-sg13g2")
+    rings.add_argument("--corner", default="tt")
+    rings.add_argument("--temp", type=float, default=25.0)
+    rings.add_argument("--vdd", type=float, action="append", help="supply in V, repeated (default the five of the plan)")
+    rings.add_argument("--workers", type=int, default=runner.default_workers())
+    rings.add_argument("--header", help="model header to include in place of the kit's corner library")
+    rings.add_argument("--netlist", help="cell netlist holding sg13g2_inv_1 (default the kit's)")
+    rings.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
+    rings.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
+    rings.add_argument("--runs", help="folder for the run folders (default build/runs/ring-CORNER)")
+    rings.add_argument("--report", help="write the markdown report here")
+
     drawing = commands.add_parser("plot", help="draw model against PSP and the Eq. 9 lines as PNG files")
     drawing.add_argument("--models", default="build/models")
     drawing.add_argument("--corner", default="tt")
@@ -315,8 +351,9 @@ def main(argv=None):
     try:
         if args.command == "pending":
             return pending.main(args.rest)
-        return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot}[args.command](args)
-    except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError) as problem:
+        return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot, "ring": cmd_ring}[args.command](args)
+    except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError,
+            ring.RingError, substitute.SubstituteError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)
         return 1
 

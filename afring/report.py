@@ -132,3 +132,26 @@ def markdown(results, run, figures, lines_eq9=()):
     if lines_eq9:
         out += ["", *lines_eq9]
     return "\n".join(out) + "\n"
+
+
+def ring_markdown(results, run):
+    """Ring periods, trip points and peak currents of both model sets, per supply."""
+    out = [f"# Ring and inverter transfer at {run['corner']}", "",
+           f"Written by `afring ring` (`{run['command']}`) at commit {run['commit']} on {run['date']}, with {run['workers']} "
+           "workers. The ring is the project's own chain of sg13g2_inv_1 cells, run with the kit's PSP netlist and with "
+           "the same netlist after substitution of the compact model, from one deck template. The period is the mean "
+           "interval between rising crossings of VDD/2 on the first node after the first two rising edges.", "",
+           "| VDD (V) | stages | PSP period (ps) | compact period (ps) | period error (%) | PSP edges | compact edges | "
+           "PSP trip point (mV) | compact trip point (mV) | trip point error (mV) | PSP peak current (uA) | "
+           "compact peak current (uA) | peak current error (%) | PSP ring wall time (s) | compact ring wall time (s) | "
+           "PSP / compact time |",
+           "|---" * 16 + "|"]
+    for entry in results:
+        psp, model, figures = entry["psp"], entry["compact"], entry["figures"]
+        out.append(f"| {entry['vdd']:.2f} | {figures['stages']} | {psp['ring'].period * 1e12:.2f} | "
+                   f"{model['ring'].period * 1e12:.2f} | {figures['period_error_pct']:.3f} | {psp['ring'].edges} | "
+                   f"{model['ring'].edges} | {1000 * psp['trip']:.2f} | {1000 * model['trip']:.2f} | "
+                   f"{figures['trip_point_error_mv']:.2f} | {1e6 * psp['peak']:.2f} | {1e6 * model['peak']:.2f} | "
+                   f"{figures['peak_current_error_pct']:.3f} | {psp['ring_seconds']:.2f} | {model['ring_seconds']:.2f} | "
+                   f"{psp['ring_seconds'] / model['ring_seconds']:.1f} |")
+    return "\n".join(out) + "\n"

@@ -1,0 +1,182 @@
+"""Inverter ring and DC transfer"""
+
+import dataclasses
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+STAGES = 11
+CELL = "sg13g2_inv_1"
+SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
+
+# ten full periods after start-up, where start-up is the first two rising edges
+START_EDGES = 2
+MIN_PERIODS = 10
+
+
+class RingError(ValueError):
+    pass
+
+
+def ring_netlist(stages=STAGES, cell=CELL):
+    """The project's ring: a chain of inverters whose last output drives the first input."""
+    lines = [f"* {stages}-stage ring of {cell}", f".subckt afring_ring vdd vss"]
+    for stage in range(stages):
+        node_in, node_out = f"n{stage + 1}", f"n{(stage + 1) % stages + 1}"
+        lines.append(f"x{stage + 1} {node_out} {node_in} vdd vss {cell}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def count_stages(text, cell=CELL):
+    """Instances of the inverter cell inside the afring_ring subcircuit of a netlist."""
+    found = re.search(r"(?ims)^\.subckt\s+afring_ring\b(.*?)^\.ends", text)
+    if not found:
+        raise RingError("no afring_ring subcircuit in the ring netlist")
+    return sum(1 for line in found[1].splitlines() if line.split() and line.split()[-1].lower() == cell.lower())
+
+
+def rising_crossings(time, voltage, level):
+    """Times at which the waveform rises through level, by linear interpolation between points."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.shape != voltage.shape or time.size < 2 or not np.all(np.isfinite(voltage)) or np.any(np.diff(time) <= 0):
+        raise RingError("waveform is too short, not finite or not increasing in time")
+    below = voltage[:-1] < level
+    index = np.nonzero(below & (voltage[1:] >= level))[0]
+    share = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+@dataclasses.dataclass
+class Period:
+    period: float
+    edges: int
+    oscillates: int
+
+
+def period(time, voltage, level):
+    """Mean period over the rising edges after start-up; a ring with fewer than ten full periods gives 0."""
+    edges = rising_crossings(time, voltage, level)
+    counted = edges[START_EDGES:]
+    if counted.size < MIN_PERIODS + 1:
+        return Period(0.0, int(edges.size), 0)
+    return Period(float((counted[-1] - counted[0]) / (counted.size - 1)), int(edges.size), 1)
+
+
+def trip_point(vin, vout):
+    """Input voltage at which the output equals the input, interpolated on a DC sweep."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if vin.shape != vout.shape or vin.size < 2 or not np.all(np.isfinite(vout)):
+        raise RingError("transfer sweep is too short or not finite")
+    difference = vout - vin
+    index = np.nonzero((difference[:-1] > 0) & (difference[1:] <= 0))[0]
+    if index.size != 1:
+        raise RingError(f"the output crosses the input {index.size} times, expected once")
+    i = index[0]
+    share = difference[i] / (difference[i] - difference[i + 1])
+    return float(vin[i] + share * (vin[i + 1] - vin[i]))
+
+
+# benches
+
+RING_STEP, RING_STOP = 1e-12, 12e-9
+DC_STEP = 0.001
+
+
+def ring_job(folder, vdd, header, cells, load, max_step=RING_STEP, stages=STAGES, measures=""):
+    from .sweep import render
+
+    deck = render("ring.cir", vdd=float(vdd), header=header, cells=cells, ring=ring_netlist(stages), load=load,
+                  step=RING_STEP, stop=RING_STOP, max_step=float(max_step), measures=measures)
+    return (Path(folder), deck, ["ring.raw"])
+
+
+def dc_job(folder, vdd, header, cells, load):
+    from .sweep import render
+
+    deck = render("inverter_dc.cir", vdd=float(vdd), header=header, cells=cells, load=load, step=DC_STEP)
+    return (Path(folder), deck, ["transfer.raw"])
+
+
+def read_ring(plots, vdd, folder):
+    plot = plots["ring.raw"][0]
+    try:
+        return period(plot["time"], plot["v(xring.n1)"], vdd / 2)
+    except RingError as error:
+        raise RingError(f"{folder}: {error}") from None
+
+
+def read_transfer(plots, folder):
+    """(trip point in V, peak supply current in A) of a DC transfer run."""
+    plot = plots["transfer.raw"][0]
+    try:
+        trip = trip_point(plot["v(in)"], plot["v(out)"])
+    except RingError as error:
+        raise RingError(f"{folder}: {error}") from None
+    current = np.abs(plot["i(vdd)"])
+    if not np.all(np.isfinite(current)):
+        raise RingError(f"{folder}: supply current is not finite")
+    return trip, float(current.max())
+
+
+def error_pct(model, reference):
+    """|model - reference| / reference in percent; a ring that stopped on either side counts as 100%."""
+    if model <= 0 or reference <= 0:
+        return 100.0
+    return 100 * abs(model - reference) / reference
+
+
+def _timed(kit, job):
+    from . import runner
+
+    start = time.perf_counter()
+    plots = runner.run(kit, *job)
+    return time.perf_counter() - start, plots
+
+
+def bench(kit, supplies, header, netlist, models, osdi, runs, workers):
+    """Rings and transfer sweeps of sg13g2_inv_1 with PSP and with the compact model, one dict per supply."""
+    from . import substitute
+
+    runs = Path(runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    compact = runs / "compact_cells.spice"
+    compact.write_text(substitute.substitute(netlist, [CELL], substitute.Models(models)))
+    if not Path(osdi).is_file():
+        raise RingError(f"compiled model {osdi} does not exist; run make osdi")
+    sides = {"psp": (f'.include "{Path(netlist).resolve()}"', ""),
+             "compact": (f'.include "{compact.resolve()}"', f"pre_osdi {Path(osdi).resolve()}")}
+
+    # every run of every supply, on a fixed number of workers
+    jobs = {}
+    for vdd in supplies:
+        tag = f"{vdd:.2f}".replace(".", "p")
+        for side, (cells, load) in sides.items():
+            jobs[vdd, side, "ring"] = ring_job(runs / f"ring-{side}-{tag}", vdd, header, cells, load)
+            jobs[vdd, side, "dc"] = dc_job(runs / f"dc-{side}-{tag}", vdd, header, cells, load)
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        done = dict(zip(jobs, pool.map(lambda job: _timed(kit, job), jobs.values())))
+
+    results = []
+    for vdd in supplies:
+        entry = {"vdd": vdd, "stages": count_stages(jobs[vdd, "psp", "ring"][1])}
+        for side in sides:
+            seconds, plots = done[vdd, side, "ring"]
+            entry[side] = dict(ring=read_ring(plots, vdd, jobs[vdd, side, "ring"][0]), ring_seconds=seconds)
+            entry[side]["trip"], entry[side]["peak"] = read_transfer(done[vdd, side, "dc"][1], jobs[vdd, side, "dc"][0])
+        psp, model = entry["psp"], entry["compact"]
+        entry["figures"] = {
+            "period_error_pct": round(error_pct(model["ring"].period, psp["ring"].period), 4),
+            "stages": entry["stages"],
+            "psp_oscillates": psp["ring"].oscillates,
+            "compact_oscillates": model["ring"].oscillates,
+            "psp_edges": psp["ring"].edges,
+            "compact_edges": model["ring"].edges,
+            "peak_current_error_pct": round(error_pct(model["peak"], psp["peak"]), 4),
+            "trip_point_error_mv": round(1000 * abs(model["trip"] - psp["trip"]), 4),
+        }
+        results.append(entry)
+    return results

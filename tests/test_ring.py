@@ -1,0 +1,136 @@
+"""Ring and transfer measurement tests"""
+
+import numpy as np
+import pytest
+
+from afring import ring
+
+LEVEL = 0.6
+
+
+def square(periods, step=1e-12, rise=20e-12):
+    """A trapezoid wave with the given periods in turn, starting low."""
+    edges = np.cumsum(np.r_[50e-12, periods])
+    time = np.arange(0, edges[-1] + 200e-12, step)
+    voltage = np.zeros_like(time)
+    for start, length in zip(edges[:-1], periods):
+        up = np.clip((time - start) / rise, 0, 1)
+        down = np.clip((time - start - length / 2) / rise, 0, 1)
+        voltage = voltage + 1.2 * (up - down)
+    return time, voltage, edges[:-1]
+
+
+def test_ten_periods_after_start_up():
+    start = [600e-12] * ring.START_EDGES
+    time, voltage, _ = square(start + [580e-12] * (ring.MIN_PERIODS + 1))
+    found = ring.period(time, voltage, LEVEL)
+    print(f"{found.edges} rising edges: period {found.period * 1e12:.3f} ps, oscillates {found.oscillates}")
+    assert found.oscillates == 1 and found.period == pytest.approx(580e-12, rel=1e-6)
+
+
+def test_nine_periods_are_not_enough():
+    start = [600e-12] * ring.START_EDGES
+    time, voltage, _ = square(start + [580e-12] * ring.MIN_PERIODS)
+    found = ring.period(time, voltage, LEVEL)
+    print(f"{found.edges} rising edges, {found.edges - ring.START_EDGES - 1} full periods after start-up: "
+          f"period {found.period}, oscillates {found.oscillates}")
+    assert (found.period, found.oscillates) == (0.0, 0)
+
+
+def test_flat_waveform_gives_zero():
+    time = np.linspace(0, 10e-9, 1001)
+    for level in (0.0, 1.2):
+        found = ring.period(time, np.full_like(time, level), LEVEL)
+        print(f"flat at {level} V: {found}")
+        assert found == ring.Period(0.0, 0, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_periods_give_the_mean(order):
+    periods = list(np.linspace(560e-12, 600e-12, 12)[::order])
+    time, voltage, _ = square([600e-12] * ring.START_EDGES + periods)
+    found = ring.period(time, voltage, LEVEL)
+
+    # the last period is not closed by an edge, so the mean runs over the first eleven
+    expected = np.mean(periods[:-1])
+    print(f"periods from {periods[0] * 1e12:.1f} to {periods[-1] * 1e12:.1f} ps: {found.period * 1e12:.4f} ps, "
+          f"expect {expected * 1e12:.4f} ps")
+    assert found.period == pytest.approx(expected, rel=1e-6)
+
+
+def test_crossings_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 0.4, 1.0, 0.2])
+    print(f"crossing of 0.6 V at {ring.rising_crossings(time, voltage, 0.6)}")
+    assert ring.rising_crossings(time, voltage, 0.6) == pytest.approx([1 + 0.2 / 0.6])
+
+
+@pytest.mark.parametrize("time, voltage", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+])
+def test_garbled_waveform_fails(time, voltage):
+    print(f"time {time}, voltage {voltage} must raise")
+    with pytest.raises(ring.RingError):
+        ring.period(time, voltage, LEVEL)
+
+
+# ring netlist
+
+def test_stage_count():
+    text = ring.ring_netlist()
+    print(text)
+    assert ring.count_stages(text) == 11
+    assert ring.count_stages(ring.ring_netlist(10)) == 10
+    assert "x11 n1 n11" in text
+
+
+def test_stage_count_needs_the_ring():
+    print("a netlist without afring_ring must raise")
+    with pytest.raises(ring.RingError):
+        ring.count_stages(".subckt other vdd vss\nx1 a b vdd vss sg13g2_inv_1\n.ends\n")
+
+
+# trip point
+
+def test_trip_point_by_hand():
+    vin = np.array([0.0, 0.5, 0.6, 1.2])
+    vout = np.array([1.2, 0.9, 0.3, 0.0])
+    # between 0.5 and 0.6 V the difference falls from 0.4 to -0.3
+    expected = 0.5 + 0.1 * 0.4 / 0.7
+    print(f"trip point {ring.trip_point(vin, vout):.6f} V, expect {expected:.6f} V")
+    assert ring.trip_point(vin, vout) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("vout", [[1.2, 1.2, 1.2, 1.3], [1.2, 0.2, 1.0, 0.0], [1.2, np.nan, 0.3, 0.0]])
+def test_trip_point_refuses(vout):
+    print(f"transfer {vout} must raise")
+    with pytest.raises(ring.RingError):
+        ring.trip_point([0.0, 0.4, 0.8, 1.2], vout)
+
+
+# against ngspice's own measure and a finer time step
+
+KIT_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def test_period_against_ngspice_measure(tmp_path):
+    from afring import kit as kits, runner
+
+    kit = kits.Kit()
+    cells = f'.include "{kit.folder / KIT_CELLS}"'
+    first = ring.START_EDGES + 3
+    measures = (f"meas tran rise_a when v(xring.n1)=0.6 rise={first}\n"
+                f"meas tran rise_b when v(xring.n1)=0.6 rise={first + 1}\n"
+                "let measured = rise_b - rise_a\nprint measured")
+    job = ring.ring_job(tmp_path / "ring", 1.2, kit.header("tt", 25), cells, "", measures=measures)
+    plots = runner.run(kit, *job)
+    log = (tmp_path / "ring" / "ngspice.log").read_text()
+    measured = float(log.split("measured = ")[1].split()[0])
+    edges = ring.rising_crossings(plots["ring.raw"][0]["time"], plots["ring.raw"][0]["v(xring.n1)"], 0.6)
+    ours = edges[first] - edges[first - 1]
+    print(f"PSP ring at 1.2 V, period between rising edges {first} and {first + 1}: ours {ours * 1e12:.4f} ps, "
+          f"ngspice measure {measured * 1e12:.4f} ps")
+    assert abs(ours - measured) < 0.01e-12
