@@ -10,7 +10,7 @@ from pathlib import Path
 from . import raw
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                        r"unable to open|undefined parameter|could not find|not found", re.I | re.M)
+                        r"unable to open|undefined parameter|unrecognized parameter|could not find|not found", re.I | re.M)
 
 
 class RunError(RuntimeError):

@@ -2,6 +2,9 @@
 {header}
 {netlist}
 
+* tight tolerances, because the default abstol of 1 pA moves sub-threshold currents of long devices by up to 19%
+.options reltol=1e-6 abstol=1e-16 vntol=1e-9
+
 * source and bulk tied, so the sweep has no body bias
 xdut d g 0 0 {subckt}
 vg g 0 0

@@ -89,6 +89,8 @@ def test_run_divider(kit, tmp_path):
     ("* missing include\n.include \"checks_absent.spice\"\nr1 a 0 1k\nv1 a 0 1\n"
      ".control\nop\nwrite out.raw v(a)\n.endc\n.end\n", "missing include"),
     ("* unknown element\nq1 a b\nv1 a 0 1\n.control\nop\nwrite out.raw v(a)\n.endc\n.end\n", "unknown element"),
+    ("* misspelt model parameter\nd1 a 0 dmod\n.model dmod d iss=1e-14\nv1 a 0 0.5\n"
+     ".control\nop\nwrite out.raw v(a)\n.endc\n.end\n", "misspelt model parameter"),
 ])
 def test_run_spice_error(kit, tmp_path, deck, what):
     folder = tmp_path / "broken"
