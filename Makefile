@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices osdi test ci bench-extract bench-osdi
+.PHONY: install extract devices charge osdi test ci bench-extract bench-osdi
 
 OSDI = build/osdi/katto_mos.osdi
 
@@ -15,6 +15,12 @@ extract: install
 
 devices:
 	$(PYTHON) -m afring devices
+
+# Charge model from the C-V runs of the cell geometries, which needs the DC model files of 'make extract'
+CHARGE_WORKERS ?= 2
+
+charge: install
+	$(PYTHON) -m afring charge --corner $(CORNER) --workers $(CHARGE_WORKERS) --report reports/charge-$(CORNER).md
 
 # Compiled compact model for ngspice
 osdi: $(OSDI)

@@ -295,6 +295,14 @@ def cmd_ring(args):
     return 0
 
 
+def cmd_charge(args):
+    from . import cv
+
+    run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner, "temp": args.temp,
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers}
+    return cv.main(args, run, progress)
+
+
 def cmd_plot(args):
     from . import plot
 
@@ -337,6 +345,17 @@ def main(argv=None):
     rings.add_argument("--runs", help="folder for the run folders (default build/runs/ring-CORNER)")
     rings.add_argument("--report", help="write the markdown report here")
 
+    fitting = commands.add_parser("charge", help="run the C-V sweeps of the cell geometries and fit the charge model")
+    fitting.add_argument("--kit", default="ihp-sg13g2")
+    fitting.add_argument("--corner", default="tt")
+    fitting.add_argument("--temp", type=float, default=25.0)
+    fitting.add_argument("--workers", type=int, default=2)
+    fitting.add_argument("--netlist", default=DEVICES_NETLIST, help="devices netlist, one subcircuit per geometry")
+    fitting.add_argument("--models", default="build/models",
+                         help="reads MODELS/CORNER/DEVICE.json and writes MODELS/CORNER/charge-DEVICE.json")
+    fitting.add_argument("--runs", help="folder for the run folders (default build/runs/charge-CORNER)")
+    fitting.add_argument("--report", help="write the markdown report here")
+
     drawing = commands.add_parser("plot", help="draw model against PSP and the Eq. 9 lines as PNG files")
     drawing.add_argument("--models", default="build/models")
     drawing.add_argument("--corner", default="tt")
@@ -351,7 +370,8 @@ def main(argv=None):
     try:
         if args.command == "pending":
             return pending.main(args.rest)
-        return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot, "ring": cmd_ring}[args.command](args)
+        return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot, "ring": cmd_ring,
+                "charge": cmd_charge}[args.command](args)
     except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError,
             ring.RingError, substitute.SubstituteError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)

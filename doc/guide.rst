@@ -185,6 +185,117 @@ Length dependence
 
 For each device and width, the step 1 to 4 values of theta and b are fitted against 1/LG, and Eq. 9 gives theta0 from the theta intercept, R from the theta slope and vsat from the b slope, with mu0 the mean over lengths. On these devices theta hardly depends on length, so the R of Eq. 9 comes out within its own fit uncertainty of zero (slightly negative), and the length dependence shows up in mu0 instead, which makes the vsat from the b slope (a few 1e5 m/s) biased. The lines of every width are in the extraction report.
 
+Charge model
+------------
+
+The current model of Katto 2006 has no charges, and a transient cannot run without them. afring adds a small charge model per device type, fitted on PSP C-V runs of the cell geometries. It is written in ``afring/charge.py`` as numpy functions that carry over line for line into Verilog-A. Every function is smooth and has no branch on bias, so the four terminal charges can be passed to ``ddt()`` unconditionally.
+
+The model works in the device's own magnitudes, like the current model, and the charge of a PMOS at the signed node voltages V is -Q(-V), with Q taken in magnitudes with the PMOS constants. Each instance brings its W, L, ng, AD, AS, PD and PS. The threshold VT is the step 1 threshold of its geometry (``four_step.vt`` in ``build/models/CORNER/DEVICE.json``), and Cox is the Cox of the same file, which comes from the 5 um device. Every other threshold-like quantity is a fitted constant. In the equations, softplus(x) = ln(1 + e^x), sigmoid(x) = 1/(1 + e^-x), abs~(x) = sqrt(x^2 + a^2) - a with a = 0.01 V, and VGB = VG - VB. The channel is a linearised charge sheet, evaluated at both ends and split with the Ward-Dutton partition:
+
+::
+
+   Leff = L - dl,   C = Cox W Leff,   T = VT + dvt - dibl abs~(VD - VS)
+   r(V) = s softplus((VGB - T - n (V - VB)) / s) + e                  s = onset, e = 1e-12 V
+   rmax = (r(VS) + r(VD) + sqrt((r(VS) - r(VD))^2 + p^2)) / 2         p = 1 mV
+   Vsat = Vp Vc / (Vp + Vc),   Vp = rmax / n,   Vc = esat Leff
+   D = abs~(VD - VS),   D' = D / sqrt(1 + (D / Vsat)^2),   f = sigmoid((VD - VS) / a)
+   rs = r(VS - (D - D') (1 - f)),   rd = r(VD - (D - D') f)
+   qs = rs - t ln(1 + rs / t) + e,   qd = rd - t ln(1 + rd / t) + e       t = centroid
+   qi  = [3h (qs + qd) + 2 (qs^2 + qs qd + qd^2)] / [3 (2h + qs + qd)]    h = s
+   qdr = [20h^2 (qs + 2qd) + 5h (5qs^2 + 10qs qd + 9qd^2)
+          + 4 (2qs^3 + 4qs^2 qd + 6qs qd^2 + 3qd^3)] / [30 (2h + qs + qd)^2]
+   VFB = VT + dvt - phi - gamma sqrt(phi)                             phi = 0.9 V
+   B(y) = (gamma^2 / 2) (sqrt(1 + 4 y+ / gamma^2) - 1) + y - y+,   y+ = c softplus(y / c),   c = 0.05 V
+   qb = [B(VGB - VFB - qs) (2qs + qd) + B(VGB - VFB - qd) (qs + 2qd)] / [3 (qs + qd)]
+   Qg,ch = C (qb + qi),   Qd,ch = -C qdr,   Qs,ch = -C (qi - qdr),   Qb,ch = -C qb
+
+r is the pinch-off charge per Cox at a channel voltage. Velocity saturation limits the channel voltage of the higher end smoothly at Vsat, whichever terminal is the drain, so drain and source can be exchanged. The term t ln(1 + r/t) is the drop across the inversion-layer capacitance, which makes Cgg approach C slowly in strong inversion. With the diffusion shift h, the drain share qdr/qi is exactly 1/2 at VD = VS, approaches 2/5 in deep saturation in strong inversion and 1/3 in weak inversion. Velocity saturation keeps some charge at the drain end of the short channel, so at L = 0.13 um the share in saturation stays between 2/5 and 1/2. The depletion charge is pinned by the inversion charge at each end and averaged along the channel with the weights of the charge sheet.
+
+The overlaps and the junctions complete the terminal charges:
+
+::
+
+   Qov(v) = W [(cov + cfr / ng) v + cov_bias wov softplus((v - vov) / wov)]
+   J(v; Cj, Vj, m) = Cj Vj / (1 - m) [(u / Vj)^(1 - m) - 1],   u = j softplus((Vj + v) / j),   j = 0.02 V
+   Qj(v; A, P) = A J(v; cjb, vjb, mjb) + P J(v; cjs, vjs, mjs)
+
+   Qg = Qg,ch + Qov(VG - VS) + Qov(VG - VD)
+   Qd = Qd,ch - Qov(VG - VD) + Qj(VD - VB; AD, PD)
+   Qs = Qs,ch - Qov(VG - VS) + Qj(VS - VB; AS, PS)
+   Qb = Qb,ch - Qj(VD - VB; AD, PD) - Qj(VS - VB; AS, PS)
+
+The outer fringe is divided by ng because the kit divides its own fringe capacitance by ng, so a two-finger device has about half the fringe per width of a single finger. The softplus in J keeps the graded law finite under forward bias and leaves it unchanged at reverse bias. The four charges sum to zero. The capacitances are derivatives of the charges, Cgg = dQg/dVG and Cij = -dQi/dVj for i different from j, and the fit takes them by central differences of 10 uV. Two expressions need care in Verilog-A. softplus overflows unless it is written as ``max(x, 0) + ln(1 + exp(-abs(x)))``, and ``r - t ln(1 + r/t)`` cancels for small r/t, where its series ``r^2/2t - r^3/3t^2 + ...`` must be used.
+
+.. list-table:: Constants of each device type
+   :header-rows: 1
+
+   * - Constant
+     - Unit
+     - Meaning
+   * - dl
+     - m
+     - length taken off L for the channel charge
+   * - dvt
+     - V
+     - threshold of the charge against the step 1 VT
+   * - n
+     -
+     - slope factor of the linearised charge, which sets the body effect and the pinch-off voltage
+   * - onset
+     - V
+     - width of the transition from depletion to inversion
+   * - centroid
+     - V
+     - voltage scale of the inversion-layer capacitance
+   * - dibl
+     -
+     - threshold shift per volt of ``|VD - VS|``
+   * - gamma
+     - V^0.5
+     - body factor of the depletion charge
+   * - esat
+     - V/m
+     - velocity-saturation field
+   * - cov, cov_bias
+     - F/m
+     - fixed and bias-dependent overlap capacitance per width
+   * - vov, wov
+     - V
+     - centre and width of the overlap transition
+   * - cfr
+     - F/m
+     - outer fringe capacitance per width of a single finger
+   * - cjb, vjb, mjb
+     - F/m^2, V, -
+     - bottom junction
+   * - cjs, vjs, mjs
+     - F/m, V, -
+     - sidewall junction
+
+``make charge`` runs ``afring charge --corner tt --workers 2 --report reports/charge-tt.md``. It needs the DC model files of ``make extract``. The command runs ``decks/charge.cir`` for every geometry of the devices netlist at L = 0.13 um and for a length series, each in its own folder under ``build/runs/charge-CORNER/``, fits both device types and writes ``build/models/CORNER/charge-DEVICE.json`` for the Verilog-A model and the report. Each run instance is the subcircuit of the devices netlist, so the kit computes as, ad, ps and pd from w and ng, and the model takes the same values from the rule that ``afring/cv.py`` reads out of ``sg13g2_moslv_mod.lib``.
+
+.. list-table:: C-V sweeps of each geometry
+   :header-rows: 1
+
+   * - Sweep
+     - Bias
+     - Points
+   * - Gate
+     - VG from -0.2 to 1.32 V in 20 mV steps, at VD = 0 and at VD = 1.2 V
+     - 77 per VD
+   * - Drain
+     - VD from 0 to 1.32 V in 40 mV steps, at VG = 0.5, 0.8 and 1.2 V
+     - 34 per VG
+   * - Junction
+     - reverse bias of the drain and of the source from 0 to 1.32 V in 40 mV steps, with the gate at ground
+     - 34 per junction
+
+Source and bulk are at ground in the gate and drain sweeps, and the PMOS runs use the mirrored voltages. Every bias point is an AC analysis at 1, 10 and 100 MHz of copies of the instance, each with one terminal excited. Cgg and Cdg come from the gate and drain currents with the gate excited, Cgd and Cgs from the gate current with the drain or the source excited, and the junction capacitances from the bulk current with the drain or the source excited, all from the imaginary parts at 1 MHz. PSP puts a gate resistance in series with the gate, so the drain current follows a delayed gate voltage and the AC drain current carries gm Rg Cgg besides Cdg. This term reaches about a fifth of Cdg for the NMOS at VD = 1.2 V. Rg is taken from the rise of the gate conductance between 1 and 100 MHz, and the term is subtracted, which leaves the Cdg of PSP's own operating point. The charge model has no gate resistance, so the delay Rg Cgg of the kit's devices is not in it. The report lists Rg and the largest term for each geometry.
+
+The fit points are the even points of every sweep of the fit widths. The odd points and every point of one width per type (0.55 um NMOS, 0.84 um PMOS) are held out, and the fit never sees them. All constants of a type are fitted together by bounded least squares on the relative capacitance errors, from fixed start values and with at most 200 evaluations. The report gives the worst held-out error of Cgg, Cgs, Cgd, Cdg and the junction capacitance with their histograms, the errors by sweep and by geometry, and the constants.
+
+The constants hold at L = 0.13 um, the only length of the cells. dl is fitted at that length, so that C = Cox W (L - dl) carries the reduced charge of the short channel with the Cox of the 5 um device. The inverter widths at L = 0.26 to 2 um are run as well and kept outside the fit. Their errors in the report are far larger than at 0.13 um, even for Cgg in strong inversion, so the constants must not be used at other lengths.
+
 Sign-off
 --------
 
