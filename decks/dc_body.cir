@@ -3,7 +3,7 @@
 {netlist}
 
 * tight tolerances, because the default abstol of 1 pA moves sub-threshold currents of long devices by up to 19%
-.options reltol=1e-6 abstol=1e-16 vntol=1e-9
+.options reltol=1e-5 abstol=1e-15
 
 * source at ground, bulk below it by VSB
 xdut d g 0 b {subckt}
