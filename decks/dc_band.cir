@@ -2,8 +2,9 @@
 {header}
 {netlist}
 
-* tight tolerances, because the default abstol of 1 pA moves sub-threshold currents of long devices by up to 19%
-.options reltol=1e-5 abstol=1e-15
+* set abstol to 1 fA, because the default of 1 pA moves sub-threshold currents of long devices by up to 19%;
+* a tighter reltol as well made some long PMOS sweeps run on without end
+.options abstol=1e-15
 
 * source and bulk tied, so the sweep has no body bias
 xdut d g 0 0 {subckt}
