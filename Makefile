@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices charge osdi test ci bench-extract bench-osdi
+.PHONY: install extract devices charge models ring osdi test ci bench-extract bench-osdi
 
 OSDI = build/osdi/katto_mos.osdi
 
@@ -22,6 +22,19 @@ CHARGE_WORKERS ?= 2
 charge: install
 	$(PYTHON) -m afring charge --corner $(CORNER) --workers $(CHARGE_WORKERS) --report reports/charge-$(CORNER).md
 
+# Model sets of the playback benches, remade when a source changes; the committed report and pending rows stay
+MODELS = build/models/$(CORNER)/charge-sg13_lv_pmos.json
+models: $(MODELS)
+
+$(MODELS): $(wildcard afring/*.py) $(wildcard decks/*.cir) signoff/devices.spice
+	$(MAKE) install
+	$(PYTHON) -m afring extract --corner $(CORNER) --workers $(WORKERS) --out build/models
+	$(PYTHON) -m afring charge --corner $(CORNER) --workers $(CHARGE_WORKERS)
+
+# Ring and inverter transfer at the five supplies, with the report
+ring: install osdi models
+	$(PYTHON) -m afring ring --corner $(CORNER) --workers $(WORKERS) --report reports/ring-$(CORNER).md
+
 # Compiled compact model for ngspice
 osdi: $(OSDI)
 
@@ -34,8 +47,9 @@ test: install osdi
 	$(MAKE) ci
 
 # Print the pending list even when signoff fails, and fail on either
-ci:
-	status=0; signoff run signoff/extract.toml || status=1; $(PYTHON) -m afring pending || status=1; exit $$status
+ci: osdi models
+	status=0; signoff run signoff/extract.toml || status=1; signoff run signoff/ring.toml || status=1; \
+	    $(PYTHON) -m afring pending || status=1; exit $$status
 
 # Benchmark: the whole extraction at tt on two cores
 bench-extract: install

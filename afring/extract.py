@@ -40,8 +40,10 @@ REFINE_ITERATIONS = 100
 REFINE_EVALUATIONS = 400
 LMFIT_EVALUATIONS = 2000
 
-# Start of step 5 for a delta that steps 1 to 4 left at or below zero
-DELTA_START = 1e-3
+# Parameters that step 5 keeps at zero or above, because a negative value lets the current fall as VD rises,
+# with the start for a value that steps 1 to 4 left at or below zero
+SQUARED = ("delta", "b1")
+SQUARED_START = 1e-3
 
 
 class ExtractError(ValueError):
@@ -250,16 +252,17 @@ def refine(start, data, device, form=katto.written):
     names = katto.PARAMETERS
     floor = dict(vt=0.1, theta=0.1, b=0.1, mu0=0.005, delta=0.05, eta=0.2, b0=0.5, b1=0.5)
     scale = np.array([max(abs(start[name]), floor[name]) for name in names])
-    slot = names.index("delta")
+    slots = [names.index(name) for name in SQUARED]
 
-    # delta enters as the square of its variable, so that the output conductance cannot turn negative
+    # delta and b1 enter as squares of their variables, so that the output conductance cannot turn negative
     def unpack(x):
         values = x * scale
-        values[slot] = values[slot] ** 2 / scale[slot]
+        values[slots] = values[slots] ** 2 / scale[slots]
         return dict(zip(names, values))
 
     x0 = np.array([start[name] for name in names]) / scale
-    x0[slot] = np.sqrt(max(start["delta"], DELTA_START) / scale[slot])
+    for slot, name in zip(slots, SQUARED):
+        x0[slot] = np.sqrt(max(start[name], SQUARED_START) / scale[slot])
 
     def errors(x):
         try:

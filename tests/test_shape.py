@@ -56,6 +56,26 @@ def test_refinement_recovers_delta_from_below_zero(start_delta):
     assert abs(refined["delta"] / 0.01 - 1) < 0.02
 
 
+@pytest.mark.parametrize("truth_b1", [0.3, -0.05])
+def test_refinement_keeps_b1_at_or_above_zero(truth_b1):
+    """b1 enters step 5 as a square: a true positive b1 comes back from a start under zero, and data that a negative
+    b1 would fit best still give b1 >= 0, whose Eq. 14 current cannot fall as VD rises."""
+    from afring import sweep
+
+    vg = 0.025 * np.arange(54)
+    vd = np.concatenate([[0.02], 0.025 + 0.025 * np.arange(53)])
+    grid_vg, grid_vd = np.meshgrid(vg, vd)
+    current = np.abs(katto.written(dict(SET, b1=truth_b1), DEVICE, grid_vg, grid_vd)) + 1e-13
+    measured = sweep.Sweep(sweep.Geometry("sg13_lv_nmos", 0.74, 0.13), vg, vd, current, "synthetic")
+    four = extract.four_steps(measured, DEVICE)
+    data = extract.points(measured, extract.fit_mask(measured), four["vt"])
+    refined, worst = extract.refine(dict(four, b1=-0.06), data, DEVICE)
+    print(f"true b1 {truth_b1}: refined b1 {refined['b1']:.4f}, worst weighted fit error {worst:.4f}")
+    assert refined["b1"] >= 0
+    if truth_b1 > 0:
+        assert abs(refined["b1"] / truth_b1 - 1) < 0.05
+
+
 @pytest.mark.xfail(strict=True, reason="miss:bridge-gm-step: d ln I / dVG steps at the lower bridge edge, VGt = -2/beta")
 def test_slope_continuous_at_lower_bridge_edge():
     """Release 2 plays the form back in Verilog-A, whose Newton steps want a continuous gm."""
