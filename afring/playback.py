@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import katto, kit as kits, runner, sweep
+from . import charge, katto, kit as kits, runner, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "veriloga/katto_mos.va"
@@ -20,6 +20,9 @@ MODULE = "katto_mos"
 CARD_NAMES = {"vt": "vt", "theta": "theta", "b": "bv", "mu0": "mu0", "delta": "delta", "eta": "eta",
               "b0": "b0", "b1": "b1", "a_sub": "a_sub", "gamma": "gamma", "phi": "phi"}
 BODY_KEYS = ("gamma", "phi")
+
+# Parameter of katto_mos for each charge constant and the charge threshold. The charge's own body factor is "qgamma".
+CHARGE_NAMES = {key: "qgamma" if key == "gamma" else key for key in charge.CONSTANTS} | {"vt": "qvt"}
 
 BENCH_GEOMETRY = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
 BENCH_REPEATS = 5
@@ -39,8 +42,9 @@ def _number(name, value):
     return number
 
 
-def card(name, p, device, polarity):
-    """A .model card of katto_mos for the parameter set p on device, with every number written as a plain float."""
+def card(name, p, device, polarity, charges=None):
+    """A .model card of katto_mos for the parameter set p on device, with every number written as a plain float.
+    charges holds the charge constants of the device type and the step 1 VT magnitude of the geometry as "vt"."""
     if polarity not in (1, -1):
         raise CardError(f"polarity must be 1 or -1, got {polarity!r}")
     missing = [key for key in CARD_NAMES if key not in BODY_KEYS and key not in p]
@@ -58,10 +62,47 @@ def card(name, p, device, polarity):
     if "gamma" not in keys:
         values["gamma"] = 0.0
 
+    # add the charge model, which falls back to the module defaults when it is left out
+    if charges is not None:
+        missing = [key for key in CHARGE_NAMES if key not in charges]
+        if missing:
+            raise CardError(f"charge set has no {', '.join(missing)}")
+        values.update({CHARGE_NAMES[key]: charges[key] for key in CHARGE_NAMES})
+
     fields = [f"type={polarity}"] + [f"{key}={_number(key, value)!r}" for key, value in values.items()]
     lines = [f".model {name} {MODULE} " + " ".join(fields[:5])]
     lines += ["+ " + " ".join(fields[start:start + 6]) for start in range(5, len(fields), 6)]
     return "\n".join(lines) + "\n"
+
+
+def charge_constants(path):
+    """The charge constants of one device type from a file written by 'afring charge'."""
+    path = Path(path)
+    if not path.is_file():
+        raise CardError(f"charge file {path} does not exist; run 'make charge'")
+    try:
+        constants = json.loads(path.read_text())["constants"]
+        return {key: _number(key, constants[key]) for key in charge.CONSTANTS}
+    except (ValueError, KeyError, TypeError) as error:
+        raise CardError(f"charge file {path} is unreadable or incomplete ({error!r})") from None
+
+
+def charge_set(folder, geometry):
+    """Charge constants of the geometry's type with its step 1 VT magnitude as "vt", from a corner folder of model files."""
+    folder = Path(folder)
+    constants = charge_constants(folder / f"charge-{geometry.model}.json")
+    path = folder / f"{geometry.model}.json"
+    if not path.is_file():
+        raise CardError(f"model file {path} does not exist; run 'make extract'")
+    try:
+        data = json.loads(path.read_text())
+        entry = next((item for item in data["geometries"] if item["name"] == geometry.name), None)
+        vt = None if entry is None else entry["four_step"]["vt"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise CardError(f"model file {path} is unreadable or incomplete ({error!r})") from None
+    if entry is None:
+        raise KeyError(f"{path} holds no {geometry.name}")
+    return dict(constants, vt=_number("vt", vt))
 
 
 def load_control(path=COMPILED):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import extract, katto, kit as kits, playback, runner, sweep
+from afring import charge, extract, katto, kit as kits, playback, runner, substitute, sweep
 
 BETA = katto.thermal_beta(25)
 TOLERANCE = 1e-6
@@ -115,13 +115,18 @@ def test_missing_compiled_model_fails(tmp_path):
 
 
 def test_card_names_every_module_parameter():
-    """Every parameter of katto_mos is written, so that none falls back to its default in a model card."""
-    declared = set(re.findall(r"parameter\s+(?:real|integer)\s+(\w+)", playback.SOURCE.read_text()))
+    """Every model parameter of katto_mos is written, so that none falls back to its default in a model card, and
+    every instance parameter is one that the substitution writes on each instance line."""
+    source = playback.SOURCE.read_text()
+    declared = set(re.findall(r"parameter\s+(?:real|integer)\s+(\w+)", source))
+    per_instance = set(re.findall(r"\(\*\s*type\s*=\s*\"instance\"[^*]*\*\)\s*parameter\s+(?:real|integer)\s+(\w+)", source))
     device, values = NMOS
-    card = playback.card("katto", extract.with_a_sub(values, device), device, 1)
+    charges = dict({key: start for key, (_, start, *_) in charge.CONSTANTS.items()}, vt=0.56)
+    card = playback.card("katto", extract.with_a_sub(values, device), device, 1, charges)
     written = set(re.findall(r"(\w+)=", card))
-    print(f"declared {sorted(declared)}")
-    assert written == declared
+    print(f"declared {sorted(declared)}, per instance {sorted(per_instance)}")
+    assert written == declared - per_instance
+    assert per_instance == set(substitute.DIFFUSIONS) | {"ng"}
 
 
 def test_card_writes_plain_floats_and_turns_the_body_factor_off():
@@ -209,7 +214,9 @@ def test_load_control_refuses_a_missing_model(tmp_path):
 def test_module_constants_are_those_of_the_written_form():
     constants = dict(re.findall(r"localparam\s+real\s+(\w+)\s*=\s*([^;]+);", playback.SOURCE.read_text()))
     print(constants)
-    assert set(constants) == {"CHANNEL_SMOOTHING", "SMOOTH_VDSAT_EXPONENT", "SATURATION_FLOOR", "RATIO_VD",
-                              "BODY_FLOOR", "BODY_ROUNDING"}
+    current = {"CHANNEL_SMOOTHING", "SMOOTH_VDSAT_EXPONENT", "SATURATION_FLOOR", "RATIO_VD", "BODY_FLOOR", "BODY_ROUNDING"}
+    charges = {"ABS_ROUNDING", "PINCH_ROUNDING", "ACCUMULATION_ROUNDING", "JUNCTION_ROUNDING", "CHARGE_FLOOR",
+               "SURFACE_POTENTIAL", "SATURATION_EXPONENT"}
+    assert set(constants) == current | charges
     for name, value in constants.items():
-        assert float(value) == getattr(katto, name), name
+        assert float(value) == getattr(katto if name in current else charge, name), name

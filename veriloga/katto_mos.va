@@ -14,6 +14,15 @@ module katto_mos(d, g, s, b);
     localparam real BODY_FLOOR = 0.05;
     localparam real BODY_ROUNDING = 0.01;
 
+    // Constants of the charge model in afring/charge.py
+    localparam real ABS_ROUNDING = 0.01;
+    localparam real PINCH_ROUNDING = 1e-3;
+    localparam real ACCUMULATION_ROUNDING = 0.05;
+    localparam real JUNCTION_ROUNDING = 0.02;
+    localparam real CHARGE_FLOOR = 1e-12;
+    localparam real SURFACE_POTENTIAL = 0.9;
+    localparam real SATURATION_EXPONENT = 2.0;
+
     // Device type and geometry
     (* desc = "1 for NMOS, -1 for PMOS" *)
     parameter integer type = 1 from [-1:1] exclude 0;
@@ -51,6 +60,60 @@ module katto_mos(d, g, s, b);
     parameter real gamma = 0.0 from [0:inf);
     (* units = "V", desc = "surface potential of the body factor" *)
     parameter real phi = 1.0 from (0:inf);
+
+    // Charge model of the device type
+    (* units = "V", desc = "step 1 threshold magnitude of the geometry for the charge" *)
+    parameter real qvt = 0.5;
+    (* units = "m", desc = "length taken off L for the channel charge" *)
+    parameter real dl = 5e-8;
+    (* units = "V", desc = "threshold of the charge against qvt" *)
+    parameter real dvt = 0.0;
+    (* desc = "slope factor of the linearised charge" *)
+    parameter real n = 1.3 from (0:inf);
+    (* units = "V", desc = "width of the transition from depletion to inversion" *)
+    parameter real onset = 0.05 from (0:inf);
+    (* units = "V", desc = "voltage scale of the inversion-layer capacitance" *)
+    parameter real centroid = 0.05 from (0:inf);
+    (* desc = "charge threshold shift per volt of |VD - VS|" *)
+    parameter real dibl = 0.05;
+    (* units = "V^0.5", desc = "body factor of the depletion charge" *)
+    parameter real qgamma = 0.3 from (0:inf);
+    (* units = "V/m", desc = "velocity-saturation field" *)
+    parameter real esat = 2e7 from (0:inf);
+    (* units = "F/m", desc = "fixed overlap capacitance per width" *)
+    parameter real cov = 4e-10;
+    (* units = "F/m", desc = "bias-dependent overlap capacitance per width" *)
+    parameter real cov_bias = 1e-10;
+    (* units = "V", desc = "centre of the overlap transition" *)
+    parameter real vov = 0.0;
+    (* units = "V", desc = "width of the overlap transition" *)
+    parameter real wov = 0.3 from (0:inf);
+    (* units = "F/m", desc = "outer fringe capacitance per width of a single finger" *)
+    parameter real cfr = 1e-10;
+    (* units = "F/m^2", desc = "bottom junction capacitance at zero bias" *)
+    parameter real cjb = 1e-3 from [0:inf);
+    (* units = "V", desc = "bottom junction built-in potential" *)
+    parameter real vjb = 0.7 from (0:inf);
+    (* desc = "bottom junction grading" *)
+    parameter real mjb = 0.35 from (0:1);
+    (* units = "F/m", desc = "sidewall junction capacitance at zero bias" *)
+    parameter real cjs = 5e-11 from [0:inf);
+    (* units = "V", desc = "sidewall junction built-in potential" *)
+    parameter real vjs = 0.7 from (0:inf);
+    (* desc = "sidewall junction grading" *)
+    parameter real mjs = 0.35 from (0:1);
+
+    // Diffusions and fingers of each instance
+    (* type = "instance", units = "m^2", desc = "drain area" *)
+    parameter real ad = 0.0 from [0:inf);
+    (* type = "instance", units = "m^2", desc = "source area" *)
+    parameter real as = 0.0 from [0:inf);
+    (* type = "instance", units = "m", desc = "drain perimeter" *)
+    parameter real pd = 0.0 from [0:inf);
+    (* type = "instance", units = "m", desc = "source perimeter" *)
+    parameter real ps = 0.0 from [0:inf);
+    (* type = "instance", desc = "number of gate fingers" *)
+    parameter integer ng = 1 from [1:inf);
 
     // Take ln(1 + exp(x)) without overflow, with ln(1 + t) from its series where t is small
     analog function real softplus;
@@ -118,9 +181,91 @@ module katto_mos(d, g, s, b);
         end
     endfunction
 
+    analog function real smooth_abs;
+        input x;
+        real x;
+        begin
+            smooth_abs = sqrt(x * x + ABS_ROUNDING * ABS_ROUNDING) - ABS_ROUNDING;
+        end
+    endfunction
+
+    analog function real sigmoid;
+        input x;
+        real x;
+        begin
+            sigmoid = 0.5 * (1 + tanh(0.5 * x));
+        end
+    endfunction
+
+    // Pinch-off charge in volts at the channel voltage v over the bulk
+    analog function real pinch;
+        input v, vgb, threshold;
+        real v, vgb, threshold;
+        begin
+            pinch = onset * softplus((vgb - threshold - n * v) / onset) + CHARGE_FLOOR;
+        end
+    endfunction
+
+    // Inversion charge r - t ln(1 + r/t) after the drop across the inversion-layer capacitance
+    analog function real centroid_charge;
+        input r, t;
+        real r, t, x;
+        begin
+            // Take the series below r/t = 0.01, where the difference cancels; to x^10 it is exact in double precision there.
+            x = r / t;
+            if (x < 0.01)
+                centroid_charge = t * x * x * (1.0 / 2 - x * (1.0 / 3 - x * (1.0 / 4 - x * (1.0 / 5 - x * (1.0 / 6
+                    - x * (1.0 / 7 - x * (1.0 / 8 - x * (1.0 / 9 - x / 10))))))));
+            else
+                centroid_charge = r - t * ln(1 + x);
+        end
+    endfunction
+
+    // Depletion charge in volts above flat band, and the accumulation charge below it
+    analog function real depletion_charge;
+        input y, factor;
+        real y, factor, positive;
+        begin
+            positive = ACCUMULATION_ROUNDING * softplus(y / ACCUMULATION_ROUNDING);
+            depletion_charge = factor * factor / 2 * (sqrt(1 + 4 * positive / (factor * factor)) - 1) + (y - positive);
+        end
+    endfunction
+
+    // Gate charge of one overlap per metre of width, with the outer fringe shared by the fingers
+    analog function real overlap_charge;
+        input v, fingers;
+        real v;
+        integer fingers;
+        begin
+            overlap_charge = (cov + cfr / fingers) * v + cov_bias * wov * softplus((v - vov) / wov);
+        end
+    endfunction
+
+    // Graded junction charge at the reverse bias v, held finite in forward bias
+    analog function real graded;
+        input v, zero_bias, built_in, grading;
+        real v, zero_bias, built_in, grading, u;
+        begin
+            u = JUNCTION_ROUNDING * softplus((built_in + v) / JUNCTION_ROUNDING);
+            graded = zero_bias * built_in / (1 - grading) * (pow(u / built_in, 1 - grading) - 1);
+        end
+    endfunction
+
+    analog function real junction_charge;
+        input v, area, perimeter;
+        real v, area, perimeter;
+        begin
+            junction_charge = area * graded(v, cjb, vjb, mjb) + perimeter * graded(v, cjs, vjs, mjs);
+        end
+    endfunction
+
     real vgs, vds, vsb;
     real channel_vgs, channel_vds, channel_vsb, direction;
     real vgt, bridge_edge, share, near, ratio, ids;
+    real gate_bulk, drain_bulk, source_bulk, leff, channel_capacitance, threshold;
+    real source_pinch, drain_pinch, highest, pinch_off, velocity, saturation_voltage;
+    real difference, span, limited, drain_side, qs, qd, total, inversion, drain_share;
+    real flat_band, gate_drive, depletion, gate_source, gate_drain, gate_charge, drain_charge, source_charge;
 
     analog begin
         // Take the terminal voltages in the device's own sense
@@ -160,5 +305,55 @@ module katto_mos(d, g, s, b);
         end
 
         I(d, s) <+ type * direction * ids;
+
+        // Take the voltages over the bulk in the device's own sense, without the exchange of source and drain
+        gate_bulk = type * V(g, b);
+        drain_bulk = type * V(d, b);
+        source_bulk = type * V(s, b);
+
+        // Limit the channel voltage at the saturation voltage, for either end as the drain
+        leff = l - dl;
+        channel_capacitance = cox * w * leff;
+        threshold = qvt + dvt - dibl * smooth_abs(drain_bulk - source_bulk);
+        source_pinch = pinch(source_bulk, gate_bulk, threshold);
+        drain_pinch = pinch(drain_bulk, gate_bulk, threshold);
+        highest = 0.5 * (source_pinch + drain_pinch
+            + sqrt((source_pinch - drain_pinch) * (source_pinch - drain_pinch) + PINCH_ROUNDING * PINCH_ROUNDING));
+        pinch_off = highest / n;
+        velocity = esat * leff;
+        saturation_voltage = pinch_off * velocity / (pinch_off + velocity);
+        difference = drain_bulk - source_bulk;
+        span = smooth_abs(difference);
+        limited = span / pow(1 + pow(span / saturation_voltage, SATURATION_EXPONENT), 1 / SATURATION_EXPONENT);
+        drain_side = sigmoid(difference / ABS_ROUNDING);
+        source_pinch = pinch(source_bulk - (span - limited) * (1 - drain_side), gate_bulk, threshold);
+        drain_pinch = pinch(drain_bulk - (span - limited) * drain_side, gate_bulk, threshold);
+
+        // Take the inversion charge at each end and its drain share
+        qs = centroid_charge(source_pinch, centroid) + CHARGE_FLOOR;
+        qd = centroid_charge(drain_pinch, centroid) + CHARGE_FLOOR;
+        total = 2 * onset + qs + qd;
+        inversion = (3 * onset * (qs + qd) + 2 * (qs * qs + qs * qd + qd * qd)) / (3 * total);
+        drain_share = (20 * onset * onset * (qs + 2 * qd) + 5 * onset * (5 * qs * qs + 10 * qs * qd + 9 * qd * qd)
+            + 4 * (2 * qs * qs * qs + 4 * qs * qs * qd + 6 * qs * qd * qd + 3 * qd * qd * qd)) / (30 * total * total);
+
+        // Pin the depletion charge at each end by the inversion charge there
+        flat_band = qvt + dvt - SURFACE_POTENTIAL - qgamma * sqrt(SURFACE_POTENTIAL);
+        gate_drive = gate_bulk - flat_band;
+        depletion = (depletion_charge(gate_drive - qs, qgamma) * (2 * qs + qd)
+            + depletion_charge(gate_drive - qd, qgamma) * (qs + 2 * qd)) / (3 * (qs + qd));
+
+        // Add the overlaps and the junctions
+        gate_source = w * overlap_charge(gate_bulk - source_bulk, ng);
+        gate_drain = w * overlap_charge(gate_bulk - drain_bulk, ng);
+        gate_charge = channel_capacitance * (depletion + inversion) + gate_source + gate_drain;
+        drain_charge = -channel_capacitance * drain_share - gate_drain + junction_charge(drain_bulk, ad, pd);
+        source_charge = -channel_capacitance * (inversion - drain_share) - gate_source + junction_charge(source_bulk, as, ps);
+
+        // Put each charge between its terminal and the bulk, which then takes the rest and keeps the sum at zero.
+        // ddt() must stay outside every bias-dependent if, because the compiler does not handle it there.
+        I(g, b) <+ ddt(type * gate_charge);
+        I(d, b) <+ ddt(type * drain_charge);
+        I(s, b) <+ ddt(type * source_charge);
     end
 endmodule
