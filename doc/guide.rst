@@ -16,7 +16,9 @@ Extraction
 
 The devices netlist holds one subcircuit per geometry (for example ``lv_nmos_w0p74_l0p13``) and one subcircuit per device type with a 5 um by 5 um transistor for Cox. The same netlist is what ``signoff`` hands to the extraction bench, so the project's own runs and the sign-off runs simulate the same instances.
 
-Each geometry gets two DC runs. In the first, VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. The second run, the band run, is made after step 1 and is centred on the step 1 threshold. It sweeps VG in 2.5 mV steps from VT - 150 mV to VT + 100 mV at VD = 5, 10 and 15 mV and at every drain row of the first run, and it adds the rows VD = 5, 10 and 15 mV on the first run's 25 mV gate grid. The band reaches 150 mV below VT because drain-induced barrier lowering moves the onset of conduction at VD = 1.2 V about 105 mV (NMOS) and 113 mV (PMOS) below the step 1 threshold. The cells cross this band on every input edge, and every output settles through VD = 0, which the 25 mV grid samples too coarsely. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
+Each geometry gets two DC runs. In the first, VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. The second run, the band run, is made after step 1 and is centred on the step 1 threshold. It sweeps VG in 2.5 mV steps from VT - 150 mV to VT + 100 mV at VD = 5, 10 and 15 mV and at every drain row of the first run, and it adds the rows VD = 5, 10 and 15 mV on the first run's 25 mV gate grid. The band reaches 150 mV below VT because drain-induced barrier lowering moves the onset of conduction at VD = 1.2 V about 105 mV (NMOS) and 113 mV (PMOS) below the step 1 threshold. The cells cross this band on every input edge, and every output settles through VD = 0, which the 25 mV grid samples too coarsely.
+
+Every DC run sets ``abstol`` to 1 fA. With ngspice's default of 1 pA, a sweep accepts a point whose current is still off by about that much, which moved the sub-threshold currents of the long PMOS devices by up to 19% at the gate's floor (``sg13_lv_pmos`` 0.42/5 um at |VG| = 0.1 V and |VD| = 20 mV, 2.8 pA). Tightening ``reltol`` as well changed no current by more than 1e-7, but it stalled the sweep of ``sg13_lv_pmos`` 2.24/5 um, so it keeps its default. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
 
 Cox is the gate capacitance per area of the 5 um device at ``|VG|`` = 1.2 V from an AC run at 1 MHz, with drain, source and bulk grounded. It is the inversion capacitance at that bias, which still rises slowly with VG, and it includes the overlap and fringe capacitance of the device, about 1% of the total at this length.
 
