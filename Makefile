@@ -33,7 +33,7 @@ $(MODELS): $(wildcard afring/*.py) $(wildcard decks/*.cir) signoff/devices.spice
 
 # Ring and inverter transfer at the five supplies, with the report
 ring: install osdi models
-	$(PYTHON) -m afring ring --corner $(CORNER) --workers $(WORKERS) --report reports/ring-$(CORNER).md
+	$(PYTHON) -m afring ring --corner $(CORNER) --workers $(WORKERS) --split --report reports/ring-$(CORNER).md
 
 # Compiled compact model for ngspice
 osdi: $(OSDI)

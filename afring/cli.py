@@ -280,7 +280,8 @@ def cmd_ring(args):
     runs = Path(args.runs or f"build/runs/ring-{args.corner}")
     progress(f"running the ring and the transfer of {ring.CELL} at {', '.join(f'{vdd:g}' for vdd in supplies)} V "
              f"on {args.workers} workers in {runs}")
-    results = ring.bench(kit, supplies, header, netlist, Path(args.models) / args.corner, args.osdi, runs, args.workers)
+    results = ring.bench(kit, supplies, header, netlist, Path(args.models) / args.corner, args.osdi, runs, args.workers,
+                         split=args.split)
     for entry in results:
         progress(f"  {entry['vdd']:.2f} V: period PSP {entry['psp']['ring'].period * 1e12:.2f} ps, "
                  f"compact {entry['compact']['ring'].period * 1e12:.2f} ps; trip point PSP {1000 * entry['psp']['trip']:.2f} mV, "
@@ -344,6 +345,8 @@ def main(argv=None):
     rings.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
     rings.add_argument("--runs", help="folder for the run folders (default build/runs/ring-CORNER)")
     rings.add_argument("--report", help="write the markdown report here")
+    rings.add_argument("--split", action="store_true",
+                       help="split the period error into the parts of the current and the charges by two more rings")
 
     fitting = commands.add_parser("charge", help="run the C-V sweeps of the cell geometries and fit the charge model")
     fitting.add_argument("--kit", default="ihp-sg13g2")

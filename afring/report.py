@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import extract
+from . import extract, ring
 
 BINS = (0, 1, 2, 5, 10, 20, 50, np.inf)
 FORMS = ("reference", "written")
@@ -154,4 +154,20 @@ def ring_markdown(results, run):
                    f"{figures['trip_point_error_mv']:.2f} | {1e6 * psp['peak']:.2f} | {1e6 * model['peak']:.2f} | "
                    f"{figures['peak_current_error_pct']:.3f} | {psp['ring_seconds']:.2f} | {model['ring_seconds']:.2f} | "
                    f"{psp['ring_seconds'] / model['ring_seconds']:.1f} |")
+    if all("split" in entry for entry in results):
+        out += ["", "## Current and charges", "",
+                f"Errors of the current and of the charges can cancel in the period. Two more compact rings per supply "
+                f"take every drain current, and then every charge, {100 * (ring.SPLIT_STEP - 1):g}% higher (the charge step "
+                "raises Cox and the overlap and junction constants and lowers mu0 against Cox, so the current stays). "
+                "The current's part of the period error is its sensitivity times the signed peak-current error of the "
+                "transfer, which stands in for the current error over the swing, and the charges take the rest. The "
+                "last column is the charge error that the rest implies.", "",
+                "| VDD (V) | period error (%) | period per current (%/%) | period per charge (%/%) | "
+                "peak current error (%) | part of the current (%) | part of the charges (%) | implied charge error (%) |",
+                "|---" * 8 + "|"]
+        for entry in results:
+            split = entry["split"]
+            out.append(f"| {entry['vdd']:.2f} | {split['total_pct']:+.3f} | {split['current_sensitivity']:+.3f} | "
+                       f"{split['charge_sensitivity']:+.3f} | {split['current_error_pct']:+.3f} | "
+                       f"{split['from_current_pct']:+.3f} | {split['from_charges_pct']:+.3f} | {split['charge_error_pct']:+.3f} |")
     return "\n".join(out) + "\n"

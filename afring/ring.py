@@ -137,26 +137,38 @@ def _timed(kit, job):
     return time.perf_counter() - start, plots
 
 
-def bench(kit, supplies, header, netlist, models, osdi, runs, workers):
-    """Rings and transfer sweeps of sg13g2_inv_1 with PSP and with the compact model, one dict per supply."""
+# Step of the current and of the charges in the split of the period error
+SPLIT_STEP = 1.01
+
+
+def bench(kit, supplies, header, netlist, models, osdi, runs, workers, split=False):
+    """Rings and transfer sweeps of sg13g2_inv_1 with PSP and with the compact model, one dict per supply. With split,
+    two more compact rings per supply take every drain current, and then every charge, one step higher."""
     from . import substitute
 
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
-    compact = runs / "compact_cells.spice"
-    compact.write_text(substitute.substitute(netlist, [CELL], substitute.Models(models)))
     if not Path(osdi).is_file():
         raise RingError(f"compiled model {osdi} does not exist; run make osdi")
-    sides = {"psp": (f'.include "{Path(netlist).resolve()}"', ""),
-             "compact": (f'.include "{compact.resolve()}"', f"pre_osdi {Path(osdi).resolve()}")}
+    load = f"pre_osdi {Path(osdi).resolve()}"
+    sides = {"psp": (f'.include "{Path(netlist).resolve()}"', "")}
+    steps = {"compact": {}}
+    if split:
+        steps |= {"current step": {"current": SPLIT_STEP}, "charge step": {"charge": SPLIT_STEP}}
+    for side, step in steps.items():
+        compact = runs / f"{side.replace(' ', '_')}_cells.spice"
+        compact.write_text(substitute.substitute(netlist, [CELL], substitute.Models(models, **step)))
+        sides[side] = (f'.include "{compact.resolve()}"', load)
 
     # every run of every supply, on a fixed number of workers
     jobs = {}
     for vdd in supplies:
         tag = f"{vdd:.2f}".replace(".", "p")
         for side, (cells, load) in sides.items():
-            jobs[vdd, side, "ring"] = ring_job(runs / f"ring-{side}-{tag}", vdd, header, cells, load)
-            jobs[vdd, side, "dc"] = dc_job(runs / f"dc-{side}-{tag}", vdd, header, cells, load)
+            folder = side.replace(" ", "_")
+            jobs[vdd, side, "ring"] = ring_job(runs / f"ring-{folder}-{tag}", vdd, header, cells, load)
+            if side in ("psp", "compact"):
+                jobs[vdd, side, "dc"] = dc_job(runs / f"dc-{folder}-{tag}", vdd, header, cells, load)
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
         done = dict(zip(jobs, pool.map(lambda job: _timed(kit, job), jobs.values())))
 
@@ -166,8 +178,11 @@ def bench(kit, supplies, header, netlist, models, osdi, runs, workers):
         for side in sides:
             seconds, plots = done[vdd, side, "ring"]
             entry[side] = dict(ring=read_ring(plots, vdd, jobs[vdd, side, "ring"][0]), ring_seconds=seconds)
-            entry[side]["trip"], entry[side]["peak"] = read_transfer(done[vdd, side, "dc"][1], jobs[vdd, side, "dc"][0])
+            if (vdd, side, "dc") in done:
+                entry[side]["trip"], entry[side]["peak"] = read_transfer(done[vdd, side, "dc"][1], jobs[vdd, side, "dc"][0])
         psp, model = entry["psp"], entry["compact"]
+        if split:
+            entry["split"] = split_error(psp, model, entry["current step"], entry["charge step"])
         entry["figures"] = {
             "period_error_pct": round(error_pct(model["ring"].period, psp["ring"].period), 4),
             "stages": entry["stages"],
@@ -180,3 +195,23 @@ def bench(kit, supplies, header, netlist, models, osdi, runs, workers):
         }
         results.append(entry)
     return results
+
+
+def split_error(psp, model, current, charge):
+    """Period error of the compact ring in percent, its part from the drain current and the rest from the charges.
+
+    The sensitivities are the period changes, in percent per percent, when every current and then every charge moves
+    one SPLIT_STEP up. The current's part is the current sensitivity times the signed peak-current error of the
+    inverter transfer, which stands in for the current error over the swing; the charges take the remainder."""
+    periods = [side["ring"].period for side in (psp, model, current, charge)]
+    if min(periods) <= 0:
+        raise RingError("a ring of the split did not oscillate, so the period error cannot be split")
+    base, step = periods[1], 100 * (SPLIT_STEP - 1)
+    current_sensitivity = 100 * (periods[2] / base - 1) / step
+    charge_sensitivity = 100 * (periods[3] / base - 1) / step
+    total = 100 * (base / periods[0] - 1)
+    current_error = 100 * (model["peak"] / psp["peak"] - 1)
+    from_current = current_sensitivity * current_error
+    return {"total_pct": total, "current_sensitivity": current_sensitivity, "charge_sensitivity": charge_sensitivity,
+            "current_error_pct": current_error, "from_current_pct": from_current, "from_charges_pct": total - from_current,
+            "charge_error_pct": (total - from_current) / charge_sensitivity}

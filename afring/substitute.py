@@ -57,11 +57,19 @@ def read_cell(path, cell):
     raise SubstituteError(f"{path} holds no complete subcircuit {cell}")
 
 
-class Models:
-    """Written parameter sets and charge constants of one corner, by geometry name."""
+# Charge constants in which every charge of the model is linear, besides Cox
+LINEAR_CHARGES = ("cov", "cov_bias", "cfr", "cjb", "cjs")
 
-    def __init__(self, folder):
+
+class Models:
+    """Written parameter sets and charge constants of one corner, by geometry name.
+
+    current and charge scale every drain current and every charge of the cards by a known step, for the split of the
+    ring period error: Cox moves with the charges and mu0 moves against it, so the charge step leaves the current alone."""
+
+    def __init__(self, folder, current=1.0, charge=1.0):
         self.folder = Path(folder)
+        self.current, self.charge = float(current), float(charge)
         self.sets = {}
         for device in DEVICES:
             path = self.folder / f"{device}.json"
@@ -85,9 +93,15 @@ class Models:
         if geometry.name not in self.sets:
             raise SubstituteError(f"instance {instance} is {geometry.name}, which has no written parameter set in {self.folder}")
         entry, cox, beta, charges = self.sets[geometry.name]
-        device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, cox, beta)
+        p = dict(entry["refined"], mu0=entry["refined"]["mu0"] * self.current / self.charge)
+        device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, cox * self.charge, beta)
+        if self.charge != 1.0:
+            missing = [key for key in LINEAR_CHARGES if key not in charges]
+            if missing:
+                raise SubstituteError(f"charge constants lack {', '.join(missing)}, so the charges cannot be scaled")
+            charges = dict(charges, **{key: charges[key] * self.charge for key in LINEAR_CHARGES})
         try:
-            return playback.card(model_name(geometry), entry["refined"], device, geometry.polarity, charges)
+            return playback.card(model_name(geometry), p, device, geometry.polarity, charges)
         except playback.CardError as error:
             raise SubstituteError(f"instance {instance} is {geometry.name}: {error}") from None
 

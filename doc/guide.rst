@@ -298,7 +298,52 @@ The fit points are the even points of every sweep of the fit widths. The odd poi
 
 The constants hold at L = 0.13 um, the only length of the cells. dl is fitted at that length, so that C = Cox W (L - dl) carries the reduced charge of the short channel with the Cox of the 5 um device. The inverter widths at L = 0.26 to 2 um are run as well and kept outside the fit. Their errors in the report are far larger than at 0.13 um, even for Cgg in strong inversion, so the constants must not be used at other lengths.
 
+Verilog-A model
+---------------
+
+``veriloga/katto_mos.va`` holds the written form with its body factor and the charge model, for playback in ngspice. ``make osdi`` compiles it with OpenVAF into ``build/osdi/katto_mos.osdi``, and a deck loads it with ``pre_osdi`` in its ``.control`` block. The module ``katto_mos`` has the terminals d, g, s and b and a model parameter ``type`` (1 for NMOS, -1 for PMOS). Every parameter of a geometry is a model parameter, so each geometry gets its own ``.model`` card, and the diffusions are instance parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Kind
+     - Source
+   * - ``w``, ``l``, ``cox``, ``beta``
+     - model
+     - the geometry, Cox of the 5 um device, q/kT at 25 C
+   * - ``vt``, ``theta``, ``bv``, ``mu0``, ``delta``, ``eta``, ``b0``, ``b1``, ``a_sub``
+     - model
+     - the written set (``bv`` is the b of Eq. 8, renamed because the bulk terminal is b)
+   * - ``gamma``, ``phi``
+     - model
+     - the body factor of the geometry
+   * - ``qvt`` and the charge constants (``qgamma`` is the charge model's gamma)
+     - model
+     - the step 1 threshold of the geometry and the charge file of its type
+   * - ``ad``, ``as``, ``pd``, ``ps``, ``ng``
+     - instance
+     - the cell netlist's instance line
+
+For a negative VDS in the device's own sense the module exchanges source and drain on the real terminals, so the bulk stays on its node. The charges are computed without the exchange, because the charge model is symmetric by itself, and ``ddt()`` is applied to them outside any branch. ``tests/test_veriloga.py`` compares the compiled current with ``katto.written`` at one operating point in each region (linear, saturation, bridge, sub-threshold, reverse VD and body-biased) for both device types, to 1e-6 relative, and ``tests/test_veriloga_charge.py`` compares the small-signal capacitances with ``charge.py``. The planted fault ``va-theta-b-swapped`` of ``signoff/extract.toml`` swaps theta and b in the module's denominator, and the agreement test must fail on it.
+
+Substitution
+------------
+
+``afring/substitute.py`` reads a subcircuit from a cell netlist (the kit's ``sg13g2_stdcell.spice`` where it lies, or ``$SIGNOFF_NETLIST``) and replaces every ``sg13_lv_nmos`` and ``sg13_lv_pmos`` instance with a ``katto_mos`` instance of the same nodes. The instance takes the card of its own geometry (type, W, L and ng) and its own ad, as, pd, ps and ng. A geometry without a written set is an error that names the instance and the geometry, and so is an instance with ``m`` other than 1 or without its diffusions. The kit's netlists are read where they lie and are never copied into the repository.
+
+Ring and inverter transfer
+--------------------------
+
+``make ring`` runs the project's 11-stage ring of ``sg13g2_inv_1`` and a DC transfer sweep of the cell at 1.08, 1.14, 1.20, 1.26 and 1.32 V, once with the kit's PSP netlist and once with the substituted netlist, from the same deck templates (``decks/ring.cir`` and ``decks/inverter_dc.cir``), and writes ``reports/ring-tt.md``. The ring starts from an operating point with its first node held at 0 V. The transient runs to 12 ns with a fixed maximum step of 1 ps. Halving the step moved the PSP period at 1.2 V by 0.0035% (``tests/test_ring.py::test_halved_time_step``).
+
+The period is the mean interval between the rising crossings of VDD/2 on the first node, after the first two rising edges. A ring oscillates when it shows at least ten full periods after those edges. A ring that does not oscillate gives a period of 0 and an oscillation figure of 0, and its period error counts as 100%, so the bench never stops on it. The trip point is the input voltage at which the output equals the input, interpolated on a 1 mV sweep, and the peak current is the largest supply current of that sweep. The bench prints ``period_error_pct``, ``stages`` (the inverters counted in the ring netlist that was simulated), ``psp_oscillates``, ``compact_oscillates``, the edge counts, ``peak_current_error_pct`` and ``trip_point_error_mv``.
+
+Errors of the current and of the charges can cancel in the period. ``make ring`` therefore runs two more compact rings per supply, with every drain current and then every charge 1% higher, and the report splits the period error into the part of the current (the period's sensitivity to current times the signed peak-current error) and the rest, which it gives to the charges.
+
 Sign-off
 --------
 
-``signoff run signoff/extract.toml`` runs ``python3 -m afring extract`` as the command bench ``fit``, on the header and the devices netlist that signoff supplies, and judges the figures that it prints against the locked limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands in ``signoff/pending``. Two spec rows of the project's own check that the reported threshold keeps the device's sign: the worst difference between VT and a constant-current threshold read from the raw VD = 20 mV sweep must stay under 150 mV. The two planted faults of the configuration (theta and b swapped in Eq. 8, the PMOS sign dropped) are patches under ``tests/faults/``.
+``signoff run signoff/extract.toml`` runs ``python3 -m afring extract`` as the command bench ``fit``, on the header and the devices netlist that signoff supplies, and judges the figures that it prints against the locked limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands in ``signoff/pending``. Two spec rows of the project's own check that the reported threshold keeps the device's sign: the worst difference between VT and a constant-current threshold read from the raw VD = 20 mV sweep must stay under 150 mV. The planted faults of the configuration (theta and b swapped in Eq. 8, the PMOS sign dropped, and theta and b swapped in the Verilog-A denominator) are patches under ``tests/faults/``.
+
+``signoff run signoff/ring.toml`` runs ``python3 -m afring ring`` as the command bench ``ring`` at five corners, tt at 1.08, 1.14, 1.20, 1.26 and 1.32 V. The PSP side includes ``$SIGNOFF_NETLIST`` as it is, and the compact side passes it through the substitution first, so both sides simulate the cell that signoff supplies. The period (10%) and the peak current (5%) are accuracy gates, and the trip point (1 mV) and a period goal of 1% are stretch rows, which gate nothing. The planted fault ``ring-ten-stages`` builds the ring of ten inverters, which latches, and the stage count and the oscillation figure must fail on it while the bench still prints them. The ring configuration reads the model sets under ``build/models/tt``, which ``make models`` makes without touching the committed report and pending rows, and ``make ci`` runs both configurations.

@@ -134,3 +134,48 @@ def test_period_against_ngspice_measure(tmp_path):
     print(f"PSP ring at 1.2 V, period between rising edges {first} and {first + 1}: ours {ours * 1e12:.4f} ps, "
           f"ngspice measure {measured * 1e12:.4f} ps")
     assert abs(ours - measured) < 0.01e-12
+
+
+# split of the period error
+
+def side(period, peak=None):
+    entry = {"ring": ring.Period(period, 21, 1 if period > 0 else 0)}
+    if peak is not None:
+        entry["peak"] = peak
+    return entry
+
+
+def test_split_by_hand():
+    # compact 1% slow with a current 2% weak; +1% current gives -0.9%, +1% charge gives +0.8%
+    psp, model = side(500e-12, peak=10e-6), side(505e-12, peak=9.8e-6)
+    split = ring.split_error(psp, model, side(505e-12 * (1 - 0.009)), side(505e-12 * 1.008))
+    print(split)
+    assert split["total_pct"] == pytest.approx(1.0)
+    assert split["current_sensitivity"] == pytest.approx(-0.9)
+    assert split["charge_sensitivity"] == pytest.approx(0.8)
+    assert split["current_error_pct"] == pytest.approx(-2.0)
+    assert split["from_current_pct"] == pytest.approx(1.8)
+    assert split["from_charges_pct"] == pytest.approx(-0.8)
+    assert split["charge_error_pct"] == pytest.approx(-1.0)
+
+
+def test_split_needs_every_ring():
+    psp, model = side(500e-12, peak=10e-6), side(505e-12, peak=9.8e-6)
+    print("a stopped ring in the split must raise")
+    with pytest.raises(ring.RingError, match="did not oscillate"):
+        ring.split_error(psp, model, side(0.0), side(505e-12))
+
+
+def test_halved_time_step(tmp_path):
+    """The period moves by less than 0.1% when the fixed maximum step of the ring transient is halved."""
+    from afring import kit as kits, runner
+
+    kit = kits.Kit()
+    cells = f'.include "{kit.folder / KIT_CELLS}"'
+    jobs = [ring.ring_job(tmp_path / name, 1.2, kit.header("tt", 25), cells, "", max_step=step)
+            for name, step in (("stated", ring.RING_STEP), ("halved", ring.RING_STEP / 2))]
+    periods = [ring.read_ring(plots, 1.2, job[0]).period for plots, job in zip(runner.run_all(kit, jobs, 2), jobs)]
+    change = periods[1] / periods[0] - 1
+    print(f"PSP ring at 1.2 V: {periods[0] * 1e12:.3f} ps at {ring.RING_STEP * 1e12:g} ps, {periods[1] * 1e12:.3f} ps at "
+          f"half of it, {100 * change:+.4f}%")
+    assert periods[0] > 0 and abs(change) < 1e-3

@@ -156,3 +156,28 @@ def test_missing_cell_or_file_fails(tmp_path):
         substitute.substitute(tmp_path / "absent.spice", ["cell_a"], models(tmp_path))
     with pytest.raises(substitute.SubstituteError, match="does not exist"):
         substitute.Models(tmp_path / "nomodels")
+
+
+def field(text, name, key):
+    card = card_of(text, name)
+    return float(card.split(f" {key}=")[1].split()[0])
+
+
+def test_steps_of_current_and_charge(tmp_path):
+    """A current step scales mu0 alone; a charge step scales Cox and the linear charge constants and keeps Cox mu0."""
+    plain = substitute.substitute(netlist(tmp_path), ["cell_a"], models(tmp_path))
+    folder = tmp_path / "models"
+    current = substitute.substitute(netlist(tmp_path), ["cell_a"], substitute.Models(folder, current=1.01))
+    charge = substitute.substitute(netlist(tmp_path), ["cell_a"], substitute.Models(folder, charge=1.01))
+    name = "katto_lv_nmos_w0p74_l0p13"
+    for key in ("mu0", "cox", "cov", "cjb", "vt", "theta"):
+        print(f"{key}: {field(plain, name, key):.6g}, current step {field(current, name, key):.6g}, "
+              f"charge step {field(charge, name, key):.6g}")
+    assert field(current, name, "mu0") == pytest.approx(1.01 * field(plain, name, "mu0"), rel=1e-12)
+    assert field(current, name, "cox") == field(plain, name, "cox")
+    assert field(charge, name, "cox") == pytest.approx(1.01 * field(plain, name, "cox"), rel=1e-12)
+    assert field(charge, name, "cox") * field(charge, name, "mu0") == pytest.approx(
+        field(plain, name, "cox") * field(plain, name, "mu0"), rel=1e-12)
+    for key in substitute.LINEAR_CHARGES:
+        assert field(charge, name, key) == pytest.approx(1.01 * field(plain, name, key), rel=1e-12)
+    assert field(charge, name, "vt") == field(plain, name, "vt")
