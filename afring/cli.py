@@ -304,6 +304,16 @@ def cmd_charge(args):
     return cv.main(args, run, progress)
 
 
+def cmd_substitute(args):
+    kit = kits.Kit(args.kit)
+    netlist = args.netlist or str(kit.folder / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    text = substitute.substitute(netlist, args.cell, substitute.Models(Path(args.models) / args.corner))
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    progress(f"wrote {', '.join(args.cell)} with the compact model to {args.output}")
+    return 0
+
+
 def cmd_plot(args):
     from . import plot
 
@@ -359,6 +369,14 @@ def main(argv=None):
     fitting.add_argument("--runs", help="folder for the run folders (default build/runs/charge-CORNER)")
     fitting.add_argument("--report", help="write the markdown report here")
 
+    substituting = commands.add_parser("substitute", help="replace the kit's transistors of cells with the compact model")
+    substituting.add_argument("--kit", default="ihp-sg13g2")
+    substituting.add_argument("--corner", default="tt")
+    substituting.add_argument("--netlist", help="cell netlist (default the kit's sg13g2_stdcell.spice)")
+    substituting.add_argument("--cell", action="append", required=True, help="subcircuit to substitute, repeated")
+    substituting.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
+    substituting.add_argument("--output", required=True)
+
     drawing = commands.add_parser("plot", help="draw model against PSP and the Eq. 9 lines as PNG files")
     drawing.add_argument("--models", default="build/models")
     drawing.add_argument("--corner", default="tt")
@@ -374,7 +392,7 @@ def main(argv=None):
         if args.command == "pending":
             return pending.main(args.rest)
         return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot, "ring": cmd_ring,
-                "charge": cmd_charge}[args.command](args)
+                "charge": cmd_charge, "substitute": cmd_substitute}[args.command](args)
     except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError,
             ring.RingError, substitute.SubstituteError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)

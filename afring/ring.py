@@ -144,6 +144,14 @@ SPLIT_STEP = 1.01
 def bench(kit, supplies, header, netlist, models, osdi, runs, workers, split=False):
     """Rings and transfer sweeps of sg13g2_inv_1 with PSP and with the compact model, one dict per supply. With split,
     two more compact rings per supply take every drain current, and then every charge, one step higher."""
+    jobs, sides = bench_jobs(supplies, header, netlist, models, osdi, runs, split)
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        done = dict(zip(jobs, pool.map(lambda job: _timed(kit, job), jobs.values())))
+    return bench_results(supplies, jobs, sides, done, split)
+
+
+def bench_jobs(supplies, header, netlist, models, osdi, runs, split=False):
+    """The run of every side and supply, with the substituted cell netlists written into the runs folder."""
     from . import substitute
 
     runs = Path(runs)
@@ -160,7 +168,7 @@ def bench(kit, supplies, header, netlist, models, osdi, runs, workers, split=Fal
         compact.write_text(substitute.substitute(netlist, [CELL], substitute.Models(models, **step)))
         sides[side] = (f'.include "{compact.resolve()}"', load)
 
-    # every run of every supply, on a fixed number of workers
+    # one ring and one transfer per side and supply
     jobs = {}
     for vdd in supplies:
         tag = f"{vdd:.2f}".replace(".", "p")
@@ -169,9 +177,10 @@ def bench(kit, supplies, header, netlist, models, osdi, runs, workers, split=Fal
             jobs[vdd, side, "ring"] = ring_job(runs / f"ring-{folder}-{tag}", vdd, header, cells, load)
             if side in ("psp", "compact"):
                 jobs[vdd, side, "dc"] = dc_job(runs / f"dc-{folder}-{tag}", vdd, header, cells, load)
-    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
-        done = dict(zip(jobs, pool.map(lambda job: _timed(kit, job), jobs.values())))
+    return jobs, sides
 
+
+def bench_results(supplies, jobs, sides, done, split):
     results = []
     for vdd in supplies:
         entry = {"vdd": vdd, "stages": count_stages(jobs[vdd, "psp", "ring"][1])}

@@ -112,8 +112,12 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - The ring testbench and the inversion always print the stage count,
        whether the ring oscillated and its edge count. Spec rows bound these
        figures.
-     - The ``[[fault]]`` ring entry with the printed oscillation figures
-     - Not built. ``fault:ring-10-stages``, ``r2:ring-bench``
+     - The ``ring-ten-stages`` and ``ring-ten-stages-latches`` faults of
+       ``signoff/ring.toml``, which the ``ring_stages`` and
+       ``psp_ring_oscillates`` rows catch while the bench prints 0;
+       ``tests/test_ring.py`` (nine periods, a flat waveform)
+     - Fixed for the ring bench. The inversion prints the same figures when
+       it is built (``r3:inversion``)
    * - R7
      - Under signoff, ``$SIGNOFF_NETLIST`` contains the kit's PSP cells, so a
        compact-model testbench that includes it runs PSP. The ring comparison
@@ -121,9 +125,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - high
      - The compact-model side of every testbench passes
        ``$SIGNOFF_NETLIST`` through ``afring substitute``.
-     - A test that the compact-model deck contains no ``sg13_lv_`` instance,
-       which comes with the substitution
-     - Not built. ``r2:substitution``
+     - ``tests/test_ring.py::test_compact_side_runs_no_psp_instance`` and
+       ``tests/test_substitute.py``
+     - Fixed
    * - R8
      - ``[[rebuilt]]`` would hold the committed seven-cell library against
        the two-cell CI build. That fails on every landing, or forces CI to
@@ -433,8 +437,10 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - The trip point is reported against a 1 mV stretch row, the setup
        sensitivity is measured, and a slow-slew point that misses 3 ps is a
        listed miss.
-     - Release 2: the ``ring`` spec rows and the setup comparison
-     - Not built. ``r2:trip-point``, ``r2:setup-hold``
+     - The ``inverter_trip_point`` stretch row of ``signoff/ring.toml`` and
+       the run in ``reports/ring-tt.md``; the setup comparison of Release 2
+     - Trip point reported (it misses 1 mV at 1.08 V only). The setup
+       comparison is open under ``r2:setup-hold``
    * - V5
      - The ring configuration was not in ``make ci``, two of the inverted
        supplies were under no row, and after the tt scaling the PSP tt ring
@@ -442,7 +448,8 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - medium
      - ``make ci`` runs ``ring.toml`` at all five supplies. The solver is
        proved by recovering a known shift and its sense at ff and ss.
-     - Release 2: the ``ring`` spec rows; Release 3: the recovery test and
-       the sense rows
-     - Not built. ``r2:ring-bench``, ``r3:inversion``
+     - ``make ci`` runs ``signoff/ring.toml`` with a corner at each of the
+       five supplies (the run in ``reports/ring-tt.md``); Release 3: the
+       recovery test and the sense rows
+     - Ring fixed. The inversion is open under ``r3:inversion``
 

@@ -1,5 +1,7 @@
 """Ring and transfer measurement tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -179,3 +181,29 @@ def test_halved_time_step(tmp_path):
     print(f"PSP ring at 1.2 V: {periods[0] * 1e12:.3f} ps at {ring.RING_STEP * 1e12:g} ps, {periods[1] * 1e12:.3f} ps at "
           f"half of it, {100 * change:+.4f}%")
     assert periods[0] > 0 and abs(change) < 1e-3
+
+
+def test_compact_side_runs_no_psp_instance(tmp_path):
+    """Design review R7: the compact decks include the substituted cell, which holds no kit transistor."""
+    import re
+
+    from afring import kit as kits
+    from test_substitute import models
+
+    kit = kits.Kit()
+    netlist = kit.folder / KIT_CELLS
+    osdi = tmp_path / "katto_mos.osdi"
+    osdi.write_text("")
+    models(tmp_path)
+    jobs, sides = ring.bench_jobs([1.2], kit.header("tt", 25), netlist, tmp_path / "models", osdi, tmp_path / "runs", split=True)
+    for (vdd, side, kind), (folder, deck, _) in jobs.items():
+        included = Path(re.search(r'^\.include "(.+)"$', deck.split("\n", 3)[3], re.M)[1])
+        text = included.read_text()
+        instances = [line for line in text.splitlines() if re.match(r"(?i)^x\S*\s.*\bsg13_lv_[np]mos\b", line)]
+        print(f"{side} {kind}: includes {included.name}, {len(instances)} kit transistor lines, "
+              f"loads the compiled model: {'pre_osdi' in deck}")
+        if side == "psp":
+            assert included == netlist and instances and "pre_osdi" not in deck
+        else:
+            assert not instances and "pre_osdi" in deck
+            assert re.search(r"(?m)^nN0 .* katto_lv_nmos_w0p74_l0p13 ", text) and re.search(r"(?m)^nP0 .* katto_lv_pmos_w1p12_l0p13 ", text)
