@@ -1,0 +1,636 @@
+"""Liberty writer"""
+
+import bisect
+import collections
+import json
+import math
+import numbers
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+from . import kit as kits
+
+DESCRIPTIONS = Path(__file__).with_name("cells.toml")
+LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+GENERATOR = "afring.liberty"
+
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+HEADER_KEYS = ("name", "voltage", "temperature", "process", "thresholds", "comment")
+UNITS = ('time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1uA";', "capacitive_load_unit (1, pf);",
+         'leakage_power_unit : "1pW";', 'pulling_resistance_unit : "1kohm";')
+
+DIRECTIONS = ("input", "output")
+PG_TYPES = ("primary_power", "primary_ground")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+# Tables of each timing type, and the template prefix and axes of each table
+TIMING_TABLES = {"combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+DELAY = ("delay", "input_net_transition", "total_output_net_capacitance")
+TABLE_KINDS = {"cell_rise": DELAY, "cell_fall": DELAY, "rise_transition": DELAY, "fall_transition": DELAY}
+
+SIGNIFICANT = 8
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+EXPRESSION = re.compile(r"^[A-Za-z0-9_!'&*|+^() ]+$")
+MESSAGE = re.compile(r"^\s*(warning|error)", re.I | re.M)
+CELL_GROUP = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", re.M)
+
+PADDING = "afring_padding_"
+YOSYS_TIMEOUT = 600
+STA_TIMEOUT = 120
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def number(value, where):
+    """A finite number as a plain decimal with SIGNIFICANT significant digits."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LibertyError(f"{where}: {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {value} is not finite")
+    text = format(Decimal(format(value, f".{SIGNIFICANT}g")), "f")
+    return "0" if text == "-0" else text
+
+
+def real(value, where):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)):
+        raise LibertyError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def check_keys(group, required, where, optional=()):
+    if not isinstance(group, dict):
+        raise LibertyError(f"{where}: expected a table, got {type(group).__name__}")
+    missing = [key for key in required if key not in group]
+    extra = [key for key in group if key not in required and key not in optional]
+    if missing or extra:
+        problems = ([f"missing {', '.join(missing)}"] if missing else []) + \
+                   ([f"unknown {', '.join(map(str, extra))}"] if extra else [])
+        raise LibertyError(f"{where}: {' and '.join(problems)}")
+
+
+def check_expression(text, pins, where):
+    """A Liberty boolean expression over the given pins."""
+    if not isinstance(text, str) or not EXPRESSION.match(text):
+        raise LibertyError(f"{where}: {text!r} is not a Liberty boolean expression")
+    unknown = sorted(set(WORD.findall(text)) - set(pins))
+    if unknown:
+        raise LibertyError(f"{where}: {text!r} names {unknown}, which are not input pins of the cell")
+
+
+# Cell descriptions
+
+def check_description(name, cell, where="cells.toml"):
+    where = f"{where}: cell {name}"
+    if not NAME.match(name):
+        raise LibertyError(f"{where}: not a Liberty name")
+    check_keys(cell, ("supplies", "pins", "arcs"), where)
+
+    # Check the supplies
+    supplies = cell["supplies"]
+    if not isinstance(supplies, dict) or sorted(supplies.values()) != sorted(PG_TYPES):
+        raise LibertyError(f"{where}: supplies must be one of each of {PG_TYPES}, got {supplies!r}")
+    for supply in supplies:
+        if not NAME.match(supply):
+            raise LibertyError(f"{where}: supply {supply!r} is not a Liberty name")
+
+    # Check the signal pins
+    pins = cell["pins"]
+    if not isinstance(pins, dict) or not pins:
+        raise LibertyError(f"{where}: no pins")
+    for pin, group in pins.items():
+        if not NAME.match(pin) or pin in supplies:
+            raise LibertyError(f"{where}: pin {pin!r} is not a Liberty name or clashes with a supply")
+        check_keys(group, ("direction",), f"{where} pin {pin}", optional=("function",))
+        if group["direction"] not in DIRECTIONS:
+            raise LibertyError(f"{where} pin {pin}: direction {group['direction']!r} is none of {DIRECTIONS}")
+        if (group["direction"] == "output") != ("function" in group):
+            raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
+    inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
+    for pin, group in pins.items():
+        if "function" in group:
+            check_expression(group["function"], inputs, f"{where} pin {pin} function")
+
+    # Check the timing arcs
+    arcs = cell["arcs"]
+    if not isinstance(arcs, list):
+        raise LibertyError(f"{where}: arcs must be a list")
+    seen = set()
+    for arc in arcs:
+        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense"), f"{where} arc")
+        label = f"{where} arc {arc['related_pin']} to {arc['pin']}"
+        if pins.get(arc["pin"], {}).get("direction") != "output":
+            raise LibertyError(f"{label}: {arc['pin']!r} is not an output pin")
+        if arc["related_pin"] not in inputs:
+            raise LibertyError(f"{label}: {arc['related_pin']!r} is not an input pin")
+        if arc["timing_type"] not in TIMING_TABLES:
+            raise LibertyError(f"{label}: timing_type {arc['timing_type']!r} is none of {tuple(TIMING_TABLES)}")
+        if arc["timing_sense"] not in TIMING_SENSES:
+            raise LibertyError(f"{label}: timing_sense {arc['timing_sense']!r} is none of {TIMING_SENSES}")
+        key = arc_key(arc)
+        if key in seen:
+            raise LibertyError(f"{label}: described twice")
+        seen.add(key)
+
+
+def load_descriptions(path=DESCRIPTIONS):
+    """The cell descriptions of a TOML file, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"cell descriptions {path} do not exist")
+    try:
+        descriptions = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    if not descriptions:
+        raise LibertyError(f"{path} describes no cell")
+    for name, cell in descriptions.items():
+        check_description(name, cell, str(path))
+    return descriptions
+
+
+def arc_key(arc):
+    return arc["pin"], arc["related_pin"], arc["timing_type"]
+
+
+# Tables
+
+def check_index(index, where):
+    try:
+        values = [real(value, where) for value in index]
+    except TypeError:
+        raise LibertyError(f"{where}: not a list of numbers") from None
+    if len(values) < 2:
+        raise LibertyError(f"{where}: needs at least two points, has {len(values)}")
+    if values[0] < 0 or any(b <= a for a, b in zip(values, values[1:])):
+        raise LibertyError(f"{where}: {values} is not increasing from zero or above")
+    return values
+
+
+def check_table(table, where="table"):
+    """index_1, index_2 and values of a table as lists of floats, checked for shape and order."""
+    check_keys(table, ("index_1", "index_2", "values"), where)
+    index_1 = check_index(table["index_1"], f"{where} index_1")
+    index_2 = check_index(table["index_2"], f"{where} index_2")
+    try:
+        rows = [list(row) for row in table["values"]]
+    except TypeError:
+        raise LibertyError(f"{where}: values are not a list of rows") from None
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{where}: values are {len(rows)} rows of {[len(row) for row in rows]}, "
+                           f"expected {len(index_1)} rows of {len(index_2)}")
+    values = [[real(value, f"{where} values") for value in row] for row in rows]
+    return index_1, index_2, values
+
+
+def bracket(index, point):
+    """Lower end of the index interval that holds a point, the first or last interval past the ends."""
+    return min(max(bisect.bisect_right(index, point) - 1, 0), len(index) - 2)
+
+
+def interpolate(table, slew, load):
+    """Bilinear interpolation of a table, extrapolated linearly past its ends as STA tools do."""
+    index_1, index_2, values = check_table(table)
+    slew, load = real(slew, "slew"), real(load, "load")
+    i, j = bracket(index_1, slew), bracket(index_2, load)
+    t = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
+    u = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j]
+            + (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1])
+
+
+# Area from the LEF
+
+def area(cell, lef=None):
+    """Cell area in um2, from SIZE W BY H of its MACRO in the kit's LEF."""
+    lef = Path(lef) if lef is not None else kits.Kit().folder / LEF
+    if not lef.is_file():
+        raise LibertyError(f"LEF {lef} does not exist")
+    inside = False
+    for line in lef.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:2] == ["END", cell]:
+            break
+        elif inside and words[:1] == ["SIZE"]:
+            found = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
+            try:
+                width, height = float(found[1]), float(found[2])
+            except (TypeError, ValueError):
+                raise LibertyError(f"{lef}: MACRO {cell} has an unreadable line {line.strip()!r}") from None
+            if not (width > 0 and height > 0 and math.isfinite(width * height)):
+                raise LibertyError(f"{lef}: MACRO {cell} has a size of {width} by {height}")
+            return width * height
+    if inside:
+        raise LibertyError(f"{lef}: MACRO {cell} has no SIZE")
+    raise LibertyError(f"{lef} has no MACRO {cell}")
+
+
+# Writer
+
+def check_header(header):
+    check_keys(header, HEADER_KEYS, "header")
+    if not isinstance(header["name"], str) or not NAME.match(header["name"]):
+        raise LibertyError(f"header: library name {header['name']!r} is not a Liberty name")
+    if real(header["voltage"], "header voltage") <= 0:
+        raise LibertyError(f"header: voltage {header['voltage']} is not positive")
+    real(header["temperature"], "header temperature")
+    real(header["process"], "header process")
+    check_keys(header["thresholds"], THRESHOLDS, "header thresholds")
+    for key in THRESHOLDS:
+        value = real(header["thresholds"][key], f"header {key}")
+        if key.endswith("_pct_rise") or key.endswith("_pct_fall"):
+            if not 0 < value < 100:
+                raise LibertyError(f"header: {key} of {value} is not a percentage between 0 and 100")
+        elif value <= 0:
+            raise LibertyError(f"header: {key} of {value} is not positive")
+    comment = header["comment"]
+    if not isinstance(comment, str) or any(character in comment for character in '\n\r"\\'):
+        raise LibertyError(f"header: comment {comment!r} must be one line without quotes or backslashes")
+
+
+def check_left_out(left_out, descriptions):
+    skipped = set()
+    for entry in left_out:
+        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
+            raise LibertyError(f"left-out arc {entry!r} is not (cell, pin, related_pin)")
+        cell, pin, related_pin = entry
+        arcs = descriptions.get(cell, {}).get("arcs", [])
+        if not any((arc["pin"], arc["related_pin"]) == (pin, related_pin) for arc in arcs):
+            raise LibertyError(f"left-out arc {related_pin} to {pin} of {cell} is not in the cell descriptions")
+        skipped.add((cell, pin, related_pin))
+    return skipped
+
+
+def check_pins(cell, inputs, where):
+    pins = cell["pins"]
+    if not isinstance(pins, dict) or set(pins) != set(inputs):
+        found = sorted(pins) if isinstance(pins, dict) else pins
+        raise LibertyError(f"{where}: pins {found} differ from the input pins {sorted(inputs)} of the description")
+    for pin in inputs:
+        check_keys(pins[pin], CAPACITANCES, f"{where} pin {pin}")
+        for key in CAPACITANCES:
+            if real(pins[pin][key], f"{where} pin {pin} {key}") < 0:
+                raise LibertyError(f"{where} pin {pin}: negative {key}")
+
+
+def check_leakage(cell, inputs, where):
+    states = cell["leakage"]
+    if not isinstance(states, list) or len(states) != 2 ** len(inputs):
+        count = len(states) if isinstance(states, list) else states
+        raise LibertyError(f"{where}: {count} leakage states, expected {2 ** len(inputs)}, one per input state")
+    seen = set()
+    for state in states:
+        check_keys(state, ("when", "value"), f"{where} leakage")
+        check_expression(state["when"], inputs, f"{where} leakage when")
+        condition = state["when"].replace(" ", "")
+        if condition in seen:
+            raise LibertyError(f"{where}: leakage state {state['when']!r} given twice")
+        seen.add(condition)
+        if real(state["value"], f"{where} leakage {state['when']}") < 0:
+            raise LibertyError(f"{where}: negative leakage {state['value']} when {state['when']}")
+    return states
+
+
+def matched_arcs(cell, description, skipped, where):
+    """Result arcs in description order, each checked against its description."""
+    name = cell["name"]
+    if not isinstance(cell["arcs"], list):
+        raise LibertyError(f"{where}: arcs must be a list")
+    results = {}
+    for arc in cell["arcs"]:
+        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense", "tables"), f"{where} arc")
+        key = arc_key(arc)
+        if key in results:
+            raise LibertyError(f"{where}: arc {arc['related_pin']} to {arc['pin']} ({arc['timing_type']}) "
+                               f"given twice")
+        results[key] = arc
+    described = {arc_key(arc): arc for arc in description["arcs"]}
+
+    extra = [key for key in results if key not in described]
+    if extra:
+        pin, related_pin, timing_type = extra[0]
+        raise LibertyError(f"{where}: arc {related_pin} to {pin} ({timing_type}) has results "
+                           f"but is not in the description")
+    matched = []
+    for key, arc in described.items():
+        pin, related_pin, timing_type = key
+        if (name, pin, related_pin) in skipped:
+            continue
+        if key not in results:
+            raise LibertyError(f"{where}: arc {related_pin} to {pin} ({timing_type}) is described but has no results")
+        result = results[key]
+        if result["timing_sense"] != arc["timing_sense"]:
+            raise LibertyError(f"{where}: arc {related_pin} to {pin} is {result['timing_sense']} in the results "
+                               f"and {arc['timing_sense']} in the description")
+        label = f"{where} arc {related_pin} to {pin}"
+        check_keys(result["tables"], TIMING_TABLES[timing_type], f"{label} tables")
+        tables = {kind: check_table(result["tables"][kind], f"{label} {kind}") for kind in TIMING_TABLES[timing_type]}
+        matched.append((arc, tables))
+    return matched
+
+
+def table_lines(kind, table, templates, indent):
+    index_1, index_2, values = table
+    prefix, *variables = TABLE_KINDS[kind]
+    shape = (prefix, len(index_1), len(index_2))
+    if shape not in templates:
+        templates[shape] = (f"{prefix}_{len(index_1)}x{len(index_2)}", variables, index_1, index_2)
+    pad = " " * indent
+    rows = ['"' + ", ".join(number(value, f"{kind} values") for value in row) + '"' for row in values]
+    lines = [f"{pad}{kind} ({templates[shape][0]}) {{",
+             f'{pad}  index_1 ("{", ".join(number(value, kind) for value in index_1)}");',
+             f'{pad}  index_2 ("{", ".join(number(value, kind) for value in index_2)}");']
+
+    # Write one row a line
+    lines.append(f"{pad}  values ({rows[0]}")
+    for row in rows[1:]:
+        lines[-1] += ", \\"
+        lines.append(f"{pad}          {row}")
+    lines[-1] += ");"
+    return lines + [f"{pad}}}"]
+
+
+def cell_lines(cell, description, skipped, templates, lef):
+    name = cell["name"]
+    where = f"results of {name}"
+    check_keys(cell, ("name", "pins", "leakage", "arcs"), where)
+    pins = description["pins"]
+    inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
+    check_pins(cell, inputs, where)
+    states = check_leakage(cell, inputs, where)
+    arcs = matched_arcs(cell, description, skipped, where)
+    supplies = description["supplies"]
+    power = next(supply for supply, kind in supplies.items() if kind == "primary_power")
+    ground = next(supply for supply, kind in supplies.items() if kind == "primary_ground")
+
+    # Write area and leakage
+    mean = sum(float(state["value"]) for state in states) / len(states)
+    lines = [f"  cell ({name}) {{",
+             f"    area : {number(area(name, lef), 'area')};",
+             f"    cell_leakage_power : {number(mean, 'leakage')};"]
+    for state in states:
+        lines += ["    leakage_power () {",
+                  f'      when : "{state["when"]}";',
+                  f"      value : {number(state['value'], 'leakage')};",
+                  "    }"]
+
+    # Write the supply pins
+    for supply, kind in supplies.items():
+        lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
+
+    # Write the signal pins and arcs
+    for pin, group in pins.items():
+        lines += [f"    pin ({pin}) {{",
+                  f"      direction : {group['direction']};",
+                  f"      related_power_pin : {power};",
+                  f"      related_ground_pin : {ground};"]
+        if group["direction"] == "input":
+            lines += [f"      {key} : {number(cell['pins'][pin][key], key)};" for key in CAPACITANCES]
+        else:
+            lines.append(f'      function : "{group["function"]}";')
+        for arc, tables in arcs:
+            if arc["pin"] != pin:
+                continue
+            lines += ["      timing () {",
+                      f'        related_pin : "{arc["related_pin"]}";',
+                      f"        timing_type : {arc['timing_type']};",
+                      f"        timing_sense : {arc['timing_sense']};"]
+            for kind, table in tables.items():
+                lines += table_lines(kind, table, templates, 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write(header, cells, descriptions, left_out=(), lef=None):
+    """Liberty text of one library from the bench results of its cells.
+
+    cell_leakage_power is the mean of the input states, which weights every state alike.
+    """
+    check_header(header)
+    skipped = check_left_out(left_out, descriptions)
+    if not isinstance(cells, (list, tuple)) or not cells:
+        raise LibertyError(f"library {header['name']}: no cell results")
+    names = [cell.get("name") if isinstance(cell, dict) else cell for cell in cells]
+    for name in names:
+        if name not in descriptions:
+            raise LibertyError(f"library {header['name']}: cell {name!r} has results but no description")
+    if len(set(names)) != len(names):
+        raise LibertyError(f"library {header['name']}: a cell has results twice in {names}")
+
+    # Collect the supplies
+    supplies = {}
+    for name in names:
+        for supply, kind in descriptions[name]["supplies"].items():
+            if supplies.setdefault(supply, kind) != kind:
+                raise LibertyError(f"supply {supply} is {kind} in {name} and {supplies[supply]} in another cell")
+
+    # Write the cells first, which names the table templates
+    templates = {}
+    body = []
+    for cell in cells:
+        body += cell_lines(cell, descriptions[cell["name"]], skipped, templates, lef)
+
+    name = header["name"]
+    lines = [f"/* Written by {GENERATOR} */",
+             f"library ({name}) {{",
+             f'  comment : "{header["comment"]}";',
+             "  delay_model : table_lookup;"]
+    lines += [f"  {unit}" for unit in UNITS]
+    lines += [f"  {key} : {number(header['thresholds'][key], key)};" for key in THRESHOLDS]
+    lines += [f"  nom_process : {number(header['process'], 'process')};",
+              f"  nom_voltage : {number(header['voltage'], 'voltage')};",
+              f"  nom_temperature : {number(header['temperature'], 'temperature')};"]
+    for supply, kind in supplies.items():
+        level = header["voltage"] if kind == "primary_power" else 0
+        lines.append(f"  voltage_map ({supply}, {number(level, 'voltage')});")
+    lines += [f"  operating_conditions ({name}) {{",
+              f"    process : {number(header['process'], 'process')};",
+              f"    voltage : {number(header['voltage'], 'voltage')};",
+              f"    temperature : {number(header['temperature'], 'temperature')};",
+              "  }",
+              f"  default_operating_conditions : {name};"]
+    for template, variables, index_1, index_2 in templates.values():
+        lines += [f"  lu_table_template ({template}) {{",
+                  f"    variable_1 : {variables[0]};",
+                  f"    variable_2 : {variables[1]};",
+                  f'    index_1 ("{", ".join(number(value, template) for value in index_1)}");',
+                  f'    index_2 ("{", ".join(number(value, template) for value in index_2)}");',
+                  "  }"]
+    return "\n".join(lines + body + ["}"]) + "\n"
+
+
+# Reading back with OpenSTA and Yosys
+
+def library_cells(text):
+    """Names of the cell groups of a Liberty text."""
+    return CELL_GROUP.findall(text)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise LibertyError(f"{name} is not on PATH")
+    return path
+
+
+def tool_environment(folder):
+    """Environment of a tool run in a short temporary folder.
+
+    ABC fails on long temporary paths and can hang on a dumb terminal. Yosys also keeps its Liberty cache
+    under TMPDIR, so the cache is removed with the folder.
+    """
+    env = dict(os.environ, TMPDIR=str(folder))
+    if env.get("TERM", "dumb") == "dumb":
+        env["TERM"] = "xterm"
+    return env
+
+
+def run_tool(command, folder, timeout):
+    try:
+        run = subprocess.run(command, cwd=folder, env=tool_environment(folder), capture_output=True, text=True,
+                             timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise LibertyError(f"{command[0]} did not finish in {timeout} s") from None
+    return run.returncode, run.stdout + run.stderr
+
+
+def read_with_sta(path, timeout=STA_TIMEOUT):
+    """Read a library with OpenSTA, which must list every cell and warn of nothing; returns the cells."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise LibertyError(f"library {path} does not exist")
+    expected = library_cells(path.read_text(errors="replace"))
+    with tempfile.TemporaryDirectory(prefix="afring-sta-", dir="/tmp") as folder:
+        script = Path(folder) / "read.tcl"
+        script.write_text(f"read_liberty {{{path}}}\n"
+                          "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n"
+                          "exit\n")
+        status, output = run_tool([tool("sta"), "-no_splash", "-exit", str(script)], folder, timeout)
+    if status != 0 or MESSAGE.search(output):
+        raise LibertyError(f"OpenSTA on {path} exited {status}:\n{output.strip()}")
+    found = re.findall(r"^cell (\S+)$", output, re.M)
+    if not expected or sorted(found) != sorted(expected):
+        raise LibertyError(f"OpenSTA read cells {found} from {path}, which holds {expected}")
+    return found
+
+
+def read_with_yosys(path, timeout=STA_TIMEOUT):
+    """Read a library with Yosys as black boxes, which must hold every cell and raise no warning; returns the cells."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise LibertyError(f"library {path} does not exist")
+    expected = library_cells(path.read_text(errors="replace"))
+    with tempfile.TemporaryDirectory(prefix="afring-yosys-", dir="/tmp") as folder:
+        command = [tool("yosys"), "-q", "-p", f'read_liberty -lib "{path}"; write_json boxes.json']
+        status, output = run_tool(command, folder, timeout)
+        boxes = Path(folder) / "boxes.json"
+        found = list(json.loads(boxes.read_text()).get("modules", {})) if boxes.is_file() else []
+    if status != 0 or MESSAGE.search(output):
+        raise LibertyError(f"Yosys on {path} exited {status}:\n{output.strip()}")
+    if not expected or sorted(found) != sorted(expected):
+        raise LibertyError(f"Yosys read cells {found} from {path}, which holds {expected}")
+    return found
+
+
+# Mapping with Yosys and ABC
+
+def padding_cell(name, inputs, function, sense):
+    table = ['index_1 ("0.01, 1");', 'index_2 ("0.001, 1");', 'values ("100, 100", "100, 100");']
+    lines = [f"  cell ({PADDING}{name}) {{", "    area : 1000;"]
+    lines += [f"    pin ({pin}) {{ direction : input; capacitance : 0.01; }}" for pin in inputs]
+    lines += ["    pin (Y) {", "      direction : output;", f'      function : "{function}";']
+    for pin in inputs:
+        lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};"]
+        for kind in TIMING_TABLES["combinational"]:
+            lines += [f"        {kind} ({PADDING}2x2) {{"] + [f"          {line}" for line in table] + ["        }"]
+        lines.append("      }")
+    return lines + ["    }", "  }"]
+
+
+def padded(text):
+    """A copy of a library with four costly padding cells, which ABC needs to accept a library this small.
+
+    ABC's read_lib refuses a library of fewer than three cell functions, and ABC crashes on a library that
+    lacks an inverter or a buffer. The padding cells make up a complete set at 1000 um2 and 100 ns each, so the
+    mapper takes a library cell wherever one fits, and any padding cell left in the netlist fails the mapping.
+    """
+    body = text.rstrip()
+    if not body.endswith("}"):
+        raise LibertyError("library text does not end with the closing brace of its library group")
+    lines = [f"  lu_table_template ({PADDING}2x2) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             '    index_1 ("0.01, 1");',
+             '    index_2 ("0.001, 1");',
+             "  }"]
+    lines += padding_cell("inv", "A", "!A", "negative_unate")
+    lines += padding_cell("buf", "A", "A", "positive_unate")
+    lines += padding_cell("nand2", "AB", "!(A&B)", "negative_unate")
+    lines += padding_cell("nor2", "AB", "!(A|B)", "negative_unate")
+    return body[:-1] + "\n".join(lines) + "\n}\n"
+
+
+def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
+    """Synthesize a design onto a library with Yosys and ABC; returns the count of each cell."""
+    verilog, liberty = Path(verilog).resolve(), Path(liberty).resolve()
+    for path in (verilog, liberty):
+        if not path.is_file():
+            raise LibertyError(f"{path} does not exist")
+    if not NAME.match(top):
+        raise LibertyError(f"top module {top!r} is not a Verilog name")
+    text = liberty.read_text(errors="replace")
+    cells = library_cells(text)
+    if not cells:
+        raise LibertyError(f"{liberty} holds no cell")
+    if any(cell.startswith(PADDING) for cell in cells):
+        raise LibertyError(f"{liberty} has a cell named {PADDING}*, which the mapping keeps for its own padding")
+
+    # Map onto a padded copy
+    with tempfile.TemporaryDirectory(prefix="afring-map-", dir="/tmp") as folder:
+        folder = Path(folder)
+        (folder / "padded.lib").write_text(padded(text))
+        (folder / "map.ys").write_text(f'read_liberty -lib "{liberty}"\n'
+                                       f'read_verilog "{verilog}"\n'
+                                       f"synth -flatten -top {top}\n"
+                                       'abc -liberty "padded.lib"\n'
+                                       "opt_clean\n"
+                                       "stat\n"
+                                       'write_json "mapped.json"\n')
+        status, output = run_tool([tool("yosys"), "-s", "map.ys"], folder, timeout)
+        if status != 0:
+            tail = "\n".join(output.strip().splitlines()[-20:])
+            raise LibertyError(f"Yosys mapping of {top} in {verilog} onto {liberty} exited {status}:\n{tail}")
+        netlist = json.loads((folder / "mapped.json").read_text())
+
+    # Count the cells of the library
+    module = netlist.get("modules", {}).get(top)
+    if module is None:
+        raise LibertyError(f"Yosys left no module {top} after mapping {verilog}")
+    counts = collections.Counter(cell["type"] for cell in module.get("cells", {}).values())
+    internal = sorted(kind for kind in counts if kind.startswith("$"))
+    padding = sorted(kind for kind in counts if kind.startswith(PADDING))
+    foreign = sorted(kind for kind in counts if kind not in cells and kind not in internal + padding)
+    problems = [f"{label} {kinds}" for label, kinds in (("unmapped cells", internal),
+                                                          ("padding for functions the library lacks", padding),
+                                                          ("cells of no library", foreign)) if kinds]
+    if problems:
+        raise LibertyError(f"mapping of {top} onto {liberty.name} left {', '.join(problems)}")
+    return dict(sorted(counts.items()))

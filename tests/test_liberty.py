@@ -1,0 +1,418 @@
+"""Liberty writer tests"""
+
+import copy
+import re
+
+import numpy as np
+import pytest
+
+from afring import liberty
+
+CELL = "sg13g2_inv_1"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Non-uniform indexes with more points than the kit's 7x7 grid
+SLEWS = [0.004, 0.011, 0.027, 0.06, 0.13, 0.29, 0.61, 1.3]
+LOADS = [0.0004, 0.0013, 0.0035, 0.009, 0.024, 0.063, 0.17]
+
+
+def synthetic_table(offset):
+    """Made-up delays, linear in slew and load with a cross term; not a characterised figure."""
+    values = [[offset + 0.37 * slew + 4.1 * load + 0.93 * slew * load for load in LOADS] for slew in SLEWS]
+    return {"index_1": list(SLEWS), "index_2": list(LOADS), "values": values}
+
+
+def synthetic_header(name="synthetic_inv_tt"):
+    thresholds = {key: 50.0 for key in liberty.THRESHOLDS[:4]}
+    thresholds.update({key: 20.0 for key in liberty.THRESHOLDS[4:6]})
+    thresholds.update({key: 80.0 for key in liberty.THRESHOLDS[6:8]})
+    thresholds["slew_derate_from_library"] = 1.0
+    return {"name": name, "voltage": 1.2, "temperature": 25.0, "process": 1.0, "thresholds": thresholds,
+            "comment": "synthetic numbers made up by the tests"}
+
+
+def synthetic_cell(name=CELL):
+    """A made-up inverter result in the bench's units (pF, pW, ns)."""
+    return {"name": name,
+            "pins": {"A": {"capacitance": 0.00213, "rise_capacitance": 0.00221, "fall_capacitance": 0.00205}},
+            "leakage": [{"when": "!A", "value": 12.3}, {"when": "A", "value": 45.6}],
+            "arcs": [{"pin": "Y", "related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+                      "tables": {kind: synthetic_table(0.011 * (number + 1)) for number, kind in enumerate(TABLES)}}]}
+
+
+@pytest.fixture(scope="module")
+def descriptions():
+    return liberty.load_descriptions()
+
+
+@pytest.fixture(scope="module")
+def written(descriptions, tmp_path_factory):
+    text = liberty.write(synthetic_header(), [synthetic_cell()], descriptions)
+    path = tmp_path_factory.mktemp("liberty") / "synthetic_inv_tt.lib"
+    path.write_text(text)
+    print(f"wrote {len(text.splitlines())} lines to {path}")
+    return path
+
+
+def numbers_of(text):
+    return [float(word) for word in text.replace(",", " ").split()]
+
+
+def read_table(text, kind):
+    """index_1, index_2 and values of the first table of a kind in Liberty text."""
+    found = re.search(kind + r' \(\w+\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);',
+                      text, re.S)
+    assert found, f"no {kind} table"
+    rows = re.findall(r'"([^"]*)"', found[3])
+    return numbers_of(found[1]), numbers_of(found[2]), [numbers_of(row) for row in rows]
+
+
+# Cell descriptions
+
+def test_inverter_description(descriptions):
+    cell = descriptions[CELL]
+    print(f"{CELL}: {cell}")
+    assert cell["pins"] == {"A": {"direction": "input"}, "Y": {"direction": "output", "function": "!A"}}
+    assert cell["arcs"] == [{"pin": "Y", "related_pin": "A", "timing_type": "combinational",
+                             "timing_sense": "negative_unate"}]
+    assert cell["supplies"] == {"VDD": "primary_power", "VSS": "primary_ground"}
+
+
+def garble(change):
+    cell = copy.deepcopy(liberty.load_descriptions()[CELL])
+    change(cell)
+    return cell
+
+
+@pytest.mark.parametrize("label, change", [
+    ("output without function", lambda cell: cell["pins"]["Y"].pop("function")),
+    ("input with function", lambda cell: cell["pins"]["A"].update(function="A")),
+    ("unknown direction", lambda cell: cell["pins"]["A"].update(direction="inout")),
+    ("function names no pin", lambda cell: cell["pins"]["Y"].update(function="!B")),
+    ("function is not an expression", lambda cell: cell["pins"]["Y"].update(function="not A;")),
+    ("arc from an output", lambda cell: cell["arcs"][0].update(related_pin="Y")),
+    ("arc to an input", lambda cell: cell["arcs"][0].update(pin="A")),
+    ("unknown timing type", lambda cell: cell["arcs"][0].update(timing_type="setup_rising")),
+    ("unknown timing sense", lambda cell: cell["arcs"][0].update(timing_sense="negative")),
+    ("arc given twice", lambda cell: cell["arcs"].append(dict(cell["arcs"][0]))),
+    ("unknown key", lambda cell: cell.update(footprint="inv")),
+    ("two power supplies", lambda cell: cell["supplies"].update(VSS="primary_power")),
+    ("no ground", lambda cell: cell["supplies"].pop("VSS")),
+    ("pin named as a supply", lambda cell: cell["pins"].update(VDD={"direction": "input"})),
+    ("no pins", lambda cell: cell.update(pins={})),
+])
+def test_garbled_description_fails(label, change):
+    cell = garble(change)
+    print(f"{label}: must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.check_description(CELL, cell)
+
+
+def test_missing_or_garbled_description_file_fails(tmp_path):
+    print("missing, empty and unparsable description files must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.load_descriptions(tmp_path / "absent.toml")
+    (tmp_path / "empty.toml").write_text("")
+    with pytest.raises(liberty.LibertyError):
+        liberty.load_descriptions(tmp_path / "empty.toml")
+    (tmp_path / "broken.toml").write_text("[sg13g2_inv_1\npins = 1\n")
+    with pytest.raises(liberty.LibertyError):
+        liberty.load_descriptions(tmp_path / "broken.toml")
+
+
+# Numbers
+
+@pytest.mark.parametrize("value, text", [
+    (1.2, "1.2"), (25, "25"), (0.0, "0"), (-0.0, "0"), (1.23456789e-5, "0.000012345679"),
+    (123456789.0, "123456790"), (np.float64(0.1), "0.1"), (np.float32(0.5), "0.5"), (-3.25e-3, "-0.00325"),
+])
+def test_numbers_are_plain_decimals(value, text):
+    print(f"{value!r} -> {liberty.number(value, 'test')}")
+    assert liberty.number(value, "test") == text
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "1.0", True, None])
+def test_non_numbers_fail(value):
+    print(f"{value!r} must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.number(value, "test")
+
+
+# Writer
+
+def test_table_reads_back(written):
+    text = written.read_text()
+    for number, kind in enumerate(TABLES):
+        expected = synthetic_table(0.011 * (number + 1))
+        index_1, index_2, values = read_table(text, kind)
+        print(f"{kind}: {len(index_1)}x{len(index_2)} read back")
+        assert index_1 == pytest.approx(expected["index_1"], rel=1e-7)
+        assert index_2 == pytest.approx(expected["index_2"], rel=1e-7)
+        assert len(values) == len(SLEWS)
+        for row, expected_row in zip(values, expected["values"]):
+            assert row == pytest.approx(expected_row, rel=1e-7)
+
+
+def test_library_header(written):
+    text = written.read_text()
+    lines = [line.strip() for line in text.splitlines()]
+    print("\n".join(lines[:40]))
+    assert lines[0] == "/* Written by afring.liberty */"
+    assert lines[1] == "library (synthetic_inv_tt) {"
+    for line in ['comment : "synthetic numbers made up by the tests";', "delay_model : table_lookup;",
+                 'time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1uA";', "capacitive_load_unit (1, pf);",
+                 'leakage_power_unit : "1pW";', 'pulling_resistance_unit : "1kohm";',
+                 "input_threshold_pct_rise : 50;", "slew_lower_threshold_pct_fall : 20;",
+                 "slew_upper_threshold_pct_rise : 80;", "slew_derate_from_library : 1;",
+                 "nom_process : 1;", "nom_voltage : 1.2;", "nom_temperature : 25;",
+                 "operating_conditions (synthetic_inv_tt) {", "default_operating_conditions : synthetic_inv_tt;",
+                 "voltage_map (VDD, 1.2);", "voltage_map (VSS, 0);", "lu_table_template (delay_8x7) {"]:
+        assert line in lines, line
+    for key in liberty.THRESHOLDS:
+        assert sum(line.startswith(key + " :") for line in lines) == 1, key
+
+
+def test_cell_groups(written):
+    lines = [line.strip() for line in written.read_text().splitlines()]
+    leakage = [lines[number + 2] for number, line in enumerate(lines) if line == "leakage_power () {"]
+    print(f"area {[line for line in lines if line.startswith('area')]}, leakage {leakage}")
+    assert "area : 5.4432;" in lines
+    assert "cell_leakage_power : 28.95;" in lines
+    assert leakage == ["value : 12.3;", "value : 45.6;"]
+    for line in ['when : "!A";', 'when : "A";', "capacitance : 0.00213;", "rise_capacitance : 0.00221;",
+                 "fall_capacitance : 0.00205;", 'function : "!A";', 'related_pin : "A";',
+                 "timing_type : combinational;", "timing_sense : negative_unate;",
+                 "pg_type : primary_power;", "pg_type : primary_ground;", "direction : input;", "direction : output;"]:
+        assert line in lines, line
+    assert sum(line.startswith("timing ()") for line in lines) == 1
+
+
+def test_no_exponents_or_numpy_reprs(descriptions):
+    cell = synthetic_cell()
+    for table in cell["arcs"][0]["tables"].values():
+        table["values"] = np.array(table["values"]) * 1e-3
+        table["index_1"] = np.array(table["index_1"])
+    text = liberty.write(synthetic_header(), [cell], descriptions)
+    first = read_table(text, "cell_rise")[2][0][0]
+    print(f"first cell_rise value written as {liberty.number(first, 'test')}")
+    assert not re.search(r"\d[eE][-+]?\d|float64|array|np\.", text)
+
+
+def test_missing_arc_fails(descriptions):
+    cell = synthetic_cell()
+    cell["arcs"] = []
+    with pytest.raises(liberty.LibertyError, match=r"sg13g2_inv_1.*A to Y.*no results") as error:
+        liberty.write(synthetic_header(), [cell], descriptions)
+    print(error.value)
+
+
+def test_extra_arc_fails(descriptions):
+    cell = synthetic_cell()
+    cell["arcs"].append(dict(cell["arcs"][0], related_pin="B"))
+    with pytest.raises(liberty.LibertyError, match=r"sg13g2_inv_1.*B to Y.*not in the description") as error:
+        liberty.write(synthetic_header(), [cell], descriptions)
+    print(error.value)
+
+
+@pytest.mark.parametrize("with_results", [True, False])
+def test_left_out_arc_is_skipped(descriptions, with_results):
+    cell = synthetic_cell()
+    if not with_results:
+        cell["arcs"] = []
+    text = liberty.write(synthetic_header(), [cell], descriptions, left_out=[(CELL, "Y", "A")])
+    print(f"left out, results {'given' if with_results else 'absent'}: {text.count('timing ()')} timing groups")
+    assert "timing ()" not in text and "cell_rise" not in text and "lu_table_template" not in text
+    assert 'function : "!A";' in text
+
+
+@pytest.mark.parametrize("entry", [(CELL, "Y", "B"), ("nokit_inv_1", "Y", "A"), (CELL, "Y"), "sg13g2_inv_1/Y/A"])
+def test_unknown_left_out_arc_fails(descriptions, entry):
+    print(f"left out {entry!r} must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.write(synthetic_header(), [synthetic_cell()], descriptions, left_out=[entry])
+
+
+def change_cell(cell, label):
+    arc = cell["arcs"][0]
+    changes = {
+        "sense differs": lambda: arc.update(timing_sense="positive_unate"),
+        "table missing": lambda: arc["tables"].pop("fall_transition"),
+        "extra table": lambda: arc["tables"].update(rise_constraint=synthetic_table(0.1)),
+        "index not increasing": lambda: arc["tables"]["cell_rise"]["index_1"].reverse(),
+        "row too short": lambda: arc["tables"]["cell_fall"]["values"][3].pop(),
+        "value not finite": lambda: arc["tables"]["rise_transition"]["values"][0].__setitem__(0, float("nan")),
+        "pin missing": lambda: cell["pins"].clear(),
+        "extra pin": lambda: cell["pins"].update(B=dict(cell["pins"]["A"])),
+        "capacitance missing": lambda: cell["pins"]["A"].pop("rise_capacitance"),
+        "negative capacitance": lambda: cell["pins"]["A"].update(capacitance=-1e-6),
+        "leakage state missing": lambda: cell["leakage"].pop(),
+        "leakage state twice": lambda: cell["leakage"].__setitem__(1, {"when": " !A", "value": 1.0}),
+        "leakage names no pin": lambda: cell["leakage"].__setitem__(1, {"when": "B", "value": 1.0}),
+        "negative leakage": lambda: cell["leakage"][0].update(value=-0.1),
+        "arc given twice": lambda: cell["arcs"].append(copy.deepcopy(arc)),
+        "unknown key": lambda: cell.update(footprint="inv"),
+    }
+    changes[label]()
+
+
+@pytest.mark.parametrize("label", [
+    "sense differs", "table missing", "extra table", "index not increasing", "row too short", "value not finite",
+    "pin missing", "extra pin", "capacitance missing", "negative capacitance", "leakage state missing",
+    "leakage state twice", "leakage names no pin", "negative leakage", "arc given twice", "unknown key",
+])
+def test_garbled_result_fails(descriptions, label):
+    cell = synthetic_cell()
+    change_cell(cell, label)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.write(synthetic_header(), [cell], descriptions)
+    print(f"{label}: {error.value}")
+
+
+@pytest.mark.parametrize("label, change", [
+    ("threshold missing", lambda header: header["thresholds"].pop("slew_upper_threshold_pct_fall")),
+    ("threshold at 100", lambda header: header["thresholds"].update(input_threshold_pct_rise=100.0)),
+    ("threshold at 0", lambda header: header["thresholds"].update(slew_lower_threshold_pct_rise=0.0)),
+    ("derate at 0", lambda header: header["thresholds"].update(slew_derate_from_library=0.0)),
+    ("voltage at 0", lambda header: header.update(voltage=0.0)),
+    ("name not a Liberty name", lambda header: header.update(name="tt 1p20v")),
+    ("comment of two lines", lambda header: header.update(comment="one\ntwo")),
+    ("comment with a quote", lambda header: header.update(comment='a "b"')),
+    ("unknown key", lambda header: header.update(corner="tt")),
+])
+def test_garbled_header_fails(descriptions, label, change):
+    header = synthetic_header()
+    change(header)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.write(header, [synthetic_cell()], descriptions)
+    print(f"{label}: {error.value}")
+
+
+def test_thresholds_just_inside_the_limits_pass(descriptions):
+    header = synthetic_header()
+    header["thresholds"].update(slew_lower_threshold_pct_rise=0.01, slew_upper_threshold_pct_rise=99.99)
+    text = liberty.write(header, [synthetic_cell()], descriptions)
+    print("thresholds of 0.01 and 99.99 % are written")
+    assert "slew_lower_threshold_pct_rise : 0.01;" in text and "slew_upper_threshold_pct_rise : 99.99;" in text
+
+
+@pytest.mark.parametrize("cells", [[], [synthetic_cell("nokit_inv_1")], [synthetic_cell(), synthetic_cell()]])
+def test_wrong_cell_list_fails(descriptions, cells):
+    print(f"cells {[cell['name'] for cell in cells]} must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.write(synthetic_header(), cells, descriptions)
+
+
+# Interpolation
+
+HAND_TABLE = {"index_1": [0.01, 0.05, 0.2], "index_2": [0.001, 0.004, 0.02],
+              "values": [[1.0, 2.0, 5.0], [1.5, 3.0, 7.0], [2.5, 4.0, 11.0]]}
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.02, 0.002, 1.5),          # first interval of both axes
+    (0.125, 0.012, 6.25),        # last interval of both axes
+    (0.125, 0.002, 2.5),         # last interval of the slew, first of the load
+    (0.02, 0.012, 3.875),        # first interval of the slew, last of the load
+    (0.35, 0.028, 20.0),         # past the upper ends
+    (0.0, 0.0, 7 / 12),          # below the lower ends
+])
+def test_interpolation_by_hand(slew, load, expected):
+    found = liberty.interpolate(HAND_TABLE, slew, load)
+    print(f"slew {slew} ns, load {load} pF: {found:.12g}, by hand {expected:.12g}")
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_grid_points_return_the_table_value():
+    for i, slew in enumerate(HAND_TABLE["index_1"]):
+        for j, load in enumerate(HAND_TABLE["index_2"]):
+            assert liberty.interpolate(HAND_TABLE, slew, load) == HAND_TABLE["values"][i][j]
+    table = synthetic_table(0.02)
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert liberty.interpolate(table, slew, load) == table["values"][i][j]
+    print("every grid point returns its table value")
+
+
+@pytest.mark.parametrize("label, table", [
+    ("slew index not increasing", dict(HAND_TABLE, index_1=[0.01, 0.2, 0.05])),
+    ("load index repeats a point", dict(HAND_TABLE, index_2=[0.001, 0.001, 0.02])),
+    ("negative index", dict(HAND_TABLE, index_1=[-0.01, 0.05, 0.2])),
+    ("one point", {"index_1": [0.01], "index_2": [0.001, 0.004, 0.02], "values": [[1.0, 2.0, 5.0]]}),
+    ("a row too many", dict(HAND_TABLE, values=HAND_TABLE["values"] + [[1.0, 1.0, 1.0]])),
+    ("a short row", dict(HAND_TABLE, values=[[1.0, 2.0], [1.5, 3.0, 7.0], [2.5, 4.0, 11.0]])),
+    ("a text value", dict(HAND_TABLE, values=[["1", 2.0, 5.0], [1.5, 3.0, 7.0], [2.5, 4.0, 11.0]])),
+    ("no values", {"index_1": [0.01, 0.05], "index_2": [0.001, 0.004]}),
+])
+def test_garbled_table_fails(label, table):
+    print(f"{label}: must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.interpolate(table, 0.02, 0.002)
+
+
+# Area
+
+def test_inverter_area_from_the_lef():
+    found = liberty.area(CELL)
+    print(f"{CELL}: {found} um2, LEF line SIZE 1.44 BY 3.78")
+    assert found == pytest.approx(1.44 * 3.78, rel=1e-12)
+
+
+def test_absent_cell_fails():
+    print("nokit_inv_1 is no MACRO of the LEF and must fail")
+    with pytest.raises(liberty.LibertyError, match="no MACRO nokit_inv_1"):
+        liberty.area("nokit_inv_1")
+
+
+@pytest.mark.parametrize("size", ["SIZE 1.44 3.78 ;", "SIZE 1.44 BY x ;", "SIZE 0 BY 3.78 ;", None])
+def test_garbled_lef_fails(tmp_path, size):
+    lef = tmp_path / "cells.lef"
+    lines = ["MACRO nokit_inv_1", "  CLASS CORE ;"] + ([f"  {size}"] if size else []) + ["END nokit_inv_1"]
+    lef.write_text("\n".join(lines) + "\n")
+    print(f"LEF with {size!r} must fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.area("nokit_inv_1", lef)
+    with pytest.raises(liberty.LibertyError):
+        liberty.area("nokit_inv_1", tmp_path / "absent.lef")
+
+
+# Reading back with the tools
+
+def test_opensta_reads_the_library(written):
+    cells = liberty.read_with_sta(written)
+    print(f"OpenSTA read {cells} with no warning")
+    assert cells == [CELL]
+
+
+def test_yosys_reads_the_library(written):
+    cells = liberty.read_with_yosys(written)
+    print(f"Yosys read {cells} with no warning")
+    assert cells == [CELL]
+
+
+@pytest.mark.parametrize("reader", [liberty.read_with_sta, liberty.read_with_yosys])
+def test_tools_reject_a_truncated_library(written, tmp_path, reader):
+    text = written.read_text()
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text[:text.index("cell (")] + "cell (sg13g2_inv_1) {\n  area : 5.4432\n}\n")
+    with pytest.raises(liberty.LibertyError) as error:
+        reader(broken)
+    print(f"{reader.__name__} on a truncated library: {str(error.value).splitlines()[0]}")
+
+
+def test_opensta_warning_fails(written, tmp_path):
+    warned = tmp_path / "warned.lib"
+    warned.write_text(written.read_text().replace("negative_unate", "sideways_unate"))
+    with pytest.raises(liberty.LibertyError, match="Warning") as error:
+        liberty.read_with_sta(warned)
+    warning = next(line for line in str(error.value).splitlines() if "Warning" in line)
+    print(f"OpenSTA warning fails the read: {warning}")
+
+
+@pytest.mark.parametrize("reader", [liberty.read_with_sta, liberty.read_with_yosys])
+def test_missing_tool_or_file_fails(written, tmp_path, monkeypatch, reader):
+    with pytest.raises(liberty.LibertyError):
+        reader(tmp_path / "absent.lib")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(liberty.LibertyError, match="not on PATH"):
+        reader(written)
+    print(f"{reader.__name__} fails without a file and without its tool")

@@ -1,0 +1,106 @@
+"""Yosys mapping tests"""
+
+from pathlib import Path
+
+import pytest
+
+import test_liberty as synthetic
+from afring import liberty
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def inverter_library(tmp_path_factory):
+    text = liberty.write(synthetic.synthetic_header(), [synthetic.synthetic_cell()], liberty.load_descriptions())
+    path = tmp_path_factory.mktemp("map") / "synthetic_inv_tt.lib"
+    path.write_text(text)
+    print(f"synthetic inverter library in {path}")
+    return path
+
+
+@pytest.fixture(scope="module")
+def buffer_library(tmp_path_factory):
+    """A library whose only cell is a buffer, written from made-up numbers like the inverter's."""
+    description = {"supplies": {"VDD": "primary_power", "VSS": "primary_ground"},
+                   "pins": {"A": {"direction": "input"}, "X": {"direction": "output", "function": "A"}},
+                   "arcs": [{"pin": "X", "related_pin": "A", "timing_type": "combinational",
+                             "timing_sense": "positive_unate"}]}
+    liberty.check_description("sg13g2_buf_1", description)
+    cell = synthetic.synthetic_cell("sg13g2_buf_1")
+    cell["arcs"][0].update(pin="X", timing_sense="positive_unate")
+    text = liberty.write(synthetic.synthetic_header("synthetic_buf_tt"), [cell], {"sg13g2_buf_1": description})
+    path = tmp_path_factory.mktemp("map") / "synthetic_buf_tt.lib"
+    path.write_text(text)
+    print(f"synthetic buffer library in {path}")
+    return path
+
+
+def test_inverter_lanes_map_onto_the_inverter(inverter_library):
+    counts = liberty.map_with_yosys(CASES / "inverter_lanes.v", inverter_library, "inverter_lanes")
+    print(f"inverter_lanes mapped to {counts}")
+    assert counts == {"sg13g2_inv_1": 4}
+
+
+def test_library_without_inverter_fails(buffer_library):
+    with pytest.raises(liberty.LibertyError, match="afring_padding_inv") as error:
+        liberty.map_with_yosys(CASES / "inverter_lanes.v", buffer_library, "inverter_lanes")
+    print(f"buffer library: {error.value}")
+
+
+def test_function_the_library_lacks_fails(inverter_library):
+    with pytest.raises(liberty.LibertyError, match="afring_padding_nand2") as error:
+        liberty.map_with_yosys(CASES / "and_gate.v", inverter_library, "and_gate")
+    print(f"AND gate: {error.value}")
+
+
+def test_unmapped_flip_flop_fails(inverter_library):
+    with pytest.raises(liberty.LibertyError, match=r"unmapped cells \['\$_DFF_P_'\]") as error:
+        liberty.map_with_yosys(CASES / "inverted_register.v", inverter_library, "inverted_register")
+    print(f"flip-flop: {error.value}")
+
+
+def test_wrong_top_fails(inverter_library):
+    with pytest.raises(liberty.LibertyError, match="exited") as error:
+        liberty.map_with_yosys(CASES / "inverter_lanes.v", inverter_library, "nokit_top")
+    print(f"wrong top: {str(error.value).splitlines()[0]}")
+
+
+def test_missing_input_or_tool_fails(inverter_library, tmp_path, monkeypatch):
+    with pytest.raises(liberty.LibertyError, match="does not exist"):
+        liberty.map_with_yosys(tmp_path / "absent.v", inverter_library, "inverter_lanes")
+    with pytest.raises(liberty.LibertyError, match="does not exist"):
+        liberty.map_with_yosys(CASES / "inverter_lanes.v", tmp_path / "absent.lib", "inverter_lanes")
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (empty) {\n}\n")
+    with pytest.raises(liberty.LibertyError, match="no cell"):
+        liberty.map_with_yosys(CASES / "inverter_lanes.v", empty, "inverter_lanes")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(liberty.LibertyError, match="not on PATH"):
+        liberty.map_with_yosys(CASES / "inverter_lanes.v", inverter_library, "inverter_lanes")
+    print("a missing design, library, cell or Yosys fails")
+
+
+def test_padding_is_placed_inside_the_library():
+    text = liberty.padded("library (small) {\n  cell (x) {\n  }\n}\n")
+    print(text.splitlines()[-3:])
+    assert text.startswith("library (small) {") and text.endswith("}\n")
+    assert text.count("{") == text.count("}")
+    assert liberty.library_cells(text) == ["x"] + [f"afring_padding_{name}" for name in ("inv", "buf", "nand2", "nor2")]
+    with pytest.raises(liberty.LibertyError):
+        liberty.padded("library (small) {\n")
+
+
+@pytest.mark.parametrize("library", sorted(Path("liberty/sample").glob("*.lib")), ids=lambda path: path.stem)
+def test_written_library_maps_the_inverter_lanes(library):
+    """Every committed sample library maps the inverter lanes onto its own sg13g2_inv_1 and leaves nothing unmapped."""
+    counts = liberty.map_with_yosys(CASES / "inverter_lanes.v", library, "inverter_lanes")
+    print(f"{library.name}: {counts}")
+    assert counts == {"sg13g2_inv_1": 4}
+    assert set(counts) <= set(liberty.library_cells(library.read_text()))
+
+
+def test_sample_libraries_are_committed():
+    names = sorted(path.name for path in Path("liberty/sample").glob("*.lib"))
+    print(f"committed sample libraries: {names}")
+    assert names == ["afring_katto_tt.lib", "afring_psp_tt.lib"]
