@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices charge models ring osdi test ci bench-extract bench-osdi
+.PHONY: install extract devices charge models ring osdi liberty-sample liberty-sample-update test ci bench-extract bench-osdi
 
 OSDI = build/osdi/katto_mos.osdi
 
@@ -35,6 +35,19 @@ $(MODELS): $(wildcard afring/*.py) $(wildcard decks/*.cir) signoff/devices.spice
 ring: install osdi models
 	$(PYTHON) -m afring ring --corner $(CORNER) --workers $(WORKERS) --split --report reports/ring-$(CORNER).md
 
+# CI sample libraries, PSP and compact model, built afresh under build/liberty/sample
+liberty-sample: install osdi models
+	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --out build/liberty/sample
+
+# Renew the committed sample libraries, the compact library's arc rows and the report from one run
+liberty-sample-update: install osdi models
+	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --out build/liberty/sample --pending signoff/pending
+	mkdir -p liberty/sample
+	cp build/liberty/sample/afring_psp_$(CORNER).lib build/liberty/sample/afring_katto_$(CORNER).lib liberty/sample/
+	signoff run signoff/sample_psp.toml
+	signoff run signoff/sample_katto.toml
+	$(PYTHON) -m afring liberty-report --corner $(CORNER)
+
 # Compiled compact model for ngspice
 osdi: $(OSDI)
 
@@ -47,8 +60,8 @@ test: install osdi
 	$(MAKE) ci
 
 # Print the pending list even when signoff fails, and fail on either
-ci: osdi models
-	status=0; signoff run signoff/extract.toml || status=1; signoff run signoff/ring.toml || status=1; \
+ci: osdi models liberty-sample
+	status=0; for name in extract ring sample_psp sample_katto; do signoff run signoff/$$name.toml || status=1; done; \
 	    $(PYTHON) -m afring pending || status=1; exit $$status
 
 # Benchmark: the whole extraction at tt on two cores

@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import extract, katto, kit as kits, lengths, pending, report, ring, runner, substitute, sweep
+from . import bench, extract, katto, kit as kits, lengths, liberty, pending, report, ring, runner, substitute, sweep
 
 DEVICES_NETLIST = "signoff/devices.spice"
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
@@ -304,6 +304,133 @@ def cmd_charge(args):
     return cv.main(args, run, progress)
 
 
+def bench_sides(kit, args, runs, cells):
+    """The PSP side and the compact side of a cell bench, the compact one on the substituted cells."""
+    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    netlist = Path(args.netlist or kit.folder / bench.KIT_CELLS)
+    runs.mkdir(parents=True, exist_ok=True)
+    compact = runs / "compact_cells.spice"
+    compact.write_text(substitute.substitute(netlist, cells, substitute.Models(Path(args.models) / args.corner)))
+    if not Path(args.osdi).is_file():
+        raise bench.BenchError(f"compiled model {args.osdi} does not exist; run make osdi")
+    sides = {"psp": bench.Side("psp", header, f'.include "{netlist.resolve()}"'),
+             "compact": bench.Side("compact", header, f'.include "{compact.resolve()}"',
+                                   f"pre_osdi {Path(args.osdi).resolve()}")}
+    return sides, netlist
+
+
+LIBRARIES = {"psp": "afring_psp", "compact": "afring_katto"}
+
+
+def cmd_characterise(args):
+    started = time.time()
+    kit = kits.Kit(args.kit)
+    args.cell = args.cell or ["sg13g2_inv_1"]
+    thresholds, slews, loads = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
+    descriptions = liberty.load_descriptions()
+    runs = Path(args.runs or f"build/runs/characterise-{args.corner}")
+    sides, netlist = bench_sides(kit, args, runs, args.cell)
+    progress(f"characterising {', '.join(args.cell)} with PSP and the compact model on {args.workers} workers in {runs}")
+    results, missed, log = bench.characterise(kit, descriptions, args.cell, sides, args.vdd, thresholds, slews, loads,
+                                              runs, args.workers, netlist)
+    simulated = time.time() - started
+    for line in log:
+        progress(f"  {line}")
+
+    # Compare every compact table point with PSP and leave out the arcs that miss
+    left_out, rows = [], {}
+    compared, over = 0, 0
+    for psp_cell, compact_cell in zip(results["psp"], results["compact"]):
+        cell_compared, cell_over, worst = bench.compare(psp_cell, compact_cell)
+        compared, over = compared + cell_compared, over + cell_over
+        for (pin, related), (table, slew, load, value, reference, error) in worst.items():
+            left_out.append((compact_cell["name"], pin, related))
+            rows[f"arc:{LIBRARIES['compact']}_{args.corner}:{compact_cell['name']}/{related}/{pin}"] = (
+                f"left out of the compact library: {table} at {slew:g} ns and {load:g} pF is {value * 1e12:.2f} ps "
+                f"against PSP {reference * 1e12:.2f} ps ({100 * error:+.2f}%), over 5% and 2 ps "
+                f"(afring characterise at {args.corner}, commit {commit()})")
+    progress(f"compact against PSP: {over} of {compared} table points over the bound, {len(left_out)} arcs left out")
+    for cell, *miss in missed:
+        progress(f"  between-point miss left after {bench.ADD_ROUNDS} rounds: {cell} {miss}")
+
+    # Write both libraries and the bench results
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for side, library in LIBRARIES.items():
+        header = {"name": f"{library}_{args.corner}", "voltage": args.vdd, "temperature": args.temp, "process": 1.0,
+                  "thresholds": thresholds,
+                  "comment": f"afring characterise, ngspice runs of the kit netlist with the "
+                             f"{'PSP devices' if side == 'psp' else 'compact model'} at {args.corner}"}
+        text = liberty.write(header, results[side], descriptions, left_out if side == "compact" else ())
+        (out / f"{library}_{args.corner}.lib").write_text(text)
+    run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner,
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
+           "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
+    (out / f"results_{args.corner}.json").write_text(json.dumps(
+        {"run": run, "results": results, "left_out": left_out, "points_compared": compared, "points_over_bound": over,
+         "between_point_misses": [list(map(str, miss)) for miss in missed], "log": log}, indent=1) + "\n")
+    if args.pending:
+        for key in [row.key for row in pending.read(args.pending) if row.key.startswith(f"arc:{LIBRARIES['compact']}_{args.corner}:")]:
+            pending.set_row(args.pending, key, None)
+        for key, reason in rows.items():
+            pending.set_row(args.pending, key, reason)
+    print(f"points_compared = {compared}")
+    print(f"points_over_bound = {over}")
+    progress(f"characterisation took {run['seconds']:.1f} s, of which {run['simulation_seconds']:.1f} s simulation "
+             f"and the fits and writing the rest")
+    return 0
+
+
+def cmd_compare(args):
+    """Simulate PSP again at every table point of the compact library's written arcs and count the points past the bound."""
+    kit = kits.Kit(args.kit)
+    data = json.loads(Path(args.results).read_text())
+    thresholds, _, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
+    descriptions = liberty.load_descriptions()
+    left_out = {tuple(item) for item in data["left_out"]}
+    runs = Path(args.runs or f"build/runs/compare-{args.corner}")
+    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    netlist = Path(args.netlist or kit.folder / bench.KIT_CELLS)
+    sides = {"psp": bench.Side("psp", header, f'.include "{netlist.resolve()}"')}
+    compared, over = 0, 0
+    for cell in data["results"]["compact"]:
+        written = dict(cell, arcs=[arc for arc in cell["arcs"] if (cell["name"], arc["pin"], arc["related_pin"]) not in left_out])
+        description = descriptions[cell["name"]]
+        inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
+        outputs = [pin for pin, group in description["pins"].items() if group["direction"] == "output"]
+        nodes = {inputs[0]: "in", outputs[0]: "out"}
+        nodes |= {supply: "vdd" if kind == "primary_power" else "0" for supply, kind in description["supplies"].items()}
+        characteriser = bench.Characteriser(kit, sides, cell["name"], nodes, args.vdd, thresholds, runs / cell["name"],
+                                            args.workers, netlist)
+        arcs = []
+        for arc in written["arcs"]:
+            table = next(iter(arc["tables"].values()))
+            characteriser.run([("psp", rising, slew, load) for rising in (True, False)
+                               for slew in table["index_1"] for load in table["index_2"]])
+            arcs.append(characteriser.result("psp", table["index_1"], table["index_2"],
+                                             {key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")}))
+        cell_compared, cell_over, worst = bench.compare(dict(cell, arcs=arcs), written)
+        compared, over = compared + cell_compared, over + cell_over
+        for (pin, related), miss in worst.items():
+            progress(f"  {cell['name']} {related} to {pin}: worst {miss}")
+    print(f"points_compared = {compared}")
+    print(f"points_over_bound = {over}")
+    return 0
+
+
+def cmd_liberty_report(args):
+    results = json.loads(Path(args.results).read_text())
+    reports = {}
+    for name, library in (("sample_psp", LIBRARIES["psp"]), ("sample_katto", LIBRARIES["compact"])):
+        path = Path(args.signoff) / name / "report.json"
+        if not path.is_file():
+            raise bench.BenchError(f"{path} does not exist; run signoff run signoff/{name}.toml first")
+        reports[name] = (f"{library}_{args.corner}", json.loads(path.read_text()))
+    Path(args.report).write_text(report.liberty_markdown(results, reports, args.corner))
+    progress(f"wrote {args.report}")
+    return 0
+
+
 def cmd_substitute(args):
     kit = kits.Kit(args.kit)
     netlist = args.netlist or str(kit.folder / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -369,6 +496,30 @@ def main(argv=None):
     fitting.add_argument("--runs", help="folder for the run folders (default build/runs/charge-CORNER)")
     fitting.add_argument("--report", help="write the markdown report here")
 
+    characterising = commands.add_parser("characterise", help="characterise cells with PSP and the compact model and write Liberty")
+    comparing = commands.add_parser("compare", help="run PSP again at every point of the compact library's arcs")
+    for parser_ in (characterising, comparing):
+        parser_.add_argument("--kit", default="ihp-sg13g2")
+        parser_.add_argument("--corner", default="tt")
+        parser_.add_argument("--temp", type=float, default=25.0)
+        parser_.add_argument("--vdd", type=float, default=1.2)
+        parser_.add_argument("--workers", type=int, default=runner.default_workers())
+        parser_.add_argument("--header", help="model header to include in place of the kit's corner library")
+        parser_.add_argument("--netlist", help="cell netlist (default the kit's sg13g2_stdcell.spice)")
+        parser_.add_argument("--runs", help="folder for the run folders")
+    characterising.add_argument("--cell", action="append", help="cell of afring/cells.toml, repeated (default sg13g2_inv_1)")
+    characterising.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
+    characterising.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
+    characterising.add_argument("--out", default="build/liberty/sample", help="folder of the libraries and bench results")
+    characterising.add_argument("--pending", help="rewrite the arc rows of the compact library in this pending list")
+    comparing.add_argument("--results", default="build/liberty/sample/results_tt.json")
+
+    reporting = commands.add_parser("liberty-report", help="write the sample library report from signoff's reports")
+    reporting.add_argument("--corner", default="tt")
+    reporting.add_argument("--results", default="build/liberty/sample/results_tt.json")
+    reporting.add_argument("--signoff", default="build/signoff", help="folder of signoff's configuration folders")
+    reporting.add_argument("--report", default="reports/liberty-tt.md")
+
     substituting = commands.add_parser("substitute", help="replace the kit's transistors of cells with the compact model")
     substituting.add_argument("--kit", default="ihp-sg13g2")
     substituting.add_argument("--corner", default="tt")
@@ -392,9 +543,10 @@ def main(argv=None):
         if args.command == "pending":
             return pending.main(args.rest)
         return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot, "ring": cmd_ring,
-                "charge": cmd_charge, "substitute": cmd_substitute}[args.command](args)
+                "charge": cmd_charge, "substitute": cmd_substitute, "characterise": cmd_characterise,
+                "compare": cmd_compare, "liberty-report": cmd_liberty_report}[args.command](args)
     except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError,
-            ring.RingError, substitute.SubstituteError) as problem:
+            ring.RingError, substitute.SubstituteError, bench.BenchError, liberty.LibertyError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)
         return 1
 

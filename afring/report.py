@@ -171,3 +171,58 @@ def ring_markdown(results, run):
                        f"{split['charge_sensitivity']:+.3f} | {split['current_error_pct']:+.3f} | "
                        f"{split['from_current_pct']:+.3f} | {split['from_charges_pct']:+.3f} | {split['charge_error_pct']:+.3f} |")
     return "\n".join(out) + "\n"
+
+
+def liberty_markdown(results, reports, corner):
+    """Median errors against the kit's tables from signoff's reports, and the compact library against PSP."""
+    run = results["run"]
+    out = [f"# Sample libraries at {corner}", "",
+           f"The libraries under `liberty/sample/` are written by `afring characterise` (`{run['command']}`) at commit "
+           f"{run['commit']} on {run['date']}, with {run['workers']} workers in {run['seconds']:.0f} s. Every table comes "
+           "from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the "
+           "compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the 7x7 index grid "
+           "of its delay template, and nothing else.", "",
+           "## Against the kit's tables", "",
+           "signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the "
+           "same points and reports the median error. The figures below are read from each configuration's "
+           "`report.json`.", "",
+           "| library | configuration | verdict | median error against the kit (%) | bound (%) |", "|---|---|---|---|---|"]
+    for name, (library, data) in reports.items():
+        figure = data["figures"].get(f"kit_median_error_{corner}_plain_pct")
+        if figure is None:
+            raise ValueError(f"signoff report of {name} has no kit_median_error_{corner}_plain_pct")
+        out.append(f"| {library} | {name} | {data['verdict']} | {figure:.2f} | 25 |")
+    out += ["", "## Compact model against PSP", "",
+            f"Before the compact library is written, every table point of every compact arc is compared with the PSP value "
+            f"at the same point. A point misses when it is off by more than 5% and by more than 2 ps, and an arc with a "
+            f"miss is left out of the compact library. {results['points_over_bound']} of {results['points_compared']} "
+            f"points miss, and {len(results['left_out'])} arcs are left out.", "",
+            "| cell | table | points | worst error (%) | at slew (ns) | at load (pF) | worst difference (ps) |",
+            "|---|---|---|---|---|---|---|"]
+    for psp, compact in zip(results["results"]["psp"], results["results"]["compact"]):
+        for arc_psp, arc_compact in zip(psp["arcs"], compact["arcs"]):
+            for name, table in arc_compact["tables"].items():
+                values = np.array(table["values"])
+                reference = np.array(arc_psp["tables"][name]["values"])
+                relative = values / reference - 1
+                i, j = np.unravel_index(int(np.argmax(np.abs(relative))), relative.shape)
+                out.append(f"| {compact['name']} | {name} | {values.size} | {100 * relative[i, j]:+.2f} | "
+                           f"{table['index_1'][i]:g} | {table['index_2'][j]:g} | "
+                           f"{1000 * np.abs(values - reference).max():.2f} |")
+    out += ["", "| cell | figure | PSP | compact | difference (%) |", "|---|---|---|---|---|"]
+    for psp, compact in zip(results["results"]["psp"], results["results"]["compact"]):
+        for pin, figures in psp["pins"].items():
+            for key, value in figures.items():
+                other = compact["pins"][pin][key]
+                out.append(f"| {psp['name']} | {pin} {key} (fF) | {1000 * value:.3f} | {1000 * other:.3f} | "
+                           f"{100 * (other / value - 1):+.2f} |")
+        for state, other in zip(psp["leakage"], compact["leakage"]):
+            out.append(f"| {psp['name']} | leakage at {state['when']} (pW) | {state['value']:.2f} | {other['value']:.2f} | "
+                       f"{100 * (other['value'] / state['value'] - 1):+.2f} |")
+    grid = results["results"]["psp"][0]["arcs"][0]["tables"]["cell_rise"]
+    out += ["", "## Grid", "",
+            f"The tables start from the kit's 7x7 grid and gained points where bilinear interpolation between points "
+            f"missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in the next. "
+            f"sg13g2_inv_1 ended with {len(grid['index_1'])} slews and {len(grid['index_2'])} loads.",
+            f"{len(results['between_point_misses'])} between-point misses were left after the last round."]
+    return "\n".join(out) + "\n"

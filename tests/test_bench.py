@@ -1,0 +1,179 @@
+"""Characterisation bench tests"""
+
+import numpy as np
+import pytest
+
+from afring import bench, kit as kits
+
+THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+              "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
+              "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+              "slew_upper_threshold_pct_fall": 80.0, "slew_derate_from_library": 1.0}
+
+
+# the kit's header
+
+def test_kit_header():
+    kit = kits.Kit()
+    thresholds, slews, loads = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
+    print(thresholds, slews, loads)
+    assert thresholds == THRESHOLDS
+    assert len(slews) == len(loads) == 7
+    assert slews[0] == 0.0186 and slews[-1] == 2.5074 and loads[0] == 0.001 and loads[-1] == 0.3
+
+
+@pytest.mark.parametrize("drop, message", [("slew_derate_from_library", "no slew_derate"),
+                                           ("index_2", "no index_2"), ("lu_table_template", "no lu_table_template")])
+def test_kit_header_refuses_gaps(tmp_path, drop, message):
+    kit = kits.Kit()
+    text = (kit.folder / bench.KIT_LIBERTY).read_text().split("\n  cell (", 1)[0]
+    if drop == "lu_table_template":
+        text = text.replace(f"lu_table_template ({bench.DELAY_TEMPLATE})", "lu_table_template (OTHER)")
+    elif drop == "index_2":
+        head, tail = text.split(f"lu_table_template ({bench.DELAY_TEMPLATE})", 1)
+        text = head + f"lu_table_template ({bench.DELAY_TEMPLATE})" + tail.replace("index_2", "index_x", 1)
+    else:
+        text = "\n".join(line for line in text.splitlines() if drop not in line)
+    path = tmp_path / "checks.lib"
+    path.write_text(text)
+    print(f"header without {drop} must raise '{message}'")
+    with pytest.raises(bench.BenchError, match=message):
+        bench.kit_header(path)
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        bench.kit_header(tmp_path / "absent.lib")
+
+
+# one edge by hand
+
+def test_ramp_time():
+    print(f"0.1 ns table slew at 20-80%: {bench.ramp_time(0.1, THRESHOLDS, True) * 1e12:.3f} ps")
+    assert bench.ramp_time(0.1, THRESHOLDS, True) == pytest.approx(0.1e-9 / 0.6)
+    assert bench.ramp_time(0.1, dict(THRESHOLDS, slew_derate_from_library=0.5), False) == pytest.approx(0.05e-9 / 0.6)
+
+
+def piecewise(time, points):
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+TIME = np.linspace(0, 2e-9, 20001)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_by_hand(rising):
+    """A 100 ps input ramp from 100 ps and a 200 ps output ramp from 150 ps: delay 100 ps, transition 120 ps."""
+    vdd = 1.2
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    vin = piecewise(TIME, [(0, low), (100e-12, low), (200e-12, high), (2e-9, high)])
+    vout = piecewise(TIME, [(0, high), (150e-12, high), (350e-12, low), (2e-9, low)])
+    current = np.where((TIME > 100e-12) & (TIME < 200e-12), 3e-6, 0.0) * (1 if rising else -1)
+    edge = bench.measure_edge(TIME, vin, vout, current, vdd, THRESHOLDS, rising)
+    print(f"input {'rise' if rising else 'fall'}: delay {edge.delay * 1e12:.4f} ps, transition {edge.transition * 1e12:.4f} ps, "
+          f"output rising {edge.output_rising}, input charge {edge.input_charge * 1e15:.4f} fC")
+    assert edge.delay == pytest.approx(100e-12, abs=1e-15)
+    assert edge.transition == pytest.approx(120e-12, abs=1e-15)
+    assert edge.output_rising is (not rising)
+    assert abs(edge.input_charge) == pytest.approx(0.3e-15, rel=1e-3)
+
+
+def test_edge_refuses_bad_waveforms():
+    vin = piecewise(TIME, [(0, 0.0), (100e-12, 0.0), (200e-12, 1.2), (2e-9, 1.2)])
+    unsettled = piecewise(TIME, [(0, 1.2), (150e-12, 1.2), (2e-9, 0.05)])
+    print("an output that ends 50 mV off its rail must raise")
+    with pytest.raises(bench.BenchError, match="rail to rail"):
+        bench.measure_edge(TIME, vin, unsettled, np.zeros_like(TIME), 1.2, THRESHOLDS, True)
+    print("an input that never crosses its threshold must raise")
+    with pytest.raises(bench.BenchError, match="crossing"):
+        bench.measure_edge(TIME, np.zeros_like(TIME), piecewise(TIME, [(0, 1.2), (150e-12, 1.2), (350e-12, 0.0), (2e-9, 0.0)]),
+                           np.zeros_like(TIME), 1.2, THRESHOLDS, True)
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.measure_edge(TIME, np.where(TIME > 1e-9, np.nan, vin), vin, np.zeros_like(TIME), 1.2, THRESHOLDS, True)
+
+
+# bounds and comparison
+
+@pytest.mark.parametrize("value, reference, expected", [
+    (105.1e-12, 100e-12, True),       # 5.1% and 5.1 ps
+    (104.9e-12, 100e-12, False),      # under 5%
+    (20.0e-12 + 2.1e-12, 20e-12, True),
+    (20.0e-12 + 1.9e-12, 20e-12, False),  # 9.5% but under 2 ps
+    (100e-12, 105.1e-12, False),      # 4.85% of the reference
+    (100e-12, 105.4e-12, True),
+])
+def test_bound(value, reference, expected):
+    print(f"{value * 1e12:.2f} ps against {reference * 1e12:.2f} ps: miss {bench.misses(value, reference)}")
+    assert bool(bench.misses(value, reference)) is expected
+
+
+def cell(values_rise, values_fall):
+    table = lambda values: {"index_1": [0.1, 0.2], "index_2": [0.01, 0.02], "values": values}
+    return {"name": "inv", "arcs": [{"pin": "Y", "related_pin": "A",
+                                     "tables": {"cell_rise": table(values_rise), "cell_fall": table(values_fall)}}]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compare_takes_the_worst(order):
+    reference = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.400]])
+    misses = [[[0.100, 0.200], [0.330, 0.400]], [[0.100, 0.250], [0.300, 0.400]]][::order]
+    model = cell(*misses)
+    compared, over, worst = bench.compare(reference, model)
+    print(f"compared {compared}, over {over}, worst {worst}")
+    assert (compared, over) == (8, 2)
+    name, slew, load, value, ref, error = worst["Y", "A"]
+    assert error == pytest.approx(0.25) and (slew, load) == (0.1, 0.02)
+    assert name == ("cell_fall" if order == 1 else "cell_rise")
+
+
+def test_compare_refuses_other_grids():
+    reference = cell([[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2], [0.3, 0.4]])
+    model = cell([[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2], [0.3, 0.4]])
+    model["arcs"][0]["tables"]["cell_rise"]["index_2"] = [0.01, 0.03]
+    with pytest.raises(bench.BenchError, match="grid"):
+        bench.compare(reference, model)
+
+
+# against ngspice's own measure and a finer time step
+
+def psp_side(kit):
+    return bench.Side("psp", kit.header("tt", 25), f'.include "{kit.folder / bench.KIT_CELLS}"')
+
+
+NODES = {"A": "in", "Y": "out", "VDD": "vdd", "VSS": "0"}
+
+
+def test_delay_against_ngspice_measure(tmp_path):
+    from afring import runner
+
+    kit = kits.Kit()
+    ports = bench.subckt_ports(kit.folder / bench.KIT_CELLS, "sg13g2_inv_1")
+    folder, deck, raws = bench.edge_job(tmp_path / "edge", psp_side(kit), "sg13g2_inv_1", ports, NODES, True, 0.0966,
+                                        0.0234, 1.2, THRESHOLDS)
+    deck = deck.replace("write edge.raw", "meas tran t_in when v(in)=0.6 rise=1\nmeas tran t_out when v(out)=0.6 fall=1\n"
+                        "meas tran t_high when v(out)=0.96 fall=1\nmeas tran t_low when v(out)=0.24 fall=1\n"
+                        "let delay = t_out - t_in\nlet transition = t_low - t_high\nprint delay transition\nwrite edge.raw")
+    edge = bench.read_edge(runner.run(kit, folder, deck, raws), 1.2, THRESHOLDS, True, folder)
+    log = (folder / "ngspice.log").read_text()
+    delay, transition = (float(log.split(f"{name} = ")[1].split()[0]) for name in ("delay", "transition"))
+    print(f"input rise at 0.0966 ns, 23.4 fF: delay {edge.delay * 1e12:.4f} ps against ngspice {delay * 1e12:.4f} ps, "
+          f"transition {edge.transition * 1e12:.4f} ps against {transition * 1e12:.4f} ps")
+    assert abs(edge.delay - delay) < 0.01e-12 and abs(edge.transition - transition) < 0.01e-12
+
+
+@pytest.mark.parametrize("slew, load", [(0.0186, 0.001), (2.5074, 0.3)])
+def test_halved_time_step(tmp_path, slew, load):
+    """A delay moves by less than 0.1 ps when the fixed maximum step is halved."""
+    from afring import runner
+
+    kit = kits.Kit()
+    ports = bench.subckt_ports(kit.folder / bench.KIT_CELLS, "sg13g2_inv_1")
+    jobs = [bench.edge_job(tmp_path / f"{name}-{rising}", psp_side(kit), "sg13g2_inv_1", ports, NODES, rising, slew, load,
+                           1.2, THRESHOLDS, max_step=step)
+            for name, step in (("stated", bench.MAX_STEP), ("halved", bench.MAX_STEP / 2)) for rising in (True, False)]
+    edges = [bench.read_edge(plots, 1.2, THRESHOLDS, job[0].name.endswith("True"), job[0])
+             for plots, job in zip(runner.run_all(kit, jobs, 2), jobs)]
+    for stated, halved, rising in zip(edges[:2], edges[2:], (True, False)):
+        print(f"{slew} ns, {load} pF, input {'rise' if rising else 'fall'}: delay {stated.delay * 1e12:.4f} ps at "
+              f"{bench.MAX_STEP * 1e12:g} ps, {halved.delay * 1e12:.4f} ps at half; transition {stated.transition * 1e12:.4f} "
+              f"and {halved.transition * 1e12:.4f} ps")
+        assert abs(stated.delay - halved.delay) < 0.1e-12
+        assert abs(stated.transition - halved.transition) < 0.1e-12
