@@ -136,9 +136,11 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - The CI sample has its own configurations and its own committed copy
        under ``liberty/sample/``. The full library has separate
        configurations, signed off by ``make signoff-full``.
-     - The ``sample_psp`` and ``sample_katto`` configurations
-     - Not built. ``sample_psp:configuration``,
-       ``sample_katto:configuration``
+     - The ``sample_psp`` and ``sample_katto`` configurations, each with a
+       ``[[rebuilt]]`` entry against ``liberty/sample/``, run by ``make ci``
+       (the run in ``reports/liberty-tt.md``)
+     - Sample fixed (``sg13g2_inv_1``). The seven-cell configurations are
+       open under ``psp:configuration`` and ``katto:configuration``
    * - S1
      - The compact model has no body effect, and every sweep ties source to
        bulk. PSP ``sg13_lv_nmos`` 0.74/0.13 um at VGS = 0.66 V and

@@ -18,7 +18,7 @@ The devices netlist holds one subcircuit per geometry (for example ``lv_nmos_w0p
 
 Each geometry gets two DC runs. In the first, VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. The second run, the band run, is made after step 1 and is centred on the step 1 threshold. It sweeps VG in 2.5 mV steps from VT - 150 mV to VT + 100 mV at VD = 5, 10 and 15 mV and at every drain row of the first run, and it adds the rows VD = 5, 10 and 15 mV on the first run's 25 mV gate grid. The band reaches 150 mV below VT because drain-induced barrier lowering moves the onset of conduction at VD = 1.2 V about 105 mV (NMOS) and 113 mV (PMOS) below the step 1 threshold. The cells cross this band on every input edge, and every output settles through VD = 0, which the 25 mV grid samples too coarsely.
 
-Every DC run sets ``abstol`` to 1 fA. With ngspice's default of 1 pA, a sweep accepts a point whose current is still off by about that much, which moved the sub-threshold currents of the long PMOS devices by up to 19% at the gate's floor (``sg13_lv_pmos`` 0.42/5 um at |VG| = 0.1 V and |VD| = 20 mV, 2.8 pA). Tightening ``reltol`` as well changed no current by more than 1e-7, but it stalled the sweep of ``sg13_lv_pmos`` 2.24/5 um, so it keeps its default. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
+Every DC run sets ``abstol`` to 1 fA. With ngspice's default of 1 pA, a sweep accepts a point whose current is still off by about that much, which moved the sub-threshold currents of the long PMOS devices by up to 19% at the gate's floor (``sg13_lv_pmos`` 0.42/5 um at VG = -0.1 V and VD = -20 mV, 2.8 pA). Tightening ``reltol`` as well changed no current by more than 1e-7, but it stalled the sweep of ``sg13_lv_pmos`` 2.24/5 um, so it keeps its default. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
 
 Cox is the gate capacitance per area of the 5 um device at ``|VG|`` = 1.2 V from an AC run at 1 MHz, with drain, source and bulk grounded. It is the inversion capacitance at that bias, which still rises slowly with VG, and it includes the overlap and fringe capacitance of the device, about 1% of the total at this length.
 
@@ -341,9 +341,26 @@ The period is the mean interval between the rising crossings of VDD/2 on the fir
 
 Errors of the current and of the charges can cancel in the period. ``make ring`` therefore runs two more compact rings per supply, with every drain current and then every charge 1% higher, and the report splits the period error into the part of the current (the period's sensitivity to current times the signed peak-current error) and the rest, which it gives to the charges.
 
+Characterisation and Liberty
+----------------------------
+
+``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` so far) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. ``make liberty-sample-update`` also rewrites the compact library's ``arc:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``.
+
+The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
+
+A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the centre's load is added to the grid, in the next round its slew, for at most four rounds. ngspice can stop with a time step too small when a ramp corner falls between two steps, so an added slew is moved to the nearest ramp of whole picoseconds. Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
+
+The input pin capacitance is the charge into the input over one edge divided by the supply, at the middle slew of the kit's grid and its lightest load, for the rising and the falling input, and ``capacitance`` is their mean. Leakage is the supply current times the supply at each input state, from an operating point, and ``cell_leakage_power`` is the mean of the states.
+
+Before the compact library is written, every table point of every compact arc is compared with the PSP value at the same point. An arc with a point off by more than 5% and more than 2 ps is left out of the compact library and stands in ``signoff/pending`` under ``arc:afring_katto_tt:CELL/RELATED/PIN`` with its worst point and error.
+
+``afring/liberty.py`` writes each library from the bench results and the cell descriptions of ``afring/cells.toml`` (pins, directions, functions, supplies and arcs, in Liberty's names): the units, the thresholds, one operating condition, the cell area from the kit's LEF, ``pg_pin`` groups, pin capacitances, ``timing`` groups with ``related_pin``, ``timing_type`` and ``timing_sense``, and ``leakage_power`` per state. ``liberty.interpolate`` is the one table interpolation of the project. ``liberty.map_with_yosys`` maps a design with Yosys and ABC onto a library. ABC refuses a library of fewer than three cell functions, so the mapping runs on a copy with four costly extra cells (inverter, buffer, two-input NAND and NOR), and any extra cell left in the result fails the mapping, as does any unmapped cell.
+
 Sign-off
 --------
 
 ``signoff run signoff/extract.toml`` runs ``python3 -m afring extract`` as the command bench ``fit``, on the header and the devices netlist that signoff supplies, and judges the figures that it prints against the locked limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands in ``signoff/pending``. Two spec rows of the project's own check that the reported threshold keeps the device's sign: the worst difference between VT and a constant-current threshold read from the raw VD = 20 mV sweep must stay under 150 mV. The planted faults of the configuration (theta and b swapped in Eq. 8, the PMOS sign dropped, and theta and b swapped in the Verilog-A denominator) are patches under ``tests/faults/``.
 
-``signoff run signoff/ring.toml`` runs ``python3 -m afring ring`` as the command bench ``ring`` at five corners, tt at 1.08, 1.14, 1.20, 1.26 and 1.32 V. The PSP side includes ``$SIGNOFF_NETLIST`` as it is, and the compact side passes it through the substitution first, so both sides simulate the cell that signoff supplies. The period (10%) and the peak current (5%) are accuracy gates, and the trip point (1 mV) and a period goal of 1% are stretch rows, which gate nothing. The planted fault ``ring-ten-stages`` builds the ring of ten inverters, which latches, and the stage count and the oscillation figure must fail on it while the bench still prints them. The ring configuration reads the model sets under ``build/models/tt``, which ``make models`` makes without touching the committed report and pending rows, and ``make ci`` runs both configurations.
+``signoff run signoff/ring.toml`` runs ``python3 -m afring ring`` as the command bench ``ring`` at five corners, tt at 1.08, 1.14, 1.20, 1.26 and 1.32 V. The PSP side includes ``$SIGNOFF_NETLIST`` as it is, and the compact side passes it through the substitution first, so both sides simulate the cell that signoff supplies. The period (10%) and the peak current (5%) are accuracy gates, and the trip point (1 mV) and a period goal of 1% are stretch rows, which gate nothing. The planted fault ``ring-ten-stages`` builds the ring of ten inverters, which latches, and the stage count and the oscillation figure must fail on it while the bench still prints them. The ring configuration reads the model sets under ``build/models/tt``, which ``make models`` makes without touching the committed report and pending rows.
+
+``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. ``make ci`` runs all four configurations.
