@@ -1,6 +1,6 @@
 # afring
 
-afring extracts the eight-parameter compact MOSFET model of Katto 2006 ("A compact and accurate MOSFET model with simple expressions for linear, saturation and sub-threshold regions") from the PSP devices of the IHP SG13G2 kit, adds a body factor and a charge model, and plays the model back through Verilog-A in the kit's cells. It will write Liberty and invert ring-oscillator frequencies into a VT shift and a mobility factor. Every number comes from the project's own ngspice runs.
+afring extracts the eight-parameter compact MOSFET model of Katto 2006 ("A compact and accurate MOSFET model with simple expressions for linear, saturation and sub-threshold regions") from the PSP devices of the IHP SG13G2 kit, adds a body factor and a charge model, plays the model back through Verilog-A in the kit's cells and writes Liberty with both model sets. It will invert ring-oscillator frequencies into a VT shift and a mobility factor. Every number comes from the project's own ngspice runs.
 
 ## Set-up
 
@@ -8,10 +8,10 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 
 ```sh
 make extract    # installs afring, sweeps the LV devices at tt and prints the held-out error histograms
-make test       # installs afring, compiles the Verilog-A model, runs the unit tests and signs off the extraction and the ring
+make test       # installs afring, compiles the Verilog-A model, runs the unit tests and signs off the extraction, the ring and the sample libraries
 ```
 
-`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. `make charge` fits the charge model on C-V runs and writes `reports/charge-tt.md`, `make osdi` compiles `veriloga/katto_mos.va`, and `make ring` runs the 11-stage ring of `sg13g2_inv_1` and its DC transfer with PSP and with the compact model and writes `reports/ring-tt.md`. Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`. After `pip install -e ".[plot]"`, `python3 -m afring plot` draws the model against PSP for every geometry under `build/plots/`.
+`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. `make charge` fits the charge model on C-V runs and writes `reports/charge-tt.md`, `make osdi` compiles `veriloga/katto_mos.va`, `make ring` runs the 11-stage ring of `sg13g2_inv_1` and its DC transfer with PSP and with the compact model and writes `reports/ring-tt.md`, and `make liberty-sample` writes the sample libraries of both model sets under `build/liberty/sample/` (`make liberty-sample-update` renews the committed copies under `liberty/sample/` and `reports/liberty-tt.md`). Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`. After `pip install -e ".[plot]"`, `python3 -m afring plot` draws the model against PSP for every geometry under `build/plots/`.
 
 ## Tools
 
@@ -21,10 +21,10 @@ make test       # installs afring, compiles the Verilog-A model, runs the unit t
 | the IHP SG13G2 kit under `$PDK_ROOT` | PSP models and `.spiceinit` |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | OpenVAF | compiles the Verilog-A model for ngspice |
-| OpenSTA, Yosys | Liberty checks of later releases; CI fails without them |
+| OpenSTA, Yosys | read every written library; Yosys maps a small design onto each |
 | Python 3.11 with numpy, scipy, lmfit | extraction; pytest and spicelib for the tests |
 
-`signoff run signoff/extract.toml` runs the extraction as a command bench and judges its held-out errors against the locked limits, and `signoff run signoff/ring.toml` judges the ring period, peak current and trip point of the compact model against PSP at five supplies. A verdict of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet. That list must be empty before a release.
+`signoff run signoff/extract.toml` runs the extraction as a command bench and judges its held-out errors against the locked limits, `signoff run signoff/ring.toml` judges the ring period, peak current and trip point of the compact model against PSP at five supplies, and `signoff/sample_psp.toml` and `signoff/sample_katto.toml` judge the sample libraries against fresh PSP runs and the kit's tables. A verdict of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet. That list must be empty before a release.
 
 ## Documents
 
