@@ -100,23 +100,14 @@ def test_missing_geometry_fails(tmp_path):
     ("XN0 Y A VSS VSS sg13_lv_nmos l=130.00n", "no w"),
     ("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n m", "unreadable"),
     ("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n m=2", "m = 2"),
+    ("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1", "instance XN0 has no ad, as, pd, ps"),
+    ("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ad=2.516e-13 as=2.516e-13 pd=2.16e-06", "instance XN0 has no ps"),
 ])
 def test_garbled_line_fails(tmp_path, line, message):
     text = f".subckt cell_c Y A VDD VSS\n{line}\n.ends\n"
     print(f"{line!r} must raise '{message}'")
     with pytest.raises(substitute.SubstituteError, match=message):
         substitute.substitute(netlist(tmp_path, text), ["cell_c"], models(tmp_path))
-
-
-@pytest.mark.parametrize("line, message", [
-    ("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1", "instance XN0 has no ad, as, pd, ps"),
-    ("XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ad=2.516e-13 as=2.516e-13 pd=2.16e-06", "instance XN0 has no ps"),
-])
-def test_instance_without_diffusions_fails(tmp_path, line, message):
-    text = f".subckt cell_d Y A VDD VSS\n{line}\n.ends\n"
-    print(f"{line!r} must raise '{message}'")
-    with pytest.raises(substitute.SubstituteError, match=message):
-        substitute.substitute(netlist(tmp_path, text), ["cell_d"], models(tmp_path))
 
 
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
