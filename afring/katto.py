@@ -209,17 +209,25 @@ def written(p, device, vg, vd, vsb=0.0):
     def below(x, y):
         return eq14(ai, p["a_sub"], p["eta"], p["b0"], p["b1"], beta, x, y)
 
-    # take the bridge ratio at no less than RATIO_VD, where both currents still carry their VD -> 0 limit
+    # evaluate each region on its own points only, which keeps the refinement fast
     edge = 2 / beta
-    near = np.maximum(vd, RATIO_VD)
+    share = np.clip((vgt + edge) / (2 * edge), 0, 1)
+    weak = beta * vgt < -2
+    strong = ~weak & (share == 1)
+    bridge = ~weak & ~strong
+    current = np.empty_like(vgt)
     with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        ratio = np.log(below(np.full_like(vgt, -edge), near) / above(np.full_like(vgt, -edge), near))
-        share = np.clip((vgt + edge) / (2 * edge), 0, 1)
+        current[weak] = below(vgt[weak], vd[weak])
+        current[strong] = above(vgt[strong], vd[strong])
+
+        # take the bridge ratio at no less than RATIO_VD, where both currents still carry their VD -> 0 limit
+        near = np.maximum(vd[bridge], RATIO_VD)
+        lower = np.full_like(near, -edge)
+        ratio = np.log(below(lower, near) / above(lower, near))
 
         # fade the correction with a smoothstep so that ln I meets the above-threshold current with a continuous slope
-        share = share * share * (3 - 2 * share)
-        current = above(vgt, vd) * np.exp((1 - share) * ratio)
-        current = np.where(beta * vgt < -2, below(vgt, vd), current)
+        fade = share[bridge] * share[bridge] * (3 - 2 * share[bridge])
+        current[bridge] = above(vgt[bridge], vd[bridge]) * np.exp((1 - fade) * ratio)
     return np.where(reverse, -current, current)
 
 
