@@ -4,6 +4,7 @@ import argparse
 import datetime
 import json
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -376,8 +377,10 @@ def cmd_characterise(args):
             pending.set_row(args.pending, key, reason)
     print(f"points_compared = {compared}")
     print(f"points_over_bound = {over}")
-    progress(f"characterisation took {run['seconds']:.1f} s, of which {run['simulation_seconds']:.1f} s simulation "
-             f"and the fits and writing the rest")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice = children.ru_utime + children.ru_stime
+    progress(f"characterisation took {run['seconds']:.1f} s on {args.workers} workers; ngspice used {ngspice:.1f} s of "
+             f"processor time, {100 * ngspice / (ngspice + own.ru_utime + own.ru_stime):.0f}% of the run's")
     return 0
 
 
