@@ -354,3 +354,20 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
                                               {"when": inputs[0], "value": leakage[1]}],
                                   "arcs": arcs})
     return results, missed, log
+
+
+def left_out_arcs(reference_cells, model_cells, library, run):
+    """(points compared, points over the bound, arcs to leave out, pending rows) of a model library against the
+    reference, where an arc with any point over the bound is left out and listed with its worst point."""
+    compared, over, left_out, rows = 0, 0, [], {}
+    for reference, model in zip(reference_cells, model_cells):
+        if reference["name"] != model["name"]:
+            raise BenchError(f"cell {model['name']} is compared with {reference['name']}")
+        cell_compared, cell_over, worst = compare(reference, model)
+        compared, over = compared + cell_compared, over + cell_over
+        for (pin, related), (table, slew, load, value, target, error) in sorted(worst.items()):
+            left_out.append((model["name"], pin, related))
+            rows[f"arc:{library}:{model['name']}/{related}/{pin}"] = (
+                f"left out of {library}: {table} at {slew:g} ns and {load:g} pF is {value * 1e12:.2f} ps against "
+                f"PSP {target * 1e12:.2f} ps ({100 * error:+.2f}%), over 5% and 2 ps ({run})")
+    return compared, over, left_out, rows

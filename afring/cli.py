@@ -339,17 +339,9 @@ def cmd_characterise(args):
         progress(f"  {line}")
 
     # Compare every compact table point with PSP and leave out the arcs that miss
-    left_out, rows = [], {}
-    compared, over = 0, 0
-    for psp_cell, compact_cell in zip(results["psp"], results["compact"]):
-        cell_compared, cell_over, worst = bench.compare(psp_cell, compact_cell)
-        compared, over = compared + cell_compared, over + cell_over
-        for (pin, related), (table, slew, load, value, reference, error) in worst.items():
-            left_out.append((compact_cell["name"], pin, related))
-            rows[f"arc:{LIBRARIES['compact']}_{args.corner}:{compact_cell['name']}/{related}/{pin}"] = (
-                f"left out of the compact library: {table} at {slew:g} ns and {load:g} pF is {value * 1e12:.2f} ps "
-                f"against PSP {reference * 1e12:.2f} ps ({100 * error:+.2f}%), over 5% and 2 ps "
-                f"(afring characterise at {args.corner}, commit {commit()})")
+    compared, over, left_out, rows = bench.left_out_arcs(results["psp"], results["compact"],
+                                                         f"{LIBRARIES['compact']}_{args.corner}",
+                                                         f"afring characterise at {args.corner}, commit {commit()}")
     progress(f"compact against PSP: {over} of {compared} table points over the bound, {len(left_out)} arcs left out")
     for cell, *miss in missed:
         progress(f"  between-point miss left after {bench.ADD_ROUNDS} rounds: {cell} {miss}")

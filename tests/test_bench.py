@@ -177,3 +177,19 @@ def test_halved_time_step(tmp_path, slew, load):
               f"and {halved.transition * 1e12:.4f} ps")
         assert abs(stated.delay - halved.delay) < 0.1e-12
         assert abs(stated.transition - halved.transition) < 0.1e-12
+
+
+def test_left_out_arc_and_its_row():
+    reference = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.400]])
+    model = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.460]])
+    compared, over, left_out, rows = bench.left_out_arcs([reference], [model], "afring_katto_tt", "run x")
+    print(compared, over, left_out, rows)
+    assert (compared, over, left_out) == (8, 1, [("inv", "Y", "A")])
+    row = rows["arc:afring_katto_tt:inv/A/Y"]
+    assert "cell_fall at 0.2 ns and 0.02 pF is 460.00 ps against PSP 400.00 ps (+15.00%)" in row and "run x" in row
+
+    # an arc within the bound is written
+    compared, over, left_out, rows = bench.left_out_arcs([reference], [reference], "afring_katto_tt", "run x")
+    assert (over, left_out, rows) == (0, [], {})
+    with pytest.raises(bench.BenchError, match="compared with"):
+        bench.left_out_arcs([reference], [dict(model, name="other")], "afring_katto_tt", "run x")
