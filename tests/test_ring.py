@@ -207,3 +207,29 @@ def test_compact_side_runs_no_psp_instance(tmp_path):
         else:
             assert not instances and "pre_osdi" in deck
             assert re.search(r"(?m)^nN0 .* katto_lv_nmos_w0p74_l0p13 ", text) and re.search(r"(?m)^nP0 .* katto_lv_pmos_w1p12_l0p13 ", text)
+
+
+def test_trip_point_against_an_operating_point(tmp_path):
+    """The trip point read from the raw sweep, run again as an operating point at that input, gives VOUT = VIN to 1 mV."""
+    from afring import kit as kits, runner, sweep
+
+    kit = kits.Kit()
+    cells = f'.include "{kit.folder / KIT_CELLS}"'
+    job = ring.dc_job(tmp_path / "dc", 1.2, kit.header("tt", 25), cells, "")
+    plots = runner.run(kit, *job)
+    trip, peak = ring.read_transfer(plots, job[0])
+    sweep_plot = plots["transfer.raw"][0]
+    at_peak = float(sweep_plot["v(in)"][int(np.argmax(np.abs(sweep_plot["i(vdd)"])))])
+
+    def operating_point(vin, name):
+        deck = sweep.render("inverter_dc.cir", vdd=1.2, header=kit.header("tt", 25), cells=cells, load="", step=ring.DC_STEP)
+        deck = deck.replace("vin in 0 0", f"vin in 0 {vin!r}").replace(f"dc vin 0 1.2 {ring.DC_STEP!r}", "op")
+        deck = deck.replace("write transfer.raw v(in) v(out) i(vdd)", "write op.raw all")
+        return runner.run(kit, tmp_path / name, deck, ["op.raw"])["op.raw"][0]
+
+    vout = float(operating_point(trip, "trip")["v(out)"][0])
+    current = abs(float(operating_point(at_peak, "peak")["i(vdd)"][0]))
+    print(f"trip point {1000 * trip:.3f} mV from the sweep; operating point there gives VOUT {1000 * vout:.3f} mV; "
+          f"peak supply current {1e6 * peak:.4f} uA at {1000 * at_peak:.0f} mV, operating point {1e6 * current:.4f} uA")
+    assert abs(vout - trip) < 1e-3
+    assert abs(current / peak - 1) < 1e-4
