@@ -7,8 +7,8 @@ import numpy as np
 # Fixed smoothing constants, in volts
 ABS_ROUNDING = 0.01
 PINCH_ROUNDING = 1e-3
-ACCUMULATION_ROUNDING = 0.05
-JUNCTION_ROUNDING = 0.02
+ACCUMULATION_ROUNDING = 0.01
+JUNCTION_ROUNDING = 0.01
 CHARGE_FLOOR = 1e-12
 
 # Surface potential of strong inversion, which places the flat band below the threshold
@@ -38,10 +38,9 @@ CONSTANTS = {
     "wov": ("V", 0.3, 0.3, 0.02, 3.0),
     "cfr": ("F/m", 1e-10, 1e-10, 0.0, 1e-9),
     "cjb": ("F/m^2", 1e-3, 1e-3, 0.0, 1e-2),
-    "vjb": ("V", 0.7, 1.0, 0.2, 3.0),
+    "vj": ("V", 0.7, 1.0, 0.2, 3.0),
     "mjb": ("", 0.35, 1.0, 0.05, 0.95),
     "cjs": ("F/m", 5e-11, 1e-11, 0.0, 1e-9),
-    "vjs": ("V", 0.7, 1.0, 0.2, 3.0),
     "mjs": ("", 0.35, 1.0, 0.05, 0.95),
 }
 
@@ -65,10 +64,6 @@ def softplus(x):
     return np.logaddexp(0.0, x)
 
 
-def sigmoid(x):
-    return 0.5 * (1 + np.tanh(0.5 * x))
-
-
 def smooth_abs(x):
     return np.sqrt(x * x + ABS_ROUNDING**2) - ABS_ROUNDING
 
@@ -86,66 +81,72 @@ def depletion_charge(y, gamma):
 
 
 def overlap_charge(v, c, fingers):
-    """(cov + cfr / ng) v + cov_bias wov softplus((v - vov) / wov): gate charge of one overlap per metre of width at the
-    gate-to-diffusion voltage v. The kit divides its outer fringe by ng, so cfr is divided by ng too."""
-    return (c["cov"] + c["cfr"] / fingers) * v + c["cov_bias"] * c["wov"] * softplus((v - c["vov"]) / c["wov"])
+    """(cov + cfr / ng) v + cov_bias (v - vov + sqrt((v - vov)^2 + 4 wov^2)) / 2: gate charge of one overlap per metre
+    of width at the gate-to-diffusion voltage v. The kit divides its outer fringe by ng, so cfr is divided by ng too."""
+    shifted = v - c["vov"]
+    transition = 0.5 * (shifted + np.sqrt(shifted**2 + 4 * c["wov"] ** 2))
+    return (c["cov"] + c["cfr"] / fingers) * v + c["cov_bias"] * transition
 
 
 def junction_charge(v, area, perimeter, c):
-    """Charge of a diffusion at the reverse bias v over the bulk, A J(v; cjb, vjb, mjb) + P J(v; cjs, vjs, mjs) with
-    J = Cj Vj / (1 - m) ((u / Vj)^(1 - m) - 1) and u = j softplus((Vj + v) / j), the graded law held finite in forward bias."""
-    def graded(zero_bias, built_in, grading):
-        u = JUNCTION_ROUNDING * softplus((built_in + v) / JUNCTION_ROUNDING)
-        return zero_bias * built_in / (1 - grading) * ((u / built_in) ** (1 - grading) - 1)
-    return area * graded(c["cjb"], c["vjb"], c["mjb"]) + perimeter * graded(c["cjs"], c["vjs"], c["mjs"])
+    """Charge of a diffusion at the reverse bias v over the bulk, A J(v; cjb, mjb) + P J(v; cjs, mjs) with
+    J = Cj vj / (1 - m) ((u / vj)^(1 - m) - 1) and u = j softplus((vj + v) / j), the graded law held finite in forward
+    bias. Bottom and sidewall share the built-in potential vj."""
+    logarithm = np.log(JUNCTION_ROUNDING * softplus((c["vj"] + v) / JUNCTION_ROUNDING) / c["vj"])
+
+    def graded(zero_bias, grading):
+        return zero_bias * c["vj"] / (1 - grading) * (np.exp((1 - grading) * logarithm) - 1)
+    return area * graded(c["cjb"], c["mjb"]) + perimeter * graded(c["cjs"], c["mjs"])
 
 
 def intrinsic(c, instance, vg, vd, vs, vb):
     """Channel charges (gate, drain, source, bulk) in coulombs, in the device's own magnitudes.
 
     C = Cox W (L - dl) and T = VT + dvt - dibl |VD - VS|. The pinch-off charge r(V) = s softplus((VGB - T - n VB') / s)
-    at channel voltage V (VB' = V - VB, s = onset) is taken at the source and at the drain end, with the drain moved to
-    VS + D / (1 + (D / Vsat)^2)^(1/2), D = |VD - VS|, Vsat = Vp Vc / (Vp + Vc), Vp = max(r) / n and Vc = esat (L - dl).
-    q = r - t ln(1 + r/t) at each end (t = centroid), and with h = s
+    at channel voltage V (VB' = V - VB, s = onset) is taken at the lower end VL = (VD + VS - E) / 2 and at the upper end
+    VL + E - D + D / (1 + (D / Vsat)^2)^(1/2), with E = ((VD - VS)^2 + p^2)^(1/2), D = |VD - VS|,
+    Vsat = Vp Vc / (Vp + Vc), Vp = r(VL) / n and Vc = esat (L - dl). q = r - t ln(1 + r/t) at each end (t = centroid),
+    and the source takes the lower end as VD rises above VS: qs = qu + f (ql - qu), qd = ql + qu - qs with
+    f = (1 + (VD - VS) / (D + a)) / 2. With h = s
     qi = [3h(qs + qd) + 2(qs^2 + qs qd + qd^2)] / [3(2h + qs + qd)],
     qdr = [20h^2(qs + 2qd) + 5h(5qs^2 + 10qs qd + 9qd^2) + 4(2qs^3 + 4qs^2 qd + 6qs qd^2 + 3qd^3)] / [30(2h + qs + qd)^2],
-    qb = [B(VGB - VFB - qs)(2qs + qd) + B(VGB - VFB - qd)(qs + 2qd)] / [3(qs + qd)], VFB = T(0) - phi - gamma sqrt(phi).
+    qb = B(VGB - VFB - qi), VFB = T(0) - phi - gamma sqrt(phi).
     Qg = C (qb + qi), Qd = -C qdr, Qs = -C (qi - qdr), Qb = -C qb."""
     vg, vd, vs, vb = (np.asarray(v, float) for v in (vg, vd, vs, vb))
     leff = instance.length - c["dl"]
     ceff = instance.cox * instance.width * leff
-    threshold = instance.vt + c["dvt"] - c["dibl"] * smooth_abs(vd - vs)
+    difference = vd - vs
+    span = smooth_abs(difference)
+    threshold = instance.vt + c["dvt"] - c["dibl"] * span
 
     def pinch(v):
         return c["onset"] * softplus((vg - vb - threshold - c["n"] * (v - vb)) / c["onset"]) + CHARGE_FLOOR
 
-    # limit the channel voltage at the saturation voltage, for either end as the drain
-    source_end, drain_end = pinch(vs), pinch(vd)
-    highest = 0.5 * (source_end + drain_end + np.sqrt((source_end - drain_end) ** 2 + PINCH_ROUNDING**2))
-    pinch_off = highest / c["n"]
+    # take the lower end at the lower of VD and VS, and the upper end the limited span above it
+    separation = np.sqrt(difference**2 + PINCH_ROUNDING**2)
+    lower = 0.5 * (vd + vs - separation)
+    low_end = pinch(lower)
     velocity = c["esat"] * leff
-    saturation = pinch_off * velocity / (pinch_off + velocity)
-    difference = vd - vs
-    span = smooth_abs(difference)
+    saturation = low_end * velocity / (low_end + c["n"] * velocity)
     limited = span / (1 + (span / saturation) ** SATURATION_EXPONENT) ** (1 / SATURATION_EXPONENT)
-    forward = sigmoid(difference / ABS_ROUNDING)
-    source_end = pinch(vs - (span - limited) * (1 - forward))
-    drain_end = pinch(vd - (span - limited) * forward)
+    high_end = pinch(lower + separation - span + limited)
 
-    # take the inversion charge at each end and its drain share, with the diffusion shift h expanded so that nothing cancels
-    qs = centroid_charge(source_end, c["centroid"]) + CHARGE_FLOOR
-    qd = centroid_charge(drain_end, c["centroid"]) + CHARGE_FLOOR
+    # give the lower end to the source when VD > VS, and to the drain otherwise
+    low_charge = centroid_charge(low_end, c["centroid"]) + CHARGE_FLOOR
+    high_charge = centroid_charge(high_end, c["centroid"]) + CHARGE_FLOOR
+    forward = 0.5 * (1 + difference / (span + ABS_ROUNDING))
+    qs = high_charge + forward * (low_charge - high_charge)
+    qd = low_charge + high_charge - qs
+
+    # take the inversion charge and its drain share, with the diffusion shift h expanded so that nothing cancels
     h, total = c["onset"], 2 * c["onset"] + qs + qd
     inversion = (3 * h * (qs + qd) + 2 * (qs * qs + qs * qd + qd * qd)) / (3 * total)
     drain_share = (20 * h * h * (qs + 2 * qd) + 5 * h * (5 * qs * qs + 10 * qs * qd + 9 * qd * qd)
                    + 4 * (2 * qs**3 + 4 * qs * qs * qd + 6 * qs * qd * qd + 3 * qd**3)) / (30 * total * total)
 
-    # pin the depletion charge at each end by the inversion charge there
+    # take the depletion charge at the mean inversion charge
     flat_band = instance.vt + c["dvt"] - SURFACE_POTENTIAL - c["gamma"] * np.sqrt(SURFACE_POTENTIAL)
-    gate = vg - vb - flat_band
-    source_depletion = depletion_charge(gate - qs, c["gamma"])
-    drain_depletion = depletion_charge(gate - qd, c["gamma"])
-    depletion = (source_depletion * (2 * qs + qd) + drain_depletion * (qs + 2 * qd)) / (3 * (qs + qd))
+    depletion = depletion_charge(vg - vb - flat_band - inversion, c["gamma"])
 
     return (ceff * (depletion + inversion), -ceff * drain_share, -ceff * (inversion - drain_share), -ceff * depletion)
 

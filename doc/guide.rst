@@ -192,41 +192,43 @@ Charge model
 
 The current model of Katto 2006 has no charges, and a transient cannot run without them. afring adds a small charge model per device type, fitted on PSP C-V runs of the cell geometries. It is written in ``afring/charge.py`` as numpy functions that carry over line for line into Verilog-A. Every function is smooth and has no branch on bias, so the four terminal charges can be passed to ``ddt()`` unconditionally.
 
-The model works in the device's own magnitudes, like the current model, and the charge of a PMOS at the signed node voltages V is -Q(-V), with Q taken in magnitudes with the PMOS constants. Each instance brings its W, L, ng, AD, AS, PD and PS. The threshold VT is the step 1 threshold of its geometry (``four_step.vt`` in ``build/models/CORNER/DEVICE.json``), and Cox is the Cox of the same file, which comes from the 5 um device. Every other threshold-like quantity is a fitted constant. In the equations, softplus(x) = ln(1 + e^x), sigmoid(x) = 1/(1 + e^-x), abs~(x) = sqrt(x^2 + a^2) - a with a = 0.01 V, and VGB = VG - VB. The channel is a linearised charge sheet, evaluated at both ends and split with the Ward-Dutton partition:
+The model works in the device's own magnitudes, like the current model, and the charge of a PMOS at the signed node voltages V is -Q(-V), with Q taken in magnitudes with the PMOS constants. Each instance brings its W, L, ng, AD, AS, PD and PS. The threshold VT is the step 1 threshold of its geometry (``four_step.vt`` in ``build/models/CORNER/DEVICE.json``), and Cox is the Cox of the same file, which comes from the 5 um device. Every other threshold-like quantity is a fitted constant. In the equations, softplus(x) = ln(1 + e^x), abs~(x) = sqrt(x^2 + a^2) - a with a = 0.01 V, and VGB = VG - VB. The channel is a linearised charge sheet, evaluated at both ends and split with the Ward-Dutton partition:
 
 ::
 
-   Leff = L - dl,   C = Cox W Leff,   T = VT + dvt - dibl abs~(VD - VS)
+   Leff = L - dl,   C = Cox W Leff,   D = abs~(VD - VS),   T = VT + dvt - dibl D
    r(V) = s softplus((VGB - T - n (V - VB)) / s) + e                  s = onset, e = 1e-12 V
-   rmax = (r(VS) + r(VD) + sqrt((r(VS) - r(VD))^2 + p^2)) / 2         p = 1 mV
-   Vsat = Vp Vc / (Vp + Vc),   Vp = rmax / n,   Vc = esat Leff
-   D = abs~(VD - VS),   D' = D / sqrt(1 + (D / Vsat)^2),   f = sigmoid((VD - VS) / a)
-   rs = r(VS - (D - D') (1 - f)),   rd = r(VD - (D - D') f)
-   qs = rs - t ln(1 + rs / t) + e,   qd = rd - t ln(1 + rd / t) + e       t = centroid
+   E = sqrt((VD - VS)^2 + p^2),   VL = (VD + VS - E) / 2                p = 1 mV
+   Vsat = Vp Vc / (Vp + Vc),   Vp = r(VL) / n,   Vc = esat Leff
+   VU = VL + E - D + D / sqrt(1 + (D / Vsat)^2)
+   ql = r(VL) - t ln(1 + r(VL) / t) + e,   qu the same at VU          t = centroid
+   f = (1 + (VD - VS) / (D + a)) / 2,   qs = qu + f (ql - qu),   qd = ql + qu - qs
    qi  = [3h (qs + qd) + 2 (qs^2 + qs qd + qd^2)] / [3 (2h + qs + qd)]    h = s
    qdr = [20h^2 (qs + 2qd) + 5h (5qs^2 + 10qs qd + 9qd^2)
           + 4 (2qs^3 + 4qs^2 qd + 6qs qd^2 + 3qd^3)] / [30 (2h + qs + qd)^2]
    VFB = VT + dvt - phi - gamma sqrt(phi)                             phi = 0.9 V
-   B(y) = (gamma^2 / 2) (sqrt(1 + 4 y+ / gamma^2) - 1) + y - y+,   y+ = c softplus(y / c),   c = 0.05 V
-   qb = [B(VGB - VFB - qs) (2qs + qd) + B(VGB - VFB - qd) (qs + 2qd)] / [3 (qs + qd)]
+   B(y) = (gamma^2 / 2) (sqrt(1 + 4 y+ / gamma^2) - 1) + y - y+,   y+ = c softplus(y / c),   c = 0.01 V
+   qb = B(VGB - VFB - qi)
    Qg,ch = C (qb + qi),   Qd,ch = -C qdr,   Qs,ch = -C (qi - qdr),   Qb,ch = -C qb
 
-r is the pinch-off charge per Cox at a channel voltage. Velocity saturation limits the channel voltage of the higher end smoothly at Vsat, whichever terminal is the drain, so drain and source can be exchanged. The term t ln(1 + r/t) is the drop across the inversion-layer capacitance, which makes Cgg approach C slowly in strong inversion. With the diffusion shift h, the drain share qdr/qi is exactly 1/2 at VD = VS, approaches 2/5 in deep saturation in strong inversion and 1/3 in weak inversion. Velocity saturation keeps some charge at the drain end of the short channel, so at L = 0.13 um the share in saturation stays between 2/5 and 1/2. The depletion charge is pinned by the inversion charge at each end and averaged along the channel with the weights of the charge sheet.
+r is the pinch-off charge per Cox at a channel voltage. The lower channel end VL lies at the lower of VD and VS, and the upper end VU lies the span D above it, which velocity saturation limits smoothly at Vsat. At VD = VS the two ends lie p/2 below and above the source. The weight f gives the lower end to the source when VD is above VS and to the drain otherwise, so drain and source can be exchanged. The term t ln(1 + r/t) is the drop across the inversion-layer capacitance, which makes Cgg approach C slowly in strong inversion. With the diffusion shift h, the drain share qdr/qi is exactly 1/2 at VD = VS, approaches 2/5 in deep saturation in strong inversion and 1/3 in weak inversion. Velocity saturation keeps some charge at the drain end of the short channel, so at L = 0.13 um the share in saturation stays between 2/5 and 1/2. The depletion charge is taken at the mean inversion charge qi of the channel.
 
 The overlaps and the junctions complete the terminal charges:
 
 ::
 
-   Qov(v) = W [(cov + cfr / ng) v + cov_bias wov softplus((v - vov) / wov)]
-   J(v; Cj, Vj, m) = Cj Vj / (1 - m) [(u / Vj)^(1 - m) - 1],   u = j softplus((Vj + v) / j),   j = 0.02 V
-   Qj(v; A, P) = A J(v; cjb, vjb, mjb) + P J(v; cjs, vjs, mjs)
+   Qov(v) = W [(cov + cfr / ng) v + cov_bias (v - vov + sqrt((v - vov)^2 + 4 wov^2)) / 2]
+   J(v; Cj, m) = Cj vj / (1 - m) [(u / vj)^(1 - m) - 1],   u = j softplus((vj + v) / j),   j = 0.01 V
+   Qj(v; A, P) = A J(v; cjb, mjb) + P J(v; cjs, mjs)
 
    Qg = Qg,ch + Qov(VG - VS) + Qov(VG - VD)
    Qd = Qd,ch - Qov(VG - VD) + Qj(VD - VB; AD, PD)
    Qs = Qs,ch - Qov(VG - VS) + Qj(VS - VB; AS, PS)
    Qb = Qb,ch - Qj(VD - VB; AD, PD) - Qj(VS - VB; AS, PS)
 
-The outer fringe is divided by ng because the kit divides its own fringe capacitance by ng, so a two-finger device has about half the fringe per width of a single finger. The softplus in J keeps the graded law finite under forward bias and leaves it unchanged at reverse bias. The four charges sum to zero. The capacitances are derivatives of the charges, Cgg = dQg/dVG and Cij = -dQi/dVj for i different from j, and the fit takes them by central differences of 10 uV. Two expressions need care in Verilog-A. softplus overflows unless it is written as ``max(x, 0) + ln(1 + exp(-abs(x)))``, and ``r - t ln(1 + r/t)`` cancels for small r/t, where its series ``r^2/2t - r^3/3t^2 + ...`` must be used.
+The outer fringe is divided by ng because the kit divides its own fringe capacitance by ng, so a two-finger device has about half the fringe per width of a single finger. The bottom and the sidewall junction share the built-in potential vj. The softplus in J keeps the graded law finite under forward bias and leaves it unchanged at reverse bias. The four charges sum to zero. The capacitances are derivatives of the charges, Cgg = dQg/dVG and Cij = -dQi/dVj for i different from j, and the fit takes them by central differences of 10 uV. Two expressions need care in Verilog-A. softplus overflows unless it is written as ``max(x, 0) + ln(1 + exp(-abs(x)))``, and ``r - t ln(1 + r/t)`` cancels for small r/t, where its series ``r^2/2t - r^3/3t^2 + ...`` must be used.
+
+The charges take most of the evaluation time of the compiled model in a transient, so the module writes each expression in the cheapest form that gives the same value to rounding. softplus returns x above x = 37 and takes the shortest series of ln(1 + t) that is exact in double precision, the graded law takes one ``ln()`` per diffusion and one ``exp()`` per part, and the limit at Vsat is written with ``sqrt()``. Write no ``pow()`` with a localparam exponent in the module, because OpenVAF passes such an exponent at run time and calls the full power function even when it is 2.
 
 .. list-table:: Constants of each device type
    :header-rows: 1
@@ -267,12 +269,15 @@ The outer fringe is divided by ng because the kit divides its own fringe capacit
    * - cfr
      - F/m
      - outer fringe capacitance per width of a single finger
-   * - cjb, vjb, mjb
-     - F/m^2, V, -
+   * - cjb, mjb
+     - F/m^2, -
      - bottom junction
-   * - cjs, vjs, mjs
-     - F/m, V, -
+   * - cjs, mjs
+     - F/m, -
      - sidewall junction
+   * - vj
+     - V
+     - built-in potential of both junction parts
 
 ``make charge`` runs ``afring charge --corner tt --workers 2 --report reports/charge-tt.md``. It needs the DC model files of ``make extract``. The command runs ``decks/charge.cir`` for every geometry of the devices netlist at L = 0.13 um and for a length series, each in its own folder under ``build/runs/charge-CORNER/``, fits both device types and writes ``build/models/CORNER/charge-DEVICE.json`` for the Verilog-A model and the report. Each run instance is the subcircuit of the devices netlist, so the kit computes as, ad, ps and pd from w and ng, and the model takes the same values from the rule that ``afring/cv.py`` reads out of ``sg13g2_moslv_mod.lib``.
 

@@ -17,7 +17,7 @@ DEVICES = Path(__file__).resolve().parent.parent / "signoff" / "devices.spice"
 # representative constants of an NMOS at L = 0.13 um, near those of a tt fit
 CONSTANTS = {"dl": 6.9e-8, "dvt": -0.166, "n": 1.116, "onset": 0.045, "centroid": 0.114, "dibl": -0.017, "gamma": 0.217,
              "esat": 2.38e7, "cov": 2.93e-10, "cov_bias": 1.8e-10, "vov": -0.362, "wov": 0.583, "cfr": 2.0e-10,
-             "cjb": 1.02e-3, "vjb": 0.683, "mjb": 0.299, "cjs": 2.52e-11, "vjs": 0.643, "mjs": 0.344}
+             "cjb": 1.03e-3, "vj": 0.671, "mjb": 0.313, "cjs": 2.39e-11, "mjs": 0.272}
 NMOS = charge.Instance(0.74e-6, 0.13e-6, 1, 2.516e-13, 2.516e-13, 2.16e-6, 2.16e-6, 0.56, 0.0127)
 
 
@@ -102,22 +102,30 @@ def test_continuity_through_zero_drain():
 
 
 def test_cgg_by_hand():
-    """Cgg at VD = VS = VB = 0 from the equations of the guide, with the math module only."""
+    """Cgg at VD = VS = VB = 0 from the equations of the guide, with the math module only. The two channel ends lie
+    half the pinch rounding below and above the source, and each takes half the charge."""
     c, vg = CONSTANTS, 1.2
     sig = lambda x: 1 / (1 + math.exp(-x))
     softplus = lambda x: math.log1p(math.exp(x))
     threshold = NMOS.vt + c["dvt"]
-    u = (vg - threshold) / c["onset"]
-    r = c["onset"] * softplus(u) + charge.CHARGE_FLOOR
-    q = r - c["centroid"] * math.log1p(r / c["centroid"]) + charge.CHARGE_FLOOR
-    dq = sig(u) * r / (r + c["centroid"])
+
+    # average the charge and its slope over the two ends
+    q = dq = 0.0
+    for end in (-0.5 * charge.PINCH_ROUNDING, 0.5 * charge.PINCH_ROUNDING):
+        u = (vg - threshold - c["n"] * end) / c["onset"]
+        r = c["onset"] * softplus(u) + charge.CHARGE_FLOOR
+        q += 0.5 * (r - c["centroid"] * math.log1p(r / c["centroid"]) + charge.CHARGE_FLOOR)
+        dq += 0.5 * sig(u) * r / (r + c["centroid"])
+
     flat_band = threshold - charge.SURFACE_POTENTIAL - c["gamma"] * math.sqrt(charge.SURFACE_POTENTIAL)
     y = vg - flat_band - q
     rounding = charge.ACCUMULATION_ROUNDING
     positive = rounding * softplus(y / rounding)
     ddep = sig(y / rounding) / math.sqrt(1 + 4 * positive / c["gamma"] ** 2) + 1 - sig(y / rounding)
     ceff = NMOS.cox * NMOS.width * (NMOS.length - c["dl"])
-    overlap = NMOS.width * (c["cov"] + c["cfr"] + c["cov_bias"] * sig((vg - c["vov"]) / c["wov"]))
+    shifted = vg - c["vov"]
+    transition = 0.5 * (1 + shifted / math.sqrt(shifted**2 + 4 * c["wov"] ** 2))
+    overlap = NMOS.width * (c["cov"] + c["cfr"] + c["cov_bias"] * transition)
     hand = ceff * (dq + ddep * (1 - dq)) + 2 * overlap
     model = float(charge.capacitances(c, NMOS, vg, 0.0, 0.0, 0.0)["cgg"])
     print(f"Cgg at VG = 1.2 V, VD = 0: model {model:.6e} F, by hand {hand:.6e} F")
@@ -129,7 +137,7 @@ def test_junction_by_hand(terminal):
     c, reverse = CONSTANTS, 0.6
     bias = (0.0, reverse, 0.0, 0.0) if terminal == "cbd" else (0.0, 0.0, reverse, 0.0)
     area, perimeter = (NMOS.drain_area, NMOS.drain_perimeter) if terminal == "cbd" else (NMOS.source_area, NMOS.source_perimeter)
-    hand = (area * c["cjb"] * (1 + reverse / c["vjb"]) ** -c["mjb"] + perimeter * c["cjs"] * (1 + reverse / c["vjs"]) ** -c["mjs"])
+    hand = (area * c["cjb"] * (1 + reverse / c["vj"]) ** -c["mjb"] + perimeter * c["cjs"] * (1 + reverse / c["vj"]) ** -c["mjs"])
     model = float(charge.capacitances(c, NMOS, *bias)[terminal])
     print(f"{terminal} at {reverse} V reverse bias, VG = 0: model {model:.6e} F, by hand {hand:.6e} F")
     assert model == pytest.approx(hand, rel=1e-5)

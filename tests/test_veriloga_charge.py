@@ -21,12 +21,12 @@ VDD = 1.2
 # Charge constants close to those of a tt fit, and the step 1 VT of the inverter geometries
 NMOS_CHARGES = {"dl": 6.9e-8, "dvt": -0.166, "n": 1.116, "onset": 0.045, "centroid": 0.114, "dibl": -0.017,
                 "gamma": 0.217, "esat": 2.38e7, "cov": 2.93e-10, "cov_bias": 1.8e-10, "vov": -0.362, "wov": 0.583,
-                "cfr": 2.0e-10, "cjb": 1.03e-3, "vjb": 0.661, "mjb": 0.305, "cjs": 2.42e-11, "vjs": 0.721,
-                "mjs": 0.309, "vt": 0.56}
+                "cfr": 2.0e-10, "cjb": 1.03e-3, "vj": 0.671, "mjb": 0.313, "cjs": 2.39e-11, "mjs": 0.272,
+                "vt": 0.56}
 PMOS_CHARGES = {"dl": 7.96e-8, "dvt": -0.085, "n": 1.187, "onset": 0.0553, "centroid": 0.0339, "dibl": 0.0347,
                 "gamma": 0.402, "esat": 3.74e8, "cov": 2.57e-10, "cov_bias": 1.69e-10, "vov": -0.467, "wov": 0.436,
-                "cfr": 9.63e-11, "cjb": 8.72e-4, "vjb": 0.913, "mjb": 0.469, "cjs": 3.29e-11, "vjs": 1.425,
-                "mjs": 0.175, "vt": 0.477}
+                "cfr": 9.63e-11, "cjb": 8.72e-4, "vj": 0.933, "mjb": 0.469, "cjs": 3.29e-11, "mjs": 0.175,
+                "vt": 0.477}
 
 # Current sets as in tests/test_veriloga.py, and the diffusions of the devices of sg13g2_inv_1
 BETA = katto.thermal_beta(25)

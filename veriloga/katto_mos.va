@@ -17,8 +17,8 @@ module katto_mos(d, g, s, b);
     // Constants of the charge model in afring/charge.py
     localparam real ABS_ROUNDING = 0.01;
     localparam real PINCH_ROUNDING = 1e-3;
-    localparam real ACCUMULATION_ROUNDING = 0.05;
-    localparam real JUNCTION_ROUNDING = 0.02;
+    localparam real ACCUMULATION_ROUNDING = 0.01;
+    localparam real JUNCTION_ROUNDING = 0.01;
     localparam real CHARGE_FLOOR = 1e-12;
     localparam real SURFACE_POTENTIAL = 0.9;
     localparam real SATURATION_EXPONENT = 2.0;
@@ -92,14 +92,12 @@ module katto_mos(d, g, s, b);
     parameter real cfr = 1e-10;
     (* units = "F/m^2", desc = "bottom junction capacitance at zero bias" *)
     parameter real cjb = 1e-3 from [0:inf);
-    (* units = "V", desc = "bottom junction built-in potential" *)
-    parameter real vjb = 0.7 from (0:inf);
+    (* units = "V", desc = "junction built-in potential, bottom and sidewall" *)
+    parameter real vj = 0.7 from (0:inf);
     (* desc = "bottom junction grading" *)
     parameter real mjb = 0.35 from (0:1);
     (* units = "F/m", desc = "sidewall junction capacitance at zero bias" *)
     parameter real cjs = 5e-11 from [0:inf);
-    (* units = "V", desc = "sidewall junction built-in potential" *)
-    parameter real vjs = 0.7 from (0:inf);
     (* desc = "sidewall junction grading" *)
     parameter real mjs = 0.35 from (0:1);
 
@@ -120,43 +118,49 @@ module katto_mos(d, g, s, b);
         input x;
         real x, tail, shifted;
         begin
-            if (x > 0) begin
-                shifted = x;
-                tail = exp(-x);
+            // Above x = 37 the tail is below half an ulp of x, so skip the exponential.
+            if (x > 37) begin
+                softplus = x;
             end else begin
-                shifted = 0;
-                tail = exp(x);
+                if (x > 0) begin
+                    shifted = x;
+                    tail = exp(-x);
+                end else begin
+                    shifted = 0;
+                    tail = exp(x);
+                end
+
+                // The compiler folds (1 + t) - 1 to t, so the usual log1p correction is not available.
+                // Each series is exact in double precision below its bound of t.
+                if (tail < 1e-8)
+                    softplus = shifted + tail * (1 - tail / 2);
+                else if (tail < 1e-4)
+                    softplus = shifted + tail * (1 - tail * (1.0 / 2 - tail * (1.0 / 3 - tail / 4)));
+                else if (tail < 0.01)
+                    softplus = shifted + tail * (1 - tail * (1.0 / 2 - tail * (1.0 / 3 - tail * (1.0 / 4
+                        - tail * (1.0 / 5 - tail * (1.0 / 6 - tail * (1.0 / 7 - tail / 8)))))));
+                else
+                    softplus = shifted + ln(1 + tail);
             end
-
-            // The compiler folds (1 + t) - 1 to t, so the usual log1p correction is not available.
-            // The series to t^8 is exact in double precision below t = 0.01.
-            if (tail < 0.01)
-                softplus = shifted + tail * (1 - tail * (1.0 / 2 - tail * (1.0 / 3 - tail * (1.0 / 4
-                    - tail * (1.0 / 5 - tail * (1.0 / 6 - tail * (1.0 / 7 - tail / 8)))))));
-            else
-                softplus = shifted + ln(1 + tail);
-        end
-    endfunction
-
-    analog function real channel_integral;
-        input x;
-        real x, scale;
-        begin
-            scale = CHANNEL_SMOOTHING * eta / beta;
-            channel_integral = scale * scale / 2 * pow(softplus(x / scale), 2);
         end
     endfunction
 
     // Above-threshold current of the written form
     analog function real strong_current;
         input vgt, vd;
-        real vgt, vd, scale, drive, vdsat, vdeff, numerator, saturation;
+        real vgt, vd, scale, drive, vdsat, ratio, vdeff, remaining, numerator, saturation;
         begin
             scale = CHANNEL_SMOOTHING * eta / beta;
             drive = scale * softplus(vgt / scale);
             vdsat = 2 * drive / (1 + sqrt(1 + 2 * bv * drive / (1 + theta * drive)));
-            vdeff = vd / pow(1 + pow(vd / vdsat, SMOOTH_VDSAT_EXPONENT), 1 / SMOOTH_VDSAT_EXPONENT);
-            numerator = channel_integral(vgt) - channel_integral(vgt - vdeff);
+
+            // Take the power by exp and ln, which cost less than pow(), with the cube written out for the exponent 3
+            ratio = vd / vdsat;
+            vdeff = vd * exp(-ln(1 + ratio * ratio * ratio) / SMOOTH_VDSAT_EXPONENT);
+
+            // Take the channel integral (scale softplus(x / scale))^2 / 2 at both ends
+            remaining = scale * softplus((vgt - vdeff) / scale);
+            numerator = (drive * drive - remaining * remaining) / 2;
             saturation = 1 + delta * (vd - vdeff) / (drive + SATURATION_FLOOR / beta);
             strong_current = cox * mu0 * w / l * numerator / (1 + theta * drive + bv * vdeff) * saturation;
         end
@@ -189,20 +193,12 @@ module katto_mos(d, g, s, b);
         end
     endfunction
 
-    analog function real sigmoid;
-        input x;
-        real x;
-        begin
-            sigmoid = 0.5 * (1 + tanh(0.5 * x));
-        end
-    endfunction
-
     // Pinch-off charge in volts at the channel voltage v over the bulk
     analog function real pinch;
         input v, vgb, threshold;
         real v, vgb, threshold;
         begin
-            pinch = onset * softplus((vgb - threshold - n * v) / onset) + CHARGE_FLOOR;
+            pinch = onset * softplus((vgb - threshold - n * v) * (1 / onset)) + CHARGE_FLOOR;
         end
     endfunction
 
@@ -212,7 +208,7 @@ module katto_mos(d, g, s, b);
         real r, t, x;
         begin
             // Take the series below r/t = 0.01, where the difference cancels; to x^10 it is exact in double precision there.
-            x = r / t;
+            x = r * (1 / t);
             if (x < 0.01)
                 centroid_charge = t * x * x * (1.0 / 2 - x * (1.0 / 3 - x * (1.0 / 4 - x * (1.0 / 5 - x * (1.0 / 6
                     - x * (1.0 / 7 - x * (1.0 / 8 - x * (1.0 / 9 - x / 10))))))));
@@ -226,8 +222,9 @@ module katto_mos(d, g, s, b);
         input y, factor;
         real y, factor, positive;
         begin
-            positive = ACCUMULATION_ROUNDING * softplus(y / ACCUMULATION_ROUNDING);
-            depletion_charge = factor * factor / 2 * (sqrt(1 + 4 * positive / (factor * factor)) - 1) + (y - positive);
+            positive = ACCUMULATION_ROUNDING * softplus(y * (1 / ACCUMULATION_ROUNDING));
+            depletion_charge = factor * factor / 2 * (sqrt(1 + positive * (4 / (factor * factor))) - 1)
+                + (y - positive);
         end
     endfunction
 
@@ -237,25 +234,19 @@ module katto_mos(d, g, s, b);
         real v;
         integer fingers;
         begin
-            overlap_charge = (cov + cfr / fingers) * v + cov_bias * wov * softplus((v - vov) / wov);
+            overlap_charge = (cov + cfr / fingers) * v
+                + cov_bias * 0.5 * ((v - vov) + sqrt((v - vov) * (v - vov) + 4 * wov * wov));
         end
     endfunction
 
-    // Graded junction charge at the reverse bias v, held finite in forward bias
-    analog function real graded;
-        input v, zero_bias, built_in, grading;
-        real v, zero_bias, built_in, grading, u;
-        begin
-            u = JUNCTION_ROUNDING * softplus((built_in + v) / JUNCTION_ROUNDING);
-            graded = zero_bias * built_in / (1 - grading) * (pow(u / built_in, 1 - grading) - 1);
-        end
-    endfunction
-
+    // Graded junction charge of a diffusion at the reverse bias v, held finite in forward bias
     analog function real junction_charge;
         input v, area, perimeter;
-        real v, area, perimeter;
+        real v, area, perimeter, logarithm;
         begin
-            junction_charge = area * graded(v, cjb, vjb, mjb) + perimeter * graded(v, cjs, vjs, mjs);
+            logarithm = ln(JUNCTION_ROUNDING * softplus((vj + v) * (1 / JUNCTION_ROUNDING)) * (1 / vj));
+            junction_charge = area * cjb * vj / (1 - mjb) * (exp((1 - mjb) * logarithm) - 1)
+                + perimeter * cjs * vj / (1 - mjs) * (exp((1 - mjs) * logarithm) - 1);
         end
     endfunction
 
@@ -263,8 +254,8 @@ module katto_mos(d, g, s, b);
     real channel_vgs, channel_vds, channel_vsb, direction;
     real vgt, bridge_edge, share, near, ratio, ids;
     real gate_bulk, drain_bulk, source_bulk, leff, channel_capacitance, threshold;
-    real source_pinch, drain_pinch, highest, pinch_off, velocity, saturation_voltage;
-    real difference, span, limited, drain_side, qs, qd, total, inversion, drain_share;
+    real difference, span, separation, lower, low_pinch, high_pinch, velocity, saturation_voltage, limited;
+    real drain_side, low_charge, high_charge, qs, qd, reciprocal, inversion, drain_share;
     real flat_band, gate_drive, depletion, gate_source, gate_drain, gate_charge, drain_charge, source_charge;
 
     analog begin
@@ -311,37 +302,39 @@ module katto_mos(d, g, s, b);
         drain_bulk = type * V(d, b);
         source_bulk = type * V(s, b);
 
-        // Limit the channel voltage at the saturation voltage, for either end as the drain
+        // Take the lower channel end at the lower of VD and VS, and the upper end the limited span above it
         leff = l - dl;
         channel_capacitance = cox * w * leff;
-        threshold = qvt + dvt - dibl * smooth_abs(drain_bulk - source_bulk);
-        source_pinch = pinch(source_bulk, gate_bulk, threshold);
-        drain_pinch = pinch(drain_bulk, gate_bulk, threshold);
-        highest = 0.5 * (source_pinch + drain_pinch
-            + sqrt((source_pinch - drain_pinch) * (source_pinch - drain_pinch) + PINCH_ROUNDING * PINCH_ROUNDING));
-        pinch_off = highest / n;
-        velocity = esat * leff;
-        saturation_voltage = pinch_off * velocity / (pinch_off + velocity);
         difference = drain_bulk - source_bulk;
         span = smooth_abs(difference);
-        limited = span / pow(1 + pow(span / saturation_voltage, SATURATION_EXPONENT), 1 / SATURATION_EXPONENT);
-        drain_side = sigmoid(difference / ABS_ROUNDING);
-        source_pinch = pinch(source_bulk - (span - limited) * (1 - drain_side), gate_bulk, threshold);
-        drain_pinch = pinch(drain_bulk - (span - limited) * drain_side, gate_bulk, threshold);
+        threshold = qvt + dvt - dibl * span;
+        separation = sqrt(difference * difference + PINCH_ROUNDING * PINCH_ROUNDING);
+        lower = 0.5 * (drain_bulk + source_bulk - separation);
+        low_pinch = pinch(lower, gate_bulk, threshold);
+        velocity = esat * leff;
+        saturation_voltage = low_pinch * velocity / (low_pinch + n * velocity);
 
-        // Take the inversion charge at each end and its drain share
-        qs = centroid_charge(source_pinch, centroid) + CHARGE_FLOOR;
-        qd = centroid_charge(drain_pinch, centroid) + CHARGE_FLOOR;
-        total = 2 * onset + qs + qd;
-        inversion = (3 * onset * (qs + qd) + 2 * (qs * qs + qs * qd + qd * qd)) / (3 * total);
-        drain_share = (20 * onset * onset * (qs + 2 * qd) + 5 * onset * (5 * qs * qs + 10 * qs * qd + 9 * qd * qd)
-            + 4 * (2 * qs * qs * qs + 4 * qs * qs * qd + 6 * qs * qd * qd + 3 * qd * qd * qd)) / (30 * total * total);
+        // The limit is written out for SATURATION_EXPONENT = 2, because pow() takes a localparam exponent at run time.
+        limited = span / sqrt(1 + (span / saturation_voltage) * (span / saturation_voltage));
+        high_pinch = pinch(lower + separation - span + limited, gate_bulk, threshold);
 
-        // Pin the depletion charge at each end by the inversion charge there
+        // Give the lower end to the source when VD > VS, and to the drain otherwise
+        low_charge = centroid_charge(low_pinch, centroid) + CHARGE_FLOOR;
+        high_charge = centroid_charge(high_pinch, centroid) + CHARGE_FLOOR;
+        drain_side = 0.5 * (1 + difference / (span + ABS_ROUNDING));
+        qs = high_charge + drain_side * (low_charge - high_charge);
+        qd = low_charge + high_charge - qs;
+
+        // Take the inversion charge and its drain share
+        reciprocal = 1 / (2 * onset + qs + qd);
+        inversion = (qs * (2 * (qs + qd) + 3 * onset) + qd * (2 * qd + 3 * onset)) * reciprocal * (1.0 / 3);
+        drain_share = (qs * (qs * (8 * qs + 16 * qd + 25 * onset) + qd * (24 * qd + 50 * onset) + 20 * onset * onset)
+            + qd * (qd * (12 * qd + 45 * onset) + 40 * onset * onset)) * reciprocal * reciprocal * (1.0 / 30);
+
+        // Take the depletion charge at the mean inversion charge
         flat_band = qvt + dvt - SURFACE_POTENTIAL - qgamma * sqrt(SURFACE_POTENTIAL);
         gate_drive = gate_bulk - flat_band;
-        depletion = (depletion_charge(gate_drive - qs, qgamma) * (2 * qs + qd)
-            + depletion_charge(gate_drive - qd, qgamma) * (qs + 2 * qd)) / (3 * (qs + qd));
+        depletion = depletion_charge(gate_drive - inversion, qgamma);
 
         // Add the overlaps and the junctions
         gate_source = w * overlap_charge(gate_bulk - source_bulk, ng);
