@@ -343,7 +343,7 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - medium
      - Keep the exchange. The body-bias term of S1 must take VSB from the
        exchanged source and cover forward bias down to about -0.3 V.
-     - ``tests/test_review_cases.py::test_reverse_drain_voltage`` (+0.5%
+     - ``tests/test_review_cases.py::test_reverse_drain_voltage`` (+0.4%
        against PSP at VD = -0.1 V with the body factor) and
        ``tests/test_body.py::test_reverse_drain_takes_the_bulk_on_the_real_terminals``
      - Fixed
@@ -421,8 +421,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        ``reports/extract-tt.md``
      - Reported. In the run of ``reports/extract-tt.md`` the cell geometries
        (L = 0.13 um) reach 10.1% above and 33.6% below threshold
-       (``sg13_lv_nmos``) and 12.7% and 39.2% (``sg13_lv_pmos``) over the
-       held-out rows, worst at VSB = 0.5 V, and the long devices reach 17.6%
+       (``sg13_lv_nmos``) and 12.9% and 39.5% (``sg13_lv_pmos``) over the
+       held-out rows, worst at VSB = 0.5 V, and the longer devices reach
+       13.4% (NMOS) and 14.6% (PMOS) above threshold
    * - V1
      - CI budget. ``sg13g2_dfrbp_1`` constraints at the four corners of the
        4x4 grid are 48 searches for both model sets, 35 to 125 min on two

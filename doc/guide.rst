@@ -161,7 +161,7 @@ The paper leaves out the substrate bias (Katto 2006, Section 1), but the cells s
 
 with U_F = ln(NA/ni) from the NA of the written set. Under forward bias, phi + VSB is held smoothly above 50 mV, so the shift stays finite. The body factor gamma is the ninth fitted quantity, an addition beyond the paper in the same way as the charges, and it is fitted per geometry with the eight parameters held, on the fit points of the rows 0.2, 0.4 and 0.6 V, by a bounded scalar search of the worst weighted error (60 iterations, gamma from 0 to 1.5 V^0.5). The rows 0.1, 0.3 and 0.5 V are held out. Each row gets its own threshold by the step 1 method on its raw VD = 20 mV line before any fit, and that threshold grades the row's points against the 5% or 20% bound. The fitted gamma never moves a point from one side to the other. The suggested shift from the NA that eta implies overshoots the PSP body effect about threefold, because eta carries short-channel effects, and it is not used.
 
-The reverse-VD exchange is made on the real terminals, so the bulk stays where it is: at VD < 0 the exchanged source is the drain node, and its VSB is VSB + VD. At VD = -0.1 V on ``sg13_lv_nmos`` 0.74/0.13 um the written form is within 0.5% of PSP.
+The reverse-VD exchange is made on the real terminals, so the bulk stays where it is: at VD < 0 the exchanged source is the drain node, and its VSB is VSB + VD. At VD = -0.1 V on ``sg13_lv_nmos`` 0.74/0.13 um the written form is within 0.4% of PSP.
 
 The specification's gate stays at VSB = 0, so the body-biased rows decide nothing about which geometry is written. The bench prints their worst held-out errors for each device type (``lv_nmos_body_above_vt_worst_pct`` and so on) against stretch rows at 5% and 20%, which gate nothing, and their point counts against rows that need at least 500. Their consequence is gated by the cell comparisons of Release 2 (ring period, arcs, setup and hold). The extraction report gives a histogram per held-out row.
 
