@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices charge models ring osdi liberty-sample liberty-sample-update test ci bench-extract bench-osdi
+.PHONY: install extract devices charge models ring osdi liberty-sample liberty-sample-update test ci bench-extract bench-osdi bench-ring
 
 OSDI = build/osdi/katto_mos.osdi
 
@@ -73,3 +73,7 @@ bench-extract: install
 # Benchmark: the first-run sweep of sg13_lv_nmos 0.74/0.13 um with PSP and with the compiled model, on two cores
 bench-osdi: install osdi
 	taskset -c 0,1 $(PYTHON) -m afring.playback --models build/models/$(CORNER)/sg13_lv_nmos.json --runs build/runs/bench-osdi
+
+# Benchmark: the rings of both model sets at 1.2 V, five alternating runs each on one core
+bench-ring: install osdi models
+	taskset -c 0 $(PYTHON) -m afring ring --vdd 1.2 --timing 5 --runs build/runs/bench-ring

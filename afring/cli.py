@@ -279,6 +279,17 @@ def cmd_ring(args):
     netlist = args.netlist or str(kit.folder / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     supplies = args.vdd or list(ring.SUPPLIES)
     runs = Path(args.runs or f"build/runs/ring-{args.corner}")
+    if args.timing:
+        jobs, _ = ring.bench_jobs(supplies[:1], header, netlist, Path(args.models) / args.corner, args.osdi, runs)
+        rings = {side: jobs[supplies[0], side, "ring"] for side in ("psp", "compact")}
+        progress(f"timing the rings at {supplies[0]:g} V, {args.timing} alternating runs each on one worker")
+        medians = ring.timing(kit, rings, args.timing)
+        for side, (wall, processor) in medians.items():
+            print(f"{side}_ring_wall_s = {wall:.3f}")
+            print(f"{side}_ring_processor_s = {processor:.3f}")
+        print(f"wall_ratio = {medians['psp'][0] / medians['compact'][0]:.2f}")
+        print(f"processor_ratio = {medians['psp'][1] / medians['compact'][1]:.2f}")
+        return 0
     progress(f"running the ring and the transfer of {ring.CELL} at {', '.join(f'{vdd:g}' for vdd in supplies)} V "
              f"on {args.workers} workers in {runs}")
     results = ring.bench(kit, supplies, header, netlist, Path(args.models) / args.corner, args.osdi, runs, args.workers,
@@ -474,6 +485,8 @@ def main(argv=None):
     rings.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
     rings.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
     rings.add_argument("--report", help="write the markdown report here")
+    rings.add_argument("--timing", type=int, default=0,
+                       help="only time the PSP and compact rings at the first supply, this many alternating runs each")
     rings.add_argument("--split", action="store_true",
                        help="split the period error into the parts of the current and the charges by two more rings")
 

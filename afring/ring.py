@@ -224,3 +224,21 @@ def split_error(psp, model, current, charge):
     return {"total_pct": total, "current_sensitivity": current_sensitivity, "charge_sensitivity": charge_sensitivity,
             "current_error_pct": current_error, "from_current_pct": from_current, "from_charges_pct": total - from_current,
             "charge_error_pct": (total - from_current) / charge_sensitivity}
+
+
+def timing(kit, jobs, repeats):
+    """Median wall and processor times of ring runs, alternating between the jobs, one at a time."""
+    import resource
+    import statistics
+
+    from . import runner
+
+    times = {name: ([], []) for name in jobs}
+    for _ in range(repeats):
+        for name, job in jobs.items():
+            start, used = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
+            runner.run(kit, *job)
+            finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+            times[name][0].append(time.perf_counter() - start)
+            times[name][1].append(finished.ru_utime + finished.ru_stime - used.ru_utime - used.ru_stime)
+    return {name: (statistics.median(wall), statistics.median(processor)) for name, (wall, processor) in times.items()}
