@@ -184,8 +184,8 @@ def liberty_markdown(results, reports, corner):
            "of its delay template, and nothing else.", "",
            "## Against the kit's tables", "",
            "signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the "
-           "same points and reports the median error. The figures below are read from each configuration's "
-           "`report.json`.", "",
+           "same points and reports the median error. The figures below are read from the `report.json` of the "
+           "signoff runs that `make liberty-sample-update` makes right after this characterisation.", "",
            "| library | configuration | verdict | median error against the kit (%) | bound (%) |", "|---|---|---|---|---|"]
     for name, (library, data) in reports.items():
         figure = data["figures"].get(f"kit_median_error_{corner}_plain_pct")
