@@ -24,6 +24,7 @@ BODY_ITERATIONS = 60
 # coverage of the gate: the band just above threshold, and the drain rows under the VT line
 COVERAGE_BAND = 0.05
 COVERAGE_VD = 0.02
+
 GATE_FLOOR = -0.3
 
 BOUNDS = {"above": 0.05, "below": 0.20}
