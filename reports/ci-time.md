@@ -16,7 +16,7 @@ Measured by `.ci/run` on a clone of commit b44cab3 with `HOME` empty, on this pr
 
 ## Benchmarks on two cores
 
-Each benchmark holds its process to two cores with `taskset`, except the ring timing, which takes one. They were run at commit 46f94e9, while the machine ran nothing else of the project's, except that the extraction and the characterisation ran beside each other on cores 0-1 and 2-3.
+Each benchmark holds its process to two cores with `taskset`, except the ring timing, which takes one. The two below were run at commit 46f94e9, beside each other on cores 0-1 and 2-3, and the model timings further down at commit e0704a1, with the same model, while the machine ran nothing else of the project's.
 
 | Benchmark | Wall time | Of which ngspice | Limit |
 |---|---|---|---|
