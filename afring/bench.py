@@ -180,12 +180,19 @@ def leakage_job(folder, side, cell, ports, nodes, inputs, vdd):
     return (Path(folder), deck, ["leakage.raw"])
 
 
-def read_leakage(plots, vdd, folder):
-    """Leakage power in watts from the supply current of an operating point."""
-    current = float(np.asarray(plots["leakage.raw"][0]["i(vdd)"])[0])
-    if not np.isfinite(current):
-        raise BenchError(f"{folder}: supply current is not finite")
-    return abs(current) * vdd
+def read_leakage(plots, sources, folder):
+    """Leakage power in watts: the power that every source delivers at an operating point, the input drivers too,
+    because the gate current of the input devices flows from them. sources maps each source to its voltage."""
+    plot = plots["leakage.raw"][0]
+    power = 0.0
+    for source, voltage in sources.items():
+        current = float(np.asarray(plot[f"i({source})"])[0])
+        if not np.isfinite(current):
+            raise BenchError(f"{folder}: current of {source} is not finite")
+        power -= voltage * current
+    if power < 0:
+        raise BenchError(f"{folder}: the sources take {-power:.3g} W instead of delivering it")
+    return power
 
 
 def misses(value, reference):
@@ -292,7 +299,8 @@ class Characteriser:
         jobs = [leakage_job(self.runs / f"{side}-leakage-{level}", self.sides[side], self.cell, self.ports, self.nodes,
                             {input_node: level}, self.vdd) for level in (0, 1)]
         plots = runner.run_all(self.kit, jobs, self.workers)
-        return {level: read_leakage(plot, self.vdd, job[0]) * 1e12 for level, plot, job in zip((0, 1), plots, jobs)}
+        return {level: read_leakage(plot, {"vdd": self.vdd, f"v{input_node}": level * self.vdd}, job[0]) * 1e12
+                for level, plot, job in zip((0, 1), plots, jobs)}
 
 
 def compare(reference, model):

@@ -158,18 +158,21 @@ def ring_markdown(results, run):
         out += ["", "## Current and charges", "",
                 f"Errors of the current and of the charges can cancel in the period. Two more compact rings per supply "
                 f"take every drain current, and then every charge, {100 * (ring.SPLIT_STEP - 1):g}% higher (the charge step "
-                "raises Cox and the overlap and junction constants and lowers mu0 against Cox, so the current stays). "
-                "The current's part of the period error is its sensitivity times the signed peak-current error of the "
-                "transfer, which stands in for the current error over the swing, and the charges take the rest. The "
-                "last column is the charge error that the rest implies.", "",
+                "raises Cox and the overlap and junction constants and lowers mu0 against Cox, so the current stays). The "
+                "charge drawn from the supply per period moves with the charges and hardly with the current, so its error "
+                "against PSP, times the period's sensitivity to charge, is the charges' part of the period error. The "
+                "current takes the rest, which gives its effective error over the swing. The peak-current error of the "
+                "transfer, at the trip point only, is shown beside it.", "",
                 "| VDD (V) | period error (%) | period per current (%/%) | period per charge (%/%) | "
-                "peak current error (%) | part of the current (%) | part of the charges (%) | implied charge error (%) |",
-                "|---" * 8 + "|"]
+                "supply charge error (%) | part of the charges (%) | part of the current (%) | "
+                "effective current error (%) | peak current error (%) |",
+                "|---" * 9 + "|"]
         for entry in results:
             split = entry["split"]
             out.append(f"| {entry['vdd']:.2f} | {split['total_pct']:+.3f} | {split['current_sensitivity']:+.3f} | "
-                       f"{split['charge_sensitivity']:+.3f} | {split['current_error_pct']:+.3f} | "
-                       f"{split['from_current_pct']:+.3f} | {split['from_charges_pct']:+.3f} | {split['charge_error_pct']:+.3f} |")
+                       f"{split['charge_sensitivity']:+.3f} | {split['charge_error_pct']:+.3f} | "
+                       f"{split['from_charges_pct']:+.3f} | {split['from_current_pct']:+.3f} | "
+                       f"{split['current_error_pct']:+.3f} | {split['peak_current_error_pct']:+.3f} |")
     return "\n".join(out) + "\n"
 
 

@@ -55,6 +55,7 @@ class Period:
     period: float
     edges: int
     oscillates: int
+    charge: float = 0.0
 
 
 def period(time, voltage, level):
@@ -64,6 +65,22 @@ def period(time, voltage, level):
     if counted.size < MIN_PERIODS + 1:
         return Period(0.0, int(edges.size), 0)
     return Period(float((counted[-1] - counted[0]) / (counted.size - 1)), int(edges.size), 1)
+
+
+def charge_per_period(time, voltage, current, level):
+    """Charge drawn from the supply per period, between the first and last counted rising edges; 0 for a stopped ring.
+
+    It moves with every charge of the ring and hardly with the drain current, so it measures the charges alone."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise RingError("supply current is not finite or not on the time grid")
+    edges = rising_crossings(time, voltage, level)[START_EDGES:]
+    if edges.size < MIN_PERIODS + 1:
+        return 0.0
+    inside = (time > edges[0]) & (time < edges[-1])
+    grid = np.concatenate([[edges[0]], time[inside], [edges[-1]]])
+    values = np.interp(grid, time, current)
+    return float(abs(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))) / (edges.size - 1))
 
 
 def trip_point(vin, vout):
@@ -104,7 +121,9 @@ def dc_job(folder, vdd, header, cells, load):
 def read_ring(plots, vdd, folder):
     plot = plots["ring.raw"][0]
     try:
-        return period(plot["time"], plot["v(xring.n1)"], vdd / 2)
+        found = period(plot["time"], plot["v(xring.n1)"], vdd / 2)
+        found.charge = charge_per_period(plot["time"], plot["v(xring.n1)"], plot["i(vdd)"], vdd / 2)
+        return found
     except RingError as error:
         raise RingError(f"{folder}: {error}") from None
 
@@ -207,38 +226,22 @@ def bench_results(supplies, jobs, sides, done, split):
 
 
 def split_error(psp, model, current, charge):
-    """Period error of the compact ring in percent, its part from the drain current and the rest from the charges.
+    """Period error of the compact ring in percent, its part from the charges and the rest from the drain current.
 
     The sensitivities are the period changes, in percent per percent, when every current and then every charge moves
-    one SPLIT_STEP up. The current's part is the current sensitivity times the signed peak-current error of the
-    inverter transfer, which stands in for the current error over the swing; the charges take the remainder."""
+    one SPLIT_STEP up. The supply charge per period follows the charges and not the current, so the charges' part is
+    the charge sensitivity times its error against PSP, and the current takes the rest, from which its effective error
+    follows. The peak-current error of the transfer is kept beside it for comparison."""
     periods = [side["ring"].period for side in (psp, model, current, charge)]
-    if min(periods) <= 0:
+    if min(periods) <= 0 or min(psp["ring"].charge, model["ring"].charge) <= 0:
         raise RingError("a ring of the split did not oscillate, so the period error cannot be split")
     base, step = periods[1], 100 * (SPLIT_STEP - 1)
     current_sensitivity = 100 * (periods[2] / base - 1) / step
     charge_sensitivity = 100 * (periods[3] / base - 1) / step
     total = 100 * (base / periods[0] - 1)
-    current_error = 100 * (model["peak"] / psp["peak"] - 1)
-    from_current = current_sensitivity * current_error
+    charge_error = 100 * (model["ring"].charge / psp["ring"].charge - 1)
+    from_charges = charge_sensitivity * charge_error
     return {"total_pct": total, "current_sensitivity": current_sensitivity, "charge_sensitivity": charge_sensitivity,
-            "current_error_pct": current_error, "from_current_pct": from_current, "from_charges_pct": total - from_current,
-            "charge_error_pct": (total - from_current) / charge_sensitivity}
-
-
-def timing(kit, jobs, repeats):
-    """Median wall and processor times of ring runs, alternating between the jobs, one at a time."""
-    import resource
-    import statistics
-
-    from . import runner
-
-    times = {name: ([], []) for name in jobs}
-    for _ in range(repeats):
-        for name, job in jobs.items():
-            start, used = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
-            runner.run(kit, *job)
-            finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-            times[name][0].append(time.perf_counter() - start)
-            times[name][1].append(finished.ru_utime + finished.ru_stime - used.ru_utime - used.ru_stime)
-    return {name: (statistics.median(wall), statistics.median(processor)) for name, (wall, processor) in times.items()}
+            "charge_error_pct": charge_error, "from_charges_pct": from_charges, "from_current_pct": total - from_charges,
+            "current_error_pct": (total - from_charges) / current_sensitivity,
+            "peak_current_error_pct": 100 * (model["peak"] / psp["peak"] - 1)}

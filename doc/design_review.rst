@@ -64,9 +64,11 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        sensitivity (about 1% of current near VDD/2). The inverter trip point
        and peak current are compared with PSP before any cell is
        characterised. An arc class that misses 3 ps is left out and listed.
-     - Release 2: trip-point test, setup sensitivity report and setup
-       comparison
-     - Not built. ``r2:trip-point``, ``r2:setup-hold``
+     - The ``ring`` spec rows (trip point and peak current of
+       ``sg13g2_inv_1`` at five supplies, ``reports/ring-tt.md``); Release 2:
+       setup sensitivity report and setup comparison
+     - Trip point and peak current fixed. The setup comparison is open under
+       ``r2:setup-hold``
    * - R3
      - The doubled-length fault depends on the transistor chosen. At the
        fastest slews XN8 moves setup by +17.8 ps and XP4 by +10.0 ps, but

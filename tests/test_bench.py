@@ -193,3 +193,16 @@ def test_left_out_arc_and_its_row():
     assert (over, left_out, rows) == (0, [], {})
     with pytest.raises(bench.BenchError, match="compared with"):
         bench.left_out_arcs([reference], [dict(model, name="other")], "afring_katto_tt", "run x")
+
+
+def test_leakage_from_every_source():
+    """The supply and the input driver both deliver power; a source that takes power in fails."""
+    plots = {"leakage.raw": [{"i(vdd)": np.array([-45e-12]), "i(vin)": np.array([-21e-12])}]}
+    power = bench.read_leakage(plots, {"vdd": 1.2, "vin": 1.2}, "leak")
+    print(f"45 pA from VDD and 21 pA from the input at 1.2 V: {power * 1e12:.2f} pW, expect 79.20 pW")
+    assert power == pytest.approx(1.2 * 66e-12)
+    assert bench.read_leakage(plots, {"vdd": 1.2, "vin": 0.0}, "leak") == pytest.approx(54e-12)
+    with pytest.raises(bench.BenchError, match="instead of delivering"):
+        bench.read_leakage({"leakage.raw": [{"i(vdd)": np.array([45e-12])}]}, {"vdd": 1.2}, "leak")
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.read_leakage({"leakage.raw": [{"i(vdd)": np.array([np.nan])}]}, {"vdd": 1.2}, "leak")

@@ -140,25 +140,37 @@ def test_period_against_ngspice_measure(tmp_path):
 
 # split of the period error
 
-def side(period, peak=None):
-    entry = {"ring": ring.Period(period, 21, 1 if period > 0 else 0)}
+def side(period, peak=None, charge=80e-15):
+    entry = {"ring": ring.Period(period, 21, 1 if period > 0 else 0, charge if period > 0 else 0.0)}
     if peak is not None:
         entry["peak"] = peak
     return entry
 
 
 def test_split_by_hand():
-    # compact 1% slow with a current 2% weak; +1% current gives -0.9%, +1% charge gives +0.8%
-    psp, model = side(500e-12, peak=10e-6), side(505e-12, peak=9.8e-6)
+    # compact 1% slow with 0.5% more supply charge; +1% current gives -0.9%, +1% charge gives +0.8%
+    psp, model = side(500e-12, peak=10e-6), side(505e-12, peak=9.8e-6, charge=80e-15 * 1.005)
     split = ring.split_error(psp, model, side(505e-12 * (1 - 0.009)), side(505e-12 * 1.008))
     print(split)
     assert split["total_pct"] == pytest.approx(1.0)
     assert split["current_sensitivity"] == pytest.approx(-0.9)
     assert split["charge_sensitivity"] == pytest.approx(0.8)
-    assert split["current_error_pct"] == pytest.approx(-2.0)
-    assert split["from_current_pct"] == pytest.approx(1.8)
-    assert split["from_charges_pct"] == pytest.approx(-0.8)
-    assert split["charge_error_pct"] == pytest.approx(-1.0)
+    assert split["charge_error_pct"] == pytest.approx(0.5)
+    assert split["from_charges_pct"] == pytest.approx(0.4)
+    assert split["from_current_pct"] == pytest.approx(0.6)
+    assert split["current_error_pct"] == pytest.approx(-2 / 3)
+    assert split["peak_current_error_pct"] == pytest.approx(-2.0)
+
+
+def test_supply_charge_per_period():
+    periods = [600e-12] * ring.START_EDGES + [580e-12] * (ring.MIN_PERIODS + 1)
+    time, voltage, _ = square(periods)
+    charge = ring.charge_per_period(time, voltage, np.full_like(time, -2e-6), LEVEL)
+    print(f"2 uA over 580 ps periods: {charge * 1e15:.4f} fC per period, expect 1.16 fC")
+    assert charge == pytest.approx(2e-6 * 580e-12, rel=1e-6)
+    assert ring.charge_per_period(time, np.zeros_like(time), np.full_like(time, -2e-6), LEVEL) == 0.0
+    with pytest.raises(ring.RingError):
+        ring.charge_per_period(time, voltage, np.where(time > 1e-9, np.nan, 0.0), LEVEL)
 
 
 def test_split_needs_every_ring():
