@@ -5,7 +5,9 @@ This table keeps every finding of the design review of the plan (R1 to R8),
 the four cases of a second review of the plan (S1 to S4), the findings of
 a review of the changes that Release 1 made to the plan (T1 to T11), those
 of a further review of the fixes for T1, T3 and T6 (U1 to U6), the random
-draws after Release 1 (W1) and the review of the revised plan (V1 to V6).
+draws after Release 1 (W1), the review of the revised plan (V1 to V6) and a
+review of the Release 2 work on the band run, the body factor, the Verilog-A
+model, the ring and the sample characteriser (X1 to X5).
 The review of the fixes covered the additions to the written form, the fit
 floor, the fixed gate threshold, the step 5 sequence, Cox, the narrowed
 pending list and the PMOS sign row, and each of its cases was measured on the
@@ -457,4 +459,54 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        five supplies (the run in ``reports/ring-tt.md``); Release 3: the
        recovery test and the sense rows
      - Ring fixed. The inversion is open under ``r3:inversion``
+   * - X1
+     - A review of the Release 2 work found that the ring report gave 2.5
+       points of the period error to the current and -2.2 to the charges at
+       1.2 V, because it took the peak-current error at the trip point as the
+       current error over the swing. The supply charge per period, which
+       moves 1% with a 1% charge step and not with a current step, differed
+       from PSP by only +0.04%.
+     - medium
+     - The split takes the charges' part from the supply charge per period
+       and gives the rest to the current.
+     - ``tests/test_ring.py::test_split_by_hand`` and
+       ``test_supply_charge_per_period``; the run in ``reports/ring-tt.md``
+     - Fixed
+   * - X2
+     - Leakage counted the supply alone, so the gate current that the input
+       driver delivers at A = 1 (25.4 pW of PSP's 79.5 pW on
+       ``sg13g2_inv_1``) was left out, and the compact model has none.
+     - medium
+     - Leakage is the power of every source. The compact model's missing
+       gate current is a listed miss.
+     - ``tests/test_bench.py::test_leakage_from_every_source``; signoff's
+       leakage items of both sample configurations
+     - Fixed for the measurement. ``miss:gate-leakage``
+   * - X3
+     - The input capacitance as charge over swing over the whole run holds
+       the Miller charge after the input ramp, 3.75 fF on ``sg13g2_inv_1``
+       against the kit's 2.87 fF, which matches the charge within the ramp.
+     - medium
+     - Kept, because it is the definition that the specification and signoff
+       use, and stated in the user guide with the kit's figure.
+     - ``doc/guide.rst`` (Characterisation and Liberty); signoff's
+       capacitance item
+     - Stated
+   * - X4
+     - The user guide still said that the reverse-VD exchange moves the bulk
+       with the source, and the R2 row still named ``r2:trip-point``.
+     - low
+     - Both corrected.
+     - ``doc/guide.rst``, this table
+     - Fixed
+   * - X5
+     - Forward body bias is neither fitted nor held out. On ``sg13_lv_nmos``
+       0.74/0.13 um the written form is 4.4% under PSP at VG = 0.9 V,
+       VD = -0.1 V, 9.9% over at VD = -0.6 V, and 10.5% under at VG = 0.3 V
+       with VSB = -0.3 V.
+     - low
+     - The user guide states the bias of its reverse-VD figure and these
+       cases. Held-out forward-bias rows are left for a later change.
+     - ``doc/guide.rst`` (Body factor)
+     - Stated
 

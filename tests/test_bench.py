@@ -206,3 +206,29 @@ def test_leakage_from_every_source():
         bench.read_leakage({"leakage.raw": [{"i(vdd)": np.array([45e-12])}]}, {"vdd": 1.2}, "leak")
     with pytest.raises(bench.BenchError, match="not finite"):
         bench.read_leakage({"leakage.raw": [{"i(vdd)": np.array([np.nan])}]}, {"vdd": 1.2}, "leak")
+
+
+@pytest.mark.xfail(strict=True, reason="miss:gate-leakage: the compact model carries no gate current")
+def test_compact_input_draws_gate_current(tmp_path):
+    """At A = 1 the input driver of sg13g2_inv_1 delivers the gate current of PSP; the compact model must draw it too."""
+    from pathlib import Path
+
+    from afring import runner, substitute
+    from test_substitute import models
+
+    kit = kits.Kit()
+    netlist = kit.folder / bench.KIT_CELLS
+    models(tmp_path)
+    compact = tmp_path / "compact.spice"
+    compact.write_text(substitute.substitute(netlist, ["sg13g2_inv_1"], substitute.Models(tmp_path / "models")))
+    osdi = Path("build/osdi/katto_mos.osdi").resolve()
+    assert osdi.is_file(), "run make osdi first"
+    sides = {"psp": psp_side(kit),
+             "compact": bench.Side("compact", kit.header("tt", 25), f'.include "{compact}"', f"pre_osdi {osdi}")}
+    ports = bench.subckt_ports(netlist, "sg13g2_inv_1")
+    currents = {}
+    for name, side in sides.items():
+        job = bench.leakage_job(tmp_path / name, side, "sg13g2_inv_1", ports, NODES, {"in": 1}, 1.2)
+        currents[name] = abs(float(runner.run(kit, *job)["leakage.raw"][0]["i(vin)"][0]))
+    print(f"input current at A = 1: PSP {currents['psp'] * 1e12:.2f} pA, compact {currents['compact'] * 1e12:.4f} pA")
+    assert currents["compact"] > 0.5 * currents["psp"]

@@ -36,14 +36,14 @@ library (afring_psp_tt) {
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
-    cell_leakage_power : 47.376728;
+    cell_leakage_power : 60.09375;
     leakage_power () {
       when : "!A";
       value : 40.658766;
     }
     leakage_power () {
       when : "A";
-      value : 54.09469;
+      value : 79.528734;
     }
     pg_pin (VDD) {
       pg_type : primary_power;

@@ -1,6 +1,6 @@
 # Sample libraries at tt
 
-The libraries under `liberty/sample/` are written by `afring characterise` (`afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending`) at commit e0704a1 on 2026-12-20, with 8 workers in 65 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the 7x7 index grid of its delay template, and nothing else.
+The libraries under `liberty/sample/` are written by `afring characterise` (`afring characterise --corner tt --workers 6 --out build/liberty/sample --pending signoff/pending`) at commit 3af420b+changes on 2026-12-20, with 6 workers in 86 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the 7x7 index grid of its delay template, and nothing else.
 
 ## Against the kit's tables
 
@@ -28,7 +28,7 @@ Before the compact library is written, every table point of every compact arc is
 | sg13g2_inv_1 | A rise_capacitance (fF) | 3.749 | 3.741 | -0.23 |
 | sg13g2_inv_1 | A fall_capacitance (fF) | 3.749 | 3.740 | -0.24 |
 | sg13g2_inv_1 | leakage at !A (pW) | 40.66 | 37.49 | -7.79 |
-| sg13g2_inv_1 | leakage at A (pW) | 54.09 | 57.22 | +5.78 |
+| sg13g2_inv_1 | leakage at A (pW) | 79.53 | 57.22 | -28.05 |
 
 ## Grid
 
