@@ -332,17 +332,23 @@ def compare(reference, model):
     return compared, over, worst
 
 
+def cell_nodes(cell, description):
+    """(bench node of every port, the input pin) of a cell of one input and one output."""
+    inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
+    outputs = [pin for pin, group in description["pins"].items() if group["direction"] == "output"]
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise BenchError(f"{cell}: the benches take cells of one input and one output so far")
+    nodes = {inputs[0]: "in", outputs[0]: "out"}
+    nodes |= {supply: "vdd" if kind == "primary_power" else "0" for supply, kind in description["supplies"].items()}
+    return nodes, inputs[0]
+
+
 def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads, runs, workers, netlist):
     """Bench results of every cell for every side in the Liberty writer's form, and the between-point misses left."""
     results, missed, log = {side: [] for side in sides}, [], []
     for cell in cells:
         description = descriptions[cell]
-        inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
-        outputs = [pin for pin, group in description["pins"].items() if group["direction"] == "output"]
-        if len(inputs) != 1 or len(outputs) != 1:
-            raise BenchError(f"{cell}: the benches take cells of one input and one output so far")
-        nodes = {inputs[0]: "in", outputs[0]: "out"}
-        nodes |= {supply: "vdd" if kind == "primary_power" else "0" for supply, kind in description["supplies"].items()}
+        nodes, input_pin = cell_nodes(cell, description)
 
         # Grid, between-point checks and added points, shared by every side
         characteriser = Characteriser(kit, sides, cell, nodes, vdd, thresholds, Path(runs) / cell, workers, netlist)
@@ -356,10 +362,10 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
             leakage = characteriser.leakage(side, "in")
             arcs = [characteriser.result(side, cell_slews, cell_loads, dict(arc)) for arc in description["arcs"]]
             results[side].append({"name": cell,
-                                  "pins": {inputs[0]: {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+                                  "pins": {input_pin: {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
                                                        "fall_capacitance": fall}},
-                                  "leakage": [{"when": f"!{inputs[0]}", "value": leakage[0]},
-                                              {"when": inputs[0], "value": leakage[1]}],
+                                  "leakage": [{"when": f"!{input_pin}", "value": leakage[0]},
+                                              {"when": input_pin, "value": leakage[1]}],
                                   "arcs": arcs})
     return results, missed, log
 

@@ -30,6 +30,15 @@ def commit():
         return "outside git"
 
 
+def model_header(kit, args):
+    """The header that a command's decks include: signoff's or the given file, else the kit's corner library."""
+    if not args.header:
+        return kit.header(args.corner, args.temp)
+    if not Path(args.header).is_file():
+        raise kits.KitError(f"header {args.header} does not exist")
+    return f'.include "{Path(args.header).resolve()}"'
+
+
 def _extract_one(item):
     measured, band, body, cox, beta = item
     geometry = measured.geometry
@@ -190,9 +199,7 @@ def left_out_rows(results, run):
 def cmd_extract(args):
     started = time.time()
     kit = kits.Kit(args.kit)
-    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
-    if args.header and not Path(args.header).is_file():
-        raise kits.KitError(f"header {args.header} does not exist")
+    header = model_header(kit, args)
     netlist = Path(args.netlist)
     swept, cox_devices = sweep.read_netlist(netlist)
     types = {geometry.type for geometry in swept}
@@ -275,7 +282,7 @@ def cmd_devices(args):
 
 def cmd_ring(args):
     kit = kits.Kit(args.kit)
-    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    header = model_header(kit, args)
     netlist = args.netlist or str(kit.folder / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     supplies = args.vdd or list(ring.SUPPLIES)
     runs = Path(args.runs or f"build/runs/ring-{args.corner}")
@@ -318,7 +325,7 @@ def cmd_charge(args):
 
 def bench_sides(kit, args, runs, cells):
     """The PSP side and the compact side of a cell bench, the compact one on the substituted cells."""
-    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    header = model_header(kit, args)
     netlist = Path(args.netlist or kit.folder / bench.KIT_CELLS)
     runs.mkdir(parents=True, exist_ok=True)
     compact = runs / "compact_cells.spice"
@@ -395,17 +402,13 @@ def cmd_compare(args):
     descriptions = liberty.load_descriptions()
     left_out = {tuple(item) for item in data["left_out"]}
     runs = Path(args.runs or f"build/runs/compare-{args.corner}")
-    header = f'.include "{Path(args.header).resolve()}"' if args.header else kit.header(args.corner, args.temp)
+    header = model_header(kit, args)
     netlist = Path(args.netlist or kit.folder / bench.KIT_CELLS)
     sides = {"psp": bench.Side("psp", header, f'.include "{netlist.resolve()}"')}
     compared, over = 0, 0
     for cell in data["results"]["compact"]:
         written = dict(cell, arcs=[arc for arc in cell["arcs"] if (cell["name"], arc["pin"], arc["related_pin"]) not in left_out])
-        description = descriptions[cell["name"]]
-        inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
-        outputs = [pin for pin, group in description["pins"].items() if group["direction"] == "output"]
-        nodes = {inputs[0]: "in", outputs[0]: "out"}
-        nodes |= {supply: "vdd" if kind == "primary_power" else "0" for supply, kind in description["supplies"].items()}
+        nodes, _ = bench.cell_nodes(cell["name"], descriptions[cell["name"]])
         characteriser = bench.Characteriser(kit, sides, cell["name"], nodes, args.vdd, thresholds, runs / cell["name"],
                                             args.workers, netlist)
         arcs = []

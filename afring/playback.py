@@ -3,10 +3,8 @@
 import argparse
 import json
 import math
-import resource
 import statistics
 import sys
-import time
 from pathlib import Path
 
 from . import charge, katto, kit as kits, runner, sweep
@@ -133,15 +131,6 @@ def refined_set(models, geometry):
     raise KeyError(f"{models} holds no {geometry.name}")
 
 
-def timed(kit, job):
-    """(wall time, processor time of ngspice, plots) of one run."""
-    start, used = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    plots = runner.run(kit, *job)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    processor = finished.ru_utime + finished.ru_stime - used.ru_utime - used.ru_stime
-    return time.perf_counter() - start, processor, plots
-
-
 def startup_job(job):
     """The job with its analyses replaced by one operating point, which times ngspice start-up and deck reading."""
     folder, deck, _ = job
@@ -166,9 +155,9 @@ def bench(models, folder, corner="tt", temp=25):
     figures = {(kind, part): {name: [] for name in jobs} for kind in ("wall", "processor") for part in ("whole", "net")}
     for repeat in range(BENCH_REPEATS):
         for name, job in jobs.items():
-            wall, processor, plots = timed(kit, job)
+            wall, processor, plots = runner.timed(kit, job)
             measured = sweep.read_dc(geometry, plots, job[0])
-            startup_wall, startup_processor, _ = timed(kit, startup_job(job))
+            startup_wall, startup_processor, _ = runner.timed(kit, startup_job(job))
             figures["wall", "whole"][name].append(wall)
             figures["wall", "net"][name].append(wall - startup_wall)
             figures["processor", "whole"][name].append(processor)

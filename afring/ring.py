@@ -2,11 +2,13 @@
 
 import dataclasses
 import re
-import time
+import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from . import runner
 
 STAGES = 11
 CELL = "sg13g2_inv_1"
@@ -148,14 +150,6 @@ def error_pct(model, reference):
     return 100 * abs(model - reference) / reference
 
 
-def _timed(kit, job):
-    from . import runner
-
-    start = time.perf_counter()
-    plots = runner.run(kit, *job)
-    return time.perf_counter() - start, plots
-
-
 # Step of the current and of the charges in the split of the period error
 SPLIT_STEP = 1.01
 
@@ -165,7 +159,7 @@ def bench(kit, supplies, header, netlist, models, osdi, runs, workers, split=Fal
     two more compact rings per supply take every drain current, and then every charge, one step higher."""
     jobs, sides = bench_jobs(supplies, header, netlist, models, osdi, runs, split)
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
-        done = dict(zip(jobs, pool.map(lambda job: _timed(kit, job), jobs.values())))
+        done = dict(zip(jobs, pool.map(lambda job: runner.timed(kit, job)[::2], jobs.values())))
     return bench_results(supplies, jobs, sides, done, split)
 
 
@@ -245,3 +239,14 @@ def split_error(psp, model, current, charge):
             "charge_error_pct": charge_error, "from_charges_pct": from_charges, "from_current_pct": total - from_charges,
             "current_error_pct": (total - from_charges) / current_sensitivity,
             "peak_current_error_pct": 100 * (model["peak"] / psp["peak"] - 1)}
+
+
+def timing(kit, jobs, repeats):
+    """Median wall and processor times of ring runs, alternating between the jobs, one at a time."""
+    times = {name: ([], []) for name in jobs}
+    for _ in range(repeats):
+        for name, job in jobs.items():
+            wall, processor, _ = runner.timed(kit, job)
+            times[name][0].append(wall)
+            times[name][1].append(processor)
+    return {name: (statistics.median(wall), statistics.median(processor)) for name, (wall, processor) in times.items()}

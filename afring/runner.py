@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -58,3 +60,13 @@ def run_all(kit, jobs, workers):
 
 def default_workers():
     return len(os.sched_getaffinity(0))
+
+
+def timed(kit, job):
+    """(wall time, processor time of ngspice, plots) of one run; the processor time is right only when no other run
+    of this process goes on at the same time."""
+    start, used = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    plots = run(kit, *job)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    processor = finished.ru_utime + finished.ru_stime - used.ru_utime - used.ru_stime
+    return time.perf_counter() - start, processor, plots

@@ -245,3 +245,15 @@ def test_trip_point_against_an_operating_point(tmp_path):
           f"peak supply current {1e6 * peak:.4f} uA at {1000 * at_peak:.0f} mV, operating point {1e6 * current:.4f} uA")
     assert abs(vout - trip) < 1e-3
     assert abs(current / peak - 1) < 1e-4
+
+
+def test_timing_alternates_and_takes_medians(tmp_path):
+    from afring import kit as kits
+
+    kit = kits.Kit()
+    deck = "* timing probe\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\nwrite op.raw all\n.endc\n.end\n"
+    jobs = {name: (tmp_path / name, deck, ["op.raw"]) for name in ("first", "second")}
+    medians = ring.timing(kit, jobs, 3)
+    print(medians)
+    assert set(medians) == {"first", "second"}
+    assert all(wall > 0 and processor >= 0 for wall, processor in medians.values())
