@@ -42,4 +42,4 @@ Before the body run was added (commit 72322ac), the extraction with the first an
 | wall time | 8.41 s | 1.65 s | 5.08 |
 | processor time | 8.39 s | 1.64 s | 5.11 |
 
-A second `make bench-ring` at commit 4110d57, after the timing code moved into the runner, gave 4.92 (wall) and 4.93 (processor), so the ratio sits at about 5 and the machine's noise decides which side of 5 one run falls. The ring wall times in `reports/ring-tt.md` come from one run with every ring of every supply in flight at once, so they vary more than these medians.
+A second `make bench-ring`, on the code of commit a2a5bcc, where the timing moved into the runner, gave 4.92 (wall) and 4.93 (processor), so the ratio sits at about 5 and the machine's noise decides which side of 5 one run falls. The ring wall times in `reports/ring-tt.md` come from one run with every ring of every supply in flight at once, so they vary more than these medians.
