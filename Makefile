@@ -2,7 +2,8 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices charge models ring osdi liberty-sample liberty-sample-update test ci bench-extract bench-osdi bench-ring
+.PHONY: install extract devices charge models ring osdi liberty-sample liberty-sample-update liberty test ci bench-extract \
+	bench-osdi bench-ring
 
 OSDI = build/osdi/katto_mos.osdi
 
@@ -39,6 +40,9 @@ ring: install osdi models
 liberty-sample: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --out build/liberty/sample
 
+# The report takes the full tables of 'make liberty' where they have been built
+FULL_RESULTS = $(if $(wildcard build/liberty/full/results_$(CORNER).json),--full build/liberty/full/results_$(CORNER).json)
+
 # Renew the committed sample libraries, the compact library's arc rows and the report from one run
 liberty-sample-update: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --out build/liberty/sample --pending signoff/pending
@@ -46,7 +50,14 @@ liberty-sample-update: install osdi models
 	cp build/liberty/sample/afring_psp_$(CORNER).lib build/liberty/sample/afring_katto_$(CORNER).lib liberty/sample/
 	signoff run signoff/sample_psp.toml
 	signoff run signoff/sample_katto.toml
-	$(PYTHON) -m afring liberty-report --corner $(CORNER)
+	$(PYTHON) -m afring liberty-report --corner $(CORNER) $(FULL_RESULTS)
+
+# Full tables of the sample cells with both model sets on all cores, outside CI: delays on the grown 7x7 grid and
+# constraints on the kit's 4x4 grid, with the arc rows of the full compact library and the report
+liberty: install osdi models
+	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --constraints full --out build/liberty/full \
+	    --runs build/runs/liberty-$(CORNER) --pending signoff/pending
+	$(PYTHON) -m afring liberty-report --corner $(CORNER) --full build/liberty/full/results_$(CORNER).json
 
 # Compiled compact model for ngspice
 osdi: $(OSDI)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty
+from . import liberty, logic
 from .sweep import render
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -15,9 +15,12 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE, PULSE_TEMPLATE = "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"
 
-# transient: fixed maximum step, ramp start, and settling time after the ramp per pF of load and in all
+# transient: fixed maximum step of the single-input cells and of the sequential cells, ramp start, and settling time
+# after the ramp per pF of load and in all
 MAX_STEP = 1e-12
+SEQUENTIAL_STEP = 2e-12
 RAMP_START = 50e-12
 SETTLE, SETTLE_PER_PF = 0.5e-9, 25e-9
 
@@ -57,6 +60,28 @@ def kit_header(path):
             raise BenchError(f"{path}: {DELAY_TEMPLATE} has no {axis}")
         grid[axis] = [float(word) for word in found[1].split(",")]
     return thresholds, grid["index_1"], grid["index_2"]
+
+
+def kit_constraint_grid(path):
+    """(constrained slews, related slews, pulse slews) in ns from the constraint and pulse-width templates of the header
+    of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"Liberty file {path} does not exist")
+    text = path.read_text(errors="replace")
+    first_cell = re.search(r"(?m)^\s*cell\s*\(", text)
+    header = text[:first_cell.start()] if first_cell else text
+    grids = []
+    for name, axes in ((CONSTRAINT_TEMPLATE, ("index_1", "index_2")), (PULSE_TEMPLATE, ("index_1",))):
+        template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", header, re.S)
+        if not template:
+            raise BenchError(f"{path}: the header has no lu_table_template {name}")
+        for axis in axes:
+            found = re.search(rf'{axis}\s*\(\s*"([^"]+)"\s*\)', template[1])
+            if not found:
+                raise BenchError(f"{path}: {name} has no {axis}")
+            grids.append([float(word) for word in found[1].split(",")])
+    return tuple(grids)
 
 
 def subckt_ports(netlist, cell):
@@ -207,6 +232,40 @@ def midpoints(index):
     return (index[:-1] + index[1:]) / 2
 
 
+def grow(keys, slews, loads, run, value, label, thresholds, log):
+    """(slews, loads, misses left) of tables that start on a grid and gain index points where bilinear interpolation
+    misses a run at the centre of a grid cell. run(points) simulates (slew, load) points for every key, value(key, slew,
+    load) is a table's figure in seconds, and label(key) names a table in the log."""
+    slews, loads = sorted(slews), sorted(loads)
+    for round_number in range(ADD_ROUNDS + 1):
+        run([(slew, load) for slew in slews for load in loads])
+        centres = [(snapped_slew(slew, thresholds), load) for slew in midpoints(slews) for load in midpoints(loads)]
+        run(centres)
+        added_slews, added_loads, missed = set(), set(), []
+        for key in keys:
+            table = {"index_1": slews, "index_2": loads,
+                     "values": [[value(key, slew, load) for load in loads] for slew in slews]}
+            for slew, load in centres:
+                guess, found = liberty.interpolate(table, slew, load), value(key, slew, load)
+                if misses(guess, found):
+                    missed.append((label(key), slew, load, guess, found))
+                    added_slews.add(float(slew))
+                    added_loads.add(float(load))
+        for name, slew, load, guess, found in missed:
+            log.append(f"round {round_number}: {name} at {slew:.5g} ns, {load:.5g} pF interpolates to "
+                       f"{guess * 1e12:.2f} ps against {found * 1e12:.2f} ps")
+        if not missed:
+            return slews, loads, []
+        if round_number == ADD_ROUNDS:
+            return slews, loads, missed
+
+        # add loads in even rounds and slews in odd ones, since a light load bends the tables most
+        if round_number % 2 == 0:
+            loads = sorted(set(loads) | added_loads)
+        else:
+            slews = sorted(set(slews) | added_slews)
+
+
 TABLE_NAMES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 
 
@@ -240,38 +299,20 @@ class Characteriser:
 
     def tables(self, slews, loads):
         """Grid runs of every side and edge, then between-point checks that add index points where needed."""
-        slews, loads = sorted(slews), sorted(loads)
-        for round_number in range(ADD_ROUNDS + 1):
-            points = [(side, rising, slew, load) for side in self.sides for rising in (True, False)
-                      for slew in slews for load in loads]
-            self.run(points)
-            centres = [(side, rising, snapped_slew(slew, self.thresholds), load) for side in self.sides
-                       for rising in (True, False) for slew in midpoints(slews) for load in midpoints(loads)]
-            self.run(centres)
-            added_slews, added_loads, missed = set(), set(), []
-            for side, rising, slew, load in centres:
-                for figure in ("delay", "transition"):
-                    table = {"index_1": slews, "index_2": loads, "values": self.grid(side, rising, slews, loads, figure).tolist()}
-                    guess = liberty.interpolate(table, slew, load)
-                    value = getattr(self.edges[side, rising, slew, load], figure)
-                    if misses(guess, value):
-                        missed.append((side, rising, slew, load, figure, guess, value))
-                        added_slews.add(float(slew))
-                        added_loads.add(float(load))
-            for side, rising, slew, load, figure, guess, value in missed:
-                self.log.append(f"round {round_number}: {side} input {'rise' if rising else 'fall'} {figure} at "
-                                f"{slew:.5g} ns, {load:.5g} pF interpolates to {guess * 1e12:.2f} ps against "
-                                f"{value * 1e12:.2f} ps")
-            if not missed:
-                return slews, loads, []
-            if round_number == ADD_ROUNDS:
-                return slews, loads, missed
+        keys = [(side, rising, figure) for side in self.sides for rising in (True, False)
+                for figure in ("delay", "transition")]
 
-            # add loads in even rounds and slews in odd ones, since a light load bends the tables most
-            if round_number % 2 == 0:
-                loads = sorted(set(loads) | added_loads)
-            else:
-                slews = sorted(set(slews) | added_slews)
+        def run(points):
+            self.run([(side, rising, slew, load) for side in self.sides for rising in (True, False)
+                      for slew, load in points])
+
+        def value(key, slew, load):
+            return getattr(self.edges[key[0], key[1], slew, load], key[2])
+
+        def label(key):
+            return f"{key[0]} input {'rise' if key[1] else 'fall'} {key[2]}"
+
+        return grow(keys, slews, loads, run, value, label, self.thresholds, self.log)
 
     def result(self, side, slews, loads, arc):
         """Tables of one side in Liberty's units (ns, pF) for the arc's pin and related pin."""
@@ -304,17 +345,20 @@ class Characteriser:
 
 
 def compare(reference, model):
-    """Every table point of the model's arcs against the reference at the same point.
+    """Every delay and slew table point of the model's arcs against the reference at the same point.
 
-    Returns (points compared, points over the bound, {(pin, related_pin): worst miss}) where a worst miss is
-    (table, slew, load, model value, reference value, relative error) of the point farthest past the bound."""
-    arcs = {(arc["pin"], arc["related_pin"]): arc for arc in reference["arcs"]}
+    Returns (points compared, points over the bound, {(pin, related_pin, timing_type): worst miss}) where a worst miss
+    is (table, slew, load, model value, reference value, relative error) of the point farthest past the bound.
+    Constraint tables are compared by their own rule (constraint.compare)."""
+    arcs = {liberty.arc_key(arc): arc for arc in reference["arcs"]}
     compared, over, worst = 0, 0, {}
     for arc in model["arcs"]:
-        key = (arc["pin"], arc["related_pin"])
+        key = liberty.arc_key(arc)
         if key not in arcs:
-            raise BenchError(f"{model['name']}: arc {key[1]} to {key[0]} has no reference")
+            raise BenchError(f"{model['name']}: arc {key[1]} to {key[0]} ({key[2]}) has no reference")
         for name, table in arc["tables"].items():
+            if name.endswith("_constraint"):
+                continue
             other = arcs[key]["tables"].get(name)
             if other is None or other["index_1"] != table["index_1"] or other["index_2"] != table["index_2"]:
                 raise BenchError(f"{model['name']}: {name} of {key[1]} to {key[0]} is not on the reference grid")
@@ -343,11 +387,23 @@ def cell_nodes(cell, description):
     return nodes, inputs[0]
 
 
-def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads, runs, workers, netlist):
-    """Bench results of every cell for every side in the Liberty writer's form, and the between-point misses left."""
+def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads, runs, workers, netlist,
+                 constraint_grid=None, seeds=None):
+    """Bench results of every cell for every side in the Liberty writer's form, and the between-point misses left.
+    constraint_grid is (constrained slews, related slews, pulse slews) of the constraint tables, and seeds the
+    committed PSP constraint values of each cell."""
     results, missed, log = {side: [] for side in sides}, [], []
     for cell in cells:
         description = descriptions[cell]
+        if "ff" in description:
+            cell_results, left, cell_log = sequential(kit, cell, description, sides, vdd, thresholds, slews, loads,
+                                                      Path(runs) / cell, workers, netlist, constraint_grid,
+                                                      (seeds or {}).get(cell))
+            for side in sides:
+                results[side].append(cell_results[side])
+            missed += [(cell, *miss) for miss in left]
+            log += [f"{cell}: {line}" for line in cell_log]
+            continue
         nodes, input_pin = cell_nodes(cell, description)
 
         # Grid, between-point checks and added points, shared by every side
@@ -370,6 +426,37 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
     return results, missed, log
 
 
+def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, runs, workers, netlist, constraint_grid,
+               seeds):
+    """({side: cell result}, misses left, log) of a cell with an ff group: delay tables on the grown grid, constraint
+    tables on constraint_grid, input capacitance at the middle slew and leakage of every state."""
+    from . import constraint
+
+    characteriser = Sequential(kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, slews[0])
+    left = characteriser.tables(slews, loads)
+
+    # constraint tables, PSP first and the compact model seeded from it
+    checks = [arc for arc in description["arcs"] if arc["timing_type"] not in DELAY_TABLES]
+    constrained, related, pulses = constraint_grid
+    benches = {side: constraint.Bench(kit, sides[side], cell, description, vdd, thresholds, Path(runs) / "constraints",
+                                      netlist, slews[0]) for side in sides}
+    tables = constraint.Tables(benches, checks, workers, characteriser.log)
+    tables.build(constrained, related, seeds, pulses)
+
+    results = {}
+    for side in sides:
+        capacitances = characteriser.pin_capacitances(side, slews[len(slews) // 2])
+        arcs = characteriser.result_arcs(side)
+        for arc in checks:
+            grid = pulses if constraint.check_kind(arc) == "min_pulse_width" else constrained
+            arcs.append(dict(arc, tables={name: tables.table(side, arc, name, grid, related) for name in arc["tables"]}))
+        results[side] = {"name": cell,
+                         "pins": {pin: {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+                                        "fall_capacitance": fall} for pin, (rise, fall) in capacitances.items()},
+                         "leakage": characteriser.leakage(side), "arcs": arcs}
+    return results, left, characteriser.log
+
+
 def left_out_arcs(reference_cells, model_cells, library, run):
     """(points compared, points over the bound, arcs to leave out, pending rows) of a model library against the
     reference, where an arc with any point over the bound is left out and listed with its worst point."""
@@ -379,9 +466,396 @@ def left_out_arcs(reference_cells, model_cells, library, run):
             raise BenchError(f"cell {model['name']} is compared with {reference['name']}")
         cell_compared, cell_over, worst = compare(reference, model)
         compared, over = compared + cell_compared, over + cell_over
-        for (pin, related), (table, slew, load, value, target, error) in sorted(worst.items()):
-            left_out.append((model["name"], pin, related))
+        for (pin, related, kind), (table, slew, load, value, target, error) in sorted(worst.items()):
+            left_out.append((model["name"], pin, related, kind))
             rows[f"arc:{library}:{model['name']}/{related}/{pin}"] = (
                 f"left out of {library}: {table} at {slew:g} ns and {load:g} pF is {value * 1e12:.2f} ps against "
                 f"PSP {target * 1e12:.2f} ps ({100 * error:+.2f}%), over 5% and 2 ps ({run})")
     return compared, over, left_out, rows
+
+
+# Sequential cells
+
+# gap before a measured edge and after a fast set-up edge, and the settling time after an edge of a sequential cell,
+# whose outputs settle within 1% by 4 ns at 0.3 pF (window_edge checks it on every run)
+LEAD = 0.3e-9
+SEQUENTIAL_SETTLE, SEQUENTIAL_SETTLE_PER_PF = 0.5e-9, 12e-9
+STATE_LOAD = 0.001
+
+
+def window_edge(time, vin, vout, start, end, in_rising, out_rising, vdd, thresholds, where):
+    """Delay and transition (s) of an output edge that an input edge causes between start and end, with the output
+    settled within 1% of its rails at both ends of the window."""
+    time, vin, vout = (np.asarray(vector, float) for vector in (time, vin, vout))
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 3 or not np.all(np.isfinite(vout[inside])):
+        raise BenchError(f"{where}: the window from {start * 1e9:.4f} to {end * 1e9:.4f} ns holds too few points")
+    before, after = (np.interp(moment, time, vout) for moment in (start, end))
+    low, high = (0.0, vdd) if out_rising else (vdd, 0.0)
+    if abs(before - low) > SETTLED * vdd or abs(after - high) > SETTLED * vdd:
+        raise BenchError(f"{where}: output does not go from rail to rail within {100 * SETTLED:g}% between "
+                         f"{start * 1e9:.4f} and {end * 1e9:.4f} ns ({before:.4f} V to {after:.4f} V)")
+    in_edge, out_edge = ("rise" if in_rising else "fall"), ("rise" if out_rising else "fall")
+    t_in = crossing(time, vin, thresholds[f"input_threshold_pct_{in_edge}"] / 100 * vdd, in_rising, after=start)
+    t_out = crossing(time, vout, thresholds[f"output_threshold_pct_{out_edge}"] / 100 * vdd, out_rising, after=start)
+    lower = thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100 * vdd
+    upper = thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100 * vdd
+    first, second = (lower, upper) if out_rising else (upper, lower)
+    t_first = crossing(time, vout, first, out_rising, after=start)
+    t_second = crossing(time, vout, second, out_rising, after=t_first or start)
+    if None in (t_in, t_out, t_first, t_second) or max(t_in, t_out, t_second) > end:
+        raise BenchError(f"{where}: a threshold crossing is missing between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+    return t_out - t_in, (t_second - t_first) / thresholds["slew_derate_from_library"]
+
+
+def settle_time(load):
+    return SEQUENTIAL_SETTLE + SEQUENTIAL_SETTLE_PER_PF * load
+
+
+DELAY_TABLES = {"rising_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                "falling_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                "clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
+
+
+class Sequential:
+    """Delay, transition, input charge and leakage of a cell with an ff group, with one or more model sets.
+
+    The clock arcs come from one run per slew and load that clears the ff, stores a 1 and then a 0 with two clock
+    edges at the table slew. A clear or preset arc comes from a run that stores the other value with a fast clock edge
+    and then asserts the pin at the table slew, at the side state of the other inputs that is slowest at the grid's
+    first point. Every output carries the table's load."""
+
+    def __init__(self, kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, fast_slew,
+                 step=SEQUENTIAL_STEP):
+        from . import sequence
+
+        self.kit, self.sides, self.cell, self.description, self.step = kit, sides, cell, description, step
+        self.vdd, self.thresholds, self.runs, self.workers = float(vdd), thresholds, Path(runs), workers
+        self.fast = float(fast_slew)
+        self.ff = sequence.FlipFlop(cell, description)
+        self.nodes = sequence.bench_nodes(description)
+        self.ports = subckt_ports(netlist, cell)
+        self.figures = {}
+        self.log = []
+
+    def stimulus(self, initial):
+        from . import sequence
+
+        return sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
+
+    def ramp_time(self, slew, rising=True):
+        return ramp_time(slew, self.thresholds, rising)
+
+    # Clock arcs
+
+    def clock_run(self, slew, load):
+        """(stimulus, stop, [(clock ramp, stored value, window end)]) of the clock arcs at one slew and load."""
+        ff = self.ff
+        if ff.clear is None and ff.preset is None:
+            raise BenchError(f"{self.cell}: the clock arcs need a clear or a preset to start from a known state")
+        data = next(pin for pin in ff.inputs if pin in ff.next_state.pins() and pin != ff.clock)
+        levels, _ = ff.sensitised(data)
+        pin, level = ff.clear if ff.clear is not None else ff.preset
+        stored = 0 if ff.clear is not None else 1
+        initial = {name: 0 for name in ff.inputs} | levels | ff.quiet() | {pin: level}
+        initial[ff.clock] = 0 if ff.clock_rising else 1
+        initial[data] = ff.data_level(data, stored, levels)
+        start = self.stimulus(initial)
+        time = start.ramp(pin, 0.05e-9, level == 0, self.fast)
+
+        # store the other value and then the first again, each with a clock edge at the table slew
+        captures, half, settle = [], self.ramp_time(slew) / 2, settle_time(load)
+        for number, value in enumerate((1 - stored, stored)):
+            if number:
+                start.ramp(ff.clock, time, not ff.clock_rising, self.fast)
+            time = start.ramp(data, time + LEAD, ff.data_level(data, value, levels) == 1, self.fast)
+            clock_time = time + LEAD + half
+            time = start.ramp(ff.clock, clock_time, ff.clock_rising, slew) + settle
+            captures.append((start.ramps[-1], value, time))
+        return start, time, captures
+
+    def measure_clock(self, plots, slew, load, folder):
+        plot = plots["sequence.raw"][0]
+        stimulus, _, captures = self.clock_run(slew, load)
+        figures = {}
+        for ramp, value, end in captures:
+            start = stimulus.corners(ramp)[0]
+            for pin in self.ff.outputs:
+                rising = self.ff.output_level(pin, value) == 1
+                delay, transition = window_edge(plot["time"], plot[f"v({self.nodes[self.ff.clock]})"],
+                                                plot[f"v({self.nodes[pin]})"], start, end, self.ff.clock_rising,
+                                                rising, self.vdd, self.thresholds, f"{folder} {pin}")
+                delay_name, transition_name = TABLE_NAMES[rising]
+                figures[pin, delay_name], figures[pin, transition_name] = delay, transition
+        return figures
+
+    # Clear and preset arcs
+
+    def asynchronous_run(self, kind, state, slew, load):
+        """(stimulus, stop, window start) of a clear or preset edge at the table slew from the other value, stored
+        by a fast clock edge, with the other inputs then at state."""
+        ff = self.ff
+        pin, level = ff.clear if kind == "clear" else ff.preset
+        stored = 1 if kind == "clear" else 0
+        data = next(name for name in ff.inputs if name in ff.next_state.pins() and name != ff.clock)
+        levels, _ = ff.sensitised(data)
+        initial = {name: 0 for name in ff.inputs} | levels | ff.quiet()
+        initial[ff.clock] = 0 if ff.clock_rising else 1
+        initial[data] = ff.data_level(data, stored, levels)
+        start = self.stimulus(initial)
+        time = start.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + settle_time(load)
+
+        # other inputs to the side state, then the measured edge
+        for name, value in state.items():
+            if start.level(name) != value:
+                time = start.ramp(name, time + LEAD / 3, value == 1, self.fast)
+        window = time + LEAD / 3
+        time = start.ramp(pin, window + LEAD + self.ramp_time(slew) / 2, level == 1, slew)
+        return start, time + settle_time(load), window
+
+    def side_states(self, kind):
+        pin = (self.ff.clear if kind == "clear" else self.ff.preset)[0]
+        others = [name for name in self.ff.inputs if name != pin and name not in self.ff.asynchronous]
+        return logic.assignments(others)
+
+    def measure_asynchronous(self, plots, kind, state, slew, load, folder):
+        plot = plots["sequence.raw"][0]
+        stimulus, stop, window = self.asynchronous_run(kind, state, slew, load)
+        pin, level = self.ff.clear if kind == "clear" else self.ff.preset
+        stored_after = 0 if kind == "clear" else 1
+        figures = {}
+        for output in self.ff.outputs:
+            rising = self.ff.output_level(output, stored_after) == 1
+            delay, transition = window_edge(plot["time"], plot[f"v({self.nodes[pin]})"], plot[f"v({self.nodes[output]})"],
+                                            window, stop, level == 1, rising, self.vdd, self.thresholds,
+                                            f"{folder} {output}")
+            delay_name, transition_name = TABLE_NAMES[rising]
+            figures[output, delay_name], figures[output, transition_name] = delay, transition
+        return figures
+
+    # Runs
+
+    def run(self, points):
+        """Simulate every (side, group, state, slew, load) not simulated yet; group is clock, clear or preset and
+        state a tuple of (pin, level) pairs."""
+        from . import runner, sequence
+
+        wanted = [point for point in dict.fromkeys(points) if point not in self.figures]
+        jobs = []
+        for side, group, state, slew, load in wanted:
+            if group == "clock":
+                stimulus, stop, _ = self.clock_run(slew, load)
+            else:
+                stimulus, stop, _ = self.asynchronous_run(group, dict(state), slew, load)
+            name = "-".join([side, group] + [f"{pin}{level}" for pin, level in state]
+                            + [f"s{slew:.6g}", f"l{load:.6g}"]).replace(".", "p")
+            loads = {pin: load for pin in self.ff.outputs}
+            jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
+                                              stimulus, loads, stop, f"{group} arcs of {self.cell}"))
+        for point, job, plots in zip(wanted, jobs, runner.run_all(self.kit, jobs, self.workers)):
+            side, group, state, slew, load = point
+            if group == "clock":
+                self.figures[point] = self.measure_clock(plots, slew, load, job[0])
+            else:
+                self.figures[point] = self.measure_asynchronous(plots, group, dict(state), slew, load, job[0])
+        return len(wanted)
+
+    def groups(self, slews=None, loads=None):
+        """(group, side state) of every run that the described delay arcs need. A clear or preset arc is run at every
+        state of the other inputs at the grid's four corners, and on the whole grid at each state that is the
+        slowest at a corner; its table takes the slowest of those at each point."""
+        if slews is None:
+            return self.chosen
+        kinds = {arc["timing_type"] for arc in self.description["arcs"] if arc["timing_type"] in DELAY_TABLES}
+        self.chosen = [("clock", ())] if kinds & {"rising_edge", "falling_edge"} else []
+        corners = [(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))]
+        for kind in ("clear", "preset"):
+            if getattr(self.ff, kind) is None or not kinds & {"clear", "preset"}:
+                continue
+            states = [tuple(sorted(state.items())) for state in self.side_states(kind)]
+            self.run([(side, kind, state, slew, load) for side in self.sides for state in states
+                      for slew, load in corners])
+            slowest = set()
+            for side in self.sides:
+                for slew, load in corners:
+                    for pin, name in self.figures[side, kind, states[0], slew, load]:
+                        if name.startswith("cell_"):
+                            slowest.add(max(states, key=lambda state: self.figures[side, kind, state, slew, load][pin, name]))
+            self.chosen += [(kind, state) for state in states if state in slowest]
+            self.log.append(f"{kind}: side states {[dict(state) for state in states if state in slowest]} are the "
+                            f"slowest at a corner of the grid")
+        return self.chosen
+
+    def arc_group(self, arc):
+        """The run group of a delay arc: the clock, or the asynchronous pin that drives the output to its level."""
+        if arc["timing_type"].endswith("_edge"):
+            return "clock"
+        level = 0 if arc["timing_type"] == "clear" else 1
+        for kind in ("clear", "preset"):
+            if getattr(self.ff, kind) is not None and self.ff.output_level(arc["pin"], 0 if kind == "clear" else 1) == level:
+                return kind
+        raise BenchError(f"{self.cell}: no clear or preset drives {arc['pin']} to {level}")
+
+    def figure(self, side, group, pin, name, slew, load):
+        """A table's figure at one point; for a clear or preset arc the largest over the side states run, each table
+        on its own, because the slowest state changes across the grid and a transition taken from the slowest
+        delay's state would step there."""
+        return max(self.figures[side, kind, state, slew, load][pin, name] for kind, state in self.chosen
+                   if kind == group)
+
+    def tables(self, slews, loads):
+        """Grid of each run group (clock, clear, preset), grown on its own, and the misses left in all."""
+        groups = self.groups(slews, loads)
+        self.grids, left = {}, []
+        for group in dict.fromkeys(kind for kind, _ in groups):
+            keys = [(side, group, arc["pin"], name) for arc in self.description["arcs"]
+                    if arc["timing_type"] in DELAY_TABLES and self.arc_group(arc) == group
+                    for side in self.sides for name in DELAY_TABLES[arc["timing_type"]]]
+            states = [state for kind, state in groups if kind == group]
+
+            def run(points, group=group, states=states):
+                self.run([(side, group, state, slew, load) for side in self.sides for state in states
+                          for slew, load in points])
+
+            def value(key, slew, load):
+                return self.figure(*key, slew, load)
+
+            def label(key):
+                return " ".join(key)
+
+            *self.grids[group], missed = grow(keys, slews, loads, run, value, label, self.thresholds, self.log)
+            left += missed
+        return left
+
+    def result_arcs(self, side, described=None):
+        """Delay arcs of one side in Liberty's units (ns, pF), each on the grid of its run group: every described arc
+        or those given."""
+        arcs = []
+        for arc in described or self.description["arcs"]:
+            kind = arc["timing_type"]
+            if kind not in DELAY_TABLES:
+                continue
+            group = self.arc_group(arc)
+            slews, loads = self.grids[group]
+            tables = {}
+            for name in DELAY_TABLES[kind]:
+                values = [[self.figure(side, group, arc["pin"], name, slew, load) * 1e9 for load in loads]
+                          for slew in slews]
+                tables[name] = {"index_1": list(map(float, slews)), "index_2": list(map(float, loads)),
+                                "values": [[float(value) for value in row] for row in values]}
+            arcs.append(dict(arc, tables=tables))
+        return arcs
+
+    # Input capacitance and leakage
+
+    def quiet_levels(self):
+        """Input levels with the clock inactive, clear and preset released and the data low."""
+        levels = {pin: 0 for pin in self.ff.inputs} | self.ff.quiet()
+        levels[self.ff.clock] = 0 if self.ff.clock_rising else 1
+        return levels
+
+    def pin_capacitances(self, side, slew):
+        """{pin: (rise, fall)} input capacitance in pF as charge over swing of one edge each way at slew, with the
+        other inputs quiet and the lightest load."""
+        from . import runner, sequence
+
+        jobs, windows = [], []
+        for pin in self.ff.inputs:
+            initial = self.quiet_levels()
+            stimulus = self.stimulus(initial)
+            rising = initial[pin] == 0
+            first = stimulus.ramp(pin, LEAD + self.ramp_time(slew), rising, slew) + LEAD
+            stimulus.ramp(pin, first + self.ramp_time(slew) / 2, not rising, slew)
+            stop = stimulus.end() + LEAD
+            edges = [stimulus.corners(ramp)[0] for ramp in stimulus.ramps] + [stop]
+            windows.append((rising, edges))
+            name = f"{side}-capacitance-{pin}-s{slew:.6g}".replace(".", "p")
+            jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
+                                              stimulus, {pin: 0.0 for pin in self.ff.outputs}, stop,
+                                              f"input charge of {pin}"))
+        capacitances = {}
+        for pin, (rising, edges), job, plots in zip(self.ff.inputs, windows, jobs, runner.run_all(self.kit, jobs, self.workers)):
+            plot = plots["sequence.raw"][0]
+            time, current = np.asarray(plot["time"], float), np.asarray(plot[f"i(v{self.nodes[pin]})"], float)
+            if not np.all(np.isfinite(current)):
+                raise BenchError(f"{job[0]}: current of {pin} is not finite")
+            charges = []
+            for start, end in zip(edges[:-1], edges[1:]):
+                inside = (time >= start) & (time <= end)
+                pieces = (current[inside][1:] + current[inside][:-1]) / 2 * np.diff(time[inside])
+                charges.append(abs(float(np.sum(pieces))) / self.vdd * 1e12)
+            capacitances[pin] = tuple(charges) if rising else tuple(reversed(charges))
+        return capacitances
+
+    def leakage_states(self):
+        """(input levels, stored value) of every leakage state: each input state with either stored value, and
+        with only the forced one where a clear or preset is asserted."""
+        states = []
+        for levels in logic.assignments(self.ff.inputs):
+            forced = [value for kind, value in (("clear", 0), ("preset", 1))
+                      if getattr(self.ff, kind) is not None and levels[getattr(self.ff, kind)[0]] == getattr(self.ff, kind)[1]]
+            states += [(levels, stored) for stored in ((forced[0],) if forced else (0, 1))]
+        return states
+
+    def state_stimulus(self, levels, stored):
+        """A stimulus that stores a value with a fast clock edge and then moves every input to its level."""
+        ff = self.ff
+        data = next(pin for pin in ff.inputs if pin in ff.next_state.pins() and pin != ff.clock)
+        sensitised, _ = ff.sensitised(data)
+        initial = {pin: 0 for pin in ff.inputs} | sensitised | ff.quiet()
+        initial[ff.clock] = 0 if ff.clock_rising else 1
+        initial[data] = ff.data_level(data, stored, sensitised)
+        stimulus = self.stimulus(initial)
+        time = stimulus.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + LEAD
+        order = [ff.clock] + [pin for pin in ff.inputs if pin != ff.clock and pin not in ff.asynchronous] + ff.asynchronous
+        for pin in order:
+            if stimulus.level(pin) != levels[pin]:
+                time = stimulus.ramp(pin, time, levels[pin] == 1, self.fast) + LEAD
+        return stimulus, time + LEAD
+
+    def leakage(self, side):
+        """[{when, value in pW}] of every leakage state, from an operating point held in the state that a transient
+        reached, by node sets of the cell's own nets at the transient's end."""
+        from . import runner, sequence
+
+        states = self.leakage_states()
+        jobs = []
+        for levels, stored in states:
+            stimulus, stop = self.state_stimulus(levels, stored)
+            name = "-".join([side, "state"] + [f"{pin}{level}" for pin, level in levels.items()] + [f"s{stored}"])
+            jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
+                                              stimulus, {pin: STATE_LOAD for pin in self.ff.outputs}, stop,
+                                              f"state of {self.cell}", vectors="all"))
+        ends = runner.run_all(self.kit, jobs, self.workers)
+
+        # hold each state at an operating point
+        operating = []
+        for (levels, stored), job, plots in zip(states, jobs, ends):
+            plot = plots["sequence.raw"][0]
+            outputs = {self.nodes[pin]: self.ff.output_level(pin, stored) for pin in self.ff.outputs}
+            for node, level in outputs.items():
+                if abs(float(plot[f"v({node})"][-1]) - level * self.vdd) > SETTLED * self.vdd:
+                    raise BenchError(f"{job[0]}: {node} is not at {level} at the end of the transient")
+            nets = [name for name in plot.vectors if re.fullmatch(r"v\(xdut\.[^.()]+\)", name, re.I)]
+            nodesets = "\n".join(f".nodeset {name}={float(plot[name][-1])!r}" for name in
+                                 nets + [f"v({node})" for node in outputs])
+            sources = "\n".join(f"v{self.nodes[pin]} {self.nodes[pin]} 0 {float(levels[pin] * self.vdd)!r}"
+                                for pin in self.ff.inputs)
+            state = " ".join(f"{pin}={level}" for pin, level in levels.items()) + f" stored {stored}"
+            deck = render("state.cir", cell=self.cell, state=state, header=self.sides[side].header,
+                          cells=self.sides[side].cells, ports=port_nodes(self.ports, self.nodes), vdd=self.vdd,
+                          sources=sources, nodesets=nodesets, load_model=self.sides[side].load_model)
+            operating.append((Path(f"{job[0]}-op"), deck, ["state.raw"]))
+        results = []
+        for (levels, stored), job, plots in zip(states, operating, runner.run_all(self.kit, operating, self.workers)):
+            plot = plots["state.raw"][0]
+            for pin in self.ff.outputs:
+                level = self.ff.output_level(pin, stored)
+                if abs(float(plot[f"v({self.nodes[pin]})"][0]) - level * self.vdd) > SETTLED * self.vdd:
+                    raise BenchError(f"{job[0]}: the operating point left the state with {pin} at {level}")
+            sources = {"vdd": self.vdd} | {f"v{self.nodes[pin]}": levels[pin] * self.vdd for pin in self.ff.inputs}
+            power = read_leakage({"leakage.raw": [plot]}, sources, job[0]) * 1e12
+            terms = [pin if level else f"!{pin}" for pin, level in levels.items()]
+            terms += [pin if self.ff.output_level(pin, stored) else f"!{pin}" for pin in self.ff.outputs]
+            results.append({"when": "&".join(terms), "value": power})
+        return results

@@ -11,7 +11,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import bench, extract, katto, kit as kits, lengths, liberty, pending, report, ring, runner, substitute, sweep
+from . import bench, constraint, extract, katto, kit as kits, lengths, liberty, logic, pending, report, ring, \
+    runner, sequence, substitute, sweep
 
 DEVICES_NETLIST = "signoff/devices.spice"
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
@@ -341,52 +342,93 @@ def bench_sides(kit, args, runs, cells):
 LIBRARIES = {"psp": "afring_psp", "compact": "afring_katto"}
 
 
+SAMPLE_CELLS = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
+
+
+def constraint_grid(kit, args, slews):
+    """(constrained slews, related slews, pulse slews): the fast corner of the grid in the sample, else the kit's."""
+    if args.constraints == "full":
+        return bench.kit_constraint_grid(kit.folder / bench.KIT_LIBERTY)
+    return [slews[0]], [slews[0]], [slews[0]]
+
+
+def committed_seeds(args, cells):
+    """PSP constraint values of the committed sample library, which seed the PSP searches of the sample."""
+    if args.constraints == "full":
+        return {}
+    path = args.seeds or f"liberty/sample/afring_psp_{args.corner}.lib"
+    return {cell: constraint.committed(path, cell) for cell in cells}
+
+
+def without_runs(cells):
+    """Cell results as the Liberty writer takes them, without the runs of each constraint point."""
+    return [dict(cell, arcs=[dict(arc, tables={name: {key: value for key, value in table.items() if key != "runs"}
+                                               for name, table in arc["tables"].items()}) for arc in cell["arcs"]])
+            for cell in cells]
+
+
 def cmd_characterise(args):
     started = time.time()
     kit = kits.Kit(args.kit)
-    args.cell = args.cell or ["sg13g2_inv_1"]
+    args.cell = args.cell or SAMPLE_CELLS
     thresholds, slews, loads = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
     descriptions = liberty.load_descriptions()
     runs = Path(args.runs or f"build/runs/characterise-{args.corner}")
     sides, netlist = bench_sides(kit, args, runs, args.cell)
+    grid = constraint_grid(kit, args, slews)
+    seeds = committed_seeds(args, args.cell)
     progress(f"characterising {', '.join(args.cell)} with PSP and the compact model on {args.workers} workers in {runs}")
     results, missed, log = bench.characterise(kit, descriptions, args.cell, sides, args.vdd, thresholds, slews, loads,
-                                              runs, args.workers, netlist)
+                                              runs, args.workers, netlist, grid, seeds)
     simulated = time.time() - started
     for line in log:
         progress(f"  {line}")
 
-    # Compare every compact table point with PSP and leave out the arcs that miss
-    compared, over, left_out, rows = bench.left_out_arcs(results["psp"], results["compact"],
-                                                         f"{LIBRARIES['compact']}_{args.corner}",
-                                                         f"afring characterise at {args.corner}, commit {commit()}")
-    progress(f"compact against PSP: {over} of {compared} table points over the bound, {len(left_out)} arcs left out")
+    # Compare every compact table point with PSP and leave out the arcs that miss; the rows name the configuration
+    configuration = "sample_katto" if args.constraints == "one" else "katto"
+    label = (f"{LIBRARIES['compact']}_{args.corner} of afring characterise --constraints {args.constraints} at "
+             f"{args.corner}, commit {commit()}")
+    compared, over, left_out, rows = bench.left_out_arcs(results["psp"], results["compact"], configuration, label)
+    differences = []
+    for psp, compact in zip(results["psp"], results["compact"]):
+        removed, constraint_rows, found = constraint.left_out(psp, compact, configuration, label)
+        left_out += removed
+        rows |= constraint_rows
+        differences += [[psp["name"], *key, *point] for key, points in found.items() for point in points]
+    progress(f"compact against PSP: {over} of {compared} delay and slew points over the bound, "
+             f"{len(differences)} constraint points compared, {len(left_out)} arcs left out")
     for cell, *miss in missed:
         progress(f"  between-point miss left after {bench.ADD_ROUNDS} rounds: {cell} {miss}")
+    for key, reason in rows.items():
+        progress(f"  {key}  {reason}")
 
     # Write both libraries and the bench results
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for side, library in LIBRARIES.items():
-        header = {"name": f"{library}_{args.corner}", "voltage": args.vdd, "temperature": args.temp, "process": 1.0,
+    for side, name in LIBRARIES.items():
+        header = {"name": f"{name}_{args.corner}", "voltage": args.vdd, "temperature": args.temp, "process": 1.0,
                   "thresholds": thresholds,
                   "comment": f"afring characterise, ngspice runs of the kit netlist with the "
                              f"{'PSP devices' if side == 'psp' else 'compact model'} at {args.corner}"}
-        text = liberty.write(header, results[side], descriptions, left_out if side == "compact" else ())
-        (out / f"{library}_{args.corner}.lib").write_text(text)
+        text = liberty.write(header, without_runs(results[side]), descriptions, left_out if side == "compact" else ())
+        (out / f"{name}_{args.corner}.lib").write_text(text)
     run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner,
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
-           "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
+           "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1),
+           "constraints": args.constraints}
     (out / f"results_{args.corner}.json").write_text(json.dumps(
         {"run": run, "results": results, "left_out": left_out, "points_compared": compared, "points_over_bound": over,
+         "constraint_differences": differences, "rows": rows,
          "between_point_misses": [list(map(str, miss)) for miss in missed], "log": log}, indent=1) + "\n")
     if args.pending:
-        for key in [row.key for row in pending.read(args.pending) if row.key.startswith(f"arc:{LIBRARIES['compact']}_{args.corner}:")]:
+        for key in [row.key for row in pending.read(args.pending) if row.key.startswith(f"arc:{configuration}:")]:
             pending.set_row(args.pending, key, None)
         for key, reason in rows.items():
             pending.set_row(args.pending, key, reason)
     print(f"points_compared = {compared}")
     print(f"points_over_bound = {over}")
+    print(f"constraint_points_compared = {len(differences)}")
+    print(f"arcs_left_out = {len(left_out)}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice = children.ru_utime + children.ru_stime
     progress(f"characterisation took {run['seconds']:.1f} s on {args.workers} workers; ngspice used {ngspice:.1f} s of "
@@ -394,8 +436,44 @@ def cmd_characterise(args):
     return 0
 
 
+def cmd_constraints(args):
+    """Search constraint points of the given timing types at the fast corner with both model sets and apply the keep
+    rule; exits 1 when an arc would be left out of the compact library."""
+    kit = kits.Kit(args.kit)
+    thresholds, slews, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
+    descriptions = liberty.load_descriptions()
+    runs = Path(args.runs or f"build/runs/constraints-{args.corner}")
+    sides, netlist = bench_sides(kit, args, runs, [args.cell])
+    description = descriptions[args.cell]
+    arcs = [arc for arc in description["arcs"] if arc["timing_type"] in args.timing_type]
+    if not arcs or len({arc["timing_type"] for arc in arcs}) != len(set(args.timing_type)):
+        raise bench.BenchError(f"{args.cell} has no constraint arc of every type in {args.timing_type}")
+    seeds = constraint.committed(args.seeds, args.cell) if args.seeds else {}
+    benches = {side: constraint.Bench(kit, sides[side], args.cell, description, args.vdd, thresholds, runs, netlist,
+                                      slews[0]) for side in sides}
+    log = []
+    tables = constraint.Tables(benches, arcs, args.workers, log).build([slews[0]], [slews[0]], seeds, [slews[0]])
+    for line in log:
+        progress(f"  {line}")
+    cells = {side: {"name": args.cell, "arcs": [dict(arc, tables={name: tables.table(side, arc, name, [slews[0]], [slews[0]])
+                                                                   for name in arc["tables"]}) for arc in arcs]}
+             for side in sides}
+    removed, rows, found = constraint.left_out(cells["psp"], cells["compact"], "sample_katto",
+                                               f"afring constraints at {args.corner}, commit {commit()}")
+    for key, points in found.items():
+        for name, constrained, related, psp, compact, difference in points:
+            print(f"{key[2]} {name} of {key[0]}: PSP {psp * 1e12:.2f} ps, compact {compact * 1e12:.2f} ps, "
+                  f"difference {difference * 1e12:+.2f} ps")
+    for cell, pin, related, kind in removed:
+        print(f"left out: {cell} {kind} of {pin} to {related}")
+    for key, reason in rows.items():
+        print(f"{key}  {reason}")
+    return 1 if removed else 0
+
+
 def cmd_compare(args):
-    """Simulate PSP again at every table point of the compact library's written arcs and count the points past the bound."""
+    """Simulate PSP again at every point of the compact library's written arcs: delays and slews against 5% or 2 ps,
+    constraints against 3 ps."""
     kit = kits.Kit(args.kit)
     data = json.loads(Path(args.results).read_text())
     thresholds, _, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
@@ -406,25 +484,97 @@ def cmd_compare(args):
     netlist = Path(args.netlist or kit.folder / bench.KIT_CELLS)
     sides = {"psp": bench.Side("psp", header, f'.include "{netlist.resolve()}"')}
     compared, over = 0, 0
-    for cell in data["results"]["compact"]:
-        written = dict(cell, arcs=[arc for arc in cell["arcs"] if (cell["name"], arc["pin"], arc["related_pin"]) not in left_out])
-        nodes, _ = bench.cell_nodes(cell["name"], descriptions[cell["name"]])
-        characteriser = bench.Characteriser(kit, sides, cell["name"], nodes, args.vdd, thresholds, runs / cell["name"],
-                                            args.workers, netlist)
-        arcs = []
-        for arc in written["arcs"]:
-            table = next(iter(arc["tables"].values()))
-            characteriser.run([("psp", rising, slew, load) for rising in (True, False)
-                               for slew in table["index_1"] for load in table["index_2"]])
-            arcs.append(characteriser.result("psp", table["index_1"], table["index_2"],
-                                             {key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")}))
-        cell_compared, cell_over, worst = bench.compare(dict(cell, arcs=arcs), written)
+    checks = {kind: [0, 0] for kind in ("setup", "hold", "recovery_removal", "pulse_width")}
+    for cell, psp_cell in zip(data["results"]["compact"], data["results"]["psp"]):
+        name = cell["name"]
+        written = dict(cell, arcs=[arc for arc in cell["arcs"] if (name, *liberty.arc_key(arc)) not in left_out])
+        description = descriptions[name]
+        if "ff" in description:
+            arcs, psp_arcs = compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds,
+                                                runs / name, netlist, checks)
+        else:
+            nodes, _ = bench.cell_nodes(name, description)
+            characteriser = bench.Characteriser(kit, sides, name, nodes, args.vdd, thresholds, runs / name,
+                                                args.workers, netlist)
+            arcs = []
+            for arc in written["arcs"]:
+                table = next(iter(arc["tables"].values()))
+                characteriser.run([("psp", rising, slew, load) for rising in (True, False)
+                                   for slew in table["index_1"] for load in table["index_2"]])
+                arcs.append(characteriser.result("psp", table["index_1"], table["index_2"],
+                                                 {key: arc[key] for key in ("pin", "related_pin", "timing_type",
+                                                                            "timing_sense")}))
+        delays = dict(written, arcs=[arc for arc in written["arcs"] if "timing_sense" in arc])
+        cell_compared, cell_over, worst = bench.compare(dict(cell, arcs=arcs), delays)
         compared, over = compared + cell_compared, over + cell_over
-        for (pin, related), miss in worst.items():
-            progress(f"  {cell['name']} {related} to {pin}: worst {miss}")
+        for (pin, related, kind), miss in worst.items():
+            progress(f"  {name} {related} to {pin} ({kind}): worst {miss}")
     print(f"points_compared = {compared}")
     print(f"points_over_bound = {over}")
+    for kind, (points, beyond) in checks.items():
+        print(f"{kind}_points_compared = {points}")
+        print(f"{kind}_points_over_bound = {beyond}")
     return 0
+
+
+def compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds, runs, netlist, checks):
+    """PSP delay arcs of a cell with an ff group on the written grid, and the constraint comparison counted into
+    checks: every written compact constraint point against a fresh PSP search seeded from the characterisation's."""
+    delays = [arc for arc in written["arcs"] if "timing_sense" in arc]
+    arcs = []
+    if delays:
+        table = next(iter(delays[0]["tables"].values()))
+        characteriser = bench.Sequential(kit, sides, name, description, args.vdd, thresholds, runs, args.workers,
+                                         netlist, table["index_1"][0])
+        characteriser.groups(table["index_1"], table["index_2"])
+        characteriser.grids = {}
+        for arc in delays:
+            table = next(iter(arc["tables"].values()))
+            characteriser.grids[characteriser.arc_group(arc)] = (table["index_1"], table["index_2"])
+        characteriser.run([("psp", group, state, slew, load) for group, state in characteriser.chosen
+                           if group in characteriser.grids for slew in characteriser.grids[group][0]
+                           for load in characteriser.grids[group][1]])
+        arcs = characteriser.result_arcs("psp", delays)
+
+    # constraints, each point searched again with PSP
+    constraints = [arc for arc in written["arcs"] if "timing_sense" not in arc]
+    if constraints:
+        seeds = {}
+        for arc in psp_cell["arcs"]:
+            for table_name, table in arc["tables"].items():
+                if table_name.endswith("_constraint"):
+                    for i, constrained in enumerate(table["index_1"]):
+                        for j, related in enumerate(table.get("index_2", [None])):
+                            value = table["values"][i][j] if "index_2" in table else table["values"][i]
+                            seeds[arc["pin"], arc["related_pin"], arc["timing_type"], table_name, constrained,
+                                  related] = value * 1e-9
+        first = next(iter(constraints[0]["tables"].values()))
+        bench_psp = constraint.Bench(kit, sides["psp"], name, description, args.vdd, thresholds, runs / "constraints",
+                                     netlist, first["index_1"][0])
+        log = []
+        tables = constraint.Tables({"psp": bench_psp}, constraints, args.workers, log)
+        for arc in constraints:
+            table = next(iter(arc["tables"].values()))
+            tables.arcs = [arc]
+            tables.build(table["index_1"], table.get("index_2", [None]), seeds, table["index_1"])
+        for line in log:
+            progress(f"  {line}")
+        fresh = dict(written, arcs=[dict(arc, tables={table_name: tables.table("psp", arc, table_name, table["index_1"],
+                                                                               table.get("index_2", [None]))
+                                                      for table_name, table in arc["tables"].items()})
+                                    for arc in constraints])
+        _, _, found = constraint.left_out(fresh, dict(written, arcs=constraints), "compare", "compare")
+        for (pin, related, kind), points in found.items():
+            group = {"setup": "setup", "hold": "hold", "recovery": "recovery_removal", "removal": "recovery_removal",
+                     "min_pulse_width": "pulse_width"}[constraint.check_kind({"timing_type": kind})]
+            for table_name, constrained, related_slew, psp, compact, difference in points:
+                checks[group][0] += 1
+                beyond = abs(difference) > constraint.BOUND
+                checks[group][1] += int(beyond)
+                progress(f"  {name} {kind} {table_name} of {pin} at {constrained:g} ns: PSP again {psp * 1e12:.2f} ps, "
+                         f"compact {compact * 1e12:.2f} ps, {difference * 1e12:+.2f} ps"
+                         + (" over 3 ps" if beyond else ""))
+    return arcs, delays
 
 
 def cmd_liberty_report(args):
@@ -435,7 +585,12 @@ def cmd_liberty_report(args):
         if not path.is_file():
             raise bench.BenchError(f"{path} does not exist; run signoff run signoff/{name}.toml first")
         reports[name] = (f"{library}_{args.corner}", json.loads(path.read_text()))
-    Path(args.report).write_text(report.liberty_markdown(results, reports, args.corner))
+    full = None
+    if args.full:
+        if not Path(args.full).is_file():
+            raise bench.BenchError(f"{args.full} does not exist; run make liberty first")
+        full = json.loads(Path(args.full).read_text())
+    Path(args.report).write_text(report.liberty_markdown(results, reports, args.corner, full))
     progress(f"wrote {args.report}")
     return 0
 
@@ -514,6 +669,20 @@ def main(argv=None):
     characterising.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
     characterising.add_argument("--out", default="build/liberty/sample", help="folder of the libraries and bench results")
     characterising.add_argument("--pending", help="rewrite the arc rows of the compact library in this pending list")
+    characterising.add_argument("--constraints", choices=("one", "full"), default="one",
+                                help="constraint tables at the fast corner of the grid only (the sample) or on the kit's grid")
+    characterising.add_argument("--seeds", help="committed PSP library whose constraint values seed the PSP searches of "
+                                                "the sample (default liberty/sample/afring_psp_CORNER.lib)")
+
+    checking = commands.add_parser("constraints", help="search constraint points at the fast corner with both model "
+                                                        "sets and fail when the keep rule leaves an arc out")
+    simulating(checking, "cell netlist (default the kit's sg13g2_stdcell.spice)")
+    checking.add_argument("--vdd", type=float, default=1.2)
+    checking.add_argument("--cell", default="sg13g2_dfrbp_1")
+    checking.add_argument("--timing-type", action="append", required=True, help="constraint timing type, repeated")
+    checking.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
+    checking.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
+    checking.add_argument("--seeds", help="committed PSP library whose constraint values seed the PSP searches")
     comparing.add_argument("--results", default="build/liberty/sample/results_tt.json")
 
     reporting = commands.add_parser("liberty-report", help="write the sample library report from signoff's reports")
@@ -521,6 +690,7 @@ def main(argv=None):
     reporting.add_argument("--results", default="build/liberty/sample/results_tt.json")
     reporting.add_argument("--signoff", default="build/signoff", help="folder of signoff's configuration folders")
     reporting.add_argument("--report", default="reports/liberty-tt.md")
+    reporting.add_argument("--full", help="results of the full tables of 'make liberty'")
 
     substituting = commands.add_parser("substitute", help="replace the kit's transistors of cells with the compact model")
     substituting.add_argument("--kit", default="ihp-sg13g2")
@@ -546,9 +716,11 @@ def main(argv=None):
             return pending.main(args.rest)
         return {"extract": cmd_extract, "devices": cmd_devices, "plot": cmd_plot, "ring": cmd_ring,
                 "charge": cmd_charge, "substitute": cmd_substitute, "characterise": cmd_characterise,
-                "compare": cmd_compare, "liberty-report": cmd_liberty_report}[args.command](args)
+                "compare": cmd_compare, "liberty-report": cmd_liberty_report,
+                "constraints": cmd_constraints}[args.command](args)
     except (kits.KitError, sweep.SweepError, runner.RunError, extract.ExtractError, pending.PendingError,
-            ring.RingError, substitute.SubstituteError, bench.BenchError, liberty.LibertyError) as problem:
+            ring.RingError, substitute.SubstituteError, bench.BenchError, liberty.LibertyError,
+            constraint.ConstraintError, sequence.SequenceError, logic.LogicError) as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)
         return 1
 

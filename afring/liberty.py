@@ -34,10 +34,21 @@ PG_TYPES = ("primary_power", "primary_ground")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
-# Tables of each timing type, and the template prefix and axes of each table
-TIMING_TABLES = {"combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-DELAY = ("delay", "input_net_transition", "total_output_net_capacitance")
-TABLE_KINDS = {"cell_rise": DELAY, "cell_fall": DELAY, "rise_transition": DELAY, "fall_transition": DELAY}
+# Tables of each delay timing type
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_TABLES = {"combinational": DELAY_TABLES, "rising_edge": DELAY_TABLES, "falling_edge": DELAY_TABLES,
+                 "clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
+
+# Constraint timing types, whose tables the description lists
+CONSTRAINTS = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal")
+                    for edge in ("rising", "falling")) + ("min_pulse_width",)
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
+
+# Template prefix and axes of each kind of table
+DELAY = ("delay", ("input_net_transition", "total_output_net_capacitance"))
+CONSTRAINT = ("constraint", ("constrained_pin_transition", "related_pin_transition"))
+PULSE_WIDTH = ("mpw_constraint", ("constrained_pin_transition",))
 
 SIGNIFICANT = 8
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -83,13 +94,13 @@ def check_keys(group, required, where, optional=()):
         raise LibertyError(f"{where}: {' and '.join(problems)}")
 
 
-def check_expression(text, pins, where):
-    """A Liberty boolean expression over the given pins."""
+def check_expression(text, names, where, what="input pins of the cell"):
+    """A Liberty boolean expression over the given names."""
     if not isinstance(text, str) or not EXPRESSION.match(text):
         raise LibertyError(f"{where}: {text!r} is not a Liberty boolean expression")
-    unknown = sorted(set(WORD.findall(text)) - set(pins))
+    unknown = sorted(set(WORD.findall(text)) - set(names))
     if unknown:
-        raise LibertyError(f"{where}: {text!r} names {unknown}, which are not input pins of the cell")
+        raise LibertyError(f"{where}: {text!r} names {unknown}, which are not {what}")
 
 
 # Cell descriptions
@@ -98,7 +109,7 @@ def check_description(name, cell, where="cells.toml"):
     where = f"{where}: cell {name}"
     if not NAME.match(name):
         raise LibertyError(f"{where}: not a Liberty name")
-    check_keys(cell, ("supplies", "pins", "arcs"), where)
+    check_keys(cell, ("supplies", "pins", "arcs"), where, optional=("ff",))
 
     # Check the supplies
     supplies = cell["supplies"]
@@ -115,15 +126,21 @@ def check_description(name, cell, where="cells.toml"):
     for pin, group in pins.items():
         if not NAME.match(pin) or pin in supplies:
             raise LibertyError(f"{where}: pin {pin!r} is not a Liberty name or clashes with a supply")
-        check_keys(group, ("direction",), f"{where} pin {pin}", optional=("function",))
+        check_keys(group, ("direction",), f"{where} pin {pin}", optional=("function", "clock"))
         if group["direction"] not in DIRECTIONS:
             raise LibertyError(f"{where} pin {pin}: direction {group['direction']!r} is none of {DIRECTIONS}")
         if (group["direction"] == "output") != ("function" in group):
             raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
+        if "clock" in group and (group["direction"] != "input" or group["clock"] is not True):
+            raise LibertyError(f"{where} pin {pin}: clock may only be given as true, and only on an input pin")
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
+
+    # Check the flip-flop and the output functions
+    states = check_ff(cell["ff"], pins, supplies, inputs, where) if "ff" in cell else []
     for pin, group in pins.items():
         if "function" in group:
-            check_expression(group["function"], inputs, f"{where} pin {pin} function")
+            check_expression(group["function"], inputs + states, f"{where} pin {pin} function",
+                             "input pins or ff states of the cell")
 
     # Check the timing arcs
     arcs = cell["arcs"]
@@ -131,20 +148,68 @@ def check_description(name, cell, where="cells.toml"):
         raise LibertyError(f"{where}: arcs must be a list")
     seen = set()
     for arc in arcs:
-        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense"), f"{where} arc")
-        label = f"{where} arc {arc['related_pin']} to {arc['pin']}"
-        if pins.get(arc["pin"], {}).get("direction") != "output":
-            raise LibertyError(f"{label}: {arc['pin']!r} is not an output pin")
-        if arc["related_pin"] not in inputs:
-            raise LibertyError(f"{label}: {arc['related_pin']!r} is not an input pin")
-        if arc["timing_type"] not in TIMING_TABLES:
-            raise LibertyError(f"{label}: timing_type {arc['timing_type']!r} is none of {tuple(TIMING_TABLES)}")
-        if arc["timing_sense"] not in TIMING_SENSES:
-            raise LibertyError(f"{label}: timing_sense {arc['timing_sense']!r} is none of {TIMING_SENSES}")
+        check_arc(arc, pins, inputs, bool(states), where)
         key = arc_key(arc)
         if key in seen:
-            raise LibertyError(f"{label}: described twice")
+            raise LibertyError(f"{where} arc {arc['related_pin']} to {arc['pin']} ({arc['timing_type']}): "
+                               f"described twice")
         seen.add(key)
+
+
+def check_ff(ff, pins, supplies, inputs, where):
+    """The two state variables of an ff group, checked with its expressions."""
+    where = f"{where} ff"
+    check_keys(ff, ("state", "clocked_on", "next_state"), where, optional=("clear", "preset"))
+    states = ff["state"]
+    if (not isinstance(states, list) or len(states) != 2 or len(set(map(str, states))) != 2
+            or not all(isinstance(state, str) and NAME.match(state) for state in states)):
+        raise LibertyError(f"{where}: state must be two different Liberty names, got {states!r}")
+    clashes = [state for state in states if state in pins or state in supplies]
+    if clashes:
+        raise LibertyError(f"{where}: state {clashes} clashes with a pin or supply of the cell")
+
+    # The next state may hold the state itself, as in an enable flip-flop
+    for key in FF_KEYS:
+        if key in ff:
+            names = inputs + states if key == "next_state" else inputs
+            check_expression(ff[key], names, f"{where} {key}")
+    return states
+
+
+def check_arc(arc, pins, inputs, sequential, where):
+    if not isinstance(arc, dict) or "timing_type" not in arc:
+        raise LibertyError(f"{where}: arc {arc!r} has no timing_type")
+    timing_type = arc["timing_type"]
+    if timing_type in TIMING_TABLES:
+        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense"), f"{where} {timing_type} arc")
+    elif timing_type in CONSTRAINTS:
+        check_keys(arc, ("pin", "related_pin", "timing_type", "tables"), f"{where} {timing_type} arc")
+    else:
+        raise LibertyError(f"{where}: timing_type {timing_type!r} is none of {tuple(TIMING_TABLES) + CONSTRAINTS}")
+    pin, related_pin = arc["pin"], arc["related_pin"]
+    label = f"{where} arc {related_pin} to {pin} ({timing_type})"
+    if related_pin not in inputs:
+        raise LibertyError(f"{label}: {related_pin!r} is not an input pin")
+    if timing_type != "combinational" and not sequential:
+        raise LibertyError(f"{label}: a {timing_type} arc needs an ff group in the cell")
+
+    # Check a delay arc
+    if timing_type in TIMING_TABLES:
+        if pins.get(pin, {}).get("direction") != "output":
+            raise LibertyError(f"{label}: {pin!r} is not an output pin")
+        if arc["timing_sense"] not in TIMING_SENSES:
+            raise LibertyError(f"{label}: timing_sense {arc['timing_sense']!r} is none of {TIMING_SENSES}")
+        return
+
+    # Check a constraint arc
+    if pin not in inputs:
+        raise LibertyError(f"{label}: {pin!r} is not an input pin")
+    if (timing_type == "min_pulse_width") != (pin == related_pin):
+        raise LibertyError(f"{label}: only a min_pulse_width arc has its related_pin equal to its pin")
+    tables = arc["tables"]
+    if (not isinstance(tables, list) or not tables or len(set(map(str, tables))) != len(tables)
+            or any(kind not in CONSTRAINT_TABLES for kind in tables)):
+        raise LibertyError(f"{label}: tables {tables!r} are not one or both of {CONSTRAINT_TABLES}")
 
 
 def load_descriptions(path=DESCRIPTIONS):
@@ -167,25 +232,30 @@ def arc_key(arc):
     return arc["pin"], arc["related_pin"], arc["timing_type"]
 
 
+def arc_tables(arc):
+    """Table kinds of a described arc, in the order they are written."""
+    return TIMING_TABLES.get(arc["timing_type"]) or tuple(arc["tables"])
+
+
 # Tables
 
-def check_index(index, where):
+def check_index(index, where, least=2):
     try:
         values = [real(value, where) for value in index]
     except TypeError:
         raise LibertyError(f"{where}: not a list of numbers") from None
-    if len(values) < 2:
-        raise LibertyError(f"{where}: needs at least two points, has {len(values)}")
+    if len(values) < least:
+        raise LibertyError(f"{where}: needs at least {least} points, has {len(values)}")
     if values[0] < 0 or any(b <= a for a, b in zip(values, values[1:])):
         raise LibertyError(f"{where}: {values} is not increasing from zero or above")
     return values
 
 
-def check_table(table, where="table"):
+def check_table(table, where="table", least=2):
     """index_1, index_2 and values of a table as lists of floats, checked for shape and order."""
     check_keys(table, ("index_1", "index_2", "values"), where)
-    index_1 = check_index(table["index_1"], f"{where} index_1")
-    index_2 = check_index(table["index_2"], f"{where} index_2")
+    index_1 = check_index(table["index_1"], f"{where} index_1", least)
+    index_2 = check_index(table["index_2"], f"{where} index_2", least)
     try:
         rows = [list(row) for row in table["values"]]
     except TypeError:
@@ -195,6 +265,35 @@ def check_table(table, where="table"):
                            f"expected {len(index_1)} rows of {len(index_2)}")
     values = [[real(value, f"{where} values") for value in row] for row in rows]
     return index_1, index_2, values
+
+
+def check_pulse_table(table, where):
+    """index_1 and values of a one-dimensional min_pulse_width table, checked for shape and sign."""
+    check_keys(table, ("index_1", "values"), where)
+    index_1 = check_index(table["index_1"], f"{where} index_1", 1)
+    try:
+        values = [real(value, f"{where} values") for value in table["values"]]
+    except TypeError:
+        raise LibertyError(f"{where}: values are not a list of numbers") from None
+    if len(values) != len(index_1):
+        raise LibertyError(f"{where}: {len(values)} values for {len(index_1)} index points")
+    if min(values) <= 0:
+        raise LibertyError(f"{where}: pulse widths {values} are not all positive")
+    return index_1, values
+
+
+def result_table(arc, table, where):
+    """Template and checked indexes and rows of one result table of an arc."""
+    if arc["timing_type"] == "min_pulse_width":
+        index_1, values = check_pulse_table(table, where)
+        return PULSE_WIDTH, [index_1], [values]
+
+    # Constraints may be taken at a single point of either transition
+    if arc["timing_type"] in CONSTRAINTS:
+        index_1, index_2, rows = check_table(table, where, 1)
+        return CONSTRAINT, [index_1, index_2], rows
+    index_1, index_2, rows = check_table(table, where)
+    return DELAY, [index_1, index_2], rows
 
 
 def bracket(index, point):
@@ -267,13 +366,14 @@ def check_header(header):
 def check_left_out(left_out, descriptions):
     skipped = set()
     for entry in left_out:
-        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
-            raise LibertyError(f"left-out arc {entry!r} is not (cell, pin, related_pin)")
-        cell, pin, related_pin = entry
+        if not isinstance(entry, (tuple, list)) or len(entry) != 4:
+            raise LibertyError(f"left-out arc {entry!r} is not (cell, pin, related_pin, timing_type)")
+        cell, *key = entry
         arcs = descriptions.get(cell, {}).get("arcs", [])
-        if not any((arc["pin"], arc["related_pin"]) == (pin, related_pin) for arc in arcs):
-            raise LibertyError(f"left-out arc {related_pin} to {pin} of {cell} is not in the cell descriptions")
-        skipped.add((cell, pin, related_pin))
+        if not any(arc_key(arc) == tuple(key) for arc in arcs):
+            raise LibertyError(f"left-out arc {key[1]} to {key[0]} ({key[2]}) of {cell} "
+                               f"is not in the cell descriptions")
+        skipped.add((cell, *key))
     return skipped
 
 
@@ -289,15 +389,24 @@ def check_pins(cell, inputs, where):
                 raise LibertyError(f"{where} pin {pin}: negative {key}")
 
 
-def check_leakage(cell, inputs, where):
+def check_leakage(cell, description, where):
+    """Leakage states of a cell, one per input state, or for a cell with a flip-flop any states of its pins."""
+    pins = description["pins"]
+    inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     states = cell["leakage"]
-    if not isinstance(states, list) or len(states) != 2 ** len(inputs):
-        count = len(states) if isinstance(states, list) else states
-        raise LibertyError(f"{where}: {count} leakage states, expected {2 ** len(inputs)}, one per input state")
+    if "ff" in description:
+        names, what = list(pins), "pins of the cell"
+        if not isinstance(states, list) or not states:
+            raise LibertyError(f"{where}: leakage must be a list of at least one state, got {states!r}")
+    else:
+        names, what = inputs, "input pins of the cell"
+        if not isinstance(states, list) or len(states) != 2 ** len(inputs):
+            count = len(states) if isinstance(states, list) else states
+            raise LibertyError(f"{where}: {count} leakage states, expected {2 ** len(inputs)}, one per input state")
     seen = set()
     for state in states:
         check_keys(state, ("when", "value"), f"{where} leakage")
-        check_expression(state["when"], inputs, f"{where} leakage when")
+        check_expression(state["when"], names, f"{where} leakage when", what)
         condition = state["when"].replace(" ", "")
         if condition in seen:
             raise LibertyError(f"{where}: leakage state {state['when']!r} given twice")
@@ -308,13 +417,14 @@ def check_leakage(cell, inputs, where):
 
 
 def matched_arcs(cell, description, skipped, where):
-    """Result arcs in description order, each checked against its description."""
+    """Result arcs in description order, each checked against its description, with their checked tables."""
     name = cell["name"]
     if not isinstance(cell["arcs"], list):
         raise LibertyError(f"{where}: arcs must be a list")
     results = {}
     for arc in cell["arcs"]:
-        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense", "tables"), f"{where} arc")
+        if not isinstance(arc, dict) or any(key not in arc for key in ("pin", "related_pin", "timing_type")):
+            raise LibertyError(f"{where}: arc {arc!r} lacks a pin, related_pin or timing_type")
         key = arc_key(arc)
         if key in results:
             raise LibertyError(f"{where}: arc {arc['related_pin']} to {arc['pin']} ({arc['timing_type']}) "
@@ -330,34 +440,42 @@ def matched_arcs(cell, description, skipped, where):
     matched = []
     for key, arc in described.items():
         pin, related_pin, timing_type = key
-        if (name, pin, related_pin) in skipped:
+        if (name, *key) in skipped:
             continue
         if key not in results:
             raise LibertyError(f"{where}: arc {related_pin} to {pin} ({timing_type}) is described but has no results")
         result = results[key]
-        if result["timing_sense"] != arc["timing_sense"]:
-            raise LibertyError(f"{where}: arc {related_pin} to {pin} is {result['timing_sense']} in the results "
-                               f"and {arc['timing_sense']} in the description")
-        label = f"{where} arc {related_pin} to {pin}"
-        check_keys(result["tables"], TIMING_TABLES[timing_type], f"{label} tables")
-        tables = {kind: check_table(result["tables"][kind], f"{label} {kind}") for kind in TIMING_TABLES[timing_type]}
+        label = f"{where} arc {related_pin} to {pin} ({timing_type})"
+
+        # Check the keys, and the sense of a delay arc
+        if "timing_sense" in arc:
+            check_keys(result, ("pin", "related_pin", "timing_type", "timing_sense", "tables"), label)
+            if result["timing_sense"] != arc["timing_sense"]:
+                raise LibertyError(f"{label}: {result['timing_sense']} in the results "
+                                   f"and {arc['timing_sense']} in the description")
+        else:
+            check_keys(result, ("pin", "related_pin", "timing_type", "tables"), label)
+
+        kinds = arc_tables(arc)
+        check_keys(result["tables"], kinds, f"{label} tables")
+        tables = {kind: result_table(arc, result["tables"][kind], f"{label} {kind}") for kind in kinds}
         matched.append((arc, tables))
     return matched
 
 
 def table_lines(kind, table, templates, indent):
-    index_1, index_2, values = table
-    prefix, *variables = TABLE_KINDS[kind]
-    shape = (prefix, len(index_1), len(index_2))
+    """Lines of one table, naming its template from its kind and shape."""
+    (prefix, variables), indexes, rows = table
+    shape = (prefix, *map(len, indexes))
     if shape not in templates:
-        templates[shape] = (f"{prefix}_{len(index_1)}x{len(index_2)}", variables, index_1, index_2)
+        templates[shape] = (f"{prefix}_{'x'.join(str(len(index)) for index in indexes)}", variables, indexes)
     pad = " " * indent
-    rows = ['"' + ", ".join(number(value, f"{kind} values") for value in row) + '"' for row in values]
-    lines = [f"{pad}{kind} ({templates[shape][0]}) {{",
-             f'{pad}  index_1 ("{", ".join(number(value, kind) for value in index_1)}");',
-             f'{pad}  index_2 ("{", ".join(number(value, kind) for value in index_2)}");']
+    lines = [f"{pad}{kind} ({templates[shape][0]}) {{"]
+    for axis, index in enumerate(indexes, 1):
+        lines.append(f'{pad}  index_{axis} ("{", ".join(number(value, kind) for value in index)}");')
 
     # Write one row a line
+    rows = ['"' + ", ".join(number(value, f"{kind} values") for value in row) + '"' for row in rows]
     lines.append(f"{pad}  values ({rows[0]}")
     for row in rows[1:]:
         lines[-1] += ", \\"
@@ -373,7 +491,7 @@ def cell_lines(cell, description, skipped, templates, lef):
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     check_pins(cell, inputs, where)
-    states = check_leakage(cell, inputs, where)
+    states = check_leakage(cell, description, where)
     arcs = matched_arcs(cell, description, skipped, where)
     supplies = description["supplies"]
     power = next(supply for supply, kind in supplies.items() if kind == "primary_power")
@@ -394,11 +512,20 @@ def cell_lines(cell, description, skipped, templates, lef):
     for supply, kind in supplies.items():
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
 
+    # Write the flip-flop
+    if "ff" in description:
+        ff = description["ff"]
+        lines.append(f"    ff ({', '.join(ff['state'])}) {{")
+        lines += [f'      {key} : "{ff[key]}";' for key in FF_KEYS if key in ff]
+        lines.append("    }")
+
     # Write the signal pins and arcs
     for pin, group in pins.items():
         lines += [f"    pin ({pin}) {{",
-                  f"      direction : {group['direction']};",
-                  f"      related_power_pin : {power};",
+                  f"      direction : {group['direction']};"]
+        if group.get("clock"):
+            lines.append("      clock : true;")
+        lines += [f"      related_power_pin : {power};",
                   f"      related_ground_pin : {ground};"]
         if group["direction"] == "input":
             lines += [f"      {key} : {number(cell['pins'][pin][key], key)};" for key in CAPACITANCES]
@@ -409,8 +536,9 @@ def cell_lines(cell, description, skipped, templates, lef):
                 continue
             lines += ["      timing () {",
                       f'        related_pin : "{arc["related_pin"]}";',
-                      f"        timing_type : {arc['timing_type']};",
-                      f"        timing_sense : {arc['timing_sense']};"]
+                      f"        timing_type : {arc['timing_type']};"]
+            if "timing_sense" in arc:
+                lines.append(f"        timing_sense : {arc['timing_sense']};")
             for kind, table in tables.items():
                 lines += table_lines(kind, table, templates, 8)
             lines.append("      }")
@@ -422,7 +550,8 @@ def cell_lines(cell, description, skipped, templates, lef):
 def write(header, cells, descriptions, left_out=(), lef=None):
     """Liberty text of one library from the bench results of its cells.
 
-    cell_leakage_power is the mean of the input states, which weights every state alike.
+    cell_leakage_power is the mean of the leakage states, which weights every state alike. A left-out arc is
+    given as (cell, pin, related_pin, timing_type).
     """
     check_header(header)
     skipped = check_left_out(left_out, descriptions)
@@ -467,13 +596,12 @@ def write(header, cells, descriptions, left_out=(), lef=None):
               f"    temperature : {number(header['temperature'], 'temperature')};",
               "  }",
               f"  default_operating_conditions : {name};"]
-    for template, variables, index_1, index_2 in templates.values():
-        lines += [f"  lu_table_template ({template}) {{",
-                  f"    variable_1 : {variables[0]};",
-                  f"    variable_2 : {variables[1]};",
-                  f'    index_1 ("{", ".join(number(value, template) for value in index_1)}");',
-                  f'    index_2 ("{", ".join(number(value, template) for value in index_2)}");',
-                  "  }"]
+    for template, variables, indexes in templates.values():
+        lines.append(f"  lu_table_template ({template}) {{")
+        lines += [f"    variable_{axis} : {variable};" for axis, variable in enumerate(variables, 1)]
+        lines += [f'    index_{axis} ("{", ".join(number(value, template) for value in index)}");'
+                  for axis, index in enumerate(indexes, 1)]
+        lines.append("  }")
     return "\n".join(lines + body + ["}"]) + "\n"
 
 

@@ -176,15 +176,86 @@ def ring_markdown(results, run):
     return "\n".join(out) + "\n"
 
 
-def liberty_markdown(results, reports, corner):
-    """Median errors against the kit's tables from signoff's reports, and the compact library against PSP."""
+def arc_label(arc):
+    return f"{arc['related_pin']} to {arc['pin']} ({arc['timing_type']})"
+
+
+def is_constraint(arc):
+    return "timing_sense" not in arc
+
+
+def delay_rows(results):
+    """Markdown rows of the worst compact delay and slew error of every table against PSP."""
+    rows = []
+    for psp, compact in zip(results["results"]["psp"], results["results"]["compact"]):
+        for arc_psp, arc_compact in zip(psp["arcs"], compact["arcs"]):
+            if is_constraint(arc_compact):
+                continue
+            for name, table in arc_compact["tables"].items():
+                values = np.array(table["values"])
+                reference = np.array(arc_psp["tables"][name]["values"])
+                relative = values / reference - 1
+                i, j = np.unravel_index(int(np.argmax(np.abs(relative))), relative.shape)
+                rows.append(f"| {compact['name']} | {arc_label(arc_compact)} | {name} | {values.size} | "
+                            f"{100 * relative[i, j]:+.2f} | {table['index_1'][i]:g} | {table['index_2'][j]:g} | "
+                            f"{1000 * np.abs(values - reference).max():.2f} |")
+    return rows
+
+
+def constraint_points(psp_table, compact_table):
+    """(constrained slew, related slew or None, PSP, compact, PSP runs, compact runs) in ns of every point."""
+    points = []
+    for i, constrained in enumerate(compact_table["index_1"]):
+        for j, related in enumerate(compact_table.get("index_2", [None])):
+            if related is None:
+                picks = [table["values"][i] for table in (psp_table, compact_table)]
+                runs = [table.get("runs", [None] * (i + 1))[i] for table in (psp_table, compact_table)]
+            else:
+                picks = [table["values"][i][j] for table in (psp_table, compact_table)]
+                runs = [table["runs"][i][j] if "runs" in table else None for table in (psp_table, compact_table)]
+            points.append((constrained, related, *picks, *runs))
+    return points
+
+
+def constraint_sections(results, level):
+    """A markdown table of every point of every constraint arc, with the runs of each search."""
+    out, runs = [], []
+    left_out = {tuple(item) for item in results["left_out"]}
+    for psp, compact in zip(results["results"]["psp"], results["results"]["compact"]):
+        for arc_psp, arc_compact in zip(psp["arcs"], compact["arcs"]):
+            if not is_constraint(arc_compact):
+                continue
+            key = (compact["name"], arc_compact["pin"], arc_compact["related_pin"], arc_compact["timing_type"])
+            verdict = "left out of the compact library" if key in left_out else "kept"
+            for name, table in arc_compact["tables"].items():
+                points = constraint_points(arc_psp["tables"][name], table)
+                out += ["", f"{level} {compact['name']} {arc_label(arc_compact)} {name}", "",
+                        f"Arc {verdict}.", "",
+                        "| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | "
+                        "PSP runs | compact runs |", "|---|---|---|---|---|---|---|"]
+                for constrained, related, value_psp, value_compact, runs_psp, runs_compact in points:
+                    runs += [count for count in (runs_psp, runs_compact) if count is not None]
+                    out.append(f"| {constrained:g} | {'' if related is None else f'{related:g}'} | "
+                               f"{1000 * value_psp:.2f} | {1000 * value_compact:.2f} | "
+                               f"{1000 * (value_compact - value_psp):+.2f} | {runs_psp} | {runs_compact} |")
+    return out, runs
+
+
+def run_line(results):
     run = results["run"]
-    out = [f"# Sample libraries at {corner}", "",
-           f"The libraries under `liberty/sample/` are written by `afring characterise` (`{run['command']}`) at commit "
-           f"{run['commit']} on {run['date']}, with {run['workers']} workers in {run['seconds']:.0f} s. Every table comes "
+    return (f"`{run['command']}` at commit {run['commit']} on {run['date']}, with {run['workers']} workers in "
+            f"{run['seconds']:.0f} s")
+
+
+def liberty_markdown(results, reports, corner, full=None):
+    """Median errors against the kit's tables from signoff's reports, the compact sample library against PSP, and the
+    constraint tables of the full run where one is given."""
+    out = [f"# Libraries at {corner}", "",
+           f"The sample libraries under `liberty/sample/` are written by {run_line(results)}. Every table comes "
            "from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the "
-           "compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the 7x7 index grid "
-           "of its delay template, and nothing else.", "",
+           "compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids "
+           "of its delay, constraint and pulse-width templates, and nothing else. The sample holds the delays of both "
+           "cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.", "",
            "## Against the kit's tables", "",
            "signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the "
            "same points and reports the median error. The figures below are read from the `report.json` of the "
@@ -195,23 +266,24 @@ def liberty_markdown(results, reports, corner):
         if figure is None:
             raise ValueError(f"signoff report of {name} has no kit_median_error_{corner}_plain_pct")
         out.append(f"| {library} | {name} | {data['verdict']} | {figure:.2f} | 25 |")
-    out += ["", "## Compact model against PSP", "",
-            f"Before the compact library is written, every table point of every compact arc is compared with the PSP value "
-            f"at the same point. A point misses when it is off by more than 5% and by more than 2 ps, and an arc with a "
-            f"miss is left out of the compact library. {results['points_over_bound']} of {results['points_compared']} "
-            f"points miss, and {len(results['left_out'])} arcs are left out.", "",
-            "| cell | table | points | worst error (%) | at slew (ns) | at load (pF) | worst difference (ps) |",
-            "|---|---|---|---|---|---|---|"]
-    for psp, compact in zip(results["results"]["psp"], results["results"]["compact"]):
-        for arc_psp, arc_compact in zip(psp["arcs"], compact["arcs"]):
-            for name, table in arc_compact["tables"].items():
-                values = np.array(table["values"])
-                reference = np.array(arc_psp["tables"][name]["values"])
-                relative = values / reference - 1
-                i, j = np.unravel_index(int(np.argmax(np.abs(relative))), relative.shape)
-                out.append(f"| {compact['name']} | {name} | {values.size} | {100 * relative[i, j]:+.2f} | "
-                           f"{table['index_1'][i]:g} | {table['index_2'][j]:g} | "
-                           f"{1000 * np.abs(values - reference).max():.2f} |")
+    extra = [(name, key, value) for name, (_, data) in reports.items() for key, value in sorted(data["figures"].items())
+             if key.startswith(f"kit_median_error_{corner}_") and not key.endswith("_plain_pct")]
+    if extra:
+        out += ["", "| configuration | figure | value |", "|---|---|---|"]
+        out += [f"| {name} | {key} | {value:.2f} |" for name, key, value in extra]
+
+    out += ["", "## Compact sample against PSP", "",
+            f"Before the compact library is written, every delay and slew point of every compact arc is compared with "
+            f"the PSP value at the same point. A point misses when it is off by more than 5% and by more than 2 ps. "
+            f"{results['points_over_bound']} of {results['points_compared']} points miss.", "",
+            "| cell | arc | table | points | worst error (%) | at slew (ns) | at load (pF) | worst difference (ps) |",
+            "|---|---|---|---|---|---|---|---|"]
+    out += delay_rows(results)
+    sections, runs = constraint_sections(results, "###")
+    out += ["", "## Sample constraints against PSP", "",
+            "Each constraint point is searched with PSP and then with the compact model, seeded from the PSP value. "
+            "An arc is kept in the compact library when the difference plus 0.5 ps (the two searches' brackets) is "
+            "within 3 ps at every point."] + sections
     out += ["", "| cell | figure | PSP | compact | difference (%) |", "|---|---|---|---|---|"]
     for psp, compact in zip(results["results"]["psp"], results["results"]["compact"]):
         for pin, figures in psp["pins"].items():
@@ -222,10 +294,30 @@ def liberty_markdown(results, reports, corner):
         for state, other in zip(psp["leakage"], compact["leakage"]):
             out.append(f"| {psp['name']} | leakage at {state['when']} (pW) | {state['value']:.2f} | {other['value']:.2f} | "
                        f"{100 * (other['value'] / state['value'] - 1):+.2f} |")
-    grid = results["results"]["psp"][0]["arcs"][0]["tables"]["cell_rise"]
     out += ["", "## Grid", "",
-            f"The tables start from the kit's 7x7 grid and gained points where bilinear interpolation between points "
-            f"missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in the next. "
-            f"sg13g2_inv_1 ended with {len(grid['index_1'])} slews and {len(grid['index_2'])} loads.",
-            f"{len(results['between_point_misses'])} between-point misses were left after the last round."]
+            "The delay tables start from the kit's 7x7 grid and gained points where bilinear interpolation between "
+            "points missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in "
+            "the next. The clock arcs and the clear arcs of a flip-flop grow their grids apart.", "",
+            "| cell | arc | slews | loads |", "|---|---|---|---|"]
+    for cell in results["results"]["psp"]:
+        for arc in cell["arcs"]:
+            if not is_constraint(arc):
+                table = next(iter(arc["tables"].values()))
+                out.append(f"| {cell['name']} | {arc_label(arc)} | {len(table['index_1'])} | {len(table['index_2'])} |")
+    out.append(f"\n{len(results['between_point_misses'])} between-point misses were left after the last round.")
+
+    if full is not None:
+        sections, runs = constraint_sections(full, "###")
+        left = sorted(full["rows"].items())
+        out += ["", "## Full tables", "",
+                f"`make liberty` writes the full tables of both cells with both model sets: {run_line(full)}. The "
+                f"delay tables hold {full['points_compared']} compact points, of which {full['points_over_bound']} "
+                f"miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained "
+                f"slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the "
+                f"points before it along its column, and a compact search from the PSP value at the same point.", "",
+                f"The searches took {np.mean(runs):.1f} runs per point on average (PSP and compact together, the "
+                f"far-value reference run of a point included), {min(runs)} at the least and {max(runs)} at the most.",
+                "", "Arcs left out of the full compact library:", ""]
+        out += [f"- `{key}` {reason}" for key, reason in left] or ["- none"]
+        out += sections
     return "\n".join(out) + "\n"

@@ -107,7 +107,7 @@ def test_bound(value, reference, expected):
 
 def cell(values_rise, values_fall):
     table = lambda values: {"index_1": [0.1, 0.2], "index_2": [0.01, 0.02], "values": values}
-    return {"name": "inv", "arcs": [{"pin": "Y", "related_pin": "A",
+    return {"name": "inv", "arcs": [{"pin": "Y", "related_pin": "A", "timing_type": "combinational",
                                      "tables": {"cell_rise": table(values_rise), "cell_fall": table(values_fall)}}]}
 
 
@@ -119,7 +119,7 @@ def test_compare_takes_the_worst(order):
     compared, over, worst = bench.compare(reference, model)
     print(f"compared {compared}, over {over}, worst {worst}")
     assert (compared, over) == (8, 2)
-    name, slew, load, value, ref, error = worst["Y", "A"]
+    name, slew, load, value, ref, error = worst["Y", "A", "combinational"]
     assert error == pytest.approx(0.25) and (slew, load) == (0.1, 0.02)
     assert name == ("cell_fall" if order == 1 else "cell_rise")
 
@@ -184,7 +184,7 @@ def test_left_out_arc_and_its_row():
     model = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.460]])
     compared, over, left_out, rows = bench.left_out_arcs([reference], [model], "afring_katto_tt", "run x")
     print(compared, over, left_out, rows)
-    assert (compared, over, left_out) == (8, 1, [("inv", "Y", "A")])
+    assert (compared, over, left_out) == (8, 1, [("inv", "Y", "A", "combinational")])
     row = rows["arc:afring_katto_tt:inv/A/Y"]
     assert "cell_fall at 0.2 ns and 0.02 pF is 460.00 ps against PSP 400.00 ps (+15.00%)" in row and "run x" in row
 
@@ -232,3 +232,67 @@ def test_compact_input_draws_gate_current(tmp_path):
         currents[name] = abs(float(runner.run(kit, *job)["leakage.raw"][0]["i(vin)"][0]))
     print(f"input current at A = 1: PSP {currents['psp'] * 1e12:.2f} pA, compact {currents['compact'] * 1e12:.4f} pA")
     assert currents["compact"] > 0.5 * currents["psp"]
+
+
+# Sequential cells
+
+def test_window_edge_by_hand():
+    """A clock ramp through 1 ns and an output ramp from 1.1 to 1.3 ns: delay 200 ps, transition 120 ps."""
+    time = np.linspace(0, 3e-9, 30001)
+    clock = piecewise(time, [(0, 0.0), (0.95e-9, 0.0), (1.05e-9, 1.2), (3e-9, 1.2)])
+    output = piecewise(time, [(0, 1.2), (1.1e-9, 1.2), (1.3e-9, 0.0), (3e-9, 0.0)])
+    delay, transition = bench.window_edge(time, clock, output, 0.9e-9, 2.5e-9, True, False, 1.2, THRESHOLDS, "hand")
+    print(f"delay {delay * 1e12:.4f} ps, transition {transition * 1e12:.4f} ps")
+    assert delay == pytest.approx(200e-12, abs=1e-15)
+    assert transition == pytest.approx(120e-12, abs=1e-15)
+
+    # an output that has not settled at either end of the window, or an edge of the other sense, fails
+    for start, end in ((0.9e-9, 1.25e-9), (1.2e-9, 2.5e-9)):
+        with pytest.raises(bench.BenchError, match="rail to rail"):
+            bench.window_edge(time, clock, output, start, end, True, False, 1.2, THRESHOLDS, "hand")
+    with pytest.raises(bench.BenchError, match="rail to rail"):
+        bench.window_edge(time, clock, output, 0.9e-9, 2.5e-9, True, True, 1.2, THRESHOLDS, "hand")
+
+
+def test_kit_constraint_grid(tmp_path):
+    kit = kits.Kit()
+    constrained, related, pulses = bench.kit_constraint_grid(kit.folder / bench.KIT_LIBERTY)
+    print(constrained, related, pulses)
+    assert constrained == related == pulses == [0.0186, 0.51636, 1.263, 2.5074]
+    text = (kit.folder / bench.KIT_LIBERTY).read_text().split("\n  cell (", 1)[0]
+    path = tmp_path / "no_pulse.lib"
+    path.write_text(text.replace(f"lu_table_template ({bench.PULSE_TEMPLATE})", "lu_table_template (OTHER)"))
+    with pytest.raises(bench.BenchError, match="no lu_table_template mpw_CONSTRAINT_4x4"):
+        bench.kit_constraint_grid(path)
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        bench.kit_constraint_grid(tmp_path / "absent.lib")
+
+
+@pytest.fixture(scope="module")
+def flip_flop():
+    from afring import liberty
+
+    kit = kits.Kit()
+    description = liberty.load_descriptions()["sg13g2_dfrbp_1"]
+    return bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS, "unused", 2,
+                            kit.folder / bench.KIT_CELLS, 0.0186)
+
+
+def test_flip_flop_leakage_states(flip_flop):
+    states = flip_flop.leakage_states()
+    print(f"{len(states)} leakage states: {states}")
+    assert len(states) == 12
+    assert all(stored == 0 for levels, stored in states if levels["RESET_B"] == 0)
+    assert len({(tuple(levels.items()), stored) for levels, stored in states}) == 12
+
+
+def test_clock_run_stores_one_then_zero(flip_flop):
+    stimulus, stop, captures = flip_flop.clock_run(0.5, 0.1)
+    print(f"clock edges {[(ramp.time * 1e9, value) for ramp, value, _ in captures]} ns, stop {stop * 1e9:.3f} ns")
+    assert [value for _, value, _ in captures] == [1, 0]
+    assert all(ramp.pin == "CLK" and ramp.rising and ramp.slew == 0.5 for ramp, _, _ in captures)
+    assert stimulus.initial["RESET_B"] == 0 and stimulus.level("RESET_B") == 1
+    data = sorted((ramp for ramp in stimulus.ramps if ramp.pin == "D"), key=lambda ramp: ramp.time)
+    assert [ramp.rising for ramp in data] == [True, False]
+    assert data[0].time < captures[0][0].time < data[1].time < captures[1][0].time
+    assert captures[1][2] == stop

@@ -9,11 +9,15 @@ import pytest
 from afring import liberty
 
 CELL = "sg13g2_inv_1"
+FLOP = "sg13g2_dfrbp_1"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # Non-uniform indexes with more points than the kit's 7x7 grid
 SLEWS = [0.004, 0.011, 0.027, 0.06, 0.13, 0.29, 0.61, 1.3]
 LOADS = [0.0004, 0.0013, 0.0035, 0.009, 0.024, 0.063, 0.17]
+
+# Transitions of the kit's 4x4 constraint grid, whose first point is the one-point form
+TRANSITIONS = [0.0186, 0.51636, 1.263, 2.5074]
 
 
 def synthetic_table(offset):
@@ -40,6 +44,54 @@ def synthetic_cell(name=CELL):
                       "tables": {kind: synthetic_table(0.011 * (number + 1)) for number, kind in enumerate(TABLES)}}]}
 
 
+def synthetic_constraint(offset, points=4):
+    """Made-up setup or hold times, negative in part; not a characterised figure."""
+    index = TRANSITIONS[:points]
+    values = [[offset + 0.12 * constrained - 0.07 * related for related in index] for constrained in index]
+    return {"index_1": list(index), "index_2": list(index), "values": values}
+
+
+def synthetic_pulse(offset, points=4):
+    """Made-up minimum pulse widths; not a characterised figure."""
+    index = TRANSITIONS[:points]
+    return {"index_1": list(index), "values": [offset + 1.6 * transition for transition in index]}
+
+
+def synthetic_flop(points=4, pulse_points=4):
+    """A made-up sg13g2_dfrbp_1 result in the bench's units (pF, pW, ns), constraints on points x points."""
+    def constraints(offset, kinds=("rise_constraint", "fall_constraint")):
+        return {kind: synthetic_constraint(offset + 0.01 * number, points) for number, kind in enumerate(kinds)}
+
+    def delays(offset, kinds=TABLES):
+        return {kind: synthetic_table(offset + 0.013 * number) for number, kind in enumerate(kinds)}
+
+    pins = {pin: {"capacitance": 0.0028 + step, "rise_capacitance": 0.0030 + step, "fall_capacitance": 0.0026 + step}
+            for pin, step in (("CLK", 0.0), ("D", -0.0013), ("RESET_B", 0.0023))}
+    leakage = [{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value": 61.5}, {"when": "!CLK&D&RESET_B&Q&!Q_N", "value": 74.2},
+               {"when": "CLK&D&RESET_B&Q&!Q_N", "value": 83.9}, {"when": "CLK&!D&RESET_B&!Q&Q_N", "value": 70.4}]
+    arcs = [
+        {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+         "tables": delays(0.21)},
+        {"pin": "Q_N", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+         "tables": delays(0.25)},
+        {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate",
+         "tables": delays(0.17, ("cell_fall", "fall_transition"))},
+        {"pin": "Q_N", "related_pin": "RESET_B", "timing_type": "preset", "timing_sense": "negative_unate",
+         "tables": delays(0.19, ("cell_rise", "rise_transition"))},
+        {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "tables": constraints(0.045)},
+        {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "tables": constraints(-0.031)},
+        {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "recovery_rising",
+         "tables": constraints(0.052, ("rise_constraint",))},
+        {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "removal_rising",
+         "tables": constraints(0.018, ("rise_constraint",))},
+        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+         "tables": {"rise_constraint": synthetic_pulse(0.112, pulse_points),
+                    "fall_constraint": synthetic_pulse(0.131, pulse_points)}},
+        {"pin": "RESET_B", "related_pin": "RESET_B", "timing_type": "min_pulse_width",
+         "tables": {"fall_constraint": synthetic_pulse(0.094, pulse_points)}}]
+    return {"name": FLOP, "pins": pins, "leakage": leakage, "arcs": arcs}
+
+
 @pytest.fixture(scope="module")
 def descriptions():
     return liberty.load_descriptions()
@@ -51,6 +103,18 @@ def written(descriptions, tmp_path_factory):
     path = tmp_path_factory.mktemp("liberty") / "synthetic_inv_tt.lib"
     path.write_text(text)
     print(f"wrote {len(text.splitlines())} lines to {path}")
+    return path
+
+
+@pytest.fixture(scope="module", params=["4x4", "1x1"])
+def flop_written(request, descriptions, tmp_path_factory):
+    """Inverter and flip-flop library, with 4x4 constraints or constraints and pulse widths at one point."""
+    points = 4 if request.param == "4x4" else 1
+    cells = [synthetic_cell(), synthetic_flop(points, points)]
+    text = liberty.write(synthetic_header("synthetic_ff_tt"), cells, descriptions)
+    path = tmp_path_factory.mktemp("liberty") / f"synthetic_ff_{request.param}.lib"
+    path.write_text(text)
+    print(f"wrote {len(text.splitlines())} lines with {request.param} constraints to {path}")
     return path
 
 
@@ -67,6 +131,45 @@ def read_table(text, kind):
     return numbers_of(found[1]), numbers_of(found[2]), [numbers_of(row) for row in rows]
 
 
+def group_body(text, head):
+    """Text inside the braces of the first group that begins with head."""
+    start = text.index(head + " {") + len(head) + 2
+    depth = 1
+    for position in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[start:position]
+    raise AssertionError(f"{head} is not closed")
+
+
+def group_bodies(text, head):
+    """Bodies of every group that begins with head, in text order."""
+    bodies, position = [], 0
+    while (found := text.find(head + " {", position)) >= 0:
+        bodies.append(group_body(text[found:], head))
+        position = found + len(head) + len(bodies[-1])
+    return bodies
+
+
+def timing_groups(text, cell):
+    """(pin, related_pin, timing_type) of every timing group of a cell, with the group's body."""
+    groups = {}
+    body = group_body(text, f"cell ({cell})")
+    for pin in re.findall(r"^\s*pin \((\w+)\) \{", body, re.M):
+        for timing in group_bodies(group_body(body, f"pin ({pin})"), "timing ()"):
+            related_pin = re.search(r'related_pin : "(\w+)";', timing)[1]
+            timing_type = re.search(r"timing_type : (\w+);", timing)[1]
+            groups[(pin, related_pin, timing_type)] = timing
+    return groups
+
+
+def read_pulse_table(text, kind):
+    """index_1 and values of the first one-dimensional table of a kind in Liberty text."""
+    found = re.search(kind + r' \(\w+\) \{\s*index_1 \("([^"]*)"\);\s*values \("([^"]*)"\);', text)
+    assert found, f"no one-dimensional {kind} table"
+    return numbers_of(found[1]), numbers_of(found[2])
+
+
 # Cell descriptions
 
 def test_inverter_description(descriptions):
@@ -78,8 +181,19 @@ def test_inverter_description(descriptions):
     assert cell["supplies"] == {"VDD": "primary_power", "VSS": "primary_ground"}
 
 
-def garble(change):
-    cell = copy.deepcopy(liberty.load_descriptions()[CELL])
+def test_flop_description(descriptions):
+    cell = descriptions[FLOP]
+    print(f"{FLOP}: ff {cell['ff']}, {len(cell['arcs'])} arcs")
+    assert cell["ff"] == {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert list(cell["pins"]) == ["CLK", "D", "RESET_B", "Q", "Q_N"]
+    assert [pin for pin, group in cell["pins"].items() if group.get("clock")] == ["CLK"]
+    assert [arc["timing_type"] for arc in cell["arcs"]] == [
+        "rising_edge", "rising_edge", "clear", "preset", "setup_rising", "hold_rising", "recovery_rising",
+        "removal_rising", "min_pulse_width", "min_pulse_width"]
+
+
+def garble(change, name=CELL):
+    cell = copy.deepcopy(liberty.load_descriptions()[name])
     change(cell)
     return cell
 
@@ -92,7 +206,9 @@ def garble(change):
     ("function is not an expression", lambda cell: cell["pins"]["Y"].update(function="not A;")),
     ("arc from an output", lambda cell: cell["arcs"][0].update(related_pin="Y")),
     ("arc to an input", lambda cell: cell["arcs"][0].update(pin="A")),
-    ("unknown timing type", lambda cell: cell["arcs"][0].update(timing_type="setup_rising")),
+    ("unknown timing type", lambda cell: cell["arcs"][0].update(timing_type="three_state_enable")),
+    ("edge arc without an ff", lambda cell: cell["arcs"][0].update(timing_type="rising_edge")),
+    ("function names a state without an ff", lambda cell: cell["pins"]["Y"].update(function="IQ")),
     ("unknown timing sense", lambda cell: cell["arcs"][0].update(timing_sense="negative")),
     ("arc given twice", lambda cell: cell["arcs"].append(dict(cell["arcs"][0]))),
     ("unknown key", lambda cell: cell.update(footprint="inv")),
@@ -106,6 +222,51 @@ def test_garbled_description_fails(label, change):
     print(f"{label}: must fail")
     with pytest.raises(liberty.LibertyError):
         liberty.check_description(CELL, cell)
+
+
+def arc_of(cell, pin, related_pin, timing_type):
+    return next(arc for arc in cell["arcs"] if liberty.arc_key(arc) == (pin, related_pin, timing_type))
+
+
+def setup_arc(cell):
+    return arc_of(cell, "D", "CLK", "setup_rising")
+
+
+@pytest.mark.parametrize("label, change", [
+    ("ff names an unknown pin", lambda cell: cell["ff"].update(clocked_on="CK")),
+    ("clear names a state", lambda cell: cell["ff"].update(clear="!IQ")),
+    ("state clashes with a pin", lambda cell: cell["ff"].update(state=["Q", "IQN"])),
+    ("state clashes with a supply", lambda cell: cell["ff"].update(state=["IQ", "VDD"])),
+    ("one state", lambda cell: cell["ff"].update(state=["IQ"])),
+    ("state named twice", lambda cell: cell["ff"].update(state=["IQ", "IQ"])),
+    ("ff without next_state", lambda cell: cell["ff"].pop("next_state")),
+    ("unknown ff key", lambda cell: cell["ff"].update(enable="D")),
+    ("clock on an output", lambda cell: cell["pins"]["Q"].update(clock=True)),
+    ("clock not true", lambda cell: cell["pins"]["CLK"].update(clock="yes")),
+    ("function names an unknown state", lambda cell: cell["pins"]["Q"].update(function="IQX")),
+    ("constraint arc with a timing_sense", lambda cell: setup_arc(cell).update(timing_sense="non_unate")),
+    ("constraint arc without tables", lambda cell: setup_arc(cell).pop("tables")),
+    ("unknown table name", lambda cell: setup_arc(cell).update(tables=["rise_constraint", "cell_rise"])),
+    ("no table", lambda cell: setup_arc(cell).update(tables=[])),
+    ("table named twice", lambda cell: setup_arc(cell).update(tables=["rise_constraint", "rise_constraint"])),
+    ("setup to its own pin", lambda cell: setup_arc(cell).update(related_pin="D")),
+    ("setup of an output", lambda cell: setup_arc(cell).update(pin="Q")),
+    ("pulse width to another pin", lambda cell: arc_of(cell, "CLK", "CLK", "min_pulse_width").update(related_pin="D")),
+    ("edge arc without a sense", lambda cell: arc_of(cell, "Q", "CLK", "rising_edge").pop("timing_sense")),
+    ("edge arc with tables", lambda cell: arc_of(cell, "Q", "CLK", "rising_edge").update(tables=["cell_rise"])),
+    ("no ff", lambda cell: cell.pop("ff")),
+])
+def test_garbled_flop_description_fails(label, change):
+    cell = garble(change, FLOP)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.check_description(FLOP, cell)
+    print(f"{label}: {error.value}")
+
+
+def test_enable_flop_description_passes():
+    cell = garble(lambda cell: cell["ff"].update(next_state="(D&CLK)|(IQ&!CLK)", preset="!RESET_B"), FLOP)
+    liberty.check_description(FLOP, cell)
+    print(f"next_state {cell['ff']['next_state']!r} may hold the state, and a preset is accepted")
 
 
 def test_missing_or_garbled_description_file_fails(tmp_path):
@@ -219,13 +380,14 @@ def test_left_out_arc_is_skipped(descriptions, with_results):
     cell = synthetic_cell()
     if not with_results:
         cell["arcs"] = []
-    text = liberty.write(synthetic_header(), [cell], descriptions, left_out=[(CELL, "Y", "A")])
+    text = liberty.write(synthetic_header(), [cell], descriptions, left_out=[(CELL, "Y", "A", "combinational")])
     print(f"left out, results {'given' if with_results else 'absent'}: {text.count('timing ()')} timing groups")
     assert "timing ()" not in text and "cell_rise" not in text and "lu_table_template" not in text
     assert 'function : "!A";' in text
 
 
-@pytest.mark.parametrize("entry", [(CELL, "Y", "B"), ("nokit_inv_1", "Y", "A"), (CELL, "Y"), "sg13g2_inv_1/Y/A"])
+@pytest.mark.parametrize("entry", [(CELL, "Y", "B", "combinational"), ("nokit_inv_1", "Y", "A", "combinational"),
+                                   (CELL, "Y", "A", "rising_edge"), (CELL, "Y", "A"), (CELL, "Y"), "sg13g2_inv_1/Y/A"])
 def test_unknown_left_out_arc_fails(descriptions, entry):
     print(f"left out {entry!r} must fail")
     with pytest.raises(liberty.LibertyError):
@@ -300,6 +462,134 @@ def test_wrong_cell_list_fails(descriptions, cells):
     print(f"cells {[cell['name'] for cell in cells]} must fail")
     with pytest.raises(liberty.LibertyError):
         liberty.write(synthetic_header(), cells, descriptions)
+
+
+# Flip-flop
+
+def test_ff_group_and_pins(flop_written):
+    cell = group_body(flop_written.read_text(), f"cell ({FLOP})")
+    ff = re.search(r"^\s*ff \((\w+), (\w+)\) \{(.*?)\}", cell, re.S | re.M)
+    attributes = dict(re.findall(r'(\w+) : "([^"]*)";', ff[3]))
+    clocks = [pin for pin in ("CLK", "D", "RESET_B", "Q", "Q_N") if "clock : true;" in group_body(cell, f"pin ({pin})")]
+    functions = dict(re.findall(r'pin \((\w+)\) \{[^{}]*?function : "([^"]*)";', cell))
+    print(f"ff ({ff[1]}, {ff[2]}) {attributes}, clock pins {clocks}, functions {functions}")
+    assert (ff[1], ff[2]) == ("IQ", "IQN")
+    assert attributes == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert clocks == ["CLK"]
+    assert functions == {"Q": "IQ", "Q_N": "IQN"}
+    assert re.findall(r"^\s*pin \((\w+)\)", cell, re.M) == ["CLK", "D", "RESET_B", "Q", "Q_N"]
+    assert "area : 52.6176;" in cell and "cell_leakage_power : 72.5;" in cell
+
+
+def test_every_timing_type_reads_back(flop_written, descriptions):
+    groups = timing_groups(flop_written.read_text(), FLOP)
+    arcs = {liberty.arc_key(arc): arc for arc in descriptions[FLOP]["arcs"]}
+    assert list(groups) == sorted(arcs, key=lambda key: list(descriptions[FLOP]["pins"]).index(key[0]))
+    for key, body in groups.items():
+        sense = re.search(r"timing_sense : (\w+);", body)
+        tables = re.findall(r"(\w+) \(\w+\) \{", body)
+        print(f"{key[1]} to {key[0]}: {key[2]}, {sense[1] if sense else 'no sense'}, tables {tables}")
+        assert (sense[1] if sense else None) == arcs[key].get("timing_sense")
+        assert tables == list(liberty.arc_tables(arcs[key]))
+
+
+def test_constraint_tables_read_back(flop_written):
+    text = flop_written.read_text()
+    points = 1 if "1x1" in flop_written.name else 4
+    expected = {liberty.arc_key(arc): arc["tables"] for arc in synthetic_flop(points, points)["arcs"]}
+    groups = timing_groups(text, FLOP)
+
+    # Read a setup table back
+    index_1, index_2, values = read_table(groups[("D", "CLK", "setup_rising")], "fall_constraint")
+    table = expected[("D", "CLK", "setup_rising")]["fall_constraint"]
+    print(f"setup fall_constraint {len(index_1)}x{len(index_2)}: {values}")
+    assert index_1 == pytest.approx(table["index_1"], rel=1e-7)
+    assert index_2 == pytest.approx(table["index_2"], rel=1e-7)
+    assert len(values) == points
+    for row, expected_row in zip(values, table["values"]):
+        assert row == pytest.approx(expected_row, rel=1e-7)
+
+    # Read a pulse width table back
+    index_1, values = read_pulse_table(groups[("RESET_B", "RESET_B", "min_pulse_width")], "fall_constraint")
+    table = expected[("RESET_B", "RESET_B", "min_pulse_width")]["fall_constraint"]
+    print(f"RESET_B min_pulse_width fall_constraint at {index_1}: {values}")
+    assert index_1 == pytest.approx(table["index_1"], rel=1e-7)
+    assert values == pytest.approx(table["values"], rel=1e-7)
+
+
+def test_templates_are_named_by_shape(flop_written):
+    text = flop_written.read_text()
+    points = 1 if "1x1" in flop_written.name else 4
+    templates = {name: dict(re.findall(r"(variable_\d) : (\w+);", body))
+                 for name, body in re.findall(r"lu_table_template \((\w+)\) \{([^}]*)\}", text)}
+    print(f"templates {templates}")
+    assert templates == {
+        "delay_8x7": {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"},
+        f"constraint_{points}x{points}": {"variable_1": "constrained_pin_transition",
+                                          "variable_2": "related_pin_transition"},
+        f"mpw_constraint_{points}": {"variable_1": "constrained_pin_transition"}}
+    assert len(re.findall(r"lu_table_template", text)) == 3
+
+
+def test_mixed_shapes_get_their_own_templates(descriptions):
+    cell = synthetic_flop()
+    setup_arc(cell)["tables"]["rise_constraint"] = synthetic_constraint(0.04, 2)
+    text = liberty.write(synthetic_header("synthetic_ff_tt"), [cell], descriptions)
+    names = re.findall(r"lu_table_template \((\w+)\)", text)
+    print(f"templates {names}")
+    assert sorted(names) == ["constraint_2x2", "constraint_4x4", "delay_8x7", "mpw_constraint_4"]
+
+
+def test_left_out_constraint_keeps_its_neighbour(descriptions):
+    cell = synthetic_flop()
+    cell["arcs"].remove(setup_arc(cell))
+    text = liberty.write(synthetic_header("synthetic_ff_tt"), [cell], descriptions,
+                         left_out=[(FLOP, "D", "CLK", "setup_rising")])
+    groups = timing_groups(text, FLOP)
+    print(f"setup of D left out, D keeps {[key for key in groups if key[0] == 'D']}")
+    assert [key for key in groups if key[0] == "D"] == [("D", "CLK", "hold_rising")]
+
+
+def change_flop(cell, label):
+    setup = setup_arc(cell)["tables"]
+    pulse = arc_of(cell, "CLK", "CLK", "min_pulse_width")["tables"]
+    changes = {
+        "constraint table missing": lambda: setup.pop("fall_constraint"),
+        "extra constraint table": lambda: arc_of(cell, "RESET_B", "CLK", "recovery_rising")["tables"].update(
+            fall_constraint=synthetic_constraint(0.05)),
+        "clear arc with cell_rise": lambda: arc_of(cell, "Q", "RESET_B", "clear")["tables"].update(
+            cell_rise=synthetic_table(0.1)),
+        "pulse table too long": lambda: pulse["rise_constraint"]["values"].append(0.5),
+        "pulse table too short": lambda: pulse["fall_constraint"]["values"].pop(),
+        "pulse table of two dimensions": lambda: pulse.update(rise_constraint=synthetic_constraint(0.1)),
+        "negative pulse width": lambda: pulse["rise_constraint"]["values"].__setitem__(0, -0.1),
+        "constraint value not finite": lambda: setup["rise_constraint"]["values"][1].__setitem__(2, float("inf")),
+        "pulse width not finite": lambda: pulse["fall_constraint"]["values"].__setitem__(0, float("nan")),
+        "constraint index not increasing": lambda: setup["rise_constraint"]["index_2"].reverse(),
+        "constraint with a timing_sense": lambda: setup_arc(cell).update(timing_sense="non_unate"),
+        "edge arc without a timing_sense": lambda: arc_of(cell, "Q", "CLK", "rising_edge").pop("timing_sense"),
+        "edge table of one point": lambda: arc_of(cell, "Q", "CLK", "rising_edge")["tables"].update(
+            cell_rise={"index_1": [0.01], "index_2": [0.001], "values": [[0.2]]}),
+        "leakage names an unknown pin": lambda: cell["leakage"][1].update(when="!CLK&D&RESET_B&IQ"),
+        "leakage state twice": lambda: cell["leakage"][2].update(when=" !CLK & D&RESET_B&Q&!Q_N"),
+        "no leakage state": lambda: cell["leakage"].clear(),
+    }
+    changes[label]()
+
+
+@pytest.mark.parametrize("label", [
+    "constraint table missing", "extra constraint table", "clear arc with cell_rise", "pulse table too long",
+    "pulse table too short", "pulse table of two dimensions", "negative pulse width", "constraint value not finite",
+    "pulse width not finite", "constraint index not increasing", "constraint with a timing_sense",
+    "edge arc without a timing_sense", "edge table of one point", "leakage names an unknown pin",
+    "leakage state twice", "no leakage state",
+])
+def test_garbled_flop_result_fails(descriptions, label):
+    cell = synthetic_flop()
+    change_flop(cell, label)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.write(synthetic_header("synthetic_ff_tt"), [synthetic_cell(), cell], descriptions)
+    print(f"{label}: {error.value}")
 
 
 # Interpolation
@@ -387,6 +677,13 @@ def test_yosys_reads_the_library(written):
     cells = liberty.read_with_yosys(written)
     print(f"Yosys read {cells} with no warning")
     assert cells == [CELL]
+
+
+@pytest.mark.parametrize("reader", [liberty.read_with_sta, liberty.read_with_yosys])
+def test_tools_read_the_flop_library(flop_written, reader):
+    cells = reader(flop_written)
+    print(f"{reader.__name__} read {cells} from {flop_written.name} with no warning")
+    assert sorted(cells) == [FLOP, CELL]
 
 
 @pytest.mark.parametrize("reader", [liberty.read_with_sta, liberty.read_with_yosys])

@@ -1,0 +1,584 @@
+"""Constraint benches"""
+
+import dataclasses
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, logic, sequence
+
+# pass criteria: CLK to output at most 10% over its far value, or a held output within 10% of the supply of its rail
+PUSHOUT = 0.10
+GLITCH = 0.10
+
+# search: the bracket must fall below RESOLUTION within RUN_LIMIT runs, bracket checks included
+RESOLUTION = 0.25e-12
+RUN_LIMIT = 24
+SEED_STEP = 1e-12
+NEIGHBOUR_STEP = 8e-12
+
+# load of every output, time from a set-up edge to the next edge, and what a run shows after its last edge
+LOAD = 0.005
+LEAD = 0.3e-9
+OBSERVE = 1.0e-9
+
+# the data is far from the edge when its ramp ends this long before the clock ramp starts, or starts after it ends
+FAR = 1.0e-9
+
+# keep rule of a compact constraint arc: its difference from PSP plus both searches' brackets within the bound
+BOUND = 3e-12
+MARGIN = 2 * RESOLUTION
+
+CHECKS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+
+
+class ConstraintError(ValueError):
+    pass
+
+
+class SearchError(ConstraintError):
+    pass
+
+
+@dataclasses.dataclass
+class Trial:
+    value: float
+    passed: bool
+    metric: float = None
+
+
+@dataclasses.dataclass
+class Found:
+    value: float
+    low: float
+    high: float
+    runs: int
+    trials: list
+
+
+def secant(low, high):
+    """Where the line through two trials' metrics crosses zero, or None where a metric is missing."""
+    if low.metric is None or high.metric is None or low.metric == high.metric:
+        return None
+    return high.value - high.metric * (high.value - low.value) / (high.metric - low.metric)
+
+
+def search(evaluate, low, high, resolution=RESOLUTION, limit=RUN_LIMIT):
+    """The least passing value of a check that passes above a boundary and fails below it.
+
+    The bracket is checked first by a passing run at high and a failing run at low, and widened by doubling steps until
+    it holds. Inside it, a run goes where the line through the two ends' metrics crosses zero, and once the bracket is
+    a few resolutions wide, two runs go just either side of that estimate, so that a good estimate closes the bracket
+    at once. Where an end has no metric, or a secant step failed to halve the bracket, the bracket is halved. The
+    search ends when the bracket is below resolution, and reaching limit runs first is an error."""
+    trials = []
+
+    def run(value):
+        if len(trials) >= limit:
+            raise SearchError(f"{limit} runs left a bracket of {(upper.value - lower.value) * 1e12:.3f} ps "
+                              f"({lower.value * 1e12:.3f} to {upper.value * 1e12:.3f} ps)")
+        trial = evaluate(value)
+        trials.append(trial)
+        return trial
+
+    if not low < high:
+        raise SearchError(f"bracket {low * 1e12:.3f} to {high * 1e12:.3f} ps is empty")
+    lower = upper = Trial(low, False)
+    upper = run(high)
+    lower = run(low)
+
+    # widen the bracket until it holds
+    step = high - low
+    while not upper.passed:
+        step *= 2
+        lower, upper = upper, run(upper.value + step)
+    while lower.passed:
+        step *= 2
+        upper, lower = lower, run(lower.value - step)
+
+    # close it: secant steps while they at least halve the bracket, runs either side of the estimate once the
+    # bracket is a few resolutions wide, and halving from the first secant step that did not halve it
+    trusted = True
+    while upper.value - lower.value >= resolution:
+        width = upper.value - lower.value
+        estimate = secant(lower, upper) if trusted else None
+        if estimate is None:
+            points = [(lower.value + upper.value) / 2]
+        elif width > 8 * resolution:
+            points = [min(max(estimate, lower.value + 0.1 * width), upper.value - 0.1 * width)]
+        else:
+            offset = 0.4 * resolution
+            points = [min(max(estimate + sign * offset, lower.value + 0.05 * width), upper.value - 0.05 * width)
+                      for sign in (1, -1)]
+        for value in points:
+            if not lower.value < value < upper.value:
+                continue
+            trial = run(value)
+            if trial.passed:
+                upper = trial
+            else:
+                lower = trial
+            if upper.value - lower.value < resolution:
+                break
+        trusted = trusted and (estimate is None or upper.value - lower.value <= width / 2)
+    return Found(upper.value, lower.value, upper.value, len(trials), trials)
+
+
+def pushout(delay, reference):
+    """How far CLK to output lies past its limit, as a share of the far value: at most 0 passes."""
+    if not reference > 0:
+        raise ConstraintError(f"far CLK to output of {reference!r} s is no delay")
+    return delay / reference - (1 + PUSHOUT)
+
+
+def vector(plot, name, where):
+    try:
+        values = np.asarray(plot[name], float)
+    except KeyError:
+        raise ConstraintError(f"{where}: the run wrote no {name}") from None
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise ConstraintError(f"{where}: {name} is too short or not finite")
+    return values
+
+
+def keeps(differences):
+    """Whether a compact arc is kept: every difference from PSP plus both brackets within the bound."""
+    differences = np.asarray(differences, float)
+    if differences.size == 0 or not np.all(np.isfinite(differences)):
+        raise ConstraintError("a constraint arc needs finite differences at one point or more")
+    return bool(np.all(np.abs(differences) + MARGIN <= BOUND))
+
+
+def check_kind(arc):
+    for kind in CHECKS:
+        if arc["timing_type"].startswith(kind):
+            return kind
+    raise ConstraintError(f"{arc['timing_type']} is no constraint")
+
+
+class Bench:
+    """Constraint runs of one cell with an ff group on one model set."""
+
+    def __init__(self, kit, side, cell, description, vdd, thresholds, runs, netlist, fast_slew,
+                 step=bench.SEQUENTIAL_STEP):
+        self.kit, self.side, self.cell, self.description = kit, side, cell, description
+        self.vdd, self.thresholds, self.runs, self.step = float(vdd), thresholds, Path(runs), step
+        self.fast = float(fast_slew)
+        self.ff = sequence.FlipFlop(cell, description)
+        self.nodes = sequence.bench_nodes(description)
+        self.ports = bench.subckt_ports(netlist, cell)
+        self.references = {}
+
+    def ramp(self, slew):
+        return sequence.ramp_time(slew, self.thresholds, True)
+
+    # Stimuli
+
+    def data_pin(self, arc):
+        if arc["pin"] not in self.ff.next_state.pins():
+            raise ConstraintError(f"{self.cell}: {arc['pin']} is not in next_state")
+        return arc["pin"]
+
+    def asynchronous(self, pin):
+        for kind in ("clear", "preset"):
+            found = getattr(self.ff, kind)
+            if found is not None and found[0] == pin:
+                return kind, found[1]
+        raise ConstraintError(f"{self.cell}: {pin} is neither clear nor preset")
+
+    def start(self, stored, levels):
+        """A stimulus that starts with stored in the ff, by a clear or preset released at once or by a fast clock
+        edge, and the time from which the check's edges may start."""
+        ff = self.ff
+        data = next(pin for pin in ff.inputs if pin in ff.next_state.pins() and pin != ff.clock)
+        initial = {pin: 0 for pin in ff.inputs} | ff.quiet() | levels
+        initial[ff.clock] = 0 if ff.clock_rising else 1
+        for kind, forced in (("clear", 0), ("preset", 1)):
+            found = getattr(ff, kind)
+            if found is not None and forced == stored:
+                stimulus = sequence.Stimulus(initial | {found[0]: found[1]}, self.vdd, self.thresholds, self.step)
+                return stimulus, stimulus.ramp(found[0], 0.05e-9, found[1] == 0, self.fast) + LEAD
+        sensitised, _ = ff.sensitised(data)
+        initial[data] = ff.data_level(data, stored, sensitised | levels)
+        stimulus = sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
+        time = stimulus.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + LEAD
+        return stimulus, stimulus.ramp(ff.clock, time, not ff.clock_rising, self.fast) + LEAD
+
+    def stimulus(self, arc, table, state, constrained, related, value):
+        """(stimulus, expected stored value, measured output edge start, stop, criterion) of one trial."""
+        ff, kind = self.ff, check_kind(arc)
+        rising = table == "rise_constraint"
+        data_ramp, clock_ramp = self.ramp(constrained), self.ramp(related)
+
+        if kind in ("setup", "hold"):
+            data = self.data_pin(arc)
+            levels, _ = ff.sensitised(data)
+            new = ff.next_state(dict(levels, **{data: int(rising)}))
+            stored = new if kind == "setup" else 1 - new
+            stimulus, time = self.start(1 - stored, levels)
+            if stimulus.level(data) != 1 - int(rising):
+                time = stimulus.ramp(data, time, not rising, self.fast) + LEAD
+            clock = time + data_ramp + clock_ramp + max(0.0, value if kind == "setup" else -value)
+            data_time = clock - value if kind == "setup" else clock + value
+            stimulus.ramp(ff.clock, clock, ff.clock_rising, related)
+            stimulus.ramp(data, data_time, rising, constrained)
+            return stimulus, stored, clock, "pushout"
+
+        if kind in ("recovery", "removal"):
+            pin, (group, level) = arc["pin"], self.asynchronous(arc["pin"])
+            if rising != (level == 0):
+                raise ConstraintError(f"{self.cell}: {table} of {pin} is no release of the {group}")
+            forced = 0 if group == "clear" else 1
+            data = next(name for name in ff.inputs if name in ff.next_state.pins() and name != ff.clock)
+            levels, _ = ff.sensitised(data)
+            initial = {name: 0 for name in ff.inputs} | ff.quiet() | levels | {pin: level}
+            initial[ff.clock] = 0 if ff.clock_rising else 1
+            initial[data] = ff.data_level(data, 1 - forced, levels)
+            stimulus = sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
+            clock = LEAD + data_ramp + clock_ramp + max(0.0, value if kind == "recovery" else -value)
+            stimulus.ramp(ff.clock, clock, ff.clock_rising, related)
+            stimulus.ramp(pin, clock - value if kind == "recovery" else clock + value, rising, constrained)
+            return stimulus, (1 - forced if kind == "recovery" else forced), clock, \
+                "pushout" if kind == "recovery" else "glitch"
+
+        # a pulse of the clock stores the data, and a pulse of a clear or preset stores its level
+        pin = arc["pin"]
+        if pin == ff.clock:
+            stored = dict(state)["stored"]
+            data = next(name for name in ff.inputs if name in ff.next_state.pins() and name != ff.clock)
+            levels, _ = ff.sensitised(data)
+            stimulus, time = self.start(1 - stored, levels)
+            if rising != ff.clock_rising:
+                time = stimulus.ramp(ff.clock, time, ff.clock_rising, self.fast) + LEAD
+            target = ff.data_level(data, stored, levels)
+            if stimulus.level(data) != target:
+                time = stimulus.ramp(data, time, target == 1, self.fast) + LEAD
+        else:
+            group, level = self.asynchronous(pin)
+            if rising != (level == 1):
+                raise ConstraintError(f"{self.cell}: {table} of {pin} is no pulse of the {group}")
+            stored = 0 if group == "clear" else 1
+            others = dict(state)
+            stimulus, time = self.start(1 - stored, {})
+            for name, wanted in others.items():
+                if stimulus.level(name) != wanted:
+                    time = stimulus.ramp(name, time, wanted == 1, self.fast) + LEAD
+        first = time + data_ramp
+        stimulus.ramp(pin, first, rising, constrained)
+        stimulus.ramp(pin, first + value, not rising, constrained)
+        return stimulus, stored, first, "pulse"
+
+    def side_states(self, arc, table):
+        """The states a check is run at, of which the largest value is kept: both stored values of a clock pulse
+        and every level of the other inputs for a pulse of a clear or preset."""
+        if check_kind(arc) != "min_pulse_width":
+            return [()]
+        if arc["pin"] == self.ff.clock:
+            return [(("stored", 0),), (("stored", 1),)]
+        others = [pin for pin in self.ff.inputs if pin not in self.ff.asynchronous]
+        return [tuple(sorted(levels.items())) for levels in logic.assignments(others)]
+
+    # Runs
+
+    def simulate(self, folder, arc, table, state, constrained, related, value):
+        from . import runner
+
+        stimulus, stored, edge, criterion = self.stimulus(arc, table, state, constrained, related, value)
+        stop = stimulus.end() + OBSERVE
+        loads = {pin: LOAD for pin in self.ff.outputs}
+        job = sequence.sequence_job(folder, self.side, self.cell, self.ports, self.nodes, stimulus, loads, stop,
+                                    f"{arc['timing_type']} {table} of {arc['pin']}")
+        plot = runner.run(self.kit, *job)["sequence.raw"][0]
+        return plot, stimulus, stored, edge, criterion
+
+    def measure(self, plot, stimulus, stored, edge, criterion, reference=None, where=""):
+        """A trial from one run: pass, fail and the metric that the secant step follows."""
+        time = vector(plot, "time", where)
+        output = next(iter(self.ff.outputs))
+        wave = vector(plot, f"v({self.nodes[output]})", where)
+        if wave.size != time.size:
+            raise ConstraintError(f"{where}: v({self.nodes[output]}) and time differ in length")
+        level = self.ff.output_level(output, stored) * self.vdd
+        settled = abs(wave[-1] - level) <= GLITCH * self.vdd
+        ramps = [ramp for ramp in stimulus.ramps if stimulus.corners(ramp)[0] <= edge <= stimulus.corners(ramp)[1]]
+        start = min(stimulus.corners(ramp)[0] for ramp in ramps) if ramps else edge
+        after = time >= start
+
+        if criterion == "glitch":
+            excursion = float(np.max(np.abs(wave[after] - level))) / self.vdd
+            return excursion - GLITCH
+        if criterion == "pulse":
+            return 0.0 if settled else None
+
+        # pushout: CLK to output of the stored value against the far value
+        clock_wave = vector(plot, f"v({self.nodes[self.ff.clock]})", where)
+        clock_edge = "rise" if self.ff.clock_rising else "fall"
+        out_rising = level > 0
+        t_clock = bench.crossing(time, clock_wave, self.thresholds[f"input_threshold_pct_{clock_edge}"] / 100 * self.vdd,
+                                 self.ff.clock_rising, after=start)
+        t_out = bench.crossing(time, wave, self.thresholds[f"output_threshold_pct_{'rise' if out_rising else 'fall'}"]
+                               / 100 * self.vdd, out_rising, after=start)
+        if t_clock is None:
+            raise ConstraintError(f"{where}: the clock does not cross its threshold")
+        if t_out is None or not settled:
+            return None
+        delay = t_out - t_clock
+        return delay if reference is None else pushout(delay, reference)
+
+    def far_value(self, arc, constrained, related):
+        kind = check_kind(arc)
+        half = (self.ramp(constrained) + self.ramp(related)) / 2
+        if kind in ("setup", "recovery"):
+            return half + FAR
+        if kind == "hold":
+            return half + FAR
+        raise ConstraintError(f"{arc['timing_type']} has no far value")
+
+    def reference(self, arc, table, constrained, related, folder):
+        """CLK to output with the data or the release far from the clock edge, which must store the new value."""
+        key = (arc["timing_type"], arc["pin"], table, constrained, related)
+        if key not in self.references:
+            value = self.far_value(arc, constrained, related)
+            plot, stimulus, stored, edge, criterion = self.simulate(Path(folder) / "reference", arc, table, (),
+                                                                    constrained, related, value)
+            delay = self.measure(plot, stimulus, stored, edge, criterion, where=folder)
+            if delay is None:
+                raise ConstraintError(f"{folder}: the reference run with {arc['pin']} {value * 1e12:.1f} ps from the "
+                                      f"clock edge does not store {stored}")
+            self.references[key] = delay
+        return self.references[key]
+
+    def trial(self, folder, arc, table, state, constrained, related, value, reference=None):
+        plot, stimulus, stored, edge, criterion = self.simulate(folder, arc, table, state, constrained, related, value)
+        metric = self.measure(plot, stimulus, stored, edge, criterion, reference, where=folder)
+
+        # a held output either stays or flips within far less than a step, so only the pushout guides the steps
+        if criterion == "pulse":
+            return Trial(value, metric is not None)
+        if criterion == "glitch":
+            return Trial(value, metric <= 0)
+        return Trial(value, metric is not None and metric <= 0, metric)
+
+    def span(self, arc, constrained, related):
+        """The unseeded bracket of a check."""
+        ramps = self.ramp(constrained) + self.ramp(related)
+        if check_kind(arc) == "min_pulse_width":
+            return 1e-12, self.ramp(constrained) + 1e-9
+        return -ramps - 0.3e-9, ramps + 0.6e-9
+
+    def find(self, arc, table, constrained, related, seed=None, step=SEED_STEP):
+        """(value, runs, side state) of one table point: the largest over the side states of the least passing value.
+        After the first state's search, a state that passes at the largest value so far needs no search of its own."""
+        best, runs = None, 0
+        for state in self.side_states(arc, table):
+            name = "-".join([self.side.name, arc["timing_type"], arc["pin"], table]
+                            + [f"{key}{level}" for key, level in state]
+                            + [f"c{constrained:.6g}", f"r{related:.6g}"]).replace(".", "p")
+            folder = self.runs / name
+            reference = None
+            if check_kind(arc) in ("setup", "hold", "recovery"):
+                reference = self.reference(arc, table, constrained, related, folder)
+                runs += 1
+            count = []
+
+            def evaluate(value, state=state, folder=folder, reference=reference, count=count):
+                count.append(value)
+                return self.trial(folder / f"run{len(count)}", arc, table, state, constrained, related, value,
+                                  reference)
+
+            if best is not None:
+                trial = evaluate(best[0])
+                runs += 1
+                if trial.passed:
+                    continue
+                low, high = best[0], best[0] + step
+            elif seed is None:
+                low, high = self.span(arc, constrained, related)
+            else:
+                low, high = seed - step / 2, seed + step / 2
+            if check_kind(arc) == "min_pulse_width":
+                low = max(low, RESOLUTION)
+            try:
+                found = search(evaluate, low, high)
+            except SearchError as error:
+                raise SearchError(f"{folder}: {error}") from None
+            runs += found.runs
+            best = (found.value, dict(state))
+        return best[0], runs, best[1]
+
+
+# Tables
+
+def table_points(arc, slews, related_slews):
+    """(constrained slew, related slew) points of an arc's tables: a pulse width has no related slew."""
+    if check_kind(arc) == "min_pulse_width":
+        return [(slew, None) for slew in slews]
+    return [(slew, related) for slew in slews for related in related_slews]
+
+
+def extrapolated(known, slews, index):
+    """Seed of point index along a chain of constrained slews from the one or two points before it."""
+    if index >= 2 and known.get(index - 2) is not None:
+        rate = (known[index - 1] - known[index - 2]) / (slews[index - 1] - slews[index - 2])
+        return known[index - 1] + rate * (slews[index] - slews[index - 1])
+    return known[index - 1]
+
+
+class Tables:
+    """Constraint tables of a cell with PSP and the compact model at the same points: each PSP point is seeded from
+    the committed value or the points before it, and each compact point from the PSP value there."""
+
+    def __init__(self, benches, arcs, workers, log):
+        self.benches, self.arcs, self.workers, self.log = benches, arcs, int(workers), log
+        self.values, self.runs = {}, {}
+
+    def point(self, arc, table, constrained, related, seed, step):
+        """Search one point with PSP and then with the compact model."""
+        key = (arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related)
+        for side in ("psp", "compact"):
+            if side not in self.benches:
+                continue
+            value, runs, state = self.benches[side].find(arc, table, constrained, related or constrained, seed, step)
+            self.values[side, *key], self.runs[side, *key] = value, runs
+            self.log.append(f"{side} {arc['timing_type']} {table} of {arc['pin']} at {constrained:g} ns"
+                            + (f", {related:g} ns" if related is not None else "")
+                            + f": {value * 1e12:.2f} ps in {runs} runs" + (f" at {state}" if state else ""))
+            seed, step = value, SEED_STEP
+        return self.values["psp", *key] if "psp" in self.benches else None
+
+    def chain(self, arc, table, points, seeds):
+        """Points along one chain, each seeded from the committed value or the points before it."""
+        known = {}
+        slews = [constrained for constrained, _ in points]
+        if len(set(slews)) < len(slews):
+            slews = [related for _, related in points]
+        for index, (constrained, related) in enumerate(points):
+            key = ("psp", arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related)
+            if key in self.values:
+                known[index] = self.values[key]
+                continue
+            seed, step = seeds.get((constrained, related)), SEED_STEP
+            if seed is None and index:
+                seed, step = extrapolated(known, slews, index), NEIGHBOUR_STEP
+            known[index] = self.point(arc, table, constrained, related, seed, step)
+
+    def build(self, slews, related_slews, seeds=None, pulse_slews=None):
+        """Search every point: first along the first constrained slew, then down every column from it. seeds maps
+        (pin, related_pin, timing_type, table, constrained slew, related slew) to a PSP value in seconds."""
+        seeds = seeds or {}
+        pulse_slews = slews if pulse_slews is None else pulse_slews
+        first, rest = [], []
+        for arc in self.arcs:
+            for table in arc["tables"]:
+                mine = {tuple(point): value for (pin, related_pin, kind, name, *point), value in seeds.items()
+                        if (pin, related_pin, kind, name) == (arc["pin"], arc["related_pin"], arc["timing_type"], table)}
+                if check_kind(arc) == "min_pulse_width":
+                    first.append((arc, table, table_points(arc, pulse_slews, related_slews), mine))
+                    continue
+                first.append((arc, table, [(slews[0], related) for related in related_slews], mine))
+                rest += [(arc, table, [(slew, related) for slew in slews], mine) for related in related_slews]
+        for jobs in (first, rest):
+            with ThreadPoolExecutor(max_workers=self.workers) as pool:
+                list(pool.map(lambda job: self.chain(*job), jobs))
+        return self
+
+    def table(self, side, arc, table, slews, related_slews):
+        """One table in Liberty's units (ns) and the runs of each point."""
+        def at(constrained, related):
+            return self.values[side, arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related]
+
+        def runs(constrained, related):
+            return self.runs[side, arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related]
+
+        if check_kind(arc) == "min_pulse_width":
+            return {"index_1": list(map(float, slews)), "values": [float(at(slew, None) * 1e9) for slew in slews],
+                    "runs": [runs(slew, None) for slew in slews]}
+        return {"index_1": list(map(float, slews)), "index_2": list(map(float, related_slews)),
+                "values": [[float(at(slew, related) * 1e9) for related in related_slews] for slew in slews],
+                "runs": [[runs(slew, related) for related in related_slews] for slew in slews]}
+
+
+# Keep rule and comparison
+
+def differences(psp_arc, compact_arc):
+    """[(table, constrained slew, related slew or None, PSP, compact, difference)] in seconds at every point of a
+    compact constraint arc, against the PSP arc on the same grid."""
+    found = []
+    for name, table in compact_arc["tables"].items():
+        other = psp_arc["tables"].get(name)
+        if other is None or other["index_1"] != table["index_1"] or other.get("index_2") != table.get("index_2"):
+            raise ConstraintError(f"{name} of {compact_arc['related_pin']} to {compact_arc['pin']} "
+                                  f"({compact_arc['timing_type']}) is not on the PSP grid")
+        if "index_2" in table:
+            points = [(table["index_1"][i], table["index_2"][j], other["values"][i][j], table["values"][i][j])
+                      for i in range(len(table["index_1"])) for j in range(len(table["index_2"]))]
+        else:
+            points = [(slew, None, other["values"][i], table["values"][i]) for i, slew in enumerate(table["index_1"])]
+        for constrained, related, psp, compact in points:
+            psp, compact = float(psp) * 1e-9, float(compact) * 1e-9
+            if not (np.isfinite(psp) and np.isfinite(compact)):
+                raise ConstraintError(f"{name} of {compact_arc['pin']} at {constrained:g} ns is not finite")
+            found.append((name, constrained, related, psp, compact, compact - psp))
+    return found
+
+
+def left_out(psp_cell, compact_cell, library, run):
+    """(arcs to leave out, pending rows, every difference) of the constraint arcs of a compact cell: an arc is kept only
+    when each point's difference from PSP plus both searches' brackets is within the bound."""
+    arcs = {(arc["pin"], arc["related_pin"], arc["timing_type"]): arc for arc in psp_cell["arcs"]}
+    removed, rows, every = [], {}, {}
+    for arc in compact_cell["arcs"]:
+        key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+        if not any(arc["timing_type"].startswith(kind) for kind in CHECKS):
+            continue
+        if key not in arcs:
+            raise ConstraintError(f"{compact_cell['name']}: {key[2]} of {key[0]} has no PSP arc")
+        found = differences(arcs[key], arc)
+        every[key] = found
+        if keeps([point[-1] for point in found]):
+            continue
+        name, constrained, related, psp, compact, difference = max(found, key=lambda point: abs(point[-1]))
+        removed.append((compact_cell["name"], *key))
+        where = f"{constrained:g} ns" + (f" by {related:g} ns" if related is not None else "")
+        rows[f"arc:{library}:{compact_cell['name']}/{key[1]}/{key[0]}/{key[2]}"] = (
+            f"left out of {library}: {key[2]} {name} at {where} is {compact * 1e12:.2f} ps against PSP "
+            f"{psp * 1e12:.2f} ps ({difference * 1e12:+.2f} ps), past {(BOUND - MARGIN) * 1e12:g} ps ({run})")
+    return removed, rows, every
+
+
+def committed(path, cell):
+    """{(pin, related_pin, timing_type, table, constrained slew, related slew or None): value in s} of the constraint
+    tables of one cell in a Liberty file, or {} where there is no such file."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    text = path.read_text(errors="replace")
+    found = re.search(rf"cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text)
+    if not found:
+        return {}
+    body, depth, end = text[found.end():], 1, 0
+    for end, character in enumerate(body):
+        depth += {"{": 1, "}": -1}.get(character, 0)
+        if depth == 0:
+            break
+    body = body[:end]
+    values = {}
+    for pin, group in re.findall(r"pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{(.*?)\n    \}", body, re.S):
+        for timing in re.findall(r"timing\s*\(\s*\)\s*\{(.*?)\n      \}", group, re.S):
+            related = re.search(r'related_pin\s*:\s*"(\w+)"', timing)
+            kind = re.search(r"timing_type\s*:\s*(\w+)", timing)
+            if not related or not kind or not any(kind[1].startswith(check) for check in CHECKS):
+                continue
+            for name, table in re.findall(r"(rise_constraint|fall_constraint)\s*\(\s*\w+\s*\)\s*\{(.*?)\}", timing, re.S):
+                index_1 = [float(word) for word in re.search(r'index_1\s*\(\s*"([^"]*)"', table)[1].split(",")]
+                second = re.search(r'index_2\s*\(\s*"([^"]*)"', table)
+                index_2 = [float(word) for word in second[1].split(",")] if second else [None]
+                rows = re.findall(r'"([^"]*)"', table.split("values", 1)[1])
+                numbers = [float(word) for row in rows for word in row.split(",")]
+                if len(numbers) != len(index_1) * len(index_2):
+                    raise ConstraintError(f"{path}: {name} of {pin} ({kind[1]}) has {len(numbers)} values")
+                for number, (constrained, other) in zip(numbers, [(a, b) for a in index_1 for b in index_2]):
+                    values[pin, related[1], kind[1], name, constrained, other] = number * 1e-9
+    return values

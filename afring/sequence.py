@@ -1,0 +1,170 @@
+"""Input sequences of sequential cells"""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from . import logic
+from .sweep import render
+
+# time resolution of every event, so that no two ramp corners fall closer than ngspice can step
+RESOLUTION = 1e-15
+
+
+class SequenceError(ValueError):
+    pass
+
+
+def ramp_time(slew, thresholds, rising):
+    """Full 0-100% time of a straight ramp whose table slew is slew (ns), in seconds."""
+    edge = "rise" if rising else "fall"
+    share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return thresholds["slew_derate_from_library"] * slew * 1e-9 / share
+
+
+@dataclasses.dataclass(frozen=True)
+class Ramp:
+    pin: str
+    time: float
+    rising: bool
+    slew: float
+
+
+class Stimulus:
+    """Straight input ramps of a cell's pins. A ramp is placed by the time at which it crosses the library's input
+    threshold, so that a constraint is the difference of two such times."""
+
+    def __init__(self, initial, vdd, thresholds, step):
+        self.initial, self.vdd, self.thresholds, self.step = dict(initial), float(vdd), thresholds, float(step)
+        self.ramps = []
+
+    def level(self, pin):
+        """The pin's level after its last ramp."""
+        mine = [ramp for ramp in self.ramps if ramp.pin == pin]
+        return int(max(mine, key=lambda ramp: ramp.time).rising) if mine else self.initial[pin]
+
+    def ramp(self, pin, time, rising, slew):
+        """Add a ramp of pin crossing the threshold at time; returns the time at which the ramp ends."""
+        if pin not in self.initial:
+            raise SequenceError(f"{pin} has no initial level")
+        if any(ramp.pin == pin and ramp.time >= time for ramp in self.ramps):
+            raise SequenceError(f"ramps of {pin} must be added in time order, and {time * 1e9:.4f} ns is not")
+        if self.level(pin) == int(rising):
+            raise SequenceError(f"{pin} is already {'high' if rising else 'low'} at {time * 1e9:.4f} ns")
+        ramp = Ramp(pin, float(time), bool(rising), float(slew))
+        self.ramps.append(ramp)
+        return self.corners(ramp)[1]
+
+    def corners(self, ramp):
+        full = ramp_time(ramp.slew, self.thresholds, ramp.rising)
+        share = self.thresholds[f"input_threshold_pct_{'rise' if ramp.rising else 'fall'}"] / 100
+        start = ramp.time - (share if ramp.rising else 1 - share) * full
+        return start, start + full
+
+    def waveform(self, pin):
+        """The pin's pwl() source value. A ramp that starts before the one before it ends cuts it short, so that a
+        pulse narrower than its ramps turns where the two ramps meet."""
+        level = self.initial[pin] * self.vdd
+        points = [(0.0, level)]
+        for ramp in sorted((ramp for ramp in self.ramps if ramp.pin == pin), key=lambda ramp: ramp.time):
+            start, end = (round(corner / RESOLUTION) * RESOLUTION for corner in self.corners(ramp))
+            if start < 0:
+                raise SequenceError(f"ramp of {pin} at {ramp.time * 1e9:.4f} ns starts before the run")
+            target = self.vdd if ramp.rising else 0.0
+            if start < points[-1][0]:
+                (before, low), (last, high) = points[-2], points[-1]
+                slope, own = (high - low) / (last - before), (target - (self.vdd - target)) / (end - start)
+                meet = (self.vdd - target - low + slope * before - own * start) / (slope - own)
+                if not before < meet < last:
+                    raise SequenceError(f"ramp of {pin} at {ramp.time * 1e9:.4f} ns does not meet the one before it")
+                meet = round(meet / RESOLUTION) * RESOLUTION
+                points[-1] = (meet, low + slope * (meet - before))
+            else:
+                points.append((start, points[-1][1]))
+            points.append((end, target))
+        return "pwl(" + " ".join(f"{time!r} {value!r}" for time, value in points) + ")"
+
+    def end(self):
+        return max((self.corners(ramp)[1] for ramp in self.ramps), default=0.0)
+
+
+def sequence_job(folder, side, cell, ports, nodes, stimulus, loads, stop, title, vectors=None):
+    """A transient of a stimulus; loads maps output pins to pF. Every input source is named v<pin node>."""
+    sources = "\n".join(f"v{nodes[pin]} {nodes[pin]}_source 0 {stimulus.waveform(pin)}\n"
+                        f"r{nodes[pin]} {nodes[pin]}_source {nodes[pin]} 1m" for pin in stimulus.initial)
+    lines = "\n".join(f"c{nodes[pin]} {nodes[pin]} 0 {float(load)!r}p" for pin, load in loads.items())
+    vectors = vectors or " ".join([f"v({nodes[pin]})" for pin in list(stimulus.initial) + list(loads)]
+                                  + [f"i(v{nodes[pin]})" for pin in stimulus.initial] + ["i(vdd)"])
+    max_step = stimulus.step
+    stop = float(np.ceil(stop / max_step) * max_step)
+    deck = render("sequence.cir", title=title, header=side.header, cells=side.cells, cell=cell,
+                  ports=port_nodes(ports, nodes), vdd=float(stimulus.vdd), sources=sources, loads=lines,
+                  load_model=side.load_model, step=float(max_step), stop=stop, max_step=float(max_step), vectors=vectors)
+    return (Path(folder), deck, ["sequence.raw"])
+
+
+def port_nodes(ports, nodes):
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise SequenceError(f"no bench node for port {', '.join(missing)}")
+    return " ".join(nodes[port] for port in ports)
+
+
+def bench_nodes(description):
+    """A node for every pin, named by the pin in lower case, and the supplies."""
+    nodes = {pin: pin.lower() for pin in description["pins"]}
+    nodes |= {supply: "vdd" if kind == "primary_power" else "0" for supply, kind in description["supplies"].items()}
+    return nodes
+
+
+class FlipFlop:
+    """The pins of a cell's ff group by their part: clock, data, clear and preset, and the outputs' stored sense."""
+
+    def __init__(self, name, description):
+        if "ff" not in description:
+            raise SequenceError(f"{name} has no ff group")
+        ff = description["ff"]
+        self.name = name
+        self.inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
+        self.outputs = {}
+        for pin, group in description["pins"].items():
+            if group["direction"] != "output":
+                continue
+            if group["function"] not in ff["state"]:
+                raise SequenceError(f"{name}: output {pin} is {group['function']!r}, not a state variable")
+            self.outputs[pin] = ff["state"].index(group["function"])
+        self.clock, clock_level = logic.active_level(ff["clocked_on"])
+        self.clock_rising = clock_level == 1
+        self.next_state = logic.Expression(ff["next_state"])
+        unknown = self.next_state.pins() - set(self.inputs)
+        if unknown:
+            raise SequenceError(f"{name}: next_state names {sorted(unknown)}, which are not input pins")
+        self.clear = logic.active_level(ff["clear"]) if "clear" in ff else None
+        self.preset = logic.active_level(ff["preset"]) if "preset" in ff else None
+        self.asynchronous = [pin for pin, _ in filter(None, (self.clear, self.preset))]
+
+    def output_level(self, pin, stored):
+        """Level of an output with stored in the ff: IQ follows it and IQN is its complement."""
+        return stored if self.outputs[pin] == 0 else 1 - stored
+
+    def quiet(self):
+        """Levels of the asynchronous pins that leave the ff to its clock."""
+        return {pin: 1 - level for pin, level in filter(None, (self.clear, self.preset))}
+
+    def sensitised(self, data):
+        """Levels of the other synchronous inputs at which next_state follows data, the first in counting order, and
+        whether it follows it inverted."""
+        others = [pin for pin in self.inputs if pin not in (self.clock, data) and pin not in self.asynchronous]
+        for levels in logic.assignments(others):
+            low, high = self.next_state(dict(levels, **{data: 0})), self.next_state(dict(levels, **{data: 1}))
+            if low != high:
+                return levels, bool(low)
+        raise SequenceError(f"{self.name}: next_state does not depend on {data}")
+
+    def data_level(self, data, stored, levels):
+        """Level of data that makes next_state equal stored at the given levels of the others."""
+        for level in (0, 1):
+            if self.next_state(dict(levels, **{data: level})) == stored:
+                return level
+        raise SequenceError(f"{self.name}: {data} cannot store {stored}")
