@@ -370,9 +370,12 @@ class Bench:
 
     def find(self, arc, table, constrained, related, seed=None, step=SEED_STEP):
         """(value, runs, side state) of one table point: the largest over the side states of the least passing value.
-        After the first state's search, a state that passes at the largest value so far needs no search of its own."""
-        best, runs = None, 0
-        for state in self.side_states(arc, table):
+
+        With a seed, every state is first run at the low end of the seed's bracket, moved down by doubling steps until
+        a state fails there, and the states that pass are searched no further. After the first search, a state that
+        passes at the largest value so far needs no search of its own."""
+        states, runs, evaluators = self.side_states(arc, table), 0, {}
+        for state in states:
             name = "-".join([self.side.name, arc["timing_type"], arc["pin"], table]
                             + [f"{key}{level}" for key, level in state]
                             + [f"c{constrained:.6g}", f"r{related:.6g}"]).replace(".", "p")
@@ -387,7 +390,23 @@ class Bench:
                 count.append(value)
                 return self.trial(folder / f"run{len(count)}", arc, table, state, constrained, related, value,
                                   reference)
+            evaluators[state] = (evaluate, folder)
 
+        # keep the states that fail at the low end of the seed's bracket, moved down until one fails
+        if seed is not None and len(states) > 1:
+            width, high = step, seed + step / 2
+            while True:
+                low = seed + step / 2 - width
+                failing = [state for state in states if not evaluators[state][0](low).passed]
+                runs += len(states)
+                if failing or runs >= RUN_LIMIT:
+                    break
+                high, width = low, 2 * width
+            seed, step, states = (low + high) / 2, high - low, failing or states
+
+        best = None
+        for state in states:
+            evaluate, folder = evaluators[state]
             if best is not None:
                 trial = evaluate(best[0])
                 runs += 1

@@ -5,9 +5,10 @@ This table keeps every finding of the design review of the plan (R1 to R8),
 the four cases of a second review of the plan (S1 to S4), the findings of
 a review of the changes that Release 1 made to the plan (T1 to T11), those
 of a further review of the fixes for T1, T3 and T6 (U1 to U6), the random
-draws after Release 1 (W1), the review of the revised plan (V1 to V6) and a
+draws after Release 1 (W1), the review of the revised plan (V1 to V6), a
 review of the Release 2 work on the band run, the body factor, the Verilog-A
-model, the ring and the sample characteriser (X1 to X5).
+model, the ring and the sample characteriser (X1 to X5) and the review of the
+flip-flop plan after Release 2 on the inverter (Y1 to Y6).
 The review of the fixes covered the additions to the written form, the fit
 floor, the fixed gate threshold, the step 5 sequence, Cox, the narrowed
 pending list and the PMOS sign row, and each of its cases was measured on the
@@ -509,4 +510,118 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        cases. Held-out forward-bias rows are left for a later change.
      - ``doc/guide.rst`` (Body factor)
      - Stated
-
+   * - Y1
+     - A probe of ``sg13g2_dfrbp_1`` with the netlist that
+       ``afring substitute`` writes from the landed models found the hold at
+       a 2.51 ns data slew off by -9.52 ps for a stored 1 (compact -332.15 ps
+       against PSP -322.63 ps) and by -4.94 ps for a stored 0 (-278.50 ps
+       against -273.56 ps). In each case most of the difference comes from
+       one device (XP8 -5.68 ps, XN8 -3.11 ps), the one that turns on below
+       threshold, where the written form is 15% to 18% low at 0.74/0.13 um.
+       Setup at both slews and hold at 18.6 ps are within 1.6 ps.
+     - high
+     - A cell-region figure is added for -0.25 V <= VGt < 0 at VSB = 0, 0.1
+       and 0.2 V, with a stretch row at 5%. Model changes add no fitted
+       parameter per geometry and are judged by the constraint comparison.
+       The 3 ps bound is not widened, and an arc that misses it is listed.
+     - The ``r2:cell-region`` row of ``signoff/pending`` (the cell-region
+       figure, not built yet), the constraint tables of ``sg13g2_dfrbp_1``
+       for both model sets in ``reports/liberty-tt.md`` (written by
+       ``make liberty``), and the ``arc:katto:sg13g2_dfrbp_1/...`` rows of
+       ``signoff/pending``, which list every compact constraint arc of the
+       full tables that misses, with its measured difference
+     - Constraint benches built. The cell-region figure and the model
+       changes are open under ``r2:cell-region``, the next Release 2 issue
+       (device accuracy below threshold). The slow-slew hold is a listed arc.
+   * - Y2
+     - The characteriser left out an arc that missed before the compare
+       bench ran. With XN8 doubled (+16.99 ps), ``setup_points_over_bound``
+       stayed at 0 and only the count of compared points fell, so a fault on
+       the over-bound row could never be caught. A kept arc at 2.9 ps can
+       also read 3.1 ps in the fresh search of the compare bench.
+     - high
+     - The fault is caught by the setup arc being left out, either by the
+       fault's command or by the locked count row. An arc is kept only when
+       its difference plus 0.5 ps for the two brackets is within 3 ps. The
+       stored-0 shift of +3.13 ps is not a dependable catch and is not used.
+     - The ``master-latch`` fault of ``signoff/sample_katto.toml``, whose
+       command (``python3 -m afring constraints``) runs only the setup
+       searches of the fast corner with both model sets and must print the
+       ``setup_rising`` arc as left out, the locked row
+       ``compact_setup_points_compared`` of the sample, and
+       ``tests/test_constraint.py::test_keep_rule_just_past_two_and_a_half``
+       (2.5 ps kept and 2.5001 ps left out, in both signs and both orders)
+     - Built. The keep rule is the difference plus 0.5 ps within 3 ps.
+   * - Y3
+     - With XP8 exact, the rising slow hold still misses by -3.84 ps, of
+       which -2.56 ps comes from the input stack and -1.28 ps from the rest.
+       The upper device of the input stack sits above the rail, which a
+       figure at VSB = 0 does not see, and a window down to VGt = -0.2 V
+       left out VG = 0.35 V (VGt = -0.208 V).
+     - medium
+     - The window reaches VGt = -0.25 V, and the figure contains the
+       body-biased rows at VSB = 0.1 and 0.2 V. The rising slow hold of
+       ``sg13g2_dfrbp_1`` and ``sg13g2_dfrbp_2`` is an expected listed miss
+       until the input stack is within its budget.
+     - The cell-region figure (not built yet, row ``r2:cell-region``), which
+       will include the body-biased rows at VSB = 0.1 and 0.2 V and the
+       window down to VGt = -0.25 V, and the listed arcs of
+       ``signoff/pending``
+     - Open under ``r2:cell-region``. The rising slow hold is expected to
+       stay a listed arc of ``sg13g2_dfrbp_1``.
+   * - Y4
+     - A rule that keeps a change only if the gate still passes lets
+       held-out points choose between candidate changes. In addition,
+       ``sg13g2_dfrbp_2`` shares every master-latch and input device with
+       ``sg13g2_dfrbp_1``, so it cannot serve as an unseen check.
+     - medium
+     - Changes are kept or refused on fit points, and the held-out gate runs
+       once on the chosen set. ``sg13g2_dfrbp_2`` counts among the tuning
+       cells. The unseen check is ``sg13g2_sdfbbp_1``, the latches and the
+       clock gate.
+     - The change table of the user guide, which will show each
+       below-threshold change on fit points with its effect on the slow-slew
+       hold and setup of ``sg13g2_dfrbp_1``
+     - Not built (the next Release 2 issue). ``sg13g2_dfrbp_2`` counts among
+       the cells that the changes are chosen on. ``sg13g2_sdfbbp_1``, the
+       latches and the clock gate, on which nothing is tuned, are the check.
+   * - Y5
+     - The hold was labelled by the stored value, which put a stored 1 under
+       ``rise_constraint``. Liberty names the table by the transition of the
+       constrained pin, and for a stored 1 D falls after the clock. The
+       compare bench read both sides under the same label and the one-point
+       check of signoff accepts either table, so an exchange of the two
+       (-21.97 ps against -43.65 ps at the fast corner) would pass unnoticed.
+     - medium
+     - The benches use the Liberty names. A test runs one PSP point with D
+       rising after the clock and compares it with the hold
+       ``rise_constraint`` that was written.
+     - ``tests/test_constraint.py::test_hold_rise_constraint_is_data_rising_after_the_clock``,
+       which builds two PSP runs from the definition with D rising after the
+       clock edge. A run at the committed hold ``rise_constraint`` of the PSP
+       sample library must pass within the pushout and a run 0.25 ps earlier
+       must fail, so an exchange of the two tables (about -44 ps and -22 ps
+       at the fast corner) fails the test.
+     - Built. The benches name every constraint table by the transition of
+       the constrained pin.
+   * - Y6
+     - The one-point constraint tables of the CI sample have no neighbour to
+       seed the secant search, so every search was a bisection of 14 to 17
+       runs (about 87 s for a PSP search). The compare bench and the fault
+       had no line in the CI budget, and the existing lines already added up
+       to 50 of 60 minutes.
+     - medium
+     - Compact searches are seeded from the PSP result and PSP searches from
+       the value in the committed sample, an earlier run of the project. The
+       bracket is checked first. The compare bench has a 6 min line and the
+       faults 8 min, and the fault runs only the two setup searches. The
+       lines add up to 58 minutes and are measured on every landing.
+     - ``reports/ci-time.md`` (measured lines for the sample
+       characterisation, the compare bench and the faults),
+       ``tests/test_constraint.py::test_seeded_search_closes_in_few_runs``,
+       and the runs per point given for every constraint point in
+       ``reports/liberty-tt.md``
+     - Built. A PSP search of the sample is seeded from the committed sample
+       library and a compact search from the PSP value at the same point.
+       The bracket is checked by a passing and a failing run before the
+       secant steps.

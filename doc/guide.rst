@@ -349,7 +349,7 @@ Errors of the current and of the charges can cancel in the period. ``make ring``
 Characterisation and Liberty
 ----------------------------
 
-``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` so far) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. ``make liberty-sample-update`` also rewrites the compact library's ``arc:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``.
+``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. ``make liberty`` builds the full tables of both cells with both model sets on every core, outside CI, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report.
 
 The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
 
@@ -361,6 +361,54 @@ Before the compact library is written, every table point of every compact arc is
 
 ``afring/liberty.py`` writes each library from the bench results and the cell descriptions of ``afring/cells.toml`` (pins, directions, functions, supplies and arcs, in Liberty's names): the units, the thresholds, one operating condition, the cell area from the kit's LEF, ``pg_pin`` groups, pin capacitances, ``timing`` groups with ``related_pin``, ``timing_type`` and ``timing_sense``, and ``leakage_power`` per state. ``liberty.interpolate`` is the one table interpolation of the project. ``liberty.map_with_yosys`` maps a design with Yosys and ABC onto a library. ABC refuses a library of fewer than three cell functions, so the mapping runs on a copy with four costly extra cells (inverter, buffer, two-input NAND and NOR), and any extra cell left in the result fails the mapping, as does any unmapped cell.
 
+Flip-flops
+----------
+
+A cell with an ``ff`` group in ``afring/cells.toml`` is characterised by input sequences rather than single edges. The description names the state variables, ``clocked_on``, ``next_state``, ``clear`` and ``preset`` in Liberty's terms, and the benches take every role from it: the clock pin and its active edge, the data pin and the levels of the other inputs at which ``next_state`` follows it, and the active level of each asynchronous pin. Every input is a straight ramp placed by the time at which it crosses the library's input threshold, driven through 1 mOhm. A source placed directly on a pin can stop a settled run with a time step too small at the next ramp corner ("trouble with node vdd#branch"), and the resistor removes that. Every output carries the table's load.
+
+.. list-table:: Runs of ``sg13g2_dfrbp_1``
+   :header-rows: 1
+
+   * - Tables
+     - Run
+   * - CLK to Q and Q_N (``rising_edge``)
+     - RESET_B asserted at the start and released, then a 1 and a 0 stored by two clock edges at the table slew, each followed by a settling time of 0.5 ns plus 12 ns per pF
+   * - RESET_B to Q (``clear``) and to Q_N (``preset``)
+     - a 1 stored by a fast clock edge, CLK and D set to a side state, then RESET_B asserted at the table slew
+   * - setup, hold, recovery, removal, pulse width
+     - one run per trial of a search, with every output at 5 fF
+   * - input capacitance
+     - each input rising and falling at the middle slew of the grid, with the other inputs quiet, as charge over swing of each edge
+   * - leakage
+     - each of the 12 states (every input state with either stored value, and the cleared value only while RESET_B is low) reached by a transient, then held at an operating point by node sets of the cell's nets at the transient's end
+
+The slowest side state of the clear arcs changes across the grid (CLK low at the fast slews, CLK high at the slow ones, by up to 23% at 2.5 ns), so every side state is run at the four corners of the grid, every state that is the slowest at a corner is run on the whole grid, and each table takes the largest value at each point. The clock arcs and the clear arcs grow their grids apart, by the between-point rule of the single-input cells. The maximum step of the flip-flop runs is 2 ps. Halving it moved no delay or transition at the corners of the grid by more than 0.07 ps, and no output crossing of a constraint run by more than 0.02 ps (``tests/test_constraint.py::test_halved_time_step``, one point of each check).
+
+Constraints
+~~~~~~~~~~~
+
+A constraint table is named by the transition of the constrained pin, as Liberty names it. The hold ``rise_constraint`` is D rising after the clock edge, so the flip-flop must still store the 0 that D held before the edge, and the setup ``rise_constraint`` is D rising before it, to store a 1. The values are the time from the constrained pin's threshold crossing to the clock's (setup, recovery) or from the clock's to the constrained pin's (hold, removal), and the width between the two threshold crossings of a pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - setup, hold, recovery
+     - the new value is stored (Q within 10% of its rail at the end of the run) and CLK to Q is at most 10% over its value with the data or the release far from the edge, 1 ns beyond the end of the ramps
+   * - removal
+     - Q stays within 10% of the supply of its cleared level from the clock edge to the end of the run
+   * - pulse width
+     - Q reaches the new value and keeps it to the end of the run
+
+A pushout has no value in a passing removal, because Q does not move, so removal is judged by the held output as a latch hold is. A reference run with the data far from the edge that does not store the new value is an error, never a default. The pulse width of the clock is the larger over both stored values, and that of RESET_B the larger over every level of CLK and D. A pulse narrower than its ramps turns where the two ramps meet.
+
+Each point is found by a bracketed search. The bracket is checked first by a passing and a failing run and widened by doubling steps until it holds. Inside it, a run goes where the line through the two ends' pushout metrics crosses zero, and once the bracket is under 2 ps, two runs go 0.1 ps either side of that estimate. Where an end has no metric (no capture, a held output or a pulse) or a secant step failed to halve the bracket, the bracket is halved. The search ends when the bracket is below 0.25 ps and reports its passing end. Reaching 24 runs first is an error. A PSP search of the sample is seeded with a 1 ps bracket around the value of the committed PSP sample library, and a search of the full tables with an 8 ps bracket extrapolated from the points before it along its column. A compact search is seeded with a 1 ps bracket around the PSP value at the same point.
+
+Before the compact library is written, every compact constraint point is compared with the PSP value at the same point. An arc is kept only when its difference plus 0.5 ps, the brackets of the two searches, is within 3 ps at every point, because the ``compare`` bench searches PSP again. An arc that misses is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:`` or ``arc:katto:`` with its worst point.
+
+``python3 -m afring constraints --cell sg13g2_dfrbp_1 --timing-type setup_rising`` runs only the searches of the given constraint types at the fast corner with both model sets, prints every difference and exits with 1 when the keep rule would leave an arc out. The planted fault ``master-latch`` of ``signoff/sample_katto.toml`` gives XN8 of the master latch twice its length in the substitution step, and this command must report the ``setup_rising`` arc left out.
+
 Sign-off
 --------
 
@@ -368,4 +416,4 @@ Sign-off
 
 ``signoff run signoff/ring.toml`` runs ``python3 -m afring ring`` as the command bench ``ring`` at five corners, tt at 1.08, 1.14, 1.20, 1.26 and 1.32 V. The PSP side includes ``$SIGNOFF_NETLIST`` as it is, and the compact side passes it through the substitution first, so both sides simulate the cell that signoff supplies. The period (10%) and the peak current (5%) are accuracy gates, and the trip point (1 mV) and a period goal of 1% are stretch rows, which gate nothing. The planted fault ``ring-ten-stages`` builds the ring of ten inverters, which latches, and the stage count and the oscillation figure must fail on it while the bench still prints them. The ring configuration reads the model sets under ``build/models/tt``, which ``make models`` makes without touching the committed report and pending rows.
 
-``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. ``make ci`` runs all four configurations.
+``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. It also searches PSP again at every written compact constraint point, seeded from the PSP value of the characterisation, and prints ``setup_points_over_bound``, ``hold_points_over_bound``, ``recovery_removal_points_over_bound`` and ``pulse_width_points_over_bound`` (a difference over 3 ps) with the counts of the points compared, which locked rows bound. ``make ci`` runs all four configurations.

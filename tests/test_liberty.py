@@ -713,3 +713,30 @@ def test_missing_tool_or_file_fails(written, tmp_path, monkeypatch, reader):
     with pytest.raises(liberty.LibertyError, match="not on PATH"):
         reader(written)
     print(f"{reader.__name__} fails without a file and without its tool")
+
+
+# Committed sample libraries
+
+@pytest.mark.parametrize("library", ["liberty/sample/afring_psp_tt.lib", "liberty/sample/afring_katto_tt.lib"])
+def test_committed_flip_flop_reads_back(library):
+    """The written ff group, pins and timing types of sg13g2_dfrbp_1 as the description gives them."""
+    from pathlib import Path
+
+    text = Path(library).read_text()
+    cell = text[text.index("cell (sg13g2_dfrbp_1)"):]
+    ff = re.search(r"ff \((\w+), (\w+)\) \{(.*?)\}", cell, re.S)
+    print(f"{library}: ff ({ff[1]}, {ff[2]}) {ff[3].split()}")
+    assert (ff[1], ff[2]) == ("IQ", "IQN")
+    assert dict(re.findall(r'(\w+) : "([^"]+)";', ff[3])) == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    pins = dict(re.findall(r"pin \((\w+)\) \{(.*?)\n    \}", cell, re.S))
+    assert list(pins) == ["CLK", "D", "RESET_B", "Q", "Q_N"]
+    assert "clock : true;" in pins["CLK"] and "clock" not in pins["D"]
+    assert 'function : "IQ";' in pins["Q"] and 'function : "IQN";' in pins["Q_N"]
+    kinds = {pin: re.findall(r'related_pin : "(\w+)";\s*timing_type : (\w+);', body) for pin, body in pins.items()}
+    print(kinds)
+    assert set(kinds["Q"]) == {("CLK", "rising_edge"), ("RESET_B", "clear")}
+    assert set(kinds["Q_N"]) == {("CLK", "rising_edge"), ("RESET_B", "preset")}
+    assert ("CLK", "min_pulse_width") in kinds["CLK"] and ("RESET_B", "min_pulse_width") in kinds["RESET_B"]
+    if "katto" not in library:
+        assert set(kinds["D"]) == {("CLK", "setup_rising"), ("CLK", "hold_rising")}
+        assert {("CLK", "recovery_rising"), ("CLK", "removal_rising")} <= set(kinds["RESET_B"])
