@@ -476,9 +476,8 @@ def left_out_arcs(reference_cells, model_cells, library, run):
 
 # Sequential cells
 
-# gap before a measured edge and after a fast set-up edge, and the settling time after the threshold crossing of an
-# edge of a sequential cell, or the end of its ramp where that is later; the outputs settle within 1% by 4 ns at
-# 0.3 pF, and window_edge checks it on every run
+# gap before a measured edge and after a fast set-up edge, and the settling time after the ramp of an edge of a
+# sequential cell; the outputs settle within 1% by 4 ns at 0.3 pF, and window_edge checks it on every run
 LEAD = 0.3e-9
 SEQUENTIAL_SETTLE, SEQUENTIAL_SETTLE_PER_PF = 0.5e-9, 12e-9
 STATE_LOAD = 0.001
@@ -571,7 +570,7 @@ class Sequential:
                 start.ramp(ff.clock, time, not ff.clock_rising, self.fast)
             time = start.ramp(data, time + LEAD, ff.data_level(data, value, levels) == 1, self.fast)
             clock_time = time + LEAD + half
-            time = max(start.ramp(ff.clock, clock_time, ff.clock_rising, slew), clock_time + settle)
+            time = start.ramp(ff.clock, clock_time, ff.clock_rising, slew) + settle
             captures.append((start.ramps[-1], value, time))
         return start, time, captures
 
@@ -611,8 +610,8 @@ class Sequential:
             if start.level(name) != value:
                 time = start.ramp(name, time + LEAD / 3, value == 1, self.fast)
         window = time + LEAD / 3
-        edge = window + LEAD + self.ramp_time(slew) / 2
-        return start, max(start.ramp(pin, edge, level == 1, slew), edge + settle_time(load)), window
+        time = start.ramp(pin, window + LEAD + self.ramp_time(slew) / 2, level == 1, slew)
+        return start, time + settle_time(load), window
 
     def side_states(self, kind):
         pin = (self.ff.clear if kind == "clear" else self.ff.preset)[0]

@@ -284,3 +284,65 @@ def test_hold_rise_constraint_is_data_rising_after_the_clock(psp_bench):
           f"{at and at / PS}, 0.25 ps earlier {before and before / PS}")
     assert far is not None and at is not None and at <= 1.1 * far
     assert before is None or before > 1.1 * far
+
+
+# Seeds
+
+def synthetic_flip_flop():
+    """A made-up sg13g2_dfrbp_1 result with constraint tables whose values all differ; no characterised figure."""
+    from test_liberty import synthetic_header  # noqa: F401  (the header helper of the writer tests)
+
+    description = liberty.load_descriptions()[CELL]
+    delay = {"index_1": [0.0186, 0.5], "index_2": [0.001, 0.3], "values": [[0.1, 0.2], [0.3, 0.4]]}
+    arcs = []
+    for number, arc in enumerate(description["arcs"]):
+        if "tables" not in arc:
+            names = {"rising_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                     "clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
+            arcs.append(dict(arc, tables={name: delay for name in names[arc["timing_type"]]}))
+        elif arc["timing_type"] == "min_pulse_width":
+            arcs.append(dict(arc, tables={name: {"index_1": [0.0186, 0.5], "values": [0.1 + number / 100, 0.3]}
+                                          for name in arc["tables"]}))
+        else:
+            arcs.append(dict(arc, tables={name: {"index_1": [0.0186, 0.5], "index_2": [0.0186, 1.2],
+                                                 "values": [[number / 100 + offset, 0.02], [-0.03, 0.04]]}
+                                          for offset, name in enumerate(arc["tables"])}))
+    pins = {pin: {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002} for pin in ("CLK", "D", "RESET_B")}
+    return {"name": CELL, "pins": pins, "leakage": [{"when": "!CLK&!D&!RESET_B&!Q&Q_N", "value": 450.0}], "arcs": arcs}
+
+
+def test_committed_values_read_back(tmp_path):
+    from test_liberty import synthetic_header
+
+    cell = synthetic_flip_flop()
+    path = tmp_path / "seeds.lib"
+    path.write_text(liberty.write(synthetic_header("synthetic_dff_tt"), [cell], liberty.load_descriptions()))
+    values = constraint.committed(path, CELL)
+    print(f"{len(values)} constraint values read back")
+    for arc in cell["arcs"]:
+        for name, table in arc["tables"].items():
+            if not name.endswith("_constraint"):
+                continue
+            for i, constrained in enumerate(table["index_1"]):
+                for j, related in enumerate(table.get("index_2", [None])):
+                    expected = table["values"][i][j] if related is not None else table["values"][i]
+                    key = (arc["pin"], arc["related_pin"], arc["timing_type"], name, constrained, related)
+                    assert values[key] == pytest.approx(expected * 1e-9, abs=1e-18), key
+    assert len(values) == 6 * 4 + 3 * 2
+
+    # a table whose values do not fill its grid fails, and a missing library or cell seeds nothing
+    text = path.read_text().replace('"-0.03, 0.04"', '"-0.03"', 1)
+    (tmp_path / "garbled.lib").write_text(text)
+    with pytest.raises(constraint.ConstraintError, match="values"):
+        constraint.committed(tmp_path / "garbled.lib", CELL)
+    assert constraint.committed(tmp_path / "absent.lib", CELL) == {}
+    assert constraint.committed(path, "nokit_dff_1") == {}
+
+
+@pytest.mark.parametrize("known, expected", [({0: 100e-12}, 100e-12), ({0: 100e-12, 1: 150e-12}, 250e-12)])
+def test_neighbour_seed(known, expected):
+    """Seeds along a column: the point before, or a line through the two before it (slews 0.1, 0.5 and 1.3 ns)."""
+    slews = [0.1, 0.5, 1.3]
+    index = len(known)
+    print(f"known {known}: seed {constraint.extrapolated(known, slews, index) / PS:.2f} ps")
+    assert constraint.extrapolated(known, slews, index) == pytest.approx(expected)
