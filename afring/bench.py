@@ -27,6 +27,9 @@ SETTLE, SETTLE_PER_PF = 0.5e-9, 25e-9
 # bounds between model sets and between table points: a point misses when it is off by more than both
 BOUND_RELATIVE, BOUND_ABSOLUTE = 0.05, 2e-12
 
+# the specification's bound on leakage against the transistor-level runs, as a factor either way
+LEAKAGE_FACTOR = 1.35
+
 # rounds of added index points, and the output level that counts as settled at the end of a run
 ADD_ROUNDS = 4
 SETTLED = 0.01
@@ -455,6 +458,20 @@ def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, run
                                         "fall_capacitance": fall} for pin, (rise, fall) in capacitances.items()},
                          "leakage": characteriser.leakage(side), "arcs": arcs}
     return results, left, characteriser.log
+
+
+def leakage_misses(reference, model):
+    """[(when, reference pW, model pW, ratio)] of the leakage states of a model cell off the reference's by more than
+    LEAKAGE_FACTOR either way."""
+    states = {state["when"]: state["value"] for state in reference["leakage"]}
+    found = []
+    for state in model["leakage"]:
+        if state["when"] not in states:
+            raise BenchError(f"{model['name']}: leakage state {state['when']} has no reference")
+        ratio = state["value"] / states[state["when"]]
+        if not 1 / LEAKAGE_FACTOR <= ratio <= LEAKAGE_FACTOR:
+            found.append((state["when"], states[state["when"]], state["value"], ratio))
+    return found
 
 
 def left_out_arcs(reference_cells, model_cells, library, run):

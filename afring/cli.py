@@ -395,6 +395,15 @@ def cmd_characterise(args):
         left_out += removed
         rows |= constraint_rows
         differences += [[psp["name"], *key, *point] for key, points in found.items() for point in points]
+    # leave out the compact leakage of a cell whose states miss PSP's by more than the bound
+    leakage_left_out = {}
+    for psp, compact in zip(results["psp"], results["compact"]):
+        misses = bench.leakage_misses(psp, compact)
+        if misses:
+            leakage_left_out[compact["name"]] = misses
+            progress(f"  leakage of {compact['name']} left out of the compact library: "
+                     + ", ".join(f"{when} {value:.1f} pW against PSP {target:.1f} pW ({100 * (ratio - 1):+.1f}%)"
+                                 for when, target, value, ratio in misses))
     progress(f"compact against PSP: {over} of {compared} delay and slew points over the bound, "
              f"{len(differences)} constraint points compared, {len(left_out)} arcs left out")
     for cell, *miss in missed:
@@ -410,7 +419,9 @@ def cmd_characterise(args):
                   "thresholds": thresholds,
                   "comment": f"afring characterise, ngspice runs of the kit netlist with the "
                              f"{'PSP devices' if side == 'psp' else 'compact model'} at {args.corner}"}
-        text = liberty.write(header, without_runs(results[side]), descriptions, left_out if side == "compact" else ())
+        cells = [dict(cell, leakage=[]) if side == "compact" and cell["name"] in leakage_left_out else cell
+                 for cell in without_runs(results[side])]
+        text = liberty.write(header, cells, descriptions, left_out if side == "compact" else ())
         (out / f"{name}_{args.corner}.lib").write_text(text)
     run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner,
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
@@ -418,7 +429,7 @@ def cmd_characterise(args):
            "constraints": args.constraints}
     (out / f"results_{args.corner}.json").write_text(json.dumps(
         {"run": run, "results": results, "left_out": left_out, "points_compared": compared, "points_over_bound": over,
-         "constraint_differences": differences, "rows": rows,
+         "constraint_differences": differences, "rows": rows, "leakage_left_out": leakage_left_out,
          "between_point_misses": [list(map(str, miss)) for miss in missed], "log": log}, indent=1) + "\n")
     if args.pending:
         for key in [row.key for row in pending.read(args.pending) if row.key.startswith(f"arc:{configuration}:")]:

@@ -390,10 +390,13 @@ def check_pins(cell, inputs, where):
 
 
 def check_leakage(cell, description, where):
-    """Leakage states of a cell, one per input state, or for a cell with a flip-flop any states of its pins."""
+    """Leakage states of a cell, one per input state, or for a cell with a flip-flop any states of its pins. An empty
+    list leaves the cell's leakage out of the library."""
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     states = cell["leakage"]
+    if states == []:
+        return states
     if "ff" in description:
         names, what = list(pins), "pins of the cell"
         if not isinstance(states, list) or not states:
@@ -498,10 +501,10 @@ def cell_lines(cell, description, skipped, templates, lef):
     ground = next(supply for supply, kind in supplies.items() if kind == "primary_ground")
 
     # Write area and leakage
-    mean = sum(float(state["value"]) for state in states) / len(states)
-    lines = [f"  cell ({name}) {{",
-             f"    area : {number(area(name, lef), 'area')};",
-             f"    cell_leakage_power : {number(mean, 'leakage')};"]
+    lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef), 'area')};"]
+    if states:
+        mean = sum(float(state["value"]) for state in states) / len(states)
+        lines.append(f"    cell_leakage_power : {number(mean, 'leakage')};")
     for state in states:
         lines += ["    leakage_power () {",
                   f'      when : "{state["when"]}";',

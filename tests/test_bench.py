@@ -296,3 +296,33 @@ def test_clock_run_stores_one_then_zero(flip_flop):
     assert [ramp.rising for ramp in data] == [True, False]
     assert data[0].time < captures[0][0].time < data[1].time < captures[1][0].time
     assert captures[1][2] == stop
+
+
+@pytest.mark.parametrize("slew, load", [(0.0186, 0.001), (2.5074, 0.3)])
+def test_flip_flop_halved_time_step(tmp_path, slew, load):
+    """Every clock-arc delay and transition moves by less than 0.1 ps when the flip-flop's maximum step is halved."""
+    from afring import liberty
+
+    kit = kits.Kit()
+    description = liberty.load_descriptions()["sg13g2_dfrbp_1"]
+    figures = []
+    for step in (bench.SEQUENTIAL_STEP, bench.SEQUENTIAL_STEP / 2):
+        characteriser = bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS,
+                                         tmp_path / f"{step:g}", 2, kit.folder / bench.KIT_CELLS, 0.0186, step=step)
+        characteriser.run([("psp", "clock", (), slew, load)])
+        figures.append(characteriser.figures["psp", "clock", (), slew, load])
+    for key in figures[0]:
+        print(f"{slew} ns, {load} pF, {key[0]} {key[1]}: {figures[0][key] * 1e12:.4f} ps at "
+              f"{bench.SEQUENTIAL_STEP * 1e12:g} ps, {figures[1][key] * 1e12:.4f} ps at half")
+        assert abs(figures[0][key] - figures[1][key]) < 0.1e-12
+
+
+@pytest.mark.parametrize("value, missed", [(134.9, False), (135.1, True), (100 / 1.349, False), (100 / 1.351, True)])
+def test_leakage_bound_either_way(value, missed):
+    reference = {"name": "inv", "leakage": [{"when": "!A", "value": 100.0}, {"when": "A", "value": 50.0}]}
+    model = {"name": "inv", "leakage": [{"when": "!A", "value": value}, {"when": "A", "value": 50.0}]}
+    found = bench.leakage_misses(reference, model)
+    print(f"{value:.2f} pW against 100 pW: {found}")
+    assert bool(found) is missed
+    with pytest.raises(bench.BenchError, match="no reference"):
+        bench.leakage_misses(reference, dict(model, leakage=[{"when": "B", "value": 1.0}]))

@@ -572,7 +572,6 @@ def change_flop(cell, label):
             cell_rise={"index_1": [0.01], "index_2": [0.001], "values": [[0.2]]}),
         "leakage names an unknown pin": lambda: cell["leakage"][1].update(when="!CLK&D&RESET_B&IQ"),
         "leakage state twice": lambda: cell["leakage"][2].update(when=" !CLK & D&RESET_B&Q&!Q_N"),
-        "no leakage state": lambda: cell["leakage"].clear(),
     }
     changes[label]()
 
@@ -582,7 +581,7 @@ def change_flop(cell, label):
     "pulse table too short", "pulse table of two dimensions", "negative pulse width", "constraint value not finite",
     "pulse width not finite", "constraint index not increasing", "constraint with a timing_sense",
     "edge arc without a timing_sense", "edge table of one point", "leakage names an unknown pin",
-    "leakage state twice", "no leakage state",
+    "leakage state twice",
 ])
 def test_garbled_flop_result_fails(descriptions, label):
     cell = synthetic_flop()
@@ -728,7 +727,7 @@ def test_committed_flip_flop_reads_back(library):
     print(f"{library}: ff ({ff[1]}, {ff[2]}) {ff[3].split()}")
     assert (ff[1], ff[2]) == ("IQ", "IQN")
     assert dict(re.findall(r'(\w+) : "([^"]+)";', ff[3])) == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
-    pins = dict(re.findall(r"pin \((\w+)\) \{(.*?)\n    \}", cell, re.S))
+    pins = dict(re.findall(r"(?<!pg_)pin \((\w+)\) \{(.*?)\n    \}", cell, re.S))
     assert list(pins) == ["CLK", "D", "RESET_B", "Q", "Q_N"]
     assert "clock : true;" in pins["CLK"] and "clock" not in pins["D"]
     assert 'function : "IQ";' in pins["Q"] and 'function : "IQN";' in pins["Q_N"]
@@ -740,3 +739,11 @@ def test_committed_flip_flop_reads_back(library):
     if "katto" not in library:
         assert set(kinds["D"]) == {("CLK", "setup_rising"), ("CLK", "hold_rising")}
         assert {("CLK", "recovery_rising"), ("CLK", "removal_rising")} <= set(kinds["RESET_B"])
+
+
+def test_empty_leakage_leaves_leakage_out(descriptions):
+    cell = synthetic_cell()
+    cell["leakage"] = []
+    text = liberty.write(synthetic_header(), [cell], descriptions)
+    print("a cell with an empty leakage list is written without leakage")
+    assert "cell_leakage_power" not in text and "leakage_power ()" not in text and "cell (sg13g2_inv_1)" in text

@@ -34,6 +34,28 @@ library (afring_katto_tt) {
     index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.5744, 1.8852, 2.5074");
     index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (mpw_constraint_1) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186");
+  }
+  lu_table_template (constraint_1x1) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186");
+    index_2 ("0.0186");
+  }
+  lu_table_template (delay_13x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+    index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (delay_7x8) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_inv_1) {
     area : 5.4432;
     cell_leakage_power : 47.354596;
@@ -141,6 +163,374 @@ library (afring_katto_tt) {
                   "0.15928701, 0.23258346, 0.28018087, 0.34783837, 0.41519565, 0.49622239, 0.59513205, 0.72269524, 0.97773819", \
                   "0.18127043, 0.26191062, 0.31470442, 0.3903654, 0.46596561, 0.55714351, 0.66783724, 0.80360196, 1.0355947", \
                   "0.22355833, 0.31675282, 0.37875301, 0.46866632, 0.55910508, 0.6689153, 0.80190743, 0.9630088, 1.1752008");
+        }
+      }
+    }
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 52.6176;
+    cell_leakage_power : 386.22691;
+    leakage_power () {
+      when : "!CLK&!D&!RESET_B&!Q&Q_N";
+      value : 312.51469;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&!Q&Q_N";
+      value : 341.42141;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&Q&!Q_N";
+      value : 478.50668;
+    }
+    leakage_power () {
+      when : "!CLK&D&!RESET_B&!Q&Q_N";
+      value : 324.33117;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&!Q&Q_N";
+      value : 482.35471;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&Q&!Q_N";
+      value : 439.69065;
+    }
+    leakage_power () {
+      when : "CLK&!D&!RESET_B&!Q&Q_N";
+      value : 297.01556;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&!Q&Q_N";
+      value : 336.21886;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&Q&!Q_N";
+      value : 452.81147;
+    }
+    leakage_power () {
+      when : "CLK&D&!RESET_B&!Q&Q_N";
+      value : 308.83195;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&!Q&Q_N";
+      value : 416.13497;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&Q&!Q_N";
+      value : 444.89078;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0037404401;
+      rise_capacitance : 0.0037404315;
+      fall_capacitance : 0.0037404487;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ("0.10436475");
+        }
+        fall_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ("0.12786401");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0017201611;
+      rise_capacitance : 0.0017202442;
+      fall_capacitance : 0.001720078;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_1x1) {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ("0.11918823");
+        }
+        fall_constraint (constraint_1x1) {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ("0.11792217");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_1x1) {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ("-0.045041454");
+        }
+        fall_constraint (constraint_1x1) {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ("-0.022922541");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0038130413;
+      rise_capacitance : 0.0038130391;
+      fall_capacitance : 0.0038130435;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_1x1) {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ("0.12833456");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_1x1) {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ("-0.10225");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint_1) {
+          index_1 ("0.0186");
+          values ("0.098631104");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.17867474, 0.1918854, 0.20681464, 0.23762475, 0.28082299, 0.35231868, 0.4720716, 0.6717148, 1.0045015", \
+                  "0.19587905, 0.20908784, 0.22401971, 0.2548249, 0.29802498, 0.36952138, 0.48927455, 0.68891809, 1.0217053", \
+                  "0.21237412, 0.22558163, 0.24051288, 0.27131804, 0.31451725, 0.38601379, 0.50576709, 0.70541053, 1.0381976", \
+                  "0.22681587, 0.24002693, 0.2549587, 0.28576295, 0.32896083, 0.40045692, 0.52021006, 0.71985372, 1.052641", \
+                  "0.23935086, 0.25257242, 0.26749987, 0.29830332, 0.34149943, 0.41299516, 0.53274911, 0.73239313, 1.0651804", \
+                  "0.26117596, 0.27439178, 0.28931408, 0.32011302, 0.36330395, 0.43479836, 0.55455258, 0.7541971, 1.0869843", \
+                  "0.27952715, 0.29274632, 0.307665, 0.3384589, 0.38164697, 0.45314024, 0.57289406, 0.7725385, 1.1053259", \
+                  "0.31074213, 0.3239726, 0.33888627, 0.36966781, 0.41285383, 0.48434416, 0.60409711, 0.80374173, 1.1365297", \
+                  "0.3370376, 0.35026624, 0.36516916, 0.39594193, 0.43912101, 0.51061014, 0.63036227, 0.83000748, 1.1627956", \
+                  "0.38113996, 0.39433564, 0.4092137, 0.43995475, 0.48312272, 0.55460537, 0.67435619, 0.87400118, 1.2067905", \
+                  "0.41823471, 0.43134116, 0.44617371, 0.47688112, 0.52003127, 0.59150573, 0.71125391, 0.91089863, 1.2436873", \
+                  "0.47972076, 0.49255073, 0.50727101, 0.53788404, 0.58099288, 0.65244422, 0.77218059, 0.97182021, 1.3046066", \
+                  "0.53068461, 0.54316613, 0.55774564, 0.58825138, 0.63130383, 0.70272472, 0.82244378, 1.0220738, 1.3548554");
+        }
+        cell_fall (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.15947419, 0.17301296, 0.18589082, 0.21097733, 0.24553435, 0.30249812, 0.39781537, 0.55657664, 0.82076125", \
+                  "0.17674455, 0.19027905, 0.20315597, 0.22824348, 0.26279979, 0.31976467, 0.41508351, 0.57386288, 0.83810769", \
+                  "0.19334307, 0.20687606, 0.21975343, 0.24484115, 0.27939779, 0.33636317, 0.43168341, 0.59047765, 0.85477718", \
+                  "0.2077431, 0.22127702, 0.23415443, 0.25924314, 0.29380034, 0.35076586, 0.4460872, 0.6048938, 0.86924242", \
+                  "0.21999397, 0.23352382, 0.24640239, 0.27149091, 0.30604847, 0.36301447, 0.45833678, 0.61715292, 0.88154534", \
+                  "0.24100629, 0.25453639, 0.26741578, 0.29250543, 0.32706384, 0.38403038, 0.47935389, 0.63818503, 0.90265312", \
+                  "0.25856729, 0.27209634, 0.28497609, 0.31006592, 0.34462488, 0.4015903, 0.49691503, 0.65575599, 0.9202848", \
+                  "0.28784327, 0.30137783, 0.31425622, 0.33934782, 0.37390812, 0.43087505, 0.5261992, 0.68505161, 0.94966806", \
+                  "0.31185627, 0.32539095, 0.33827007, 0.36336108, 0.39792271, 0.45488937, 0.55021548, 0.70907216, 0.97374405", \
+                  "0.35069897, 0.36423256, 0.37711155, 0.40220265, 0.43676564, 0.49373387, 0.58905974, 0.74791988, 1.0126486", \
+                  "0.38211232, 0.39564387, 0.40852037, 0.43361328, 0.46817574, 0.52514513, 0.62047118, 0.77933271, 1.044083", \
+                  "0.43230798, 0.44583492, 0.45871, 0.4837987, 0.51836243, 0.5753328, 0.67065998, 0.82952264, 1.0942847", \
+                  "0.47265809, 0.48618268, 0.49905262, 0.52413874, 0.55870117, 0.61567156, 0.71100004, 0.86986313, 1.1346275");
+        }
+        rise_transition (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.019039583, 0.037000825, 0.057936441, 0.10154035, 0.16294335, 0.26477234, 0.43554815, 0.72038019, 1.195201", \
+                  "0.019024202, 0.036998828, 0.057935709, 0.10154186, 0.16294325, 0.26477375, 0.43554836, 0.72038105, 1.195202", \
+                  "0.019029407, 0.037000933, 0.057936999, 0.10154362, 0.16294433, 0.2647746, 0.43554906, 0.72038159, 1.1952032", \
+                  "0.019026683, 0.037000164, 0.057938231, 0.10154459, 0.16294506, 0.26477478, 0.43554913, 0.72038144, 1.1952029", \
+                  "0.01905815, 0.037007829, 0.057926527, 0.10154176, 0.16294282, 0.26477504, 0.43554856, 0.72038289, 1.1952047", \
+                  "0.019065232, 0.037010919, 0.057941685, 0.10154365, 0.16294428, 0.26477293, 0.43554916, 0.72038221, 1.195204", \
+                  "0.019095994, 0.037013508, 0.0579452, 0.10154447, 0.16294515, 0.2647742, 0.4355491, 0.72038248, 1.1952044", \
+                  "0.019092352, 0.037021447, 0.057948631, 0.10154505, 0.16294707, 0.26477648, 0.43554977, 0.72038315, 1.1952049", \
+                  "0.019111646, 0.037032353, 0.057950905, 0.10154526, 0.16294716, 0.2647763, 0.43554936, 0.72038265, 1.1952045", \
+                  "0.019191626, 0.037067017, 0.057963962, 0.10155528, 0.16295151, 0.26477826, 0.43555017, 0.72038266, 1.1952048", \
+                  "0.019323551, 0.037122908, 0.057985419, 0.1015638, 0.16295578, 0.26478096, 0.43555014, 0.72038224, 1.1952045", \
+                  "0.019728151, 0.037304687, 0.058080325, 0.10160442, 0.16297928, 0.26479141, 0.43555514, 0.72038367, 1.1952046", \
+                  "0.020271385, 0.037527432, 0.058208283, 0.10165245, 0.16300499, 0.26480724, 0.43555948, 0.72038538, 1.195205");
+        }
+        fall_transition (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.015239654, 0.03002617, 0.04559554, 0.077730644, 0.12326899, 0.19909961, 0.32642674, 0.53885596, 0.89295832", \
+                  "0.015238715, 0.030049623, 0.045588747, 0.077737364, 0.12326639, 0.1990992, 0.32643778, 0.53885639, 0.89295851", \
+                  "0.01522944, 0.0300497, 0.045590319, 0.07773672, 0.12326679, 0.19909944, 0.32643771, 0.53886222, 0.89296181", \
+                  "0.015235204, 0.030047395, 0.045587066, 0.07773636, 0.12326585, 0.19909898, 0.32643762, 0.53886221, 0.89295861", \
+                  "0.015226313, 0.030050546, 0.045593394, 0.077736264, 0.12326773, 0.19909993, 0.32643775, 0.53886238, 0.89296222", \
+                  "0.015224122, 0.030049163, 0.045592798, 0.077735913, 0.1232678, 0.19910003, 0.32643777, 0.5388624, 0.89296218", \
+                  "0.015229299, 0.030029177, 0.045596001, 0.077731074, 0.12326733, 0.19909859, 0.32643579, 0.53886125, 0.89296163", \
+                  "0.015254307, 0.030037196, 0.045588214, 0.077735657, 0.12327106, 0.1991013, 0.32642757, 0.5388555, 0.89295856", \
+                  "0.015234169, 0.030034194, 0.045597832, 0.0777295, 0.12327111, 0.19910155, 0.32643684, 0.53886173, 0.8929613", \
+                  "0.015217376, 0.030041106, 0.04559918, 0.077731643, 0.12327236, 0.19910308, 0.3264378, 0.53886149, 0.89296153", \
+                  "0.015246722, 0.030043699, 0.045581073, 0.077736131, 0.12326748, 0.19910156, 0.32643875, 0.53885977, 0.89296132", \
+                  "0.015208351, 0.030033008, 0.045583199, 0.077725925, 0.12326749, 0.19910201, 0.3264384, 0.53886189, 0.89295829", \
+                  "0.015211057, 0.029994446, 0.045561897, 0.077712083, 0.12325818, 0.19909654, 0.32643616, 0.53885495, 0.89295822");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (delay_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.23728958, 0.26147633, 0.28634864, 0.320851, 0.37778183, 0.47305144, 0.63179494, 0.89603148", \
+                  "0.27046908, 0.29465496, 0.31952679, 0.35402941, 0.41095999, 0.5062315, 0.66499513, 0.92930992", \
+                  "0.29917329, 0.32335921, 0.34823157, 0.38273345, 0.43966338, 0.53493592, 0.69371374, 0.95809218", \
+                  "0.35672892, 0.38309443, 0.40817299, 0.44275829, 0.49979312, 0.59521368, 0.75415747, 1.0187407", \
+                  "0.44825811, 0.47459184, 0.49967557, 0.53427164, 0.59132593, 0.68677834, 0.84578757, 1.110572", \
+                  "0.57481172, 0.60105751, 0.62613783, 0.66074203, 0.71781493, 0.81330018, 0.97237148, 1.2373454", \
+                  "0.74441089, 0.77049732, 0.79555803, 0.83015804, 0.88723389, 0.98273731, 1.1418496, 1.4069394");
+        }
+        fall_transition (delay_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.017879752, 0.046655061, 0.078431416, 0.12374739, 0.19938633, 0.32655863, 0.53888944, 0.892968", \
+                  "0.017873677, 0.046653629, 0.078428854, 0.12374742, 0.19938637, 0.32655842, 0.53889222, 0.89296975", \
+                  "0.017862457, 0.046650569, 0.078427251, 0.12374708, 0.19938619, 0.32655804, 0.53889203, 0.89296946", \
+                  "0.017886365, 0.046656961, 0.078436581, 0.1237471, 0.1993861, 0.32655888, 0.53889209, 0.89296969", \
+                  "0.017866082, 0.046655641, 0.078437913, 0.12374933, 0.19938604, 0.32655655, 0.53889066, 0.89296892", \
+                  "0.017962278, 0.046689875, 0.078454549, 0.12375868, 0.19939208, 0.32656093, 0.53888836, 0.89296858", \
+                  "0.018043932, 0.046730104, 0.07847233, 0.12377291, 0.199399, 0.32656264, 0.53889252, 0.89296892");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.1231814, 0.15029536, 0.1711936, 0.20628295, 0.25088488, 0.32293119, 0.44299516, 0.64284956, 0.97578036", \
+                  "0.14045626, 0.16756274, 0.18845692, 0.22354064, 0.26813882, 0.34018568, 0.46025089, 0.66010401, 0.99303556", \
+                  "0.15706106, 0.18416186, 0.20505136, 0.24012706, 0.28471967, 0.35676429, 0.47683072, 0.67668739, 1.0096199", \
+                  "0.17146292, 0.19856451, 0.21945084, 0.25452076, 0.29910945, 0.37115235, 0.49121975, 0.69107802, 1.0240133", \
+                  "0.18370942, 0.21081253, 0.23169808, 0.26676526, 0.31135123, 0.383393, 0.50346118, 0.70332204, 1.0362598", \
+                  "0.2047248, 0.23182358, 0.25270534, 0.28776863, 0.33235136, 0.40439129, 0.52446032, 0.72432396, 1.057265", \
+                  "0.22227041, 0.24938812, 0.27027322, 0.3053276, 0.34990664, 0.42194539, 0.54201521, 0.74188089, 1.0748247", \
+                  "0.25153873, 0.27866981, 0.29955579, 0.33462292, 0.3792049, 0.45123553, 0.57130355, 0.77117369, 1.1041222", \
+                  "0.27555124, 0.30267999, 0.32356767, 0.35864003, 0.40322486, 0.47526235, 0.59532887, 0.79520048, 1.1281519", \
+                  "0.31441399, 0.34151095, 0.36239554, 0.39747435, 0.44206589, 0.51410495, 0.63417935, 0.83405109, 1.1670078", \
+                  "0.34586513, 0.37290805, 0.39377751, 0.42885364, 0.4734503, 0.54549121, 0.66556594, 0.86544338, 1.1984007", \
+                  "0.39614643, 0.42306794, 0.44388247, 0.47892762, 0.52352044, 0.59555865, 0.71563137, 0.91551147, 1.2484758", \
+                  "0.43652939, 0.463393, 0.48414145, 0.51912347, 0.56369587, 0.63572944, 0.75579674, 0.95567328, 1.2886407");
+        }
+        cell_fall (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.13597004, 0.16879419, 0.19221881, 0.22728917, 0.26722246, 0.32710036, 0.42353358, 0.58274651, 0.84768595", \
+                  "0.15316801, 0.18599592, 0.20942656, 0.24450448, 0.28444102, 0.34432062, 0.44075385, 0.5999666, 0.86490551", \
+                  "0.16965286, 0.20247998, 0.22591454, 0.26100231, 0.30094556, 0.36082947, 0.45726486, 0.6164786, 0.88141793", \
+                  "0.18410044, 0.21690538, 0.24033901, 0.27543553, 0.31538696, 0.37527677, 0.47171594, 0.63093194, 0.89587266", \
+                  "0.19665133, 0.22942435, 0.25285223, 0.28795754, 0.32791519, 0.38781062, 0.48425434, 0.64347297, 0.9084151", \
+                  "0.2184468, 0.25120823, 0.27463203, 0.30974616, 0.34971657, 0.40962288, 0.50607446, 0.66529806, 0.93024353", \
+                  "0.23680605, 0.26952831, 0.29297433, 0.32811773, 0.36810379, 0.4280214, 0.52448071, 0.68370944, 0.9486583", \
+                  "0.26803489, 0.30069057, 0.32411619, 0.35927216, 0.39928504, 0.45924278, 0.55572256, 0.71496102, 0.9799156", \
+                  "0.29430775, 0.32693018, 0.35035019, 0.38551884, 0.42554706, 0.48550858, 0.58201166, 0.7412648, 1.0062254", \
+                  "0.33824482, 0.37092229, 0.39436816, 0.42956723, 0.46962284, 0.52961394, 0.62612917, 0.78539482, 1.0503775", \
+                  "0.3749681, 0.40789061, 0.43140975, 0.46666651, 0.50675364, 0.56677307, 0.66330733, 0.82258289, 1.0875677", \
+                  "0.4352803, 0.46911473, 0.49292565, 0.52837994, 0.56856248, 0.62865137, 0.72522566, 0.88451888, 1.1495082", \
+                  "0.48469078, 0.51981651, 0.54406907, 0.57982389, 0.62013924, 0.68030809, 0.77692649, 0.9362419, 1.2012406");
+        }
+        rise_transition (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.024666586, 0.049078455, 0.069852725, 0.10975407, 0.16751203, 0.26707393, 0.4371247, 0.72188252, 1.1967066", \
+                  "0.024662405, 0.04906056, 0.069843092, 0.10974684, 0.16750822, 0.2670725, 0.43713638, 0.72188263, 1.1967072", \
+                  "0.024645852, 0.049044283, 0.069829285, 0.10973995, 0.16750679, 0.26707186, 0.43713636, 0.72188944, 1.1967105", \
+                  "0.02464483, 0.049038723, 0.069825977, 0.10974018, 0.16750631, 0.26707197, 0.43713629, 0.7218887, 1.1967072", \
+                  "0.024635795, 0.049037091, 0.069824475, 0.10973994, 0.16751002, 0.2670732, 0.43713631, 0.72188953, 1.1967113", \
+                  "0.024635592, 0.049028517, 0.069818942, 0.10974303, 0.1675138, 0.26707477, 0.43713664, 0.7218896, 1.1967113", \
+                  "0.024643796, 0.049050968, 0.069831129, 0.10974266, 0.16750767, 0.26707537, 0.43713585, 0.72188922, 1.1967107", \
+                  "0.024661895, 0.049072796, 0.069865515, 0.10977588, 0.16752869, 0.26707529, 0.43711855, 0.72188171, 1.196707", \
+                  "0.024639982, 0.049085014, 0.069876476, 0.10979134, 0.16755025, 0.26708434, 0.43713034, 0.72188335, 1.1967108", \
+                  "0.024600078, 0.04907529, 0.069883505, 0.10981226, 0.16757485, 0.26709996, 0.4371345, 0.72188353, 1.1967066", \
+                  "0.02457203, 0.049035632, 0.069871447, 0.10981649, 0.16757977, 0.26710592, 0.43713924, 0.7218832, 1.196707", \
+                  "0.024513563, 0.048911641, 0.069754788, 0.10975038, 0.16756286, 0.26709932, 0.43713097, 0.72188106, 1.1967052", \
+                  "0.024605157, 0.048833647, 0.06962411, 0.10963531, 0.16749545, 0.26707054, 0.43711298, 0.721861, 1.1966977");
+        }
+        fall_transition (delay_13x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.1356, 0.174, 0.252, 0.3294, 0.4854, 0.6408, 0.9516, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.031539375, 0.056080553, 0.07315864, 0.10154058, 0.14099315, 0.21048469, 0.33316671, 0.54329231, 0.89676102", \
+                  "0.031573012, 0.056110678, 0.073176402, 0.10154596, 0.14099612, 0.21048799, 0.33316771, 0.54329302, 0.89676245", \
+                  "0.031595969, 0.056140921, 0.073204223, 0.10156351, 0.14100519, 0.21049244, 0.33316956, 0.54329369, 0.89676425", \
+                  "0.031599618, 0.056163148, 0.07322924, 0.10157986, 0.14101239, 0.21049515, 0.33317029, 0.54329385, 0.8967641", \
+                  "0.031583186, 0.056171871, 0.073249189, 0.10159111, 0.14101912, 0.21049313, 0.3331714, 0.54329461, 0.89676482", \
+                  "0.031703898, 0.056259363, 0.073314078, 0.10163232, 0.14103168, 0.21049927, 0.33317197, 0.54329436, 0.89676515", \
+                  "0.031744345, 0.056350113, 0.073420893, 0.10170855, 0.14107, 0.210513, 0.33317707, 0.54329633, 0.89676622", \
+                  "0.031870618, 0.056442009, 0.073502025, 0.10176704, 0.14113098, 0.21056149, 0.33321343, 0.54330614, 0.89676767", \
+                  "0.032074737, 0.056585567, 0.07361442, 0.10184303, 0.14115417, 0.21057846, 0.33322394, 0.54332521, 0.89677342", \
+                  "0.03279871, 0.057037597, 0.073927836, 0.10203141, 0.1412587, 0.21061996, 0.33323875, 0.54333399, 0.8967875", \
+                  "0.033841799, 0.05772011, 0.074436478, 0.10232927, 0.14142448, 0.21070457, 0.33327661, 0.5433443, 0.89679116", \
+                  "0.036626244, 0.059682818, 0.075890037, 0.1032212, 0.14194134, 0.21098915, 0.3334165, 0.54339327, 0.89680718", \
+                  "0.039766604, 0.062170736, 0.07780119, 0.10442821, 0.14265821, 0.21138942, 0.33362321, 0.54349165, 0.89684778");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : preset;
+        timing_sense : negative_unate;
+        cell_rise (delay_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.19298297, 0.25211031, 0.2907368, 0.33737097, 0.41041268, 0.53082453, 0.73084418, 1.0638904", \
+                  "0.22631829, 0.28528821, 0.32391305, 0.37054885, 0.44359437, 0.56400967, 0.7640311, 1.0970755", \
+                  "0.26004203, 0.31398842, 0.35260931, 0.39924615, 0.47229698, 0.59271748, 0.79274157, 1.1257863", \
+                  "0.32092155, 0.36745972, 0.40175623, 0.44617719, 0.51829075, 0.6384788, 0.83845632, 1.1715082", \
+                  "0.41220845, 0.45897798, 0.49328346, 0.53769607, 0.60983738, 0.73008457, 0.93013701, 1.2632695", \
+                  "0.53826445, 0.58556314, 0.61993055, 0.66436309, 0.73651249, 0.85678475, 1.0568707, 1.3901051", \
+                  "0.70702156, 0.75524972, 0.78971011, 0.83414301, 0.90628647, 1.0265946, 1.2267715, 1.5600669");
+        }
+        rise_transition (delay_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.035396027, 0.082046119, 0.11991721, 0.17513707, 0.27231784, 0.44066707, 0.72475101, 1.199448", \
+                  "0.035390512, 0.082044926, 0.11992091, 0.17513723, 0.27231802, 0.44066671, 0.72475481, 1.1994504", \
+                  "0.035388026, 0.082046438, 0.11993033, 0.17514198, 0.27231996, 0.4406664, 0.7247547, 1.1994504", \
+                  "0.035477853, 0.082092043, 0.11995973, 0.17515752, 0.27232539, 0.44066902, 0.72475519, 1.199451", \
+                  "0.035606211, 0.08218071, 0.12000094, 0.17513977, 0.27228732, 0.44063896, 0.72475328, 1.1994515", \
+                  "0.036044974, 0.082444667, 0.12018263, 0.1752526, 0.27230875, 0.44055926, 0.72462096, 1.1993567", \
+                  "0.036967498, 0.082886594, 0.12044794, 0.17539465, 0.27237936, 0.44061575, 0.72464241, 1.1992731");
         }
       }
     }
