@@ -382,6 +382,8 @@ A cell with an ``ff`` group in ``afring/cells.toml`` is characterised by input s
    * - leakage
      - each of the 12 states (every input state with either stored value, and the cleared value only while RESET_B is low) reached by a transient, then held at an operating point by node sets of the cell's nets at the transient's end
 
+The leakage of each state is compared with PSP's before the compact library is written, and a cell whose compact leakage is off PSP's by more than the specification's factor of 1.35 in any state is written without leakage in the compact library. The compact model carries no gate current, so the compact leakage of ``sg13g2_dfrbp_1`` is 19% to 35% under PSP's and is left out (``miss:gate-leakage``).
+
 The slowest side state of the clear arcs changes across the grid (CLK low at the fast slews, CLK high at the slow ones, by up to 23% at 2.5 ns), so every side state is run at the four corners of the grid, every state that is the slowest at a corner is run on the whole grid, and each table takes the largest value at each point. The clock arcs and the clear arcs grow their grids apart, by the between-point rule of the single-input cells. The maximum step of the flip-flop runs is 2 ps. Halving it moved no delay or transition at the corners of the grid by more than 0.07 ps, and no output crossing of a constraint run by more than 0.02 ps (``tests/test_constraint.py::test_halved_time_step``, one point of each check).
 
 Constraints

@@ -255,8 +255,9 @@ def test_garbled_raw_file_fails(psp_bench, tmp_path):
 
 
 def test_hold_rise_constraint_is_data_rising_after_the_clock(psp_bench):
-    """Two runs built here from the definition, with D rising after the clock edge: at the committed hold
-    rise_constraint the flip-flop stores 0 within the pushout, and 0.25 ps earlier it does not."""
+    """Runs built here from the definition, with D rising after the clock edge: 1 ps after the committed hold
+    rise_constraint the flip-flop stores 0 within the pushout, and 1 ps before it it does not. The margin covers the
+    different history of these runs, and an exchange with the fall_constraint (about 22 ps apart) fails."""
     written = constraint.committed(SAMPLE, CELL)
     value = written["D", "CLK", "hold_rising", "rise_constraint", psp_bench.fast, psp_bench.fast]
     fast, thresholds = psp_bench.fast, psp_bench.thresholds
@@ -279,9 +280,9 @@ def test_hold_rise_constraint_is_data_rising_after_the_clock(psp_bench):
         return None if t_q is None or not stored_zero else t_q - t_clock
 
     far = run("far", 1.0e-9)
-    at, before = run("at", value), run("before", value - constraint.RESOLUTION)
-    print(f"committed hold rise_constraint {value / PS:.3f} ps: CLK to Q far {far / PS:.3f} ps, at it "
-          f"{at and at / PS}, 0.25 ps earlier {before and before / PS}")
+    at, before = run("after", value + PS), run("before", value - PS)
+    print(f"committed hold rise_constraint {value / PS:.3f} ps: CLK to Q far {far / PS:.3f} ps, 1 ps after it "
+          f"{at and at / PS}, 1 ps before it {before and before / PS}")
     assert far is not None and at is not None and at <= 1.1 * far
     assert before is None or before > 1.1 * far
 
@@ -290,8 +291,6 @@ def test_hold_rise_constraint_is_data_rising_after_the_clock(psp_bench):
 
 def synthetic_flip_flop():
     """A made-up sg13g2_dfrbp_1 result with constraint tables whose values all differ; no characterised figure."""
-    from test_liberty import synthetic_header  # noqa: F401  (the header helper of the writer tests)
-
     description = liberty.load_descriptions()[CELL]
     delay = {"index_1": [0.0186, 0.5], "index_2": [0.001, 0.3], "values": [[0.1, 0.2], [0.3, 0.4]]}
     arcs = []
