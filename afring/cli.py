@@ -675,7 +675,8 @@ def main(argv=None):
     for parser_ in (characterising, comparing):
         simulating(parser_, "cell netlist (default the kit's sg13g2_stdcell.spice)")
         parser_.add_argument("--vdd", type=float, default=1.2)
-    characterising.add_argument("--cell", action="append", help="cell of afring/cells.toml, repeated (default sg13g2_inv_1)")
+    characterising.add_argument("--cell", action="append",
+                                help="cell of afring/cells.toml, repeated (default sg13g2_inv_1 and sg13g2_dfrbp_1)")
     characterising.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
     characterising.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
     characterising.add_argument("--out", default="build/liberty/sample", help="folder of the libraries and bench results")

@@ -15,8 +15,28 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
                         r"unable to open|undefined parameter|unrecognized parameter|could not find|not found", re.I | re.M)
 
 
+# a transient that ngspice gives up within one maximum step of its stop time has run in full, and batch mode then
+# reports the abort and an empty netlist
+STOPPED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)(?:\s+\S+\s+(\S+))?", re.I | re.M)
+ABORT_LINES = re.compile(r"^.*(timestep too small|simulation\(s\) aborted|incomplete or empty netlist|"
+                         r"no simulations run).*$", re.I | re.M)
+
+
 class RunError(RuntimeError):
     pass
+
+
+def stopped_at_end(deck, log):
+    """True where the log's time step too small falls within one maximum step of the deck's tran stop time."""
+    found, tran = STOPPED.search(log), TRAN.search(deck)
+    if not found or not tran:
+        return False
+    try:
+        stop, step = float(tran[2]), float(tran[3] or tran[1])
+        return float(found[1]) >= stop - step
+    except ValueError:
+        return False
 
 
 def run(kit, folder, deck, raws):
@@ -32,9 +52,11 @@ def run(kit, folder, deck, raws):
     done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=kit.environment(),
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     (folder / "ngspice.log").write_text(done.stdout)
-    if done.returncode != 0:
+    complete = stopped_at_end(deck, done.stdout)
+    if done.returncode != 0 and not complete:
         raise RunError(f"ngspice exited with {done.returncode} in {folder}; see {folder / 'ngspice.log'}")
-    if found := ERROR_LINE.search(done.stdout):
+    log = ABORT_LINES.sub("", done.stdout) if complete else done.stdout
+    if found := ERROR_LINE.search(log):
         line = done.stdout[found.start():].split("\n", 1)[0].strip()
         raise RunError(f"ngspice reported '{line}' in {folder}")
 
@@ -47,7 +69,21 @@ def run(kit, folder, deck, raws):
             plots[name] = raw.read(path)
         except raw.RawError as error:
             raise RunError(f"{error} (run folder {folder})") from None
+    check_stop(deck, plots, folder)
     return plots
+
+
+def check_stop(deck, plots, folder):
+    """Fail a transient whose written time ends more than one maximum step before the tran stop time."""
+    tran = TRAN.search(deck)
+    if not tran:
+        return
+    stop, step = float(tran[2]), float(tran[3] or tran[1])
+    for name, found in plots.items():
+        for plot in found:
+            if "time" in plot.vectors and float(plot.vectors["time"][-1]) < stop - step:
+                raise RunError(f"{folder}: {name} ends at {float(plot.vectors['time'][-1]):.6g} s, before the stop "
+                               f"time {stop:.6g} s")
 
 
 def run_all(kit, jobs, workers):

@@ -355,9 +355,9 @@ The benches read the delay and slew thresholds, the slew derating and the 7x7 in
 
 A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the centre's load is added to the grid, in the next round its slew, for at most four rounds. ngspice can stop with a time step too small when a ramp corner falls between two steps, so an added slew is moved to the nearest ramp of whole picoseconds. Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
 
-The input pin capacitance is the charge into the input over one edge divided by the supply, at the middle slew of the kit's grid and its lightest load, for the rising and the falling input, and ``capacitance`` is their mean. The charge is taken over the whole run, as signoff takes it, so it holds the Miller charge that still flows after the input ramp has ended. On ``sg13g2_inv_1`` this gives 3.75 fF, 31% over the 2.87 fF of the kit's tables, which agree with the charge within the input ramp at the fastest slew and lightest load. Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is under PSP's (``miss:gate-leakage``).
+The input pin capacitance is the charge into the input over one edge divided by the supply, at the middle slew of the kit's grid and its lightest load, for the rising and the falling input, and ``capacitance`` is their mean. The charge is taken over the whole run, as signoff takes it, so it holds the Miller charge that still flows after the input ramp has ended. On ``sg13g2_inv_1`` this gives 3.75 fF, 31% over the 2.87 fF of the kit's tables, which agree with the charge within the input ramp at the fastest slew and lightest load. Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is 28% under PSP's, past the specification's factor of 1.35, and the compact library carries no leakage of the cell (``miss:gate-leakage``, see Flip-flops for the rule).
 
-Before the compact library is written, every table point of every compact arc is compared with the PSP value at the same point. An arc with a point off by more than 5% and more than 2 ps is left out of the compact library and stands in ``signoff/pending`` under ``arc:afring_katto_tt:CELL/RELATED/PIN`` with its worst point and error.
+Before the compact library is written, every table point of every compact arc is compared with the PSP value at the same point. An arc with a point off by more than 5% and more than 2 ps is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:CELL/RELATED/PIN`` for the sample, or ``arc:katto:`` for the full tables, with its worst point and error.
 
 ``afring/liberty.py`` writes each library from the bench results and the cell descriptions of ``afring/cells.toml`` (pins, directions, functions, supplies and arcs, in Liberty's names): the units, the thresholds, one operating condition, the cell area from the kit's LEF, ``pg_pin`` groups, pin capacitances, ``timing`` groups with ``related_pin``, ``timing_type`` and ``timing_sense``, and ``leakage_power`` per state. ``liberty.interpolate`` is the one table interpolation of the project. ``liberty.map_with_yosys`` maps a design with Yosys and ABC onto a library. ABC refuses a library of fewer than three cell functions, so the mapping runs on a copy with four costly extra cells (inverter, buffer, two-input NAND and NOR), and any extra cell left in the result fails the mapping, as does any unmapped cell.
 
@@ -382,9 +382,9 @@ A cell with an ``ff`` group in ``afring/cells.toml`` is characterised by input s
    * - leakage
      - each of the 12 states (every input state with either stored value, and the cleared value only while RESET_B is low) reached by a transient, then held at an operating point by node sets of the cell's nets at the transient's end
 
-The leakage of each state is compared with PSP's before the compact library is written, and a cell whose compact leakage is off PSP's by more than the specification's factor of 1.35 in any state is written without leakage in the compact library. The compact model carries no gate current, so the compact leakage of ``sg13g2_dfrbp_1`` is 19% to 35% under PSP's and is left out (``miss:gate-leakage``).
+The leakage of each state is compared with PSP's before the compact library is written, and a cell whose compact leakage is off PSP's by more than the specification's factor of 1.35 in any state is written without leakage in the compact library. The compact model carries no gate current, so the compact leakage of ``sg13g2_dfrbp_1`` is 19% to 35% under PSP's, past the factor in 7 of its 12 states, and is left out with that of ``sg13g2_inv_1`` (``miss:gate-leakage``).
 
-The slowest side state of the clear arcs changes across the grid (CLK low at the fast slews, CLK high at the slow ones, by up to 23% at 2.5 ns), so every side state is run at the four corners of the grid, every state that is the slowest at a corner is run on the whole grid, and each table takes the largest value at each point. The clock arcs and the clear arcs grow their grids apart, by the between-point rule of the single-input cells. The maximum step of the flip-flop runs is 2 ps. Halving it moved no delay or transition at the corners of the grid by more than 0.07 ps, and no output crossing of a constraint run by more than 0.02 ps (``tests/test_constraint.py::test_halved_time_step``, one point of each check).
+The slowest side state of the clear arcs changes across the grid (CLK low at the fast slews, CLK high at the slow ones, by up to 23% at 2.5 ns), so every side state is run at the four corners of the grid, every state that is the slowest at a corner is run on the whole grid, and each table takes the largest value at each point. The clock arcs and the clear arcs grow their grids apart, by the between-point rule of the single-input cells. The maximum step of the flip-flop runs is 2 ps. Halving it moves no delay or transition of the clock and clear arcs by more than 0.1 ps at the grid's corners of 18.6 ps, 1 fF and 2.51 ns, 0.3 pF (``tests/test_bench.py::test_flip_flop_halved_time_step``), and no crossing of Q that a constraint run's checked edge causes by more than 0.05 ps (``tests/test_constraint.py::test_halved_time_step``, one point of each check).
 
 Constraints
 ~~~~~~~~~~~

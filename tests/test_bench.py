@@ -300,7 +300,8 @@ def test_clock_run_stores_one_then_zero(flip_flop):
 
 @pytest.mark.parametrize("slew, load", [(0.0186, 0.001), (2.5074, 0.3)])
 def test_flip_flop_halved_time_step(tmp_path, slew, load):
-    """Every clock-arc delay and transition moves by less than 0.1 ps when the flip-flop's maximum step is halved."""
+    """Every clock-arc and clear-arc delay and transition moves by less than 0.1 ps when the flip-flop's maximum step is
+    halved."""
     from afring import liberty
 
     kit = kits.Kit()
@@ -309,10 +310,12 @@ def test_flip_flop_halved_time_step(tmp_path, slew, load):
     for step in (bench.SEQUENTIAL_STEP, bench.SEQUENTIAL_STEP / 2):
         characteriser = bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS,
                                          tmp_path / f"{step:g}", 2, kit.folder / bench.KIT_CELLS, 0.0186, step=step)
-        characteriser.run([("psp", "clock", (), slew, load)])
-        figures.append(characteriser.figures["psp", "clock", (), slew, load])
+        points = [("psp", "clock", (), slew, load), ("psp", "clear", (("CLK", 1), ("D", 0)), slew, load)]
+        characteriser.run(points)
+        figures.append({(group, *key): value for group in points
+                        for key, value in characteriser.figures[group].items()})
     for key in figures[0]:
-        print(f"{slew} ns, {load} pF, {key[0]} {key[1]}: {figures[0][key] * 1e12:.4f} ps at "
+        print(f"{slew} ns, {load} pF, {key[0][1]} {key[1]} {key[2]}: {figures[0][key] * 1e12:.4f} ps at "
               f"{bench.SEQUENTIAL_STEP * 1e12:g} ps, {figures[1][key] * 1e12:.4f} ps at half")
         assert abs(figures[0][key] - figures[1][key]) < 0.1e-12
 

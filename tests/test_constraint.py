@@ -162,14 +162,12 @@ def psp_bench(tmp_path_factory):
         arcs={(arc["timing_type"], arc["pin"]): arc for arc in description["arcs"] if "tables" in arc})
 
 
-def crossing_of(plot, node, vdd=1.2):
-    """Time of the first 50% crossing of a node after 0.2 ns, either way."""
+def crossing_of(plot, node, after, vdd=1.2):
+    """Time of the first 50% crossing of a node after a time, either way."""
     time, wave = np.asarray(plot["time"]), np.asarray(plot[f"v({node})"])
-    for rising in (True, False):
-        found = bench.crossing(time, wave, vdd / 2, rising, after=0.2e-9)
-        if found is not None:
-            return found
-    return None
+    found = [bench.crossing(time, wave, vdd / 2, rising, after=after) for rising in (True, False)]
+    found = [moment for moment in found if moment is not None]
+    return min(found) if found else None
 
 
 @pytest.mark.parametrize("kind, pin, table, value", [
@@ -181,7 +179,7 @@ def crossing_of(plot, node, vdd=1.2):
     ("min_pulse_width", "RESET_B", "fall_constraint", 120e-12),
 ])
 def test_halved_time_step(psp_bench, kind, pin, table, value):
-    """Half the stated maximum step moves the output's crossing by less than 0.1 ps."""
+    """Half the stated maximum step moves the crossing of Q that the checked edge causes by less than 0.1 ps."""
     arc = psp_bench.arcs[kind, pin]
     state = psp_bench.bench.side_states(arc, table)[-1]
     crossings = []
@@ -189,9 +187,9 @@ def test_halved_time_step(psp_bench, kind, pin, table, value):
         check = constraint.Bench(psp_bench.kit, psp_bench.bench.side, CELL, psp_bench.description, 1.2,
                                  psp_bench.thresholds, psp_bench.folder, psp_bench.kit.folder / bench.KIT_CELLS, psp_bench.fast,
                                  step=step)
-        plot, *_ = check.simulate(psp_bench.folder / f"{kind}-{pin}-{step:g}", arc, table, state, psp_bench.fast,
-                                  psp_bench.fast, value)
-        crossings.append(crossing_of(plot, "q"))
+        plot, _, _, edge, _ = check.simulate(psp_bench.folder / f"{kind}-{pin}-{step:g}", arc, table, state,
+                                             psp_bench.fast, psp_bench.fast, value)
+        crossings.append(crossing_of(plot, "q", edge))
     print(f"{kind} {table} of {pin} at {value / PS:g} ps: Q crosses at {crossings[0] / PS:.4f} ps with "
           f"{bench.SEQUENTIAL_STEP / PS:g} ps and {crossings[1] / PS:.4f} ps with half")
     assert None not in crossings

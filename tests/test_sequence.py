@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from afring import bench, liberty, logic, sequence
+from afring import bench, liberty, logic, runner, sequence
 from afring.sequence import FlipFlop, SequenceError, Stimulus
 
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
@@ -356,3 +356,34 @@ def test_sequence_job_refuses_a_port_without_node(flop, tmp_path):
         sequence.sequence_job(tmp_path, bench.Side("psp", "* header", "* cells"), FLOP,
                               ["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS", "VPW"], sequence.bench_nodes(flop),
                               stimulus, {"Q": 0.005}, 1e-9, "missing port")
+
+
+# transients that end at their stop time
+
+DECK = "* title\ntran 2e-12 1e-08 0 2e-12\n"
+
+
+@pytest.mark.parametrize("time, complete", [("9.999e-09", True), ("9.9981e-09", True), ("9.9979e-09", False),
+                                            ("1e-08", True), ("5e-09", False)])
+def test_time_step_too_small_at_the_stop_time(time, complete):
+    """A run given up within one maximum step (2 ps) of the stop time is complete, one earlier is not."""
+    log = f"doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 1.25e-24: trouble with node \"q\"\n"
+    print(f"stopped at {time} s of 10 ns: complete {runner.stopped_at_end(DECK, log)}")
+    assert runner.stopped_at_end(DECK, log) is complete
+
+
+def test_garbled_stop_is_no_completion():
+    print("a log without the message, a deck without tran and a garbled time are not complete")
+    assert not runner.stopped_at_end(DECK, "tran simulation ended\n")
+    assert not runner.stopped_at_end("* title\nop\n", "Timestep too small; time = 1e-08")
+    assert not runner.stopped_at_end(DECK, "Timestep too small; time = 1e-08e5")
+
+
+def test_written_time_short_of_the_stop_fails(tmp_path):
+    class Plot:
+        def __init__(self, end):
+            self.vectors = {"time": [0.0, end]}
+    print("a raw file ending 2.1 ps before the stop fails, one ending 1.9 ps before passes")
+    runner.check_stop(DECK, {"sequence.raw": [Plot(1e-08 - 1.9e-12)]}, tmp_path)
+    with pytest.raises(runner.RunError, match="before the stop time"):
+        runner.check_stop(DECK, {"sequence.raw": [Plot(1e-08 - 2.1e-12)]}, tmp_path)

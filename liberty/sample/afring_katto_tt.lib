@@ -58,15 +58,6 @@ library (afring_katto_tt) {
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
-    cell_leakage_power : 47.354596;
-    leakage_power () {
-      when : "!A";
-      value : 37.489516;
-    }
-    leakage_power () {
-      when : "A";
-      value : 57.219676;
-    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -169,55 +160,6 @@ library (afring_katto_tt) {
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
-    cell_leakage_power : 386.22691;
-    leakage_power () {
-      when : "!CLK&!D&!RESET_B&!Q&Q_N";
-      value : 312.51469;
-    }
-    leakage_power () {
-      when : "!CLK&!D&RESET_B&!Q&Q_N";
-      value : 341.42141;
-    }
-    leakage_power () {
-      when : "!CLK&!D&RESET_B&Q&!Q_N";
-      value : 478.50668;
-    }
-    leakage_power () {
-      when : "!CLK&D&!RESET_B&!Q&Q_N";
-      value : 324.33117;
-    }
-    leakage_power () {
-      when : "!CLK&D&RESET_B&!Q&Q_N";
-      value : 482.35471;
-    }
-    leakage_power () {
-      when : "!CLK&D&RESET_B&Q&!Q_N";
-      value : 439.69065;
-    }
-    leakage_power () {
-      when : "CLK&!D&!RESET_B&!Q&Q_N";
-      value : 297.01556;
-    }
-    leakage_power () {
-      when : "CLK&!D&RESET_B&!Q&Q_N";
-      value : 336.21886;
-    }
-    leakage_power () {
-      when : "CLK&!D&RESET_B&Q&!Q_N";
-      value : 452.81147;
-    }
-    leakage_power () {
-      when : "CLK&D&!RESET_B&!Q&Q_N";
-      value : 308.83195;
-    }
-    leakage_power () {
-      when : "CLK&D&RESET_B&!Q&Q_N";
-      value : 416.13497;
-    }
-    leakage_power () {
-      when : "CLK&D&RESET_B&Q&!Q_N";
-      value : 444.89078;
-    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -265,12 +207,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11918823");
+          values ("0.11918809");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11792217");
+          values ("0.11789534");
         }
       }
       timing () {
@@ -279,12 +221,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.045041454");
+          values ("-0.04504098");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.022922541");
+          values ("-0.022920874");
         }
       }
     }
@@ -301,7 +243,7 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12833456");
+          values ("0.12833447");
         }
       }
       timing () {

@@ -265,12 +265,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11901136");
+          values ("0.11910885");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11842217");
+          values ("0.11849534");
         }
       }
       timing () {
@@ -279,12 +279,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.0436");
+          values ("-0.043549723");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.02167933");
+          values ("-0.021578447");
         }
       }
     }
@@ -301,7 +301,7 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12828312");
+          values ("0.12834833");
         }
       }
       timing () {
