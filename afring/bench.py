@@ -39,52 +39,50 @@ class BenchError(ValueError):
     pass
 
 
-def kit_header(path):
-    """Thresholds, slew derating and the delay template's index grid from the header of a Liberty file."""
+def library_header(path):
+    """The text of a Liberty file before its first cell group."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"Liberty file {path} does not exist")
     text = path.read_text(errors="replace")
     first_cell = re.search(r"(?m)^\s*cell\s*\(", text)
-    header = text[:first_cell.start()] if first_cell else text
+    return text[:first_cell.start()] if first_cell else text
+
+
+def template_axes(path, header, name, axes):
+    """The index lists of a lu_table_template of a header."""
+    template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", header, re.S)
+    if not template:
+        raise BenchError(f"{path}: the header has no lu_table_template {name}")
+    found = []
+    for axis in axes:
+        index = re.search(rf'{axis}\s*\(\s*"([^"]+)"\s*\)', template[1])
+        if not index:
+            raise BenchError(f"{path}: {name} has no {axis}")
+        found.append([float(word) for word in index[1].split(",")])
+    return found
+
+
+def kit_header(path):
+    """Thresholds, slew derating and the delay template's index grid from the header of a Liberty file."""
+    header = library_header(path)
     thresholds = {}
     for name in THRESHOLDS:
         found = re.search(rf"(?m)^\s*{name}\s*:\s*([-+\d.eE]+)\s*;", header)
         if not found:
             raise BenchError(f"{path}: the header has no {name}")
         thresholds[name] = float(found[1])
-    template = re.search(rf"lu_table_template\s*\(\s*{DELAY_TEMPLATE}\s*\)\s*\{{(.*?)\}}", header, re.S)
-    if not template:
-        raise BenchError(f"{path}: the header has no lu_table_template {DELAY_TEMPLATE}")
-    grid = {}
-    for axis in ("index_1", "index_2"):
-        found = re.search(rf'{axis}\s*\(\s*"([^"]+)"\s*\)', template[1])
-        if not found:
-            raise BenchError(f"{path}: {DELAY_TEMPLATE} has no {axis}")
-        grid[axis] = [float(word) for word in found[1].split(",")]
-    return thresholds, grid["index_1"], grid["index_2"]
+    slews, loads = template_axes(path, header, DELAY_TEMPLATE, ("index_1", "index_2"))
+    return thresholds, slews, loads
 
 
 def kit_constraint_grid(path):
     """(constrained slews, related slews, pulse slews) in ns from the constraint and pulse-width templates of the header
     of a Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"Liberty file {path} does not exist")
-    text = path.read_text(errors="replace")
-    first_cell = re.search(r"(?m)^\s*cell\s*\(", text)
-    header = text[:first_cell.start()] if first_cell else text
-    grids = []
-    for name, axes in ((CONSTRAINT_TEMPLATE, ("index_1", "index_2")), (PULSE_TEMPLATE, ("index_1",))):
-        template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", header, re.S)
-        if not template:
-            raise BenchError(f"{path}: the header has no lu_table_template {name}")
-        for axis in axes:
-            found = re.search(rf'{axis}\s*\(\s*"([^"]+)"\s*\)', template[1])
-            if not found:
-                raise BenchError(f"{path}: {name} has no {axis}")
-            grids.append([float(word) for word in found[1].split(",")])
-    return tuple(grids)
+    header = library_header(path)
+    constrained, related = template_axes(path, header, CONSTRAINT_TEMPLATE, ("index_1", "index_2"))
+    pulses, = template_axes(path, header, PULSE_TEMPLATE, ("index_1",))
+    return constrained, related, pulses
 
 
 def subckt_ports(netlist, cell):
@@ -570,14 +568,11 @@ class Sequential:
         ff = self.ff
         if ff.clear is None and ff.preset is None:
             raise BenchError(f"{self.cell}: the clock arcs need a clear or a preset to start from a known state")
-        data = next(pin for pin in ff.inputs if pin in ff.next_state.pins() and pin != ff.clock)
+        data = ff.data
         levels, _ = ff.sensitised(data)
         pin, level = ff.clear if ff.clear is not None else ff.preset
         stored = 0 if ff.clear is not None else 1
-        initial = {name: 0 for name in ff.inputs} | levels | ff.quiet() | {pin: level}
-        initial[ff.clock] = 0 if ff.clock_rising else 1
-        initial[data] = ff.data_level(data, stored, levels)
-        start = self.stimulus(initial)
+        start = self.stimulus(ff.storing(stored) | {pin: level})
         time = start.ramp(pin, 0.05e-9, level == 0, self.fast)
 
         # store the other value and then the first again, each with a clock edge at the table slew
@@ -614,12 +609,7 @@ class Sequential:
         ff = self.ff
         pin, level = ff.clear if kind == "clear" else ff.preset
         stored = 1 if kind == "clear" else 0
-        data = next(name for name in ff.inputs if name in ff.next_state.pins() and name != ff.clock)
-        levels, _ = ff.sensitised(data)
-        initial = {name: 0 for name in ff.inputs} | levels | ff.quiet()
-        initial[ff.clock] = 0 if ff.clock_rising else 1
-        initial[data] = ff.data_level(data, stored, levels)
-        start = self.stimulus(initial)
+        start = self.stimulus(ff.storing(stored))
         time = start.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + settle_time(load)
 
         # other inputs to the side state, then the measured edge
@@ -765,12 +755,6 @@ class Sequential:
 
     # Input capacitance and leakage
 
-    def quiet_levels(self):
-        """Input levels with the clock inactive, clear and preset released and the data low."""
-        levels = {pin: 0 for pin in self.ff.inputs} | self.ff.quiet()
-        levels[self.ff.clock] = 0 if self.ff.clock_rising else 1
-        return levels
-
     def pin_capacitances(self, side, slew):
         """{pin: (rise, fall)} input capacitance in pF as charge over swing of one edge each way at slew, with the
         other inputs quiet and the lightest load."""
@@ -778,7 +762,7 @@ class Sequential:
 
         jobs, windows = [], []
         for pin in self.ff.inputs:
-            initial = self.quiet_levels()
+            initial = self.ff.idle()
             stimulus = self.stimulus(initial)
             rising = initial[pin] == 0
             first = stimulus.ramp(pin, LEAD + self.ramp_time(slew), rising, slew) + LEAD
@@ -817,12 +801,7 @@ class Sequential:
     def state_stimulus(self, levels, stored):
         """A stimulus that stores a value with a fast clock edge and then moves every input to its level."""
         ff = self.ff
-        data = next(pin for pin in ff.inputs if pin in ff.next_state.pins() and pin != ff.clock)
-        sensitised, _ = ff.sensitised(data)
-        initial = {pin: 0 for pin in ff.inputs} | sensitised | ff.quiet()
-        initial[ff.clock] = 0 if ff.clock_rising else 1
-        initial[data] = ff.data_level(data, stored, sensitised)
-        stimulus = self.stimulus(initial)
+        stimulus = self.stimulus(ff.storing(stored))
         time = stimulus.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + LEAD
         order = [ff.clock] + [pin for pin in ff.inputs if pin != ff.clock and pin not in ff.asynchronous] + ff.asynchronous
         for pin in order:

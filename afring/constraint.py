@@ -192,16 +192,14 @@ class Bench:
         """A stimulus that starts with stored in the ff, by a clear or preset released at once or by a fast clock
         edge, and the time from which the check's edges may start."""
         ff = self.ff
-        data = next(pin for pin in ff.inputs if pin in ff.next_state.pins() and pin != ff.clock)
-        initial = {pin: 0 for pin in ff.inputs} | ff.quiet() | levels
-        initial[ff.clock] = 0 if ff.clock_rising else 1
+        initial = ff.idle() | levels
         for kind, forced in (("clear", 0), ("preset", 1)):
             found = getattr(ff, kind)
             if found is not None and forced == stored:
                 stimulus = sequence.Stimulus(initial | {found[0]: found[1]}, self.vdd, self.thresholds, self.step)
                 return stimulus, stimulus.ramp(found[0], 0.05e-9, found[1] == 0, self.fast) + LEAD
-        sensitised, _ = ff.sensitised(data)
-        initial[data] = ff.data_level(data, stored, sensitised | levels)
+        sensitised, _ = ff.sensitised(ff.data)
+        initial[ff.data] = ff.data_level(ff.data, stored, sensitised | levels)
         stimulus = sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
         time = stimulus.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + LEAD
         return stimulus, stimulus.ramp(ff.clock, time, not ff.clock_rising, self.fast) + LEAD
@@ -231,12 +229,7 @@ class Bench:
             if rising != (level == 0):
                 raise ConstraintError(f"{self.cell}: {table} of {pin} is no release of the {group}")
             forced = 0 if group == "clear" else 1
-            data = next(name for name in ff.inputs if name in ff.next_state.pins() and name != ff.clock)
-            levels, _ = ff.sensitised(data)
-            initial = {name: 0 for name in ff.inputs} | ff.quiet() | levels | {pin: level}
-            initial[ff.clock] = 0 if ff.clock_rising else 1
-            initial[data] = ff.data_level(data, 1 - forced, levels)
-            stimulus = sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
+            stimulus = sequence.Stimulus(ff.storing(1 - forced) | {pin: level}, self.vdd, self.thresholds, self.step)
             clock = LEAD + data_ramp + clock_ramp + max(0.0, value if kind == "recovery" else -value)
             stimulus.ramp(ff.clock, clock, ff.clock_rising, related)
             stimulus.ramp(pin, clock - value if kind == "recovery" else clock + value, rising, constrained)
@@ -247,7 +240,7 @@ class Bench:
         pin = arc["pin"]
         if pin == ff.clock:
             stored = dict(state)["stored"]
-            data = next(name for name in ff.inputs if name in ff.next_state.pins() and name != ff.clock)
+            data = ff.data
             levels, _ = ff.sensitised(data)
             stimulus, time = self.start(1 - stored, levels)
             if rising != ff.clock_rising:

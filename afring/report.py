@@ -294,9 +294,11 @@ def liberty_markdown(results, reports, corner, full=None):
         for state, other in zip(psp["leakage"], compact["leakage"]):
             out.append(f"| {psp['name']} | leakage at {state['when']} (pW) | {state['value']:.2f} | {other['value']:.2f} | "
                        f"{100 * (other['value'] / state['value'] - 1):+.2f} |")
+    states = {cell["name"]: len(cell["leakage"]) for cell in results["results"]["psp"]}
     for name, misses in results.get("leakage_left_out", {}).items():
-        out.append(f"\nThe compact library carries no leakage of {name}: {len(misses)} of its states miss PSP's by more "
-                   f"than a factor of 1.35, the compact model having no gate current (`miss:gate-leakage`).")
+        out.append(f"\nThe compact library carries no leakage of {name}, whose compact leakage misses PSP's by more "
+                   f"than a factor of 1.35 in {len(misses)} of its {states[name]} states, because the compact model has "
+                   f"no gate current (`miss:gate-leakage`).")
     out += ["", "## Grid", "",
             "The delay tables start from the kit's 7x7 grid and gained points where bilinear interpolation between "
             "points missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in "

@@ -143,6 +143,9 @@ class FlipFlop:
         self.clear = logic.active_level(ff["clear"]) if "clear" in ff else None
         self.preset = logic.active_level(ff["preset"]) if "preset" in ff else None
         self.asynchronous = [pin for pin, _ in filter(None, (self.clear, self.preset))]
+        self.data = next((pin for pin in self.inputs if pin in self.next_state.pins() and pin != self.clock), None)
+        if self.data is None:
+            raise SequenceError(f"{name}: next_state names no data pin")
 
     def output_level(self, pin, stored):
         """Level of an output with stored in the ff: IQ follows it and IQN is its complement."""
@@ -151,6 +154,18 @@ class FlipFlop:
     def quiet(self):
         """Levels of the asynchronous pins that leave the ff to its clock."""
         return {pin: 1 - level for pin, level in filter(None, (self.clear, self.preset))}
+
+    def idle(self):
+        """Input levels with the clock inactive, clear and preset released and every other input low."""
+        levels = {pin: 0 for pin in self.inputs} | self.quiet()
+        levels[self.clock] = 0 if self.clock_rising else 1
+        return levels
+
+    def storing(self, stored):
+        """Idle levels with the other synchronous inputs at the levels where next_state follows the data pin, and
+        the data pin at the level that stores stored."""
+        levels, _ = self.sensitised(self.data)
+        return self.idle() | levels | {self.data: self.data_level(self.data, stored, levels)}
 
     def sensitised(self, data):
         """Levels of the other synchronous inputs at which next_state follows data, the first in counting order, and
