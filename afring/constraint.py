@@ -17,6 +17,7 @@ GLITCH = 0.10
 RESOLUTION = 0.25e-12
 RUN_LIMIT = 24
 SEED_STEP = 1e-12
+COMPACT_STEP = 4e-12
 NEIGHBOUR_STEP = 8e-12
 
 # load of every output, time from a set-up edge to the next edge, and what a run shows after its last edge
@@ -423,13 +424,6 @@ class Bench:
 
 # Tables
 
-def table_points(arc, slews, related_slews):
-    """(constrained slew, related slew) points of an arc's tables: a pulse width has no related slew."""
-    if check_kind(arc) == "min_pulse_width":
-        return [(slew, None) for slew in slews]
-    return [(slew, related) for slew in slews for related in related_slews]
-
-
 def extrapolated(known, slews, index):
     """Seed of point index along a chain of constrained slews from the one or two points before it."""
     if index >= 2 and known.get(index - 2) is not None:
@@ -457,43 +451,44 @@ class Tables:
             self.log.append(f"{side} {arc['timing_type']} {table} of {arc['pin']} at {constrained:g} ns"
                             + (f", {related:g} ns" if related is not None else "")
                             + f": {value * 1e12:.2f} ps in {runs} runs" + (f" at {state}" if state else ""))
-            seed, step = value, SEED_STEP
+            seed, step = value, COMPACT_STEP
         return self.values["psp", *key] if "psp" in self.benches else None
 
-    def chain(self, arc, table, points, seeds):
-        """Points along one chain, each seeded from the committed value or the points before it."""
+    def chain(self, arc, table, slews, related_slews, seeds):
+        """Every point of one table, row by row. A PSP search is seeded from the committed value, or else from the
+        points before it: the point to the left moved by the step between the two points above, or a line through
+        the two points before it along the first row or column."""
         known = {}
-        slews = [constrained for constrained, _ in points]
-        if len(set(slews)) < len(slews):
-            slews = [related for _, related in points]
-        for index, (constrained, related) in enumerate(points):
-            key = ("psp", arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related)
-            if key in self.values:
-                known[index] = self.values[key]
-                continue
-            seed, step = seeds.get((constrained, related)), SEED_STEP
-            if seed is None and index:
-                seed, step = extrapolated(known, slews, index), NEIGHBOUR_STEP
-            known[index] = self.point(arc, table, constrained, related, seed, step)
+        for i, constrained in enumerate(slews):
+            for j, related in enumerate(related_slews):
+                key = ("psp", arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related)
+                if key in self.values:
+                    known[i, j] = self.values[key]
+                    continue
+                seed, step = seeds.get((constrained, related)), SEED_STEP
+                if seed is None and i and j:
+                    seed, step = known[i, j - 1] + known[i - 1, j] - known[i - 1, j - 1], NEIGHBOUR_STEP
+                elif seed is None and (i or j):
+                    line = {index: known[index, j] for index in range(i)} if i else \
+                        {index: known[i, index] for index in range(j)}
+                    seed = extrapolated(line, slews if i else related_slews, i or j)
+                    step = NEIGHBOUR_STEP
+                known[i, j] = self.point(arc, table, constrained, related, seed, step)
 
     def build(self, slews, related_slews, seeds=None, pulse_slews=None):
-        """Search every point: first along the first constrained slew, then down every column from it. seeds maps
-        (pin, related_pin, timing_type, table, constrained slew, related slew) to a PSP value in seconds."""
+        """Search every point, one table to a worker. seeds maps (pin, related_pin, timing_type, table, constrained
+        slew, related slew) to a PSP value in seconds."""
         seeds = seeds or {}
         pulse_slews = slews if pulse_slews is None else pulse_slews
-        first, rest = [], []
+        jobs = []
         for arc in self.arcs:
             for table in arc["tables"]:
                 mine = {tuple(point): value for (pin, related_pin, kind, name, *point), value in seeds.items()
                         if (pin, related_pin, kind, name) == (arc["pin"], arc["related_pin"], arc["timing_type"], table)}
-                if check_kind(arc) == "min_pulse_width":
-                    first.append((arc, table, table_points(arc, pulse_slews, related_slews), mine))
-                    continue
-                first.append((arc, table, [(slews[0], related) for related in related_slews], mine))
-                rest += [(arc, table, [(slew, related) for slew in slews], mine) for related in related_slews]
-        for jobs in (first, rest):
-            with ThreadPoolExecutor(max_workers=self.workers) as pool:
-                list(pool.map(lambda job: self.chain(*job), jobs))
+                pulse = check_kind(arc) == "min_pulse_width"
+                jobs.append((arc, table, pulse_slews if pulse else slews, [None] if pulse else related_slews, mine))
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            list(pool.map(lambda job: self.chain(*job), jobs))
         return self
 
     def table(self, side, arc, table, slews, related_slews):

@@ -405,7 +405,7 @@ A constraint table is named by the transition of the constrained pin, as Liberty
 
 A pushout has no value in a passing removal, because Q does not move, so removal is judged by the held output as a latch hold is. A reference run with the data far from the edge that does not store the new value is an error, never a default. The pulse width of the clock is the larger over both stored values, and that of RESET_B the larger over every level of CLK and D. A pulse narrower than its ramps turns where the two ramps meet.
 
-Each point is found by a bracketed search. The bracket is checked first by a passing and a failing run and widened by doubling steps until it holds. Inside it, a run goes where the line through the two ends' pushout metrics crosses zero, and once the bracket is under 2 ps, two runs go 0.1 ps either side of that estimate. Where an end has no metric (no capture, a held output or a pulse) or a secant step failed to halve the bracket, the bracket is halved. The search ends when the bracket is below 0.25 ps and reports its passing end. Reaching 24 runs first is an error. A PSP search of the sample is seeded with a 1 ps bracket around the value of the committed PSP sample library, and a search of the full tables with an 8 ps bracket extrapolated from the points before it along its column. A compact search is seeded with a 1 ps bracket around the PSP value at the same point.
+Each point is found by a bracketed search. The bracket is checked first by a passing and a failing run and widened by doubling steps until it holds. Inside it, a run goes where the line through the two ends' pushout metrics crosses zero, and once the bracket is under 2 ps, two runs go 0.1 ps either side of that estimate. Where an end has no metric (no capture, a held output or a pulse) or a secant step failed to halve the bracket, the bracket is halved. The search ends when the bracket is below 0.25 ps and reports its passing end. Reaching 24 runs first is an error. A PSP search of the sample is seeded with a 1 ps bracket around the value of the committed PSP sample library. The full tables are searched row by row, and a PSP search there is seeded with an 8 ps bracket around the point to its left moved by the step between the two points above, or, along the first row and column, around a line through the two points before it. A compact search is seeded with a 4 ps bracket around the PSP value at the same point. Where a side state decides the value (a pulse width), every state is first run at the low end of the seed's bracket, and only the states that fail there are searched.
 
 Before the compact library is written, every compact constraint point is compared with the PSP value at the same point. An arc is kept only when its difference plus 0.5 ps, the brackets of the two searches, is within 3 ps at every point, because the ``compare`` bench searches PSP again. An arc that misses is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:`` or ``arc:katto:`` with its worst point.
 

@@ -343,3 +343,29 @@ def test_neighbour_seed(known, expected):
     index = len(known)
     print(f"known {known}: seed {constraint.extrapolated(known, slews, index) / PS:.2f} ps")
     assert constraint.extrapolated(known, slews, index) == pytest.approx(expected)
+
+
+def test_table_seeds_follow_the_rows():
+    """The seed of an inner point is the left point moved by the step above it; the first row and column
+    extrapolate; a committed value wins."""
+    seen = {}
+    values = {(0.1, 0.1): 100e-12, (0.1, 0.5): 90e-12, (0.1, 1.3): 85e-12, (0.5, 0.1): 150e-12,
+              (0.5, 0.5): 141e-12, (0.5, 1.3): 137e-12}
+
+    class Recorder(constraint.Tables):
+        def point(self, arc, table, constrained, related, seed, step):
+            seen[constrained, related] = (seed, step)
+            self.values["psp", arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related] = \
+                values[constrained, related]
+            return values[constrained, related]
+
+    tables = Recorder({"psp": None}, [], 1, [])
+    arc = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}
+    tables.chain(arc, "rise_constraint", [0.1, 0.5], [0.1, 0.5, 1.3], {(0.1, 0.5): 91e-12})
+    print({point: (seed and round(seed / PS, 3), round(step / PS, 3)) for point, (seed, step) in seen.items()})
+    assert seen[0.1, 0.1] == (None, constraint.SEED_STEP)
+    assert seen[0.1, 0.5] == (91e-12, constraint.SEED_STEP)
+    assert seen[0.1, 1.3][0] == pytest.approx(90e-12 + (90e-12 - 100e-12) / 0.4 * 0.8)
+    assert seen[0.5, 0.1] == (100e-12, constraint.NEIGHBOUR_STEP)
+    assert seen[0.5, 0.5][0] == pytest.approx(150e-12 + 90e-12 - 100e-12)
+    assert seen[0.5, 1.3] == (pytest.approx(141e-12 + 85e-12 - 90e-12), constraint.NEIGHBOUR_STEP)
