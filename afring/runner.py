@@ -18,25 +18,45 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 # a transient that ngspice gives up within one maximum step of its stop time has run in full, and batch mode then
 # reports the abort and an empty netlist
 STOPPED = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
-TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)(?:\s+\S+\s+(\S+))?", re.I | re.M)
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)(?:\s+\S+\s+(\S+))?", re.I | re.M)
 ABORT_LINES = re.compile(r"^.*(timestep too small|simulation\(s\) aborted|incomplete or empty netlist|"
                          r"no simulations run).*$", re.I | re.M)
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 
 
 class RunError(RuntimeError):
     pass
 
 
+def spice_number(word):
+    """A SPICE number with an optional scale suffix, or None where the word is none."""
+    found = SPICE_NUMBER.match(word)
+    if not found:
+        return None
+    return float(found[1]) * (SCALE[found[2].lower()] if found[2] else 1.0)
+
+
+def tran_stop(deck):
+    """(stop time, maximum step) of the deck's tran line, or None where it has none."""
+    tran = TRAN.search(deck)
+    if not tran:
+        return None
+    stop, step = spice_number(tran[2]), spice_number(tran[3] or tran[1])
+    if stop is None or step is None:
+        raise RunError(f"tran line {tran[0].strip()!r} has an unreadable stop time or step")
+    return stop, step
+
+
 def stopped_at_end(deck, log):
     """True where the log's time step too small falls within one maximum step of the deck's tran stop time."""
-    found, tran = STOPPED.search(log), TRAN.search(deck)
-    if not found or not tran:
+    found, stop = STOPPED.search(log), tran_stop(deck)
+    moment = spice_number(found[1]) if found else None
+    if moment is None or stop is None:
         return False
-    try:
-        stop, step = float(tran[2]), float(tran[3] or tran[1])
-        return float(found[1]) >= stop - step
-    except ValueError:
-        return False
+    return moment >= stop[0] - stop[1]
 
 
 def run(kit, folder, deck, raws):
@@ -75,10 +95,9 @@ def run(kit, folder, deck, raws):
 
 def check_stop(deck, plots, folder):
     """Fail a transient whose written time ends more than one maximum step before the tran stop time."""
-    tran = TRAN.search(deck)
-    if not tran:
+    if tran_stop(deck) is None:
         return
-    stop, step = float(tran[2]), float(tran[3] or tran[1])
+    stop, step = tran_stop(deck)
     for name, found in plots.items():
         for plot in found:
             if "time" in plot.vectors and float(plot.vectors["time"][-1]) < stop - step:

@@ -387,3 +387,16 @@ def test_written_time_short_of_the_stop_fails(tmp_path):
     runner.check_stop(DECK, {"sequence.raw": [Plot(1e-08 - 1.9e-12)]}, tmp_path)
     with pytest.raises(runner.RunError, match="before the stop time"):
         runner.check_stop(DECK, {"sequence.raw": [Plot(1e-08 - 2.1e-12)]}, tmp_path)
+
+
+@pytest.mark.parametrize("deck, expected", [("tran 1p 2n 0 1p\n", (2e-9, 1e-12)), (".tran 2n 400n\n", (400e-9, 2e-9)),
+                                            ("tran 1n 1u\n", (1e-6, 1e-9)), ("op\n", None)])
+def test_tran_stop_with_scale_suffixes(deck, expected):
+    print(f"{deck.strip()!r}: {runner.tran_stop(deck)}")
+    found = runner.tran_stop(deck)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_unreadable_tran_line_fails():
+    with pytest.raises(runner.RunError, match="unreadable"):
+        runner.tran_stop("tran 1p {stop}\n")
