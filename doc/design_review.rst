@@ -7,8 +7,9 @@ a review of the changes that Release 1 made to the plan (T1 to T11), those
 of a further review of the fixes for T1, T3 and T6 (U1 to U6), the random
 draws after Release 1 (W1), the review of the revised plan (V1 to V6), a
 review of the Release 2 work on the band run, the body factor, the Verilog-A
-model, the ring and the sample characteriser (X1 to X5) and the review of the
-flip-flop plan after Release 2 on the inverter (Y1 to Y6).
+model, the ring and the sample characteriser (X1 to X5), the review of the
+flip-flop plan after Release 2 on the inverter (Y1 to Y6) and a review of the
+flip-flop benches as built (Z1 to Z5).
 The review of the fixes covered the additions to the written form, the fit
 floor, the fixed gate threshold, the step 5 sequence, Cox, the narrowed
 pending list and the PMOS sign row, and each of its cases was measured on the
@@ -597,11 +598,13 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        rising after the clock and compares it with the hold
        ``rise_constraint`` that was written.
      - ``tests/test_constraint.py::test_hold_rise_constraint_is_data_rising_after_the_clock``,
-       which builds two PSP runs from the definition with D rising after the
-       clock edge. A run at the committed hold ``rise_constraint`` of the PSP
-       sample library must pass within the pushout and a run 0.25 ps earlier
-       must fail, so an exchange of the two tables (about -44 ps and -22 ps
-       at the fast corner) fails the test.
+       which builds PSP runs from the definition with D rising after the
+       clock edge. A run 1 ps after the committed hold ``rise_constraint`` of
+       the PSP sample library must pass within the pushout and a run 1 ps
+       before it must fail, so an exchange of the two tables (about -44 ps
+       and -22 ps at the fast corner) fails the test. The margin covers the
+       different history of the hand-built runs, which moved the boundary by
+       about 0.1 ps.
      - Built. The benches name every constraint table by the transition of
        the constrained pin.
    * - Y6
@@ -625,3 +628,55 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        library and a compact search from the PSP value at the same point.
        The bracket is checked by a passing and a failing run before the
        secant steps.
+   * - Z1
+     - The rule that leaves out a compact leakage off PSP's by more than a
+       factor of 1.35 was added after the committed compact sample was
+       written, so the committed library still held leakage that the code
+       would leave out. The inverter's compact leakage at A = 1 (57.22 pW
+       against 79.53 pW, a ratio of 0.72) misses the factor too, and the
+       flip-flop misses it in 7 states, not 6.
+     - high
+     - The sample libraries were written again with the rule, and the
+       ``miss:gate-leakage`` row and the user guide name both cells and the
+       7 states.
+     - ``make liberty-sample-update`` at commit 1233bf9,
+       ``tests/test_bench.py::test_leakage_bound_either_way`` and the
+       ``rebuilt`` check of ``sample_katto``
+     - Built. ``miss:gate-leakage`` lists the compact leakage of both cells
+       as left out.
+   * - Z2
+     - The halved-step test of the RESET_B pulse measured the crossing of Q
+       in the fast clock edge that stores a 1 before the pulse, not the
+       crossing that the pulse causes.
+     - medium
+     - The test measures the first crossing of Q after the checked edge.
+     - ``tests/test_constraint.py::test_halved_time_step`` (0.05 ps at the
+       RESET_B pulse)
+     - Built.
+   * - Z3
+     - The user guide said that halving the step moved no delay at the
+       corners of the grid, but the test ran two corners and the clock arcs
+       only.
+     - low
+     - The test runs a clear arc too, and the guide names the two corners.
+     - ``tests/test_bench.py::test_flip_flop_halved_time_step``
+     - Built.
+   * - Z4
+     - The user guide and the help of ``afring characterise`` named the old
+       ``arc:afring_katto_tt:`` rows and the inverter as the only default
+       cell.
+     - low
+     - Both corrected.
+     - ``doc/guide.rst``, ``python3 -m afring characterise --help``
+     - Built.
+   * - Z5
+     - Any "timestep too small" failed a run, although a run that ngspice
+       gives up within one maximum step of its stop time is complete, and
+       nothing checked that a written transient reached its stop time.
+     - low
+     - The runner takes a run given up within one maximum step of the stop
+       time as complete and fails every transient whose written time ends
+       earlier.
+     - ``tests/test_sequence.py::test_time_step_too_small_at_the_stop_time``,
+       ``tests/test_sequence.py::test_written_time_short_of_the_stop_fails``
+     - Built.

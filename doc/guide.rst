@@ -409,7 +409,7 @@ Each point is found by a bracketed search. The bracket is checked first by a pas
 
 Before the compact library is written, every compact constraint point is compared with the PSP value at the same point. An arc is kept only when its difference plus 0.5 ps, the brackets of the two searches, is within 3 ps at every point, because the ``compare`` bench searches PSP again. An arc that misses is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:`` or ``arc:katto:`` with its worst point.
 
-``python3 -m afring constraints --cell sg13g2_dfrbp_1 --timing-type setup_rising`` runs only the searches of the given constraint types at the fast corner with both model sets, prints every difference and exits with 1 when the keep rule would leave an arc out. The planted fault ``master-latch`` of ``signoff/sample_katto.toml`` gives XN8 of the master latch twice its length in the substitution step, and this command must report the ``setup_rising`` arc left out.
+``python3 -m afring constraints --cell sg13g2_dfrbp_1 --timing-type setup_rising`` runs only the searches of the given constraint types at the fast corner with both model sets, prints every difference and exits with 1 when the keep rule would leave an arc out. The planted fault ``master-latch`` of ``signoff/sample_katto.toml`` gives XN8 of the master latch twice its length in the substitution step, and this command must report the ``setup_rising`` arc left out. Run by hand on a copy with the patch (commit f2782e5), it moved the compact setup of a stored 1 from PSP's 119.11 ps to 135.95 ps (+16.84 ps) and that of a stored 0 by +3.17 ps, so the stored 1 alone would catch it.
 
 Sign-off
 --------
