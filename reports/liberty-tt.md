@@ -164,18 +164,18 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 ## Full tables
 
-`make liberty` writes the full tables of both cells with both model sets: `afring characterise --corner tt --workers 4 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending` at commit 1233bf9+changes on 2026-12-20, with 4 workers in 2278 s. The delay tables hold 1664 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
+`make liberty` writes the full tables of both cells with both model sets: `afring characterise --corner tt --workers 6 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending` at commit b46ee09 on 2026-12-20, with 6 workers in 1441 s. The delay tables hold 1664 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
 
-The searches took 11.3 runs per point on average (PSP and compact together, the far-value reference run of a point included), 4 at the least and 36 at the most.
+The searches took 10.3 runs per point on average (PSP and compact together, the far-value reference run of a point included), 5 at the least and 36 at the most.
 
 Arcs left out of the full compact library:
 
-- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.45 ps against PSP 531.70 ps (+6.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 1233bf9+changes)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.49 ps against PSP -319.04 ps (-9.45 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 1233bf9+changes)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.06 ps against PSP 5.12 ps (-3.05 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 1233bf9+changes)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.18 ps against PSP 391.88 ps (+3.30 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 1233bf9+changes)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.13 ps against PSP -422.88 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 1233bf9+changes)
-- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.96 ps against PSP 747.21 ps (+5.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 1233bf9+changes)
+- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
+- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) rise_constraint
 
@@ -183,22 +183,22 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 119.01 | 119.19 | +0.18 | 12 | 5 |
-| 0.0186 | 0.51636 | 46.13 | 47.31 | +1.19 | 15 | 6 |
-| 0.0186 | 1.263 | 5.35 | 7.54 | +2.18 | 11 | 6 |
-| 0.0186 | 2.5074 | -36.67 | -34.17 | +2.50 | 13 | 5 |
-| 0.51636 | 0.0186 | 280.66 | 279.78 | -0.88 | 17 | 6 |
-| 0.51636 | 0.51636 | 192.84 | 193.20 | +0.36 | 13 | 5 |
-| 0.51636 | 1.263 | 145.38 | 147.00 | +1.62 | 17 | 6 |
-| 0.51636 | 2.5074 | 100.18 | 102.29 | +2.11 | 15 | 9 |
-| 1.263 | 0.0186 | 418.24 | 417.53 | -0.71 | 14 | 6 |
-| 1.263 | 0.51636 | 313.70 | 314.00 | +0.30 | 15 | 5 |
-| 1.263 | 1.263 | 256.99 | 258.07 | +1.08 | 13 | 6 |
-| 1.263 | 2.5074 | 206.26 | 207.91 | +1.64 | 12 | 9 |
-| 2.5074 | 0.0186 | 561.72 | 562.42 | +0.70 | 15 | 5 |
-| 2.5074 | 0.51636 | 443.53 | 445.03 | +1.50 | 15 | 6 |
-| 2.5074 | 1.263 | 377.68 | 379.92 | +2.23 | 15 | 6 |
-| 2.5074 | 2.5074 | 321.20 | 323.60 | +2.40 | 15 | 6 |
+| 0.0186 | 0.0186 | 119.01 | 119.20 | +0.19 | 12 | 8 |
+| 0.0186 | 0.51636 | 46.13 | 47.34 | +1.22 | 15 | 8 |
+| 0.0186 | 1.263 | 5.35 | 7.45 | +2.10 | 11 | 6 |
+| 0.0186 | 2.5074 | -36.67 | -34.01 | +2.66 | 13 | 7 |
+| 0.51636 | 0.0186 | 280.66 | 279.68 | -0.98 | 17 | 6 |
+| 0.51636 | 0.51636 | 192.77 | 193.10 | +0.33 | 11 | 8 |
+| 0.51636 | 1.263 | 145.46 | 147.00 | +1.54 | 11 | 8 |
+| 0.51636 | 2.5074 | 100.21 | 102.38 | +2.17 | 6 | 6 |
+| 1.263 | 0.0186 | 418.24 | 417.47 | -0.76 | 14 | 5 |
+| 1.263 | 0.51636 | 313.78 | 314.00 | +0.22 | 10 | 8 |
+| 1.263 | 1.263 | 257.03 | 257.93 | +0.91 | 11 | 8 |
+| 1.263 | 2.5074 | 206.30 | 207.90 | +1.60 | 11 | 8 |
+| 2.5074 | 0.0186 | 561.72 | 562.32 | +0.59 | 15 | 8 |
+| 2.5074 | 0.51636 | 443.53 | 444.95 | +1.42 | 11 | 8 |
+| 2.5074 | 1.263 | 377.79 | 379.79 | +2.00 | 11 | 5 |
+| 2.5074 | 2.5074 | 321.29 | 323.66 | +2.37 | 11 | 7 |
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) fall_constraint
 
@@ -206,22 +206,22 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 118.42 | 117.92 | -0.50 | 12 | 5 |
-| 0.0186 | 0.51636 | -7.70 | -8.80 | -1.10 | 17 | 6 |
-| 0.0186 | 1.263 | -87.21 | -88.92 | -1.71 | 15 | 6 |
-| 0.0186 | 2.5074 | -168.09 | -170.21 | -2.11 | 9 | 6 |
-| 0.51636 | 0.0186 | 296.82 | 296.07 | -0.75 | 17 | 6 |
-| 0.51636 | 0.51636 | 172.10 | 170.50 | -1.61 | 13 | 6 |
-| 0.51636 | 1.263 | 89.27 | 86.75 | -2.52 | 17 | 8 |
-| 0.51636 | 2.5074 | 5.12 | 2.06 | -3.05 | 17 | 10 |
-| 1.263 | 0.0186 | 451.07 | 450.47 | -0.60 | 13 | 6 |
-| 1.263 | 0.51636 | 328.71 | 327.95 | -0.76 | 13 | 6 |
-| 1.263 | 1.263 | 247.73 | 245.98 | -1.75 | 14 | 6 |
-| 1.263 | 2.5074 | 163.25 | 160.69 | -2.55 | 15 | 8 |
-| 2.5074 | 0.0186 | 622.54 | 623.89 | +1.35 | 15 | 6 |
-| 2.5074 | 0.51636 | 496.71 | 498.76 | +2.05 | 15 | 8 |
-| 2.5074 | 1.263 | 420.44 | 421.77 | +1.33 | 15 | 6 |
-| 2.5074 | 2.5074 | 338.87 | 339.32 | +0.45 | 15 | 5 |
+| 0.0186 | 0.0186 | 118.42 | 118.01 | -0.42 | 12 | 6 |
+| 0.0186 | 0.51636 | -7.70 | -8.87 | -1.16 | 17 | 6 |
+| 0.0186 | 1.263 | -87.21 | -88.96 | -1.75 | 15 | 6 |
+| 0.0186 | 2.5074 | -168.09 | -170.22 | -2.13 | 9 | 7 |
+| 0.51636 | 0.0186 | 296.82 | 296.04 | -0.78 | 17 | 6 |
+| 0.51636 | 0.51636 | 172.01 | 170.39 | -1.61 | 9 | 6 |
+| 0.51636 | 1.263 | 89.31 | 86.83 | -2.48 | 6 | 7 |
+| 0.51636 | 2.5074 | 5.16 | 2.03 | -3.13 | 6 | 10 |
+| 1.263 | 0.0186 | 451.07 | 450.52 | -0.55 | 13 | 6 |
+| 1.263 | 0.51636 | 328.78 | 327.89 | -0.89 | 9 | 6 |
+| 1.263 | 1.263 | 247.68 | 245.95 | -1.73 | 9 | 6 |
+| 1.263 | 2.5074 | 163.32 | 160.69 | -2.63 | 9 | 6 |
+| 2.5074 | 0.0186 | 622.54 | 623.93 | +1.39 | 15 | 8 |
+| 2.5074 | 0.51636 | 496.70 | 498.82 | +2.12 | 6 | 6 |
+| 2.5074 | 1.263 | 420.44 | 421.72 | +1.27 | 7 | 8 |
+| 2.5074 | 2.5074 | 338.88 | 339.36 | +0.48 | 9 | 8 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) rise_constraint
 
@@ -229,22 +229,22 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -43.60 | -45.04 | -1.44 | 16 | 6 |
-| 0.0186 | 0.51636 | -0.36 | -2.21 | -1.84 | 13 | 6 |
-| 0.0186 | 1.263 | 30.05 | 27.92 | -2.13 | 11 | 6 |
-| 0.0186 | 2.5074 | 64.93 | 62.79 | -2.15 | 11 | 6 |
-| 0.51636 | 0.0186 | -158.48 | -161.44 | -2.96 | 10 | 10 |
-| 0.51636 | 0.51636 | -130.74 | -132.61 | -1.87 | 17 | 6 |
-| 0.51636 | 1.263 | -100.86 | -102.77 | -1.92 | 13 | 6 |
-| 0.51636 | 2.5074 | -65.93 | -67.81 | -1.88 | 13 | 6 |
-| 1.263 | 0.0186 | -221.43 | -225.21 | -3.78 | 15 | 10 |
-| 1.263 | 0.51636 | -224.62 | -227.29 | -2.68 | 15 | 7 |
-| 1.263 | 1.263 | -197.15 | -199.19 | -2.05 | 15 | 6 |
-| 1.263 | 2.5074 | -162.70 | -164.23 | -1.53 | 15 | 6 |
-| 2.5074 | 0.0186 | -273.73 | -278.94 | -5.21 | 10 | 7 |
-| 2.5074 | 0.51636 | -314.59 | -319.15 | -4.56 | 15 | 7 |
-| 2.5074 | 1.263 | -295.87 | -299.22 | -3.35 | 14 | 10 |
-| 2.5074 | 2.5074 | -263.98 | -266.50 | -2.52 | 14 | 8 |
+| 0.0186 | 0.0186 | -43.60 | -45.14 | -1.54 | 16 | 6 |
+| 0.0186 | 0.51636 | -0.36 | -2.24 | -1.88 | 13 | 5 |
+| 0.0186 | 1.263 | 30.05 | 27.90 | -2.15 | 11 | 7 |
+| 0.0186 | 2.5074 | 64.93 | 62.77 | -2.16 | 11 | 7 |
+| 0.51636 | 0.0186 | -158.48 | -161.36 | -2.88 | 10 | 10 |
+| 0.51636 | 0.51636 | -130.66 | -132.70 | -2.04 | 11 | 7 |
+| 0.51636 | 1.263 | -100.89 | -102.89 | -2.00 | 9 | 6 |
+| 0.51636 | 2.5074 | -66.01 | -67.84 | -1.83 | 9 | 5 |
+| 1.263 | 0.0186 | -221.43 | -225.17 | -3.74 | 15 | 10 |
+| 1.263 | 0.51636 | -224.62 | -227.29 | -2.67 | 13 | 6 |
+| 1.263 | 1.263 | -197.14 | -199.21 | -2.07 | 6 | 7 |
+| 1.263 | 2.5074 | -162.68 | -164.30 | -1.62 | 9 | 6 |
+| 2.5074 | 0.0186 | -273.73 | -278.88 | -5.16 | 10 | 10 |
+| 2.5074 | 0.51636 | -314.69 | -319.13 | -4.44 | 13 | 10 |
+| 2.5074 | 1.263 | -295.72 | -299.24 | -3.52 | 11 | 10 |
+| 2.5074 | 2.5074 | -263.93 | -266.41 | -2.48 | 6 | 7 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) fall_constraint
 
@@ -252,22 +252,22 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -21.68 | -22.92 | -1.24 | 16 | 8 |
-| 0.0186 | 0.51636 | 76.81 | 76.20 | -0.61 | 15 | 6 |
-| 0.0186 | 1.263 | 141.86 | 141.64 | -0.21 | 11 | 5 |
-| 0.0186 | 2.5074 | 212.12 | 212.56 | +0.44 | 13 | 5 |
-| 0.51636 | 0.0186 | -160.56 | -164.05 | -3.48 | 17 | 10 |
-| 0.51636 | 0.51636 | -79.58 | -80.83 | -1.24 | 17 | 6 |
-| 0.51636 | 1.263 | -16.70 | -17.08 | -0.38 | 17 | 4 |
-| 0.51636 | 2.5074 | 54.53 | 54.98 | +0.45 | 17 | 5 |
-| 1.263 | 0.0186 | -241.09 | -247.47 | -6.38 | 15 | 7 |
-| 1.263 | 0.51636 | -201.60 | -205.04 | -3.44 | 15 | 10 |
-| 1.263 | 1.263 | -148.67 | -150.58 | -1.91 | 15 | 6 |
-| 1.263 | 2.5074 | -81.67 | -82.06 | -0.39 | 10 | 4 |
-| 2.5074 | 0.0186 | -319.04 | -328.49 | -9.45 | 13 | 12 |
-| 2.5074 | 0.51636 | -329.54 | -335.91 | -6.38 | 15 | 7 |
-| 2.5074 | 1.263 | -292.88 | -298.08 | -5.20 | 15 | 8 |
-| 2.5074 | 2.5074 | -234.52 | -237.89 | -3.37 | 15 | 10 |
+| 0.0186 | 0.0186 | -21.68 | -22.92 | -1.24 | 16 | 6 |
+| 0.0186 | 0.51636 | 76.81 | 76.14 | -0.67 | 15 | 6 |
+| 0.0186 | 1.263 | 141.86 | 141.66 | -0.20 | 11 | 6 |
+| 0.0186 | 2.5074 | 212.12 | 212.57 | +0.45 | 13 | 8 |
+| 0.51636 | 0.0186 | -160.56 | -163.93 | -3.37 | 17 | 10 |
+| 0.51636 | 0.51636 | -79.63 | -80.93 | -1.30 | 10 | 6 |
+| 0.51636 | 1.263 | -16.74 | -17.10 | -0.36 | 8 | 6 |
+| 0.51636 | 2.5074 | 54.41 | 55.12 | +0.71 | 9 | 8 |
+| 1.263 | 0.0186 | -241.09 | -247.46 | -6.38 | 15 | 8 |
+| 1.263 | 0.51636 | -201.73 | -204.93 | -3.20 | 13 | 10 |
+| 1.263 | 1.263 | -148.79 | -150.60 | -1.81 | 11 | 5 |
+| 1.263 | 2.5074 | -81.68 | -82.04 | -0.36 | 8 | 6 |
+| 2.5074 | 0.0186 | -319.04 | -328.47 | -9.43 | 13 | 7 |
+| 2.5074 | 0.51636 | -329.52 | -335.91 | -6.39 | 11 | 8 |
+| 2.5074 | 1.263 | -292.88 | -298.04 | -5.15 | 10 | 10 |
+| 2.5074 | 2.5074 | -234.55 | -238.00 | -3.45 | 11 | 10 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (recovery_rising) rise_constraint
 
@@ -275,22 +275,22 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 128.28 | 128.33 | +0.05 | 16 | 5 |
-| 0.0186 | 0.51636 | 55.55 | 56.61 | +1.06 | 15 | 6 |
-| 0.0186 | 1.263 | 14.85 | 16.88 | +2.02 | 11 | 8 |
-| 0.0186 | 2.5074 | -27.28 | -24.65 | +2.62 | 13 | 7 |
-| 0.51636 | 0.0186 | 281.87 | 279.85 | -2.02 | 16 | 6 |
-| 0.51636 | 0.51636 | 199.19 | 198.59 | -0.60 | 17 | 6 |
-| 0.51636 | 1.263 | 155.08 | 156.08 | +0.99 | 17 | 6 |
-| 0.51636 | 2.5074 | 111.78 | 113.48 | +1.70 | 17 | 9 |
-| 1.263 | 0.0186 | 427.27 | 424.91 | -2.35 | 15 | 5 |
-| 1.263 | 0.51636 | 332.48 | 331.88 | -0.60 | 12 | 6 |
-| 1.263 | 1.263 | 281.96 | 283.07 | +1.10 | 11 | 6 |
-| 1.263 | 2.5074 | 234.76 | 236.68 | +1.92 | 15 | 9 |
-| 2.5074 | 0.0186 | 605.12 | 604.36 | -0.76 | 15 | 8 |
-| 2.5074 | 0.51636 | 500.30 | 501.08 | +0.77 | 10 | 6 |
-| 2.5074 | 1.263 | 443.69 | 445.80 | +2.11 | 11 | 6 |
-| 2.5074 | 2.5074 | 391.88 | 395.18 | +3.30 | 12 | 8 |
+| 0.0186 | 0.0186 | 128.28 | 128.34 | +0.06 | 16 | 8 |
+| 0.0186 | 0.51636 | 55.55 | 56.66 | +1.11 | 15 | 8 |
+| 0.0186 | 1.263 | 14.85 | 16.83 | +1.98 | 11 | 6 |
+| 0.0186 | 2.5074 | -27.28 | -24.56 | +2.72 | 13 | 7 |
+| 0.51636 | 0.0186 | 281.87 | 279.83 | -2.04 | 16 | 7 |
+| 0.51636 | 0.51636 | 199.11 | 198.67 | -0.44 | 11 | 6 |
+| 0.51636 | 1.263 | 155.11 | 156.04 | +0.93 | 6 | 8 |
+| 0.51636 | 2.5074 | 111.76 | 113.50 | +1.74 | 9 | 5 |
+| 1.263 | 0.0186 | 427.27 | 424.92 | -2.35 | 15 | 7 |
+| 1.263 | 0.51636 | 332.54 | 331.91 | -0.63 | 11 | 6 |
+| 1.263 | 1.263 | 282.04 | 282.93 | +0.89 | 11 | 8 |
+| 1.263 | 2.5074 | 234.67 | 236.67 | +2.00 | 9 | 5 |
+| 2.5074 | 0.0186 | 605.12 | 604.40 | -0.72 | 15 | 5 |
+| 2.5074 | 0.51636 | 500.38 | 501.14 | +0.76 | 11 | 8 |
+| 2.5074 | 1.263 | 443.61 | 445.77 | +2.17 | 11 | 6 |
+| 2.5074 | 2.5074 | 391.93 | 395.24 | +3.31 | 8 | 7 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (removal_rising) rise_constraint
 
@@ -299,21 +299,21 @@ Arc left out of the compact library.
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -101.50 | -102.25 | -0.75 | 14 | 6 |
-| 0.0186 | 0.51636 | -42.25 | -44.00 | -1.75 | 13 | 6 |
-| 0.0186 | 1.263 | -7.13 | -9.38 | -2.25 | 13 | 6 |
-| 0.0186 | 2.5074 | 31.17 | 28.42 | -2.75 | 11 | 8 |
+| 0.0186 | 0.51636 | -42.25 | -44.00 | -1.75 | 13 | 7 |
+| 0.0186 | 1.263 | -7.13 | -9.50 | -2.37 | 13 | 9 |
+| 0.0186 | 2.5074 | 31.17 | 28.29 | -2.87 | 11 | 9 |
 | 0.51636 | 0.0186 | -250.12 | -249.12 | +1.00 | 16 | 6 |
-| 0.51636 | 0.51636 | -182.25 | -183.00 | -0.75 | 15 | 6 |
-| 0.51636 | 1.263 | -145.88 | -147.12 | -1.25 | 15 | 6 |
-| 0.51636 | 2.5074 | -107.33 | -109.33 | -2.00 | 15 | 6 |
+| 0.51636 | 0.51636 | -182.37 | -182.87 | -0.50 | 10 | 6 |
+| 0.51636 | 1.263 | -145.75 | -147.25 | -1.50 | 7 | 6 |
+| 0.51636 | 2.5074 | -107.21 | -109.33 | -2.13 | 7 | 9 |
 | 1.263 | 0.0186 | -382.56 | -383.06 | -0.50 | 14 | 6 |
-| 1.263 | 0.51636 | -308.00 | -309.63 | -1.62 | 13 | 7 |
-| 1.263 | 1.263 | -268.50 | -270.50 | -2.00 | 14 | 7 |
-| 1.263 | 2.5074 | -228.33 | -230.83 | -2.50 | 13 | 8 |
+| 1.263 | 0.51636 | -308.06 | -309.56 | -1.50 | 10 | 7 |
+| 1.263 | 1.263 | -268.44 | -270.44 | -2.00 | 7 | 8 |
+| 1.263 | 2.5074 | -228.40 | -230.90 | -2.50 | 7 | 8 |
 | 2.5074 | 0.0186 | -539.54 | -543.29 | -3.75 | 13 | 8 |
-| 2.5074 | 0.51636 | -463.83 | -467.83 | -4.00 | 14 | 8 |
-| 2.5074 | 1.263 | -422.88 | -427.13 | -4.25 | 11 | 9 |
-| 2.5074 | 2.5074 | -382.38 | -386.38 | -4.00 | 12 | 8 |
+| 2.5074 | 0.51636 | -463.79 | -467.79 | -4.00 | 7 | 8 |
+| 2.5074 | 1.263 | -422.92 | -427.17 | -4.25 | 7 | 9 |
+| 2.5074 | 2.5074 | -382.38 | -386.50 | -4.12 | 8 | 9 |
 
 ### sg13g2_dfrbp_1 CLK to CLK (min_pulse_width) rise_constraint
 
@@ -322,9 +322,9 @@ Arc left out of the compact library.
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
 | 0.0186 |  | 104.86 | 104.36 | -0.50 | 30 | 8 |
-| 0.51636 |  | 269.86 | 272.36 | +2.50 | 30 | 9 |
+| 0.51636 |  | 269.86 | 272.36 | +2.50 | 30 | 11 |
 | 1.263 |  | 396.74 | 401.24 | +4.50 | 21 | 11 |
-| 2.5074 |  | 531.70 | 538.45 | +6.75 | 21 | 12 |
+| 2.5074 |  | 531.70 | 538.32 | +6.62 | 21 | 11 |
 
 ### sg13g2_dfrbp_1 CLK to CLK (min_pulse_width) fall_constraint
 
@@ -332,7 +332,7 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 127.86 | 127.86 | +0.00 | 16 | 6 |
+| 0.0186 |  | 127.86 | 127.86 | +0.00 | 16 | 8 |
 | 0.51636 |  | 256.11 | 258.11 | +2.00 | 26 | 8 |
 | 1.263 |  | 353.99 | 356.74 | +2.75 | 21 | 10 |
 | 2.5074 |  | 442.36 | 444.99 | +2.62 | 31 | 11 |
@@ -343,7 +343,7 @@ Arc left out of the compact library.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 98.38 | 98.63 | +0.25 | 28 | 9 |
-| 0.51636 |  | 367.13 | 369.38 | +2.25 | 36 | 11 |
+| 0.0186 |  | 98.38 | 98.63 | +0.25 | 28 | 11 |
+| 0.51636 |  | 367.13 | 369.38 | +2.25 | 36 | 13 |
 | 1.263 |  | 550.26 | 554.26 | +4.00 | 36 | 13 |
-| 2.5074 |  | 747.21 | 752.96 | +5.75 | 31 | 13 |
+| 2.5074 |  | 747.21 | 752.84 | +5.62 | 31 | 14 |
