@@ -1,18 +1,37 @@
 # CI step times
 
-Measured by `.ci/run` on a clone of commit b44cab3 with `HOME` empty, on this project's 8-core machine, where `make` takes `WORKERS` from `nproc`. The signoff benches run with two workers whatever the machine, and so does each fault copy.
+Measured by `.ci/run` on a clean clone of commit f2782e5 with `HOME` empty, held to two cores with `taskset -c 0,1`, so that `make` took two workers from `nproc`. The signoff benches run with two workers whatever the machine, and so does each fault copy. The clone had no `../shared/lock` beside it, so signoff's `lock` check was not applicable in this run. The budget is that of the architecture plan (CI, Budgets).
 
-| Step | Time | Budget (2 cores) |
+| Step | Time on two cores | Budget (2 cores) |
 |---|---|---|
 | `make install` | 11 s | 5 min with the unit tests |
-| unit tests (`pytest`, 479 passed, 3 expected failures) | 46 s | |
-| `make models`: extraction at tt on 8 workers, then the charge fit | 49 s and 14 s | |
-| `make liberty-sample`: both sample libraries on 8 workers | 65 s | 15 min |
-| signoff `extract`: spec (the extraction bench on two workers) | 180 s | 5 min |
-| signoff `extract`: 3 planted faults | 210 s | 6 min with the other faults |
-| signoff `ring`: spec at five supplies, and 2 planted faults | 16 s and 32 s | 3 min |
-| signoff `sample_psp` and `sample_katto`, with the `compare` bench | 4 s and 86 s | 8 min |
-| whole `.ci/run` | 12 min 43 s | 60 min |
+| unit tests (`pytest`, 693 passed, 4 expected failures) | 125 s | |
+| `make models`: extraction at tt, then the charge fit | 168 s and 15 s | |
+| `make liberty-sample`: `sg13g2_inv_1` in full and `sg13g2_dfrbp_1` with delays in full and the constraints at the fast corner, both model sets | 1112 s | 15 min |
+| signoff `extract`: spec (the extraction bench on two workers) | 158 s | 5 min |
+| signoff `extract`: 3 planted faults | 166 s | 8 min with the other faults |
+| signoff `ring`: spec at five supplies, and 2 planted faults | 29 s and 60 s | 3 min |
+| signoff `sample_psp` | 34 s | 8 min with `sample_katto` |
+| signoff `sample_katto` without the `compare` bench | 69 s | |
+| `compare` bench of `sample_katto`: PSP again at 1664 delay and slew points, and 9 constraint points searched again | 461 s | 6 min |
+| fault `master-latch`: the two setup searches of the fast corner with both model sets | 36 s | 8 min with the other faults |
+| whole `.ci/run` | 40 min 24 s | 60 min |
+
+Two lines overrun their budget. The sample characterisation takes 18.5 min against 15 min and the compare bench 7.7 min against 6 min, because the flip-flop's delay tables grew from the kit's 7x7 grid to 13 slews by 9 loads for the clock arcs and 7 by 8 for the clear arcs, each clear point at two side states, and every PSP point of them is run again by the compare bench. The whole run stays inside 60 minutes with 20 minutes to spare, and the faults take 4.4 min of their 8.
+
+The `.ci/run` of commit 4376ab6, whose code is that of f2782e5, on six cores of this 8-core machine (`taskset -c 2-7`) took the times below for the steps that depend on the worker count.
+
+| Step | Time on six cores |
+|---|---|
+| extraction at tt | 58 s |
+| `make liberty-sample` | 347 s |
+| whole `.ci/run` | 25 min 30 s |
+
+## Constraint searches
+
+The sample's constraint points are seeded from the committed sample library (PSP) and from the PSP value (compact model). In the run above, a PSP search took 4 to 9 runs and a compact search 6 to 11, the far-value reference run of setup, hold and recovery included. The compact searches' 4 ps bracket, chosen for the slow slews of the full tables, where the compact model differs from PSP by up to 10 ps, costs one or two runs more at the fast corner than a 1 ps bracket did (5 to 8 runs at commit 7e4d524).
+
+`make liberty` (commit b46ee09, the run of the full tables in `reports/liberty-tt.md`, six workers, 24 min) searches 108 points per model set. A PSP search took 13.0 runs on average: 6 to 11 inside the tables, 11 to 17 on the first row and column, which are seeded by a line through the points before them or not at all, and 16 to 36 for the pulse widths, which have no metric for the secant step and two or four side states. A compact search took 7.6 runs on average.
 
 ## Benchmarks on two cores
 
