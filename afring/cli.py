@@ -198,7 +198,7 @@ def left_out_rows(results, run):
 
 
 def cmd_extract(args):
-    started = time.time()
+    started, source = time.time(), commit()
     kit = kits.Kit(args.kit)
     header = model_header(kit, args)
     netlist = Path(args.netlist)
@@ -245,7 +245,7 @@ def cmd_extract(args):
                  f"{100 * result['body']['below']:5.2f}% at VSB = {', '.join(f'{bias:g}' for bias in extract.BODY_HELD_ROWS)} V")
 
     # Write the model files and the report
-    run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner, "temp": args.temp,
+    run = {"command": "afring " + " ".join(args.argv), "commit": source, "corner": args.corner, "temp": args.temp,
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
            "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
     values = figures(results)
@@ -368,7 +368,7 @@ def without_runs(cells):
 
 
 def cmd_characterise(args):
-    started = time.time()
+    started, source = time.time(), commit()
     kit = kits.Kit(args.kit)
     args.cell = args.cell or SAMPLE_CELLS
     thresholds, slews, loads = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
@@ -387,7 +387,7 @@ def cmd_characterise(args):
     # Compare every compact table point with PSP and leave out the arcs that miss; the rows name the configuration
     configuration = "sample_katto" if args.constraints == "one" else "katto"
     label = (f"{LIBRARIES['compact']}_{args.corner} of afring characterise --constraints {args.constraints} at "
-             f"{args.corner}, commit {commit()}")
+             f"{args.corner}, commit {source}")
     compared, over, left_out, rows = bench.left_out_arcs(results["psp"], results["compact"], configuration, label)
     differences = []
     for psp, compact in zip(results["psp"], results["compact"]):
@@ -423,7 +423,7 @@ def cmd_characterise(args):
                  for cell in without_runs(results[side])]
         text = liberty.write(header, cells, descriptions, left_out if side == "compact" else ())
         (out / f"{name}_{args.corner}.lib").write_text(text)
-    run = {"command": "afring " + " ".join(args.argv), "commit": commit(), "corner": args.corner,
+    run = {"command": "afring " + " ".join(args.argv), "commit": source, "corner": args.corner,
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
            "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1),
            "constraints": args.constraints}

@@ -31,7 +31,7 @@ The `.ci/run` of commit 4376ab6, whose code is that of f2782e5, on six cores of 
 
 The sample's constraint points are seeded from the committed sample library (PSP) and from the PSP value (compact model). In the run above, a PSP search took 4 to 9 runs and a compact search 6 to 11, the far-value reference run of setup, hold and recovery included. The compact searches' 4 ps bracket, chosen for the slow slews of the full tables, where the compact model differs from PSP by up to 10 ps, costs one or two runs more at the fast corner than a 1 ps bracket did (5 to 8 runs at commit 7e4d524).
 
-`make liberty` (commit b46ee09, the run of the full tables in `reports/liberty-tt.md`, six workers, 24 min) searches 108 points per model set. A PSP search took 13.0 runs on average: 6 to 11 inside the tables, 11 to 17 on the first row and column, which are seeded by a line through the points before them or not at all, and 16 to 36 for the pulse widths, which have no metric for the secant step and two or four side states. A compact search took 7.6 runs on average.
+`make liberty` (the run of the full tables in `reports/liberty-tt.md`, six workers, 24 min; it started at commit a152a61 and recorded b46ee09, the commit checked out when it ended, whose afring code differs only in the runner's reading of stop times; `afring characterise` now records the commit at its start) searches 108 points per model set. A PSP search took 13.0 runs on average: 6 to 11 inside the tables, 11 to 17 on the first row and column, which are seeded by a line through the points before them or not at all, and 16 to 36 for the pulse widths, which have no metric for the secant step and two or four side states. A compact search took 7.6 runs on average.
 
 ## Benchmarks on two cores
 
