@@ -667,12 +667,10 @@ class Sequential:
                 self.figures[point] = self.measure_asynchronous(plots, group, dict(state), slew, load, job[0])
         return len(wanted)
 
-    def groups(self, slews=None, loads=None):
+    def groups(self, slews, loads):
         """(group, side state) of every run that the described delay arcs need. A clear or preset arc is run at every
         state of the other inputs at the grid's four corners, and on the whole grid at each state that is the
         slowest at a corner; its table takes the slowest of those at each point."""
-        if slews is None:
-            return self.chosen
         kinds = {arc["timing_type"] for arc in self.description["arcs"] if arc["timing_type"] in DELAY_TABLES}
         self.chosen = [("clock", ())] if kinds & {"rising_edge", "falling_edge"} else []
         corners = [(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))]

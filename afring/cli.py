@@ -501,7 +501,7 @@ def cmd_compare(args):
         written = dict(cell, arcs=[arc for arc in cell["arcs"] if (name, *liberty.arc_key(arc)) not in left_out])
         description = descriptions[name]
         if "ff" in description:
-            arcs, psp_arcs = compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds,
+            arcs = compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds,
                                                 runs / name, netlist, checks)
         else:
             nodes, _ = bench.cell_nodes(name, description)
@@ -529,7 +529,7 @@ def cmd_compare(args):
 
 
 def compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds, runs, netlist, checks):
-    """PSP delay arcs of a cell with an ff group on the written grid, and the constraint comparison counted into
+    """PSP delay arcs of a cell with an ff group on the written grid, with the constraint comparison counted into
     checks: every written compact constraint point against a fresh PSP search seeded from the characterisation's."""
     delays = [arc for arc in written["arcs"] if "timing_sense" in arc]
     arcs = []
@@ -537,12 +537,12 @@ def compare_sequential(kit, sides, name, description, written, psp_cell, args, t
         table = next(iter(delays[0]["tables"].values()))
         characteriser = bench.Sequential(kit, sides, name, description, args.vdd, thresholds, runs, args.workers,
                                          netlist, table["index_1"][0])
-        characteriser.groups(table["index_1"], table["index_2"])
+        chosen = characteriser.groups(table["index_1"], table["index_2"])
         characteriser.grids = {}
         for arc in delays:
             table = next(iter(arc["tables"].values()))
             characteriser.grids[characteriser.arc_group(arc)] = (table["index_1"], table["index_2"])
-        characteriser.run([("psp", group, state, slew, load) for group, state in characteriser.chosen
+        characteriser.run([("psp", group, state, slew, load) for group, state in chosen
                            if group in characteriser.grids for slew in characteriser.grids[group][0]
                            for load in characteriser.grids[group][1]])
         arcs = characteriser.result_arcs("psp", delays)
@@ -550,24 +550,15 @@ def compare_sequential(kit, sides, name, description, written, psp_cell, args, t
     # constraints, each point searched again with PSP
     constraints = [arc for arc in written["arcs"] if "timing_sense" not in arc]
     if constraints:
-        seeds = {}
-        for arc in psp_cell["arcs"]:
-            for table_name, table in arc["tables"].items():
-                if table_name.endswith("_constraint"):
-                    for i, constrained in enumerate(table["index_1"]):
-                        for j, related in enumerate(table.get("index_2", [None])):
-                            value = table["values"][i][j] if "index_2" in table else table["values"][i]
-                            seeds[arc["pin"], arc["related_pin"], arc["timing_type"], table_name, constrained,
-                                  related] = value * 1e-9
         first = next(iter(constraints[0]["tables"].values()))
         bench_psp = constraint.Bench(kit, sides["psp"], name, description, args.vdd, thresholds, runs / "constraints",
                                      netlist, first["index_1"][0])
         log = []
         tables = constraint.Tables({"psp": bench_psp}, constraints, args.workers, log)
+        seeds = constraint.cell_values(psp_cell)
         for arc in constraints:
             table = next(iter(arc["tables"].values()))
-            tables.arcs = [arc]
-            tables.build(table["index_1"], table.get("index_2", [None]), seeds, table["index_1"])
+            tables.build(table["index_1"], table.get("index_2", [None]), seeds, table["index_1"], [arc])
         for line in log:
             progress(f"  {line}")
         fresh = dict(written, arcs=[dict(arc, tables={table_name: tables.table("psp", arc, table_name, table["index_1"],
@@ -585,7 +576,7 @@ def compare_sequential(kit, sides, name, description, written, psp_cell, args, t
                 progress(f"  {name} {kind} {table_name} of {pin} at {constrained:g} ns: PSP again {psp * 1e12:.2f} ps, "
                          f"compact {compact * 1e12:.2f} ps, {difference * 1e12:+.2f} ps"
                          + (" over 3 ps" if beyond else ""))
-    return arcs, delays
+    return arcs
 
 
 def cmd_liberty_report(args):

@@ -475,13 +475,13 @@ class Tables:
                     step = NEIGHBOUR_STEP
                 known[i, j] = self.point(arc, table, constrained, related, seed, step)
 
-    def build(self, slews, related_slews, seeds=None, pulse_slews=None):
-        """Search every point, one table to a worker. seeds maps (pin, related_pin, timing_type, table, constrained
-        slew, related slew) to a PSP value in seconds."""
+    def build(self, slews, related_slews, seeds=None, pulse_slews=None, arcs=None):
+        """Search every point of the arcs (by default those of the tables), one table to a worker. seeds maps (pin,
+        related_pin, timing_type, table, constrained slew, related slew) to a PSP value in seconds."""
         seeds = seeds or {}
         pulse_slews = slews if pulse_slews is None else pulse_slews
         jobs = []
-        for arc in self.arcs:
+        for arc in arcs or self.arcs:
             for table in arc["tables"]:
                 mine = {tuple(point): value for (pin, related_pin, kind, name, *point), value in seeds.items()
                         if (pin, related_pin, kind, name) == (arc["pin"], arc["related_pin"], arc["timing_type"], table)}
@@ -553,6 +553,21 @@ def left_out(psp_cell, compact_cell, library, run):
             f"left out of {library}: {key[2]} {name} at {where} is {compact * 1e12:.2f} ps against PSP "
             f"{psp * 1e12:.2f} ps ({difference * 1e12:+.2f} ps), past {(BOUND - MARGIN) * 1e12:g} ps ({run})")
     return removed, rows, every
+
+
+def cell_values(cell):
+    """{(pin, related_pin, timing_type, table, constrained slew, related slew or None): value in s} of the constraint
+    tables of a cell's bench results."""
+    values = {}
+    for arc in cell["arcs"]:
+        for name, table in arc["tables"].items():
+            if not name.endswith("_constraint"):
+                continue
+            for i, constrained in enumerate(table["index_1"]):
+                for j, related in enumerate(table.get("index_2", [None])):
+                    value = table["values"][i][j] if related is not None else table["values"][i]
+                    values[arc["pin"], arc["related_pin"], arc["timing_type"], name, constrained, related] = value * 1e-9
+    return values
 
 
 def committed(path, cell):

@@ -326,6 +326,7 @@ def test_committed_values_read_back(tmp_path):
                     key = (arc["pin"], arc["related_pin"], arc["timing_type"], name, constrained, related)
                     assert values[key] == pytest.approx(expected * 1e-9, abs=1e-18), key
     assert len(values) == 6 * 4 + 3 * 2
+    assert values == pytest.approx(constraint.cell_values(cell), abs=1e-18)
 
     # a table whose values do not fill its grid fails, and a missing library or cell seeds nothing
     text = path.read_text().replace('"-0.03, 0.04"', '"-0.03"', 1)
