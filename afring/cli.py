@@ -80,6 +80,23 @@ def figures(results):
     return values
 
 
+def cell_region_figures(results, cells):
+    """Worst cell-region errors of the geometries that the plan's cells use, per device type, in percent: held-out points
+    over the three rows, and fit points over the rows that have them."""
+    swept = {result["geometry"].name for result in results}
+    missing = sorted(set(cells) - swept)
+    if missing:
+        raise extract.ExtractError(f"cell geometries {', '.join(missing)} were not swept")
+    values = {}
+    for device in sorted({result["geometry"].device for result in results if result["geometry"].name in cells}):
+        mine = [result for result in results if result["geometry"].device == device and result["geometry"].name in cells]
+        for kind, name in (("held", "cell_region_worst_pct"), ("fit", "cell_region_fit_worst_pct")):
+            worst = [row[kind][0] for result in mine for row in result["cell_region"].values() if row[kind] is not None]
+            values[f"{device}_{name}"] = round(100 * max(worst), 3)
+        values[f"{device}_cell_geometries"] = len(mine)
+    return values
+
+
 def eq9_study(results):
     """Eq. 9 lines of the step 1 to 4 theta and b for each device and width."""
     groups = {}
@@ -248,7 +265,8 @@ def cmd_extract(args):
     run = {"command": "afring " + " ".join(args.argv), "commit": source, "corner": args.corner, "temp": args.temp,
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
            "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
-    values = figures(results)
+    cells = substitute.cell_geometries(args.cells or kit.folder / bench.KIT_CELLS, substitute.PLAN_CELLS)
+    values = figures(results) | cell_region_figures(results, cells)
     if args.listed:
         values |= listed_figures(results, args.listed)
     studies = eq9_study(results)
@@ -256,13 +274,15 @@ def cmd_extract(args):
     summary(results, Path(args.out) / args.corner / "extraction.json", run)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report.markdown(results, run, values, eq9_lines_text(studies)))
+        Path(args.report).write_text(report.markdown(results, run, values, eq9_lines_text(studies), cells))
     if args.pending:
         for key, reason in left_out_rows(results, run).items():
             pending.set_row(args.pending, key, reason)
 
     # Print the histograms and the figures
     for line in report.histogram_lines(results):
+        print(line)
+    for line in report.cell_region_lines(results, cells):
         print(line)
     for (device, width, fingers), line in studies:
         print(f"eq9 {device} W {width:g} um ng {fingers}: theta {line.theta_slope * 1e6:.4f}/LG + {line.theta_intercept:.4f}, "
@@ -447,9 +467,22 @@ def cmd_characterise(args):
     return 0
 
 
+def grid_point(kit, point):
+    """([constrained slew], [related slew], [pulse slew]) in ns at grid indices (constrained, related) of the kit's
+    constraint template; the pulse width takes the constrained index of the kit's pulse-width template."""
+    constrained, related, pulses = bench.kit_constraint_grid(kit.folder / bench.KIT_LIBERTY)
+    first, second = point
+    for index, axis, name in ((first, constrained, "constrained"), (second, related, "related")):
+        if not -len(axis) <= index < len(axis):
+            raise bench.BenchError(f"{name} slew index {index} lies outside the kit's {len(axis)}-point grid")
+    if not -len(pulses) <= first < len(pulses):
+        raise bench.BenchError(f"constrained slew index {first} lies outside the kit's {len(pulses)}-point pulse grid")
+    return [constrained[first]], [related[second]], [pulses[first]]
+
+
 def cmd_constraints(args):
-    """Search constraint points of the given timing types at the fast corner with both model sets and apply the keep
-    rule; exits 1 when an arc would be left out of the compact library."""
+    """Search the constraint point of the given timing types at one point of the kit's grid (by default its fast corner)
+    with both model sets and apply the keep rule; exits 1 when an arc would be left out of the compact library."""
     kit = kits.Kit(args.kit)
     thresholds, slews, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
     descriptions = liberty.load_descriptions()
@@ -460,13 +493,16 @@ def cmd_constraints(args):
     if not arcs or len({arc["timing_type"] for arc in arcs}) != len(set(args.timing_type)):
         raise bench.BenchError(f"{args.cell} has no constraint arc of every type in {args.timing_type}")
     seeds = constraint.committed(args.seeds, args.cell) if args.seeds else {}
+    constrained, related, pulses = grid_point(kit, args.point)
     benches = {side: constraint.Bench(kit, sides[side], args.cell, description, args.vdd, thresholds, runs, netlist,
                                       slews[0]) for side in sides}
     log = []
-    tables = constraint.Tables(benches, arcs, args.workers, log).build([slews[0]], [slews[0]], seeds, [slews[0]])
+    tables = constraint.Tables(benches, arcs, args.workers, log).build(constrained, related, seeds, pulses)
     for line in log:
         progress(f"  {line}")
-    cells = {side: {"name": args.cell, "arcs": [dict(arc, tables={name: tables.table(side, arc, name, [slews[0]], [slews[0]])
+    cells = {side: {"name": args.cell, "arcs": [dict(arc, tables={name: tables.table(side, arc, name, pulses if
+                                                                                       constraint.check_kind(arc) == "min_pulse_width"
+                                                                                       else constrained, related)
                                                                    for name in arc["tables"]}) for arc in arcs]}
              for side in sides}
     removed, rows, found = constraint.left_out(cells["psp"], cells["compact"], "sample_katto",
@@ -635,6 +671,8 @@ def main(argv=None):
     run.add_argument("--report", help="write the markdown report here")
     run.add_argument("--pending", help="rewrite the left-out rows of this pending list")
     run.add_argument("--listed", help="print whether the left-out geometries are exactly those that this pending list names")
+    run.add_argument("--cells", help="cell netlist whose transistors of the plan's seven cells name the geometries of the "
+                                     "cell-region figure (default the kit's sg13g2_stdcell.spice)")
 
     devices = commands.add_parser("devices", help="write the devices netlist from the geometry table")
     devices.add_argument("--output", default=DEVICES_NETLIST)
@@ -677,7 +715,7 @@ def main(argv=None):
     characterising.add_argument("--seeds", help="committed PSP library whose constraint values seed the PSP searches of "
                                                 "the sample (default liberty/sample/afring_psp_CORNER.lib)")
 
-    checking = commands.add_parser("constraints", help="search constraint points at the fast corner with both model "
+    checking = commands.add_parser("constraints", help="search constraint points at one grid point with both model "
                                                         "sets and fail when the keep rule leaves an arc out")
     simulating(checking, "cell netlist (default the kit's sg13g2_stdcell.spice)")
     checking.add_argument("--vdd", type=float, default=1.2)
@@ -686,6 +724,8 @@ def main(argv=None):
     checking.add_argument("--models", default="build/models", help="written sets under MODELS/CORNER")
     checking.add_argument("--osdi", default="build/osdi/katto_mos.osdi")
     checking.add_argument("--seeds", help="committed PSP library whose constraint values seed the PSP searches")
+    checking.add_argument("--point", type=int, nargs=2, default=(0, 0), metavar=("CONSTRAINED", "RELATED"),
+                          help="indices into the kit's constraint grid, -1 the last (default 0 0, the fast corner)")
     comparing.add_argument("--results", default="build/liberty/sample/results_tt.json")
 
     reporting = commands.add_parser("liberty-report", help="write the sample library report from signoff's reports")

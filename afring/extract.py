@@ -27,6 +27,11 @@ COVERAGE_VD = 0.02
 
 GATE_FLOOR = -0.3
 
+# Cell region (plan, Device budget for cell timing): the window below threshold where the device of a cell that is
+# turning on decides a slow-slew hold, at VSB = 0 and on the body-biased rows of a stacked upper device
+CELL_REGION = (-0.25, 0.0)
+CELL_BIASES = (0.0, 0.1, 0.2)
+
 BOUNDS = {"above": 0.05, "below": 0.20}
 REGIONS = ("linear", "saturation", "bridge", "sub-threshold")
 
@@ -245,11 +250,12 @@ def gate_weights(vgt):
     return np.where(vgt >= 0, 1 / BOUNDS["above"], 1 / BOUNDS["below"])
 
 
-def refine(start, data, device, form=katto.written):
-    """Step 5: joint minimax refinement of the written set on fit points, weighted by the bounds."""
+def refine(start, data, device, form=katto.written, weights=None):
+    """Step 5: joint minimax refinement of the written set on fit points, weighted by the bounds (or by the given
+    function of VGt)."""
     keep = data.vgt >= FIT_FLOOR
     vg, vd, current = data.vg[keep], data.vd[keep], data.current[keep]
-    weight = gate_weights(data.vgt[keep])
+    weight = (weights or gate_weights)(data.vgt[keep])
     names = katto.PARAMETERS
     floor = dict(vt=0.1, theta=0.1, b=0.1, mu0=0.005, delta=0.05, eta=0.2, b0=0.5, b1=0.5)
     scale = np.array([max(abs(start[name]), floor[name]) for name in names])
@@ -320,11 +326,55 @@ def worst(errors, vgt):
     return float(np.abs(errors[above]).max()), float(np.abs(errors[below]).max())
 
 
+def region_worst(errors, vgt, vg, vd):
+    """(worst |error|, VGt, VG, VD) over the points of the cell region, from errors on one row's points."""
+    errors, vgt = np.asarray(errors, float), np.asarray(vgt, float)
+    if errors.shape != vgt.shape:
+        raise ExtractError("errors and VGt differ in shape")
+    inside = (vgt >= CELL_REGION[0]) & (vgt < CELL_REGION[1])
+    if not inside.any():
+        raise ExtractError("the cell region has no point")
+    if not np.all(np.isfinite(errors[inside])):
+        raise ExtractError("a model current in the cell region is not finite")
+    index = np.flatnonzero(inside)[np.argmax(np.abs(errors[inside]))]
+    return float(abs(errors[index])), float(vgt[index]), float(np.asarray(vg)[index]), float(np.asarray(vd)[index])
+
+
+def cell_region(p, device, sweep, band, body):
+    """Worst error of the written set in the cell region, on fit and on held-out points, at each bias of CELL_BIASES.
+
+    Each row's VGt comes from its own step 1 threshold. The VSB = 0 points are those of the first run and the band
+    run; a body-biased row of the fit rows has its lattice points as fit points and the rest held out, and a row of
+    the held-out rows has no fit point. The figure of a missing kind is None."""
+    rows = {}
+    for bias in CELL_BIASES:
+        if bias == 0:
+            fit, held = split(sweep, band, step_one(sweep))
+        else:
+            measured = body[bias]
+            vt, mask = step_one(measured), fit_mask(measured)
+            if bias in BODY_FIT_ROWS:
+                fit, held = points(measured, mask, vt), points(measured, ~mask, vt)
+            elif bias in BODY_HELD_ROWS:
+                fit, held = None, points(measured, np.ones(mask.shape, bool), vt)
+            else:
+                raise ExtractError(f"VSB = {bias:g} V is neither a fit row nor a held-out row of the body run")
+        rows[bias] = {}
+        for kind, data in (("fit", fit), ("held", held)):
+            if data is None:
+                rows[bias][kind] = None
+                continue
+            error = katto.written(p, device, data.vg, data.vd, bias) / data.current - 1
+            rows[bias][kind] = region_worst(error, data.vgt, data.vg, data.vd)
+    return rows
+
+
 def shape_faults(p, device, form="written", stop=SHAPE_STOP, step=SHAPE_STEP):
-    """Places where the current falls as VG or VD rises, on a grid finer than the sweep and a little beyond it."""
+    """Places where the current falls as VG or VD rises, on a grid finer than the sweep and a little beyond it; form is
+    a name of katto.FORMS or a function of the same arguments."""
     grid = np.arange(0, stop + step / 2, step)
     vg, vd = np.meshgrid(grid, grid)
-    current = katto.FORMS[form](p, device, vg, vd)
+    current = (katto.FORMS[form] if isinstance(form, str) else form)(p, device, vg, vd)
     if not np.all(np.isfinite(current)):
         return ["a current is not finite"]
     faults = []
@@ -357,11 +407,11 @@ def body_rows(body, rows, mask):
     return joined(parts), np.concatenate(biases), thresholds
 
 
-def body_errors(p, device, data, vsb):
-    return katto.written(p, device, data.vg, data.vd, vsb) / data.current - 1
+def body_errors(p, device, data, vsb, form=None):
+    return (form or katto.written)(p, device, data.vg, data.vd, vsb) / data.current - 1
 
 
-def fit_body(p, device, body):
+def fit_body(p, device, body, form=None, weights=None):
     """Body factor gamma of the square-root law, with the eight parameters held, on the fit points of the fit rows.
 
     The minimax weighted error is searched over GAMMA_RANGE by a bounded scalar search with a fixed iteration count.
@@ -369,11 +419,11 @@ def fit_body(p, device, body):
     data, vsb, thresholds = body_rows(body, BODY_FIT_ROWS, fit_mask)
     keep = data.vgt >= FIT_FLOOR
     data = Points(data.vg[keep], data.vd[keep], data.current[keep], data.vgt[keep])
-    vsb, weight = vsb[keep], gate_weights(data.vgt)
+    vsb, weight = vsb[keep], (weights or gate_weights)(data.vgt)
     phi = katto.surface_potential(p["na"], device.beta)
 
     def worst_weighted(gamma):
-        return float(np.abs(weight * body_errors(dict(p, gamma=gamma, phi=phi), device, data, vsb)).max())
+        return float(np.abs(weight * body_errors(dict(p, gamma=gamma, phi=phi), device, data, vsb, form)).max())
 
     result = optimize.minimize_scalar(worst_weighted, bounds=GAMMA_RANGE, method="bounded",
                                       options={"maxiter": BODY_ITERATIONS, "xatol": 1e-5})
@@ -414,4 +464,5 @@ def extract(sweep, device, band=None, body=None):
         above, below = worst(held["error"], held["vgt"])
         result["body"] = dict(gamma=gamma, phi=phi, fit_worst_weighted=fit_worst_body, above=above, below=below,
                               points=int(held["error"].size), held=held, thresholds=fit_thresholds | held_thresholds)
+        result["cell_region"] = cell_region(refined, device, sweep, band, body)
     return result

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import extract, ring
+from . import extract, ring, substitute
 
 BINS = (0, 1, 2, 5, 10, 20, 50, np.inf)
 FORMS = ("reference", "written")
@@ -81,7 +81,56 @@ def histogram_lines(results):
     return lines
 
 
-def markdown(results, run, figures, lines_eq9=()):
+def _region(found):
+    return "-" if found is None else f"{100 * found[0]:.2f}"
+
+
+def _where(found):
+    return "-" if found is None else f"{found[1]:+.3f} / {found[3]:.3f}"
+
+
+def cell_region_lines(results, cells):
+    """One printed line per cell geometry: the worst cell-region error on held-out and on fit points at each bias."""
+    lines = []
+    for result in results:
+        name = result["geometry"].name
+        if name not in cells:
+            continue
+        rows = result["cell_region"]
+        held = ", ".join(f"{_region(rows[bias]['held'])}% at VSB = {bias:g} V" for bias in extract.CELL_BIASES)
+        fit = ", ".join(f"{_region(rows[bias]['fit'])}% at VSB = {bias:g} V" for bias in extract.CELL_BIASES
+                        if rows[bias]["fit"] is not None)
+        lines.append(f"cell region {name}: held-out {held}; fit {fit}")
+    return lines
+
+
+def cell_region_markdown(results, cells):
+    low, high = extract.CELL_REGION
+    out = ["## Cell region", "",
+           f"Worst |I_model - I_PSP| / I_PSP of the written form for {low:g} V <= VGt < {high:g} at VSB = "
+           f"{', '.join(f'{bias:g}' for bias in extract.CELL_BIASES)} V, on the geometries that the transistors of the "
+           f"plan's seven cells ({', '.join(substitute.PLAN_CELLS)}) use, read from the kit's cell netlist. Each row's VGt "
+           "comes from its own step 1 threshold. The VSB = 0 points are those of the first run and the band run; the body "
+           f"row at {extract.BODY_HELD_ROWS[0]:g} V is a held-out row with no fit point, and the row at "
+           f"{extract.BODY_FIT_ROWS[0]:g} V a fit row of the body factor, whose lattice points are fit points. "
+           "The stretch row of the specification bounds the held-out figure at 5%; it decides nothing about which "
+           "geometry is written. 'Where' gives VGt / VD in volts of the worst held-out point.", "",
+           "| geometry | cells using it | " + " | ".join(f"held-out {bias:g} V (%)" for bias in extract.CELL_BIASES) + " | "
+           + " | ".join(f"where at {bias:g} V" for bias in extract.CELL_BIASES) + " | fit 0 V (%) | fit "
+           f"{extract.BODY_FIT_ROWS[0]:g} V (%) |", "|---" * (4 + 2 * len(extract.CELL_BIASES)) + "|"]
+    for result in results:
+        name = result["geometry"].name
+        if name not in cells:
+            continue
+        rows = result["cell_region"]
+        out.append(f"| {name} | {len(cells[name])} | "
+                   + " | ".join(_region(rows[bias]["held"]) for bias in extract.CELL_BIASES) + " | "
+                   + " | ".join(_where(rows[bias]["held"]) for bias in extract.CELL_BIASES) + " | "
+                   f"{_region(rows[0.0]['fit'])} | {_region(rows[extract.BODY_FIT_ROWS[0]]['fit'])} |")
+    return out
+
+
+def markdown(results, run, figures, lines_eq9=(), cells=None):
     labels = bin_labels()
     out = [f"# Drain-current extraction at {run['corner']}", "",
            f"Written by `afring extract` (`{run['command']}`) at commit {run['commit']} on {run['date']}, "
@@ -129,6 +178,8 @@ def markdown(results, run, figures, lines_eq9=()):
                 "|---" * (4 + len(labels)) + "|"]
         for (device, bias), (counts, above, below) in body_table(results).items():
             out.append(f"| {device} | {bias:g} | {above} | {below} | " + " | ".join(str(count) for count in counts) + " |")
+    if cells is not None:
+        out += ["", *cell_region_markdown(results, cells)]
     if lines_eq9:
         out += ["", *lines_eq9]
     return "\n".join(out) + "\n"

@@ -57,6 +57,23 @@ def read_cell(path, cell):
     raise SubstituteError(f"{path} holds no complete subcircuit {cell}")
 
 
+# The cells of the plan (Cells and benches)
+PLAN_CELLS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
+              "sg13g2_slgcp_1")
+
+
+def cell_geometries(path, cells):
+    """{geometry name: [cells that use it]} of the kit transistors of the cells in a netlist."""
+    found = {}
+    for cell in cells:
+        for line in read_cell(path, cell):
+            if (item := instance(line, f"{path}, {cell}")) is not None:
+                found.setdefault(item[2].name, []).append(cell)
+    if not found:
+        raise SubstituteError(f"{path}: the cells {', '.join(cells)} hold no kit transistor")
+    return {name: sorted(set(users)) for name, users in sorted(found.items())}
+
+
 # Charge constants in which every charge of the model is linear, besides Cox
 LINEAR_CHARGES = ("cov", "cov_bias", "cfr", "cjb", "cjs")
 

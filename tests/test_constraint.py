@@ -370,3 +370,26 @@ def test_table_seeds_follow_the_rows():
     assert seen[0.5, 0.1] == (100e-12, constraint.NEIGHBOUR_STEP)
     assert seen[0.5, 0.5][0] == pytest.approx(150e-12 + 90e-12 - 100e-12)
     assert seen[0.5, 1.3] == (pytest.approx(141e-12 + 85e-12 - 90e-12), constraint.NEIGHBOUR_STEP)
+
+
+# one point of the kit's grid for the constraints command
+
+@pytest.mark.parametrize("point, expected", [((0, 0), (0, 0, 0)), ((-1, 0), (3, 0, 3)), ((3, -1), (3, 3, 3))])
+def test_grid_point_picks_by_index(point, expected, monkeypatch):
+    from afring import bench, cli
+    constrained, related, pulses = [0.01, 0.1, 1.0, 2.5], [0.02, 0.2, 1.2, 2.6], [0.03, 0.3, 1.3, 2.7]
+    monkeypatch.setattr(bench, "kit_constraint_grid", lambda path: (constrained, related, pulses))
+    kit = type("K", (), {"folder": Path("/nokit")})()
+    found = cli.grid_point(kit, point)
+    print(point, found)
+    assert found == ([constrained[expected[0]]], [related[expected[1]]], [pulses[expected[2]]])
+
+
+@pytest.mark.parametrize("point", [(4, 0), (0, 4), (-5, 0), (0, -5)])
+def test_grid_point_refuses_an_index_past_the_grid(point, monkeypatch):
+    from afring import bench, cli
+    monkeypatch.setattr(bench, "kit_constraint_grid", lambda path: ([0.01, 0.1, 1.0, 2.5], [0.02, 0.2, 1.2, 2.6],
+                                                                     [0.03, 0.3, 1.3, 2.7]))
+    kit = type("K", (), {"folder": Path("/nokit")})()
+    with pytest.raises(bench.BenchError, match="outside"):
+        cli.grid_point(kit, point)
