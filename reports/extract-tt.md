@@ -1,6 +1,6 @@
 # Drain-current extraction at tt
 
-Written by `afring extract` (`afring extract --corner tt --workers 8 --report reports/extract-tt.md --pending signoff/pending`) at commit cb31808 on 2026-12-20, with 8 workers in 49 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
+Written by `afring extract` (`afring extract --corner tt --workers 8 --report reports/extract-tt.md --pending signoff/pending`) at commit 7c2170c on 2026-12-20, with 8 workers in 38 s. Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), with VGt taken from the step 1 threshold. A geometry is written when its written form stays within 5% above threshold and 20% for -0.3 V <= VGt < 0.
 
 ## Geometries
 
@@ -110,6 +110,12 @@ Written by `afring extract` (`afring extract --corner tt --workers 8 --report re
 | lv_pmos_geometries_swept | 42 |
 | lv_pmos_geometries_left_out | 6 |
 | lv_pmos_vt_cc_worst_mv | 28.7 |
+| lv_nmos_cell_region_worst_pct | 22.935 |
+| lv_nmos_cell_region_fit_worst_pct | 22.934 |
+| lv_nmos_cell_geometries | 5 |
+| lv_pmos_cell_region_worst_pct | 18.52 |
+| lv_pmos_cell_region_fit_worst_pct | 16.838 |
+| lv_pmos_cell_geometries | 6 |
 
 ## Held-out error histograms
 
@@ -162,6 +168,24 @@ The written set of each geometry gets a body factor gamma, fitted on the source-
 | lv_pmos | 0.1 | 5.42 | 17.18 | 30810 | 29357 | 36733 | 8678 | 4474 | 0 | 0 |
 | lv_pmos | 0.3 | 10.06 | 28.91 | 19227 | 21172 | 43168 | 14873 | 7322 | 1914 | 0 |
 | lv_pmos | 0.5 | 14.55 | 39.48 | 9582 | 12318 | 44193 | 23674 | 12224 | 3363 | 0 |
+
+## Cell region
+
+Worst |I_model - I_PSP| / I_PSP of the written form for -0.25 V <= VGt < 0 at VSB = 0, 0.1, 0.2 V, on the geometries that the transistors of the plan's seven cells (sg13g2_inv_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1) use, read from the kit's cell netlist. Each row's VGt comes from its own step 1 threshold. The VSB = 0 points are those of the first run and the band run; the body row at 0.1 V is a held-out row with no fit point, and the row at 0.2 V a fit row of the body factor, whose lattice points are fit points. The stretch row of the specification bounds the held-out figure at 5%; it decides nothing about which geometry is written. 'Where' gives VGt / VD in volts of the worst held-out point.
+
+| geometry | cells using it | held-out 0 V (%) | held-out 0.1 V (%) | held-out 0.2 V (%) | where at 0 V | where at 0.1 V | where at 0.2 V | fit 0 V (%) | fit 0.2 V (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| lv_nmos_w0p42_l0p13 | 6 | 16.14 | 18.50 | 21.43 | -0.105 / 1.325 | -0.181 / 0.850 | -0.193 / 1.025 | 15.10 | 21.43 |
+| lv_nmos_w0p55_l0p13 | 4 | 15.24 | 18.34 | 21.51 | -0.189 / 0.775 | -0.177 / 0.875 | -0.189 / 1.075 | 14.69 | 21.51 |
+| lv_nmos_w0p64_l0p13 | 3 | 15.66 | 18.86 | 22.22 | -0.186 / 0.800 | -0.174 / 0.900 | -0.186 / 1.075 | 14.97 | 22.23 |
+| lv_nmos_w0p74_l0p13 | 7 | 16.13 | 19.41 | 22.94 | -0.184 / 0.825 | -0.172 / 0.925 | -0.184 / 1.125 | 15.31 | 22.93 |
+| lv_nmos_w1p48_ng2_l0p13 | 1 | 16.13 | 19.41 | 22.94 | -0.184 / 0.825 | -0.172 / 0.925 | -0.184 / 1.125 | 15.31 | 22.93 |
+| lv_pmos_w0p42_l0p13 | 6 | 18.05 | 15.72 | 18.20 | -0.069 / 0.005 | -0.160 / 1.325 | -0.150 / 1.325 | 13.97 | 16.57 |
+| lv_pmos_w0p64_l0p13 | 1 | 17.59 | 15.92 | 18.52 | -0.068 / 0.005 | -0.149 / 1.325 | -0.139 / 1.325 | 13.06 | 16.84 |
+| lv_pmos_w0p84_l0p13 | 4 | 17.26 | 15.59 | 18.08 | -0.068 / 0.005 | -0.145 / 1.325 | -0.134 / 1.325 | 12.65 | 16.67 |
+| lv_pmos_w1_l0p13 | 5 | 16.71 | 15.60 | 18.05 | -0.068 / 0.005 | -0.142 / 1.325 | -0.132 / 1.325 | 12.63 | 16.73 |
+| lv_pmos_w1p12_l0p13 | 7 | 16.25 | 15.68 | 18.10 | -0.068 / 0.005 | -0.141 / 1.325 | -0.131 / 1.325 | 12.70 | 16.83 |
+| lv_pmos_w2p24_ng2_l0p13 | 1 | 16.25 | 15.68 | 18.10 | -0.068 / 0.005 | -0.141 / 1.325 | -0.131 / 1.325 | 12.70 | 16.83 |
 
 ## Eq. 9 lines
 
