@@ -52,11 +52,13 @@ liberty-sample-update: install osdi models
 	signoff run signoff/sample_katto.toml
 	$(PYTHON) -m afring liberty-report --corner $(CORNER) $(FULL_RESULTS)
 
-# Full tables of the sample cells with both model sets on all cores, outside CI: delays on the grown 7x7 grid and
-# constraints on the kit's 4x4 grid, with the arc rows of the full compact library and the report
+# Full tables of the cells built so far with both model sets on all cores, outside CI: delays on the grown 7x7 grid
+# and constraints on the kit's 4x4 grid, with the arc rows of the full compact library and the report
+FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2
+
 liberty: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --constraints full --out build/liberty/full \
-	    --runs build/runs/liberty-$(CORNER) --pending signoff/pending
+	    --runs build/runs/liberty-$(CORNER) --pending signoff/pending $(addprefix --cell ,$(FULL_CELLS))
 	$(PYTHON) -m afring liberty-report --corner $(CORNER) --full build/liberty/full/results_$(CORNER).json
 
 # Compiled compact model for ngspice

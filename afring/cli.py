@@ -451,6 +451,12 @@ def cmd_characterise(args):
         {"run": run, "results": results, "left_out": left_out, "points_compared": compared, "points_over_bound": over,
          "constraint_differences": differences, "rows": rows, "leakage_left_out": leakage_left_out,
          "between_point_misses": [list(map(str, miss)) for miss in missed], "log": log}, indent=1) + "\n")
+    # Read both libraries back with OpenSTA and Yosys, which must list every cell and warn of nothing
+    for name in LIBRARIES.values():
+        path = out / f"{name}_{args.corner}.lib"
+        liberty.read_with_sta(path)
+        liberty.read_with_yosys(path)
+        progress(f"  {path} read by OpenSTA and Yosys with every cell and no warning")
     if args.pending:
         for key in [row.key for row in pending.read(args.pending) if row.key.startswith(f"arc:{configuration}:")]:
             pending.set_row(args.pending, key, None)

@@ -2,6 +2,7 @@
 
 import bisect
 import collections
+import copy
 import json
 import math
 import numbers
@@ -223,9 +224,23 @@ def load_descriptions(path=DESCRIPTIONS):
         raise LibertyError(f"{path}: {error}") from None
     if not descriptions:
         raise LibertyError(f"{path} describes no cell")
+    descriptions = {name: alike(name, cell, descriptions, str(path)) for name, cell in descriptions.items()}
     for name, cell in descriptions.items():
         check_description(name, cell, str(path))
     return descriptions
+
+
+def alike(name, cell, descriptions, where):
+    """A description given as like = OTHER: a copy of that cell's own description, which may not itself be a copy, with
+    no key of its own besides."""
+    if "like" not in cell:
+        return cell
+    other = cell["like"]
+    if set(cell) != {"like"}:
+        raise LibertyError(f"{where}: cell {name} is like {other!r} and may have no other key")
+    if other not in descriptions or "like" in descriptions[other]:
+        raise LibertyError(f"{where}: cell {name} is like {other!r}, which is not a cell described in full")
+    return copy.deepcopy(descriptions[other])
 
 
 def arc_key(arc):

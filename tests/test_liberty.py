@@ -281,6 +281,22 @@ def test_missing_or_garbled_description_file_fails(tmp_path):
         liberty.load_descriptions(tmp_path / "broken.toml")
 
 
+def test_like_copies_a_cell_described_in_full(tmp_path):
+    full = liberty.DESCRIPTIONS.read_text()
+    descriptions = liberty.load_descriptions()
+    print(f"sg13g2_dfrbp_2 is like sg13g2_dfrbp_1: {descriptions['sg13g2_dfrbp_2'] == descriptions['sg13g2_dfrbp_1']}")
+    assert descriptions["sg13g2_dfrbp_2"] == descriptions["sg13g2_dfrbp_1"]
+    assert descriptions["sg13g2_dfrbp_2"] is not descriptions["sg13g2_dfrbp_1"]
+    for extra, message in (('[nokit_a]\nlike = "sg13g2_nokit"\n', "not a cell described in full"),
+                           ('[nokit_a]\nlike = "sg13g2_dfrbp_2"\n', "not a cell described in full"),
+                           ('[nokit_a]\nlike = "sg13g2_dfrbp_1"\n[nokit_a.pins.A]\ndirection = "input"\n', "no other key")):
+        path = tmp_path / "cells.toml"
+        path.write_text(full + "\n" + extra)
+        print(extra.split("\n")[1], "must fail with", message)
+        with pytest.raises(liberty.LibertyError, match=message):
+            liberty.load_descriptions(path)
+
+
 # Numbers
 
 @pytest.mark.parametrize("value, text", [
