@@ -298,6 +298,11 @@ def run_line(results):
             f"{run['seconds']:.0f} s")
 
 
+def full_cells(full):
+    """Names of the cells of a full run, in the order characterised."""
+    return [cell["name"] for cell in full["results"]["psp"]]
+
+
 def liberty_markdown(results, reports, corner, full=None):
     """Median errors against the kit's tables from signoff's reports, the compact sample library against PSP, and the
     constraint tables of the full run where one is given."""
@@ -366,7 +371,8 @@ def liberty_markdown(results, reports, corner, full=None):
         sections, runs = constraint_sections(full, "###")
         left = sorted(full["rows"].items())
         out += ["", "## Full tables", "",
-                f"`make liberty` writes the full tables of both cells with both model sets: {run_line(full)}. The "
+                f"`make liberty` writes the full tables of {', '.join(f'`{cell}`' for cell in full_cells(full))} "
+                f"with both model sets: {run_line(full)}. The "
                 f"delay tables hold {full['points_compared']} compact points, of which {full['points_over_bound']} "
                 f"miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained "
                 f"slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the "
