@@ -178,6 +178,8 @@ Each change below was measured alone against the written form as landed, on fit 
 
 No change is adopted, and the written form and its step 5 weights stay as they landed. The only changes that the fit rule keeps are heavier step 5 weights of the cell region, and each of them trades accuracy above threshold for accuracy below it. Played back in ``sg13g2_dfrbp_1`` they bring the slow hold of a stored 0 towards PSP (-5.17 ps as landed, -2.04 ps at 1/15%), but the slow hold of a stored 1 moves further off (-9.49 ps to -12.32 ps) and so does the slow setup of a stored 0 (+1.48 ps to +6.29 ps), which under the 3 ps bound and its 0.5 ps keep margin adds a setup miss at this point. Held to the NMOS geometries, the 1/15% weight still moves the setup of a stored 0 to +2.63 ps, past the keep rule, and the hold of a stored 1 to -10.41 ps. The written-form changes tried (a wider bridge, a slope factor that follows the body factor, an exponential drain factor in Eq. 14) leave fit points past a bound or raise the cell-region figure, as did the bends of Eq. 14 towards threshold of the earlier table. What limits the model here is the written form itself: one straight line of ln I below the bridge cannot follow PSP's bend into moderate inversion, and the minimax of step 5 can only move that error between regions. The slow hold of both stored values and the other slow-slew constraint arcs stay listed misses of the compact library (``arc:katto:`` rows of ``signoff/pending``).
 
+``make liberty`` was run again at commit 6b30b72 with the landed model and gave every constraint, delay and slew value of the full tables of ``reports/liberty-tt.md`` to the last printed digit, with the same six compact arcs left out.
+
 The held-out cell-region figures of the model as landed are those of ``reports/extract-tt.md``, and they are the same before and after this study, since no change was adopted. The probes that chose the list of changes above printed held-out errors of the cell geometries beside the fit errors, so the held-out figures of any of these candidates would not have been free of that look; the table and the choice use fit points and the slow-slew runs only.
 
 Outputs

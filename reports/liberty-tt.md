@@ -164,18 +164,18 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 ## Full tables
 
-`make liberty` writes the full tables of both cells with both model sets: `afring characterise --corner tt --workers 6 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending` at commit b46ee09 on 2026-12-20, with 6 workers in 1441 s. The delay tables hold 1664 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
+`make liberty` writes the full tables of both cells with both model sets: `afring characterise --corner tt --workers 6 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending` at commit 6b30b72 on 2026-12-20, with 6 workers in 1020 s. The delay tables hold 1664 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
 
 The searches took 10.3 runs per point on average (PSP and compact together, the far-value reference run of a point included), 5 at the least and 36 at the most.
 
 Arcs left out of the full compact library:
 
-- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
-- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit b46ee09)
+- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
+- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) rise_constraint
 
