@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Change table of the cell region: changes of the written form and of the step 5 weights below threshold
-
-Each change is measured alone against the written form as it landed. The fit columns refine every swept geometry of the
-extraction run with the change, on fit points only, and fit its body factor on the fit rows. A change is kept on fit
-points when it lowers the cell-region error on fit points and leaves every fit point inside the gate's bounds with no
-shape fault. For a change kept on fit points, 'python3 doc/cell_changes.py --slow NAME' extracts the model set with the
-change, runs the slow-slew setup and hold point of sg13g2_dfrbp_1 with 'afring constraints --point -1 0' and records
-the differences in doc/cell_changes_slow.json, which the table reads. That model set holds every refined set that has
-no shape fault, whatever its held-out errors, so held-out points take no part in choosing a change.
-"""
+"""Change table of the cell region"""
 
 import argparse
 import json
