@@ -34,6 +34,9 @@ LEAKAGE_FACTOR = 1.35
 ADD_ROUNDS = 4
 SETTLED = 0.01
 
+# share of the supply within which an output counts as at a rail
+GLITCH_SHARE = 0.1
+
 
 class BenchError(ValueError):
     pass
@@ -446,6 +449,8 @@ def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, run
 
     results = {}
     for side in sides:
+        if characteriser.ff.clear is not None and characteriser.ff.preset is not None:
+            characteriser.both[side] = characteriser.clear_preset(side)
         capacitances = characteriser.pin_capacitances(side, slews[len(slews) // 2])
         arcs = characteriser.result_arcs(side)
         for arc in checks:
@@ -455,6 +460,8 @@ def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, run
                          "pins": {pin: {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
                                         "fall_capacitance": fall} for pin, (rise, fall) in capacitances.items()},
                          "leakage": characteriser.leakage(side), "arcs": arcs}
+        if side in characteriser.both:
+            results[side]["clear_preset"] = characteriser.both[side]
     return results, left, characteriser.log
 
 
@@ -552,6 +559,7 @@ class Sequential:
         self.ports = subckt_ports(netlist, cell)
         self.figures = {}
         self.log = []
+        self.both = {}
 
     def stimulus(self, initial):
         from . import sequence
@@ -569,7 +577,7 @@ class Sequential:
         if ff.clear is None and ff.preset is None:
             raise BenchError(f"{self.cell}: the clock arcs need a clear or a preset to start from a known state")
         data = ff.data
-        levels, _ = ff.sensitised(data)
+        levels, _ = ff.sensitised(data, ff.capture)
         pin, level = ff.clear if ff.clear is not None else ff.preset
         stored = 0 if ff.clear is not None else 1
         start = self.stimulus(ff.storing(stored) | {pin: level})
@@ -751,6 +759,46 @@ class Sequential:
             arcs.append(dict(arc, tables=tables))
         return arcs
 
+    # Clear and preset together
+
+    def clear_preset(self, side):
+        """[clear_preset_var1, clear_preset_var2]: the Liberty letters of the two state variables with clear and
+        preset both asserted, read from the outputs at the end of one run for each order of asserting them, which
+        must agree."""
+        from . import runner, sequence
+
+        ff = self.ff
+        if ff.clear is None or ff.preset is None:
+            raise BenchError(f"{self.cell}: clear_preset needs both a clear and a preset")
+        jobs = []
+        for first, second in ((ff.clear, ff.preset), (ff.preset, ff.clear)):
+            stimulus = self.stimulus(ff.idle() | {first[0]: first[1]})
+            time = stimulus.ramp(second[0], LEAD, second[1] == 1, self.fast)
+            stop = time + settle_time(0.0)
+            name = f"{side}-clear-preset-{first[0]}-first"
+            jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
+                                              stimulus, {pin: 0.0 for pin in ff.outputs}, stop,
+                                              f"clear and preset of {self.cell}"))
+        found = []
+        for job, plots in zip(jobs, runner.run_all(self.kit, jobs, self.workers)):
+            plot = plots["sequence.raw"][0]
+            letters = [None, None]
+            for pin, state in ff.outputs.items():
+                level = float(plot[f"v({self.nodes[pin]})"][-1]) / self.vdd
+                if abs(level) > GLITCH_SHARE and abs(level - 1) > GLITCH_SHARE:
+                    raise BenchError(f"{job[0]}: {pin} ends at {level * self.vdd:.3f} V, at neither rail")
+                letter = "H" if level > 0.5 else "L"
+                if letters[state] not in (None, letter):
+                    raise BenchError(f"{job[0]}: two outputs of one state variable end at different levels")
+                letters[state] = letter
+            if None in letters:
+                raise BenchError(f"{self.cell}: no output shows both state variables")
+            found.append(letters)
+        if found[0] != found[1]:
+            raise BenchError(f"{self.cell}: clear and preset together leave {found[0]} or {found[1]} by the order of "
+                             "asserting them")
+        return found[0]
+
     # Input capacitance and leakage
 
     def pin_capacitances(self, side, slew):
@@ -793,13 +841,28 @@ class Sequential:
         for levels in logic.assignments(self.ff.inputs):
             forced = [value for kind, value in (("clear", 0), ("preset", 1))
                       if getattr(self.ff, kind) is not None and levels[getattr(self.ff, kind)[0]] == getattr(self.ff, kind)[1]]
-            states += [(levels, stored) for stored in ((forced[0],) if forced else (0, 1))]
+            if len(forced) == 2:
+                states.append((levels, None))
+            else:
+                states += [(levels, stored) for stored in ((forced[0],) if forced else (0, 1))]
         return states
+
+    def held_level(self, side, pin, stored):
+        """Level of an output in a leakage state: that of the stored value, or with clear and preset both asserted
+        (stored None) that of the side's clear_preset letters."""
+        if stored is not None:
+            return self.ff.output_level(pin, stored)
+        if side not in self.both:
+            raise BenchError(f"{self.cell}: the state with clear and preset asserted needs clear_preset first")
+        letter = self.both[side][self.ff.outputs[pin]]
+        if letter not in ("H", "L"):
+            raise BenchError(f"{self.cell}: clear_preset letter {letter!r} has no level")
+        return int(letter == "H")
 
     def state_stimulus(self, levels, stored):
         """A stimulus that stores a value with a fast clock edge and then moves every input to its level."""
         ff = self.ff
-        stimulus = self.stimulus(ff.storing(stored))
+        stimulus = self.stimulus(ff.storing(0 if stored is None else stored))
         time = stimulus.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + LEAD
         order = [ff.clock] + [pin for pin in ff.inputs if pin != ff.clock and pin not in ff.asynchronous] + ff.asynchronous
         for pin in order:
@@ -816,7 +879,8 @@ class Sequential:
         jobs = []
         for levels, stored in states:
             stimulus, stop = self.state_stimulus(levels, stored)
-            name = "-".join([side, "state"] + [f"{pin}{level}" for pin, level in levels.items()] + [f"s{stored}"])
+            name = "-".join([side, "state"] + [f"{pin}{level}" for pin, level in levels.items()]
+                            + ["both" if stored is None else f"s{stored}"])
             jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
                                               stimulus, {pin: STATE_LOAD for pin in self.ff.outputs}, stop,
                                               f"state of {self.cell}", vectors="all"))
@@ -826,7 +890,7 @@ class Sequential:
         operating = []
         for (levels, stored), job, plots in zip(states, jobs, ends):
             plot = plots["sequence.raw"][0]
-            outputs = {self.nodes[pin]: self.ff.output_level(pin, stored) for pin in self.ff.outputs}
+            outputs = {self.nodes[pin]: self.held_level(side, pin, stored) for pin in self.ff.outputs}
             for node, level in outputs.items():
                 if abs(float(plot[f"v({node})"][-1]) - level * self.vdd) > SETTLED * self.vdd:
                     raise BenchError(f"{job[0]}: {node} is not at {level} at the end of the transient")
@@ -835,7 +899,8 @@ class Sequential:
                                  nets + [f"v({node})" for node in outputs])
             sources = "\n".join(f"v{self.nodes[pin]} {self.nodes[pin]} 0 {float(levels[pin] * self.vdd)!r}"
                                 for pin in self.ff.inputs)
-            state = " ".join(f"{pin}={level}" for pin, level in levels.items()) + f" stored {stored}"
+            state = " ".join(f"{pin}={level}" for pin, level in levels.items()) + (
+                " clear and preset" if stored is None else f" stored {stored}")
             deck = render("state.cir", cell=self.cell, state=state, header=self.sides[side].header,
                           cells=self.sides[side].cells, ports=port_nodes(self.ports, self.nodes), vdd=self.vdd,
                           sources=sources, nodesets=nodesets, load_model=self.sides[side].load_model)
@@ -844,12 +909,12 @@ class Sequential:
         for (levels, stored), job, plots in zip(states, operating, runner.run_all(self.kit, operating, self.workers)):
             plot = plots["state.raw"][0]
             for pin in self.ff.outputs:
-                level = self.ff.output_level(pin, stored)
+                level = self.held_level(side, pin, stored)
                 if abs(float(plot[f"v({self.nodes[pin]})"][0]) - level * self.vdd) > SETTLED * self.vdd:
                     raise BenchError(f"{job[0]}: the operating point left the state with {pin} at {level}")
             sources = {"vdd": self.vdd} | {f"v{self.nodes[pin]}": levels[pin] * self.vdd for pin in self.ff.inputs}
             power = read_leakage({"leakage.raw": [plot]}, sources, job[0]) * 1e12
             terms = [pin if level else f"!{pin}" for pin, level in levels.items()]
-            terms += [pin if self.ff.output_level(pin, stored) else f"!{pin}" for pin in self.ff.outputs]
+            terms += [pin if self.held_level(side, pin, stored) else f"!{pin}" for pin in self.ff.outputs]
             results.append({"when": "&".join(terms), "value": power})
         return results

@@ -191,19 +191,25 @@ class Bench:
 
     def start(self, stored, levels):
         """A stimulus that starts with stored in the ff, by a clear or preset released at once or by a fast clock
-        edge, and the time from which the check's edges may start."""
+        edge through the data pin at the clock arcs' when, with the other inputs then at levels, and the time from
+        which the check's edges may start. The data pin is at the level that stores the same value, so that a clock
+        edge before the check keeps it."""
         ff = self.ff
-        initial = ff.idle() | levels
         for kind, forced in (("clear", 0), ("preset", 1)):
             found = getattr(ff, kind)
             if found is not None and forced == stored:
-                stimulus = sequence.Stimulus(initial | {found[0]: found[1]}, self.vdd, self.thresholds, self.step)
+                initial = ff.storing(stored) | levels | {found[0]: found[1]}
+                stimulus = sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
                 return stimulus, stimulus.ramp(found[0], 0.05e-9, found[1] == 0, self.fast) + LEAD
-        sensitised, _ = ff.sensitised(ff.data)
-        initial[ff.data] = ff.data_level(ff.data, stored, sensitised | levels)
-        stimulus = sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
+        stimulus = sequence.Stimulus(ff.storing(stored), self.vdd, self.thresholds, self.step)
         time = stimulus.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + LEAD
-        return stimulus, stimulus.ramp(ff.clock, time, not ff.clock_rising, self.fast) + LEAD
+        time = stimulus.ramp(ff.clock, time, not ff.clock_rising, self.fast) + LEAD
+
+        # move the side inputs to the check's levels once the value is stored
+        for pin, level in levels.items():
+            if stimulus.level(pin) != level:
+                time = stimulus.ramp(pin, time, level == 1, self.fast) + LEAD
+        return stimulus, time
 
     def stimulus(self, arc, table, state, constrained, related, value):
         """(stimulus, expected stored value, measured output edge start, stop, criterion) of one trial."""
@@ -213,7 +219,7 @@ class Bench:
 
         if kind in ("setup", "hold"):
             data = self.data_pin(arc)
-            levels, _ = ff.sensitised(data)
+            levels, _ = ff.sensitised(data, arc.get("when"))
             new = ff.next_state(dict(levels, **{data: int(rising)}))
             stored = new if kind == "setup" else 1 - new
             stimulus, time = self.start(1 - stored, levels)
@@ -230,7 +236,8 @@ class Bench:
             if rising != (level == 0):
                 raise ConstraintError(f"{self.cell}: {table} of {pin} is no release of the {group}")
             forced = 0 if group == "clear" else 1
-            stimulus = sequence.Stimulus(ff.storing(1 - forced) | {pin: level}, self.vdd, self.thresholds, self.step)
+            stimulus = sequence.Stimulus(ff.storing(1 - forced, arc.get("when")) | {pin: level}, self.vdd,
+                                         self.thresholds, self.step)
             clock = LEAD + data_ramp + clock_ramp + max(0.0, value if kind == "recovery" else -value)
             stimulus.ramp(ff.clock, clock, ff.clock_rising, related)
             stimulus.ramp(pin, clock - value if kind == "recovery" else clock + value, rising, constrained)
@@ -239,10 +246,13 @@ class Bench:
 
         # a pulse of the clock stores the data, and a pulse of a clear or preset stores its level
         pin = arc["pin"]
+        if value <= 0:
+            raise ConstraintError(f"{self.cell}: a {table} pulse of {pin} of {value * 1e12:.2f} ps was asked for, so "
+                                  f"the search found narrower pulses passing; the run does not depend on the pulse")
         if pin == ff.clock:
             stored = dict(state)["stored"]
             data = ff.data
-            levels, _ = ff.sensitised(data)
+            levels, _ = ff.sensitised(data, arc.get("when"))
             stimulus, time = self.start(1 - stored, levels)
             if rising != ff.clock_rising:
                 time = stimulus.ramp(ff.clock, time, ff.clock_rising, self.fast) + LEAD

@@ -45,6 +45,8 @@ CONSTRAINTS = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery",
                     for edge in ("rising", "falling")) + ("min_pulse_width",)
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
+CLEAR_PRESET_KEYS = ("clear_preset_var1", "clear_preset_var2")
+CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
 
 # Template prefix and axes of each kind of table
 DELAY = ("delay", ("input_net_transition", "total_output_net_capacitance"))
@@ -54,6 +56,7 @@ PULSE_WIDTH = ("mpw_constraint", ("constrained_pin_transition",))
 SIGNIFICANT = 8
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*")
 EXPRESSION = re.compile(r"^[A-Za-z0-9_!'&*|+^() ]+$")
 MESSAGE = re.compile(r"^\s*(warning|error)", re.I | re.M)
 CELL_GROUP = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", re.M)
@@ -102,6 +105,21 @@ def check_expression(text, names, where, what="input pins of the cell"):
     unknown = sorted(set(WORD.findall(text)) - set(names))
     if unknown:
         raise LibertyError(f"{where}: {text!r} names {unknown}, which are not {what}")
+
+
+def when_levels(expression):
+    """Level of each pin in a when condition such as "!SCE&!SCD", which must be pins or inverted pins joined by &."""
+    if not isinstance(expression, str) or not expression.strip():
+        raise LibertyError(f"when {expression!r} is not a condition")
+    levels = {}
+    for literal in expression.split("&"):
+        found = LITERAL.fullmatch(literal)
+        if not found:
+            raise LibertyError(f"when {expression!r} is not a conjunction of pins and inverted pins")
+        if found[2] in levels:
+            raise LibertyError(f"when {expression!r} names {found[2]} twice")
+        levels[found[2]] = 0 if found[1] else 1
+    return levels
 
 
 # Cell descriptions
@@ -160,6 +178,9 @@ def check_description(name, cell, where="cells.toml"):
 def check_ff(ff, pins, supplies, inputs, where):
     """The two state variables of an ff group, checked with its expressions."""
     where = f"{where} ff"
+    if isinstance(ff, dict) and any(key in ff for key in CLEAR_PRESET_KEYS):
+        raise LibertyError(f"{where}: {' and '.join(CLEAR_PRESET_KEYS)} come from the bench results, "
+                           f"not from the description")
     check_keys(ff, ("state", "clocked_on", "next_state"), where, optional=("clear", "preset"))
     states = ff["state"]
     if (not isinstance(states, list) or len(states) != 2 or len(set(map(str, states))) != 2
@@ -182,9 +203,11 @@ def check_arc(arc, pins, inputs, sequential, where):
         raise LibertyError(f"{where}: arc {arc!r} has no timing_type")
     timing_type = arc["timing_type"]
     if timing_type in TIMING_TABLES:
-        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense"), f"{where} {timing_type} arc")
+        check_keys(arc, ("pin", "related_pin", "timing_type", "timing_sense"), f"{where} {timing_type} arc",
+                   optional=("when",))
     elif timing_type in CONSTRAINTS:
-        check_keys(arc, ("pin", "related_pin", "timing_type", "tables"), f"{where} {timing_type} arc")
+        check_keys(arc, ("pin", "related_pin", "timing_type", "tables"), f"{where} {timing_type} arc",
+                   optional=("when",))
     else:
         raise LibertyError(f"{where}: timing_type {timing_type!r} is none of {tuple(TIMING_TABLES) + CONSTRAINTS}")
     pin, related_pin = arc["pin"], arc["related_pin"]
@@ -193,6 +216,8 @@ def check_arc(arc, pins, inputs, sequential, where):
         raise LibertyError(f"{label}: {related_pin!r} is not an input pin")
     if timing_type != "combinational" and not sequential:
         raise LibertyError(f"{label}: a {timing_type} arc needs an ff group in the cell")
+    if "when" in arc:
+        check_when(arc, inputs, label)
 
     # Check a delay arc
     if timing_type in TIMING_TABLES:
@@ -211,6 +236,20 @@ def check_arc(arc, pins, inputs, sequential, where):
     if (not isinstance(tables, list) or not tables or len(set(map(str, tables))) != len(tables)
             or any(kind not in CONSTRAINT_TABLES for kind in tables)):
         raise LibertyError(f"{label}: tables {tables!r} are not one or both of {CONSTRAINT_TABLES}")
+
+
+def check_when(arc, inputs, label):
+    """The when condition of an arc, over input pins other than the arc's own two."""
+    try:
+        levels = when_levels(arc["when"])
+    except LibertyError as error:
+        raise LibertyError(f"{label}: {error}") from None
+    own = [pin for pin in levels if pin in (arc["pin"], arc["related_pin"])]
+    if own:
+        raise LibertyError(f"{label}: when {arc['when']!r} names the arc's own pin {own[0]}")
+    unknown = [pin for pin in levels if pin not in inputs]
+    if unknown:
+        raise LibertyError(f"{label}: when {arc['when']!r} names {unknown}, which are not input pins of the cell")
 
 
 def load_descriptions(path=DESCRIPTIONS):
@@ -434,6 +473,22 @@ def check_leakage(cell, description, where):
     return states
 
 
+def check_clear_preset(cell, description, where):
+    """clear_preset_var1 and clear_preset_var2 of a cell whose ff has both a clear and a preset, else None."""
+    ff = description.get("ff", {})
+    if not ("clear" in ff and "preset" in ff):
+        if "clear_preset" in cell:
+            raise LibertyError(f"{where}: clear_preset is given, but the ff group lacks a clear or a preset")
+        return None
+    if "clear_preset" not in cell:
+        raise LibertyError(f"{where}: the ff group has a clear and a preset, so clear_preset is needed")
+    levels = cell["clear_preset"]
+    if (not isinstance(levels, (list, tuple)) or len(levels) != 2
+            or not all(isinstance(level, str) and level in CLEAR_PRESET_LEVELS for level in levels)):
+        raise LibertyError(f"{where}: clear_preset {levels!r} is not two of {CLEAR_PRESET_LEVELS}")
+    return dict(zip(CLEAR_PRESET_KEYS, levels))
+
+
 def matched_arcs(cell, description, skipped, where):
     """Result arcs in description order, each checked against its description, with their checked tables."""
     name = cell["name"]
@@ -505,11 +560,12 @@ def table_lines(kind, table, templates, indent):
 def cell_lines(cell, description, skipped, templates, lef):
     name = cell["name"]
     where = f"results of {name}"
-    check_keys(cell, ("name", "pins", "leakage", "arcs"), where)
+    check_keys(cell, ("name", "pins", "leakage", "arcs"), where, optional=("clear_preset",))
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     check_pins(cell, inputs, where)
     states = check_leakage(cell, description, where)
+    clear_preset = check_clear_preset(cell, description, where)
     arcs = matched_arcs(cell, description, skipped, where)
     supplies = description["supplies"]
     power = next(supply for supply, kind in supplies.items() if kind == "primary_power")
@@ -535,6 +591,8 @@ def cell_lines(cell, description, skipped, templates, lef):
         ff = description["ff"]
         lines.append(f"    ff ({', '.join(ff['state'])}) {{")
         lines += [f'      {key} : "{ff[key]}";' for key in FF_KEYS if key in ff]
+        if clear_preset:
+            lines += [f"      {key} : {level};" for key, level in clear_preset.items()]
         lines.append("    }")
 
     # Write the signal pins and arcs
@@ -555,6 +613,8 @@ def cell_lines(cell, description, skipped, templates, lef):
             lines += ["      timing () {",
                       f'        related_pin : "{arc["related_pin"]}";',
                       f"        timing_type : {arc['timing_type']};"]
+            if "when" in arc:
+                lines.append(f'        when : "{arc["when"]}";')
             if "timing_sense" in arc:
                 lines.append(f"        timing_sense : {arc['timing_sense']};")
             for kind, table in tables.items():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logic
+from . import liberty, logic
 from .sweep import render
 
 # time resolution of every event, so that no two ramp corners fall closer than ngspice can step
@@ -147,6 +147,12 @@ class FlipFlop:
         if self.data is None:
             raise SequenceError(f"{name}: next_state names no data pin")
 
+        # the side inputs of a capture through the data pin come from the when of the clock arcs
+        captures = {arc.get("when") for arc in description.get("arcs", []) if arc["timing_type"].endswith("_edge")}
+        if len(captures) > 1:
+            raise SequenceError(f"{name}: the clock arcs name different when conditions {sorted(map(str, captures))}")
+        self.capture = captures.pop() if captures else None
+
     def output_level(self, pin, stored):
         """Level of an output with stored in the ff: IQ follows it and IQN is its complement."""
         return stored if self.outputs[pin] == 0 else 1 - stored
@@ -161,21 +167,27 @@ class FlipFlop:
         levels[self.clock] = 0 if self.clock_rising else 1
         return levels
 
-    def storing(self, stored):
-        """Idle levels with the other synchronous inputs at the levels where next_state follows the data pin, and
+    def storing(self, stored, when=None):
+        """Idle levels with the other synchronous inputs at the levels of when (by default the clock arcs' when), and
         the data pin at the level that stores stored."""
-        levels, _ = self.sensitised(self.data)
+        levels, _ = self.sensitised(self.data, when or self.capture)
         return self.idle() | levels | {self.data: self.data_level(self.data, stored, levels)}
 
-    def sensitised(self, data):
-        """Levels of the other synchronous inputs at which next_state follows data, the first in counting order, and
-        whether it follows it inverted."""
+    def sensitised(self, data, when=None):
+        """Levels of the other synchronous inputs, read from when, and whether next_state follows data inverted
+        there. A cell whose next_state names other synchronous inputs needs a when that gives every one of them."""
         others = [pin for pin in self.inputs if pin not in (self.clock, data) and pin not in self.asynchronous]
-        for levels in logic.assignments(others):
-            low, high = self.next_state(dict(levels, **{data: 0})), self.next_state(dict(levels, **{data: 1}))
-            if low != high:
-                return levels, bool(low)
-        raise SequenceError(f"{self.name}: next_state does not depend on {data}")
+        try:
+            levels = liberty.when_levels(when) if when is not None else {}
+        except liberty.LibertyError as error:
+            raise SequenceError(f"{self.name}: when of {data}: {error}") from None
+        if set(levels) != set(others):
+            raise SequenceError(f"{self.name}: the runs of {data} need levels of {sorted(others)}, and when "
+                                f"{when!r} gives {sorted(levels)}")
+        low, high = self.next_state(dict(levels, **{data: 0})), self.next_state(dict(levels, **{data: 1}))
+        if low == high:
+            raise SequenceError(f"{self.name}: next_state does not depend on {data} at {when!r}")
+        return levels, bool(low)
 
     def data_level(self, data, stored, levels):
         """Level of data that makes next_state equal stored at the given levels of the others."""

@@ -393,3 +393,79 @@ def test_grid_point_refuses_an_index_past_the_grid(point, monkeypatch):
     kit = type("K", (), {"folder": Path("/nokit")})()
     with pytest.raises(bench.BenchError, match="outside"):
         cli.grid_point(kit, point)
+
+
+# side inputs of a scan flip-flop
+
+@pytest.fixture(scope="module")
+def scan_bench(tmp_path_factory):
+    kit = kits.Kit()
+    netlist = kit.folder / bench.KIT_CELLS
+    thresholds, slews, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
+    side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
+    description = liberty.load_descriptions()["sg13g2_sdfbbp_1"]
+    return types.SimpleNamespace(
+        fast=slews[0], arcs={(arc["timing_type"], arc["pin"]): arc for arc in description["arcs"] if "tables" in arc},
+        bench=constraint.Bench(kit, side, "sg13g2_sdfbbp_1", description, 1.2, thresholds,
+                               tmp_path_factory.mktemp("scan"), netlist, slews[0]))
+
+
+@pytest.mark.parametrize("kind, pin, table, stored, sides", [
+    ("setup_rising", "SCD", "rise_constraint", 1, {"SCE": 1, "D": 0}),
+    ("setup_rising", "SCE", "rise_constraint", 0, {"D": 1, "SCD": 0}),
+    ("hold_rising", "D", "fall_constraint", 1, {"SCE": 0, "SCD": 0})])
+def test_scan_check_holds_the_side_inputs_of_its_when(scan_bench, kind, pin, table, stored, sides):
+    """The side inputs are at the arc's when before the checked edges, and the check stores the value that
+    next_state gives there."""
+    arc = scan_bench.arcs[kind, pin]
+    stimulus, expected, clock, criterion = scan_bench.bench.stimulus(arc, table, (), scan_bench.fast, scan_bench.fast,
+                                                                    100e-12)
+    first_clock = min(ramp.time for ramp in stimulus.ramps if ramp.pin == "CLK")
+    print(f"{kind} {table} of {pin} at when {arc['when']!r}: stores {expected}, initial {stimulus.initial}, "
+          f"ramps {[(ramp.pin, round(ramp.time * 1e12, 1), ramp.rising) for ramp in stimulus.ramps]}")
+    assert expected == stored and criterion == "pushout"
+    for side, level in sides.items():
+        moves = [ramp for ramp in stimulus.ramps if ramp.pin == side]
+        assert stimulus.level(side) == level
+        assert all(first_clock < ramp.time < clock - 200e-12 for ramp in moves)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_pulse_of_no_width_fails(scan_bench, value):
+    arc = scan_bench.arcs["min_pulse_width", "CLK"]
+    print(f"a pulse of {value * 1e12:g} ps must raise")
+    with pytest.raises(constraint.ConstraintError, match="does not depend on the pulse"):
+        scan_bench.bench.stimulus(arc, "rise_constraint", (("stored", 0),), scan_bench.fast, scan_bench.fast, value)
+
+
+def test_forced_start_holds_its_value_at_the_data_pin(scan_bench):
+    """A value forced by the preset keeps D at the level that stores it, so that a clock edge before the check does
+    not change it (a low pulse of CLK starts with a rising edge)."""
+    arc = scan_bench.arcs["min_pulse_width", "CLK"]
+    stimulus, stored, edge, criterion = scan_bench.bench.stimulus(arc, "fall_constraint", (("stored", 0),),
+                                                                  scan_bench.fast, scan_bench.fast, 300e-12)
+    print(f"initial {stimulus.initial}, ramps {[(ramp.pin, round(ramp.time * 1e12), ramp.rising) for ramp in stimulus.ramps]}")
+    first_clock = min(ramp.time for ramp in stimulus.ramps if ramp.pin == "CLK")
+    data_before = [ramp for ramp in stimulus.ramps if ramp.pin == "D" and ramp.time < first_clock]
+    assert stimulus.initial["SET_B"] == 0 and stimulus.initial["D"] == 1 and not data_before
+
+
+@pytest.mark.parametrize("kind, pin, table, seed", [
+    ("setup_rising", "SCE", "rise_constraint", 207e-12),
+    ("hold_rising", "SCD", "fall_constraint", -127e-12),
+    ("recovery_rising", "SET_B", "rise_constraint", 32e-12),
+    ("removal_rising", "SET_B", "rise_constraint", 28e-12),
+    ("min_pulse_width", "SET_B", "fall_constraint", 93e-12)])
+def test_scan_check_found_against_two_more_runs(scan_bench, tmp_path, kind, pin, table, seed):
+    """A found point of each check kind new with the scan flip-flop passes in a run of its own at its side state, and
+    a run 0.25 ps before it fails."""
+    arc, check = scan_bench.arcs[kind, pin], scan_bench.bench
+    value, runs, state = check.find(arc, table, scan_bench.fast, scan_bench.fast, seed)
+    reference = None
+    if constraint.check_kind(arc) in ("setup", "hold", "recovery"):
+        reference = check.reference(arc, table, scan_bench.fast, scan_bench.fast, tmp_path)
+    at, before = (check.trial(tmp_path / name, arc, table, state, scan_bench.fast, scan_bench.fast, moment, reference)
+                  for name, moment in (("at", value), ("before", value - constraint.RESOLUTION)))
+    print(f"{kind} {table} of {pin} at when {arc.get('when')!r}: {value / PS:.3f} ps in {runs} runs at {state}; "
+          f"passes there {at.passed}, 0.25 ps before {before.passed}")
+    assert at.passed and not before.passed

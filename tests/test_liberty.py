@@ -10,6 +10,7 @@ from afring import liberty
 
 CELL = "sg13g2_inv_1"
 FLOP = "sg13g2_dfrbp_1"
+SCAN = "sg13g2_sdfbbp_1"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # Non-uniform indexes with more points than the kit's 7x7 grid
@@ -605,6 +606,151 @@ def test_garbled_flop_result_fails(descriptions, label):
     with pytest.raises(liberty.LibertyError) as error:
         liberty.write(synthetic_header("synthetic_ff_tt"), [synthetic_cell(), cell], descriptions)
     print(f"{label}: {error.value}")
+
+
+# Scan flip-flop with set and reset
+
+def synthetic_scan_flop(description):
+    """A made-up sg13g2_sdfbbp_1 result in the bench's units (pF, pW, ns), with a table for every described arc."""
+    inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
+    pins = {pin: {"capacitance": 0.0021 + 0.0002 * number, "rise_capacitance": 0.0022 + 0.0002 * number,
+                  "fall_capacitance": 0.0020 + 0.0002 * number} for number, pin in enumerate(inputs)}
+    leakage = [{"when": "!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N", "value": 702.5},
+               {"when": "CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N", "value": 815.0}]
+    arcs = []
+    for number, arc in enumerate(description["arcs"]):
+        offset = 0.04 + 0.01 * number
+        if arc["timing_type"] == "min_pulse_width":
+            tables = {kind: synthetic_pulse(offset) for kind in liberty.arc_tables(arc)}
+        elif arc["timing_type"] in liberty.CONSTRAINTS:
+            tables = {kind: synthetic_constraint(offset) for kind in liberty.arc_tables(arc)}
+        else:
+            tables = {kind: synthetic_table(offset) for kind in liberty.arc_tables(arc)}
+        result = {key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense") if key in arc}
+        arcs.append(dict(result, tables=tables))
+    return {"name": SCAN, "pins": pins, "leakage": leakage, "arcs": arcs, "clear_preset": ["L", "H"]}
+
+
+@pytest.fixture(scope="module")
+def scan_written(descriptions, tmp_path_factory):
+    cells = [synthetic_cell(), synthetic_scan_flop(descriptions[SCAN])]
+    text = liberty.write(synthetic_header("synthetic_sdff_tt"), cells, descriptions)
+    path = tmp_path_factory.mktemp("liberty") / "synthetic_sdff_tt.lib"
+    path.write_text(text)
+    print(f"wrote {len(text.splitlines())} lines to {path}")
+    return path
+
+
+def test_scan_flop_description(descriptions):
+    cell = descriptions[SCAN]
+    conditions = sorted({arc["when"] for arc in cell["arcs"] if "when" in arc})
+    print(f"{SCAN}: ff {cell['ff']}, {len(cell['arcs'])} arcs, conditions {conditions}")
+    assert cell["ff"]["clear"] == "!RESET_B" and cell["ff"]["preset"] == "!SET_B"
+    assert conditions == ["!SCE&!SCD", "D&!SCD", "SCE&!D"]
+
+
+def test_when_is_accepted_on_every_arc_kind(descriptions):
+    flop = copy.deepcopy(descriptions[FLOP])
+    for arc in flop["arcs"]:
+        arc["when"] = next(f"!{pin}" for pin in ("D", "RESET_B") if pin not in liberty.arc_key(arc)[:2])
+    liberty.check_description(FLOP, flop)
+    gate = {"supplies": {"VDD": "primary_power", "VSS": "primary_ground"},
+            "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                     "Y": {"direction": "output", "function": "!(A&B)"}},
+            "arcs": [{"pin": "Y", "related_pin": "A", "timing_type": "combinational",
+                      "timing_sense": "negative_unate", "when": "B"}]}
+    liberty.check_description("nokit_nand2_1", gate)
+    kinds = sorted({arc["timing_type"] for arc in flop["arcs"] + gate["arcs"]})
+    print(f"when is accepted on {kinds}")
+
+
+@pytest.mark.parametrize("label, when", [
+    ("an or", "SCE|SCD"),
+    ("a pin twice", "!SCE&SCE"),
+    ("an unknown pin", "!SCE&!SCX"),
+    ("the arc's own pin", "!SCE&D"),
+    ("the arc's related pin", "!SCE&CLK"),
+    ("no string", ["!SCE", "!SCD"]),
+])
+def test_garbled_when_fails(label, when):
+    cell = garble(lambda cell: arc_of(cell, "D", "CLK", "setup_rising").update(when=when), SCAN)
+    with pytest.raises(liberty.LibertyError, match=rf"{SCAN} arc CLK to D \(setup_rising\)") as error:
+        liberty.check_description(SCAN, cell)
+    print(f"when with {label}: {error.value}")
+
+
+@pytest.mark.parametrize("expression", ["!SCE&SCD", "SCD & !SCE"])
+def test_when_levels_of_a_conjunction(expression):
+    levels = liberty.when_levels(expression)
+    print(f"{expression!r}: {levels}")
+    assert levels == {"SCE": 0, "SCD": 1}
+
+
+@pytest.mark.parametrize("expression", ["SCE|SCD", "SCE&!SCE", "!(SCE)", "SCE^SCD", "SCE&", "", None])
+def test_when_levels_of_other_expressions_fail(expression):
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.when_levels(expression)
+    print(error.value)
+
+
+def test_when_follows_timing_type(scan_written, descriptions):
+    groups = timing_groups(scan_written.read_text(), SCAN)
+    arcs = descriptions[SCAN]["arcs"]
+    assert sorted(groups) == sorted(liberty.arc_key(arc) for arc in arcs)
+    for arc in arcs:
+        body = groups[liberty.arc_key(arc)]
+        found = re.search(r'timing_type : \w+;\s*when : "([^"]*)";', body)
+        assert (found[1] if found else None) == arc.get("when"), liberty.arc_key(arc)
+        assert body.count("when :") == ("when" in arc)
+    print(f"{sum('when' in arc for arc in arcs)} of {len(arcs)} timing groups carry their when after timing_type")
+
+
+def test_scan_flop_ff_group_reads_back(scan_written):
+    cell = group_body(scan_written.read_text(), f"cell ({SCAN})")
+    ff = group_body(cell, "ff (IQ, IQN)")
+    quoted = dict(re.findall(r'(\w+) : "([^"]*)";', ff))
+    levels = dict(re.findall(r"(clear_preset_var\d) : (\w+);", ff))
+    print(f"ff (IQ, IQN) {quoted} {levels}")
+    assert quoted == {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B",
+                      "preset": "!SET_B"}
+    assert levels == {"clear_preset_var1": "L", "clear_preset_var2": "H"}
+    assert ff.index("preset :") < ff.index("clear_preset_var1") < ff.index("clear_preset_var2")
+
+
+def test_flop_without_preset_has_no_clear_preset(flop_written):
+    ff = group_body(group_body(flop_written.read_text(), f"cell ({FLOP})"), "ff (IQ, IQN)")
+    print(f"{FLOP} ff: {ff.split()}")
+    assert "clear_preset_var" not in ff and "preset" not in ff
+
+
+@pytest.mark.parametrize("reader", [liberty.read_with_sta, liberty.read_with_yosys])
+def test_tools_read_the_scan_flop_library(scan_written, reader):
+    cells = reader(scan_written)
+    print(f"{reader.__name__} read {cells} from {scan_written.name} with no warning")
+    assert sorted(cells) == [CELL, SCAN]
+
+
+@pytest.mark.parametrize("label, name, levels", [
+    ("missing", SCAN, None),
+    ("on a flip-flop with a clear only", FLOP, ["L", "H"]),
+    ("an unknown letter", SCAN, ["L", "Z"]),
+    ("one letter", SCAN, ["L"]),
+])
+def test_garbled_clear_preset_fails(descriptions, label, name, levels):
+    cell = synthetic_scan_flop(descriptions[SCAN]) if name == SCAN else synthetic_flop()
+    cell.pop("clear_preset", None)
+    if levels is not None:
+        cell["clear_preset"] = levels
+    with pytest.raises(liberty.LibertyError, match=rf"results of {name}: .*clear_preset") as error:
+        liberty.write(synthetic_header("synthetic_sdff_tt"), [cell], descriptions)
+    print(f"clear_preset {label}: {error.value}")
+
+
+def test_clear_preset_in_the_description_fails():
+    cell = garble(lambda cell: cell["ff"].update(clear_preset_var1="L", clear_preset_var2="H"), SCAN)
+    with pytest.raises(liberty.LibertyError, match="bench results") as error:
+        liberty.check_description(SCAN, cell)
+    print(f"clear_preset_var in the description: {error.value}")
 
 
 # Interpolation

@@ -245,11 +245,14 @@ def test_flip_flop_of_the_kit(flop):
 
 def test_scan_flip_flop(scan_flop):
     ff = FlipFlop("nokit_sdff_1", scan_flop)
-    print(f"nokit_sdff_1: D sensitised by {ff.sensitised('D')}, SCD by {ff.sensitised('SCD')}, quiet {ff.quiet()}")
+    print(f"nokit_sdff_1: D sensitised by {ff.sensitised('D', '!SCE&!SCD')}, SCD by {ff.sensitised('SCD', 'SCE&!D')}, "
+          f"SCE by {ff.sensitised('SCE', '!SCD&D')}, quiet {ff.quiet()}")
     assert ff.preset == ("SET_B", 0)
     assert ff.quiet() == {"RESET_B": 1, "SET_B": 1}
-    assert ff.sensitised("D") == ({"SCD": 0, "SCE": 0}, False)
-    assert ff.sensitised("SCD") == ({"D": 0, "SCE": 1}, False)
+    assert ff.sensitised("D", "!SCE&!SCD") == ({"SCD": 0, "SCE": 0}, False)
+    assert ff.sensitised("SCD", "SCE&!D") == ({"D": 0, "SCE": 1}, False)
+    assert ff.sensitised("SCE", "D&!SCD") == ({"D": 1, "SCD": 0}, True)
+    assert ff.sensitised("SCE", "!SCD&D") == ({"D": 1, "SCD": 0}, True)
     assert ff.data_level("D", 1, {"SCD": 0, "SCE": 0}) == 1
     assert ff.data_level("SCD", 0, {"D": 1, "SCE": 1}) == 0
 
@@ -285,13 +288,52 @@ def test_flip_flop_refuses_gaps(flop):
     ff = FlipFlop(FLOP, flop)
     for pin in ("RESET_B", "CLK"):
         with pytest.raises(SequenceError, match=f"does not depend on {pin}"):
-            ff.sensitised(pin)
+            ff.sensitised(pin, "D")
 
     print("a next_state that names a pin the cell lacks must raise")
     description = copy.deepcopy(flop)
     description["ff"]["next_state"] = "DX"
     with pytest.raises(SequenceError, match="not input pins"):
         FlipFlop("nokit_dff_1", description)
+
+
+@pytest.mark.parametrize("data, when, message", [
+    ("D", None, r"need levels of \['SCD', 'SCE'\]"),
+    ("D", "!SCE", r"need levels of \['SCD', 'SCE'\]"),
+    ("D", "!SCE&!SCD&CLK", r"gives \['CLK', 'SCD', 'SCE'\]"),
+    ("D", "SCE&!SCD", "does not depend on D"),
+    ("D", "!SCE|!SCD", "not a conjunction"),
+    ("D", "!SCE&(", "when of D")])
+def test_scan_side_inputs_left_open_fail(scan_flop, data, when, message):
+    """A when that leaves a side input open, names one too many, blocks the pin or is garbled must raise."""
+    ff = FlipFlop("nokit_sdff_1", scan_flop)
+    print(f"{data} at when {when!r} must raise matching {message!r}")
+    with pytest.raises(SequenceError, match=message):
+        ff.sensitised(data, when)
+
+
+def test_capture_comes_from_the_clock_arcs(scan_flop):
+    description = copy.deepcopy(scan_flop)
+    for arc in description["arcs"]:
+        if arc["timing_type"] == "rising_edge":
+            arc["when"] = "!SCE&!SCD"
+    ff = FlipFlop("nokit_sdff_1", description)
+    storing = ff.storing(1)
+    print(f"capture {ff.capture!r}, storing 1 at {storing}, storing 0 at {ff.storing(0, '!SCD&!SCE')}")
+    assert ff.capture == "!SCE&!SCD"
+    assert storing == ff.idle() | {"SCE": 0, "SCD": 0, "D": 1}
+    assert ff.storing(0, "!SCD&!SCE")["D"] == 0
+    with pytest.raises(SequenceError, match="need levels"):
+        ff.storing(0, "SCE&!D")
+
+    print("clock arcs with two different when conditions must raise")
+    description["arcs"][0]["when"] = "SCE&!SCD"
+    with pytest.raises(SequenceError, match="different when"):
+        FlipFlop("nokit_sdff_1", description)
+
+    print("a scan flip-flop without a when on its clock arcs cannot store")
+    with pytest.raises(SequenceError, match="need levels"):
+        FlipFlop("nokit_sdff_1", scan_flop).storing(1)
 
 
 # the deck
