@@ -522,12 +522,16 @@ def matched_arcs(cell, description, skipped, where):
 
         # Check the keys, and the sense of a delay arc
         if "timing_sense" in arc:
-            check_keys(result, ("pin", "related_pin", "timing_type", "timing_sense", "tables"), label)
+            check_keys(result, ("pin", "related_pin", "timing_type", "timing_sense", "tables"), label,
+                       optional=("when",))
             if result["timing_sense"] != arc["timing_sense"]:
                 raise LibertyError(f"{label}: {result['timing_sense']} in the results "
                                    f"and {arc['timing_sense']} in the description")
         else:
-            check_keys(result, ("pin", "related_pin", "timing_type", "tables"), label)
+            check_keys(result, ("pin", "related_pin", "timing_type", "tables"), label, optional=("when",))
+        if result.get("when") != arc.get("when"):
+            raise LibertyError(f"{label}: when {result.get('when')!r} in the results and {arc.get('when')!r} in the "
+                               "description")
 
         kinds = arc_tables(arc)
         check_keys(result["tables"], kinds, f"{label} tables")

@@ -399,6 +399,26 @@ A cell with an ``ff`` group in ``afring/cells.toml`` is characterised by input s
    * - leakage
      - each of the 12 states (every input state with either stored value, and the cleared value only while RESET_B is low) reached by a transient, then held at an operating point by node sets of the cell's nets at the transient's end
 
+A cell described as ``like = "OTHER"`` takes the whole description of another cell that is described in full, as ``sg13g2_dfrbp_2`` takes that of ``sg13g2_dfrbp_1``, and may have no key of its own.
+
+Where ``next_state`` names more inputs than the data pin and the clock, as in the scan flip-flop ``sg13g2_sdfbbp_1`` (``(SCE&SCD)|(!SCE&D)``), each arc states in ``when`` the level of every other synchronous input, as a conjunction of pins and inverted pins. The runs of the arc hold those levels, the clock arcs' ``when`` gives the levels at which a value is stored through the data pin before a check, and ``when`` is written into the arc's timing group. A side input that a ``when`` leaves open, one that it names without need, and a ``when`` at which ``next_state`` does not depend on the checked pin are errors. The setup of SCE is run at D high and SCD low, so that SCE rising stores a 0 and SCE falling a 1.
+
+.. list-table:: Arcs of ``sg13g2_sdfbbp_1`` and their ``when``
+   :header-rows: 1
+
+   * - Arcs
+     - ``when``
+   * - CLK to Q and Q_N, setup and hold of D, recovery and removal of RESET_B and SET_B, pulse width of CLK
+     - ``!SCE&!SCD``
+   * - setup and hold of SCD
+     - ``SCE&!D``
+   * - setup and hold of SCE
+     - ``D&!SCD``
+   * - RESET_B and SET_B to Q and Q_N, pulse widths of RESET_B and SET_B
+     - none, every level of CLK, D, SCD and SCE is run and the largest value kept
+
+A cell with both ``clear`` and ``preset`` gets ``clear_preset_var1`` and ``clear_preset_var2`` from its own runs: one asserts RESET_B and then SET_B, the other the reverse order, and each state variable's letter is read from its output at the end (within 10% of a rail). The two orders must agree, and the letters of each model set are written into that library. In a leakage state with both asserted, the outputs must stand at those letters.
+
 The leakage of each state is compared with PSP's before the compact library is written, and a cell whose compact leakage is off PSP's by more than the specification's factor of 1.35 in any state is written without leakage in the compact library. The compact model carries no gate current, so the compact leakage of ``sg13g2_dfrbp_1`` is 19% to 35% under PSP's, past the factor in 7 of its 12 states, and is left out with that of ``sg13g2_inv_1`` (``miss:gate-leakage``).
 
 The slowest side state of the clear arcs changes across the grid (CLK low at the fast slews, CLK high at the slow ones, by up to 23% at 2.5 ns), so every side state is run at the four corners of the grid, every state that is the slowest at a corner is run on the whole grid, and each table takes the largest value at each point. The clock arcs and the clear arcs grow their grids apart, by the between-point rule of the single-input cells. The maximum step of the flip-flop runs is 2 ps. Halving it moves no delay or transition of the clock and clear arcs by more than 0.1 ps at the grid's corners of 18.6 ps, 1 fF and 2.51 ns, 0.3 pF (``tests/test_bench.py::test_flip_flop_halved_time_step``), and no crossing of Q that a constraint run's checked edge causes by more than 0.05 ps (``tests/test_constraint.py::test_halved_time_step``, one point of each check).

@@ -626,9 +626,25 @@ def synthetic_scan_flop(description):
             tables = {kind: synthetic_constraint(offset) for kind in liberty.arc_tables(arc)}
         else:
             tables = {kind: synthetic_table(offset) for kind in liberty.arc_tables(arc)}
-        result = {key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense") if key in arc}
+        result = {key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense", "when") if key in arc}
         arcs.append(dict(result, tables=tables))
     return {"name": SCAN, "pins": pins, "leakage": leakage, "arcs": arcs, "clear_preset": ["L", "H"]}
+
+
+def test_result_when_must_match_the_description(descriptions):
+    """The benches carry each arc's when into its results; one that differs from the description must fail."""
+    cell = synthetic_scan_flop(descriptions[SCAN])
+    liberty.write(synthetic_header("synthetic_sdff_tt"), [cell], descriptions)
+    for changed in ("SCE&!SCD", None):
+        broken = copy.deepcopy(cell)
+        arc = next(arc for arc in broken["arcs"] if arc.get("when") == "!SCE&!SCD")
+        if changed is None:
+            del arc["when"]
+        else:
+            arc["when"] = changed
+        print(f"result when {changed!r} against the description's '!SCE&!SCD' must fail")
+        with pytest.raises(liberty.LibertyError, match="when"):
+            liberty.write(synthetic_header("synthetic_sdff_tt"), [broken], descriptions)
 
 
 @pytest.fixture(scope="module")
