@@ -164,18 +164,24 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 ## Full tables
 
-`make liberty` writes the full tables of both cells with both model sets: `afring characterise --corner tt --workers 6 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending` at commit 6b30b72 on 2026-12-20, with 6 workers in 1020 s. The delay tables hold 1664 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
+`make liberty` writes the full tables of `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_dfrbp_2` with both model sets: `afring characterise --corner tt --workers 6 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending --cell sg13g2_inv_1 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbp_2` at commit f9639f0 on 2026-12-20, with 6 workers in 2383 s. The delay tables hold 2308 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
 
 The searches took 10.3 runs per point on average (PSP and compact together, the far-value reference run of a point included), 5 at the least and 36 at the most.
 
 Arcs left out of the full compact library:
 
-- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
-- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit 6b30b72)
+- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_2/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 550.84 ps against PSP 543.59 ps (+7.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_2/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -342.91 ps against PSP -333.73 ps (-9.18 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_2/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.72 ps against PSP 6.03 ps (-3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 396.41 ps against PSP 392.97 ps (+3.44 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -429.79 ps against PSP -425.67 ps (-4.12 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_2/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 757.32 ps against PSP 751.57 ps (+5.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) rise_constraint
 
@@ -347,3 +353,174 @@ Arc left out of the compact library.
 | 0.51636 |  | 367.13 | 369.38 | +2.25 | 36 | 13 |
 | 1.263 |  | 550.26 | 554.26 | +4.00 | 36 | 13 |
 | 2.5074 |  | 747.21 | 752.84 | +5.62 | 31 | 14 |
+
+### sg13g2_dfrbp_2 CLK to D (setup_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 116.18 | 116.08 | -0.10 | 16 | 8 |
+| 0.0186 | 0.51636 | 45.77 | 47.09 | +1.33 | 15 | 8 |
+| 0.0186 | 1.263 | 5.99 | 8.10 | +2.12 | 15 | 6 |
+| 0.0186 | 2.5074 | -35.76 | -33.16 | +2.60 | 11 | 9 |
+| 0.51636 | 0.0186 | 277.28 | 276.37 | -0.91 | 17 | 6 |
+| 0.51636 | 0.51636 | 192.17 | 192.63 | +0.46 | 11 | 8 |
+| 0.51636 | 1.263 | 146.05 | 147.64 | +1.59 | 11 | 8 |
+| 0.51636 | 2.5074 | 101.05 | 103.51 | +2.46 | 8 | 7 |
+| 1.263 | 0.0186 | 413.84 | 413.13 | -0.70 | 14 | 5 |
+| 1.263 | 0.51636 | 312.81 | 313.25 | +0.44 | 11 | 8 |
+| 1.263 | 1.263 | 257.49 | 258.80 | +1.31 | 11 | 8 |
+| 1.263 | 2.5074 | 207.39 | 209.25 | +1.86 | 11 | 6 |
+| 2.5074 | 0.0186 | 555.65 | 556.29 | +0.64 | 15 | 8 |
+| 2.5074 | 0.51636 | 442.18 | 443.96 | +1.78 | 11 | 5 |
+| 2.5074 | 1.263 | 378.42 | 380.68 | +2.26 | 11 | 7 |
+| 2.5074 | 2.5074 | 322.61 | 325.20 | +2.59 | 11 | 7 |
+
+### sg13g2_dfrbp_2 CLK to D (setup_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 118.98 | 118.34 | -0.64 | 12 | 6 |
+| 0.0186 | 0.51636 | -7.18 | -8.38 | -1.20 | 17 | 6 |
+| 0.0186 | 1.263 | -86.63 | -88.67 | -2.04 | 15 | 7 |
+| 0.0186 | 2.5074 | -167.40 | -169.73 | -2.33 | 9 | 7 |
+| 0.51636 | 0.0186 | 297.38 | 296.43 | -0.95 | 17 | 6 |
+| 0.51636 | 0.51636 | 173.01 | 171.13 | -1.88 | 9 | 5 |
+| 0.51636 | 1.263 | 90.06 | 87.36 | -2.69 | 6 | 6 |
+| 0.51636 | 2.5074 | 6.03 | 2.72 | -3.31 | 6 | 10 |
+| 1.263 | 0.0186 | 451.84 | 451.16 | -0.67 | 13 | 6 |
+| 1.263 | 0.51636 | 329.69 | 328.74 | -0.95 | 9 | 6 |
+| 1.263 | 1.263 | 248.87 | 246.74 | -2.13 | 9 | 7 |
+| 1.263 | 2.5074 | 164.53 | 161.67 | -2.86 | 6 | 10 |
+| 2.5074 | 0.0186 | 623.85 | 625.22 | +1.37 | 15 | 8 |
+| 2.5074 | 0.51636 | 497.95 | 499.80 | +1.86 | 5 | 6 |
+| 2.5074 | 1.263 | 421.74 | 422.73 | +0.99 | 7 | 8 |
+| 2.5074 | 2.5074 | 340.41 | 340.56 | +0.15 | 9 | 8 |
+
+### sg13g2_dfrbp_2 CLK to D (hold_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -42.52 | -44.11 | -1.58 | 12 | 6 |
+| 0.0186 | 0.51636 | 1.13 | -0.77 | -1.89 | 13 | 5 |
+| 0.0186 | 1.263 | 31.31 | 29.12 | -2.18 | 9 | 7 |
+| 0.0186 | 2.5074 | 66.14 | 64.04 | -2.10 | 11 | 7 |
+| 0.51636 | 0.0186 | -155.60 | -158.30 | -2.70 | 11 | 6 |
+| 0.51636 | 0.51636 | -128.67 | -130.71 | -2.04 | 10 | 7 |
+| 0.51636 | 1.263 | -99.44 | -101.44 | -2.00 | 9 | 6 |
+| 0.51636 | 2.5074 | -64.46 | -66.46 | -2.00 | 9 | 6 |
+| 1.263 | 0.0186 | -217.65 | -221.07 | -3.43 | 15 | 10 |
+| 1.263 | 0.51636 | -221.90 | -224.54 | -2.63 | 13 | 6 |
+| 1.263 | 1.263 | -195.30 | -197.39 | -2.09 | 6 | 7 |
+| 1.263 | 2.5074 | -160.93 | -162.55 | -1.62 | 9 | 6 |
+| 2.5074 | 0.0186 | -268.52 | -273.31 | -4.79 | 10 | 10 |
+| 2.5074 | 0.51636 | -310.27 | -314.85 | -4.57 | 13 | 10 |
+| 2.5074 | 1.263 | -293.50 | -296.92 | -3.43 | 11 | 10 |
+| 2.5074 | 2.5074 | -261.74 | -264.24 | -2.50 | 6 | 7 |
+
+### sg13g2_dfrbp_2 CLK to D (hold_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -23.17 | -24.50 | -1.33 | 16 | 6 |
+| 0.0186 | 0.51636 | 76.38 | 75.83 | -0.55 | 15 | 6 |
+| 0.0186 | 1.263 | 141.67 | 141.46 | -0.20 | 12 | 8 |
+| 0.0186 | 2.5074 | 211.87 | 212.30 | +0.43 | 13 | 8 |
+| 0.51636 | 0.0186 | -165.84 | -169.06 | -3.22 | 17 | 10 |
+| 0.51636 | 0.51636 | -80.29 | -81.45 | -1.16 | 11 | 6 |
+| 0.51636 | 1.263 | -16.87 | -17.06 | -0.19 | 9 | 6 |
+| 0.51636 | 2.5074 | 54.25 | 55.21 | +0.96 | 9 | 8 |
+| 1.263 | 0.0186 | -251.12 | -257.27 | -6.15 | 15 | 8 |
+| 1.263 | 0.51636 | -202.59 | -205.59 | -3.00 | 13 | 10 |
+| 1.263 | 1.263 | -148.50 | -150.15 | -1.65 | 11 | 6 |
+| 1.263 | 2.5074 | -81.42 | -81.50 | -0.08 | 8 | 8 |
+| 2.5074 | 0.0186 | -333.73 | -342.91 | -9.18 | 13 | 6 |
+| 2.5074 | 0.51636 | -330.47 | -336.66 | -6.20 | 12 | 8 |
+| 2.5074 | 1.263 | -291.95 | -296.76 | -4.82 | 11 | 10 |
+| 2.5074 | 2.5074 | -233.27 | -236.30 | -3.02 | 11 | 10 |
+
+### sg13g2_dfrbp_2 CLK to RESET_B (recovery_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 125.31 | 125.23 | -0.08 | 16 | 8 |
+| 0.0186 | 0.51636 | 55.30 | 56.24 | +0.94 | 15 | 8 |
+| 0.0186 | 1.263 | 15.34 | 17.55 | +2.21 | 15 | 6 |
+| 0.0186 | 2.5074 | -26.33 | -23.72 | +2.61 | 13 | 9 |
+| 0.51636 | 0.0186 | 278.66 | 276.62 | -2.04 | 16 | 7 |
+| 0.51636 | 0.51636 | 198.57 | 198.30 | -0.28 | 11 | 6 |
+| 0.51636 | 1.263 | 155.67 | 156.68 | +1.00 | 6 | 8 |
+| 0.51636 | 2.5074 | 112.76 | 114.56 | +1.80 | 9 | 8 |
+| 1.263 | 0.0186 | 424.19 | 421.85 | -2.35 | 15 | 7 |
+| 1.263 | 0.51636 | 331.98 | 331.59 | -0.39 | 11 | 6 |
+| 1.263 | 1.263 | 282.52 | 283.52 | +1.01 | 11 | 8 |
+| 1.263 | 2.5074 | 235.74 | 237.93 | +2.19 | 5 | 6 |
+| 2.5074 | 0.0186 | 602.27 | 601.63 | -0.64 | 15 | 5 |
+| 2.5074 | 0.51636 | 500.49 | 501.29 | +0.81 | 11 | 8 |
+| 2.5074 | 1.263 | 444.29 | 446.46 | +2.17 | 11 | 6 |
+| 2.5074 | 2.5074 | 392.97 | 396.41 | +3.44 | 8 | 9 |
+
+### sg13g2_dfrbp_2 CLK to RESET_B (removal_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -102.75 | -103.50 | -0.75 | 14 | 6 |
+| 0.0186 | 0.51636 | -43.50 | -45.25 | -1.75 | 13 | 7 |
+| 0.0186 | 1.263 | -8.38 | -11.00 | -2.63 | 13 | 9 |
+| 0.0186 | 2.5074 | 29.67 | 26.79 | -2.87 | 11 | 9 |
+| 0.51636 | 0.0186 | -251.50 | -250.75 | +0.75 | 15 | 7 |
+| 0.51636 | 0.51636 | -184.00 | -184.50 | -0.50 | 9 | 6 |
+| 0.51636 | 1.263 | -147.38 | -148.88 | -1.50 | 7 | 6 |
+| 0.51636 | 2.5074 | -108.83 | -110.96 | -2.13 | 7 | 9 |
+| 1.263 | 0.0186 | -384.88 | -385.38 | -0.50 | 14 | 7 |
+| 1.263 | 0.51636 | -310.13 | -311.63 | -1.50 | 9 | 7 |
+| 1.263 | 1.263 | -270.50 | -272.50 | -2.00 | 7 | 8 |
+| 1.263 | 2.5074 | -230.21 | -232.83 | -2.62 | 7 | 9 |
+| 2.5074 | 0.0186 | -542.92 | -546.42 | -3.50 | 13 | 8 |
+| 2.5074 | 0.51636 | -466.79 | -470.79 | -4.00 | 8 | 8 |
+| 2.5074 | 1.263 | -425.67 | -429.79 | -4.12 | 8 | 9 |
+| 2.5074 | 2.5074 | -384.75 | -388.75 | -4.00 | 8 | 8 |
+
+### sg13g2_dfrbp_2 CLK to CLK (min_pulse_width) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 122.42 | 121.92 | -0.50 | 30 | 8 |
+| 0.51636 |  | 277.67 | 280.17 | +2.50 | 27 | 11 |
+| 1.263 |  | 406.54 | 411.29 | +4.75 | 20 | 11 |
+| 2.5074 |  | 543.59 | 550.84 | +7.25 | 20 | 10 |
+
+### sg13g2_dfrbp_2 CLK to CLK (min_pulse_width) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 129.75 | 129.75 | +0.00 | 16 | 8 |
+| 0.51636 |  | 256.62 | 258.62 | +2.00 | 26 | 8 |
+| 1.263 |  | 354.69 | 357.44 | +2.75 | 21 | 11 |
+| 2.5074 |  | 443.12 | 445.62 | +2.50 | 32 | 11 |
+
+### sg13g2_dfrbp_2 RESET_B to RESET_B (min_pulse_width) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 99.82 | 100.07 | +0.25 | 22 | 11 |
+| 0.51636 |  | 369.57 | 371.82 | +2.25 | 36 | 13 |
+| 1.263 |  | 553.70 | 557.70 | +4.00 | 36 | 13 |
+| 2.5074 |  | 751.57 | 757.32 | +5.75 | 31 | 14 |
