@@ -298,6 +298,25 @@ def run_line(results):
             f"{run['seconds']:.0f} s")
 
 
+def kit_median_lines(full, path=None):
+    """Median error of each full-run cell's delays and transitions against the kit's typical tables, at the kit's
+    own grid points, for both model sets."""
+    from . import kit_tables
+
+    path = path or kit_tables.kit_liberty()
+    out = ["Median |afring - kit| / kit of every delay and transition table at the grid points of the kit's typical "
+           "tables, the afring table interpolated there (project's own comparison; signoff's `reference` check judges "
+           "the sample only):", "", "| cell | PSP median (%) | compact median (%) | points | arcs without a kit table |",
+           "|---|---|---|---|---|"]
+    for psp, compact in zip(full["results"]["psp"], full["results"]["compact"]):
+        tables = kit_tables.read_cell(path, psp["name"])
+        psp_median, points, skipped = kit_tables.median_error(psp, tables)
+        compact_median, _, _ = kit_tables.median_error(compact, tables)
+        missing = ", ".join(f"{related} to {pin} ({kind})" for pin, related, kind, _ in skipped) or "none"
+        out.append(f"| {psp['name']} | {psp_median:.2f} | {compact_median:.2f} | {points} | {missing} |")
+    return out
+
+
 def full_cells(full):
     """Names of the cells of a full run, in the order characterised."""
     return [cell["name"] for cell in full["results"]["psp"]]
@@ -381,5 +400,6 @@ def liberty_markdown(results, reports, corner, full=None):
                 f"far-value reference run of a point included), {min(runs)} at the least and {max(runs)} at the most.",
                 "", "Arcs left out of the full compact library:", ""]
         out += [f"- `{key}` {reason}" for key, reason in left] or ["- none"]
+        out += ["", *kit_median_lines(full)]
         out += sections
     return "\n".join(out) + "\n"

@@ -183,6 +183,14 @@ Arcs left out of the full compact library:
 - `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -429.79 ps against PSP -425.67 ps (-4.12 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
 - `arc:katto:sg13g2_dfrbp_2/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 757.32 ps against PSP 751.57 ps (+5.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
 
+Median |afring - kit| / kit of every delay and transition table at the grid points of the kit's typical tables, the afring table interpolated there (project's own comparison; signoff's `reference` check judges the sample only):
+
+| cell | PSP median (%) | compact median (%) | points | arcs without a kit table |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 4.50 | 4.18 | 196 | none |
+| sg13g2_dfrbp_1 | 2.21 | 1.98 | 588 | none |
+| sg13g2_dfrbp_2 | 3.13 | 2.96 | 588 | none |
+
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) rise_constraint
 
 Arc left out of the compact library.
