@@ -148,18 +148,22 @@ def test_left_out_refuses_other_grids():
 
 # Runs with PSP
 
-@pytest.fixture(scope="module")
-def psp_bench(tmp_path_factory):
+def psp_constraints(cell, folder):
+    """A PSP constraint bench of one cell of the kit at tt, with its checks by (timing type, pin)."""
     kit = kits.Kit()
     netlist = kit.folder / bench.KIT_CELLS
     thresholds, slews, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
     side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
-    description = liberty.load_descriptions()[CELL]
-    folder = tmp_path_factory.mktemp("constraint")
+    description = liberty.load_descriptions()[cell]
     return types.SimpleNamespace(
         kit=kit, thresholds=thresholds, fast=slews[0], folder=folder, description=description,
-        bench=constraint.Bench(kit, side, CELL, description, 1.2, thresholds, folder, netlist, slews[0]),
+        bench=constraint.Bench(kit, side, cell, description, 1.2, thresholds, folder, netlist, slews[0]),
         arcs={(arc["timing_type"], arc["pin"]): arc for arc in description["arcs"] if "tables" in arc})
+
+
+@pytest.fixture(scope="module")
+def psp_bench(tmp_path_factory):
+    return psp_constraints(CELL, tmp_path_factory.mktemp("constraint"))
 
 
 def crossing_of(plot, node, after, vdd=1.2):
@@ -399,15 +403,7 @@ def test_grid_point_refuses_an_index_past_the_grid(point, monkeypatch):
 
 @pytest.fixture(scope="module")
 def scan_bench(tmp_path_factory):
-    kit = kits.Kit()
-    netlist = kit.folder / bench.KIT_CELLS
-    thresholds, slews, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
-    side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
-    description = liberty.load_descriptions()["sg13g2_sdfbbp_1"]
-    return types.SimpleNamespace(
-        fast=slews[0], arcs={(arc["timing_type"], arc["pin"]): arc for arc in description["arcs"] if "tables" in arc},
-        bench=constraint.Bench(kit, side, "sg13g2_sdfbbp_1", description, 1.2, thresholds,
-                               tmp_path_factory.mktemp("scan"), netlist, slews[0]))
+    return psp_constraints("sg13g2_sdfbbp_1", tmp_path_factory.mktemp("scan"))
 
 
 @pytest.mark.parametrize("kind, pin, table, stored, sides", [
