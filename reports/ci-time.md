@@ -1,23 +1,23 @@
 # CI step times
 
-Measured by `.ci/run` on a clean clone of commit f2782e5 with `HOME` empty, held to two cores with `taskset -c 0,1`, so that `make` took two workers from `nproc`. The signoff benches run with two workers whatever the machine, and so does each fault copy. The clone had no `../shared/lock` beside it, so signoff's `lock` check was not applicable in this run. The budget is that of the architecture plan (CI, Budgets).
+Measured by `.ci/run` on clean clones with `HOME` empty, held to two cores with `taskset -c 0,1`, so that `make` took two workers from `nproc`. The signoff benches run with two workers whatever the machine, and so does each fault copy. The clone of commit f2782e5 had no `../shared/lock` beside it, so signoff's `lock` check was not applicable there; the clone of commit 6b30b72 (the cell-region figure) had a copy of it and passed the check in every configuration. During the run of 6b30b72 the other six cores ran `make liberty` and a characterisation of `sg13g2_sdfbbp_1`, so its times include that contention. The budget is that of the architecture plan (CI, Budgets).
 
-| Step | Time on two cores | Budget (2 cores) |
-|---|---|---|
-| `make install` | 11 s | 5 min with the unit tests |
-| unit tests (`pytest`, 693 passed, 4 expected failures) | 125 s | |
-| `make models`: extraction at tt, then the charge fit | 168 s and 15 s | |
-| `make liberty-sample`: `sg13g2_inv_1` in full and `sg13g2_dfrbp_1` with delays in full and the constraints at the fast corner, both model sets | 1112 s | 15 min |
-| signoff `extract`: spec (the extraction bench on two workers) | 158 s | 5 min |
-| signoff `extract`: 3 planted faults | 166 s | 8 min with the other faults |
-| signoff `ring`: spec at five supplies, and 2 planted faults | 29 s and 60 s | 3 min |
-| signoff `sample_psp` | 34 s | 8 min with `sample_katto` |
-| signoff `sample_katto` without the `compare` bench | 69 s | |
-| `compare` bench of `sample_katto`: PSP again at 1664 delay and slew points, and 9 constraint points searched again | 461 s | 6 min |
-| fault `master-latch`: the two setup searches of the fast corner with both model sets | 36 s | 8 min with the other faults |
-| whole `.ci/run` | 40 min 24 s | 60 min |
+| Step | f2782e5 | 6b30b72 | Budget (2 cores) |
+|---|---|---|---|
+| `make install` | 11 s | 10 s | 5 min with the unit tests |
+| unit tests (`pytest`) | 125 s (693 passed, 4 expected failures) | 84 s (719 passed, 4 expected failures) | |
+| `make models`: extraction at tt, then the charge fit | 168 s and 15 s | 116 s and 9 s | |
+| `make liberty-sample`: `sg13g2_inv_1` in full and `sg13g2_dfrbp_1` with delays in full and the constraints at the fast corner, both model sets | 1112 s | 967 s | 15 min |
+| signoff `extract`: spec (the extraction bench on two workers) | 158 s | 159 s | 5 min |
+| signoff `extract`: 3 planted faults | 166 s | 152 s | 8 min with the other faults |
+| signoff `ring`: spec at five supplies, and 2 planted faults | 29 s and 60 s | 28 s and 46 s | 3 min |
+| signoff `sample_psp` | 34 s | 57 s | 8 min with `sample_katto` |
+| signoff `sample_katto` without the `compare` bench | 69 s | 66 s | |
+| `compare` bench of `sample_katto`: PSP again at 1664 delay and slew points, and 9 constraint points searched again | 461 s | 492 s | 6 min |
+| fault `master-latch`: the two setup searches of the fast corner with both model sets | 36 s | 42 s | 8 min with the other faults |
+| whole `.ci/run` | 40 min 24 s | 36 min 19 s | 60 min |
 
-Two lines overrun their budget. The sample characterisation takes 18.5 min against 15 min and the compare bench 7.7 min against 6 min, because the flip-flop's delay tables grew from the kit's 7x7 grid to 13 slews by 9 loads for the clock arcs and 7 by 8 for the clear arcs, each clear point at two side states, and every PSP point of them is run again by the compare bench. The whole run stays inside 60 minutes with 20 minutes to spare, and the faults take 4.4 min of their 8.
+Two lines overrun their budget in both runs. The sample characterisation takes 16 to 18.5 min against 15 min and the compare bench 7.7 to 8.2 min against 6 min, because the flip-flop's delay tables grew from the kit's 7x7 grid to 13 slews by 9 loads for the clock arcs and 7 by 8 for the clear arcs, each clear point at two side states, and every PSP point of them is run again by the compare bench. The whole run stays inside 60 minutes with 20 minutes to spare, and the faults take 4.4 min of their 8.
 
 The `.ci/run` of commit 4376ab6, whose code is that of f2782e5, on six cores of this 8-core machine (`taskset -c 2-7`) took the times below for the steps that depend on the worker count.
 
