@@ -164,24 +164,35 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 ## Full tables
 
-`make liberty` writes the full tables of `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_dfrbp_2` with both model sets: `afring characterise --corner tt --workers 6 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending --cell sg13g2_inv_1 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbp_2` at commit f9639f0 on 2026-12-20, with 6 workers in 2383 s. The delay tables hold 2308 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
+`make liberty` writes the full tables of `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_dfrbp_2`, `sg13g2_sdfbbp_1` with both model sets: `afring characterise --corner tt --workers 8 --constraints full --out build/liberty/full --runs build/runs/liberty-tt --pending signoff/pending --cell sg13g2_inv_1 --cell sg13g2_dfrbp_1 --cell sg13g2_dfrbp_2 --cell sg13g2_sdfbbp_1` at commit adcdb1d+changes on 2026-12-20, with 8 workers in 4265 s. The delay tables hold 3276 compact points, of which 0 miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the points before it along its column, and a compact search from the PSP value at the same point.
 
-The searches took 10.3 runs per point on average (PSP and compact together, the far-value reference run of a point included), 5 at the least and 36 at the most.
+The searches took 10.2 runs per point on average (PSP and compact together, the far-value reference run of a point included), 5 at the least and 74 at the most.
 
 Arcs left out of the full compact library:
 
-- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_2/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 550.84 ps against PSP 543.59 ps (+7.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_2/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -342.91 ps against PSP -333.73 ps (-9.18 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_2/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.72 ps against PSP 6.03 ps (-3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 396.41 ps against PSP 392.97 ps (+3.44 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -429.79 ps against PSP -425.67 ps (-4.12 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
-- `arc:katto:sg13g2_dfrbp_2/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 757.32 ps against PSP 751.57 ps (+5.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit f9639f0)
+- `arc:katto:sg13g2_dfrbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 538.32 ps against PSP 531.70 ps (+6.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -328.47 ps against PSP -319.04 ps (-9.43 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.03 ps against PSP 5.16 ps (-3.13 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 395.24 ps against PSP 391.93 ps (+3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_1/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -427.17 ps against PSP -422.92 ps (-4.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 752.84 ps against PSP 747.21 ps (+5.62 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_2/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 550.84 ps against PSP 543.59 ps (+7.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_2/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -342.91 ps against PSP -333.73 ps (-9.18 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_2/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 0.51636 ns by 2.5074 ns is 2.72 ps against PSP 6.03 ps (-3.31 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 2.5074 ns is 396.41 ps against PSP 392.97 ps (+3.44 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_2/CLK/RESET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 1.263 ns is -429.79 ps against PSP -425.67 ps (-4.12 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_dfrbp_2/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 757.32 ps against PSP 751.57 ps (+5.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/CLK/min_pulse_width` left out of katto: min_pulse_width rise_constraint at 2.5074 ns is 520.67 ps against PSP 514.92 ps (+5.75 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/D/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 0.0186 ns is -487.52 ps against PSP -482.59 ps (-4.92 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/D/setup_rising` left out of katto: setup_rising fall_constraint at 2.5074 ns by 0.0186 ns is 581.49 ps against PSP 577.23 ps (+4.27 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/SCD/hold_rising` left out of katto: hold_rising rise_constraint at 2.5074 ns by 0.0186 ns is -586.54 ps against PSP -579.94 ps (-6.59 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/SCD/setup_rising` left out of katto: setup_rising rise_constraint at 2.5074 ns by 2.5074 ns is 480.96 ps against PSP 476.16 ps (+4.80 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/SCE/hold_rising` left out of katto: hold_rising fall_constraint at 2.5074 ns by 2.5074 ns is -223.72 ps against PSP -220.77 ps (-2.95 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/SCE/setup_rising` left out of katto: setup_rising fall_constraint at 2.5074 ns by 2.5074 ns is 236.50 ps against PSP 233.72 ps (+2.78 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/SET_B/recovery_rising` left out of katto: recovery_rising rise_constraint at 2.5074 ns by 1.263 ns is 520.10 ps against PSP 534.39 ps (-14.28 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/CLK/SET_B/removal_rising` left out of katto: removal_rising rise_constraint at 2.5074 ns by 0.0186 ns is -201.83 ps against PSP -196.83 ps (-5.00 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/RESET_B/RESET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 565.09 ps against PSP 558.84 ps (+6.25 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
+- `arc:katto:sg13g2_sdfbbp_1/SET_B/SET_B/min_pulse_width` left out of katto: min_pulse_width fall_constraint at 2.5074 ns is 554.62 ps against PSP 550.62 ps (+4.00 ps), past 2.5 ps (afring_katto_tt of afring characterise --constraints full at tt, commit adcdb1d+changes)
 
 Median |afring - kit| / kit of every delay and transition table at the grid points of the kit's typical tables, the afring table interpolated there (project's own comparison; signoff's `reference` check judges the sample only):
 
@@ -190,6 +201,7 @@ Median |afring - kit| / kit of every delay and transition table at the grid poin
 | sg13g2_inv_1 | 4.50 | 4.18 | 196 | none |
 | sg13g2_dfrbp_1 | 2.21 | 1.98 | 588 | none |
 | sg13g2_dfrbp_2 | 3.13 | 2.96 | 588 | none |
+| sg13g2_sdfbbp_1 | 2.43 | 2.24 | 784 | none |
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) rise_constraint
 
@@ -532,3 +544,415 @@ Arc left out of the compact library.
 | 0.51636 |  | 369.57 | 371.82 | +2.25 | 36 | 13 |
 | 1.263 |  | 553.70 | 557.70 | +4.00 | 36 | 13 |
 | 2.5074 |  | 751.57 | 757.32 | +5.75 | 31 | 14 |
+
+### sg13g2_sdfbbp_1 CLK to D (setup_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 127.72 | 128.16 | +0.44 | 16 | 8 |
+| 0.0186 | 0.51636 | 51.87 | 53.03 | +1.16 | 11 | 8 |
+| 0.0186 | 1.263 | 16.08 | 17.97 | +1.89 | 15 | 6 |
+| 0.0186 | 2.5074 | -21.73 | -19.62 | +2.11 | 12 | 6 |
+| 0.51636 | 0.0186 | 287.95 | 288.05 | +0.10 | 17 | 8 |
+| 0.51636 | 0.51636 | 203.56 | 204.52 | +0.95 | 11 | 8 |
+| 0.51636 | 1.263 | 164.87 | 166.24 | +1.37 | 6 | 8 |
+| 0.51636 | 2.5074 | 126.22 | 128.14 | +1.92 | 9 | 6 |
+| 1.263 | 0.0186 | 422.01 | 422.96 | +0.96 | 14 | 8 |
+| 1.263 | 0.51636 | 330.63 | 332.12 | +1.49 | 11 | 8 |
+| 1.263 | 1.263 | 288.52 | 290.10 | +1.58 | 6 | 8 |
+| 1.263 | 2.5074 | 247.81 | 249.41 | +1.60 | 8 | 8 |
+| 2.5074 | 0.0186 | 564.08 | 566.74 | +2.66 | 15 | 7 |
+| 2.5074 | 0.51636 | 469.95 | 472.98 | +3.03 | 6 | 7 |
+| 2.5074 | 1.263 | 427.19 | 430.26 | +3.07 | 9 | 7 |
+| 2.5074 | 2.5074 | 385.89 | 388.61 | +2.72 | 9 | 7 |
+
+### sg13g2_sdfbbp_1 CLK to D (setup_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 168.28 | 168.26 | -0.02 | 15 | 5 |
+| 0.0186 | 0.51636 | 33.24 | 32.03 | -1.21 | 17 | 5 |
+| 0.0186 | 1.263 | -53.85 | -55.72 | -1.87 | 11 | 5 |
+| 0.0186 | 2.5074 | -133.56 | -135.45 | -1.89 | 14 | 5 |
+| 0.51636 | 0.0186 | 322.28 | 322.81 | +0.53 | 17 | 8 |
+| 0.51636 | 0.51636 | 188.42 | 187.74 | -0.69 | 9 | 5 |
+| 0.51636 | 1.263 | 100.57 | 98.95 | -1.62 | 6 | 6 |
+| 0.51636 | 2.5074 | 18.36 | 16.56 | -1.80 | 6 | 5 |
+| 1.263 | 0.0186 | 448.30 | 450.10 | +1.81 | 14 | 5 |
+| 1.263 | 0.51636 | 317.26 | 317.86 | +0.60 | 9 | 8 |
+| 1.263 | 1.263 | 230.07 | 229.97 | -0.10 | 9 | 5 |
+| 1.263 | 2.5074 | 146.32 | 145.64 | -0.68 | 5 | 5 |
+| 2.5074 | 0.0186 | 577.23 | 581.49 | +4.27 | 15 | 6 |
+| 2.5074 | 0.51636 | 448.48 | 451.76 | +3.27 | 9 | 7 |
+| 2.5074 | 1.263 | 363.35 | 366.00 | +2.65 | 9 | 7 |
+| 2.5074 | 2.5074 | 279.71 | 282.09 | +2.38 | 9 | 7 |
+
+### sg13g2_sdfbbp_1 CLK to D (hold_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -88.95 | -89.89 | -0.94 | 14 | 6 |
+| 0.0186 | 0.51636 | -35.35 | -37.00 | -1.65 | 12 | 6 |
+| 0.0186 | 1.263 | -1.64 | -3.64 | -2.00 | 14 | 7 |
+| 0.0186 | 2.5074 | 36.00 | 33.75 | -2.25 | 10 | 11 |
+| 0.51636 | 0.0186 | -245.02 | -246.64 | -1.62 | 17 | 6 |
+| 0.51636 | 0.51636 | -183.89 | -185.41 | -1.53 | 11 | 6 |
+| 0.51636 | 1.263 | -148.90 | -150.79 | -1.89 | 7 | 5 |
+| 0.51636 | 2.5074 | -111.51 | -113.51 | -2.00 | 10 | 7 |
+| 1.263 | 0.0186 | -365.62 | -368.65 | -3.02 | 15 | 10 |
+| 1.263 | 0.51636 | -305.39 | -307.66 | -2.27 | 9 | 7 |
+| 1.263 | 1.263 | -269.98 | -271.80 | -1.83 | 9 | 5 |
+| 1.263 | 2.5074 | -231.42 | -233.30 | -1.88 | 7 | 5 |
+| 2.5074 | 0.0186 | -489.79 | -494.33 | -4.54 | 15 | 10 |
+| 2.5074 | 0.51636 | -436.73 | -440.96 | -4.22 | 11 | 10 |
+| 2.5074 | 1.263 | -404.65 | -408.13 | -3.47 | 6 | 10 |
+| 2.5074 | 2.5074 | -367.48 | -370.20 | -2.72 | 9 | 10 |
+
+### sg13g2_sdfbbp_1 CLK to D (hold_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -99.84 | -99.40 | +0.45 | 15 | 8 |
+| 0.0186 | 0.51636 | 17.84 | 18.59 | +0.75 | 12 | 8 |
+| 0.0186 | 1.263 | 93.83 | 94.81 | +0.98 | 12 | 8 |
+| 0.0186 | 2.5074 | 171.16 | 172.41 | +1.26 | 12 | 8 |
+| 0.51636 | 0.0186 | -251.69 | -252.21 | -0.52 | 17 | 6 |
+| 0.51636 | 0.51636 | -136.26 | -136.03 | +0.23 | 8 | 8 |
+| 0.51636 | 1.263 | -57.82 | -57.27 | +0.56 | 9 | 8 |
+| 0.51636 | 2.5074 | 23.42 | 24.30 | +0.88 | 6 | 8 |
+| 1.263 | 0.0186 | -368.23 | -370.70 | -2.46 | 15 | 7 |
+| 1.263 | 0.51636 | -258.85 | -260.30 | -1.44 | 11 | 6 |
+| 1.263 | 1.263 | -182.15 | -183.21 | -1.05 | 9 | 6 |
+| 1.263 | 2.5074 | -100.42 | -100.85 | -0.42 | 9 | 6 |
+| 2.5074 | 0.0186 | -482.59 | -487.52 | -4.92 | 15 | 10 |
+| 2.5074 | 0.51636 | -380.74 | -384.66 | -3.92 | 11 | 10 |
+| 2.5074 | 1.263 | -308.41 | -312.26 | -3.85 | 7 | 10 |
+| 2.5074 | 2.5074 | -229.83 | -233.05 | -3.22 | 6 | 10 |
+
+### sg13g2_sdfbbp_1 CLK to SCD (setup_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 155.37 | 156.12 | +0.75 | 13 | 8 |
+| 0.0186 | 0.51636 | 78.53 | 80.13 | +1.60 | 15 | 8 |
+| 0.0186 | 1.263 | 43.40 | 45.65 | +2.24 | 15 | 6 |
+| 0.0186 | 2.5074 | 5.95 | 8.49 | +2.54 | 9 | 7 |
+| 0.51636 | 0.0186 | 320.31 | 319.04 | -1.28 | 17 | 6 |
+| 0.51636 | 0.51636 | 239.43 | 239.38 | -0.05 | 8 | 8 |
+| 0.51636 | 1.263 | 202.41 | 203.08 | +0.67 | 9 | 8 |
+| 0.51636 | 2.5074 | 164.72 | 165.99 | +1.27 | 9 | 8 |
+| 1.263 | 0.0186 | 473.69 | 473.57 | -0.12 | 15 | 6 |
+| 1.263 | 0.51636 | 388.11 | 389.17 | +1.06 | 7 | 8 |
+| 1.263 | 1.263 | 348.99 | 350.73 | +1.74 | 8 | 5 |
+| 1.263 | 2.5074 | 309.72 | 312.02 | +2.29 | 9 | 7 |
+| 2.5074 | 0.0186 | 644.18 | 647.88 | +3.70 | 15 | 7 |
+| 2.5074 | 0.51636 | 555.82 | 560.32 | +4.50 | 6 | 10 |
+| 2.5074 | 1.263 | 515.99 | 520.76 | +4.77 | 9 | 10 |
+| 2.5074 | 2.5074 | 476.16 | 480.96 | +4.80 | 9 | 10 |
+
+### sg13g2_sdfbbp_1 CLK to SCD (setup_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 192.93 | 192.19 | -0.74 | 16 | 5 |
+| 0.0186 | 0.51636 | 59.15 | 57.49 | -1.66 | 17 | 6 |
+| 0.0186 | 1.263 | -26.95 | -29.26 | -2.31 | 10 | 7 |
+| 0.0186 | 2.5074 | -106.71 | -109.20 | -2.49 | 14 | 7 |
+| 0.51636 | 0.0186 | 337.66 | 336.00 | -1.66 | 17 | 6 |
+| 0.51636 | 0.51636 | 203.44 | 200.64 | -2.80 | 6 | 10 |
+| 0.51636 | 1.263 | 117.16 | 113.77 | -3.39 | 9 | 10 |
+| 0.51636 | 2.5074 | 36.17 | 32.74 | -3.43 | 9 | 10 |
+| 1.263 | 0.0186 | 467.10 | 466.66 | -0.45 | 15 | 5 |
+| 1.263 | 0.51636 | 333.78 | 332.16 | -1.62 | 9 | 6 |
+| 1.263 | 1.263 | 248.23 | 245.89 | -2.34 | 9 | 7 |
+| 1.263 | 2.5074 | 166.02 | 163.55 | -2.46 | 9 | 7 |
+| 2.5074 | 0.0186 | 604.99 | 608.14 | +3.16 | 15 | 7 |
+| 2.5074 | 0.51636 | 472.51 | 474.81 | +2.30 | 9 | 7 |
+| 2.5074 | 1.263 | 388.47 | 389.86 | +1.40 | 9 | 8 |
+| 2.5074 | 2.5074 | 306.72 | 307.92 | +1.20 | 9 | 8 |
+
+### sg13g2_sdfbbp_1 CLK to SCD (hold_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -116.57 | -117.94 | -1.37 | 16 | 6 |
+| 0.0186 | 0.51636 | -61.90 | -63.92 | -2.02 | 14 | 8 |
+| 0.0186 | 1.263 | -28.73 | -31.13 | -2.40 | 13 | 10 |
+| 0.0186 | 2.5074 | 8.45 | 5.83 | -2.62 | 11 | 11 |
+| 0.51636 | 0.0186 | -278.86 | -278.51 | +0.35 | 15 | 8 |
+| 0.51636 | 0.51636 | -220.99 | -221.42 | -0.43 | 9 | 6 |
+| 0.51636 | 1.263 | -187.10 | -188.08 | -0.98 | 9 | 6 |
+| 0.51636 | 2.5074 | -150.24 | -151.38 | -1.13 | 10 | 6 |
+| 1.263 | 0.0186 | -423.09 | -425.25 | -2.16 | 15 | 7 |
+| 1.263 | 0.51636 | -366.00 | -368.06 | -2.06 | 9 | 7 |
+| 1.263 | 1.263 | -331.80 | -333.96 | -2.16 | 9 | 7 |
+| 1.263 | 2.5074 | -294.18 | -296.68 | -2.50 | 7 | 11 |
+| 2.5074 | 0.0186 | -579.94 | -586.54 | -6.59 | 11 | 10 |
+| 2.5074 | 0.51636 | -528.19 | -534.12 | -5.93 | 11 | 10 |
+| 2.5074 | 1.263 | -496.06 | -501.48 | -5.42 | 8 | 10 |
+| 2.5074 | 2.5074 | -459.01 | -464.07 | -5.06 | 9 | 8 |
+
+### sg13g2_sdfbbp_1 CLK to SCD (hold_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -126.93 | -126.07 | +0.86 | 16 | 8 |
+| 0.0186 | 0.51636 | -13.19 | -11.98 | +1.21 | 15 | 8 |
+| 0.0186 | 1.263 | 60.80 | 61.85 | +1.05 | 15 | 8 |
+| 0.0186 | 2.5074 | 137.07 | 138.35 | +1.28 | 13 | 8 |
+| 0.51636 | 0.0186 | -269.04 | -267.34 | +1.70 | 16 | 5 |
+| 0.51636 | 0.51636 | -157.39 | -155.13 | +2.26 | 8 | 7 |
+| 0.51636 | 1.263 | -82.33 | -80.22 | +2.10 | 9 | 6 |
+| 0.51636 | 2.5074 | -4.96 | -2.74 | +2.22 | 9 | 6 |
+| 1.263 | 0.0186 | -390.06 | -390.51 | -0.44 | 15 | 6 |
+| 1.263 | 0.51636 | -283.07 | -282.63 | +0.44 | 7 | 8 |
+| 1.263 | 1.263 | -210.35 | -209.66 | +0.69 | 8 | 8 |
+| 1.263 | 2.5074 | -132.89 | -132.00 | +0.89 | 9 | 8 |
+| 2.5074 | 0.0186 | -515.35 | -519.98 | -4.63 | 15 | 10 |
+| 2.5074 | 0.51636 | -414.19 | -417.63 | -3.44 | 11 | 10 |
+| 2.5074 | 1.263 | -344.98 | -348.18 | -3.19 | 6 | 10 |
+| 2.5074 | 2.5074 | -270.40 | -273.20 | -2.80 | 6 | 10 |
+
+### sg13g2_sdfbbp_1 CLK to SCE (setup_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 207.27 | 206.53 | -0.74 | 16 | 5 |
+| 0.0186 | 0.51636 | 72.26 | 70.63 | -1.63 | 17 | 6 |
+| 0.0186 | 1.263 | -14.53 | -16.92 | -2.39 | 11 | 7 |
+| 0.0186 | 2.5074 | -94.02 | -96.56 | -2.54 | 14 | 7 |
+| 0.51636 | 0.0186 | 312.82 | 312.15 | -0.67 | 15 | 5 |
+| 0.51636 | 0.51636 | 178.07 | 176.29 | -1.78 | 9 | 5 |
+| 0.51636 | 1.263 | 91.38 | 88.97 | -2.41 | 9 | 7 |
+| 0.51636 | 2.5074 | 11.87 | 9.34 | -2.53 | 9 | 7 |
+| 1.263 | 0.0186 | 386.87 | 386.21 | -0.66 | 15 | 5 |
+| 1.263 | 0.51636 | 252.13 | 250.41 | -1.73 | 9 | 6 |
+| 1.263 | 1.263 | 165.50 | 163.12 | -2.38 | 9 | 7 |
+| 1.263 | 2.5074 | 86.16 | 83.65 | -2.50 | 9 | 7 |
+| 2.5074 | 0.0186 | 473.00 | 472.86 | -0.14 | 13 | 5 |
+| 2.5074 | 0.51636 | 338.44 | 337.09 | -1.35 | 9 | 5 |
+| 2.5074 | 1.263 | 251.80 | 249.76 | -2.04 | 9 | 7 |
+| 2.5074 | 2.5074 | 172.46 | 170.41 | -2.05 | 9 | 7 |
+
+### sg13g2_sdfbbp_1 CLK to SCE (setup_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 153.83 | 153.68 | -0.15 | 13 | 6 |
+| 0.0186 | 0.51636 | 81.13 | 81.95 | +0.82 | 15 | 8 |
+| 0.0186 | 1.263 | 45.42 | 46.78 | +1.37 | 15 | 8 |
+| 0.0186 | 2.5074 | 7.59 | 9.33 | +1.75 | 11 | 5 |
+| 0.51636 | 0.0186 | 259.66 | 259.58 | -0.08 | 15 | 8 |
+| 0.51636 | 0.51636 | 184.94 | 185.79 | +0.84 | 8 | 8 |
+| 0.51636 | 1.263 | 149.11 | 150.71 | +1.60 | 9 | 8 |
+| 0.51636 | 2.5074 | 111.27 | 113.00 | +1.73 | 9 | 5 |
+| 1.263 | 0.0186 | 322.11 | 322.73 | +0.62 | 15 | 8 |
+| 1.263 | 0.51636 | 246.56 | 248.12 | +1.56 | 9 | 8 |
+| 1.263 | 1.263 | 210.95 | 212.95 | +2.00 | 9 | 5 |
+| 1.263 | 2.5074 | 173.13 | 175.54 | +2.41 | 9 | 7 |
+| 2.5074 | 0.0186 | 383.63 | 384.46 | +0.83 | 13 | 8 |
+| 2.5074 | 0.51636 | 306.89 | 308.49 | +1.60 | 9 | 8 |
+| 2.5074 | 1.263 | 271.30 | 273.61 | +2.31 | 9 | 7 |
+| 2.5074 | 2.5074 | 233.72 | 236.50 | +2.78 | 9 | 7 |
+
+### sg13g2_sdfbbp_1 CLK to SCE (hold_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -138.11 | -137.09 | +1.03 | 12 | 8 |
+| 0.0186 | 0.51636 | -21.33 | -19.98 | +1.35 | 11 | 8 |
+| 0.0186 | 1.263 | 54.34 | 55.83 | +1.49 | 11 | 8 |
+| 0.0186 | 2.5074 | 131.57 | 133.17 | +1.60 | 12 | 8 |
+| 0.51636 | 0.0186 | -243.93 | -242.83 | +1.11 | 15 | 8 |
+| 0.51636 | 0.51636 | -127.19 | -125.64 | +1.54 | 9 | 8 |
+| 0.51636 | 1.263 | -51.71 | -50.13 | +1.58 | 9 | 8 |
+| 0.51636 | 2.5074 | 25.53 | 27.43 | +1.90 | 9 | 6 |
+| 1.263 | 0.0186 | -318.14 | -317.03 | +1.11 | 11 | 8 |
+| 1.263 | 0.51636 | -201.56 | -200.08 | +1.47 | 9 | 8 |
+| 1.263 | 1.263 | -126.01 | -124.41 | +1.60 | 9 | 8 |
+| 1.263 | 2.5074 | -48.80 | -46.98 | +1.82 | 9 | 5 |
+| 2.5074 | 0.0186 | -404.25 | -403.81 | +0.44 | 11 | 8 |
+| 2.5074 | 0.51636 | -288.20 | -287.38 | +0.83 | 9 | 8 |
+| 2.5074 | 1.263 | -212.27 | -211.36 | +0.91 | 9 | 8 |
+| 2.5074 | 2.5074 | -134.81 | -133.71 | +1.10 | 9 | 8 |
+
+### sg13g2_sdfbbp_1 CLK to SCE (hold_rising) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -118.48 | -119.03 | -0.55 | 16 | 6 |
+| 0.0186 | 0.51636 | -65.69 | -66.96 | -1.27 | 10 | 6 |
+| 0.0186 | 1.263 | -32.11 | -33.72 | -1.62 | 13 | 6 |
+| 0.0186 | 2.5074 | 5.28 | 3.48 | -1.79 | 10 | 5 |
+| 0.51636 | 0.0186 | -224.34 | -224.98 | -0.63 | 15 | 6 |
+| 0.51636 | 0.51636 | -169.48 | -170.82 | -1.34 | 9 | 6 |
+| 0.51636 | 1.263 | -135.75 | -137.62 | -1.87 | 9 | 5 |
+| 0.51636 | 2.5074 | -98.20 | -100.20 | -2.00 | 6 | 7 |
+| 1.263 | 0.0186 | -286.46 | -287.79 | -1.33 | 15 | 6 |
+| 1.263 | 0.51636 | -230.93 | -232.95 | -2.02 | 9 | 8 |
+| 1.263 | 1.263 | -197.49 | -199.89 | -2.40 | 9 | 10 |
+| 1.263 | 2.5074 | -160.13 | -162.65 | -2.52 | 9 | 11 |
+| 2.5074 | 0.0186 | -347.26 | -348.73 | -1.48 | 13 | 6 |
+| 2.5074 | 0.51636 | -290.99 | -293.16 | -2.16 | 9 | 7 |
+| 2.5074 | 1.263 | -257.79 | -260.41 | -2.62 | 9 | 10 |
+| 2.5074 | 2.5074 | -220.77 | -223.72 | -2.95 | 10 | 11 |
+
+### sg13g2_sdfbbp_1 CLK to RESET_B (recovery_rising) rise_constraint
+
+Arc kept.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 72.42 | 71.78 | -0.64 | 16 | 6 |
+| 0.0186 | 0.51636 | -44.99 | -45.57 | -0.58 | 12 | 6 |
+| 0.0186 | 1.263 | -117.13 | -117.74 | -0.62 | 15 | 6 |
+| 0.0186 | 2.5074 | -192.55 | -193.52 | -0.96 | 13 | 6 |
+| 0.51636 | 0.0186 | 221.72 | 221.19 | -0.53 | 17 | 6 |
+| 0.51636 | 0.51636 | 101.24 | 100.89 | -0.35 | 6 | 6 |
+| 0.51636 | 1.263 | 27.06 | 26.69 | -0.36 | 8 | 6 |
+| 0.51636 | 2.5074 | -49.05 | -49.79 | -0.74 | 9 | 6 |
+| 1.263 | 0.0186 | 332.09 | 331.29 | -0.80 | 9 | 6 |
+| 1.263 | 0.51636 | 207.46 | 207.03 | -0.43 | 7 | 6 |
+| 1.263 | 1.263 | 130.38 | 129.86 | -0.52 | 6 | 6 |
+| 1.263 | 2.5074 | 52.13 | 51.35 | -0.79 | 8 | 6 |
+| 2.5074 | 0.0186 | 451.80 | 451.49 | -0.32 | 15 | 5 |
+| 2.5074 | 0.51636 | 322.14 | 322.08 | -0.06 | 7 | 5 |
+| 2.5074 | 1.263 | 241.57 | 241.39 | -0.18 | 6 | 5 |
+| 2.5074 | 2.5074 | 160.51 | 159.87 | -0.64 | 6 | 6 |
+
+### sg13g2_sdfbbp_1 CLK to RESET_B (removal_rising) rise_constraint
+
+Arc kept.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -41.75 | -42.25 | -0.50 | 14 | 6 |
+| 0.0186 | 0.51636 | 65.50 | 65.50 | +0.00 | 13 | 6 |
+| 0.0186 | 1.263 | 135.87 | 136.12 | +0.25 | 13 | 6 |
+| 0.0186 | 2.5074 | 211.17 | 211.92 | +0.75 | 11 | 6 |
+| 0.51636 | 0.0186 | -188.00 | -189.00 | -1.00 | 15 | 6 |
+| 0.51636 | 0.51636 | -77.75 | -78.25 | -0.50 | 7 | 6 |
+| 0.51636 | 1.263 | -6.88 | -6.88 | +0.00 | 7 | 6 |
+| 0.51636 | 2.5074 | 68.17 | 68.67 | +0.50 | 7 | 6 |
+| 1.263 | 0.0186 | -290.88 | -292.50 | -1.62 | 15 | 7 |
+| 1.263 | 0.51636 | -178.13 | -178.88 | -0.75 | 7 | 6 |
+| 1.263 | 1.263 | -106.00 | -106.25 | -0.25 | 7 | 6 |
+| 1.263 | 2.5074 | -30.46 | -29.96 | +0.50 | 7 | 6 |
+| 2.5074 | 0.0186 | -398.08 | -400.46 | -2.38 | 13 | 9 |
+| 2.5074 | 0.51636 | -283.96 | -285.33 | -1.37 | 8 | 7 |
+| 2.5074 | 1.263 | -210.08 | -210.83 | -0.75 | 7 | 6 |
+| 2.5074 | 2.5074 | -133.29 | -133.04 | +0.25 | 7 | 6 |
+
+### sg13g2_sdfbbp_1 CLK to SET_B (recovery_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 31.61 | 32.16 | +0.55 | 15 | 8 |
+| 0.0186 | 0.51636 | -111.01 | -111.55 | -0.54 | 17 | 5 |
+| 0.0186 | 1.263 | -208.71 | -210.37 | -1.66 | 10 | 6 |
+| 0.0186 | 2.5074 | -301.92 | -304.42 | -2.51 | 15 | 7 |
+| 0.51636 | 0.0186 | 171.62 | 171.34 | -0.27 | 17 | 5 |
+| 0.51636 | 0.51636 | 26.02 | 25.01 | -1.01 | 5 | 5 |
+| 0.51636 | 1.263 | -72.33 | -74.16 | -1.83 | 7 | 5 |
+| 0.51636 | 2.5074 | -170.35 | -173.01 | -2.66 | 7 | 6 |
+| 1.263 | 0.0186 | 467.45 | 463.64 | -3.81 | 15 | 10 |
+| 1.263 | 0.51636 | 242.27 | 236.24 | -6.03 | 15 | 8 |
+| 1.263 | 1.263 | 107.53 | 103.56 | -3.97 | 13 | 10 |
+| 1.263 | 2.5074 | -3.08 | -6.42 | -3.34 | 8 | 10 |
+| 2.5074 | 0.0186 | 1075.30 | 1067.39 | -7.91 | 13 | 6 |
+| 2.5074 | 0.51636 | 745.39 | 731.27 | -14.11 | 10 | 12 |
+| 2.5074 | 1.263 | 534.39 | 520.10 | -14.28 | 15 | 12 |
+| 2.5074 | 2.5074 | 337.30 | 323.77 | -13.52 | 12 | 12 |
+
+### sg13g2_sdfbbp_1 CLK to SET_B (removal_rising) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 28.00 | 27.75 | -0.25 | 14 | 6 |
+| 0.0186 | 0.51636 | 157.50 | 158.00 | +0.50 | 15 | 6 |
+| 0.0186 | 1.263 | 242.00 | 243.25 | +1.25 | 13 | 6 |
+| 0.0186 | 2.5074 | 327.83 | 329.83 | +2.00 | 13 | 6 |
+| 0.51636 | 0.0186 | -63.00 | -64.00 | -1.00 | 13 | 6 |
+| 0.51636 | 0.51636 | 64.50 | 64.25 | -0.25 | 7 | 6 |
+| 0.51636 | 1.263 | 147.25 | 147.75 | +0.50 | 7 | 6 |
+| 0.51636 | 2.5074 | 232.33 | 233.58 | +1.25 | 7 | 7 |
+| 1.263 | 0.0186 | -122.00 | -124.75 | -2.75 | 13 | 8 |
+| 1.263 | 0.51636 | 5.50 | 3.50 | -2.00 | 7 | 8 |
+| 1.263 | 1.263 | 87.50 | 86.00 | -1.50 | 7 | 6 |
+| 1.263 | 2.5074 | 171.33 | 170.83 | -0.50 | 7 | 6 |
+| 2.5074 | 0.0186 | -196.83 | -201.83 | -5.00 | 11 | 8 |
+| 2.5074 | 0.51636 | -69.33 | -73.58 | -4.25 | 7 | 8 |
+| 2.5074 | 1.263 | 11.92 | 8.17 | -3.75 | 7 | 8 |
+| 2.5074 | 2.5074 | 95.00 | 92.00 | -3.00 | 7 | 8 |
+
+### sg13g2_sdfbbp_1 CLK to CLK (min_pulse_width) rise_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 94.42 | 94.42 | +0.00 | 16 | 8 |
+| 0.51636 |  | 260.67 | 262.92 | +2.25 | 18 | 10 |
+| 1.263 |  | 384.04 | 388.04 | +4.00 | 24 | 10 |
+| 2.5074 |  | 514.92 | 520.67 | +5.75 | 20 | 10 |
+
+### sg13g2_sdfbbp_1 CLK to CLK (min_pulse_width) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 125.60 | 125.35 | -0.25 | 16 | 8 |
+| 0.51636 |  | 253.85 | 255.60 | +1.75 | 27 | 9 |
+| 1.263 |  | 351.98 | 354.48 | +2.50 | 21 | 11 |
+| 2.5074 |  | 440.02 | 442.39 | +2.38 | 20 | 11 |
+
+### sg13g2_sdfbbp_1 RESET_B to RESET_B (min_pulse_width) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 147.84 | 148.84 | +1.00 | 38 | 25 |
+| 0.51636 |  | 313.71 | 315.96 | +2.25 | 56 | 27 |
+| 1.263 |  | 440.65 | 445.27 | +4.62 | 72 | 28 |
+| 2.5074 |  | 558.84 | 565.09 | +6.25 | 74 | 27 |
+
+### sg13g2_sdfbbp_1 SET_B to SET_B (min_pulse_width) fall_constraint
+
+Arc left out of the compact library.
+
+| constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
+|---|---|---|---|---|---|---|
+| 0.0186 |  | 92.78 | 92.28 | -0.50 | 30 | 29 |
+| 0.51636 |  | 308.03 | 310.03 | +2.00 | 46 | 29 |
+| 1.263 |  | 434.53 | 437.78 | +3.25 | 63 | 31 |
+| 2.5074 |  | 550.62 | 554.62 | +4.00 | 60 | 31 |
