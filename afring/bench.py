@@ -35,7 +35,7 @@ ADD_ROUNDS = 4
 SETTLED = 0.01
 
 # share of the supply within which an output counts as at a rail
-GLITCH_SHARE = 0.1
+RAIL_SHARE = 0.1
 
 
 class BenchError(ValueError):
@@ -785,7 +785,7 @@ class Sequential:
             letters = [None, None]
             for pin, state in ff.outputs.items():
                 level = float(plot[f"v({self.nodes[pin]})"][-1]) / self.vdd
-                if abs(level) > GLITCH_SHARE and abs(level - 1) > GLITCH_SHARE:
+                if abs(level) > RAIL_SHARE and abs(level - 1) > RAIL_SHARE:
                     raise BenchError(f"{job[0]}: {pin} ends at {level * self.vdd:.3f} V, at neither rail")
                 letter = "H" if level > 0.5 else "L"
                 if letters[state] not in (None, letter):

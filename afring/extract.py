@@ -340,16 +340,16 @@ def region_worst(errors, vgt, vg, vd):
     return float(abs(errors[index])), float(vgt[index]), float(np.asarray(vg)[index]), float(np.asarray(vd)[index])
 
 
-def cell_region(p, device, sweep, band, body):
+def cell_region(p, device, unbiased, body):
     """Worst error of the written set in the cell region, on fit and on held-out points, at each bias of CELL_BIASES.
 
-    Each row's VGt comes from its own step 1 threshold. The VSB = 0 points are those of the first run and the band
-    run; a body-biased row of the fit rows has its lattice points as fit points and the rest held out, and a row of
-    the held-out rows has no fit point. The figure of a missing kind is None."""
+    unbiased is the (fit, held-out) split of the first run and the band run at VSB = 0. Each row's VGt comes from its
+    own step 1 threshold. A body-biased row of the fit rows has its lattice points as fit points and the rest held out,
+    and a row of the held-out rows has no fit point. The figure of a missing kind is None."""
     rows = {}
     for bias in CELL_BIASES:
         if bias == 0:
-            fit, held = split(sweep, band, step_one(sweep))
+            fit, held = unbiased
         else:
             measured = body[bias]
             vt, mask = step_one(measured), fit_mask(measured)
@@ -464,5 +464,5 @@ def extract(sweep, device, band=None, body=None):
         above, below = worst(held["error"], held["vgt"])
         result["body"] = dict(gamma=gamma, phi=phi, fit_worst_weighted=fit_worst_body, above=above, below=below,
                               points=int(held["error"].size), held=held, thresholds=fit_thresholds | held_thresholds)
-        result["cell_region"] = cell_region(refined, device, sweep, band, body)
+        result["cell_region"] = cell_region(refined, device, (fit, held_points), body)
     return result

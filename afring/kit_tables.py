@@ -207,8 +207,13 @@ def delay_table(group, known, where):
 def read_cell(path, cell):
     """Delay and transition tables of a cell of a Liberty file in ns and pF, by (pin, related_pin, timing_type, when
     or None, table name)."""
+    return read_cells(path, [cell])[cell]
+
+
+def read_cells(path, cells):
+    """{cell: tables of read_cell} of several cells, from one reading of the file."""
     path = Path(path)
-    where = f"{path}: cell {cell}"
+    where = f"{path}: cells {', '.join(cells)}"
     if not path.is_file():
         raise KitTableError(f"{where}: the Liberty file does not exist")
     library = parse(path.read_text(errors="replace"), where)
@@ -216,7 +221,10 @@ def read_cell(path, cell):
         raise KitTableError(f"{where}: the outermost group is {library.name}, not library")
     check_units(library, where)
     known = templates(library, where)
+    return {cell: cell_tables(library, known, cell, f"{path}: cell {cell}") for cell in cells}
 
+
+def cell_tables(library, known, cell, where):
     # find the cell
     groups = [group for group in library.children("cell") if group.arguments == [cell]]
     if not groups:

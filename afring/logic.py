@@ -126,4 +126,3 @@ def assignments(pins):
     """Every assignment of 0 and 1 to pins, in counting order."""
     pins = list(pins)
     return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
-

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import extract, ring, substitute
+from . import extract, kit_tables, ring, substitute
 
 BINS = (0, 1, 2, 5, 10, 20, 50, np.inf)
 FORMS = ("reference", "written")
@@ -301,15 +301,14 @@ def run_line(results):
 def kit_median_lines(full, path=None):
     """Median error of each full-run cell's delays and transitions against the kit's typical tables, at the kit's
     own grid points, for both model sets."""
-    from . import kit_tables
-
     path = path or kit_tables.kit_liberty()
+    found = kit_tables.read_cells(path, [cell["name"] for cell in full["results"]["psp"]])
     out = ["Median |afring - kit| / kit of every delay and transition table at the grid points of the kit's typical "
            "tables, the afring table interpolated there (project's own comparison; signoff's `reference` check judges "
            "the sample only):", "", "| cell | PSP median (%) | compact median (%) | points | arcs without a kit table |",
            "|---|---|---|---|---|"]
     for psp, compact in zip(full["results"]["psp"], full["results"]["compact"]):
-        tables = kit_tables.read_cell(path, psp["name"])
+        tables = found[psp["name"]]
         psp_median, points, skipped = kit_tables.median_error(psp, tables)
         compact_median, _, _ = kit_tables.median_error(compact, tables)
         missing = ", ".join(f"{related} to {pin} ({kind})" for pin, related, kind, _ in skipped) or "none"

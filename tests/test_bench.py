@@ -329,3 +329,63 @@ def test_leakage_bound_either_way(value, missed):
     assert bool(found) is missed
     with pytest.raises(bench.BenchError, match="no reference"):
         bench.leakage_misses(reference, dict(model, leakage=[{"when": "B", "value": 1.0}]))
+
+
+# clear and preset together
+
+@pytest.fixture
+def scan_flip_flop(tmp_path):
+    from afring import liberty
+
+    kit = kits.Kit()
+    description = liberty.load_descriptions()["sg13g2_sdfbbp_1"]
+    return bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_sdfbbp_1", description, 1.2, THRESHOLDS, tmp_path,
+                            2, kit.folder / bench.KIT_CELLS, 0.0186)
+
+
+def ended_at(monkeypatch, ends):
+    """Make the two clear-and-preset runs end with the given (Q, Q_N) voltages, one pair per order."""
+    from afring import runner
+
+    def run_all(kit, jobs, workers):
+        return [{"sequence.raw": [{"v(q)": np.array([0.0, q]), "v(q_n)": np.array([0.0, q_n])}]} for q, q_n in ends]
+    monkeypatch.setattr(runner, "run_all", run_all)
+
+
+@pytest.mark.parametrize("ends, expected", [
+    (((1.2, 0.0), (1.2, 0.0)), ["H", "L"]),
+    (((0.0, 0.0), (0.0, 0.0)), ["L", "L"]),
+    (((1.2 * 0.901, 1.2 * 0.099), (1.2, 0.0)), ["H", "L"])])
+def test_clear_preset_letters(scan_flip_flop, monkeypatch, ends, expected):
+    ended_at(monkeypatch, ends)
+    found = scan_flip_flop.clear_preset("psp")
+    print(f"Q and Q_N end at {ends} V: clear_preset {found}")
+    assert found == expected
+
+
+@pytest.mark.parametrize("ends, message", [
+    (((1.2 * 0.899, 0.0), (1.2, 0.0)), "at neither rail"),
+    (((0.0, 1.2 * 0.101), (0.0, 1.2)), "at neither rail"),
+    (((1.2, 0.0), (0.0, 1.2)), "by the order"),
+    (((0.0, 1.2), (1.2, 0.0)), "by the order")])
+def test_clear_preset_refuses_a_level_off_the_rails_or_orders_that_differ(scan_flip_flop, monkeypatch, ends, message):
+    ended_at(monkeypatch, ends)
+    print(f"Q and Q_N end at {ends} V: must raise {message!r}")
+    with pytest.raises(bench.BenchError, match=message):
+        scan_flip_flop.clear_preset("psp")
+
+
+def test_leakage_state_with_both_asserted_needs_the_letters(scan_flip_flop):
+    states = scan_flip_flop.leakage_states()
+    both = [levels for levels, stored in states if stored is None]
+    print(f"{len(states)} leakage states, {len(both)} with RESET_B and SET_B low")
+    assert len(states) == 80 and len(both) == 16
+    assert all(levels["RESET_B"] == 0 and levels["SET_B"] == 0 for levels in both)
+    with pytest.raises(bench.BenchError, match="needs clear_preset first"):
+        scan_flip_flop.held_level("psp", "Q", None)
+    scan_flip_flop.both["psp"] = ["H", "L"]
+    assert (scan_flip_flop.held_level("psp", "Q", None), scan_flip_flop.held_level("psp", "Q_N", None)) == (1, 0)
+    assert scan_flip_flop.held_level("psp", "Q", 0) == 0
+    scan_flip_flop.both["psp"] = ["X", "L"]
+    with pytest.raises(bench.BenchError, match="no level"):
+        scan_flip_flop.held_level("psp", "Q", None)

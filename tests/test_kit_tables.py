@@ -104,6 +104,17 @@ def test_read_small_library(tmp_path):
     assert tables["Y", "A", "combinational", "B", "cell_fall"]["values"][1] == [0.61, 0.62, 0.63]
 
 
+def test_read_cells_from_one_reading(tmp_path):
+    """Two cells read together give each cell's tables as a read of its own does."""
+    second = SMALL.rstrip().rstrip("}") + SMALL[SMALL.index("  cell (small_and2)"):].replace("small_and2", "small_or2")
+    path = write_library(tmp_path, second)
+    found = kit_tables.read_cells(path, ["small_and2", "small_or2"])
+    print(f"cells {sorted(found)}, {len(found['small_or2'])} tables of small_or2")
+    assert found["small_and2"] == kit_tables.read_cell(path, "small_and2") == found["small_or2"]
+    with pytest.raises(kit_tables.KitTableError, match="nokit"):
+        kit_tables.read_cells(path, ["small_and2", "nokit"])
+
+
 # Median error
 
 def test_median_between_grid_points():

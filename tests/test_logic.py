@@ -160,4 +160,3 @@ def test_assignment_order():
     assert [tuple(levels.values()) for levels in found] == [
         (0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1)]
     assert found[1] == {"A": 0, "B": 0, "C": 1} and found[4] == {"A": 1, "B": 0, "C": 0}
-
