@@ -45,6 +45,10 @@ CONSTRAINTS = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery",
                     for edge in ("rising", "falling")) + ("min_pulse_width",)
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
+LATCH_KEYS = ("enable", "data_in", "clear", "preset")
+STORAGE = ("ff", "latch", "clock_gate")
+CLOCK_GATE_PINS = {"clock_gate_clock_pin": "input", "clock_gate_enable_pin": "input", "clock_gate_test_pin": "input",
+                   "clock_gate_out_pin": "output"}
 CLEAR_PRESET_KEYS = ("clear_preset_var1", "clear_preset_var2")
 CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
 
@@ -128,7 +132,10 @@ def check_description(name, cell, where="cells.toml"):
     where = f"{where}: cell {name}"
     if not NAME.match(name):
         raise LibertyError(f"{where}: not a Liberty name")
-    check_keys(cell, ("supplies", "pins", "arcs"), where, optional=("ff",))
+    check_keys(cell, ("supplies", "pins", "arcs"), where, optional=STORAGE)
+    groups = [group for group in STORAGE if group in cell]
+    if len(groups) > 1:
+        raise LibertyError(f"{where}: a cell holds at most one of {STORAGE}, this one {groups}")
 
     # Check the supplies
     supplies = cell["supplies"]
@@ -145,21 +152,30 @@ def check_description(name, cell, where="cells.toml"):
     for pin, group in pins.items():
         if not NAME.match(pin) or pin in supplies:
             raise LibertyError(f"{where}: pin {pin!r} is not a Liberty name or clashes with a supply")
-        check_keys(group, ("direction",), f"{where} pin {pin}", optional=("function", "clock"))
+        check_keys(group, ("direction",), f"{where} pin {pin}", optional=("function", "clock", *CLOCK_GATE_PINS))
         if group["direction"] not in DIRECTIONS:
             raise LibertyError(f"{where} pin {pin}: direction {group['direction']!r} is none of {DIRECTIONS}")
-        if (group["direction"] == "output") != ("function" in group):
+        gated = group.get("clock_gate_out_pin") is True
+        if (group["direction"] == "output" and not gated) != ("function" in group):
             raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
+        if gated and "function" in group:
+            raise LibertyError(f"{where} pin {pin}: a clock gate's output takes its state_function from the bench "
+                               "results, so it has no function")
         if "clock" in group and (group["direction"] != "input" or group["clock"] is not True):
             raise LibertyError(f"{where} pin {pin}: clock may only be given as true, and only on an input pin")
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
 
-    # Check the flip-flop and the output functions
-    states = check_ff(cell["ff"], pins, supplies, inputs, where) if "ff" in cell else []
+    # Check the storage group and the output functions
+    states = []
+    if "ff" in cell:
+        states = check_ff(cell["ff"], pins, supplies, inputs, where)
+    elif "latch" in cell:
+        states = check_latch(cell["latch"], pins, supplies, inputs, where)
+    check_clock_gate(cell, pins, supplies, where)
     for pin, group in pins.items():
         if "function" in group:
             check_expression(group["function"], inputs + states, f"{where} pin {pin} function",
-                             "input pins or ff states of the cell")
+                             "input pins or states of the cell")
 
     # Check the timing arcs
     arcs = cell["arcs"]
@@ -167,12 +183,22 @@ def check_description(name, cell, where="cells.toml"):
         raise LibertyError(f"{where}: arcs must be a list")
     seen = set()
     for arc in arcs:
-        check_arc(arc, pins, inputs, bool(states), where)
+        check_arc(arc, pins, inputs, bool(groups), where)
         key = arc_key(arc)
         if key in seen:
             raise LibertyError(f"{where} arc {arc['related_pin']} to {arc['pin']} ({arc['timing_type']}): "
                                f"described twice")
         seen.add(key)
+
+
+def check_states(states, pins, supplies, where):
+    if (not isinstance(states, list) or len(states) != 2 or len(set(map(str, states))) != 2
+            or not all(isinstance(state, str) and NAME.match(state) for state in states)):
+        raise LibertyError(f"{where}: state must be two different Liberty names, got {states!r}")
+    clashes = [state for state in states if state in pins or state in supplies]
+    if clashes:
+        raise LibertyError(f"{where}: state {clashes} clashes with a pin or supply of the cell")
+    return states
 
 
 def check_ff(ff, pins, supplies, inputs, where):
@@ -182,13 +208,7 @@ def check_ff(ff, pins, supplies, inputs, where):
         raise LibertyError(f"{where}: {' and '.join(CLEAR_PRESET_KEYS)} come from the bench results, "
                            f"not from the description")
     check_keys(ff, ("state", "clocked_on", "next_state"), where, optional=("clear", "preset"))
-    states = ff["state"]
-    if (not isinstance(states, list) or len(states) != 2 or len(set(map(str, states))) != 2
-            or not all(isinstance(state, str) and NAME.match(state) for state in states)):
-        raise LibertyError(f"{where}: state must be two different Liberty names, got {states!r}")
-    clashes = [state for state in states if state in pins or state in supplies]
-    if clashes:
-        raise LibertyError(f"{where}: state {clashes} clashes with a pin or supply of the cell")
+    states = check_states(ff["state"], pins, supplies, where)
 
     # The next state may hold the state itself, as in an enable flip-flop
     for key in FF_KEYS:
@@ -196,6 +216,50 @@ def check_ff(ff, pins, supplies, inputs, where):
             names = inputs + states if key == "next_state" else inputs
             check_expression(ff[key], names, f"{where} {key}")
     return states
+
+
+def check_latch(latch, pins, supplies, inputs, where):
+    """The two state variables of a latch group, checked with its expressions; the enable names one input pin."""
+    where = f"{where} latch"
+    if isinstance(latch, dict) and any(key in latch for key in CLEAR_PRESET_KEYS):
+        raise LibertyError(f"{where}: {' and '.join(CLEAR_PRESET_KEYS)} come from the bench results, "
+                           f"not from the description")
+    check_keys(latch, ("state", "enable", "data_in"), where, optional=("clear", "preset"))
+    states = check_states(latch["state"], pins, supplies, where)
+    for key in LATCH_KEYS:
+        if key in latch:
+            check_expression(latch[key], inputs, f"{where} {key}")
+    found = LITERAL.fullmatch(latch["enable"])
+    if not found:
+        raise LibertyError(f"{where}: enable {latch['enable']!r} is not one input pin or its inverse")
+    return states
+
+
+def check_clock_gate(cell, pins, supplies, where):
+    """The clock-gate attributes of a cell's pins, exactly one pin of each in a cell with a clock_gate group and none
+    elsewhere, and the group's internal state name."""
+    marked = {key: [pin for pin, group in pins.items() if key in group] for key in CLOCK_GATE_PINS}
+    if "clock_gate" not in cell:
+        found = sorted(key for key, names in marked.items() if names)
+        if found:
+            raise LibertyError(f"{where}: {found} need a clock_gate group in the cell")
+        return
+    group = cell["clock_gate"]
+    check_keys(group, ("state",), f"{where} clock_gate")
+    state = group["state"]
+    if not isinstance(state, str) or not NAME.match(state) or state in pins or state in supplies:
+        raise LibertyError(f"{where} clock_gate: state {state!r} is not a Liberty name of its own")
+    for key, direction in CLOCK_GATE_PINS.items():
+        if len(marked[key]) != 1:
+            raise LibertyError(f"{where}: a clock gate needs exactly one pin with {key}, has {marked[key]}")
+        pin = marked[key][0]
+        if pins[pin][key] is not True or pins[pin]["direction"] != direction:
+            raise LibertyError(f"{where} pin {pin}: {key} may only be given as true, and only on an {direction} pin")
+    if pins[marked["clock_gate_clock_pin"][0]].get("clock") is not True:
+        raise LibertyError(f"{where}: the clock gate's clock pin {marked['clock_gate_clock_pin'][0]} needs clock")
+    others = [pin for pin, group in pins.items() if not any(key in group for key in CLOCK_GATE_PINS)]
+    if others:
+        raise LibertyError(f"{where}: pins {others} have no part in the clock gate")
 
 
 def check_arc(arc, pins, inputs, sequential, where):
@@ -215,7 +279,7 @@ def check_arc(arc, pins, inputs, sequential, where):
     if related_pin not in inputs:
         raise LibertyError(f"{label}: {related_pin!r} is not an input pin")
     if timing_type != "combinational" and not sequential:
-        raise LibertyError(f"{label}: a {timing_type} arc needs an ff group in the cell")
+        raise LibertyError(f"{label}: a {timing_type} arc needs an ff, latch or clock_gate group in the cell")
     if "when" in arc:
         check_when(arc, inputs, label)
 
