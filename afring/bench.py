@@ -399,7 +399,7 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
     results, missed, log = {side: [] for side in sides}, [], []
     for cell in cells:
         description = descriptions[cell]
-        if "ff" in description:
+        if any(group in description for group in liberty.STORAGE):
             cell_results, left, cell_log = sequential(kit, cell, description, sides, vdd, thresholds, slews, loads,
                                                       Path(runs) / cell, workers, netlist, constraint_grid,
                                                       (seeds or {}).get(cell))
@@ -432,11 +432,22 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
 
 def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, runs, workers, netlist, constraint_grid,
                seeds):
-    """({side: cell result}, misses left, log) of a cell with an ff group: delay tables on the grown grid, constraint
-    tables on constraint_grid, input capacitance at the middle slew and leakage of every state."""
-    from . import constraint
+    """({side: cell result}, misses left, log) of a cell with an ff, latch or clock_gate group: delay tables on the
+    grown grid, constraint tables on constraint_grid, input capacitance at the middle slew, leakage of every state
+    and a clock gate's style."""
+    from . import constraint, sequence
 
     characteriser = Sequential(kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, slews[0])
+
+    # the benches of a clock gate take the one style that its runs must show
+    styles = {}
+    if characteriser.ff.kind == "clock_gate":
+        for side in sides:
+            styles[side] = characteriser.clock_gate_style(side)
+            characteriser.log.append(f"{side} clock-gating style {styles[side]}")
+            if styles[side] != sequence.ClockGate.STYLE:
+                raise BenchError(f"{cell}: the runs with {side} show a {styles[side]} clock gate, and the benches take "
+                                 f"{sequence.ClockGate.STYLE} only")
     left = characteriser.tables(slews, loads)
 
     # constraint tables, PSP first and the compact model seeded from it
@@ -462,6 +473,8 @@ def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, run
                          "leakage": characteriser.leakage(side), "arcs": arcs}
         if side in characteriser.both:
             results[side]["clear_preset"] = characteriser.both[side]
+        if side in styles:
+            results[side]["clock_gate"] = styles[side]
     return results, left, characteriser.log
 
 
@@ -530,22 +543,52 @@ def window_edge(time, vin, vout, start, end, in_rising, out_rising, vdd, thresho
     return t_out - t_in, (t_second - t_first) / thresholds["slew_derate_from_library"]
 
 
+# events of the clock-gate style run, (read name or None, pin role, rising), and the style of the levels read
+STYLE_EVENTS = (("disabled", "clock", True), ("enabled in the high phase", "enable", True), (None, "clock", False),
+                ("after a low phase with the enable high", "clock", True),
+                ("disabled in the high phase", "enable", False), (None, "clock", False),
+                ("after a low phase with both low", "clock", True), ("test high in the high phase", "test", True),
+                (None, "clock", False), ("after a low phase with the test high", "clock", True))
+POSEDGE = {"disabled": 0, "enabled in the high phase": 0, "after a low phase with the enable high": 1,
+           "disabled in the high phase": 1, "after a low phase with both low": 0,
+           "after a low phase with the test high": 1}
+
+
+def style_of(levels, where):
+    """latch_posedge_precontrol or latch_posedge_postcontrol from the output levels of the style run: the enable must
+    pass only through a latch that is open while the clock is low, and the test input enters before that latch when
+    the output stays low as it rises in the high phase."""
+    missing = sorted((set(POSEDGE) | {"test high in the high phase"}) - set(levels))
+    if missing:
+        raise BenchError(f"{where}: no output level read when {', '.join(missing)}")
+    wrong = [name for name, level in POSEDGE.items() if levels[name] != level]
+    if wrong:
+        raise BenchError(f"{where}: the output levels {levels} fit no latch_posedge clock gate (off when "
+                         f"{', '.join(wrong)})")
+    return "latch_posedge_postcontrol" if levels["test high in the high phase"] else "latch_posedge_precontrol"
+
+
 def settle_time(load):
     return SEQUENTIAL_SETTLE + SEQUENTIAL_SETTLE_PER_PF * load
 
 
 DELAY_TABLES = {"rising_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
                 "falling_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
                 "clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
 
 
 class Sequential:
-    """Delay, transition, input charge and leakage of a cell with an ff group, with one or more model sets.
+    """Delay, transition, input charge and leakage of a cell with an ff, latch or clock_gate group, with one or more
+    model sets.
 
     The clock arcs come from one run per slew and load that clears the ff, stores a 1 and then a 0 with two clock
-    edges at the table slew. A clear or preset arc comes from a run that stores the other value with a fast clock edge
-    and then asserts the pin at the table slew, at the side state of the other inputs that is slowest at the grid's
-    first point. Every output carries the table's load."""
+    edges at the table slew. A latch's enable arcs come from the same run, its edge opening the latch, and a latch
+    without clear or preset starts open. A latch's data arc comes from a run with the latch open and two data edges at
+    the table slew, and a clock gate's clock arc from a run with the enable latched and two clock edges. A clear or
+    preset arc comes from a run that stores the other value with a fast clock edge and then asserts the pin at the
+    table slew, at the side state of the other inputs that is slowest at the grid's first point. Every output carries
+    the table's load."""
 
     def __init__(self, kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, fast_slew,
                  step=SEQUENTIAL_STEP):
@@ -554,7 +597,7 @@ class Sequential:
         self.kit, self.sides, self.cell, self.description, self.step = kit, sides, cell, description, step
         self.vdd, self.thresholds, self.runs, self.workers = float(vdd), thresholds, Path(runs), workers
         self.fast = float(fast_slew)
-        self.ff = sequence.FlipFlop(cell, description)
+        self.ff = sequence.storage(cell, description)
         self.nodes = sequence.bench_nodes(description)
         self.ports = subckt_ports(netlist, cell)
         self.figures = {}
@@ -572,39 +615,70 @@ class Sequential:
     # Clock arcs
 
     def clock_run(self, slew, load):
-        """(stimulus, stop, [(clock ramp, stored value, window end)]) of the clock arcs at one slew and load."""
+        """(stimulus, stop, [(clock ramp, output levels after it, window end)]) of the clock arcs at one slew and
+        load."""
         ff = self.ff
-        if ff.clear is None and ff.preset is None:
-            raise BenchError(f"{self.cell}: the clock arcs need a clear or a preset to start from a known state")
+        half, settle = self.ramp_time(slew) / 2, settle_time(load)
+        if ff.kind == "clock_gate":
+            return self.gated_clock_run(slew, half, settle)
         data = ff.data
         levels, _ = ff.sensitised(data, ff.capture)
-        pin, level = ff.clear if ff.clear is not None else ff.preset
-        stored = 0 if ff.clear is not None else 1
-        start = self.stimulus(ff.storing(stored) | {pin: level})
-        time = start.ramp(pin, 0.05e-9, level == 0, self.fast)
+        if ff.kind == "latch" and ff.clear is None and ff.preset is None:
+            stored = 0
+            start = self.stimulus(ff.storing(stored) | {ff.clock: int(ff.clock_rising)})
+            time = start.ramp(ff.clock, 0.05e-9, not ff.clock_rising, self.fast)
+        elif ff.clear is None and ff.preset is None:
+            raise BenchError(f"{self.cell}: the clock arcs need a clear or a preset to start from a known state")
+        else:
+            pin, level = ff.clear if ff.clear is not None else ff.preset
+            stored = 0 if ff.clear is not None else 1
+            start = self.stimulus(ff.storing(stored) | {pin: level})
+            time = start.ramp(pin, 0.05e-9, level == 0, self.fast)
 
         # store the other value and then the first again, each with a clock edge at the table slew
-        captures, half, settle = [], self.ramp_time(slew) / 2, settle_time(load)
+        captures = []
         for number, value in enumerate((1 - stored, stored)):
             if number:
                 start.ramp(ff.clock, time, not ff.clock_rising, self.fast)
             time = start.ramp(data, time + LEAD, ff.data_level(data, value, levels) == 1, self.fast)
             clock_time = time + LEAD + half
             time = start.ramp(ff.clock, clock_time, ff.clock_rising, slew) + settle
-            captures.append((start.ramps[-1], value, time))
+            captures.append((start.ramps[-1], {pin: ff.output_level(pin, value) for pin in ff.outputs}, time))
         return start, time, captures
 
-    def measure_clock(self, plots, slew, load, folder):
+    def gated_clock_run(self, slew, half, settle):
+        """A rising and a falling clock edge at the table slew with the enable latched high."""
+        ff = self.ff
+        start = self.stimulus(ff.storing(1))
+        captures, time = [], 0.0
+        for rising in (True, False):
+            time = start.ramp(ff.clock, time + LEAD + half, rising, slew) + settle
+            captures.append((start.ramps[-1], {pin: int(rising) for pin in ff.outputs}, time))
+        return start, time, captures
+
+    def transparent_run(self, slew, load):
+        """(stimulus, stop, captures) of a latch's data arcs: the latch is open from the start, and the data rises and
+        falls at the table slew."""
+        ff = self.ff
+        levels, _ = ff.sensitised(ff.data, ff.capture)
+        start = self.stimulus(ff.storing(0) | {ff.clock: int(ff.clock_rising)})
+        captures, time, half, settle = [], 0.0, self.ramp_time(slew) / 2, settle_time(load)
+        for value in (1, 0):
+            time = start.ramp(ff.data, time + LEAD + half, ff.data_level(ff.data, value, levels) == 1, slew) + settle
+            captures.append((start.ramps[-1], {pin: ff.output_level(pin, value) for pin in ff.outputs}, time))
+        return start, time, captures
+
+    def measure_captures(self, plots, stimulus, captures, folder):
+        """Delay and transition of every output edge that a measured input ramp causes, by the output's table names."""
         plot = plots["sequence.raw"][0]
-        stimulus, _, captures = self.clock_run(slew, load)
         figures = {}
-        for ramp, value, end in captures:
+        for ramp, levels, end in captures:
             start = stimulus.corners(ramp)[0]
-            for pin in self.ff.outputs:
-                rising = self.ff.output_level(pin, value) == 1
-                delay, transition = window_edge(plot["time"], plot[f"v({self.nodes[self.ff.clock]})"],
-                                                plot[f"v({self.nodes[pin]})"], start, end, self.ff.clock_rising,
-                                                rising, self.vdd, self.thresholds, f"{folder} {pin}")
+            for pin, level in levels.items():
+                rising = level == 1
+                delay, transition = window_edge(plot["time"], plot[f"v({self.nodes[ramp.pin]})"],
+                                                plot[f"v({self.nodes[pin]})"], start, end, ramp.rising, rising,
+                                                self.vdd, self.thresholds, f"{folder} {pin}")
                 delay_name, transition_name = TABLE_NAMES[rising]
                 figures[pin, delay_name], figures[pin, transition_name] = delay, transition
         return figures
@@ -619,6 +693,8 @@ class Sequential:
         stored = 1 if kind == "clear" else 0
         start = self.stimulus(ff.storing(stored))
         time = start.ramp(ff.clock, 0.1e-9, ff.clock_rising, self.fast) + settle_time(load)
+        if ff.kind == "latch":
+            time = start.ramp(ff.clock, time, not ff.clock_rising, self.fast)
 
         # other inputs to the side state, then the measured edge
         for name, value in state.items():
@@ -629,9 +705,13 @@ class Sequential:
         return start, time + settle_time(load), window
 
     def side_states(self, kind):
+        """Levels of the other inputs at a clear or preset edge, leaving out those at which an open latch would already
+        hold the value that the edge forces."""
         pin = (self.ff.clear if kind == "clear" else self.ff.preset)[0]
         others = [name for name in self.ff.inputs if name != pin and name not in self.ff.asynchronous]
-        return logic.assignments(others)
+        kept = 1 if kind == "clear" else 0
+        return [levels for levels in logic.assignments(others)
+                if not self.ff.transparent(levels) or self.ff.next_state(levels) == kept]
 
     def measure_asynchronous(self, plots, kind, state, slew, load, folder):
         plot = plots["sequence.raw"][0]
@@ -660,6 +740,8 @@ class Sequential:
         for side, group, state, slew, load in wanted:
             if group == "clock":
                 stimulus, stop, _ = self.clock_run(slew, load)
+            elif group == "transparent":
+                stimulus, stop, _ = self.transparent_run(slew, load)
             else:
                 stimulus, stop, _ = self.asynchronous_run(group, dict(state), slew, load)
             name = "-".join([side, group] + [f"{pin}{level}" for pin, level in state]
@@ -669,8 +751,9 @@ class Sequential:
                                               stimulus, loads, stop, f"{group} arcs of {self.cell}"))
         for point, job, plots in zip(wanted, jobs, runner.run_all(self.kit, jobs, self.workers)):
             side, group, state, slew, load = point
-            if group == "clock":
-                self.figures[point] = self.measure_clock(plots, slew, load, job[0])
+            if group in ("clock", "transparent"):
+                stimulus, _, captures = (self.clock_run if group == "clock" else self.transparent_run)(slew, load)
+                self.figures[point] = self.measure_captures(plots, stimulus, captures, job[0])
             else:
                 self.figures[point] = self.measure_asynchronous(plots, group, dict(state), slew, load, job[0])
         return len(wanted)
@@ -681,6 +764,8 @@ class Sequential:
         slowest at a corner; its table takes the slowest of those at each point."""
         kinds = {arc["timing_type"] for arc in self.description["arcs"] if arc["timing_type"] in DELAY_TABLES}
         self.chosen = [("clock", ())] if kinds & {"rising_edge", "falling_edge"} else []
+        if "combinational" in kinds:
+            self.chosen.append(("clock" if self.ff.kind == "clock_gate" else "transparent", ()))
         corners = [(slew, load) for slew in (min(slews), max(slews)) for load in (min(loads), max(loads))]
         for kind in ("clear", "preset"):
             if getattr(self.ff, kind) is None or not kinds & {"clear", "preset"}:
@@ -700,9 +785,12 @@ class Sequential:
         return self.chosen
 
     def arc_group(self, arc):
-        """The run group of a delay arc: the clock, or the asynchronous pin that drives the output to its level."""
+        """The run group of a delay arc: the clock, a latch's open data path, or the asynchronous pin that drives the
+        output to its level."""
         if arc["timing_type"].endswith("_edge"):
             return "clock"
+        if arc["timing_type"] == "combinational":
+            return "clock" if self.ff.kind == "clock_gate" else "transparent"
         level = 0 if arc["timing_type"] == "clear" else 1
         for kind in ("clear", "preset"):
             if getattr(self.ff, kind) is not None and self.ff.output_level(arc["pin"], 0 if kind == "clear" else 1) == level:
@@ -758,6 +846,43 @@ class Sequential:
                                 "values": [[float(value) for value in row] for row in values]}
             arcs.append(dict(arc, tables=tables))
         return arcs
+
+    # Clock-gate style
+
+    def style_run(self):
+        """(stimulus, stop, [(name, time)]) of the run that tells a clock gate's style: the enable and then the test
+        input move while the clock is high, each followed by a low and a high phase, and the output is read at the end
+        of every phase."""
+        ff = self.ff
+        stimulus = self.stimulus(ff.idle())
+        pins = {"clock": ff.clock, "enable": ff.enable, "test": ff.test}
+        reads, time = [], LEAD
+        for name, role, rising in STYLE_EVENTS:
+            end = stimulus.ramp(pins[role], time, rising, self.fast)
+            if name:
+                reads.append((name, end + LEAD))
+            time = end + 2 * LEAD
+        return stimulus, time, reads
+
+    def clock_gate_style(self, side):
+        """The clock-gating style that the output's levels in the style run show."""
+        from . import runner, sequence
+
+        ff = self.ff
+        if ff.kind != "clock_gate":
+            raise BenchError(f"{self.cell} is no clock gate")
+        stimulus, stop, reads = self.style_run()
+        output = next(iter(ff.outputs))
+        job = sequence.sequence_job(self.runs / f"{side}-style", self.sides[side], self.cell, self.ports, self.nodes,
+                                    stimulus, {output: 0.0}, stop, f"clock-gating style of {self.cell}")
+        plot = runner.run(self.kit, *job)["sequence.raw"][0]
+        levels = {}
+        for name, time in reads:
+            level = float(np.interp(time, plot["time"], plot[f"v({self.nodes[output]})"])) / self.vdd
+            if abs(level) > RAIL_SHARE and abs(level - 1) > RAIL_SHARE:
+                raise BenchError(f"{job[0]}: {output} is at {level * self.vdd:.3f} V when {name}, at neither rail")
+            levels[name] = int(level > 0.5)
+        return style_of(levels, f"{job[0]}")
 
     # Clear and preset together
 
@@ -835,23 +960,27 @@ class Sequential:
         return capacitances
 
     def leakage_states(self):
-        """(input levels, stored value) of every leakage state: each input state with either stored value, and
-        with only the forced one where a clear or preset is asserted."""
+        """(input levels, stored value) of every leakage state: each input state with either stored value, with only
+        the forced one where a clear or preset is asserted, and with the one it follows where a latch is open."""
         states = []
         for levels in logic.assignments(self.ff.inputs):
             forced = [value for kind, value in (("clear", 0), ("preset", 1))
                       if getattr(self.ff, kind) is not None and levels[getattr(self.ff, kind)[0]] == getattr(self.ff, kind)[1]]
             if len(forced) == 2:
                 states.append((levels, None))
+            elif forced:
+                states.append((levels, forced[0]))
+            elif self.ff.transparent(levels):
+                states.append((levels, self.ff.next_state(levels)))
             else:
-                states += [(levels, stored) for stored in ((forced[0],) if forced else (0, 1))]
+                states += [(levels, stored) for stored in (0, 1)]
         return states
 
-    def held_level(self, side, pin, stored):
-        """Level of an output in a leakage state: that of the stored value, or with clear and preset both asserted
-        (stored None) that of the side's clear_preset letters."""
+    def held_level(self, side, pin, stored, levels=None):
+        """Level of an output in a leakage state: that of the stored value at the input levels, or with clear and
+        preset both asserted (stored None) that of the side's clear_preset letters."""
         if stored is not None:
-            return self.ff.output_level(pin, stored)
+            return self.ff.output_level(pin, stored, levels)
         if side not in self.both:
             raise BenchError(f"{self.cell}: the state with clear and preset asserted needs clear_preset first")
         letter = self.both[side][self.ff.outputs[pin]]
@@ -890,7 +1019,7 @@ class Sequential:
         operating = []
         for (levels, stored), job, plots in zip(states, jobs, ends):
             plot = plots["sequence.raw"][0]
-            outputs = {self.nodes[pin]: self.held_level(side, pin, stored) for pin in self.ff.outputs}
+            outputs = {self.nodes[pin]: self.held_level(side, pin, stored, levels) for pin in self.ff.outputs}
             for node, level in outputs.items():
                 if abs(float(plot[f"v({node})"][-1]) - level * self.vdd) > SETTLED * self.vdd:
                     raise BenchError(f"{job[0]}: {node} is not at {level} at the end of the transient")
@@ -909,12 +1038,12 @@ class Sequential:
         for (levels, stored), job, plots in zip(states, operating, runner.run_all(self.kit, operating, self.workers)):
             plot = plots["state.raw"][0]
             for pin in self.ff.outputs:
-                level = self.held_level(side, pin, stored)
+                level = self.held_level(side, pin, stored, levels)
                 if abs(float(plot[f"v({self.nodes[pin]})"][0]) - level * self.vdd) > SETTLED * self.vdd:
                     raise BenchError(f"{job[0]}: the operating point left the state with {pin} at {level}")
             sources = {"vdd": self.vdd} | {f"v{self.nodes[pin]}": levels[pin] * self.vdd for pin in self.ff.inputs}
             power = read_leakage({"leakage.raw": [plot]}, sources, job[0]) * 1e12
             terms = [pin if level else f"!{pin}" for pin, level in levels.items()]
-            terms += [pin if self.held_level(side, pin, stored) else f"!{pin}" for pin in self.ff.outputs]
+            terms += [pin if self.held_level(side, pin, stored, levels) else f"!{pin}" for pin in self.ff.outputs]
             results.append({"when": "&".join(terms), "value": power})
         return results

@@ -542,7 +542,7 @@ def cmd_compare(args):
         name = cell["name"]
         written = dict(cell, arcs=[arc for arc in cell["arcs"] if (name, *liberty.arc_key(arc)) not in left_out])
         description = descriptions[name]
-        if "ff" in description:
+        if any(group in description for group in liberty.STORAGE):
             arcs = compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds,
                                                 runs / name, netlist, checks)
         else:
@@ -571,8 +571,9 @@ def cmd_compare(args):
 
 
 def compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds, runs, netlist, checks):
-    """PSP delay arcs of a cell with an ff group on the written grid, with the constraint comparison counted into
-    checks: every written compact constraint point against a fresh PSP search seeded from the characterisation's."""
+    """PSP delay arcs of a cell with an ff, latch or clock_gate group on the written grid, with the constraint
+    comparison counted into checks: every written compact constraint point against a fresh PSP search seeded from the
+    characterisation's."""
     delays = [arc for arc in written["arcs"] if "timing_sense" in arc]
     arcs = []
     if delays:

@@ -9,9 +9,17 @@ import numpy as np
 
 from . import bench, logic, sequence
 
-# pass criteria: CLK to output at most 10% over its far value, or a held output within 10% of the supply of its rail
+# pass criteria: an edge to output at most 10% over its far value, or a held output within 10% of the supply of its
+# rail
 PUSHOUT = 0.10
 GLITCH = 0.10
+
+# criterion of each check by storage kind: pushout of the clock edge to output, pushout of the constrained pin to
+# output of an open latch, the output held within GLITCH of its rail from the related edge on, or from when it first
+# gets there; a clock gate's checks that store a 0 leave its output low
+CRITERIA = {"ff": {"setup": "pushout", "hold": "pushout", "recovery": "pushout", "removal": "glitch"},
+            "latch": {"setup": "transparent", "hold": "glitch", "recovery": "transparent", "removal": "glitch"},
+            "clock_gate": {"setup": "pushout", "hold": "held"}}
 
 # search: the bracket must fall below RESOLUTION within RUN_LIMIT runs, bracket checks included
 RESOLUTION = 0.25e-12
@@ -160,14 +168,14 @@ def check_kind(arc):
 
 
 class Bench:
-    """Constraint runs of one cell with an ff group on one model set."""
+    """Constraint runs of one cell with an ff, latch or clock_gate group on one model set."""
 
     def __init__(self, kit, side, cell, description, vdd, thresholds, runs, netlist, fast_slew,
                  step=bench.SEQUENTIAL_STEP):
         self.kit, self.side, self.cell, self.description = kit, side, cell, description
         self.vdd, self.thresholds, self.runs, self.step = float(vdd), thresholds, Path(runs), step
         self.fast = float(fast_slew)
-        self.ff = sequence.FlipFlop(cell, description)
+        self.ff = sequence.storage(cell, description)
         self.nodes = sequence.bench_nodes(description)
         self.ports = bench.subckt_ports(netlist, cell)
         self.references = {}
@@ -211,54 +219,107 @@ class Bench:
                 time = stimulus.ramp(pin, time, level == 1, self.fast) + LEAD
         return stimulus, time
 
-    def stimulus(self, arc, table, state, constrained, related, value):
-        """(stimulus, expected stored value, measured output edge start, stop, criterion) of one trial."""
+    def open(self, stimulus, time):
+        """Open a latch with a fast edge of its enable before a check's edges; the time from which they may start."""
+        if self.ff.kind != "latch":
+            return time
+        return stimulus.ramp(self.ff.clock, time, self.ff.clock_rising, self.fast) + LEAD
+
+    def edge_rising(self, arc):
+        """Sense of the related edge of a setup, hold, recovery or removal arc, which must be the edge that stores."""
+        ff = self.ff
+        rising = arc["timing_type"].endswith("_rising")
+        if arc["related_pin"] != ff.clock:
+            raise ConstraintError(f"{self.cell}: {arc['timing_type']} of {arc['pin']} is related to "
+                                  f"{arc['related_pin']}, and the value is stored by {ff.clock}")
+        if rising != ff.capture_rising:
+            raise ConstraintError(f"{self.cell}: {arc['timing_type']} of {arc['pin']} is taken to the "
+                                  f"{'rising' if rising else 'falling'} edge of {ff.clock}, which stores at its "
+                                  f"{'rising' if ff.capture_rising else 'falling'} edge")
+        return rising
+
+    def check(self, arc, table):
+        """(stored value, criterion) of a setup, hold, recovery or removal table."""
         ff, kind = self.ff, check_kind(arc)
         rising = table == "rise_constraint"
-        data_ramp, clock_ramp = self.ramp(constrained), self.ramp(related)
-
         if kind in ("setup", "hold"):
             data = self.data_pin(arc)
             levels, _ = ff.sensitised(data, arc.get("when"))
             new = ff.next_state(dict(levels, **{data: int(rising)}))
             stored = new if kind == "setup" else 1 - new
-            stimulus, time = self.start(1 - stored, levels)
+        elif kind in ("recovery", "removal"):
+            group, level = self.asynchronous(arc["pin"])
+            if rising != (level == 0):
+                raise ConstraintError(f"{self.cell}: {table} of {arc['pin']} is no release of the {group}")
+            forced = 0 if group == "clear" else 1
+            stored = 1 - forced if kind == "recovery" else forced
+        else:
+            raise ConstraintError(f"{self.cell}: {arc['timing_type']} has no stored value")
+        criterion = CRITERIA[ff.kind].get(kind)
+        if criterion is None:
+            raise ConstraintError(f"{self.cell}: a {ff.kind} has no {kind} check")
+        if ff.kind == "clock_gate" and not stored:
+            criterion = "glitch"
+        return stored, criterion
+
+    def stimulus(self, arc, table, state, constrained, related, value):
+        """(stimulus, expected stored value, time of the edge that the criterion measures from, criterion) of one
+        trial."""
+        ff, kind = self.ff, check_kind(arc)
+        rising = table == "rise_constraint"
+        data_ramp, clock_ramp = self.ramp(constrained), self.ramp(related)
+
+        if kind in ("setup", "hold"):
+            closing = self.edge_rising(arc)
+            data = self.data_pin(arc)
+            levels, _ = ff.sensitised(data, arc.get("when"))
+            stored, criterion = self.check(arc, table)
+
+            # a pushout needs an output edge at the check, and a held output must be settled long before it
+            held = kind == "hold" and criterion != "pushout"
+            stimulus, time = self.start(stored if held else 1 - stored, levels)
             if stimulus.level(data) != 1 - int(rising):
                 time = stimulus.ramp(data, time, not rising, self.fast) + LEAD
+            time = self.open(stimulus, time)
             clock = time + data_ramp + clock_ramp + max(0.0, value if kind == "setup" else -value)
             data_time = clock - value if kind == "setup" else clock + value
-            stimulus.ramp(ff.clock, clock, ff.clock_rising, related)
+            stimulus.ramp(ff.clock, clock, closing, related)
             stimulus.ramp(data, data_time, rising, constrained)
-            return stimulus, stored, clock, "pushout"
+            return stimulus, stored, data_time if criterion == "transparent" else clock, criterion
 
         if kind in ("recovery", "removal"):
+            closing = self.edge_rising(arc)
             pin, (group, level) = arc["pin"], self.asynchronous(arc["pin"])
-            if rising != (level == 0):
-                raise ConstraintError(f"{self.cell}: {table} of {pin} is no release of the {group}")
+            stored, criterion = self.check(arc, table)
             forced = 0 if group == "clear" else 1
             stimulus = sequence.Stimulus(ff.storing(1 - forced, arc.get("when")) | {pin: level}, self.vdd,
                                          self.thresholds, self.step)
-            clock = LEAD + data_ramp + clock_ramp + max(0.0, value if kind == "recovery" else -value)
-            stimulus.ramp(ff.clock, clock, ff.clock_rising, related)
-            stimulus.ramp(pin, clock - value if kind == "recovery" else clock + value, rising, constrained)
-            return stimulus, (1 - forced if kind == "recovery" else forced), clock, \
-                "pushout" if kind == "recovery" else "glitch"
+            time = self.open(stimulus, LEAD)
+            clock = time + data_ramp + clock_ramp + max(0.0, value if kind == "recovery" else -value)
+            release = clock - value if kind == "recovery" else clock + value
+            stimulus.ramp(ff.clock, clock, closing, related)
+            stimulus.ramp(pin, release, rising, constrained)
+            return stimulus, stored, release if criterion == "transparent" else clock, criterion
 
-        # a pulse of the clock stores the data, and a pulse of a clear or preset stores its level
+        # a pulse of the clock stores the data, and a pulse of a clear or preset stores its level; a clock gate's
+        # high clock pulse must pass to its output
         pin = arc["pin"]
         if value <= 0:
             raise ConstraintError(f"{self.cell}: a {table} pulse of {pin} of {value * 1e12:.2f} ps was asked for, so "
                                   f"the search found narrower pulses passing; the run does not depend on the pulse")
+        criterion = "pulse"
         if pin == ff.clock:
             stored = dict(state)["stored"]
             data = ff.data
-            levels, _ = ff.sensitised(data, arc.get("when"))
+            levels, _ = ff.sensitised(data, arc.get("when") or ff.capture)
             stimulus, time = self.start(1 - stored, levels)
             if rising != ff.clock_rising:
                 time = stimulus.ramp(ff.clock, time, ff.clock_rising, self.fast) + LEAD
             target = ff.data_level(data, stored, levels)
             if stimulus.level(data) != target:
                 time = stimulus.ramp(data, time, target == 1, self.fast) + LEAD
+            if ff.kind == "clock_gate" and rising:
+                criterion = "reach"
         else:
             group, level = self.asynchronous(pin)
             if rising != (level == 1):
@@ -272,16 +333,20 @@ class Bench:
         first = time + data_ramp
         stimulus.ramp(pin, first, rising, constrained)
         stimulus.ramp(pin, first + value, not rising, constrained)
-        return stimulus, stored, first, "pulse"
+        return stimulus, stored, first, criterion
 
     def side_states(self, arc, table):
-        """The states a check is run at, of which the largest value is kept: both stored values of a clock pulse
-        and every level of the other inputs for a pulse of a clear or preset."""
+        """The states a check is run at, of which the largest value is kept: both stored values of a clock pulse,
+        the enable latched high for a clock gate's high pulse, and every level of the other inputs for a pulse of a
+        clear or preset, with a latch closed."""
+        ff = self.ff
         if check_kind(arc) != "min_pulse_width":
             return [()]
-        if arc["pin"] == self.ff.clock:
+        if arc["pin"] == ff.clock:
+            if ff.kind == "clock_gate" and table == "rise_constraint":
+                return [(("stored", 1),)]
             return [(("stored", 0),), (("stored", 1),)]
-        others = [pin for pin in self.ff.inputs if pin not in self.ff.asynchronous]
+        others = [pin for pin in ff.inputs if pin not in ff.asynchronous and not (ff.kind == "latch" and pin == ff.clock)]
         return [tuple(sorted(levels.items())) for levels in logic.assignments(others)]
 
     # Runs
@@ -298,13 +363,15 @@ class Bench:
         return plot, stimulus, stored, edge, criterion
 
     def measure(self, plot, stimulus, stored, edge, criterion, reference=None, where=""):
-        """A trial from one run: pass, fail and the metric that the secant step follows."""
+        """A trial's figure from one run: the pushout past its limit (None where the value is not stored), the largest
+        excursion of a held output past its limit, or 0.0 for a pulse that passes and None for one that fails."""
+        ff = self.ff
         time = vector(plot, "time", where)
-        output = next(iter(self.ff.outputs))
+        output = next(iter(ff.outputs))
         wave = vector(plot, f"v({self.nodes[output]})", where)
         if wave.size != time.size:
             raise ConstraintError(f"{where}: v({self.nodes[output]}) and time differ in length")
-        level = self.ff.output_level(output, stored) * self.vdd
+        level = ff.output_level(output, stored) * self.vdd
         settled = abs(wave[-1] - level) <= GLITCH * self.vdd
         ramps = [ramp for ramp in stimulus.ramps if stimulus.corners(ramp)[0] <= edge <= stimulus.corners(ramp)[1]]
         start = min(stimulus.corners(ramp)[0] for ramp in ramps) if ramps else edge
@@ -313,22 +380,36 @@ class Bench:
         if criterion == "glitch":
             excursion = float(np.max(np.abs(wave[after] - level))) / self.vdd
             return excursion - GLITCH
+        if criterion == "held":
+            arrived = np.nonzero(after & (np.abs(wave - level) <= GLITCH * self.vdd))[0]
+            if arrived.size == 0:
+                return 1.0 - GLITCH
+            return float(np.max(np.abs(wave[arrived[0]:] - level))) / self.vdd - GLITCH
         if criterion == "pulse":
             return 0.0 if settled else None
+        if criterion == "reach":
+            reached = float(np.max(wave[after])) >= (1 - GLITCH) * self.vdd
+            back = abs(wave[-1]) <= GLITCH * self.vdd
+            return 0.0 if reached and back else None
+        if criterion not in ("pushout", "transparent"):
+            raise ConstraintError(f"{where}: no criterion {criterion!r}")
 
-        # pushout: CLK to output of the stored value against the far value
-        clock_wave = vector(plot, f"v({self.nodes[self.ff.clock]})", where)
-        clock_edge = "rise" if self.ff.clock_rising else "fall"
+        # pushout: the clock edge, or the constrained edge into an open latch, to the stored value at the output
+        source = next((ramp for ramp in stimulus.ramps if ramp.time == edge
+                       and (ramp.pin == ff.clock) == (criterion == "pushout")), None)
+        if source is None:
+            raise ConstraintError(f"{where}: no ramp at {edge * 1e9:.4f} ns to measure from")
+        source_wave = vector(plot, f"v({self.nodes[source.pin]})", where)
         out_rising = level > 0
-        t_clock = bench.crossing(time, clock_wave, self.thresholds[f"input_threshold_pct_{clock_edge}"] / 100 * self.vdd,
-                                 self.ff.clock_rising, after=start)
+        t_source = bench.crossing(time, source_wave, self.thresholds[f"input_threshold_pct_{'rise' if source.rising else 'fall'}"]
+                                  / 100 * self.vdd, source.rising, after=start)
         t_out = bench.crossing(time, wave, self.thresholds[f"output_threshold_pct_{'rise' if out_rising else 'fall'}"]
                                / 100 * self.vdd, out_rising, after=start)
-        if t_clock is None:
-            raise ConstraintError(f"{where}: the clock does not cross its threshold")
+        if t_source is None:
+            raise ConstraintError(f"{where}: {source.pin} does not cross its threshold")
         if t_out is None or not settled:
             return None
-        delay = t_out - t_clock
+        delay = t_out - t_source
         return delay if reference is None else pushout(delay, reference)
 
     def far_value(self, arc, constrained, related):
@@ -359,9 +440,9 @@ class Bench:
         metric = self.measure(plot, stimulus, stored, edge, criterion, reference, where=folder)
 
         # a held output either stays or flips within far less than a step, so only the pushout guides the steps
-        if criterion == "pulse":
+        if criterion in ("pulse", "reach"):
             return Trial(value, metric is not None)
-        if criterion == "glitch":
+        if criterion in ("glitch", "held"):
             return Trial(value, metric <= 0)
         return Trial(value, metric is not None and metric <= 0, metric)
 
@@ -385,7 +466,7 @@ class Bench:
                             + [f"c{constrained:.6g}", f"r{related:.6g}"]).replace(".", "p")
             folder = self.runs / name
             reference = None
-            if check_kind(arc) in ("setup", "hold", "recovery"):
+            if check_kind(arc) != "min_pulse_width" and self.check(arc, table)[1] in ("pushout", "transparent"):
                 reference = self.reference(arc, table, constrained, related, folder)
                 runs += 1
             count = []

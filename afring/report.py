@@ -316,6 +316,43 @@ def kit_median_lines(full, path=None):
     return out
 
 
+CHECK_KINDS = (("setup", "setup"), ("hold", "hold"), ("recovery", "recovery"), ("removal", "removal"),
+               ("min_pulse_width", "pulse width"))
+
+
+def worst_constraints(full):
+    """{cell: {check kind: (difference, pin, table, constrained slew, related slew)}} of the compact constraint point
+    farthest from PSP, in seconds, over every arc compared before writing, kept or left out."""
+    worst = {}
+    for cell, pin, _, timing_type, table, constrained, related, _, _, difference in full["constraint_differences"]:
+        kind = next((kind for kind, _ in CHECK_KINDS if timing_type.startswith(kind)), None)
+        if kind is None:
+            raise ValueError(f"{cell}: {timing_type} of {pin} is no constraint")
+        found = worst.setdefault(cell, {})
+        if kind not in found or abs(difference) > abs(found[kind][0]):
+            found[kind] = (difference, pin, table, constrained, related)
+    return worst
+
+
+def worst_constraint_lines(full):
+    """A markdown table of each cell's largest compact constraint difference from PSP by check kind."""
+    worst = worst_constraints(full)
+    out = ["The largest compact minus PSP difference of each check kind, over every point of every constraint arc, "
+           "kept or left out (pin, table and constrained by related slew in ns):", "",
+           "| cell | " + " | ".join(label for _, label in CHECK_KINDS) + " |", "|---" * (len(CHECK_KINDS) + 1) + "|"]
+    for cell in full_cells(full):
+        entries = []
+        for kind, _ in CHECK_KINDS:
+            if kind not in worst.get(cell, {}):
+                entries.append("none")
+                continue
+            difference, pin, table, constrained, related = worst[cell][kind]
+            where = f"{constrained:g}" + ("" if related is None else f" by {related:g}")
+            entries.append(f"{difference * 1e12:+.2f} ps ({pin}, {table.split('_')[0]}, {where})")
+        out.append(f"| {cell} | " + " | ".join(entries) + " |")
+    return out
+
+
 def full_cells(full):
     """Names of the cells of a full run, in the order characterised."""
     return [cell["name"] for cell in full["results"]["psp"]]
@@ -399,6 +436,7 @@ def liberty_markdown(results, reports, corner, full=None):
                 f"far-value reference run of a point included), {min(runs)} at the least and {max(runs)} at the most.",
                 "", "Arcs left out of the full compact library:", ""]
         out += [f"- `{key}` {reason}" for key, reason in left] or ["- none"]
+        out += ["", *worst_constraint_lines(full)]
         out += ["", *kit_median_lines(full)]
         out += sections
     return "\n".join(out) + "\n"

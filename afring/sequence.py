@@ -119,29 +119,38 @@ def bench_nodes(description):
 
 
 class FlipFlop:
-    """The pins of a cell's ff group by their part: clock, data, clear and preset, and the outputs' stored sense."""
+    """The pins of a cell's ff group by their part: clock, data, clear and preset, and the outputs' stored sense.
+
+    capture_rising is the sense of the clock edge after which the stored value no longer follows the data, the edge
+    that setup and hold are taken to."""
+
+    kind = "ff"
 
     def __init__(self, name, description):
         if "ff" not in description:
             raise SequenceError(f"{name} has no ff group")
         ff = description["ff"]
+        self._read(name, description, ff["state"], ff["clocked_on"], ff["next_state"], ff.get("clear"), ff.get("preset"))
+        self.capture_rising = self.clock_rising
+
+    def _read(self, name, description, state, clock, next_state, clear, preset):
         self.name = name
         self.inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
         self.outputs = {}
         for pin, group in description["pins"].items():
             if group["direction"] != "output":
                 continue
-            if group["function"] not in ff["state"]:
+            if group["function"] not in state:
                 raise SequenceError(f"{name}: output {pin} is {group['function']!r}, not a state variable")
-            self.outputs[pin] = ff["state"].index(group["function"])
-        self.clock, clock_level = logic.active_level(ff["clocked_on"])
+            self.outputs[pin] = state.index(group["function"])
+        self.clock, clock_level = logic.active_level(clock)
         self.clock_rising = clock_level == 1
-        self.next_state = logic.Expression(ff["next_state"])
+        self.next_state = logic.Expression(next_state)
         unknown = self.next_state.pins() - set(self.inputs)
         if unknown:
             raise SequenceError(f"{name}: next_state names {sorted(unknown)}, which are not input pins")
-        self.clear = logic.active_level(ff["clear"]) if "clear" in ff else None
-        self.preset = logic.active_level(ff["preset"]) if "preset" in ff else None
+        self.clear = logic.active_level(clear) if clear is not None else None
+        self.preset = logic.active_level(preset) if preset is not None else None
         self.asynchronous = [pin for pin, _ in filter(None, (self.clear, self.preset))]
         self.data = next((pin for pin in self.inputs if pin in self.next_state.pins() and pin != self.clock), None)
         if self.data is None:
@@ -153,9 +162,13 @@ class FlipFlop:
             raise SequenceError(f"{name}: the clock arcs name different when conditions {sorted(map(str, captures))}")
         self.capture = captures.pop() if captures else None
 
-    def output_level(self, pin, stored):
+    def output_level(self, pin, stored, levels=None):
         """Level of an output with stored in the ff: IQ follows it and IQN is its complement."""
         return stored if self.outputs[pin] == 0 else 1 - stored
+
+    def transparent(self, levels):
+        """Whether the stored value follows the data at these input levels."""
+        return False
 
     def quiet(self):
         """Levels of the asynchronous pins that leave the ff to its clock."""
@@ -195,3 +208,69 @@ class FlipFlop:
             if self.next_state(dict(levels, **{data: level})) == stored:
                 return level
         raise SequenceError(f"{self.name}: {data} cannot store {stored}")
+
+
+class Latch(FlipFlop):
+    """The pins of a cell's latch group, read as a flip-flop whose clock is the enable: the active edge of the enable
+    opens the latch, and the value is stored at the edge that closes it."""
+
+    kind = "latch"
+
+    def __init__(self, name, description):
+        if "latch" not in description:
+            raise SequenceError(f"{name} has no latch group")
+        latch = description["latch"]
+        self._read(name, description, latch["state"], latch["enable"], latch["data_in"], latch.get("clear"),
+                   latch.get("preset"))
+        self.capture_rising = not self.clock_rising
+
+    def transparent(self, levels):
+        return levels[self.clock] == int(self.clock_rising)
+
+
+class ClockGate(FlipFlop):
+    """The pins of a clock gate whose latch is transparent while the clock is low and takes the enable OR the test
+    input, so that the output is the clock ANDed with the latched value (latch_posedge_precontrol). The output's level
+    while the clock is high is the stored value; with the clock low it is low."""
+
+    kind = "clock_gate"
+    STYLE = "latch_posedge_precontrol"
+    ROLES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin")
+
+    def __init__(self, name, description):
+        if "clock_gate" not in description:
+            raise SequenceError(f"{name} has no clock_gate group")
+        pins = description["pins"]
+        roles = {}
+        for role in self.ROLES:
+            marked = [pin for pin, group in pins.items() if group.get(role) is True]
+            if len(marked) != 1:
+                raise SequenceError(f"{name}: a clock gate needs one pin with {role}, has {marked}")
+            roles[role] = marked[0]
+        clock, self.enable, self.test, output = (roles[role] for role in self.ROLES)
+        self.name = name
+        self.inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
+        self.outputs = {output: 0}
+        self.clock, self.clock_rising, self.capture_rising = clock, True, True
+        self.next_state = logic.Expression(f"{self.enable}|{self.test}")
+        self.clear = self.preset = None
+        self.asynchronous = []
+        self.data = self.enable
+
+        # the runs through the enable hold the test input low
+        self.capture = f"!{self.test}"
+
+    def output_level(self, pin, stored, levels=None):
+        """Level of the output with stored in the latch, with the clock high unless levels give it."""
+        return stored if levels is None or levels[self.clock] == 1 else 0
+
+    def transparent(self, levels):
+        return levels[self.clock] == 0
+
+
+def storage(name, description):
+    """The storage group of a cell: a flip-flop, a latch or a clock gate."""
+    for key, kind in (("ff", FlipFlop), ("latch", Latch), ("clock_gate", ClockGate)):
+        if key in description:
+            return kind(name, description)
+    raise SequenceError(f"{name} has no ff, latch or clock_gate group")

@@ -289,7 +289,7 @@ def test_flip_flop_leakage_states(flip_flop):
 def test_clock_run_stores_one_then_zero(flip_flop):
     stimulus, stop, captures = flip_flop.clock_run(0.5, 0.1)
     print(f"clock edges {[(ramp.time * 1e9, value) for ramp, value, _ in captures]} ns, stop {stop * 1e9:.3f} ns")
-    assert [value for _, value, _ in captures] == [1, 0]
+    assert [levels for _, levels, _ in captures] == [{"Q": 1, "Q_N": 0}, {"Q": 0, "Q_N": 1}]
     assert all(ramp.pin == "CLK" and ramp.rising and ramp.slew == 0.5 for ramp, _, _ in captures)
     assert stimulus.initial["RESET_B"] == 0 and stimulus.level("RESET_B") == 1
     data = sorted((ramp for ramp in stimulus.ramps if ramp.pin == "D"), key=lambda ramp: ramp.time)
