@@ -156,11 +156,11 @@ def check_description(name, cell, where="cells.toml"):
         if group["direction"] not in DIRECTIONS:
             raise LibertyError(f"{where} pin {pin}: direction {group['direction']!r} is none of {DIRECTIONS}")
         gated = group.get("clock_gate_out_pin") is True
-        if (group["direction"] == "output" and not gated) != ("function" in group):
-            raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
         if gated and "function" in group:
             raise LibertyError(f"{where} pin {pin}: a clock gate's output takes its state_function from the bench "
                                "results, so it has no function")
+        if (group["direction"] == "output" and not gated) != ("function" in group):
+            raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
         if "clock" in group and (group["direction"] != "input" or group["clock"] is not True):
             raise LibertyError(f"{where} pin {pin}: clock may only be given as true, and only on an input pin")
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
