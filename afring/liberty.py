@@ -3,6 +3,7 @@
 import bisect
 import collections
 import copy
+import itertools
 import json
 import math
 import numbers
@@ -49,6 +50,7 @@ LATCH_KEYS = ("enable", "data_in", "clear", "preset")
 STORAGE = ("ff", "latch", "clock_gate")
 CLOCK_GATE_PINS = {"clock_gate_clock_pin": "input", "clock_gate_enable_pin": "input", "clock_gate_test_pin": "input",
                    "clock_gate_out_pin": "output"}
+CLOCK_GATE_STYLES = ("latch_posedge_precontrol", "latch_posedge_postcontrol")
 CLEAR_PRESET_KEYS = ("clear_preset_var1", "clear_preset_var2")
 CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
 
@@ -508,14 +510,14 @@ def check_pins(cell, inputs, where):
 
 
 def check_leakage(cell, description, where):
-    """Leakage states of a cell, one per input state, or for a cell with a flip-flop any states of its pins. An empty
-    list leaves the cell's leakage out of the library."""
+    """Leakage states of a cell, one per input state, or for a cell with a flip-flop, latch or clock gate any states of
+    its pins. An empty list leaves the cell's leakage out of the library."""
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     states = cell["leakage"]
     if states == []:
         return states
-    if "ff" in description:
+    if any(group in description for group in STORAGE):
         names, what = list(pins), "pins of the cell"
         if not isinstance(states, list) or not states:
             raise LibertyError(f"{where}: leakage must be a list of at least one state, got {states!r}")
@@ -537,20 +539,38 @@ def check_leakage(cell, description, where):
     return states
 
 
+def check_given(cell, key, needed, group, where):
+    """A result key must be given exactly where the description has the group that needs it."""
+    if key in cell and not needed:
+        raise LibertyError(f"{where}: {key} is given, but the cell has no {group}")
+    if needed and key not in cell:
+        raise LibertyError(f"{where}: {key} is needed for the cell's {group}")
+
+
 def check_clear_preset(cell, description, where):
-    """clear_preset_var1 and clear_preset_var2 of a cell whose ff has both a clear and a preset, else None."""
-    ff = description.get("ff", {})
-    if not ("clear" in ff and "preset" in ff):
-        if "clear_preset" in cell:
-            raise LibertyError(f"{where}: clear_preset is given, but the ff group lacks a clear or a preset")
+    """clear_preset_var1 and clear_preset_var2 of a cell whose ff or latch has both a clear and a preset, else None."""
+    kind = "latch" if "latch" in description else "ff"
+    group = description.get(kind, {})
+    needed = "clear" in group and "preset" in group
+    check_given(cell, "clear_preset", needed, f"{kind} group with a clear and a preset", where)
+    if not needed:
         return None
-    if "clear_preset" not in cell:
-        raise LibertyError(f"{where}: the ff group has a clear and a preset, so clear_preset is needed")
     levels = cell["clear_preset"]
     if (not isinstance(levels, (list, tuple)) or len(levels) != 2
             or not all(isinstance(level, str) and level in CLEAR_PRESET_LEVELS for level in levels)):
         raise LibertyError(f"{where}: clear_preset {levels!r} is not two of {CLEAR_PRESET_LEVELS}")
     return dict(zip(CLEAR_PRESET_KEYS, levels))
+
+
+def check_clock_gate_style(cell, description, where):
+    """clock_gating_integrated_cell of a clock gate's results, else None for a cell without a clock_gate group."""
+    check_given(cell, "clock_gate", "clock_gate" in description, "clock_gate group", where)
+    if "clock_gate" not in description:
+        return None
+    style = cell["clock_gate"]
+    if not isinstance(style, str) or style not in CLOCK_GATE_STYLES:
+        raise LibertyError(f"{where}: clock_gate {style!r} is none of {CLOCK_GATE_STYLES}")
+    return style
 
 
 def matched_arcs(cell, description, skipped, where):
@@ -625,15 +645,60 @@ def table_lines(kind, table, templates, indent):
     return lines + [f"{pad}}}"]
 
 
+def clock_gate_pins(description):
+    """Clock, enable, test and output pins of a clock gate."""
+    pins = description["pins"]
+    return [next(pin for pin, group in pins.items() if key in group) for key in CLOCK_GATE_PINS]
+
+
+def statetable_lines(description, style):
+    """Statetable and internal pin of a clock gate's latch, which is transparent while the clock is low.
+
+    The precontrol latch takes the enable or the test pin, the postcontrol latch the enable alone.
+    """
+    clock, enable, test, _ = clock_gate_pins(description)
+    state = description["clock_gate"]["state"]
+    inputs = [clock, enable, test] if style == "latch_posedge_precontrol" else [clock, enable]
+
+    # Build one row for each level of the latch's own inputs while the clock is low
+    rows = [" ".join(["L", *("LH"[level] for level in levels), ":", "-", ":", "LH"[any(levels)]])
+            for levels in itertools.product((0, 1), repeat=len(inputs) - 1)]
+
+    # Hold the state while the clock is high
+    rows.append(" ".join(["H", *"-" * (len(inputs) - 1), ":", "-", ":", "N"]))
+
+    # Write one row a line
+    lines = [f'    statetable ("{" ".join(inputs)}", "{state}") {{', f'      table : "{rows[0]}']
+    for row in rows[1:]:
+        lines[-1] += ", \\"
+        lines.append(f"               {row}")
+    lines[-1] += '";'
+    lines.append("    }")
+
+    # Write the latch state as an internal pin
+    lines += [f"    pin ({state}) {{", "      direction : internal;", f'      internal_node : "{state}";', "    }"]
+    return lines
+
+
+def state_function(description, style):
+    """Function of a clock gate's output over its clock, test pin and latch state."""
+    clock, _, test, _ = clock_gate_pins(description)
+    state = description["clock_gate"]["state"]
+    if style == "latch_posedge_precontrol":
+        return f"{clock}&{state}"
+    return f"{clock}&({state}|{test})"
+
+
 def cell_lines(cell, description, skipped, templates, lef):
     name = cell["name"]
     where = f"results of {name}"
-    check_keys(cell, ("name", "pins", "leakage", "arcs"), where, optional=("clear_preset",))
+    check_keys(cell, ("name", "pins", "leakage", "arcs"), where, optional=("clear_preset", "clock_gate"))
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     check_pins(cell, inputs, where)
     states = check_leakage(cell, description, where)
     clear_preset = check_clear_preset(cell, description, where)
+    style = check_clock_gate_style(cell, description, where)
     arcs = matched_arcs(cell, description, skipped, where)
     supplies = description["supplies"]
     power = next(supply for supply, kind in supplies.items() if kind == "primary_power")
@@ -641,6 +706,8 @@ def cell_lines(cell, description, skipped, templates, lef):
 
     # Write area and leakage
     lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef), 'area')};"]
+    if style:
+        lines.append(f'    clock_gating_integrated_cell : "{style}";')
     if states:
         mean = sum(float(state["value"]) for state in states) / len(states)
         lines.append(f"    cell_leakage_power : {number(mean, 'leakage')};")
@@ -654,14 +721,19 @@ def cell_lines(cell, description, skipped, templates, lef):
     for supply, kind in supplies.items():
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
 
-    # Write the flip-flop
-    if "ff" in description:
-        ff = description["ff"]
-        lines.append(f"    ff ({', '.join(ff['state'])}) {{")
-        lines += [f'      {key} : "{ff[key]}";' for key in FF_KEYS if key in ff]
-        if clear_preset:
-            lines += [f"      {key} : {level};" for key, level in clear_preset.items()]
-        lines.append("    }")
+    # Write the flip-flop or latch
+    for kind, keys in (("ff", FF_KEYS), ("latch", LATCH_KEYS)):
+        if kind in description:
+            group = description[kind]
+            lines.append(f"    {kind} ({', '.join(group['state'])}) {{")
+            lines += [f'      {key} : "{group[key]}";' for key in keys if key in group]
+            if clear_preset:
+                lines += [f"      {key} : {level};" for key, level in clear_preset.items()]
+            lines.append("    }")
+
+    # Write the clock gate's latch
+    if style:
+        lines += statetable_lines(description, style)
 
     # Write the signal pins and arcs
     for pin, group in pins.items():
@@ -669,12 +741,15 @@ def cell_lines(cell, description, skipped, templates, lef):
                   f"      direction : {group['direction']};"]
         if group.get("clock"):
             lines.append("      clock : true;")
+        lines += [f"      {key} : true;" for key in CLOCK_GATE_PINS if group.get(key)]
         lines += [f"      related_power_pin : {power};",
                   f"      related_ground_pin : {ground};"]
         if group["direction"] == "input":
             lines += [f"      {key} : {number(cell['pins'][pin][key], key)};" for key in CAPACITANCES]
-        else:
+        elif "function" in group:
             lines.append(f'      function : "{group["function"]}";')
+        else:
+            lines.append(f'      state_function : "{state_function(description, style)}";')
         for arc, tables in arcs:
             if arc["pin"] != pin:
                 continue

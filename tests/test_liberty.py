@@ -610,25 +610,36 @@ def test_garbled_flop_result_fails(descriptions, label):
 
 # Scan flip-flop with set and reset
 
-def synthetic_scan_flop(description):
-    """A made-up sg13g2_sdfbbp_1 result in the bench's units (pF, pW, ns), with a table for every described arc."""
+def synthetic_described(name, description, leakage, offset=0.04, capacitance=0.0021, **extra):
+    """Made-up results of a described cell in the bench's units (pF, pW, ns), with a table for every described arc.
+
+    Each table of an arc starts 0.001 above the one before, so no two tables of a cell are alike.
+    """
     inputs = [pin for pin, group in description["pins"].items() if group["direction"] == "input"]
-    pins = {pin: {"capacitance": 0.0021 + 0.0002 * number, "rise_capacitance": 0.0022 + 0.0002 * number,
-                  "fall_capacitance": 0.0020 + 0.0002 * number} for number, pin in enumerate(inputs)}
-    leakage = [{"when": "!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N", "value": 702.5},
-               {"when": "CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N", "value": 815.0}]
+    pins = {}
+    for number, pin in enumerate(inputs):
+        value = capacitance + 0.0002 * number
+        pins[pin] = {"capacitance": value, "rise_capacitance": value + 0.0001, "fall_capacitance": value - 0.0001}
     arcs = []
     for number, arc in enumerate(description["arcs"]):
-        offset = 0.04 + 0.01 * number
         if arc["timing_type"] == "min_pulse_width":
-            tables = {kind: synthetic_pulse(offset) for kind in liberty.arc_tables(arc)}
+            table = synthetic_pulse
         elif arc["timing_type"] in liberty.CONSTRAINTS:
-            tables = {kind: synthetic_constraint(offset) for kind in liberty.arc_tables(arc)}
+            table = synthetic_constraint
         else:
-            tables = {kind: synthetic_table(offset) for kind in liberty.arc_tables(arc)}
+            table = synthetic_table
+        kinds = liberty.arc_tables(arc)
+        tables = {kind: table(offset + 0.01 * number + 0.001 * step) for step, kind in enumerate(kinds)}
         result = {key: arc[key] for key in ("pin", "related_pin", "timing_type", "timing_sense", "when") if key in arc}
         arcs.append(dict(result, tables=tables))
-    return {"name": SCAN, "pins": pins, "leakage": leakage, "arcs": arcs, "clear_preset": ["L", "H"]}
+    return dict({"name": name, "pins": pins, "leakage": leakage, "arcs": arcs}, **extra)
+
+
+def synthetic_scan_flop(description):
+    """A made-up sg13g2_sdfbbp_1 result."""
+    leakage = [{"when": "!CLK&!D&RESET_B&!SCD&!SCE&SET_B&!Q&Q_N", "value": 702.5},
+               {"when": "CLK&D&RESET_B&!SCD&!SCE&SET_B&Q&!Q_N", "value": 815.0}]
+    return synthetic_described(SCAN, description, leakage, clear_preset=["L", "H"])
 
 
 def test_result_when_must_match_the_description(descriptions):
