@@ -861,20 +861,30 @@ def run_tool(command, folder, timeout):
     return run.returncode, run.stdout + run.stderr
 
 
-def read_with_sta(path, timeout=STA_TIMEOUT):
-    """Read a library with OpenSTA, which must list every cell and warn of nothing; returns the cells."""
+def existing_library(path):
+    """Resolved path and cell names of a library file, which must exist."""
     path = Path(path).resolve()
     if not path.is_file():
         raise LibertyError(f"library {path} does not exist")
-    expected = library_cells(path.read_text(errors="replace"))
+    return path, library_cells(path.read_text(errors="replace"))
+
+
+def run_sta(script, subject, timeout):
+    """Output of an OpenSTA script, which must exit cleanly and warn of nothing."""
     with tempfile.TemporaryDirectory(prefix="afring-sta-", dir="/tmp") as folder:
-        script = Path(folder) / "read.tcl"
-        script.write_text(f"read_liberty {{{path}}}\n"
-                          "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n"
-                          "exit\n")
-        status, output = run_tool([tool("sta"), "-no_splash", "-exit", str(script)], folder, timeout)
+        path = Path(folder) / "script.tcl"
+        path.write_text(script + "exit\n")
+        status, output = run_tool([tool("sta"), "-no_splash", "-exit", str(path)], folder, timeout)
     if status != 0 or MESSAGE.search(output):
-        raise LibertyError(f"OpenSTA on {path} exited {status}:\n{output.strip()}")
+        raise LibertyError(f"OpenSTA on {subject} exited {status}:\n{output.strip()}")
+    return output
+
+
+def read_with_sta(path, timeout=STA_TIMEOUT):
+    """Read a library with OpenSTA, which must list every cell and warn of nothing; returns the cells."""
+    path, expected = existing_library(path)
+    output = run_sta(f"read_liberty {{{path}}}\n"
+                     "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n", path, timeout)
     found = re.findall(r"^cell (\S+)$", output, re.M)
     if not expected or sorted(found) != sorted(expected):
         raise LibertyError(f"OpenSTA read cells {found} from {path}, which holds {expected}")
@@ -883,10 +893,7 @@ def read_with_sta(path, timeout=STA_TIMEOUT):
 
 def read_with_yosys(path, timeout=STA_TIMEOUT):
     """Read a library with Yosys as black boxes, which must hold every cell and raise no warning; returns the cells."""
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise LibertyError(f"library {path} does not exist")
-    expected = library_cells(path.read_text(errors="replace"))
+    path, expected = existing_library(path)
     with tempfile.TemporaryDirectory(prefix="afring-yosys-", dir="/tmp") as folder:
         command = [tool("yosys"), "-q", "-p", f'read_liberty -lib "{path}"; write_json boxes.json']
         status, output = run_tool(command, folder, timeout)
@@ -983,3 +990,53 @@ def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
     if problems:
         raise LibertyError(f"mapping of {top} onto {liberty.name} left {', '.join(problems)}")
     return dict(sorted(counts.items()))
+
+
+# Cell kinds with OpenSTA
+
+KINDS_TCL = """set latches [all_registers -level_sensitive -cells]
+set flops [all_registers -edge_triggered -cells]
+foreach inst [get_cells *] {
+  set kind combinational
+  if {[get_property $inst is_clock_gate]} {
+    set kind clock_gate
+  } elseif {[lsearch $latches $inst] >= 0} {
+    set kind latch
+  } elseif {[lsearch $flops $inst] >= 0} {
+    set kind flip_flop
+  }
+  puts "kind [get_name $inst] [get_property $inst ref_name] $kind"
+}
+"""
+
+
+def sta_kinds(liberty, verilog, top, commands, timeout):
+    """Kind of each cell of a netlist as OpenSTA sees it (flip_flop, latch, clock_gate or combinational), from a run
+    that must warn of nothing."""
+    liberty, verilog = Path(liberty).resolve(), Path(verilog).resolve()
+    for path in (liberty, verilog):
+        if not path.is_file():
+            raise LibertyError(f"{path} does not exist")
+    script = (f"read_liberty {{{liberty}}}\nread_verilog {{{verilog}}}\nlink_design {top}\n"
+              + "".join(f"{command}\n" for command in commands) + KINDS_TCL)
+    output = run_sta(script, f"{verilog} with {liberty}", timeout)
+    kinds = {}
+    for cell, kind in re.findall(r"^kind \S+ (\S+) (\w+)$", output, re.M):
+        if kinds.setdefault(cell, kind) != kind:
+            raise LibertyError(f"OpenSTA sees {cell} as both {kinds[cell]} and {kind}")
+    if not kinds:
+        raise LibertyError(f"OpenSTA found no instance in {verilog}:\n{output.strip()}")
+    return dict(sorted(kinds.items()))
+
+
+def cell_kinds_with_sta(liberty, timeout=STA_TIMEOUT):
+    """Kind of every cell of a library as OpenSTA sees it, from a netlist of one unconnected instance of each."""
+    liberty, cells = existing_library(liberty)
+    with tempfile.TemporaryDirectory(prefix="afring-cells-", dir="/tmp") as folder:
+        netlist = Path(folder) / "cells.v"
+        netlist.write_text("module afring_cells ();\n" + "".join(f"  {cell} {cell} ();\n" for cell in cells) +
+                           "endmodule\n")
+        kinds = sta_kinds(liberty, netlist, "afring_cells", [], timeout)
+    if sorted(kinds) != sorted(cells):
+        raise LibertyError(f"OpenSTA linked cells {sorted(kinds)} of {liberty}, which holds {cells}")
+    return kinds

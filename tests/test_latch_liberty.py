@@ -372,3 +372,32 @@ def test_tools_read_the_gate_library(gate_written, reader):
     cells = reader(gate_written)
     print(f"{reader.__name__} read {cells} from {gate_written.name} with no warning")
     assert sorted(cells) == sorted(KINDS)
+
+
+def test_opensta_sees_latches_and_the_clock_gate(gate_written):
+    kinds = liberty.cell_kinds_with_sta(gate_written)
+    print(f"OpenSTA kinds in {gate_written.name}: {kinds}")
+    assert kinds == dict(sorted(KINDS.items()))
+
+
+def test_opensta_kinds_without_the_gate_attribute(gate_written, tmp_path):
+    """A clock gate written without clock_gating_integrated_cell is no clock gate to OpenSTA."""
+    plain = tmp_path / "plain.lib"
+    plain.write_text(re.sub(r"\n\s*clock_gating_integrated_cell : \"\w+\";", "", gate_written.read_text()))
+    kinds = liberty.cell_kinds_with_sta(plain)
+    print(f"without clock_gating_integrated_cell: {kinds[GATE]}")
+    assert kinds[GATE] == "combinational" and kinds[LATCH] == "latch"
+
+
+def test_opensta_kinds_fail_on_a_warning_or_a_missing_input(gate_written, tmp_path, monkeypatch):
+    warned = tmp_path / "warned.lib"
+    warned.write_text(gate_written.read_text().replace('statetable ("CLK GATE', 'statetable ("CK GATE'))
+    with pytest.raises(liberty.LibertyError, match="Warning") as error:
+        liberty.cell_kinds_with_sta(warned)
+    print(f"statetable naming no pin: {next(line for line in str(error.value).splitlines() if 'Warning' in line)}")
+    with pytest.raises(liberty.LibertyError, match="does not exist"):
+        liberty.cell_kinds_with_sta(tmp_path / "absent.lib")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(liberty.LibertyError, match="not on PATH"):
+        liberty.cell_kinds_with_sta(gate_written)
+    print("a missing library or OpenSTA fails")
