@@ -944,8 +944,12 @@ def padded(text):
     return body[:-1] + "\n".join(lines) + "\n}\n"
 
 
-def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
-    """Synthesize a design onto a library with Yosys and ABC; returns the count of each cell."""
+def run_mapping(verilog, liberty, top, steps, timeout):
+    """Library cells and output files of a Yosys run that maps a design onto a library.
+
+    The steps run between synth and ABC, which maps onto the padded copy. The run writes mapped.v and mapped.json,
+    and any file the steps write.
+    """
     verilog, liberty = Path(verilog).resolve(), Path(liberty).resolve()
     for path in (verilog, liberty):
         if not path.is_file():
@@ -963,24 +967,30 @@ def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
     with tempfile.TemporaryDirectory(prefix="afring-map-", dir="/tmp") as folder:
         folder = Path(folder)
         (folder / "padded.lib").write_text(padded(text))
-        (folder / "map.ys").write_text(f'read_liberty -lib "{liberty}"\n'
-                                       f'read_verilog "{verilog}"\n'
-                                       f"synth -flatten -top {top}\n"
-                                       'abc -liberty "padded.lib"\n'
-                                       "opt_clean\n"
-                                       "stat\n"
-                                       'write_json "mapped.json"\n')
+        script = [f'read_liberty -lib "{liberty}"', f'read_verilog "{verilog}"', f"synth -flatten -top {top}", *steps,
+                  'abc -liberty "padded.lib"', "opt_clean", "stat", 'write_verilog -noattr "mapped.v"',
+                  'write_json "mapped.json"']
+        (folder / "map.ys").write_text("\n".join(script) + "\n")
         status, output = run_tool([tool("yosys"), "-s", "map.ys"], folder, timeout)
         if status != 0:
-            tail = "\n".join(output.strip().splitlines()[-20:])
-            raise LibertyError(f"Yosys mapping of {top} in {verilog} onto {liberty} exited {status}:\n{tail}")
-        netlist = json.loads((folder / "mapped.json").read_text())
+            errors = [line for line in output.splitlines() if line.startswith("ERROR")]
+            detail = "\n".join(errors or output.strip().splitlines()[-20:])
+            raise LibertyError(f"Yosys mapping of {top} in {verilog} onto {liberty} exited {status}:\n{detail}")
+        files = {path.name: path.read_text() for path in folder.iterdir() if path.suffix in (".v", ".json")}
+    return cells, files
 
-    # Count the cells of the library
-    module = netlist.get("modules", {}).get(top)
+
+def module_cells(netlist, top, verilog):
+    """Cells of the top module of a Yosys JSON netlist."""
+    module = json.loads(netlist).get("modules", {}).get(top)
     if module is None:
         raise LibertyError(f"Yosys left no module {top} after mapping {verilog}")
-    counts = collections.Counter(cell["type"] for cell in module.get("cells", {}).values())
+    return list(module.get("cells", {}).values())
+
+
+def mapped_counts(netlist, top, cells, verilog, liberty):
+    """Count of each cell of a mapped top module, which must hold nothing but cells of the library."""
+    counts = collections.Counter(cell["type"] for cell in module_cells(netlist, top, verilog))
     internal = sorted(kind for kind in counts if kind.startswith("$"))
     padding = sorted(kind for kind in counts if kind.startswith(PADDING))
     foreign = sorted(kind for kind in counts if kind not in cells and kind not in internal + padding)
@@ -988,8 +998,36 @@ def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
                                                           ("padding for functions the library lacks", padding),
                                                           ("cells of no library", foreign)) if kinds]
     if problems:
-        raise LibertyError(f"mapping of {top} onto {liberty.name} left {', '.join(problems)}")
+        raise LibertyError(f"mapping of {top} onto {Path(liberty).name} left {', '.join(problems)}")
     return dict(sorted(counts.items()))
+
+
+def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
+    """Synthesize a design onto a library with Yosys and ABC; returns the count of each cell."""
+    cells, files = run_mapping(verilog, liberty, top, [], timeout)
+    return mapped_counts(files["mapped.json"], top, cells, verilog, liberty)
+
+
+def map_gated_with_yosys(verilog, liberty, top, mapped, timeout=YOSYS_TIMEOUT):
+    """Synthesize a design onto a library's clock gate, flip-flops, latches and gates, and write the mapped Verilog to
+    the path mapped; returns the count of each cell.
+
+    Every flip-flop with an enable must be taken by a clock gate, so a library without one fails.
+    """
+    liberty = Path(liberty).resolve()
+    steps = [f'clockgate -liberty "{liberty}"', 'write_json "gated.json"', f'dfflibmap -liberty "{liberty}"']
+    cells, files = run_mapping(verilog, liberty, top, steps, timeout)
+
+    # Find the internal flip-flops with an enable that no clock gate took
+    ungated = sorted({cell["type"] for cell in module_cells(files["gated.json"], top, verilog)
+                      if cell["type"].startswith("$") and "DFF" in cell["type"].upper()
+                      and {"E", "EN"} & set(cell.get("connections", {}))})
+    if ungated:
+        raise LibertyError(f"mapping of {top} onto {liberty.name} left unmapped enable flip-flops {ungated}, "
+                           "which need a clock gate in the library")
+    counts = mapped_counts(files["mapped.json"], top, cells, verilog, liberty)
+    Path(mapped).write_text(files["mapped.v"])
+    return counts
 
 
 # Cell kinds with OpenSTA
@@ -1040,3 +1078,17 @@ def cell_kinds_with_sta(liberty, timeout=STA_TIMEOUT):
     if sorted(kinds) != sorted(cells):
         raise LibertyError(f"OpenSTA linked cells {sorted(kinds)} of {liberty}, which holds {cells}")
     return kinds
+
+
+def check_mapped_with_sta(verilog, liberty, top, clock, timeout=STA_TIMEOUT):
+    """Read a mapped netlist with OpenSTA, clock it at one port and report its checks, with no warning; returns the kind
+    of each cell of the netlist."""
+    if not NAME.match(top) or not NAME.match(clock):
+        raise LibertyError(f"top module {top!r} or clock port {clock!r} is not a Verilog name")
+
+    # Set zero port delays only so that report_checks has paths to report. The slacks are not judged.
+    commands = [f"create_clock -name {clock} -period 10 [get_ports {clock}]",
+                f"set_input_delay 0 -clock {clock} [delete_from_list [all_inputs] [get_ports {clock}]]",
+                f"set_output_delay 0 -clock {clock} [all_outputs]",
+                "report_checks -path_delay min_max"]
+    return sta_kinds(liberty, verilog, top, commands, timeout)
