@@ -452,6 +452,70 @@ Before the compact library is written, every compact constraint point is compare
 
 ``python3 -m afring constraints --cell sg13g2_dfrbp_1 --timing-type setup_rising`` runs only the searches of the given constraint types at one point of the kit's constraint grid with both model sets, prints every difference and exits with 1 when the keep rule would leave an arc out. The point is the fast corner unless ``--point CONSTRAINED RELATED`` gives the indices into the kit's slews (``--point -1 0`` is a 2.51 ns data slew against an 18.6 ps clock, the slow-slew point of the cell-region changes); an index outside the grid is an error. The planted fault ``master-latch`` of ``signoff/sample_katto.toml`` gives XN8 of the master latch twice its length in the substitution step, and this command must report the ``setup_rising`` arc left out. Run by hand on a copy with the patch (commit f2782e5), it moved the compact setup of a stored 1 from PSP's 119.11 ps to 135.95 ps (+16.84 ps) and that of a stored 0 by +3.17 ps, so the stored 1 alone would catch it.
 
+Latches and clock gates
+-----------------------
+
+A latch is described by a ``latch`` group in ``afring/cells.toml`` with ``state``, ``enable``, ``data_in`` and, where the cell has them, ``clear`` and ``preset``, in Liberty's names. The enable must be one input pin or its inverse (``GATE`` in ``sg13g2_dlhq_1``, ``!GATE_N`` in ``sg13g2_dllrq_1``). The writer gives the group the keys of the description in that order, quoted as in the ``ff`` group, and a latch with both a clear and a preset takes ``clear_preset_var1`` and ``clear_preset_var2`` from its results, as a flip-flop does. The D to Q arc is described as ``combinational`` and the enable arc as ``rising_edge`` or ``falling_edge``, and OpenSTA turns them into its latch arcs.
+
+A clock gate is described by ``clock_gate = { state = "IQ" }``, the name of the latched enable, and by four pin attributes, each on exactly one pin of the cell. Every pin must carry one of them, and the clock pin must also be a clock. The output has no ``function``, because the writer builds its ``state_function`` from the style of the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Pin of ``sg13g2_slgcp_1``
+     - Direction
+   * - ``clock_gate_clock_pin``
+     - CLK
+     - input
+   * - ``clock_gate_enable_pin``
+     - GATE
+     - input
+   * - ``clock_gate_test_pin``
+     - SCE
+     - input
+   * - ``clock_gate_out_pin``
+     - GCLK
+     - output
+
+The results of a clock gate carry the key ``clock_gate`` with the style of the cell, which must come from the cell's own bench runs. Any other style, a clock gate without the key and any other cell with it are errors. The writer gives the cell ``clock_gating_integrated_cell``, a ``statetable`` of the latch, an internal pin for the state (``direction : internal`` with ``internal_node``) and the four attributes as ``true`` on their pins. In both styles the latch is transparent while the clock is low and holds (``N``) while it is high. The rows are generated from the style with the pin names of the description.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Style
+     - Latch input while CLK is low
+     - ``statetable`` inputs
+     - GCLK ``state_function``
+   * - ``latch_posedge_precontrol``
+     - GATE or SCE
+     - ``"CLK GATE SCE"``
+     - ``CLK&IQ``
+   * - ``latch_posedge_postcontrol``
+     - GATE
+     - ``"CLK GATE"``
+     - ``CLK&(IQ|SCE)``
+
+The leakage states of a latch or a clock gate may name every pin of the cell, as those of a flip-flop may. OpenSTA does not check the names in a ``state_function``, so ``tests/test_latch_liberty.py`` checks the written function against the description.
+
+``liberty.cell_kinds_with_sta(path)`` shows how OpenSTA classes each cell of a library. It links a netlist with one unconnected instance of every cell and returns ``clock_gate`` where ``get_property $inst is_clock_gate`` is true (a cell with ``clock_gating_integrated_cell``), ``latch`` for the cells that ``all_registers -level_sensitive -cells`` lists, ``flip_flop`` for those of ``all_registers -edge_triggered -cells`` and ``combinational`` for the rest. ``report_lib_cell`` also lists the arcs of a latch as ``Latch D to Q`` and ``Latch En to Q``. In OpenSTA 3.1.0 a library cell has no property that tells a latch or a clock gate, so the instances are needed.
+
+You can map a design with clock-gated registers and latches with ``liberty.map_gated_with_yosys(verilog, liberty, top, mapped)``. It runs ``synth``, then ``clockgate -liberty``, which turns each group of flip-flops with an enable into a clock gate and plain flip-flops, then ``dfflibmap -liberty`` for the flip-flops and latches, and ABC on the padded copy. It writes the mapped Verilog to ``mapped`` and returns the count of each cell. ``liberty.check_mapped_with_sta(verilog, liberty, top, clock)`` reads that netlist with OpenSTA, clocks it at the given port with zero input and output delays, runs ``report_checks`` and returns the kind of each cell. Any warning fails it. ``designs/gated_latch.v`` maps onto a library of ``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, both latches and ``sg13g2_slgcp_1`` as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of ``gated_latch``
+     - Cells
+   * - four flip-flops with ``load`` as enable and ``rst_n`` as reset
+     - one ``sg13g2_slgcp_1`` (SCE tied low) and four ``sg13g2_dfrbp_1``
+   * - latch transparent while ``gate`` is high
+     - ``sg13g2_dlhq_1``
+   * - latch with ``rst_n`` as reset
+     - ``sg13g2_dllrq_1`` and one ``sg13g2_inv_1`` for GATE_N
+
+The mapping fails where the library lacks a cell that the design needs. Without a clock gate, the enable flip-flops (``$_DFFE_PN0P_``) are named as unmapped. Without any latch, Yosys cannot legalize ``$_DLATCH_P_`` and stops. Without ``sg13g2_dllrq_1`` alone, the reset is built from padding gates, which fail the mapping as in ``map_with_yosys``.
+
 Sign-off
 --------
 
