@@ -3,6 +3,7 @@
 import bisect
 import collections
 import copy
+import itertools
 import json
 import math
 import numbers
@@ -49,6 +50,7 @@ LATCH_KEYS = ("enable", "data_in", "clear", "preset")
 STORAGE = ("ff", "latch", "clock_gate")
 CLOCK_GATE_PINS = {"clock_gate_clock_pin": "input", "clock_gate_enable_pin": "input", "clock_gate_test_pin": "input",
                    "clock_gate_out_pin": "output"}
+CLOCK_GATE_STYLES = ("latch_posedge_precontrol", "latch_posedge_postcontrol")
 CLEAR_PRESET_KEYS = ("clear_preset_var1", "clear_preset_var2")
 CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
 
@@ -156,11 +158,11 @@ def check_description(name, cell, where="cells.toml"):
         if group["direction"] not in DIRECTIONS:
             raise LibertyError(f"{where} pin {pin}: direction {group['direction']!r} is none of {DIRECTIONS}")
         gated = group.get("clock_gate_out_pin") is True
-        if (group["direction"] == "output" and not gated) != ("function" in group):
-            raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
         if gated and "function" in group:
             raise LibertyError(f"{where} pin {pin}: a clock gate's output takes its state_function from the bench "
                                "results, so it has no function")
+        if (group["direction"] == "output" and not gated) != ("function" in group):
+            raise LibertyError(f"{where} pin {pin}: an output pin must have a function and an input pin none")
         if "clock" in group and (group["direction"] != "input" or group["clock"] is not True):
             raise LibertyError(f"{where} pin {pin}: clock may only be given as true, and only on an input pin")
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
@@ -508,14 +510,14 @@ def check_pins(cell, inputs, where):
 
 
 def check_leakage(cell, description, where):
-    """Leakage states of a cell, one per input state, or for a cell with a flip-flop any states of its pins. An empty
-    list leaves the cell's leakage out of the library."""
+    """Leakage states of a cell, one per input state, or for a cell with a flip-flop, latch or clock gate any states of
+    its pins. An empty list leaves the cell's leakage out of the library."""
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     states = cell["leakage"]
     if states == []:
         return states
-    if "ff" in description:
+    if any(group in description for group in STORAGE):
         names, what = list(pins), "pins of the cell"
         if not isinstance(states, list) or not states:
             raise LibertyError(f"{where}: leakage must be a list of at least one state, got {states!r}")
@@ -537,20 +539,38 @@ def check_leakage(cell, description, where):
     return states
 
 
+def check_given(cell, key, needed, group, where):
+    """A result key must be given exactly where the description has the group that needs it."""
+    if key in cell and not needed:
+        raise LibertyError(f"{where}: {key} is given, but the cell has no {group}")
+    if needed and key not in cell:
+        raise LibertyError(f"{where}: {key} is needed for the cell's {group}")
+
+
 def check_clear_preset(cell, description, where):
-    """clear_preset_var1 and clear_preset_var2 of a cell whose ff has both a clear and a preset, else None."""
-    ff = description.get("ff", {})
-    if not ("clear" in ff and "preset" in ff):
-        if "clear_preset" in cell:
-            raise LibertyError(f"{where}: clear_preset is given, but the ff group lacks a clear or a preset")
+    """clear_preset_var1 and clear_preset_var2 of a cell whose ff or latch has both a clear and a preset, else None."""
+    kind = "latch" if "latch" in description else "ff"
+    group = description.get(kind, {})
+    needed = "clear" in group and "preset" in group
+    check_given(cell, "clear_preset", needed, f"{kind} group with a clear and a preset", where)
+    if not needed:
         return None
-    if "clear_preset" not in cell:
-        raise LibertyError(f"{where}: the ff group has a clear and a preset, so clear_preset is needed")
     levels = cell["clear_preset"]
     if (not isinstance(levels, (list, tuple)) or len(levels) != 2
             or not all(isinstance(level, str) and level in CLEAR_PRESET_LEVELS for level in levels)):
         raise LibertyError(f"{where}: clear_preset {levels!r} is not two of {CLEAR_PRESET_LEVELS}")
     return dict(zip(CLEAR_PRESET_KEYS, levels))
+
+
+def check_clock_gate_style(cell, description, where):
+    """clock_gating_integrated_cell of a clock gate's results, else None for a cell without a clock_gate group."""
+    check_given(cell, "clock_gate", "clock_gate" in description, "clock_gate group", where)
+    if "clock_gate" not in description:
+        return None
+    style = cell["clock_gate"]
+    if not isinstance(style, str) or style not in CLOCK_GATE_STYLES:
+        raise LibertyError(f"{where}: clock_gate {style!r} is none of {CLOCK_GATE_STYLES}")
+    return style
 
 
 def matched_arcs(cell, description, skipped, where):
@@ -625,15 +645,60 @@ def table_lines(kind, table, templates, indent):
     return lines + [f"{pad}}}"]
 
 
+def clock_gate_pins(description):
+    """Clock, enable, test and output pins of a clock gate."""
+    pins = description["pins"]
+    return [next(pin for pin, group in pins.items() if key in group) for key in CLOCK_GATE_PINS]
+
+
+def statetable_lines(description, style):
+    """Statetable and internal pin of a clock gate's latch, which is transparent while the clock is low.
+
+    The precontrol latch takes the enable or the test pin, the postcontrol latch the enable alone.
+    """
+    clock, enable, test, _ = clock_gate_pins(description)
+    state = description["clock_gate"]["state"]
+    inputs = [clock, enable, test] if style == "latch_posedge_precontrol" else [clock, enable]
+
+    # Build one row for each level of the latch's own inputs while the clock is low
+    rows = [" ".join(["L", *("LH"[level] for level in levels), ":", "-", ":", "LH"[any(levels)]])
+            for levels in itertools.product((0, 1), repeat=len(inputs) - 1)]
+
+    # Hold the state while the clock is high
+    rows.append(" ".join(["H", *"-" * (len(inputs) - 1), ":", "-", ":", "N"]))
+
+    # Write one row a line
+    lines = [f'    statetable ("{" ".join(inputs)}", "{state}") {{', f'      table : "{rows[0]}']
+    for row in rows[1:]:
+        lines[-1] += ", \\"
+        lines.append(f"               {row}")
+    lines[-1] += '";'
+    lines.append("    }")
+
+    # Write the latch state as an internal pin
+    lines += [f"    pin ({state}) {{", "      direction : internal;", f'      internal_node : "{state}";', "    }"]
+    return lines
+
+
+def state_function(description, style):
+    """Function of a clock gate's output over its clock, test pin and latch state."""
+    clock, _, test, _ = clock_gate_pins(description)
+    state = description["clock_gate"]["state"]
+    if style == "latch_posedge_precontrol":
+        return f"{clock}&{state}"
+    return f"{clock}&({state}|{test})"
+
+
 def cell_lines(cell, description, skipped, templates, lef):
     name = cell["name"]
     where = f"results of {name}"
-    check_keys(cell, ("name", "pins", "leakage", "arcs"), where, optional=("clear_preset",))
+    check_keys(cell, ("name", "pins", "leakage", "arcs"), where, optional=("clear_preset", "clock_gate"))
     pins = description["pins"]
     inputs = [pin for pin, group in pins.items() if group["direction"] == "input"]
     check_pins(cell, inputs, where)
     states = check_leakage(cell, description, where)
     clear_preset = check_clear_preset(cell, description, where)
+    style = check_clock_gate_style(cell, description, where)
     arcs = matched_arcs(cell, description, skipped, where)
     supplies = description["supplies"]
     power = next(supply for supply, kind in supplies.items() if kind == "primary_power")
@@ -641,6 +706,8 @@ def cell_lines(cell, description, skipped, templates, lef):
 
     # Write area and leakage
     lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef), 'area')};"]
+    if style:
+        lines.append(f'    clock_gating_integrated_cell : "{style}";')
     if states:
         mean = sum(float(state["value"]) for state in states) / len(states)
         lines.append(f"    cell_leakage_power : {number(mean, 'leakage')};")
@@ -654,14 +721,19 @@ def cell_lines(cell, description, skipped, templates, lef):
     for supply, kind in supplies.items():
         lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
 
-    # Write the flip-flop
-    if "ff" in description:
-        ff = description["ff"]
-        lines.append(f"    ff ({', '.join(ff['state'])}) {{")
-        lines += [f'      {key} : "{ff[key]}";' for key in FF_KEYS if key in ff]
-        if clear_preset:
-            lines += [f"      {key} : {level};" for key, level in clear_preset.items()]
-        lines.append("    }")
+    # Write the flip-flop or latch
+    for kind, keys in (("ff", FF_KEYS), ("latch", LATCH_KEYS)):
+        if kind in description:
+            group = description[kind]
+            lines.append(f"    {kind} ({', '.join(group['state'])}) {{")
+            lines += [f'      {key} : "{group[key]}";' for key in keys if key in group]
+            if clear_preset:
+                lines += [f"      {key} : {level};" for key, level in clear_preset.items()]
+            lines.append("    }")
+
+    # Write the clock gate's latch
+    if style:
+        lines += statetable_lines(description, style)
 
     # Write the signal pins and arcs
     for pin, group in pins.items():
@@ -669,12 +741,15 @@ def cell_lines(cell, description, skipped, templates, lef):
                   f"      direction : {group['direction']};"]
         if group.get("clock"):
             lines.append("      clock : true;")
+        lines += [f"      {key} : true;" for key in CLOCK_GATE_PINS if group.get(key)]
         lines += [f"      related_power_pin : {power};",
                   f"      related_ground_pin : {ground};"]
         if group["direction"] == "input":
             lines += [f"      {key} : {number(cell['pins'][pin][key], key)};" for key in CAPACITANCES]
-        else:
+        elif "function" in group:
             lines.append(f'      function : "{group["function"]}";')
+        else:
+            lines.append(f'      state_function : "{state_function(description, style)}";')
         for arc, tables in arcs:
             if arc["pin"] != pin:
                 continue
@@ -786,20 +861,30 @@ def run_tool(command, folder, timeout):
     return run.returncode, run.stdout + run.stderr
 
 
-def read_with_sta(path, timeout=STA_TIMEOUT):
-    """Read a library with OpenSTA, which must list every cell and warn of nothing; returns the cells."""
+def existing_library(path):
+    """Resolved path and cell names of a library file, which must exist."""
     path = Path(path).resolve()
     if not path.is_file():
         raise LibertyError(f"library {path} does not exist")
-    expected = library_cells(path.read_text(errors="replace"))
+    return path, library_cells(path.read_text(errors="replace"))
+
+
+def run_sta(script, subject, timeout):
+    """Output of an OpenSTA script, which must exit cleanly and warn of nothing."""
     with tempfile.TemporaryDirectory(prefix="afring-sta-", dir="/tmp") as folder:
-        script = Path(folder) / "read.tcl"
-        script.write_text(f"read_liberty {{{path}}}\n"
-                          "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n"
-                          "exit\n")
-        status, output = run_tool([tool("sta"), "-no_splash", "-exit", str(script)], folder, timeout)
+        path = Path(folder) / "script.tcl"
+        path.write_text(script + "exit\n")
+        status, output = run_tool([tool("sta"), "-no_splash", "-exit", str(path)], folder, timeout)
     if status != 0 or MESSAGE.search(output):
-        raise LibertyError(f"OpenSTA on {path} exited {status}:\n{output.strip()}")
+        raise LibertyError(f"OpenSTA on {subject} exited {status}:\n{output.strip()}")
+    return output
+
+
+def read_with_sta(path, timeout=STA_TIMEOUT):
+    """Read a library with OpenSTA, which must list every cell and warn of nothing; returns the cells."""
+    path, expected = existing_library(path)
+    output = run_sta(f"read_liberty {{{path}}}\n"
+                     "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n", path, timeout)
     found = re.findall(r"^cell (\S+)$", output, re.M)
     if not expected or sorted(found) != sorted(expected):
         raise LibertyError(f"OpenSTA read cells {found} from {path}, which holds {expected}")
@@ -808,10 +893,7 @@ def read_with_sta(path, timeout=STA_TIMEOUT):
 
 def read_with_yosys(path, timeout=STA_TIMEOUT):
     """Read a library with Yosys as black boxes, which must hold every cell and raise no warning; returns the cells."""
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise LibertyError(f"library {path} does not exist")
-    expected = library_cells(path.read_text(errors="replace"))
+    path, expected = existing_library(path)
     with tempfile.TemporaryDirectory(prefix="afring-yosys-", dir="/tmp") as folder:
         command = [tool("yosys"), "-q", "-p", f'read_liberty -lib "{path}"; write_json boxes.json']
         status, output = run_tool(command, folder, timeout)
@@ -862,8 +944,12 @@ def padded(text):
     return body[:-1] + "\n".join(lines) + "\n}\n"
 
 
-def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
-    """Synthesize a design onto a library with Yosys and ABC; returns the count of each cell."""
+def run_mapping(verilog, liberty, top, steps, timeout):
+    """Library cells and output files of a Yosys run that maps a design onto a library.
+
+    The steps run between synth and ABC, which maps onto the padded copy. The run writes mapped.v and mapped.json,
+    and any file the steps write.
+    """
     verilog, liberty = Path(verilog).resolve(), Path(liberty).resolve()
     for path in (verilog, liberty):
         if not path.is_file():
@@ -881,24 +967,30 @@ def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
     with tempfile.TemporaryDirectory(prefix="afring-map-", dir="/tmp") as folder:
         folder = Path(folder)
         (folder / "padded.lib").write_text(padded(text))
-        (folder / "map.ys").write_text(f'read_liberty -lib "{liberty}"\n'
-                                       f'read_verilog "{verilog}"\n'
-                                       f"synth -flatten -top {top}\n"
-                                       'abc -liberty "padded.lib"\n'
-                                       "opt_clean\n"
-                                       "stat\n"
-                                       'write_json "mapped.json"\n')
+        script = [f'read_liberty -lib "{liberty}"', f'read_verilog "{verilog}"', f"synth -flatten -top {top}", *steps,
+                  'abc -liberty "padded.lib"', "opt_clean", "stat", 'write_verilog -noattr "mapped.v"',
+                  'write_json "mapped.json"']
+        (folder / "map.ys").write_text("\n".join(script) + "\n")
         status, output = run_tool([tool("yosys"), "-s", "map.ys"], folder, timeout)
         if status != 0:
-            tail = "\n".join(output.strip().splitlines()[-20:])
-            raise LibertyError(f"Yosys mapping of {top} in {verilog} onto {liberty} exited {status}:\n{tail}")
-        netlist = json.loads((folder / "mapped.json").read_text())
+            errors = [line for line in output.splitlines() if line.startswith("ERROR")]
+            detail = "\n".join(errors or output.strip().splitlines()[-20:])
+            raise LibertyError(f"Yosys mapping of {top} in {verilog} onto {liberty} exited {status}:\n{detail}")
+        files = {path.name: path.read_text() for path in folder.iterdir() if path.suffix in (".v", ".json")}
+    return cells, files
 
-    # Count the cells of the library
-    module = netlist.get("modules", {}).get(top)
+
+def module_cells(netlist, top, verilog):
+    """Cells of the top module of a Yosys JSON netlist."""
+    module = json.loads(netlist).get("modules", {}).get(top)
     if module is None:
         raise LibertyError(f"Yosys left no module {top} after mapping {verilog}")
-    counts = collections.Counter(cell["type"] for cell in module.get("cells", {}).values())
+    return list(module.get("cells", {}).values())
+
+
+def mapped_counts(netlist, top, cells, verilog, liberty):
+    """Count of each cell of a mapped top module, which must hold nothing but cells of the library."""
+    counts = collections.Counter(cell["type"] for cell in module_cells(netlist, top, verilog))
     internal = sorted(kind for kind in counts if kind.startswith("$"))
     padding = sorted(kind for kind in counts if kind.startswith(PADDING))
     foreign = sorted(kind for kind in counts if kind not in cells and kind not in internal + padding)
@@ -906,5 +998,97 @@ def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
                                                           ("padding for functions the library lacks", padding),
                                                           ("cells of no library", foreign)) if kinds]
     if problems:
-        raise LibertyError(f"mapping of {top} onto {liberty.name} left {', '.join(problems)}")
+        raise LibertyError(f"mapping of {top} onto {Path(liberty).name} left {', '.join(problems)}")
     return dict(sorted(counts.items()))
+
+
+def map_with_yosys(verilog, liberty, top, timeout=YOSYS_TIMEOUT):
+    """Synthesize a design onto a library with Yosys and ABC; returns the count of each cell."""
+    cells, files = run_mapping(verilog, liberty, top, [], timeout)
+    return mapped_counts(files["mapped.json"], top, cells, verilog, liberty)
+
+
+def map_gated_with_yosys(verilog, liberty, top, mapped, timeout=YOSYS_TIMEOUT):
+    """Synthesize a design onto a library's clock gate, flip-flops, latches and gates, and write the mapped Verilog to
+    the path mapped; returns the count of each cell.
+
+    Every flip-flop with an enable must be taken by a clock gate, so a library without one fails.
+    """
+    liberty = Path(liberty).resolve()
+    steps = [f'clockgate -liberty "{liberty}"', 'write_json "gated.json"', f'dfflibmap -liberty "{liberty}"']
+    cells, files = run_mapping(verilog, liberty, top, steps, timeout)
+
+    # Find the internal flip-flops with an enable that no clock gate took
+    ungated = sorted({cell["type"] for cell in module_cells(files["gated.json"], top, verilog)
+                      if cell["type"].startswith("$") and "DFF" in cell["type"].upper()
+                      and {"E", "EN"} & set(cell.get("connections", {}))})
+    if ungated:
+        raise LibertyError(f"mapping of {top} onto {liberty.name} left unmapped enable flip-flops {ungated}, "
+                           "which need a clock gate in the library")
+    counts = mapped_counts(files["mapped.json"], top, cells, verilog, liberty)
+    Path(mapped).write_text(files["mapped.v"])
+    return counts
+
+
+# Cell kinds with OpenSTA
+
+KINDS_TCL = """set latches [all_registers -level_sensitive -cells]
+set flops [all_registers -edge_triggered -cells]
+foreach inst [get_cells *] {
+  set kind combinational
+  if {[get_property $inst is_clock_gate]} {
+    set kind clock_gate
+  } elseif {[lsearch $latches $inst] >= 0} {
+    set kind latch
+  } elseif {[lsearch $flops $inst] >= 0} {
+    set kind flip_flop
+  }
+  puts "kind [get_name $inst] [get_property $inst ref_name] $kind"
+}
+"""
+
+
+def sta_kinds(liberty, verilog, top, commands, timeout):
+    """Kind of each cell of a netlist as OpenSTA sees it (flip_flop, latch, clock_gate or combinational), from a run
+    that must warn of nothing."""
+    liberty, verilog = Path(liberty).resolve(), Path(verilog).resolve()
+    for path in (liberty, verilog):
+        if not path.is_file():
+            raise LibertyError(f"{path} does not exist")
+    script = (f"read_liberty {{{liberty}}}\nread_verilog {{{verilog}}}\nlink_design {top}\n"
+              + "".join(f"{command}\n" for command in commands) + KINDS_TCL)
+    output = run_sta(script, f"{verilog} with {liberty}", timeout)
+    kinds = {}
+    for cell, kind in re.findall(r"^kind \S+ (\S+) (\w+)$", output, re.M):
+        if kinds.setdefault(cell, kind) != kind:
+            raise LibertyError(f"OpenSTA sees {cell} as both {kinds[cell]} and {kind}")
+    if not kinds:
+        raise LibertyError(f"OpenSTA found no instance in {verilog}:\n{output.strip()}")
+    return dict(sorted(kinds.items()))
+
+
+def cell_kinds_with_sta(liberty, timeout=STA_TIMEOUT):
+    """Kind of every cell of a library as OpenSTA sees it, from a netlist of one unconnected instance of each."""
+    liberty, cells = existing_library(liberty)
+    with tempfile.TemporaryDirectory(prefix="afring-cells-", dir="/tmp") as folder:
+        netlist = Path(folder) / "cells.v"
+        netlist.write_text("module afring_cells ();\n" + "".join(f"  {cell} {cell} ();\n" for cell in cells) +
+                           "endmodule\n")
+        kinds = sta_kinds(liberty, netlist, "afring_cells", [], timeout)
+    if sorted(kinds) != sorted(cells):
+        raise LibertyError(f"OpenSTA linked cells {sorted(kinds)} of {liberty}, which holds {cells}")
+    return kinds
+
+
+def check_mapped_with_sta(verilog, liberty, top, clock, timeout=STA_TIMEOUT):
+    """Read a mapped netlist with OpenSTA, clock it at one port and report its checks, with no warning; returns the kind
+    of each cell of the netlist."""
+    if not NAME.match(top) or not NAME.match(clock):
+        raise LibertyError(f"top module {top!r} or clock port {clock!r} is not a Verilog name")
+
+    # Set zero port delays only so that report_checks has paths to report. The slacks are not judged.
+    commands = [f"create_clock -name {clock} -period 10 [get_ports {clock}]",
+                f"set_input_delay 0 -clock {clock} [delete_from_list [all_inputs] [get_ports {clock}]]",
+                f"set_output_delay 0 -clock {clock} [all_outputs]",
+                "report_checks -path_delay min_max"]
+    return sta_kinds(liberty, verilog, top, commands, timeout)
