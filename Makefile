@@ -54,7 +54,7 @@ liberty-sample-update: install osdi models
 
 # Full tables of the cells built so far with both model sets on all cores, outside CI: delays on the grown 7x7 grid
 # and constraints on the kit's 4x4 grid, with the arc rows of the full compact library and the report
-FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1
+FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1
 
 liberty: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --constraints full --out build/liberty/full \

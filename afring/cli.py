@@ -451,12 +451,14 @@ def cmd_characterise(args):
         {"run": run, "results": results, "left_out": left_out, "points_compared": compared, "points_over_bound": over,
          "constraint_differences": differences, "rows": rows, "leakage_left_out": leakage_left_out,
          "between_point_misses": [list(map(str, miss)) for miss in missed], "log": log}, indent=1) + "\n")
-    # Read both libraries back with OpenSTA and Yosys, which must list every cell and warn of nothing
+    # Read both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing
     for name in LIBRARIES.values():
         path = out / f"{name}_{args.corner}.lib"
         liberty.read_with_sta(path)
         liberty.read_with_yosys(path)
-        progress(f"  {path} read by OpenSTA and Yosys with every cell and no warning")
+        read_back_kinds(path, descriptions)
+        progress(f"  {path} read by OpenSTA and Yosys with every cell and its group and no warning")
+        map_gated(path, descriptions, out / f"{GATED_TOP}_{name}_{args.corner}.v")
     if args.pending:
         for key in [row.key for row in pending.read(args.pending) if row.key.startswith(f"arc:{configuration}:")]:
             pending.set_row(args.pending, key, None)
@@ -471,6 +473,34 @@ def cmd_characterise(args):
     progress(f"characterisation took {run['seconds']:.1f} s on {args.workers} workers; ngspice used {ngspice:.1f} s of "
              f"processor time, {100 * ngspice / (ngspice + own.ru_utime + own.ru_stime):.0f}% of the run's")
     return 0
+
+
+GATED_DESIGN, GATED_TOP, GATED_CLOCK = "designs/gated_latch.v", "gated_latch", "clk"
+KINDS = {"ff": "flip_flop", "latch": "latch", "clock_gate": "clock_gate"}
+
+
+def read_back_kinds(path, descriptions):
+    """Check that OpenSTA reads each cell of a written library as the flip-flop, latch, clock gate or combinational
+    cell that its description makes it."""
+    for cell, kind in liberty.cell_kinds_with_sta(path).items():
+        wanted = next((KINDS[group] for group in liberty.STORAGE if group in descriptions[cell]), "combinational")
+        if kind != wanted:
+            raise liberty.LibertyError(f"OpenSTA reads {cell} of {path} as {kind}, and its description makes it {wanted}")
+
+
+def map_gated(path, descriptions, mapped):
+    """Map the gated design onto a written library that holds a clock gate and a latch, and read the mapped netlist with
+    OpenSTA; a library without them is named and left unmapped."""
+    cells = liberty.library_cells(Path(path).read_text(errors="replace"))
+    groups = {group for cell in cells for group in liberty.STORAGE if group in descriptions[cell]}
+    if not {"latch", "clock_gate"} <= groups:
+        progress(f"  {GATED_DESIGN} not mapped onto {path}, which holds no latch or no clock gate")
+        return None
+    counts = liberty.map_gated_with_yosys(GATED_DESIGN, path, GATED_TOP, mapped)
+    liberty.check_mapped_with_sta(mapped, path, GATED_TOP, GATED_CLOCK)
+    progress(f"  {GATED_DESIGN} mapped onto {path} with no unmapped cell ({', '.join(f'{count} {cell}' for cell, count in counts.items())}), "
+             f"and read by OpenSTA with no warning")
+    return counts
 
 
 def grid_point(kit, point):
