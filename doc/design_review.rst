@@ -71,8 +71,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - The ``ring`` spec rows (trip point and peak current of
        ``sg13g2_inv_1`` at five supplies, ``reports/ring-tt.md``); Release 2:
        setup sensitivity report and setup comparison
-     - Trip point and peak current fixed. The setup comparison is open under
-       ``r2:setup-hold``
+     - Trip point and peak current fixed. Every compact setup and hold point
+       of the seven cells is compared with PSP before writing, and the arcs
+       that miss are listed under ``arc:katto:`` and ``arc:sample_katto:``
    * - R3
      - The doubled-length fault depends on the transistor chosen. At the
        fastest slews XN8 moves setup by +17.8 ps and XP4 by +10.0 ps, but
@@ -82,8 +83,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - The fault doubles a forward-path master-latch transistor (XN8 or XP8)
        and is caught at the fast-slew point, where the clean model passes.
        Its build re-simulates that point only.
-     - Release 2: the ``[[fault]]`` master-latch entry
-     - Not built. ``fault:master-latch``
+     - The ``master-latch`` ``[[fault]]`` entry of
+       ``signoff/sample_katto.toml``
+     - Built
    * - R4
      - Clock-to-output pushout is undefined for latch setup, latch hold and
        removal. In the ``sg13g2_dlhq_1`` setup_falling arc, Q rises 126 ps
@@ -94,8 +96,12 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        recovery use pushout. Latch setup uses data-to-output pushout and the
        stored value. Latch hold, removal and clock-gating hold use a 10%
        glitch bound on the stored output.
-     - Release 2: constraint testbench tests for each check type
-     - Not built. ``r2:setup-hold`` and the ``r2:cell:*`` rows
+     - ``tests/test_latch.py``: ``test_criterion_of_each_check``, a case
+       just past each criterion's limit on made-up waveforms, and one PSP
+       point of every check kind of the latches and the clock gate run again
+       at the found value and 0.25 ps before it
+       (``test_found_point_against_two_more_runs``)
+     - Built for the seven cells
    * - R5
      - ``sg13g2_dfrbp_1`` alone, with both model sets, full 4x4 constraint
        tables and a 13-step bisection, takes 67 to 145 min on 2 cores
@@ -196,9 +202,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - The 3 ps bound holds at every setup and hold table point. An arc
        class that misses it is left out of the compact library and listed
        with its error. No bound is widened.
-     - Release 2
-     - Not built. The rule stands in the ``r2:setup-hold`` row and in this
-       table.
+     - ``constraint.keeps`` and its tests in ``tests/test_constraint.py``
+     - Built. Arcs that miss stand under ``arc:katto:`` with their worst
+       point
    * - T1
      - The written form was NaN at VD = 0 for VGt >= -2/beta, because the
        bridge ratio became ln(0/0), and NaN or divergent at VD < 0
@@ -243,8 +249,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - high
      - Use XP8 (``lv_pmos_w1_l0p26``, written) once its setup shift is
        measured at the fast-slew point, unless 0.74/0.26 passes first.
-     - Release 2, ``[[fault]]`` master-latch entry
-     - Not built. ``fault:master-latch`` states the rule
+     - The ``master-latch`` ``[[fault]]`` entry, on XN8 at 0.74/0.26 um,
+       which is written
+     - Built
    * - T5
      - The held-out misses above threshold are bulges between lattice
        points just above VT. Every one of the nine geometries that miss
@@ -438,7 +445,7 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
      - CI takes one constraint point per table kind at the fast-slew corner,
        and the full tables come from ``make liberty``.
      - Release 2: ``reports/ci-time.md``
-     - Not built. ``r2:setup-hold``, ``sample_katto:configuration``
+     - Built. CI characterises one constraint point per table kind
    * - V2
      - The 5% device gate cannot hold 3 ps of setup at the 2.51 ns data slew,
        where 1 mV of trip point costs 3.5 ps.
@@ -448,8 +455,9 @@ plan (Release 2, Device budget for cell timing) is replaced by the rule of S4.
        listed miss.
      - The ``inverter_trip_point`` stretch row of ``signoff/ring.toml`` and
        the run in ``reports/ring-tt.md``; the setup comparison of Release 2
-     - Trip point reported (it misses 1 mV at 1.08 V only). The setup
-       comparison is open under ``r2:setup-hold``
+     - Trip point reported (it misses 1 mV at 1.08 V only,
+       ``miss:trip-point``). Slow-slew constraint points that miss stand
+       under ``arc:katto:``
    * - V5
      - The ring configuration was not in ``make ci``, two of the inverted
        supplies were under no row, and after the tt scaling the PSP tt ring

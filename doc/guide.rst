@@ -516,6 +516,61 @@ You can map a design with clock-gated registers and latches with ``liberty.map_g
 
 The mapping fails where the library lacks a cell that the design needs. Without a clock gate, the enable flip-flops (``$_DFFE_PN0P_``) are named as unmapped. Without any latch, Yosys cannot legalize ``$_DLATCH_P_`` and stops. Without ``sg13g2_dllrq_1`` alone, the reset is built from padding gates, which fail the mapping as in ``map_with_yosys``.
 
+Latch and clock-gate benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches read a latch as a flip-flop clocked by its enable. The edge that opens the latch is the edge of the enable arc (GATE rising in ``sg13g2_dlhq_1``, GATE_N falling in ``sg13g2_dllrq_1``), and the value is stored at the edge that closes it, to which setup, hold, recovery and removal are taken (``setup_falling`` and ``hold_falling`` of D to GATE, ``setup_rising`` to GATE_N). A clock gate is read as a flip-flop of its clock that stores GATE or SCE at the rising edge, and whose output is the stored value while the clock is high and low while it is low. A check whose timing type names the other edge of the related pin is an error.
+
+.. list-table:: Runs of the latches and the clock gate
+   :header-rows: 1
+
+   * - Tables
+     - Run
+   * - GATE to Q, GATE_N to Q (``rising_edge``, ``falling_edge``)
+     - as the clock arcs of a flip-flop, the enable opening the latch at the table slew after D has moved with the latch closed; ``sg13g2_dlhq_1``, which has no clear, starts with the latch open and closes it at once
+   * - D to Q (``combinational``)
+     - the latch open from the start, D rising and then falling at the table slew
+   * - RESET_B to Q (``clear``)
+     - a 1 stored through the open latch, the latch closed, GATE_N and D set to a side state, then RESET_B asserted at the table slew. A side state in which the open latch would already hold a 0 is not run
+   * - CLK to GCLK (``combinational``)
+     - GATE high and SCE low, CLK rising and then falling at the table slew
+   * - clock-gating style
+     - one run of ``sg13g2_slgcp_1`` per model set, below
+   * - leakage
+     - every input state with either stored value, with the cleared value while RESET_B is low, and with the value that an open latch follows (6 states of ``sg13g2_dlhq_1``, 10 of ``sg13g2_dllrq_1`` and 12 of ``sg13g2_slgcp_1``, in which GCLK is low while CLK is low)
+
+The checks of a latch and a clock gate are judged by the output, Q or GCLK, in one run per trial, each output at 5 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - latch setup, latch recovery
+     - the new value is stored after the closing edge, and D to Q (RESET_B to Q) is at most 10% over its value with D (the release) 1 ns beyond the end of the ramps before the closing edge
+   * - latch hold, latch removal
+     - Q stays within 10% of the supply of its stored level from the closing edge to the end of the run
+   * - clock-gating setup of a 1 (``rise_constraint`` of GATE and SCE)
+     - GCLK pulses, and CLK to GCLK is at most 10% over its value with the enable far from the edge
+   * - clock-gating setup of a 0, clock-gating hold of a 0
+     - GCLK stays within 10% of the supply of ground from the clock edge to the end of the run
+   * - clock-gating hold of a 1 (``fall_constraint`` of GATE and SCE)
+     - GCLK rises with CLK to within 10% of the supply and stays there to the end of the run
+   * - pulse width of GATE and GATE_N
+     - Q reaches the value of D and keeps it after the latch has closed, the larger over both values
+   * - pulse width of RESET_B
+     - Q falls and stays low, with the latch closed, the larger over both levels of D
+   * - high pulse of CLK
+     - GCLK rises to within 10% of the supply and falls back to within 10% of ground, with a 1 stored
+   * - low pulse of CLK
+     - the next high phase shows the enable that the low phase took, the larger over both values
+
+The GATE checks of the clock gate hold SCE low (``when : "!SCE"``) and the SCE checks hold GATE low (``when : "!GATE"``). Before a setup, the cell holds the old value and the data is at its old level. Before a hold that is judged by a held output, the cell already holds the value to be kept, with the data at its level, so that no output edge precedes the check. An open latch leaves a node between two series devices of its feedback floating, and that node keeps its level from the last close, so the history of a run moves a hold by about 2 ps. The setup and hold runs store the starting value by opening and closing the latch before the check, and the hand-built runs of ``tests/test_latch.py`` do the same.
+
+The style run of the clock gate moves GATE and then SCE while CLK is high and reads GCLK, within 10% of a rail, at the end of every phase. GCLK must stay low while the gate is disabled, must not follow GATE within the high phase in which it moves, and must follow it in the next high phase, which makes the style ``latch_posedge``. SCE that GCLK follows within the same high phase enters after the latch (``postcontrol``), and SCE that it follows only in the next one enters before it (``precontrol``). Levels that fit no ``latch_posedge`` style are an error. Both model sets give ``latch_posedge_precontrol`` for ``sg13g2_slgcp_1``, and the benches of a clock gate take that style only.
+
+A mapping of ``designs/gated_latch.v`` runs in ``afring characterise`` onto every written library that holds a latch and a clock gate, and the mapped netlist is read by OpenSTA with no warning. Every written library is also read back with ``liberty.cell_kinds_with_sta``, and each cell must be the flip-flop, latch, clock gate or combinational cell that its description makes it.
+
 Sign-off
 --------
 

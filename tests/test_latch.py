@@ -515,3 +515,15 @@ def test_constraint_halved_time_step(tmp_path, cell, timing_type, pin, table, va
     print(f"{cell} {timing_type} {table} at {value / PS:g} ps: output crosses at {crossings[0] / PS:.4f} ps, half step "
           f"{crossings[1] / PS:.4f} ps")
     assert None not in crossings and abs(crossings[0] - crossings[1]) < 0.1 * PS
+
+
+@pytest.mark.parametrize("end, passes", [(1.081, True), (1.079, False)])
+def test_latch_enable_pulse_must_leave_the_new_value_just_past_ten_percent(descriptions, end, passes):
+    """A pulse of GATE that stores a 1 passes when Q ends within 0.12 V of the supply, and fails just outside."""
+    check = constraint_bench(LATCH)
+    arc = arc_of(descriptions[LATCH], "min_pulse_width", "GATE")
+    plot, stimulus, stored, edge, criterion = made_up_run(check, arc, "rise_constraint", 80 * PS,
+                                                          [(0, 0.0), (150 * PS, end), (300 * PS, end)], (("stored", 1),))
+    metric = check.measure(plot, stimulus, stored, edge, criterion, None, "made up")
+    print(f"Q ends at {end} V: metric {metric}")
+    assert criterion == "pulse" and (metric is not None) is passes
