@@ -193,7 +193,14 @@ def check_description(name, cell, where="cells.toml"):
         seen.add(key)
 
 
-def check_states(states, pins, supplies, where):
+def check_group(group, required, pins, supplies, where):
+    """The two state variables of an ff or latch group, with its keys checked; the clear_preset_var letters come from
+    the bench results."""
+    if isinstance(group, dict) and any(key in group for key in CLEAR_PRESET_KEYS):
+        raise LibertyError(f"{where}: {' and '.join(CLEAR_PRESET_KEYS)} come from the bench results, "
+                           f"not from the description")
+    check_keys(group, required, where, optional=("clear", "preset"))
+    states = group["state"]
     if (not isinstance(states, list) or len(states) != 2 or len(set(map(str, states))) != 2
             or not all(isinstance(state, str) and NAME.match(state) for state in states)):
         raise LibertyError(f"{where}: state must be two different Liberty names, got {states!r}")
@@ -206,11 +213,7 @@ def check_states(states, pins, supplies, where):
 def check_ff(ff, pins, supplies, inputs, where):
     """The two state variables of an ff group, checked with its expressions."""
     where = f"{where} ff"
-    if isinstance(ff, dict) and any(key in ff for key in CLEAR_PRESET_KEYS):
-        raise LibertyError(f"{where}: {' and '.join(CLEAR_PRESET_KEYS)} come from the bench results, "
-                           f"not from the description")
-    check_keys(ff, ("state", "clocked_on", "next_state"), where, optional=("clear", "preset"))
-    states = check_states(ff["state"], pins, supplies, where)
+    states = check_group(ff, ("state", "clocked_on", "next_state"), pins, supplies, where)
 
     # The next state may hold the state itself, as in an enable flip-flop
     for key in FF_KEYS:
@@ -223,11 +226,7 @@ def check_ff(ff, pins, supplies, inputs, where):
 def check_latch(latch, pins, supplies, inputs, where):
     """The two state variables of a latch group, checked with its expressions; the enable names one input pin."""
     where = f"{where} latch"
-    if isinstance(latch, dict) and any(key in latch for key in CLEAR_PRESET_KEYS):
-        raise LibertyError(f"{where}: {' and '.join(CLEAR_PRESET_KEYS)} come from the bench results, "
-                           f"not from the description")
-    check_keys(latch, ("state", "enable", "data_in"), where, optional=("clear", "preset"))
-    states = check_states(latch["state"], pins, supplies, where)
+    states = check_group(latch, ("state", "enable", "data_in"), pins, supplies, where)
     for key in LATCH_KEYS:
         if key in latch:
             check_expression(latch[key], inputs, f"{where} {key}")
