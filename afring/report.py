@@ -413,7 +413,7 @@ def liberty_markdown(results, reports, corner, full=None):
     out += ["", "## Grid", "",
             "The delay tables start from the kit's 7x7 grid and gained points where bilinear interpolation between "
             "points missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in "
-            "the next. The clock arcs and the clear arcs of a flip-flop grow their grids apart.", "",
+            "the next. The clock or enable arcs, the data arcs of a latch and the clear arcs grow their grids apart.", "",
             "| cell | arc | slews | loads |", "|---|---|---|---|"]
     for cell in results["results"]["psp"]:
         for arc in cell["arcs"]:
@@ -430,7 +430,7 @@ def liberty_markdown(results, reports, corner, full=None):
                 f"with both model sets: {run_line(full)}. The "
                 f"delay tables hold {full['points_compared']} compact points, of which {full['points_over_bound']} "
                 f"miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained "
-                f"slew by clock slew) and the pulse widths at each slew of its grid. A PSP search is seeded from the "
+                f"slew by the slew of the clock or the latch enable) and the pulse widths at each slew of its grid. A PSP search is seeded from the "
                 f"points before it along its column, and a compact search from the PSP value at the same point.", "",
                 f"The searches took {np.mean(runs):.1f} runs per point on average (PSP and compact together, the "
                 f"far-value reference run of a point included), {min(runs)} at the least and {max(runs)} at the most.",
