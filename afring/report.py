@@ -430,8 +430,9 @@ def liberty_markdown(results, reports, corner, full=None):
                 f"with both model sets: {run_line(full)}. The "
                 f"delay tables hold {full['points_compared']} compact points, of which {full['points_over_bound']} "
                 f"miss PSP by more than 5% and 2 ps. The constraint tables are on the kit's 4x4 grid (constrained "
-                f"slew by the slew of the clock or the latch enable) and the pulse widths at each slew of its grid. A PSP search is seeded from the "
-                f"points before it along its column, and a compact search from the PSP value at the same point.", "",
+                f"slew by the slew of the clock or the latch enable) and the pulse widths at each slew of its grid. "
+                f"A PSP search is seeded from the points before it along its column, and a compact search from the "
+                f"PSP value at the same point.", "",
                 f"The searches took {np.mean(runs):.1f} runs per point on average (PSP and compact together, the "
                 f"far-value reference run of a point included), {min(runs)} at the least and {max(runs)} at the most.",
                 "", "Arcs left out of the full compact library:", ""]

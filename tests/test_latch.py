@@ -307,8 +307,8 @@ def test_latch_hold_glitch_just_past_ten_percent(descriptions, dip, passes):
     """A stored 0 that rises 0.119 V of a 1.2 V supply after the closing edge passes, and 0.121 V fails."""
     check = constraint_bench(LATCH)
     arc = arc_of(descriptions[LATCH], "hold_falling", "D")
-    plot, stimulus, stored, edge, criterion = made_up_run(check, arc, "rise_constraint", 50 * PS,
-                                                          [(0, 0.0), (100 * PS, 0.0), (110 * PS, dip), (130 * PS, dip), (140 * PS, 0.0)])
+    points = [(0, 0.0), (100 * PS, 0.0), (110 * PS, dip), (130 * PS, dip), (140 * PS, 0.0)]
+    plot, stimulus, stored, edge, criterion = made_up_run(check, arc, "rise_constraint", 50 * PS, points)
     trial_passed = check.measure(plot, stimulus, stored, edge, criterion, None, "made up") <= 0
     print(f"stored 0 disturbed by {dip} V: passes {trial_passed}")
     assert trial_passed is passes
