@@ -498,8 +498,8 @@ def map_gated(path, descriptions, mapped):
         return None
     counts = liberty.map_gated_with_yosys(GATED_DESIGN, path, GATED_TOP, mapped)
     liberty.check_mapped_with_sta(mapped, path, GATED_TOP, GATED_CLOCK)
-    cells = ", ".join(f"{count} {cell}" for cell, count in counts.items())
-    progress(f"  {GATED_DESIGN} mapped onto {path} with no unmapped cell ({cells}), and read by OpenSTA with no warning")
+    used = ", ".join(f"{count} {cell}" for cell, count in counts.items())
+    progress(f"  {GATED_DESIGN} mapped onto {path} with no unmapped cell ({used}), and read by OpenSTA with no warning")
     return counts
 
 
