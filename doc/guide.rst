@@ -178,7 +178,7 @@ Each change below was measured alone against the written form as landed, on fit 
 
 No change is adopted, and the written form and its step 5 weights stay as they landed. The only changes that the fit rule keeps are heavier step 5 weights of the cell region, and each of them trades accuracy above threshold for accuracy below it. Played back in ``sg13g2_dfrbp_1`` they bring the slow hold of a stored 0 towards PSP (-5.17 ps as landed, -2.04 ps at 1/15%), but the slow hold of a stored 1 moves further off (-9.49 ps to -12.32 ps) and so does the slow setup of a stored 0 (+1.48 ps to +6.29 ps), which under the 3 ps bound and its 0.5 ps keep margin adds a setup miss at this point. Held to the NMOS geometries, the 1/15% weight still moves the setup of a stored 0 to +2.63 ps, past the keep rule, and the hold of a stored 1 to -10.41 ps. The written-form changes tried (a wider bridge, a slope factor that follows the body factor, an exponential drain factor in Eq. 14) leave fit points past a bound or raise the cell-region figure, as did the bends of Eq. 14 towards threshold of the earlier table. What limits the model here is the written form itself: one straight line of ln I below the bridge cannot follow PSP's bend into moderate inversion, and the minimax of step 5 can only move that error between regions. The slow hold of both stored values and the other slow-slew constraint arcs stay listed misses of the compact library (``arc:katto:`` rows of ``signoff/pending``).
 
-``make liberty`` was run again at commit 6b30b72 with the landed model and gave every constraint, delay and slew value of the full tables of ``reports/liberty-tt.md`` to the last printed digit, with the same six compact arcs left out.
+``make liberty`` was run again at commit 6b30b72 with the landed model and gave every constraint, delay and slew value of the full tables of ``reports/liberty-tt.md`` to the last printed digit, with the same six compact arcs left out. The run of the seven cells (commit 6e56156, model files rebuilt on this machine) gave every PSP constraint value of the four earlier cells to the last printed digit. Of their 488 compact constraint points, 449 came out the same, 35 moved by 0.01 ps and four by 0.03 to 0.25 ps (the largest the 2.51 ns SET_B pulse width of ``sg13g2_sdfbbp_1``, one bracket of the search), because the compact model files differ from the earlier ones in their last digits. The same arcs are left out.
 
 The held-out cell-region figures of the model as landed are those of ``reports/extract-tt.md``, and they are the same before and after this study, since no change was adopted. The probes that chose the list of changes above printed held-out errors of the cell geometries beside the fit errors, so the held-out figures of any of these candidates would not have been free of that look; the table and the choice use fit points and the slow-slew runs only.
 
@@ -568,6 +568,8 @@ The checks of a latch and a clock gate are judged by the output, Q or GCLK, in o
 The GATE checks of the clock gate hold SCE low (``when : "!SCE"``) and the SCE checks hold GATE low (``when : "!GATE"``). Before a setup, the cell holds the old value and the data is at its old level. Before a hold that is judged by a held output, the cell already holds the value to be kept, with the data at its level, so that no output edge precedes the check. An open latch leaves a node between two series devices of its feedback floating, and that node keeps its level from the last close, so the history of a run moves a hold by about 2 ps. The setup and hold runs store the starting value by opening and closing the latch before the check, and the hand-built runs of ``tests/test_latch.py`` do the same.
 
 The style run of the clock gate moves GATE and then SCE while CLK is high and reads GCLK, within 10% of a rail, at the end of every phase. GCLK must stay low while the gate is disabled, must not follow GATE within the high phase in which it moves, and must follow it in the next high phase, which makes the style ``latch_posedge``. SCE that GCLK follows within the same high phase enters after the latch (``postcontrol``), and SCE that it follows only in the next one enters before it (``precontrol``). Levels that fit no ``latch_posedge`` style are an error. Both model sets give ``latch_posedge_precontrol`` for ``sg13g2_slgcp_1``, and the benches of a clock gate take that style only.
+
+In the full tables (``make liberty`` at commit 6e56156, ``reports/liberty-tt.md``), every compact delay and slew point of the three cells is within 5% or 2 ps of PSP, and 10 of their 14 compact constraint arcs are left out and listed under ``arc:katto:``. The setup, hold and both pulse widths of ``sg13g2_dllrq_1`` are kept. Every arc that is left out misses at a 2.51 ns slew of the constrained or the related pin, as the flip-flops' arcs do, and the largest miss is the 2.51 ns high pulse of CLK of ``sg13g2_slgcp_1`` (+10.00 ps).
 
 A mapping of ``designs/gated_latch.v`` runs in ``afring characterise`` onto every written library that holds a latch and a clock gate, and the mapped netlist is read by OpenSTA with no warning. Every written library is also read back with ``liberty.cell_kinds_with_sta``, and each cell must be the flip-flop, latch, clock gate or combinational cell that its description makes it.
 

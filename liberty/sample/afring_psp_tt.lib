@@ -265,12 +265,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11910885");
+          values ("0.1191084");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11849534");
+          values ("0.11849502");
         }
       }
       timing () {
@@ -279,12 +279,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.043549723");
+          values ("-0.043549499");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.021578447");
+          values ("-0.021578494");
         }
       }
     }
@@ -301,7 +301,7 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12834833");
+          values ("0.1283485");
         }
       }
       timing () {
