@@ -27,7 +27,7 @@ charge: install
 MODELS = build/models/$(CORNER)/charge-sg13_lv_pmos.json
 models: $(MODELS)
 
-$(MODELS): $(wildcard afring/*.py) $(wildcard decks/*.cir) signoff/devices.spice
+$(MODELS): $(wildcard afring/*.py afring/*/*.py) $(wildcard decks/*.cir) signoff/devices.spice
 	$(MAKE) install
 	$(PYTHON) -m afring extract --corner $(CORNER) --workers $(WORKERS) --out build/models
 	$(PYTHON) -m afring charge --corner $(CORNER) --workers $(CHARGE_WORKERS)
@@ -85,7 +85,7 @@ bench-extract: install
 
 # Benchmark: the first-run sweep of sg13_lv_nmos 0.74/0.13 um with PSP and with the compiled model, on two cores
 bench-osdi: install osdi
-	taskset -c 0,1 $(PYTHON) -m afring.playback --models build/models/$(CORNER)/sg13_lv_nmos.json --runs build/runs/bench-osdi
+	taskset -c 0,1 $(PYTHON) -m afring.device.playback --models build/models/$(CORNER)/sg13_lv_nmos.json --runs build/runs/bench-osdi
 
 # Benchmark: the rings of both model sets at 1.2 V, five alternating runs each on one core
 bench-ring: install osdi models

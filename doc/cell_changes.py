@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from afring import extract, katto, raw, substitute, sweep
+from afring.device import extract, katto, sweep
+from afring.spice import raw, runner
 
 # (name, switches): weight is the bound whose inverse weights the fit points of the cell region in step 5 (of the
 # device type named by device, else of both), low the lower bridge edge in units of 1/beta, body_slope lets eta follow
@@ -170,7 +171,7 @@ def slow_run(name, args):
         reason = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else "no difference printed"
         result = {"not_measured": reason}
     data = json.loads(SLOW.read_text()) if SLOW.is_file() else {}
-    data[name] = dict(result, commit=cli.commit(), command=f"doc/cell_changes.py --slow '{name}'")
+    data[name] = dict(result, commit=runner.commit(), command=f"doc/cell_changes.py --slow '{name}'")
     SLOW.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     print(json.dumps(data[name], indent=1))
     return 0
@@ -201,9 +202,9 @@ def main():
     if args.slow:
         return slow_run(args.slow, args)
 
-    from afring import kit as kits
-    from afring.bench import KIT_CELLS
-    cells = substitute.cell_geometries(args.kit_cells or kits.Kit().folder / KIT_CELLS, substitute.PLAN_CELLS)
+    from afring.spice import kit as kits
+    from afring.spice.kit import KIT_CELLS
+    cells = sweep.cell_geometries(args.kit_cells or kits.Kit().folder / KIT_CELLS, extract.PLAN_CELLS)
     summary = json.loads((Path(args.models) / "extraction.json").read_text())
     entries = summary["geometries"]
     print(f"refining {len(entries)} geometries with {len(CHANGES)} changes on {args.workers} workers", file=sys.stderr)

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from afring import extract, katto, raw, sweep
+from afring.device import extract, katto, sweep
+from afring.spice import raw
 
 # Steps from the paper's form to the written form, each adding one change to the one before
 STEPS = [

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from afring import extract, katto, kit as kits, runner, sweep
+from afring.device import extract, katto, sweep
+from afring.spice import kit as kits, runner
 
 
 @pytest.fixture(scope="session")

@@ -2,7 +2,7 @@
 
 import math
 
-from afring import katto
+from afring.device import katto
 
 
 def softplus(x):

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 import hand
-from afring import extract, katto, raw, sweep
+from afring.device import extract, katto, sweep
+from afring.spice import raw
 
 NMOS = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
 PMOS = sweep.Geometry("sg13_lv_pmos", 1.12, 0.13)

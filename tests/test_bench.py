@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from afring import bench, kit as kits
+from afring.cell import characterise, delay, kit_tables, measure
+from afring.spice import kit as kits
 
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
               "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
@@ -15,7 +16,7 @@ THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0
 
 def test_kit_header():
     kit = kits.Kit()
-    thresholds, slews, loads = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
+    thresholds, slews, loads = kit_tables.kit_header(kit.folder / kits.KIT_LIBERTY)
     print(thresholds, slews, loads)
     assert thresholds == THRESHOLDS
     assert len(slews) == len(loads) == 7
@@ -26,29 +27,29 @@ def test_kit_header():
                                            ("index_2", "no index_2"), ("lu_table_template", "no lu_table_template")])
 def test_kit_header_refuses_gaps(tmp_path, drop, message):
     kit = kits.Kit()
-    text = (kit.folder / bench.KIT_LIBERTY).read_text().split("\n  cell (", 1)[0]
+    text = (kit.folder / kits.KIT_LIBERTY).read_text().split("\n  cell (", 1)[0]
     if drop == "lu_table_template":
-        text = text.replace(f"lu_table_template ({bench.DELAY_TEMPLATE})", "lu_table_template (OTHER)")
+        text = text.replace(f"lu_table_template ({kit_tables.DELAY_TEMPLATE})", "lu_table_template (OTHER)")
     elif drop == "index_2":
-        head, tail = text.split(f"lu_table_template ({bench.DELAY_TEMPLATE})", 1)
-        text = head + f"lu_table_template ({bench.DELAY_TEMPLATE})" + tail.replace("index_2", "index_x", 1)
+        head, tail = text.split(f"lu_table_template ({kit_tables.DELAY_TEMPLATE})", 1)
+        text = head + f"lu_table_template ({kit_tables.DELAY_TEMPLATE})" + tail.replace("index_2", "index_x", 1)
     else:
         text = "\n".join(line for line in text.splitlines() if drop not in line)
     path = tmp_path / "checks.lib"
     path.write_text(text)
     print(f"header without {drop} must raise '{message}'")
-    with pytest.raises(bench.BenchError, match=message):
-        bench.kit_header(path)
-    with pytest.raises(bench.BenchError, match="does not exist"):
-        bench.kit_header(tmp_path / "absent.lib")
+    with pytest.raises(measure.BenchError, match=message):
+        kit_tables.kit_header(path)
+    with pytest.raises(measure.BenchError, match="does not exist"):
+        kit_tables.kit_header(tmp_path / "absent.lib")
 
 
 # one edge by hand
 
 def test_ramp_time():
-    print(f"0.1 ns table slew at 20-80%: {bench.ramp_time(0.1, THRESHOLDS, True) * 1e12:.3f} ps")
-    assert bench.ramp_time(0.1, THRESHOLDS, True) == pytest.approx(0.1e-9 / 0.6)
-    assert bench.ramp_time(0.1, dict(THRESHOLDS, slew_derate_from_library=0.5), False) == pytest.approx(0.05e-9 / 0.6)
+    print(f"0.1 ns table slew at 20-80%: {measure.ramp_time(0.1, THRESHOLDS, True) * 1e12:.3f} ps")
+    assert measure.ramp_time(0.1, THRESHOLDS, True) == pytest.approx(0.1e-9 / 0.6)
+    assert measure.ramp_time(0.1, dict(THRESHOLDS, slew_derate_from_library=0.5), False) == pytest.approx(0.05e-9 / 0.6)
 
 
 def piecewise(time, points):
@@ -67,7 +68,7 @@ def test_edge_by_hand(rising):
     vin = piecewise(TIME, [(0, low), (100e-12, low), (200e-12, high), (2e-9, high)])
     vout = piecewise(TIME, [(0, high), (150e-12, high), (350e-12, low), (2e-9, low)])
     current = np.where((TIME > 100e-12) & (TIME < 200e-12), 3e-6, 0.0) * (1 if rising else -1)
-    edge = bench.measure_edge(TIME, vin, vout, current, vdd, THRESHOLDS, rising)
+    edge = measure.measure_edge(TIME, vin, vout, current, vdd, THRESHOLDS, rising)
     print(f"input {'rise' if rising else 'fall'}: delay {edge.delay * 1e12:.4f} ps, transition {edge.transition * 1e12:.4f} ps, "
           f"output rising {edge.output_rising}, input charge {edge.input_charge * 1e15:.4f} fC")
     assert edge.delay == pytest.approx(100e-12, abs=1e-15)
@@ -80,14 +81,14 @@ def test_edge_refuses_bad_waveforms():
     vin = piecewise(TIME, [(0, 0.0), (100e-12, 0.0), (200e-12, 1.2), (2e-9, 1.2)])
     unsettled = piecewise(TIME, [(0, 1.2), (150e-12, 1.2), (2e-9, 0.05)])
     print("an output that ends 50 mV off its rail must raise")
-    with pytest.raises(bench.BenchError, match="rail to rail"):
-        bench.measure_edge(TIME, vin, unsettled, np.zeros_like(TIME), 1.2, THRESHOLDS, True)
+    with pytest.raises(measure.BenchError, match="rail to rail"):
+        measure.measure_edge(TIME, vin, unsettled, np.zeros_like(TIME), 1.2, THRESHOLDS, True)
     print("an input that never crosses its threshold must raise")
-    with pytest.raises(bench.BenchError, match="crossing"):
-        bench.measure_edge(TIME, np.zeros_like(TIME), piecewise(TIME, [(0, 1.2), (150e-12, 1.2), (350e-12, 0.0), (2e-9, 0.0)]),
+    with pytest.raises(measure.BenchError, match="crossing"):
+        measure.measure_edge(TIME, np.zeros_like(TIME), piecewise(TIME, [(0, 1.2), (150e-12, 1.2), (350e-12, 0.0), (2e-9, 0.0)]),
                            np.zeros_like(TIME), 1.2, THRESHOLDS, True)
-    with pytest.raises(bench.BenchError, match="not finite"):
-        bench.measure_edge(TIME, np.where(TIME > 1e-9, np.nan, vin), vin, np.zeros_like(TIME), 1.2, THRESHOLDS, True)
+    with pytest.raises(measure.BenchError, match="not finite"):
+        measure.measure_edge(TIME, np.where(TIME > 1e-9, np.nan, vin), vin, np.zeros_like(TIME), 1.2, THRESHOLDS, True)
 
 
 # bounds and comparison
@@ -101,8 +102,8 @@ def test_edge_refuses_bad_waveforms():
     (100e-12, 105.4e-12, True),
 ])
 def test_bound(value, reference, expected):
-    print(f"{value * 1e12:.2f} ps against {reference * 1e12:.2f} ps: miss {bench.misses(value, reference)}")
-    assert bool(bench.misses(value, reference)) is expected
+    print(f"{value * 1e12:.2f} ps against {reference * 1e12:.2f} ps: miss {measure.misses(value, reference)}")
+    assert bool(measure.misses(value, reference)) is expected
 
 
 def cell(values_rise, values_fall):
@@ -116,7 +117,7 @@ def test_compare_takes_the_worst(order):
     reference = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.400]])
     misses = [[[0.100, 0.200], [0.330, 0.400]], [[0.100, 0.250], [0.300, 0.400]]][::order]
     model = cell(*misses)
-    compared, over, worst = bench.compare(reference, model)
+    compared, over, worst = characterise.compare(reference, model)
     print(f"compared {compared}, over {over}, worst {worst}")
     assert (compared, over) == (8, 2)
     name, slew, load, value, ref, error = worst["Y", "A", "combinational"]
@@ -128,52 +129,52 @@ def test_compare_refuses_other_grids():
     reference = cell([[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2], [0.3, 0.4]])
     model = cell([[0.1, 0.2], [0.3, 0.4]], [[0.1, 0.2], [0.3, 0.4]])
     model["arcs"][0]["tables"]["cell_rise"]["index_2"] = [0.01, 0.03]
-    with pytest.raises(bench.BenchError, match="grid"):
-        bench.compare(reference, model)
+    with pytest.raises(measure.BenchError, match="grid"):
+        characterise.compare(reference, model)
 
 
 # against ngspice's own measure and a finer time step
 
 def psp_side(kit):
-    return bench.Side("psp", kit.header("tt", 25), f'.include "{kit.folder / bench.KIT_CELLS}"')
+    return measure.Side("psp", kit.header("tt", 25), f'.include "{kit.folder / kits.KIT_CELLS}"')
 
 
 NODES = {"A": "in", "Y": "out", "VDD": "vdd", "VSS": "0"}
 
 
 def test_delay_against_ngspice_measure(tmp_path):
-    from afring import runner
+    from afring.spice import runner
 
     kit = kits.Kit()
-    ports = bench.subckt_ports(kit.folder / bench.KIT_CELLS, "sg13g2_inv_1")
-    folder, deck, raws = bench.edge_job(tmp_path / "edge", psp_side(kit), "sg13g2_inv_1", ports, NODES, True, 0.0966,
+    ports = measure.subckt_ports(kit.folder / kits.KIT_CELLS, "sg13g2_inv_1")
+    folder, deck, raws = delay.edge_job(tmp_path / "edge", psp_side(kit), "sg13g2_inv_1", ports, NODES, True, 0.0966,
                                         0.0234, 1.2, THRESHOLDS)
     deck = deck.replace("write edge.raw", "meas tran t_in when v(in)=0.6 rise=1\nmeas tran t_out when v(out)=0.6 fall=1\n"
                         "meas tran t_high when v(out)=0.96 fall=1\nmeas tran t_low when v(out)=0.24 fall=1\n"
                         "let delay = t_out - t_in\nlet transition = t_low - t_high\nprint delay transition\nwrite edge.raw")
-    edge = bench.read_edge(runner.run(kit, folder, deck, raws), 1.2, THRESHOLDS, True, folder)
+    edge = delay.read_edge(runner.run(kit, folder, deck, raws), 1.2, THRESHOLDS, True, folder)
     log = (folder / "ngspice.log").read_text()
-    delay, transition = (float(log.split(f"{name} = ")[1].split()[0]) for name in ("delay", "transition"))
-    print(f"input rise at 0.0966 ns, 23.4 fF: delay {edge.delay * 1e12:.4f} ps against ngspice {delay * 1e12:.4f} ps, "
+    measured, transition = (float(log.split(f"{name} = ")[1].split()[0]) for name in ("delay", "transition"))
+    print(f"input rise at 0.0966 ns, 23.4 fF: delay {edge.delay * 1e12:.4f} ps against ngspice {measured * 1e12:.4f} ps, "
           f"transition {edge.transition * 1e12:.4f} ps against {transition * 1e12:.4f} ps")
-    assert abs(edge.delay - delay) < 0.01e-12 and abs(edge.transition - transition) < 0.01e-12
+    assert abs(edge.delay - measured) < 0.01e-12 and abs(edge.transition - transition) < 0.01e-12
 
 
 @pytest.mark.parametrize("slew, load", [(0.0186, 0.001), (2.5074, 0.3)])
 def test_halved_time_step(tmp_path, slew, load):
     """A delay moves by less than 0.1 ps when the fixed maximum step is halved."""
-    from afring import runner
+    from afring.spice import runner
 
     kit = kits.Kit()
-    ports = bench.subckt_ports(kit.folder / bench.KIT_CELLS, "sg13g2_inv_1")
-    jobs = [bench.edge_job(tmp_path / f"{name}-{rising}", psp_side(kit), "sg13g2_inv_1", ports, NODES, rising, slew, load,
+    ports = measure.subckt_ports(kit.folder / kits.KIT_CELLS, "sg13g2_inv_1")
+    jobs = [delay.edge_job(tmp_path / f"{name}-{rising}", psp_side(kit), "sg13g2_inv_1", ports, NODES, rising, slew, load,
                            1.2, THRESHOLDS, max_step=step)
-            for name, step in (("stated", bench.MAX_STEP), ("halved", bench.MAX_STEP / 2)) for rising in (True, False)]
-    edges = [bench.read_edge(plots, 1.2, THRESHOLDS, job[0].name.endswith("True"), job[0])
+            for name, step in (("stated", measure.MAX_STEP), ("halved", measure.MAX_STEP / 2)) for rising in (True, False)]
+    edges = [delay.read_edge(plots, 1.2, THRESHOLDS, job[0].name.endswith("True"), job[0])
              for plots, job in zip(runner.run_all(kit, jobs, 2), jobs)]
     for stated, halved, rising in zip(edges[:2], edges[2:], (True, False)):
         print(f"{slew} ns, {load} pF, input {'rise' if rising else 'fall'}: delay {stated.delay * 1e12:.4f} ps at "
-              f"{bench.MAX_STEP * 1e12:g} ps, {halved.delay * 1e12:.4f} ps at half; transition {stated.transition * 1e12:.4f} "
+              f"{measure.MAX_STEP * 1e12:g} ps, {halved.delay * 1e12:.4f} ps at half; transition {stated.transition * 1e12:.4f} "
               f"and {halved.transition * 1e12:.4f} ps")
         assert abs(stated.delay - halved.delay) < 0.1e-12
         assert abs(stated.transition - halved.transition) < 0.1e-12
@@ -182,30 +183,30 @@ def test_halved_time_step(tmp_path, slew, load):
 def test_left_out_arc_and_its_row():
     reference = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.400]])
     model = cell([[0.100, 0.200], [0.300, 0.400]], [[0.100, 0.200], [0.300, 0.460]])
-    compared, over, left_out, rows = bench.left_out_arcs([reference], [model], "afring_katto_tt", "run x")
+    compared, over, left_out, rows = characterise.left_out_arcs([reference], [model], "afring_katto_tt", "run x")
     print(compared, over, left_out, rows)
     assert (compared, over, left_out) == (8, 1, [("inv", "Y", "A", "combinational")])
     row = rows["arc:afring_katto_tt:inv/A/Y"]
     assert "cell_fall at 0.2 ns and 0.02 pF is 460.00 ps against PSP 400.00 ps (+15.00%)" in row and "run x" in row
 
     # an arc within the bound is written
-    compared, over, left_out, rows = bench.left_out_arcs([reference], [reference], "afring_katto_tt", "run x")
+    compared, over, left_out, rows = characterise.left_out_arcs([reference], [reference], "afring_katto_tt", "run x")
     assert (over, left_out, rows) == (0, [], {})
-    with pytest.raises(bench.BenchError, match="compared with"):
-        bench.left_out_arcs([reference], [dict(model, name="other")], "afring_katto_tt", "run x")
+    with pytest.raises(measure.BenchError, match="compared with"):
+        characterise.left_out_arcs([reference], [dict(model, name="other")], "afring_katto_tt", "run x")
 
 
 def test_leakage_from_every_source():
     """The supply and the input driver both deliver power; a source that takes power in fails."""
     plots = {"leakage.raw": [{"i(vdd)": np.array([-45e-12]), "i(vin)": np.array([-21e-12])}]}
-    power = bench.read_leakage(plots, {"vdd": 1.2, "vin": 1.2}, "leak")
+    power = delay.read_leakage(plots, {"vdd": 1.2, "vin": 1.2}, "leak")
     print(f"45 pA from VDD and 21 pA from the input at 1.2 V: {power * 1e12:.2f} pW, expect 79.20 pW")
     assert power == pytest.approx(1.2 * 66e-12)
-    assert bench.read_leakage(plots, {"vdd": 1.2, "vin": 0.0}, "leak") == pytest.approx(54e-12)
-    with pytest.raises(bench.BenchError, match="instead of delivering"):
-        bench.read_leakage({"leakage.raw": [{"i(vdd)": np.array([45e-12])}]}, {"vdd": 1.2}, "leak")
-    with pytest.raises(bench.BenchError, match="not finite"):
-        bench.read_leakage({"leakage.raw": [{"i(vdd)": np.array([np.nan])}]}, {"vdd": 1.2}, "leak")
+    assert delay.read_leakage(plots, {"vdd": 1.2, "vin": 0.0}, "leak") == pytest.approx(54e-12)
+    with pytest.raises(measure.BenchError, match="instead of delivering"):
+        delay.read_leakage({"leakage.raw": [{"i(vdd)": np.array([45e-12])}]}, {"vdd": 1.2}, "leak")
+    with pytest.raises(measure.BenchError, match="not finite"):
+        delay.read_leakage({"leakage.raw": [{"i(vdd)": np.array([np.nan])}]}, {"vdd": 1.2}, "leak")
 
 
 @pytest.mark.xfail(strict=True, reason="miss:gate-leakage: the compact model carries no gate current")
@@ -213,22 +214,23 @@ def test_compact_input_draws_gate_current(tmp_path):
     """At A = 1 the input driver of sg13g2_inv_1 delivers the gate current of PSP; the compact model must draw it too."""
     from pathlib import Path
 
-    from afring import runner, substitute
+    from afring.cell import substitute
+    from afring.spice import runner
     from test_substitute import models
 
     kit = kits.Kit()
-    netlist = kit.folder / bench.KIT_CELLS
+    netlist = kit.folder / kits.KIT_CELLS
     models(tmp_path)
     compact = tmp_path / "compact.spice"
     compact.write_text(substitute.substitute(netlist, ["sg13g2_inv_1"], substitute.Models(tmp_path / "models")))
     osdi = Path("build/osdi/katto_mos.osdi").resolve()
     assert osdi.is_file(), "run make osdi first"
     sides = {"psp": psp_side(kit),
-             "compact": bench.Side("compact", kit.header("tt", 25), f'.include "{compact}"', f"pre_osdi {osdi}")}
-    ports = bench.subckt_ports(netlist, "sg13g2_inv_1")
+             "compact": measure.Side("compact", kit.header("tt", 25), f'.include "{compact}"', f"pre_osdi {osdi}")}
+    ports = measure.subckt_ports(netlist, "sg13g2_inv_1")
     currents = {}
     for name, side in sides.items():
-        job = bench.leakage_job(tmp_path / name, side, "sg13g2_inv_1", ports, NODES, {"in": 1}, 1.2)
+        job = delay.leakage_job(tmp_path / name, side, "sg13g2_inv_1", ports, NODES, {"in": 1}, 1.2)
         currents[name] = abs(float(runner.run(kit, *job)["leakage.raw"][0]["i(vin)"][0]))
     print(f"input current at A = 1: PSP {currents['psp'] * 1e12:.2f} pA, compact {currents['compact'] * 1e12:.4f} pA")
     assert currents["compact"] > 0.5 * currents["psp"]
@@ -241,41 +243,41 @@ def test_window_edge_by_hand():
     time = np.linspace(0, 3e-9, 30001)
     clock = piecewise(time, [(0, 0.0), (0.95e-9, 0.0), (1.05e-9, 1.2), (3e-9, 1.2)])
     output = piecewise(time, [(0, 1.2), (1.1e-9, 1.2), (1.3e-9, 0.0), (3e-9, 0.0)])
-    delay, transition = bench.window_edge(time, clock, output, 0.9e-9, 2.5e-9, True, False, 1.2, THRESHOLDS, "hand")
-    print(f"delay {delay * 1e12:.4f} ps, transition {transition * 1e12:.4f} ps")
-    assert delay == pytest.approx(200e-12, abs=1e-15)
+    measured, transition = delay.window_edge(time, clock, output, 0.9e-9, 2.5e-9, True, False, 1.2, THRESHOLDS, "hand")
+    print(f"delay {measured * 1e12:.4f} ps, transition {transition * 1e12:.4f} ps")
+    assert measured == pytest.approx(200e-12, abs=1e-15)
     assert transition == pytest.approx(120e-12, abs=1e-15)
 
     # an output that has not settled at either end of the window, or an edge of the other sense, fails
     for start, end in ((0.9e-9, 1.25e-9), (1.2e-9, 2.5e-9)):
-        with pytest.raises(bench.BenchError, match="rail to rail"):
-            bench.window_edge(time, clock, output, start, end, True, False, 1.2, THRESHOLDS, "hand")
-    with pytest.raises(bench.BenchError, match="rail to rail"):
-        bench.window_edge(time, clock, output, 0.9e-9, 2.5e-9, True, True, 1.2, THRESHOLDS, "hand")
+        with pytest.raises(measure.BenchError, match="rail to rail"):
+            delay.window_edge(time, clock, output, start, end, True, False, 1.2, THRESHOLDS, "hand")
+    with pytest.raises(measure.BenchError, match="rail to rail"):
+        delay.window_edge(time, clock, output, 0.9e-9, 2.5e-9, True, True, 1.2, THRESHOLDS, "hand")
 
 
 def test_kit_constraint_grid(tmp_path):
     kit = kits.Kit()
-    constrained, related, pulses = bench.kit_constraint_grid(kit.folder / bench.KIT_LIBERTY)
+    constrained, related, pulses = kit_tables.kit_constraint_grid(kit.folder / kits.KIT_LIBERTY)
     print(constrained, related, pulses)
     assert constrained == related == pulses == [0.0186, 0.51636, 1.263, 2.5074]
-    text = (kit.folder / bench.KIT_LIBERTY).read_text().split("\n  cell (", 1)[0]
+    text = (kit.folder / kits.KIT_LIBERTY).read_text().split("\n  cell (", 1)[0]
     path = tmp_path / "no_pulse.lib"
-    path.write_text(text.replace(f"lu_table_template ({bench.PULSE_TEMPLATE})", "lu_table_template (OTHER)"))
-    with pytest.raises(bench.BenchError, match="no lu_table_template mpw_CONSTRAINT_4x4"):
-        bench.kit_constraint_grid(path)
-    with pytest.raises(bench.BenchError, match="does not exist"):
-        bench.kit_constraint_grid(tmp_path / "absent.lib")
+    path.write_text(text.replace(f"lu_table_template ({kit_tables.PULSE_TEMPLATE})", "lu_table_template (OTHER)"))
+    with pytest.raises(measure.BenchError, match="no lu_table_template mpw_CONSTRAINT_4x4"):
+        kit_tables.kit_constraint_grid(path)
+    with pytest.raises(measure.BenchError, match="does not exist"):
+        kit_tables.kit_constraint_grid(tmp_path / "absent.lib")
 
 
 @pytest.fixture(scope="module")
 def flip_flop():
-    from afring import liberty
+    from afring.cell import liberty
 
     kit = kits.Kit()
     description = liberty.load_descriptions()["sg13g2_dfrbp_1"]
-    return bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS, "unused", 2,
-                            kit.folder / bench.KIT_CELLS, 0.0186)
+    return delay.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS, "unused", 2,
+                            kit.folder / kits.KIT_CELLS, 0.0186)
 
 
 def test_flip_flop_leakage_states(flip_flop):
@@ -302,21 +304,21 @@ def test_clock_run_stores_one_then_zero(flip_flop):
 def test_flip_flop_halved_time_step(tmp_path, slew, load):
     """Every clock-arc and clear-arc delay and transition moves by less than 0.1 ps when the flip-flop's maximum step is
     halved."""
-    from afring import liberty
+    from afring.cell import liberty
 
     kit = kits.Kit()
     description = liberty.load_descriptions()["sg13g2_dfrbp_1"]
     figures = []
-    for step in (bench.SEQUENTIAL_STEP, bench.SEQUENTIAL_STEP / 2):
-        characteriser = bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS,
-                                         tmp_path / f"{step:g}", 2, kit.folder / bench.KIT_CELLS, 0.0186, step=step)
+    for step in (measure.SEQUENTIAL_STEP, measure.SEQUENTIAL_STEP / 2):
+        characteriser = delay.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_dfrbp_1", description, 1.2, THRESHOLDS,
+                                         tmp_path / f"{step:g}", 2, kit.folder / kits.KIT_CELLS, 0.0186, step=step)
         points = [("psp", "clock", (), slew, load), ("psp", "clear", (("CLK", 1), ("D", 0)), slew, load)]
         characteriser.run(points)
         figures.append({(group, *key): value for group in points
                         for key, value in characteriser.figures[group].items()})
     for key in figures[0]:
         print(f"{slew} ns, {load} pF, {key[0][1]} {key[1]} {key[2]}: {figures[0][key] * 1e12:.4f} ps at "
-              f"{bench.SEQUENTIAL_STEP * 1e12:g} ps, {figures[1][key] * 1e12:.4f} ps at half")
+              f"{measure.SEQUENTIAL_STEP * 1e12:g} ps, {figures[1][key] * 1e12:.4f} ps at half")
         assert abs(figures[0][key] - figures[1][key]) < 0.1e-12
 
 
@@ -324,28 +326,28 @@ def test_flip_flop_halved_time_step(tmp_path, slew, load):
 def test_leakage_bound_either_way(value, missed):
     reference = {"name": "inv", "leakage": [{"when": "!A", "value": 100.0}, {"when": "A", "value": 50.0}]}
     model = {"name": "inv", "leakage": [{"when": "!A", "value": value}, {"when": "A", "value": 50.0}]}
-    found = bench.leakage_misses(reference, model)
+    found = characterise.leakage_misses(reference, model)
     print(f"{value:.2f} pW against 100 pW: {found}")
     assert bool(found) is missed
-    with pytest.raises(bench.BenchError, match="no reference"):
-        bench.leakage_misses(reference, dict(model, leakage=[{"when": "B", "value": 1.0}]))
+    with pytest.raises(measure.BenchError, match="no reference"):
+        characterise.leakage_misses(reference, dict(model, leakage=[{"when": "B", "value": 1.0}]))
 
 
 # clear and preset together
 
 @pytest.fixture
 def scan_flip_flop(tmp_path):
-    from afring import liberty
+    from afring.cell import liberty
 
     kit = kits.Kit()
     description = liberty.load_descriptions()["sg13g2_sdfbbp_1"]
-    return bench.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_sdfbbp_1", description, 1.2, THRESHOLDS, tmp_path,
-                            2, kit.folder / bench.KIT_CELLS, 0.0186)
+    return delay.Sequential(kit, {"psp": psp_side(kit)}, "sg13g2_sdfbbp_1", description, 1.2, THRESHOLDS, tmp_path,
+                            2, kit.folder / kits.KIT_CELLS, 0.0186)
 
 
 def ended_at(monkeypatch, ends):
     """Make the two clear-and-preset runs end with the given (Q, Q_N) voltages, one pair per order."""
-    from afring import runner
+    from afring.spice import runner
 
     def run_all(kit, jobs, workers):
         return [{"sequence.raw": [{"v(q)": np.array([0.0, q]), "v(q_n)": np.array([0.0, q_n])}]} for q, q_n in ends]
@@ -371,7 +373,7 @@ def test_clear_preset_letters(scan_flip_flop, monkeypatch, ends, expected):
 def test_clear_preset_refuses_a_level_off_the_rails_or_orders_that_differ(scan_flip_flop, monkeypatch, ends, message):
     ended_at(monkeypatch, ends)
     print(f"Q and Q_N end at {ends} V: must raise {message!r}")
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(measure.BenchError, match=message):
         scan_flip_flop.clear_preset("psp")
 
 
@@ -381,11 +383,11 @@ def test_leakage_state_with_both_asserted_needs_the_letters(scan_flip_flop):
     print(f"{len(states)} leakage states, {len(both)} with RESET_B and SET_B low")
     assert len(states) == 80 and len(both) == 16
     assert all(levels["RESET_B"] == 0 and levels["SET_B"] == 0 for levels in both)
-    with pytest.raises(bench.BenchError, match="needs clear_preset first"):
+    with pytest.raises(measure.BenchError, match="needs clear_preset first"):
         scan_flip_flop.held_level("psp", "Q", None)
     scan_flip_flop.both["psp"] = ["H", "L"]
     assert (scan_flip_flop.held_level("psp", "Q", None), scan_flip_flop.held_level("psp", "Q_N", None)) == (1, 0)
     assert scan_flip_flop.held_level("psp", "Q", 0) == 0
     scan_flip_flop.both["psp"] = ["X", "L"]
-    with pytest.raises(bench.BenchError, match="no level"):
+    with pytest.raises(measure.BenchError, match="no level"):
         scan_flip_flop.held_level("psp", "Q", None)

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 import hand
-from afring import cli, extract, katto, raw, sweep
+from afring.device import extract, katto, sweep
+from afring.spice import raw
 
 NMOS = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
 PMOS = sweep.Geometry("sg13_lv_pmos", 1.12, 0.13)
@@ -139,7 +140,7 @@ def result(length, above, below, written=True, points=100):
 @pytest.mark.parametrize("order", [1, -1])
 def test_body_figures_take_worst_of_written(order):
     results = [result(0.13, 0.04, 0.30), result(0.5, 0.09, 0.20), result(1.0, 0.50, 0.90, written=False)][::order]
-    values = cli.figures(results)
+    values = extract.figures(results)
     print({key: value for key, value in values.items() if "body" in key})
     assert values["lv_nmos_body_above_vt_worst_pct"] == 9.0
     assert values["lv_nmos_body_below_vt_worst_pct"] == 30.0

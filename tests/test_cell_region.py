@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 import hand
-from afring import cli, extract, katto, raw, substitute, sweep
+from afring.device import extract, katto, sweep
+from afring.spice import netlist as netlist_module, raw
 
 LOW, HIGH = extract.CELL_REGION
 
@@ -63,7 +64,7 @@ def test_figure_takes_worst_over_cell_geometries_and_rows(order):
                result("lv_nmos_w0p42_l0p13", (0.16, 0.12, 0.11), 0.17),
                result("lv_nmos_w0p55_l0p13", (0.50, 0.50, 0.50), 0.50)][::order]
     cells = {"lv_nmos_w0p74_l0p13": ["sg13g2_inv_1"], "lv_nmos_w0p42_l0p13": ["sg13g2_dfrbp_1"]}
-    values = cli.cell_region_figures(results, cells)
+    values = extract.cell_region_figures(results, cells)
     print(values)
     assert values["lv_nmos_cell_region_worst_pct"] == 23.0
     assert values["lv_nmos_cell_region_fit_worst_pct"] == 17.0
@@ -73,7 +74,7 @@ def test_figure_takes_worst_over_cell_geometries_and_rows(order):
 def test_figure_refuses_a_cell_geometry_not_swept():
     results = [result("lv_nmos_w0p74_l0p13", (0.10, 0.19, 0.23), 0.15)]
     with pytest.raises(extract.ExtractError, match="lv_nmos_w0p42_l0p13"):
-        cli.cell_region_figures(results, {"lv_nmos_w0p42_l0p13": ["sg13g2_dfrbp_1"], "lv_nmos_w0p74_l0p13": ["x"]})
+        extract.cell_region_figures(results, {"lv_nmos_w0p42_l0p13": ["sg13g2_dfrbp_1"], "lv_nmos_w0p74_l0p13": ["x"]})
 
 
 def test_cell_geometries_of_the_inverter(tmp_path):
@@ -83,11 +84,11 @@ def test_cell_geometries_of_the_inverter(tmp_path):
                        "XX1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
                        "XX2 Y A VDD VDD sg13_lv_pmos\n+ w=1.12u l=0.13u\n.ends\n"
                        ".subckt other Y A VDD VSS\nXX0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n")
-    found = substitute.cell_geometries(netlist, ["sg13g2_inv_1"])
+    found = sweep.cell_geometries(netlist, ["sg13g2_inv_1"])
     print(found)
     assert found == {"lv_nmos_w0p74_l0p13": ["sg13g2_inv_1"], "lv_pmos_w1p12_l0p13": ["sg13g2_inv_1"]}
-    with pytest.raises(substitute.SubstituteError):
-        substitute.cell_geometries(netlist, ["nokit_cell"])
+    with pytest.raises(netlist_module.NetlistError, match="no complete subcircuit nokit_cell"):
+        sweep.cell_geometries(netlist, ["nokit_cell"])
 
 
 # one figure again by hand from the raw file

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import extract, katto
+from afring.device import extract, katto
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import change_table  # noqa: E402
@@ -24,7 +24,7 @@ def test_last_step_is_the_written_form():
 
 
 def test_fault_patches_apply_without_fuzz():
-    for patch in sorted(Path("tests/faults").glob("*.patch")):
+    for patch in sorted(Path("tests/cases/faults").glob("*.patch")):
         done = subprocess.run(["patch", "-p1", "--dry-run", "-F0", "-i", str(patch)], capture_output=True, text=True)
         print(patch.name, done.stdout.strip())
         assert done.returncode == 0, done.stdout + done.stderr

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import charge, cli, cv, kit as kits, raw, runner, sweep
+from afring import cli
+from afring.device import charge, cv, sweep
+from afring.spice import kit as kits, raw, runner
 
 CASES = Path(__file__).parent / "cases"
 DEVICES = Path(__file__).resolve().parent.parent / "signoff" / "devices.spice"

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from afring import cli, extract, sweep
+from afring.device import extract, sweep
 
 GRID = np.round(np.arange(54) * 0.025, 12)
 
@@ -113,7 +113,7 @@ def pmos(length, above, below, **fields):
 def test_figures_take_worst_of_written(order, second, above, below, points, left_out, band, low):
     length, worst_above, worst_below, count = second
     results = [nmos(0.13, 0.01, 0.12, points=30), nmos(length, worst_above, worst_below, points=count)][::order]
-    values = cli.figures(results)
+    values = extract.figures(results)
     print("figures", values)
     assert values["lv_nmos_above_vt_worst_pct"] == above
     assert values["lv_nmos_below_vt_worst_pct"] == below
@@ -126,7 +126,7 @@ def test_figures_take_worst_of_written(order, second, above, below, points, left
 
 def test_figures_device_with_nothing_written():
     results = [nmos(0.13, 0.01, 0.02), pmos(0.13, 0.0501, 0.1), pmos(0.5, 0.01, 0.2001)]
-    values = cli.figures(results)
+    values = extract.figures(results)
     print("figures with no PMOS written", values)
     assert "lv_pmos_above_vt_worst_pct" not in values
     assert "lv_pmos_below_vt_worst_pct" not in values
@@ -140,7 +140,7 @@ def test_figures_device_with_nothing_written():
 def test_figures_vt_agreement(order):
     results = [pmos(0.13, 0.01, 0.02, signed_vt=-0.40, cc_vt=-0.45),
                pmos(0.5, 0.01, 0.02, signed_vt=-0.40, cc_vt=-0.38)][::order]
-    values = cli.figures(results)
+    values = extract.figures(results)
     print(f"VT against constant-current VT: {values['lv_pmos_vt_cc_worst_mv']} mV, expect 50")
     assert values["lv_pmos_vt_cc_worst_mv"] == 50.0
 
@@ -148,7 +148,7 @@ def test_figures_vt_agreement(order):
 def test_left_out_rows():
     run = {"corner": "tt", "commit": "abc1234"}
     results = [nmos(0.13, 0.01, 0.02), pmos(0.13, 0.0612, 0.05), pmos(5.0, 0.01, 0.2345), pmos(1.0, 0.02, 0.03)]
-    rows = cli.left_out_rows(results, run)
+    rows = extract.left_out_rows(results, run)
     for key, row in rows.items():
         print(key, "->", row)
     assert rows["extract:spec:lv_nmos_left_out"] is None

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import bench, constraint, kit as kits, liberty, runner, sequence
+from afring.cell import characterise, constraint, kit_tables, liberty, measure, sequence
+from afring.spice import kit as kits, runner
 
 CELL = "sg13g2_dfrbp_1"
 SAMPLE = Path("liberty/sample/afring_psp_tt.lib")
@@ -151,9 +152,9 @@ def test_left_out_refuses_other_grids():
 def psp_constraints(cell, folder):
     """A PSP constraint bench of one cell of the kit at tt, with its checks by (timing type, pin)."""
     kit = kits.Kit()
-    netlist = kit.folder / bench.KIT_CELLS
-    thresholds, slews, _ = bench.kit_header(kit.folder / bench.KIT_LIBERTY)
-    side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
+    netlist = kit.folder / kits.KIT_CELLS
+    thresholds, slews, _ = kit_tables.kit_header(kit.folder / kits.KIT_LIBERTY)
+    side = measure.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
     description = liberty.load_descriptions()[cell]
     return types.SimpleNamespace(
         kit=kit, thresholds=thresholds, fast=slews[0], folder=folder, description=description,
@@ -169,7 +170,7 @@ def psp_bench(tmp_path_factory):
 def crossing_of(plot, node, after, vdd=1.2):
     """Time of the first 50% crossing of a node after a time, either way."""
     time, wave = np.asarray(plot["time"]), np.asarray(plot[f"v({node})"])
-    found = [bench.crossing(time, wave, vdd / 2, rising, after=after) for rising in (True, False)]
+    found = [measure.crossing(time, wave, vdd / 2, rising, after=after) for rising in (True, False)]
     found = [moment for moment in found if moment is not None]
     return min(found) if found else None
 
@@ -187,15 +188,15 @@ def test_halved_time_step(psp_bench, kind, pin, table, value):
     arc = psp_bench.arcs[kind, pin]
     state = psp_bench.bench.side_states(arc, table)[-1]
     crossings = []
-    for step in (bench.SEQUENTIAL_STEP, bench.SEQUENTIAL_STEP / 2):
+    for step in (measure.SEQUENTIAL_STEP, measure.SEQUENTIAL_STEP / 2):
         check = constraint.Bench(psp_bench.kit, psp_bench.bench.side, CELL, psp_bench.description, 1.2,
-                                 psp_bench.thresholds, psp_bench.folder, psp_bench.kit.folder / bench.KIT_CELLS, psp_bench.fast,
+                                 psp_bench.thresholds, psp_bench.folder, psp_bench.kit.folder / kits.KIT_CELLS, psp_bench.fast,
                                  step=step)
         plot, _, _, edge, _ = check.simulate(psp_bench.folder / f"{kind}-{pin}-{step:g}", arc, table, state,
                                              psp_bench.fast, psp_bench.fast, value)
         crossings.append(crossing_of(plot, "q", edge))
     print(f"{kind} {table} of {pin} at {value / PS:g} ps: Q crosses at {crossings[0] / PS:.4f} ps with "
-          f"{bench.SEQUENTIAL_STEP / PS:g} ps and {crossings[1] / PS:.4f} ps with half")
+          f"{measure.SEQUENTIAL_STEP / PS:g} ps and {crossings[1] / PS:.4f} ps with half")
     assert None not in crossings
     assert abs(crossings[0] - crossings[1]) < 0.1 * PS
 
@@ -266,7 +267,7 @@ def test_hold_rise_constraint_is_data_rising_after_the_clock(psp_bench):
     bench_ = psp_bench.bench
 
     def run(name, delay):
-        stimulus = sequence.Stimulus({"CLK": 0, "D": 1, "RESET_B": 1}, 1.2, thresholds, bench.SEQUENTIAL_STEP)
+        stimulus = sequence.Stimulus({"CLK": 0, "D": 1, "RESET_B": 1}, 1.2, thresholds, measure.SEQUENTIAL_STEP)
         stimulus.ramp("CLK", 0.1e-9, True, fast)
         stimulus.ramp("CLK", 0.5e-9, False, fast)
         stimulus.ramp("D", 0.8e-9, False, fast)
@@ -276,8 +277,8 @@ def test_hold_rise_constraint_is_data_rising_after_the_clock(psp_bench):
                                     {"Q": constraint.LOAD, "Q_N": constraint.LOAD}, 3.0e-9, "hold by hand")
         plot = runner.run(psp_bench.kit, *job)["sequence.raw"][0]
         time, q, clk = (np.asarray(plot[name]) for name in ("time", "v(q)", "v(clk)"))
-        t_clock = bench.crossing(time, clk, 0.6, True, after=1.0e-9)
-        t_q = bench.crossing(time, q, 0.6, False, after=1.0e-9)
+        t_clock = measure.crossing(time, clk, 0.6, True, after=1.0e-9)
+        t_q = measure.crossing(time, q, 0.6, False, after=1.0e-9)
         stored_zero = q[-1] < 0.12
         return None if t_q is None or not stored_zero else t_q - t_clock
 
@@ -380,23 +381,21 @@ def test_table_seeds_follow_the_rows():
 
 @pytest.mark.parametrize("point, expected", [((0, 0), (0, 0, 0)), ((-1, 0), (3, 0, 3)), ((3, -1), (3, 3, 3))])
 def test_grid_point_picks_by_index(point, expected, monkeypatch):
-    from afring import bench, cli
     constrained, related, pulses = [0.01, 0.1, 1.0, 2.5], [0.02, 0.2, 1.2, 2.6], [0.03, 0.3, 1.3, 2.7]
-    monkeypatch.setattr(bench, "kit_constraint_grid", lambda path: (constrained, related, pulses))
+    monkeypatch.setattr(kit_tables, "kit_constraint_grid", lambda path: (constrained, related, pulses))
     kit = type("K", (), {"folder": Path("/nokit")})()
-    found = cli.grid_point(kit, point)
+    found = characterise.grid_point(kit, point)
     print(point, found)
     assert found == ([constrained[expected[0]]], [related[expected[1]]], [pulses[expected[2]]])
 
 
 @pytest.mark.parametrize("point", [(4, 0), (0, 4), (-5, 0), (0, -5)])
 def test_grid_point_refuses_an_index_past_the_grid(point, monkeypatch):
-    from afring import bench, cli
-    monkeypatch.setattr(bench, "kit_constraint_grid", lambda path: ([0.01, 0.1, 1.0, 2.5], [0.02, 0.2, 1.2, 2.6],
+    monkeypatch.setattr(kit_tables, "kit_constraint_grid", lambda path: ([0.01, 0.1, 1.0, 2.5], [0.02, 0.2, 1.2, 2.6],
                                                                      [0.03, 0.3, 1.3, 2.7]))
     kit = type("K", (), {"folder": Path("/nokit")})()
-    with pytest.raises(bench.BenchError, match="outside"):
-        cli.grid_point(kit, point)
+    with pytest.raises(measure.BenchError, match="outside"):
+        characterise.grid_point(kit, point)
 
 
 # side inputs of a scan flip-flop

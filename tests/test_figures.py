@@ -1,7 +1,7 @@
 import numpy as np
 
 import hand
-from afring import extract, katto, sweep
+from afring.device import extract, katto, sweep
 
 
 def test_fit_and_held_out_counts():

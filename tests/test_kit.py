@@ -2,8 +2,8 @@
 
 import pytest
 
-from afring import kit as kits
-from afring import runner
+from afring.spice import kit as kits
+from afring.spice import runner
 
 
 @pytest.fixture(scope="module")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from afring import kit_tables
+from afring.cell import kit_tables
 
 FLOP = "sg13g2_dfrbp_1"
 RESULTS = Path("/work/wt15/build/liberty/full/results_tt.json")

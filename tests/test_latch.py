@@ -6,7 +6,8 @@ import types
 import numpy as np
 import pytest
 
-from afring import bench, constraint, kit as kits, liberty, sequence
+from afring.cell import constraint, delay, liberty, measure, sequence
+from afring.spice import kit as kits
 
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
               "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
@@ -72,9 +73,9 @@ def test_clock_gate_with_two_enables_fails(descriptions):
 
 def sequential(cell, folder="unused"):
     kit = kits.Kit()
-    netlist = kit.folder / bench.KIT_CELLS
-    side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
-    return bench.Sequential(kit, {"psp": side}, cell, liberty.load_descriptions()[cell], 1.2, THRESHOLDS, folder, 2,
+    netlist = kit.folder / kits.KIT_CELLS
+    side = measure.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
+    return delay.Sequential(kit, {"psp": side}, cell, liberty.load_descriptions()[cell], 1.2, THRESHOLDS, folder, 2,
                             netlist, FAST)
 
 
@@ -128,40 +129,40 @@ def test_arc_groups(descriptions):
                            (RESET_LATCH, {"GATE_N": "clock", "D": "transparent", "RESET_B": "clear"})):
         characteriser = sequential(cell)
         found = {arc["related_pin"]: characteriser.arc_group(arc) for arc in descriptions[cell]["arcs"]
-                 if arc["timing_type"] in bench.DELAY_TABLES}
+                 if arc["timing_type"] in delay.DELAY_TABLES}
         print(f"{cell}: {found}")
         assert found == expected
 
 
 # Clock-gate style
 
-POSEDGE = dict(bench.POSEDGE)
+POSEDGE = dict(delay.POSEDGE)
 
 
 @pytest.mark.parametrize("test_level, style", [(0, "latch_posedge_precontrol"), (1, "latch_posedge_postcontrol")])
 def test_style_of_the_output_levels(test_level, style):
     levels = POSEDGE | {"test high in the high phase": test_level}
-    assert bench.style_of(levels, "levels") == style
+    assert delay.style_of(levels, "levels") == style
 
 
-@pytest.mark.parametrize("name", sorted(bench.POSEDGE))
+@pytest.mark.parametrize("name", sorted(delay.POSEDGE))
 def test_style_refuses_a_level_off_the_posedge_pattern(name):
     levels = POSEDGE | {"test high in the high phase": 0, name: 1 - POSEDGE[name]}
     print(f"{name} at {levels[name]} must fail")
-    with pytest.raises(bench.BenchError, match="fit no latch_posedge"):
-        bench.style_of(levels, "levels")
+    with pytest.raises(measure.BenchError, match="fit no latch_posedge"):
+        delay.style_of(levels, "levels")
 
 
 def test_style_refuses_a_missing_read():
-    with pytest.raises(bench.BenchError, match="no output level read"):
-        bench.style_of(POSEDGE, "levels")
+    with pytest.raises(measure.BenchError, match="no output level read"):
+        delay.style_of(POSEDGE, "levels")
 
 
 def test_style_run_reads_each_phase():
     stimulus, stop, reads = sequential(GATE).style_run()
     names = [name for name, _ in reads]
     print(f"reads {[(name, round(time * 1e9, 3)) for name, time in reads]}, stop {stop * 1e9:.3f} ns")
-    assert sorted(names) == sorted(set(bench.POSEDGE) | {"test high in the high phase"})
+    assert sorted(names) == sorted(set(delay.POSEDGE) | {"test high in the high phase"})
     assert all(stimulus.end() <= stop for _ in reads)
     for name, time in reads:
         assert not [ramp for ramp in stimulus.ramps if stimulus.corners(ramp)[0] <= time <= stimulus.corners(ramp)[1]]
@@ -169,7 +170,7 @@ def test_style_run_reads_each_phase():
 
 @pytest.mark.parametrize("level, message", [(0.5, "at neither rail"), (None, None)])
 def test_style_levels_off_the_rails_fail(monkeypatch, tmp_path, level, message):
-    from afring import runner
+    from afring.spice import runner
 
     characteriser = sequential(GATE, tmp_path)
     stimulus, stop, reads = characteriser.style_run()
@@ -182,7 +183,7 @@ def test_style_levels_off_the_rails_fail(monkeypatch, tmp_path, level, message):
     if message is None:
         assert characteriser.clock_gate_style("psp") == "latch_posedge_precontrol"
         return
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(measure.BenchError, match=message):
         characteriser.clock_gate_style("psp")
 
 
@@ -190,8 +191,8 @@ def test_style_levels_off_the_rails_fail(monkeypatch, tmp_path, level, message):
 
 def constraint_bench(cell):
     kit = kits.Kit()
-    netlist = kit.folder / bench.KIT_CELLS
-    side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
+    netlist = kit.folder / kits.KIT_CELLS
+    side = measure.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
     return constraint.Bench(kit, side, cell, liberty.load_descriptions()[cell], 1.2, THRESHOLDS, "unused", netlist, FAST)
 
 
@@ -244,7 +245,7 @@ def test_check_at_the_opening_edge_fails(descriptions):
     arc = arc_of(description, "setup_falling", "D")
     arc["timing_type"] = "setup_rising"
     check = constraint.Bench(kits.Kit(), None, LATCH, description, 1.2, THRESHOLDS, "unused",
-                             kits.Kit().folder / bench.KIT_CELLS, FAST)
+                             kits.Kit().folder / kits.KIT_CELLS, FAST)
     print("a latch setup taken to the opening edge must fail")
     with pytest.raises(constraint.ConstraintError, match="stores at its falling edge"):
         check.stimulus(arc, "rise_constraint", (), FAST, FAST, 100 * PS)
@@ -352,10 +353,10 @@ def test_unknown_criterion_fails(descriptions):
 
 # Runs with PSP
 
-def psp_bench(cell, folder, step=bench.SEQUENTIAL_STEP):
+def psp_bench(cell, folder, step=measure.SEQUENTIAL_STEP):
     kit = kits.Kit()
-    netlist = kit.folder / bench.KIT_CELLS
-    side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
+    netlist = kit.folder / kits.KIT_CELLS
+    side = measure.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
     return constraint.Bench(kit, side, cell, liberty.load_descriptions()[cell], 1.2, THRESHOLDS, folder, netlist, FAST,
                             step=step)
 
@@ -422,13 +423,13 @@ def test_latch_hold_rise_constraint_is_data_rising_after_the_closing_edge(tmp_pa
     away, so an exchange of the two tables fails. The latch is opened, closed and opened again first, as in the bench,
     because a node between two series devices of the feedback floats while the latch is open and keeps its level from
     the last close; from an operating point with the latch open the same point moves by about 2 ps."""
-    from afring import runner
+    from afring.spice import runner
 
     value = found[FOUND[1]][0]
     check = psp_bench(LATCH, tmp_path)
 
     def run(name, delay):
-        stimulus = sequence.Stimulus({"D": 0, "GATE": 0}, 1.2, THRESHOLDS, bench.SEQUENTIAL_STEP)
+        stimulus = sequence.Stimulus({"D": 0, "GATE": 0}, 1.2, THRESHOLDS, measure.SEQUENTIAL_STEP)
         for moment, rising in ((0.1e-9, True), (0.4e-9, False), (0.7e-9, True), (1.2e-9, False)):
             stimulus.ramp("GATE", moment, rising, FAST)
         stimulus.ramp("D", 1.2e-9 + delay, True, FAST)
@@ -448,13 +449,13 @@ def test_clock_gate_setup_rise_constraint_by_hand(tmp_path, found):
     """Runs built here from the definition, with GATE rising before CLK rises: 1 ps before the found setup
     rise_constraint GCLK follows CLK within 10% of its far delay, and 1 ps after it it does not. A clock pulse with
     the enable low comes first, as in the bench, which sets the floating nodes of the latch."""
-    from afring import runner
+    from afring.spice import runner
 
     value = found[FOUND[7]][0]
     check = psp_bench(GATE, tmp_path)
 
     def run(name, lead):
-        stimulus = sequence.Stimulus({"CLK": 0, "GATE": 0, "SCE": 0}, 1.2, THRESHOLDS, bench.SEQUENTIAL_STEP)
+        stimulus = sequence.Stimulus({"CLK": 0, "GATE": 0, "SCE": 0}, 1.2, THRESHOLDS, measure.SEQUENTIAL_STEP)
         stimulus.ramp("CLK", 0.1e-9, True, FAST)
         stimulus.ramp("CLK", 0.4e-9, False, FAST)
         stimulus.ramp("GATE", 2.0e-9 - lead, True, FAST)
@@ -463,8 +464,8 @@ def test_clock_gate_setup_rise_constraint_by_hand(tmp_path, found):
                                     {"GCLK": constraint.LOAD}, 3.0e-9, "clock-gate setup by hand")
         plot = runner.run(check.kit, *job)["sequence.raw"][0]
         time, gclk, clk = (np.asarray(plot[name]) for name in ("time", "v(gclk)", "v(clk)"))
-        t_clock = bench.crossing(time, clk, 0.6, True, after=1.9e-9)
-        t_out = bench.crossing(time, gclk, 0.6, True, after=1.9e-9)
+        t_clock = measure.crossing(time, clk, 0.6, True, after=1.9e-9)
+        t_out = measure.crossing(time, gclk, 0.6, True, after=1.9e-9)
         return None if t_out is None or gclk[-1] < 1.08 else t_out - t_clock
 
     far = run("far", 1.0e-9)
@@ -482,11 +483,11 @@ def test_delay_halved_time_step(tmp_path, cell, group, slew, load):
     """Every delay and transition of a latch's data arc and a clock gate's clock arc moves by less than 0.1 ps when
     the maximum step is halved."""
     figures = []
-    for step in (bench.SEQUENTIAL_STEP, bench.SEQUENTIAL_STEP / 2):
+    for step in (measure.SEQUENTIAL_STEP, measure.SEQUENTIAL_STEP / 2):
         kit = kits.Kit()
-        netlist = kit.folder / bench.KIT_CELLS
-        side = bench.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
-        characteriser = bench.Sequential(kit, {"psp": side}, cell, liberty.load_descriptions()[cell], 1.2, THRESHOLDS,
+        netlist = kit.folder / kits.KIT_CELLS
+        side = measure.Side("psp", kit.header("tt", 25), f'.include "{netlist}"')
+        characteriser = delay.Sequential(kit, {"psp": side}, cell, liberty.load_descriptions()[cell], 1.2, THRESHOLDS,
                                          tmp_path / f"{step:g}", 2, netlist, FAST, step=step)
         point = ("psp", group, (), slew, load)
         characteriser.run([point])
@@ -504,13 +505,13 @@ def test_delay_halved_time_step(tmp_path, cell, group, slew, load):
 def test_constraint_halved_time_step(tmp_path, cell, timing_type, pin, table, value):
     """Half the stated maximum step moves the output crossing of a check run by less than 0.1 ps."""
     crossings = []
-    for step in (bench.SEQUENTIAL_STEP, bench.SEQUENTIAL_STEP / 2):
+    for step in (measure.SEQUENTIAL_STEP, measure.SEQUENTIAL_STEP / 2):
         check = psp_bench(cell, tmp_path / f"{step:g}", step)
         arc = arc_of(check.description, timing_type, pin)
         plot, stimulus, stored, edge, criterion = check.simulate(tmp_path / f"{step:g}", arc, table, (), FAST, FAST,
                                                                  value)
         output = next(iter(check.ff.outputs))
-        crossings.append(bench.crossing(np.asarray(plot["time"]), np.asarray(plot[f"v({check.nodes[output]})"]), 0.6,
+        crossings.append(measure.crossing(np.asarray(plot["time"]), np.asarray(plot[f"v({check.nodes[output]})"]), 0.6,
                                         stored == 1, after=edge - 0.2e-9))
     print(f"{cell} {timing_type} {table} at {value / PS:g} ps: output crosses at {crossings[0] / PS:.4f} ps, half step "
           f"{crossings[1] / PS:.4f} ps")

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from afring import liberty
+from afring.cell import characterise, liberty
 from test_liberty import (CELL, FLOP, group_body, read_pulse_table, read_table, synthetic_cell, synthetic_described,
                           synthetic_flop, synthetic_header, timing_groups)
 
@@ -406,27 +406,21 @@ def test_opensta_kinds_fail_on_a_warning_or_a_missing_input(gate_written, tmp_pa
 # Reading back in afring characterise
 
 def test_characterise_reads_every_group_back(gate_written, descriptions):
-    from afring import cli
-
-    cli.read_back_kinds(gate_written, descriptions)
+    characterise.read_back_kinds(gate_written, descriptions)
     wrong = copy.deepcopy(descriptions)
     wrong[LATCH] = dict(wrong[LATCH], ff=wrong[LATCH].pop("latch"))
     print("a latch described as a flip-flop must fail")
     with pytest.raises(liberty.LibertyError, match=f"reads {LATCH} .* as latch, and its description makes it flip_flop"):
-        cli.read_back_kinds(gate_written, wrong)
+        characterise.read_back_kinds(gate_written, wrong)
 
 
 def test_characterise_maps_the_gated_design(gate_written, descriptions, tmp_path):
-    from afring import cli
-
-    counts = cli.map_gated(gate_written, descriptions, tmp_path / "mapped.v")
+    counts = characterise.map_gated(gate_written, descriptions, tmp_path / "mapped.v")
     print(f"gated design mapped to {counts}")
     assert {GATE, LATCH, RESET_LATCH, FLOP} <= set(counts) and (tmp_path / "mapped.v").is_file()
 
 
 def test_characterise_names_a_library_without_a_latch(descriptions, tmp_path, capsys):
-    from afring import cli
-
     path = write_gate_library(tmp_path, descriptions, names=(CELL, FLOP, GATE))
-    assert cli.map_gated(path, descriptions, tmp_path / "mapped.v") is None
+    assert characterise.map_gated(path, descriptions, tmp_path / "mapped.v") is None
     assert "not mapped" in capsys.readouterr().err and not (tmp_path / "mapped.v").exists()

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from afring.lengths import eq9_lines
+from afring.device.lengths import eq9_lines
 
 EPS0 = 8.8541878128e-12
 UM = 1e-6

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from afring import liberty
+from afring.cell import liberty
 
 CELL = "sg13g2_inv_1"
 FLOP = "sg13g2_dfrbp_1"
@@ -335,7 +335,7 @@ def test_library_header(written):
     text = written.read_text()
     lines = [line.strip() for line in text.splitlines()]
     print("\n".join(lines[:40]))
-    assert lines[0] == "/* Written by afring.liberty */"
+    assert lines[0] == "/* Written by afring.cell.liberty */"
     assert lines[1] == "library (synthetic_inv_tt) {"
     for line in ['comment : "synthetic numbers made up by the tests";', "delay_model : table_lookup;",
                  'time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1uA";', "capacitive_load_unit (1, pf);",

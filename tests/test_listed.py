@@ -1,6 +1,7 @@
 import pytest
 
-from afring import cli, pending, sweep
+from afring import cli, pending
+from afring.device import extract, sweep
 
 RUN = {"corner": "tt", "commit": "abc1234"}
 
@@ -24,7 +25,7 @@ NMOS_ROW = {"extract:spec:lv_nmos_left_out": "1 geometries miss: lv_nmos_w0p74_l
 
 
 def test_listed_exactly(tmp_path):
-    values = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}), pending_file(tmp_path, NMOS_ROW))
+    values = extract.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}), cli.listed_rows(pending_file(tmp_path, NMOS_ROW)))
     print(values)
     assert values == {"lv_nmos_left_out_listed": 1, "lv_pmos_left_out_listed": 1}
 
@@ -32,8 +33,8 @@ def test_listed_exactly(tmp_path):
 def test_unlisted_or_stale_names_fail(tmp_path):
     """One more geometry left out than listed, and one listed that is written, each give 0."""
     path = pending_file(tmp_path, NMOS_ROW)
-    more = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26", "lv_nmos_w0p74_l0p13"}), path)
-    fewer = cli.listed_figures(results_with(set()), path)
+    more = extract.listed_figures(results_with({"lv_nmos_w0p74_l0p26", "lv_nmos_w0p74_l0p13"}), cli.listed_rows(path))
+    fewer = extract.listed_figures(results_with(set()), cli.listed_rows(path))
     print(more, fewer)
     assert more["lv_nmos_left_out_listed"] == 0 and fewer["lv_nmos_left_out_listed"] == 0
     assert more["lv_pmos_left_out_listed"] == 1 == fewer["lv_pmos_left_out_listed"]
@@ -43,7 +44,8 @@ def test_unlisted_or_stale_names_fail(tmp_path):
                                                     (0.0510, 0.144, 0), (0.0526, 0.150, 0)])
 def test_errors_must_match_the_row(tmp_path, above, below, expected):
     """A left-out geometry whose measured errors moved past the row's rounding gives 0, in either direction."""
-    values = cli.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}, above, below), pending_file(tmp_path, NMOS_ROW))
+    rows = cli.listed_rows(pending_file(tmp_path, NMOS_ROW))
+    values = extract.listed_figures(results_with({"lv_nmos_w0p74_l0p26"}, above, below), rows)
     print(above, below, values)
     assert values["lv_nmos_left_out_listed"] == expected
 
@@ -53,8 +55,8 @@ def test_names_are_anchored_and_per_device(tmp_path):
     glued = {"extract:spec:lv_nmos_left_out": "1 geometries miss: xlv_nmos_w0p74_l0p26 5.26% above, 14.40% below"}
     crossed = {"extract:spec:lv_pmos_left_out": "1 geometries miss: lv_nmos_w0p74_l0p26 5.26% above, 14.40% below"}
     results = results_with({"lv_nmos_w0p74_l0p26"})
-    assert cli.listed_figures(results, pending_file(tmp_path, glued))["lv_nmos_left_out_listed"] == 0
-    assert cli.listed_figures(results, pending_file(tmp_path, crossed))["lv_nmos_left_out_listed"] == 0
+    assert extract.listed_figures(results, cli.listed_rows(pending_file(tmp_path, glued)))["lv_nmos_left_out_listed"] == 0
+    assert extract.listed_figures(results, cli.listed_rows(pending_file(tmp_path, crossed)))["lv_nmos_left_out_listed"] == 0
 
 
 def test_round_trip_through_the_row_writer(tmp_path):
@@ -62,14 +64,14 @@ def test_round_trip_through_the_row_writer(tmp_path):
     results = results_with({"lv_nmos_w0p74_l0p26", "lv_pmos_w1p12_l0p13"}, 0.06851, 0.17384)
     results[2]["shape_faults"] = ["the current falls as VD rises"]
     path = tmp_path / "pending"
-    for key, reason in cli.left_out_rows(results, RUN).items():
+    for key, reason in extract.left_out_rows(results, RUN).items():
         pending.set_row(path, key, reason)
     print(path.read_text())
-    assert cli.listed_figures(results, path) == {"lv_nmos_left_out_listed": 1, "lv_pmos_left_out_listed": 1}
+    assert extract.listed_figures(results, cli.listed_rows(path)) == {"lv_nmos_left_out_listed": 1, "lv_pmos_left_out_listed": 1}
     results[2]["shape_faults"] = []
-    assert cli.listed_figures(results, path)["lv_pmos_left_out_listed"] == 0
+    assert extract.listed_figures(results, cli.listed_rows(path))["lv_pmos_left_out_listed"] == 0
 
 
 def test_missing_list_fails(tmp_path):
     with pytest.raises(pending.PendingError):
-        cli.listed_figures(results_with(set()), tmp_path / "absent")
+        extract.listed_figures(results_with(set()), cli.listed_rows(tmp_path / "absent"))

@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from afring import logic
-from afring.logic import Expression, LogicError
+from afring.cell import logic
+from afring.cell.logic import Expression, LogicError
 
 SCAN_MUX = "(SCE&SCD)|(!SCE&D)"
 

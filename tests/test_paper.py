@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import katto
-from afring.lengths import eq9_lines
+from afring.device import katto
+from afring.device.lengths import eq9_lines
 
 TABLE1 = Path(__file__).parent / "fixtures" / "katto2006_table1.csv"
 UM = 1e-6

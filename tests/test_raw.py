@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from afring import raw
+from afring.spice import raw
 
 CASES = Path(__file__).parent / "cases"
 

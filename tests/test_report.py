@@ -2,7 +2,7 @@
 
 import pytest
 
-from afring import report
+from afring.cell import report
 
 PS = 1e-12
 

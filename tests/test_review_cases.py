@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from afring import katto, kit as kits
+from afring.device import katto
+from afring.spice import kit as kits
 
 
 def printed(deck, name, folder):
@@ -29,7 +30,7 @@ def test_gate_threshold_is_step_one():
     """Second design review, case 3: the gate and the fit weights use the step 1 VT, whatever the refinement does to VT."""
     import numpy as np
 
-    from afring import extract, katto, sweep
+    from afring.device import extract, katto, sweep
 
     beta = katto.thermal_beta(25)
     device = katto.Device(0.74e-6, 0.5e-6, 0.0127, beta)
@@ -78,7 +79,7 @@ def test_off_current(inverter_nmos):
     """Off current at VG = 0, VD = 1.2 V lies below the gate's floor, but Release 2 reports leakage from it."""
     import numpy as np
 
-    from afring import katto
+    from afring.device import katto
 
     measured, device, p = inverter_nmos.measured, inverter_nmos.device, inverter_nmos.p
     row = int(np.argmin(np.abs(measured.vd - 1.2)))
@@ -91,7 +92,7 @@ def test_off_current(inverter_nmos):
 def test_reverse_drain_voltage(inverter_nmos, tmp_path):
     """At VD = -0.1 V the bulk stays on the original source, so the exchanged source sees 0.1 V of forward body bias,
     which the body factor takes on the real terminals."""
-    from afring import katto
+    from afring.device import katto
 
     device, p = inverter_nmos.device, inverter_nmos.p
     psp = printed("reverse_drain.cir", "drain", tmp_path)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import ring
+from afring.cell import ring
 
 LEVEL = 0.6
 
@@ -119,7 +119,7 @@ KIT_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def test_period_against_ngspice_measure(tmp_path):
-    from afring import kit as kits, runner
+    from afring.spice import kit as kits, runner
 
     kit = kits.Kit()
     cells = f'.include "{kit.folder / KIT_CELLS}"'
@@ -182,7 +182,7 @@ def test_split_needs_every_ring():
 
 def test_halved_time_step(tmp_path):
     """The period moves by less than 0.1% when the fixed maximum step of the ring transient is halved."""
-    from afring import kit as kits, runner
+    from afring.spice import kit as kits, runner
 
     kit = kits.Kit()
     cells = f'.include "{kit.folder / KIT_CELLS}"'
@@ -199,7 +199,7 @@ def test_compact_side_runs_no_psp_instance(tmp_path):
     """Design review R7: the compact decks include the substituted cell, which holds no kit transistor."""
     import re
 
-    from afring import kit as kits
+    from afring.spice import kit as kits
     from test_substitute import models
 
     kit = kits.Kit()
@@ -223,7 +223,8 @@ def test_compact_side_runs_no_psp_instance(tmp_path):
 
 def test_trip_point_against_an_operating_point(tmp_path):
     """The trip point read from the raw sweep, run again as an operating point at that input, gives VOUT = VIN to 1 mV."""
-    from afring import kit as kits, runner, sweep
+    from afring.device import sweep
+    from afring.spice import kit as kits, runner
 
     kit = kits.Kit()
     cells = f'.include "{kit.folder / KIT_CELLS}"'
@@ -248,7 +249,7 @@ def test_trip_point_against_an_operating_point(tmp_path):
 
 
 def test_timing_alternates_and_takes_medians(tmp_path):
-    from afring import kit as kits
+    from afring.spice import kit as kits
 
     kit = kits.Kit()
     deck = "* timing probe\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\nwrite op.raw all\n.endc\n.end\n"

@@ -6,8 +6,9 @@ import re
 import numpy as np
 import pytest
 
-from afring import bench, liberty, logic, runner, sequence
-from afring.sequence import FlipFlop, SequenceError, Stimulus
+from afring.cell import liberty, logic, measure, sequence
+from afring.spice import runner
+from afring.cell.sequence import FlipFlop, SequenceError, Stimulus
 
 THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
               "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
@@ -347,7 +348,7 @@ def test_bench_nodes(flop):
 def test_sequence_job(flop, tmp_path):
     nodes = sequence.bench_nodes(flop)
     ports = ["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS"]
-    side = bench.Side("psp", "* header", "* cells")
+    side = measure.Side("psp", "* header", "* cells")
     stimulus = Stimulus({"CLK": 0, "D": 1, "RESET_B": 1}, VDD, THRESHOLDS, STEP)
     stimulus.ramp("CLK", 100 * PS, True, FAST)
 
@@ -383,7 +384,7 @@ def test_sequence_job(flop, tmp_path):
 @pytest.mark.parametrize("stop, steps", [(128.01, 129), (128.99, 129), (129.0, 129)])
 def test_sequence_job_stop_in_whole_steps(flop, tmp_path, stop, steps):
     stimulus = Stimulus({"CLK": 0, "D": 1, "RESET_B": 1}, VDD, THRESHOLDS, STEP)
-    _, deck, _ = sequence.sequence_job(tmp_path, bench.Side("psp", "* header", "* cells"), FLOP,
+    _, deck, _ = sequence.sequence_job(tmp_path, measure.Side("psp", "* header", "* cells"), FLOP,
                                        ["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS"], sequence.bench_nodes(flop),
                                        stimulus, {}, stop * PS, "stop")
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
@@ -395,7 +396,7 @@ def test_sequence_job_refuses_a_port_without_node(flop, tmp_path):
     stimulus = Stimulus({"CLK": 0, "D": 1, "RESET_B": 1}, VDD, THRESHOLDS, STEP)
     print("a port without a bench node must raise")
     with pytest.raises(SequenceError, match="no bench node for port VPW"):
-        sequence.sequence_job(tmp_path, bench.Side("psp", "* header", "* cells"), FLOP,
+        sequence.sequence_job(tmp_path, measure.Side("psp", "* header", "* cells"), FLOP,
                               ["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS", "VPW"], sequence.bench_nodes(flop),
                               stimulus, {"Q": 0.005}, 1e-9, "missing port")
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from afring import extract, katto
+from afring.device import extract, katto
 
 BETA = katto.thermal_beta(25)
 DEVICE = katto.Device(0.74e-6, 0.13e-6, 0.0127, BETA)
@@ -41,7 +41,7 @@ def test_shape_check():
 @pytest.mark.parametrize("start_delta", [0.0, -0.02])
 def test_refinement_recovers_delta_from_below_zero(start_delta):
     """delta enters step 5 as a square, yet a true positive delta comes back from a start at or under zero."""
-    from afring import sweep
+    from afring.device import sweep
 
     vg = 0.025 * np.arange(54)
     vd = np.concatenate([[0.02], 0.025 + 0.025 * np.arange(53)])
@@ -60,7 +60,7 @@ def test_refinement_recovers_delta_from_below_zero(start_delta):
 def test_refinement_keeps_b1_at_or_above_zero(truth_b1):
     """b1 enters step 5 as a square: a true positive b1 comes back from a start under zero, and data that a negative
     b1 would fit best still give b1 >= 0, whose Eq. 14 current cannot fall as VD rises."""
-    from afring import sweep
+    from afring.device import sweep
 
     vg = 0.025 * np.arange(54)
     vd = np.concatenate([[0.02], 0.025 + 0.025 * np.arange(53)])

@@ -4,7 +4,8 @@ import json
 
 import pytest
 
-from afring import charge, katto, substitute
+from afring.cell import substitute
+from afring.device import charge, katto
 
 CELL = """* two cells
 .subckt cell_a Y A VDD VSS

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import kit as kits
-from afring import runner, sweep
+from afring.spice import kit as kits
+from afring.device import sweep
+from afring.spice import runner
 
 DEVICES = Path(__file__).resolve().parent.parent / "signoff" / "devices.spice"
 NMOS = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)

@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import charge, extract, katto, kit as kits, playback, runner, substitute, sweep
+from afring.cell import substitute
+from afring.device import charge, extract, katto, playback, sweep
+from afring.spice import kit as kits, runner
 
 BETA = katto.thermal_beta(25)
 TOLERANCE = 1e-6

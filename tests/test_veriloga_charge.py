@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from afring import charge, extract, katto, kit as kits, playback, runner, substitute, sweep
+from afring.cell import substitute
+from afring.device import charge, extract, katto, playback, sweep
+from afring.spice import kit as kits, runner
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 1e6

@@ -8,7 +8,7 @@ import pytest
 
 import test_latch_liberty as gated
 import test_liberty as synthetic
-from afring import liberty
+from afring.cell import liberty
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = Path(__file__).parent.parent / "designs" / "gated_latch.v"

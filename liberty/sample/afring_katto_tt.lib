@@ -1,4 +1,4 @@
-/* Written by afring.liberty */
+/* Written by afring.cell.liberty */
 library (afring_katto_tt) {
   comment : "afring characterise, ngspice runs of the kit netlist with the compact model at tt";
   delay_model : table_lookup;

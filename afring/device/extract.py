@@ -1,12 +1,23 @@
 """Parameter extraction"""
 
 import dataclasses
+import datetime
+import json
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 import lmfit
 import numpy as np
 from scipy import optimize
 
-from . import katto
+from ..spice import kit as kits, runner
+from . import katto, lengths, report, sweep
+
+# The cells of the plan (Cells and benches)
+PLAN_CELLS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
+              "sg13g2_slgcp_1")
 
 LATTICE = 0.05
 VT_LINE = 0.02
@@ -466,3 +477,241 @@ def extract(sweep, device, band=None, body=None):
                               points=int(held["error"].size), held=held, thresholds=fit_thresholds | held_thresholds)
         result["cell_region"] = cell_region(refined, device, (fit, held_points), body)
     return result
+
+
+# The extraction stage
+
+# the bounds, regions and bias rows that the report states
+LIMITS = report.Limits(REGIONS, BOUNDS, GATE_FLOOR, COVERAGE_BAND, COVERAGE_VD, BODY_FIT_ROWS, BODY_HELD_ROWS, CELL_BIASES,
+                       CELL_REGION, PLAN_CELLS)
+
+CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
+
+
+def _extract_one(item):
+    measured, band, body, cox, beta = item
+    geometry = measured.geometry
+    device = katto.Device(geometry.width * 1e-6, geometry.length * 1e-6, cox, beta)
+    result = extract(measured, device, band, body)
+    result["geometry"] = geometry
+    result["cox"] = cox
+    result["signed_vt"] = sweep.signed_threshold(geometry, result["four_step"]["vt"])
+    result["cc_vt"] = constant_current_threshold(measured.signed_vg, measured.signed_lin,
+                                                         CONSTANT_CURRENT * geometry.width / geometry.length)
+    result["shape_faults"] = shape_faults(result["refined"], device)
+    result["written_ok"] = passes(result["written"]["above"], result["written"]["below"]) and not result["shape_faults"]
+    result["run_folder"] = measured.run
+    result["band_folder"] = band.run
+    result["body_folder"] = next(iter(body.values())).run
+    return result
+
+
+def figures(results):
+    """The figures that the extract spec rows bound, per device type."""
+    values = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        mine = [result for result in results if result["geometry"].device == device]
+        written = [result for result in mine if result["written_ok"]]
+        if written:
+            values[f"{device}_above_vt_worst_pct"] = round(100 * max(result["written"]["above"] for result in written), 3)
+            values[f"{device}_below_vt_worst_pct"] = round(100 * max(result["written"]["below"] for result in written), 3)
+        values[f"{device}_held_out_points"] = sum(result["written"]["points"] for result in written)
+        values[f"{device}_band_held_out_points"] = sum(result["written"]["band_points"] for result in written)
+        values[f"{device}_low_vd_held_out_points"] = sum(result["written"]["low_vd_points"] for result in written)
+        if written:
+            values[f"{device}_body_above_vt_worst_pct"] = round(100 * max(result["body"]["above"] for result in written), 3)
+            values[f"{device}_body_below_vt_worst_pct"] = round(100 * max(result["body"]["below"] for result in written), 3)
+        values[f"{device}_body_held_out_points"] = sum(result["body"]["points"] for result in written)
+        values[f"{device}_geometries_swept"] = len(mine)
+        values[f"{device}_geometries_left_out"] = len(mine) - len(written)
+        values[f"{device}_vt_cc_worst_mv"] = round(1000 * max(abs(result["signed_vt"] - result["cc_vt"]) for result in mine), 1)
+    return values
+
+
+def cell_region_figures(results, cells):
+    """Worst cell-region errors of the geometries that the plan's cells use, per device type, in percent: held-out points
+    over the three rows, and fit points over the rows that have them."""
+    swept = {result["geometry"].name for result in results}
+    missing = sorted(set(cells) - swept)
+    if missing:
+        raise ExtractError(f"cell geometries {', '.join(missing)} were not swept")
+    values = {}
+    for device in sorted({result["geometry"].device for result in results if result["geometry"].name in cells}):
+        mine = [result for result in results if result["geometry"].device == device and result["geometry"].name in cells]
+        for kind, name in (("held", "cell_region_worst_pct"), ("fit", "cell_region_fit_worst_pct")):
+            worst = [row[kind][0] for result in mine for row in result["cell_region"].values() if row[kind] is not None]
+            values[f"{device}_{name}"] = round(100 * max(worst), 3)
+        values[f"{device}_cell_geometries"] = len(mine)
+    return values
+
+
+def model_files(results, folder, corner, temp, run):
+    folder.mkdir(parents=True, exist_ok=True)
+    for model in sorted({result["geometry"].model for result in results}):
+        mine = [result for result in results if result["geometry"].model == model]
+        entries = []
+        for result in mine:
+            if not result["written_ok"]:
+                continue
+            geometry = result["geometry"]
+            entries.append({
+                "name": geometry.name, "w_um": geometry.width, "l_um": geometry.length, "ng": geometry.fingers,
+                "refined": {key: float(value) for key, value in result["refined"].items()},
+                "four_step": {key: float(value) for key, value in result["four_step"].items()},
+                "fitted_by": {"vt": "step 1", "theta": "step 2", "b": "step 2", "mu0": "step 2", "delta": "step 3",
+                              "eta": "step 4", "b0": "step 4", "b1": "step 4", "na": "from eta", "a_sub": "from eta",
+                              "refined": "step 5", "gamma": "body run, eight parameters held", "phi": "from na"},
+                "body": {"gamma": result["body"]["gamma"], "phi": result["body"]["phi"],
+                         "held_out": {"above_pct": 100 * result["body"]["above"], "below_pct": 100 * result["body"]["below"],
+                                      "points": result["body"]["points"]},
+                         "thresholds": {f"{bias:g}": sweep.signed_threshold(geometry, vt)
+                                        for bias, vt in sorted(result["body"]["thresholds"].items())}},
+                "signed_vt": float(result["signed_vt"]),
+                "signed_refined_vt": float(sweep.signed_threshold(geometry, result["refined"]["vt"])),
+                "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"],
+                                    "points": result[form]["points"]} for form in report.FORMS},
+            })
+        data = {"device": model, "corner": corner, "temp": temp, "cox_f_per_m2": float(mine[0]["cox"]),
+                "run": run, "geometries": entries}
+        (folder / f"{model}.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def summary(results, path, run):
+    """Every swept geometry, written or not, with its run folder, for plots and later stages."""
+    entries = [{"name": result["geometry"].name, "model": result["geometry"].model, "w_um": result["geometry"].width,
+                "l_um": result["geometry"].length, "ng": result["geometry"].fingers, "cox_f_per_m2": float(result["cox"]),
+                "run_folder": str(Path(result["run_folder"]).resolve()),
+                "band_folder": str(Path(result["band_folder"]).resolve()),
+                "body_folder": str(Path(result["body_folder"]).resolve()), "written": bool(result["written_ok"]),
+                "four_step": {key: float(value) for key, value in result["four_step"].items()},
+                "refined": {key: float(value) for key, value in result["refined"].items()},
+                "held_out": {form: {"above_pct": 100 * result[form]["above"], "below_pct": 100 * result[form]["below"]}
+                             for form in report.FORMS}} for result in results]
+    path.write_text(json.dumps({"run": run, "geometries": entries}, indent=1) + "\n")
+
+
+LISTED = re.compile(r"(?<![\w])(lv_[np]mos_\S+) ([-\d.]+)% above, ([-\d.]+)% below((?:, [^;()]+)?)")
+
+
+# Two decimals in the row, so a measured error may differ from it by rounding
+LISTED_TOLERANCE_PCT = 0.006
+
+
+def listed_figures(results, rows):
+    """1 for each device whose left-out geometries, errors and shape faults are exactly those of its pending row, else 0.
+    rows maps each key of the pending list to its reason."""
+    values = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        listed = {name: (float(above), float(below), faults.removeprefix(", ").strip())
+                  for name, above, below, faults in LISTED.findall(rows.get(f"extract:spec:{device}_left_out", ""))
+                  if name.startswith(device + "_")}
+        measured = {result["geometry"].name: (100 * result["written"]["above"], 100 * result["written"]["below"],
+                                              ", ".join(result.get("shape_faults", [])))
+                    for result in results if result["geometry"].device == device and not result["written_ok"]}
+        stale = sorted(name for name in set(listed) & set(measured)
+                       if abs(listed[name][0] - measured[name][0]) > LISTED_TOLERANCE_PCT
+                       or abs(listed[name][1] - measured[name][1]) > LISTED_TOLERANCE_PCT or listed[name][2] != measured[name][2])
+        values[f"{device}_left_out_listed"] = int(set(listed) == set(measured) and not stale)
+        if values[f"{device}_left_out_listed"] == 0:
+            runner.progress(f"{device}: left out but not listed {sorted(set(measured) - set(listed))}, "
+                            f"listed but written {sorted(set(listed) - set(measured))}, listed with other errors {stale}")
+    return values
+
+
+def left_out_rows(results, run):
+    rows = {}
+    for device in sorted({result["geometry"].device for result in results}):
+        missed = [result for result in results if result["geometry"].device == device and not result["written_ok"]]
+        key = f"extract:spec:{device}_left_out"
+        if not missed:
+            rows[key] = None
+            continue
+        names = "; ".join(f"{result['geometry'].name} {100 * result['written']['above']:.2f}% above, "
+                          f"{100 * result['written']['below']:.2f}% below"
+                          + "".join(f", {fault}" for fault in result.get("shape_faults", [])) for result in missed)
+        rows[key] = (f"{len(missed)} geometries miss a held-out bound and are left out of the model file: {names} "
+                     f"(afring extract at {run['corner']}, commit {run['commit']})")
+    return rows
+
+
+def report_fit(result):
+    """Print one fitted geometry's held-out errors and body factor."""
+    runner.progress(f"  {result['geometry'].name:24s} written {100 * result['written']['above']:5.2f}% / "
+                    f"{100 * result['written']['below']:5.2f}%  {'written' if result['written_ok'] else 'left out'}, "
+                    f"gamma {result['body']['gamma']:.3f} V^0.5 with {100 * result['body']['above']:5.2f}% / "
+                    f"{100 * result['body']['below']:5.2f}% at VSB = {', '.join(f'{bias:g}' for bias in BODY_HELD_ROWS)} V")
+
+
+def command(args, listed=None):
+    started, source = time.time(), runner.commit()
+    kit = kits.Kit(args.kit)
+    header = kits.model_header(kit, args.corner, args.temp, args.header)
+    netlist = Path(args.netlist)
+    swept, cox_devices = sweep.read_netlist(netlist)
+    types = {geometry.type for geometry in swept}
+    if not types <= {geometry.type for geometry in cox_devices}:
+        raise sweep.SweepError(f"{netlist} lacks a Cox device for every device type")
+    include = f'.include "{netlist.resolve()}"'
+
+    # Run the sweeps
+    runs = Path(args.runs or f"build/runs/extract-{args.corner}")
+    jobs = [sweep.dc_job(geometry, header, include, runs) for geometry in swept]
+    jobs += [sweep.cv_job(geometry, header, include, runs) for geometry in cox_devices]
+    runner.progress(f"running {len(jobs)} ngspice decks on {args.workers} workers in {runs}")
+    plots = runner.run_all(kit, jobs, args.workers, "DC sweeps")
+    measured = [sweep.read_dc(geometry, plot, job[0]) for geometry, plot, job in zip(swept, plots, jobs)]
+    coxes = {geometry.type: sweep.read_cv(geometry, plot, job[0])
+             for geometry, plot, job in zip(cox_devices, plots[len(swept):], jobs[len(swept):])}
+
+    # Run the band around each step 1 threshold
+    thresholds = [step_one(item) for item in measured]
+    jobs = [sweep.band_job(geometry, vt, header, include, runs) for geometry, vt in zip(swept, thresholds)]
+    runner.progress(f"running {len(jobs)} band decks on {args.workers} workers")
+    plots = runner.run_all(kit, jobs, args.workers, "band runs")
+    bands = [sweep.read_band(geometry, plot, job[0], vt) for geometry, plot, job, vt in zip(swept, plots, jobs, thresholds)]
+
+    # Run the source-bulk sweeps
+    jobs = [sweep.body_job(geometry, header, include, runs) for geometry in swept]
+    runner.progress(f"running {len(jobs)} body decks on {args.workers} workers")
+    plots = runner.run_all(kit, jobs, args.workers, "body runs")
+    bodies = [sweep.read_body(geometry, plot, job[0]) for geometry, plot, job in zip(swept, plots, jobs)]
+    simulated = time.time() - started
+
+    # Fit every geometry
+    beta = katto.thermal_beta(args.temp)
+    runner.progress(f"fitting {len(measured)} geometries")
+    results = []
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+        for result in pool.map(_extract_one, [(item, band, body, coxes[item.geometry.type], beta)
+                                              for item, band, body in zip(measured, bands, bodies)]):
+            results.append(result)
+            report_fit(result)
+
+    # Write the model files and the report
+    run = {"command": "afring " + " ".join(args.argv), "commit": source, "corner": args.corner, "temp": args.temp,
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
+           "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1)}
+    cells = sweep.cell_geometries(args.cells or kit.folder / kits.KIT_CELLS, PLAN_CELLS)
+    values = figures(results) | cell_region_figures(results, cells)
+    if listed is not None:
+        values |= listed_figures(results, listed)
+    studies = lengths.eq9_study(results)
+    model_files(results, Path(args.out) / args.corner, args.corner, args.temp, run)
+    summary(results, Path(args.out) / args.corner / "extraction.json", run)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report.markdown(results, run, values, LIMITS, report.eq9_lines_text(studies), cells))
+
+    # Print the histograms and the figures
+    for line in report.histogram_lines(results, LIMITS):
+        print(line)
+    for line in report.cell_region_lines(results, cells, LIMITS):
+        print(line)
+    for (device, width, fingers), line in studies:
+        print(f"eq9 {device} W {width:g} um ng {fingers}: theta {line.theta_slope * 1e6:.4f}/LG + {line.theta_intercept:.4f}, "
+              f"b {line.b_slope * 1e6:.4f}/LG + {line.b_intercept:.4f}, theta0 {line.theta0:.4f} /V, R {line.r_ohm:.1f} ohm, "
+              f"vsat {line.vsat:.3g} m/s")
+    for name, value in values.items():
+        print(f"{name} = {value:g}")
+    runner.progress(f"extraction took {time.time() - started:.1f} s, of which {simulated:.1f} s simulation")
+    return 0, left_out_rows(results, run)

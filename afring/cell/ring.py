@@ -1,6 +1,7 @@
 """Inverter ring and DC transfer"""
 
 import dataclasses
+import datetime
 import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runner
+from ..device.sweep import render
+from ..spice import kit as kits, runner
+from . import report, substitute
 
 STAGES = 11
 CELL = "sg13g2_inv_1"
@@ -106,16 +109,12 @@ DC_STEP = 0.001
 
 
 def ring_job(folder, vdd, header, cells, load, max_step=RING_STEP, stages=STAGES, measures=""):
-    from .sweep import render
-
     deck = render("ring.cir", vdd=float(vdd), header=header, cells=cells, ring=ring_netlist(stages), load=load,
                   step=RING_STEP, stop=RING_STOP, max_step=float(max_step), measures=measures)
     return (Path(folder), deck, ["ring.raw"])
 
 
 def dc_job(folder, vdd, header, cells, load):
-    from .sweep import render
-
     deck = render("inverter_dc.cir", vdd=float(vdd), header=header, cells=cells, load=load, step=DC_STEP)
     return (Path(folder), deck, ["transfer.raw"])
 
@@ -153,20 +152,28 @@ def error_pct(model, reference):
 # Step of the current and of the charges in the split of the period error
 SPLIT_STEP = 1.01
 
+# ring runs between two progress lines; a ring run takes up to half a minute on one core
+RING_PROGRESS_RUNS = 4
+
 
 def bench(kit, supplies, header, netlist, models, osdi, runs, workers, split=False):
     """Rings and transfer sweeps of sg13g2_inv_1 with PSP and with the compact model, one dict per supply. With split,
     two more compact rings per supply take every drain current, and then every charge, one step higher."""
     jobs, sides = bench_jobs(supplies, header, netlist, models, osdi, runs, split)
+    counter = runner.Progress("ring and transfer runs", len(jobs), every=RING_PROGRESS_RUNS)
+
+    def run(job):
+        found = runner.timed(kit, job)[::2]
+        counter.done()
+        return found
+
     with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
-        done = dict(zip(jobs, pool.map(lambda job: runner.timed(kit, job)[::2], jobs.values())))
+        done = dict(zip(jobs, pool.map(run, jobs.values())))
     return bench_results(supplies, jobs, sides, done, split)
 
 
 def bench_jobs(supplies, header, netlist, models, osdi, runs, split=False):
     """The run of every side and supply, with the substituted cell netlists written into the runs folder."""
-    from . import substitute
-
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
     if not Path(osdi).is_file():
@@ -250,3 +257,39 @@ def timing(kit, jobs, repeats):
             times[name][0].append(wall)
             times[name][1].append(processor)
     return {name: (statistics.median(wall), statistics.median(processor)) for name, (wall, processor) in times.items()}
+
+
+def command(args):
+    """Run the ring and the transfer of the inverter at each supply with PSP and with the compact model."""
+    kit = kits.Kit(args.kit)
+    header = kits.model_header(kit, args.corner, args.temp, args.header)
+    netlist = args.netlist or str(kit.folder / kits.KIT_CELLS)
+    supplies = args.vdd or list(SUPPLIES)
+    runs = Path(args.runs or f"build/runs/ring-{args.corner}")
+    if args.timing:
+        jobs, _ = bench_jobs(supplies[:1], header, netlist, Path(args.models) / args.corner, args.osdi, runs)
+        rings = {side: jobs[supplies[0], side, "ring"] for side in ("psp", "compact")}
+        runner.progress(f"timing the rings at {supplies[0]:g} V, {args.timing} alternating runs each on one worker")
+        medians = timing(kit, rings, args.timing)
+        for side, (wall, processor) in medians.items():
+            print(f"{side}_ring_wall_s = {wall:.3f}")
+            print(f"{side}_ring_processor_s = {processor:.3f}")
+        print(f"wall_ratio = {medians['psp'][0] / medians['compact'][0]:.2f}")
+        print(f"processor_ratio = {medians['psp'][1] / medians['compact'][1]:.2f}")
+        return 0
+    runner.progress(f"running the ring and the transfer of {CELL} at {', '.join(f'{vdd:g}' for vdd in supplies)} V "
+                    f"on {args.workers} workers in {runs}")
+    results = bench(kit, supplies, header, netlist, Path(args.models) / args.corner, args.osdi, runs, args.workers,
+                    split=args.split)
+    for entry in results:
+        runner.progress(f"  {entry['vdd']:.2f} V: period PSP {entry['psp']['ring'].period * 1e12:.2f} ps, "
+                        f"compact {entry['compact']['ring'].period * 1e12:.2f} ps; trip point PSP {1000 * entry['psp']['trip']:.2f} mV, "
+                        f"compact {1000 * entry['compact']['trip']:.2f} mV; ring wall time PSP {entry['psp']['ring_seconds']:.1f} s, "
+                        f"compact {entry['compact']['ring_seconds']:.1f} s")
+        for name, value in entry["figures"].items():
+            print(f"{name} = {value:g}")
+    if args.report:
+        run = {"command": "afring " + " ".join(args.argv), "commit": runner.commit(), "corner": args.corner,
+               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers}
+        Path(args.report).write_text(report.ring_markdown(results, run, SPLIT_STEP))
+    return 0

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..device.sweep import render
 from . import liberty, logic
-from .sweep import render
 
 # time resolution of every event, so that no two ramp corners fall closer than ngspice can step
 RESOLUTION = 1e-15

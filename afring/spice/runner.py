@@ -5,6 +5,8 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -105,12 +107,35 @@ def check_stop(deck, plots, folder):
                                f"time {stop:.6g} s")
 
 
-def run_all(kit, jobs, workers):
-    """Run (folder, deck, raws) jobs on a fixed number of workers, in order of the list."""
+def run_all(kit, jobs, workers, label=None):
+    """Run (folder, deck, raws) jobs on a fixed number of workers, in order of the list; with a label, print the runs
+    done out of those planned as they finish."""
     workers = max(1, int(workers))
+    counter = Progress(label, len(jobs)) if label else None
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, kit, *job) for job in jobs]
+        for future in futures if counter else ():
+            future.add_done_callback(counter.done)
         return [future.result() for future in futures]
+
+
+# finished runs between two progress lines, so that a log on two workers speaks about twice a minute
+PROGRESS_RUNS = 20
+
+
+class Progress:
+    """Counts the finished items of a group and prints a line every so many and at the last."""
+
+    def __init__(self, label, planned, every=PROGRESS_RUNS, unit="runs"):
+        self.label, self.planned, self.every, self.unit = label, int(planned), max(1, int(every)), unit
+        self.count = 0
+        self.lock = threading.Lock()
+
+    def done(self, _=None):
+        with self.lock:
+            self.count += 1
+            if self.count % self.every == 0 or self.count == self.planned:
+                progress(f"{self.label}: {self.count} of {self.planned} {self.unit} done")
 
 
 def default_workers():
@@ -125,3 +150,16 @@ def timed(kit, job):
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     processor = finished.ru_utime + finished.ru_stime - used.ru_utime - used.ru_stime
     return time.perf_counter() - start, processor, plots
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+        return head + ("+changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"

@@ -6,6 +6,10 @@ from pathlib import Path
 KITS = {"ihp-sg13g2": {"corner_lib": "cornerMOSlv.lib", "devices": ("sg13_lv_nmos", "sg13_lv_pmos")}}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
+# the kit's typical cell library and cell netlist, under the kit's folder
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 
 class KitError(RuntimeError):
     pass
@@ -42,3 +46,12 @@ class Kit:
         if f".LIB mos_{corner}".lower() not in self.corner_lib.read_text(errors="replace").lower():
             raise KitError(f"{self.corner_lib} has no section mos_{corner}")
         return f".lib {self.corner_lib} mos_{corner}\n.temp {temp}\n"
+
+
+def model_header(kit, corner, temp, header=None):
+    """The header that a command's decks include: the given file, else the kit's corner library."""
+    if not header:
+        return kit.header(corner, temp)
+    if not Path(header).is_file():
+        raise KitError(f"header {header} does not exist")
+    return f'.include "{Path(header).resolve()}"'

@@ -1,6 +1,7 @@
 """C-V runs and the charge-model fit"""
 
 import dataclasses
+import datetime
 import json
 import math
 import re
@@ -11,7 +12,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import charge, kit as kits, report, runner, sweep
+from ..spice import kit as kits, runner
+from . import charge, report, sweep
 
 # sweeps in volts, as magnitudes
 VG_START, VG_STOP, VG_STEP = -0.2, 1.32, 0.02
@@ -513,3 +515,10 @@ def main(args, run, progress):
                   + " ".join(f"{count:8d}" for count in report.histogram(errors)))
     progress(f"charge fit took {time.time() - started:.1f} s, of which {simulated:.1f} s simulation")
     return 0
+
+
+def command(args):
+    """Run the C-V sweeps of the cell geometries and fit the charge model."""
+    run = {"command": "afring " + " ".join(args.argv), "commit": runner.commit(), "corner": args.corner, "temp": args.temp,
+           "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers}
+    return main(args, run, runner.progress)

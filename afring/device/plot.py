@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import katto, lengths, runner, sweep
+from ..spice import runner
+from . import katto, lengths, sweep
 
 
 def _pyplot():
@@ -103,3 +104,10 @@ def main(models, output, temp):
     paths = [geometry_figure(pyplot, entry, beta, folder) for entry in data["geometries"]]
     paths += length_figure(pyplot, data["geometries"], folder)
     return paths
+
+
+def command(args):
+    """Draw the model against PSP and the Eq. 9 lines as PNG files."""
+    paths = main(Path(args.models) / args.corner, args.output, args.temp)
+    runner.progress(f"wrote {len(paths)} plots to {args.output}")
+    return 0

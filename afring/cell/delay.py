@@ -1,139 +1,15 @@
-"""Cell characterisation benches"""
+"""Delay, capacitance and leakage benches"""
 
-import dataclasses
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import liberty, logic
-from .sweep import render
-
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
-CONSTRAINT_TEMPLATE, PULSE_TEMPLATE = "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"
-
-# transient: fixed maximum step of the single-input cells and of the sequential cells, ramp start, and settling time
-# after the ramp per pF of load and in all
-MAX_STEP = 1e-12
-SEQUENTIAL_STEP = 2e-12
-RAMP_START = 50e-12
-SETTLE, SETTLE_PER_PF = 0.5e-9, 25e-9
-
-# bounds between model sets and between table points: a point misses when it is off by more than both
-BOUND_RELATIVE, BOUND_ABSOLUTE = 0.05, 2e-12
-
-# the specification's bound on leakage against the transistor-level runs, as a factor either way
-LEAKAGE_FACTOR = 1.35
-
-# rounds of added index points, and the output level that counts as settled at the end of a run
-ADD_ROUNDS = 4
-SETTLED = 0.01
-
-# share of the supply within which an output counts as at a rail
-RAIL_SHARE = 0.1
-
-
-class BenchError(ValueError):
-    pass
-
-
-def library_header(path):
-    """The text of a Liberty file before its first cell group."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"Liberty file {path} does not exist")
-    text = path.read_text(errors="replace")
-    first_cell = re.search(r"(?m)^\s*cell\s*\(", text)
-    return text[:first_cell.start()] if first_cell else text
-
-
-def template_axes(path, header, name, axes):
-    """The index lists of a lu_table_template of a header."""
-    template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", header, re.S)
-    if not template:
-        raise BenchError(f"{path}: the header has no lu_table_template {name}")
-    found = []
-    for axis in axes:
-        index = re.search(rf'{axis}\s*\(\s*"([^"]+)"\s*\)', template[1])
-        if not index:
-            raise BenchError(f"{path}: {name} has no {axis}")
-        found.append([float(word) for word in index[1].split(",")])
-    return found
-
-
-def kit_header(path):
-    """Thresholds, slew derating and the delay template's index grid from the header of a Liberty file."""
-    header = library_header(path)
-    thresholds = {}
-    for name in THRESHOLDS:
-        found = re.search(rf"(?m)^\s*{name}\s*:\s*([-+\d.eE]+)\s*;", header)
-        if not found:
-            raise BenchError(f"{path}: the header has no {name}")
-        thresholds[name] = float(found[1])
-    slews, loads = template_axes(path, header, DELAY_TEMPLATE, ("index_1", "index_2"))
-    return thresholds, slews, loads
-
-
-def kit_constraint_grid(path):
-    """(constrained slews, related slews, pulse slews) in ns from the constraint and pulse-width templates of the header
-    of a Liberty file."""
-    header = library_header(path)
-    constrained, related = template_axes(path, header, CONSTRAINT_TEMPLATE, ("index_1", "index_2"))
-    pulses, = template_axes(path, header, PULSE_TEMPLATE, ("index_1",))
-    return constrained, related, pulses
-
-
-def subckt_ports(netlist, cell):
-    """Port names of a cell's subcircuit line."""
-    from .substitute import logical_lines
-
-    for line in logical_lines(Path(netlist).read_text(errors="replace")):
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise BenchError(f"{netlist} holds no subcircuit {cell}")
-
-
-def port_nodes(ports, nodes):
-    """The instance's node list in port order; every port needs a node."""
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise BenchError(f"no bench node for port {', '.join(missing)}")
-    return " ".join(nodes[port] for port in ports)
-
-
-@dataclasses.dataclass(frozen=True)
-class Side:
-    """One model set of a bench: its header, the include of its cells and the line that loads a compiled model."""
-    name: str
-    header: str
-    cells: str
-    load_model: str = ""
-
-
-def ramp_time(slew, thresholds, rising):
-    """Full 0-100% time of a straight ramp whose table slew is slew (ns), in seconds."""
-    edge = "rise" if rising else "fall"
-    share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
-    return thresholds["slew_derate_from_library"] * slew * 1e-9 / share
-
-
-def snapped_slew(slew, thresholds):
-    """The table slew nearest slew (ns) whose full ramp lasts a whole number of maximum steps for both edges.
-
-    ngspice can stop with a time step too small at a ramp corner or a stop time that falls between two steps, so a
-    slew that the benches choose themselves (a point between grid points) is moved to such a ramp; the kit's slews
-    already are, and the stop time is rounded up to a whole step."""
-    ramp = round(ramp_time(slew, thresholds, True) / MAX_STEP) * MAX_STEP
-    snapped = slew * ramp / ramp_time(slew, thresholds, True)
-    if abs(ramp_time(snapped, thresholds, False) / MAX_STEP - round(ramp_time(snapped, thresholds, False) / MAX_STEP)) > 1e-6:
-        raise BenchError(f"slew {slew:g} ns has no ramp of whole steps for both edges")
-    return float(round(snapped, 9))
+from ..device.sweep import render
+from ..spice import runner
+from . import constraint, liberty, logic, sequence
+from .measure import (ADD_ROUNDS, MAX_STEP, RAIL_SHARE, RAMP_START, SEQUENTIAL_STEP, SETTLE, SETTLE_PER_PF, SETTLED,
+                      BenchError, crossing, measure_edge, misses, port_nodes, ramp_time, snapped_slew, subckt_ports)
 
 
 def edge_job(folder, side, cell, ports, nodes, rising, slew, load, vdd, thresholds, max_step=MAX_STEP):
@@ -146,53 +22,6 @@ def edge_job(folder, side, cell, ports, nodes, rising, slew, load, vdd, threshol
                   start_level=levels[0], end_level=levels[1], ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
                   load_model=side.load_model, step=float(max_step), stop=float(stop), max_step=float(max_step))
     return (Path(folder), deck, ["edge.raw"])
-
-
-def crossing(time, voltage, level, rising, after=0.0):
-    """First time after after at which the waveform crosses level in the given sense, interpolated."""
-    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
-    if rising:
-        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level) & (time[1:] > after))[0]
-    else:
-        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level) & (time[1:] > after))[0]
-    if index.size == 0:
-        return None
-    i = index[0]
-    return float(time[i] + (level - voltage[i]) / (voltage[i + 1] - voltage[i]) * (time[i + 1] - time[i]))
-
-
-@dataclasses.dataclass
-class Edge:
-    delay: float
-    transition: float
-    output_rising: bool
-    input_charge: float
-
-
-def measure_edge(time, vin, vout, iin, vdd, thresholds, rising, folder="edge"):
-    """Delay and output transition of one edge in seconds, by the library's thresholds, and the charge into the input."""
-    time, vin, vout = (np.asarray(vector, float) for vector in (time, vin, vout))
-    if time.size < 3 or not all(np.all(np.isfinite(vector)) for vector in (vin, vout)):
-        raise BenchError(f"{folder}: waveform is too short or not finite")
-    output_rising = vout[-1] > vout[0]
-    start, end = (0.0, vdd) if output_rising else (vdd, 0.0)
-    if abs(vout[0] - start) > SETTLED * vdd or abs(vout[-1] - end) > SETTLED * vdd:
-        raise BenchError(f"{folder}: output does not go from rail to rail within {100 * SETTLED:g}% "
-                         f"({vout[0]:.4f} V to {vout[-1]:.4f} V)")
-    in_edge, out_edge = ("rise" if rising else "fall"), ("rise" if output_rising else "fall")
-    t_in = crossing(time, vin, thresholds[f"input_threshold_pct_{in_edge}"] / 100 * vdd, rising)
-    t_out = crossing(time, vout, thresholds[f"output_threshold_pct_{out_edge}"] / 100 * vdd, output_rising)
-    low = thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100 * vdd
-    high = thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100 * vdd
-    first, second = (low, high) if output_rising else (high, low)
-    t_first = crossing(time, vout, first, output_rising)
-    t_second = crossing(time, vout, second, output_rising, after=t_first or 0.0)
-    if None in (t_in, t_out, t_first, t_second):
-        raise BenchError(f"{folder}: a threshold crossing is missing")
-    transition = (t_second - t_first) / thresholds["slew_derate_from_library"]
-    current = np.asarray(iin, float)
-    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)))
-    return Edge(t_out - t_in, transition, bool(output_rising), charge)
 
 
 def read_edge(plots, vdd, thresholds, rising, folder):
@@ -222,13 +51,6 @@ def read_leakage(plots, sources, folder):
     if power < 0:
         raise BenchError(f"{folder}: the sources take {-power:.3g} W instead of delivering it")
     return power
-
-
-def misses(value, reference):
-    """True where value is off reference by more than 5% and by more than 2 ps (seconds)."""
-    value, reference = np.asarray(value, float), np.asarray(reference, float)
-    difference = np.abs(value - reference)
-    return (difference > BOUND_RELATIVE * np.abs(reference)) & (difference > BOUND_ABSOLUTE)
 
 
 def midpoints(index):
@@ -286,15 +108,14 @@ class Characteriser:
 
     def run(self, points):
         """Simulate every (side, input rising, slew, load) not simulated yet."""
-        from . import runner
-
         wanted = [point for point in points if point not in self.edges]
         jobs = []
         for side, rising, slew, load in wanted:
             name = f"{side}-{'rise' if rising else 'fall'}-s{slew:.6g}-l{load:.6g}".replace(".", "p")
             jobs.append(edge_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes, rising, slew,
                                  load, self.vdd, self.thresholds))
-        for point, job, plots in zip(wanted, jobs, runner.run_all(self.kit, jobs, self.workers)):
+        done = runner.run_all(self.kit, jobs, self.workers, f"{self.cell} delay runs")
+        for point, job, plots in zip(wanted, jobs, done):
             self.edges[point] = read_edge(plots, self.vdd, self.thresholds, point[1], job[0])
         return len(wanted)
 
@@ -339,45 +160,11 @@ class Characteriser:
 
     def leakage(self, side, input_node):
         """{state: leakage power in pW} with the input low and high."""
-        from . import runner
-
         jobs = [leakage_job(self.runs / f"{side}-leakage-{level}", self.sides[side], self.cell, self.ports, self.nodes,
                             {input_node: level}, self.vdd) for level in (0, 1)]
         plots = runner.run_all(self.kit, jobs, self.workers)
         return {level: read_leakage(plot, {"vdd": self.vdd, f"v{input_node}": level * self.vdd}, job[0]) * 1e12
                 for level, plot, job in zip((0, 1), plots, jobs)}
-
-
-def compare(reference, model):
-    """Every delay and slew table point of the model's arcs against the reference at the same point.
-
-    Returns (points compared, points over the bound, {(pin, related_pin, timing_type): worst miss}) where a worst miss
-    is (table, slew, load, model value, reference value, relative error) of the point farthest past the bound.
-    Constraint tables are compared by their own rule (constraint.compare)."""
-    arcs = {liberty.arc_key(arc): arc for arc in reference["arcs"]}
-    compared, over, worst = 0, 0, {}
-    for arc in model["arcs"]:
-        key = liberty.arc_key(arc)
-        if key not in arcs:
-            raise BenchError(f"{model['name']}: arc {key[1]} to {key[0]} ({key[2]}) has no reference")
-        for name, table in arc["tables"].items():
-            if name.endswith("_constraint"):
-                continue
-            other = arcs[key]["tables"].get(name)
-            if other is None or other["index_1"] != table["index_1"] or other["index_2"] != table["index_2"]:
-                raise BenchError(f"{model['name']}: {name} of {key[1]} to {key[0]} is not on the reference grid")
-            values, references = np.array(table["values"]) * 1e-9, np.array(other["values"]) * 1e-9
-            missed = misses(values, references)
-            compared += values.size
-            over += int(missed.sum())
-            if missed.any():
-                relative = np.where(missed, np.abs(values / references - 1), 0)
-                i, j = np.unravel_index(int(np.argmax(relative)), relative.shape)
-                candidate = (name, table["index_1"][i], table["index_2"][j], float(values[i, j]), float(references[i, j]),
-                             float(values[i, j] / references[i, j] - 1))
-                if key not in worst or abs(candidate[-1]) > abs(worst[key][-1]):
-                    worst[key] = candidate
-    return compared, over, worst
 
 
 def cell_nodes(cell, description):
@@ -391,130 +178,16 @@ def cell_nodes(cell, description):
     return nodes, inputs[0]
 
 
-def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads, runs, workers, netlist,
-                 constraint_grid=None, seeds=None):
-    """Bench results of every cell for every side in the Liberty writer's form, and the between-point misses left.
-    constraint_grid is (constrained slews, related slews, pulse slews) of the constraint tables, and seeds the
-    committed PSP constraint values of each cell."""
-    results, missed, log = {side: [] for side in sides}, [], []
-    for cell in cells:
-        description = descriptions[cell]
-        if any(group in description for group in liberty.STORAGE):
-            cell_results, left, cell_log = sequential(kit, cell, description, sides, vdd, thresholds, slews, loads,
-                                                      Path(runs) / cell, workers, netlist, constraint_grid,
-                                                      (seeds or {}).get(cell))
-            for side in sides:
-                results[side].append(cell_results[side])
-            missed += [(cell, *miss) for miss in left]
-            log += [f"{cell}: {line}" for line in cell_log]
-            continue
-        nodes, input_pin = cell_nodes(cell, description)
-
-        # Grid, between-point checks and added points, shared by every side
-        characteriser = Characteriser(kit, sides, cell, nodes, vdd, thresholds, Path(runs) / cell, workers, netlist)
-        cell_slews, cell_loads, left = characteriser.tables(slews, loads)
-        missed += [(cell, *miss) for miss in left]
-        log += [f"{cell}: {line}" for line in characteriser.log]
-
-        # Capacitance at the middle slew of the kit's grid and its lightest load, and leakage
-        for side in sides:
-            rise, fall = characteriser.pin_capacitance(side, slews[len(slews) // 2], loads[0])
-            leakage = characteriser.leakage(side, "in")
-            arcs = [characteriser.result(side, cell_slews, cell_loads, dict(arc)) for arc in description["arcs"]]
-            results[side].append({"name": cell,
-                                  "pins": {input_pin: {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
-                                                       "fall_capacitance": fall}},
-                                  "leakage": [{"when": f"!{input_pin}", "value": leakage[0]},
-                                              {"when": input_pin, "value": leakage[1]}],
-                                  "arcs": arcs})
-    return results, missed, log
-
-
-def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, runs, workers, netlist, constraint_grid,
-               seeds):
-    """({side: cell result}, misses left, log) of a cell with an ff, latch or clock_gate group: delay tables on the
-    grown grid, constraint tables on constraint_grid, input capacitance at the middle slew, leakage of every state
-    and a clock gate's style."""
-    from . import constraint, sequence
-
-    characteriser = Sequential(kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, slews[0])
-
-    # the benches of a clock gate take the one style that its runs must show
-    styles = {}
-    if characteriser.ff.kind == "clock_gate":
-        for side in sides:
-            styles[side] = characteriser.clock_gate_style(side)
-            characteriser.log.append(f"{side} clock-gating style {styles[side]}")
-            if styles[side] != sequence.ClockGate.STYLE:
-                raise BenchError(f"{cell}: the runs with {side} show a {styles[side]} clock gate, and the benches take "
-                                 f"{sequence.ClockGate.STYLE} only")
-    left = characteriser.tables(slews, loads)
-
-    # constraint tables, PSP first and the compact model seeded from it
-    checks = [arc for arc in description["arcs"] if arc["timing_type"] not in DELAY_TABLES]
-    constrained, related, pulses = constraint_grid
-    benches = {side: constraint.Bench(kit, sides[side], cell, description, vdd, thresholds, Path(runs) / "constraints",
-                                      netlist, slews[0]) for side in sides}
-    tables = constraint.Tables(benches, checks, workers, characteriser.log)
-    tables.build(constrained, related, seeds, pulses)
-
-    results = {}
-    for side in sides:
-        if characteriser.ff.clear is not None and characteriser.ff.preset is not None:
-            characteriser.both[side] = characteriser.clear_preset(side)
-        capacitances = characteriser.pin_capacitances(side, slews[len(slews) // 2])
-        arcs = characteriser.result_arcs(side)
-        for arc in checks:
-            grid = pulses if constraint.check_kind(arc) == "min_pulse_width" else constrained
-            arcs.append(dict(arc, tables={name: tables.table(side, arc, name, grid, related) for name in arc["tables"]}))
-        results[side] = {"name": cell,
-                         "pins": {pin: {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
-                                        "fall_capacitance": fall} for pin, (rise, fall) in capacitances.items()},
-                         "leakage": characteriser.leakage(side), "arcs": arcs}
-        if side in characteriser.both:
-            results[side]["clear_preset"] = characteriser.both[side]
-        if side in styles:
-            results[side]["clock_gate"] = styles[side]
-    return results, left, characteriser.log
-
-
-def leakage_misses(reference, model):
-    """[(when, reference pW, model pW, ratio)] of the leakage states of a model cell off the reference's by more than
-    LEAKAGE_FACTOR either way."""
-    states = {state["when"]: state["value"] for state in reference["leakage"]}
-    found = []
-    for state in model["leakage"]:
-        if state["when"] not in states:
-            raise BenchError(f"{model['name']}: leakage state {state['when']} has no reference")
-        ratio = state["value"] / states[state["when"]]
-        if not 1 / LEAKAGE_FACTOR <= ratio <= LEAKAGE_FACTOR:
-            found.append((state["when"], states[state["when"]], state["value"], ratio))
-    return found
-
-
-def left_out_arcs(reference_cells, model_cells, library, run):
-    """(points compared, points over the bound, arcs to leave out, pending rows) of a model library against the
-    reference, where an arc with any point over the bound is left out and listed with its worst point."""
-    compared, over, left_out, rows = 0, 0, [], {}
-    for reference, model in zip(reference_cells, model_cells):
-        if reference["name"] != model["name"]:
-            raise BenchError(f"cell {model['name']} is compared with {reference['name']}")
-        cell_compared, cell_over, worst = compare(reference, model)
-        compared, over = compared + cell_compared, over + cell_over
-        for (pin, related, kind), (table, slew, load, value, target, error) in sorted(worst.items()):
-            left_out.append((model["name"], pin, related, kind))
-            rows[f"arc:{library}:{model['name']}/{related}/{pin}"] = (
-                f"left out of {library}: {table} at {slew:g} ns and {load:g} pF is {value * 1e12:.2f} ps against "
-                f"PSP {target * 1e12:.2f} ps ({100 * error:+.2f}%), over 5% and 2 ps ({run})")
-    return compared, over, left_out, rows
-
-
 # Sequential cells
 
 # gap before a measured edge and after a fast set-up edge, and the settling time after the ramp of an edge of a
 # sequential cell; the outputs settle within 1% by 4 ns at 0.3 pF, and window_edge checks it on every run
 LEAD = 0.3e-9
+
+
 SEQUENTIAL_SETTLE, SEQUENTIAL_SETTLE_PER_PF = 0.5e-9, 12e-9
+
+
 STATE_LOAD = 0.001
 
 
@@ -549,6 +222,8 @@ STYLE_EVENTS = (("disabled", "clock", True), ("enabled in the high phase", "enab
                 ("disabled in the high phase", "enable", False), (None, "clock", False),
                 ("after a low phase with both low", "clock", True), ("test high in the high phase", "test", True),
                 (None, "clock", False), ("after a low phase with the test high", "clock", True))
+
+
 POSEDGE = {"disabled": 0, "enabled in the high phase": 0, "after a low phase with the enable high": 1,
            "disabled in the high phase": 1, "after a low phase with both low": 0,
            "after a low phase with the test high": 1}
@@ -592,8 +267,6 @@ class Sequential:
 
     def __init__(self, kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, fast_slew,
                  step=SEQUENTIAL_STEP):
-        from . import sequence
-
         self.kit, self.sides, self.cell, self.description, self.step = kit, sides, cell, description, step
         self.vdd, self.thresholds, self.runs, self.workers = float(vdd), thresholds, Path(runs), workers
         self.fast = float(fast_slew)
@@ -605,8 +278,6 @@ class Sequential:
         self.both = {}
 
     def stimulus(self, initial):
-        from . import sequence
-
         return sequence.Stimulus(initial, self.vdd, self.thresholds, self.step)
 
     def ramp_time(self, slew, rising=True):
@@ -733,8 +404,6 @@ class Sequential:
     def run(self, points):
         """Simulate every (side, group, state, slew, load) not simulated yet; group is clock, clear or preset and
         state a tuple of (pin, level) pairs."""
-        from . import runner, sequence
-
         wanted = [point for point in dict.fromkeys(points) if point not in self.figures]
         jobs = []
         for side, group, state, slew, load in wanted:
@@ -749,7 +418,8 @@ class Sequential:
             loads = {pin: load for pin in self.ff.outputs}
             jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
                                               stimulus, loads, stop, f"{group} arcs of {self.cell}"))
-        for point, job, plots in zip(wanted, jobs, runner.run_all(self.kit, jobs, self.workers)):
+        done = runner.run_all(self.kit, jobs, self.workers, f"{self.cell} delay runs")
+        for point, job, plots in zip(wanted, jobs, done):
             side, group, state, slew, load = point
             if group in ("clock", "transparent"):
                 stimulus, _, captures = (self.clock_run if group == "clock" else self.transparent_run)(slew, load)
@@ -866,8 +536,6 @@ class Sequential:
 
     def clock_gate_style(self, side):
         """The clock-gating style that the output's levels in the style run show."""
-        from . import runner, sequence
-
         ff = self.ff
         if ff.kind != "clock_gate":
             raise BenchError(f"{self.cell} is no clock gate")
@@ -890,8 +558,6 @@ class Sequential:
         """[clear_preset_var1, clear_preset_var2]: the Liberty letters of the two state variables with clear and
         preset both asserted, read from the outputs at the end of one run for each order of asserting them, which
         must agree."""
-        from . import runner, sequence
-
         ff = self.ff
         if ff.clear is None or ff.preset is None:
             raise BenchError(f"{self.cell}: clear_preset needs both a clear and a preset")
@@ -929,8 +595,6 @@ class Sequential:
     def pin_capacitances(self, side, slew):
         """{pin: (rise, fall)} input capacitance in pF as charge over swing of one edge each way at slew, with the
         other inputs quiet and the lightest load."""
-        from . import runner, sequence
-
         jobs, windows = [], []
         for pin in self.ff.inputs:
             initial = self.ff.idle()
@@ -1002,8 +666,6 @@ class Sequential:
     def leakage(self, side):
         """[{when, value in pW}] of every leakage state, from an operating point held in the state that a transient
         reached, by node sets of the cell's own nets at the transient's end."""
-        from . import runner, sequence
-
         states = self.leakage_states()
         jobs = []
         for levels, stored in states:
@@ -1035,7 +697,8 @@ class Sequential:
                           sources=sources, nodesets=nodesets, load_model=self.sides[side].load_model)
             operating.append((Path(f"{job[0]}-op"), deck, ["state.raw"]))
         results = []
-        for (levels, stored), job, plots in zip(states, operating, runner.run_all(self.kit, operating, self.workers)):
+        done = runner.run_all(self.kit, operating, self.workers, f"{self.cell} leakage runs")
+        for (levels, stored), job, plots in zip(states, operating, done):
             plot = plots["state.raw"][0]
             for pin in self.ff.outputs:
                 level = self.held_level(side, pin, stored, levels)

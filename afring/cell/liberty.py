@@ -16,11 +16,11 @@ import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from . import kit as kits
+from ..spice import kit as kits
 
 DESCRIPTIONS = Path(__file__).with_name("cells.toml")
 LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-GENERATOR = "afring.liberty"
+GENERATOR = "afring.cell.liberty"
 
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, logic, sequence
+from ..spice import runner
+from . import logic, measure, sequence
 
 # pass criteria: an edge to output at most 10% over its far value, or a held output within 10% of the supply of its
 # rail
@@ -171,13 +172,13 @@ class Bench:
     """Constraint runs of one cell with an ff, latch or clock_gate group on one model set."""
 
     def __init__(self, kit, side, cell, description, vdd, thresholds, runs, netlist, fast_slew,
-                 step=bench.SEQUENTIAL_STEP):
+                 step=measure.SEQUENTIAL_STEP):
         self.kit, self.side, self.cell, self.description = kit, side, cell, description
         self.vdd, self.thresholds, self.runs, self.step = float(vdd), thresholds, Path(runs), step
         self.fast = float(fast_slew)
         self.ff = sequence.storage(cell, description)
         self.nodes = sequence.bench_nodes(description)
-        self.ports = bench.subckt_ports(netlist, cell)
+        self.ports = measure.subckt_ports(netlist, cell)
         self.references = {}
 
     def ramp(self, slew):
@@ -352,8 +353,6 @@ class Bench:
     # Runs
 
     def simulate(self, folder, arc, table, state, constrained, related, value):
-        from . import runner
-
         stimulus, stored, edge, criterion = self.stimulus(arc, table, state, constrained, related, value)
         stop = stimulus.end() + OBSERVE
         loads = {pin: LOAD for pin in self.ff.outputs}
@@ -401,9 +400,9 @@ class Bench:
             raise ConstraintError(f"{where}: no ramp at {edge * 1e9:.4f} ns to measure from")
         source_wave = vector(plot, f"v({self.nodes[source.pin]})", where)
         out_rising = level > 0
-        t_source = bench.crossing(time, source_wave, self.thresholds[f"input_threshold_pct_{'rise' if source.rising else 'fall'}"]
+        t_source = measure.crossing(time, source_wave, self.thresholds[f"input_threshold_pct_{'rise' if source.rising else 'fall'}"]
                                   / 100 * self.vdd, source.rising, after=start)
-        t_out = bench.crossing(time, wave, self.thresholds[f"output_threshold_pct_{'rise' if out_rising else 'fall'}"]
+        t_out = measure.crossing(time, wave, self.thresholds[f"output_threshold_pct_{'rise' if out_rising else 'fall'}"]
                                / 100 * self.vdd, out_rising, after=start)
         if t_source is None:
             raise ConstraintError(f"{where}: {source.pin} does not cross its threshold")
@@ -530,6 +529,7 @@ class Tables:
     def __init__(self, benches, arcs, workers, log):
         self.benches, self.arcs, self.workers, self.log = benches, arcs, int(workers), log
         self.values, self.runs = {}, {}
+        self.counter = None
 
     def point(self, arc, table, constrained, related, seed, step):
         """Search one point with PSP and then with the compact model."""
@@ -545,6 +545,10 @@ class Tables:
             seed, step = value, COMPACT_STEP
         return self.values["psp", *key] if "psp" in self.benches else None
 
+    def point_done(self):
+        if self.counter is not None:
+            self.counter.done()
+
     def chain(self, arc, table, slews, related_slews, seeds):
         """Every point of one table, row by row. A PSP search is seeded from the committed value, or else from the
         points before it: the point to the left moved by the step between the two points above, or a line through
@@ -555,6 +559,7 @@ class Tables:
                 key = ("psp", arc["pin"], arc["related_pin"], arc["timing_type"], table, constrained, related)
                 if key in self.values:
                     known[i, j] = self.values[key]
+                    self.point_done()
                     continue
                 seed, step = seeds.get((constrained, related)), SEED_STEP
                 if seed is None and i and j:
@@ -565,6 +570,7 @@ class Tables:
                     seed = extrapolated(line, slews if i else related_slews, i or j)
                     step = NEIGHBOUR_STEP
                 known[i, j] = self.point(arc, table, constrained, related, seed, step)
+                self.point_done()
 
     def build(self, slews, related_slews, seeds=None, pulse_slews=None, arcs=None):
         """Search every point of the arcs (by default those of the tables), one table to a worker. seeds maps (pin,
@@ -578,6 +584,9 @@ class Tables:
                         if (pin, related_pin, kind, name) == (arc["pin"], arc["related_pin"], arc["timing_type"], table)}
                 pulse = check_kind(arc) == "min_pulse_width"
                 jobs.append((arc, table, pulse_slews if pulse else slews, [None] if pulse else related_slews, mine))
+        cell = next(iter(self.benches.values())).cell
+        planned = sum(len(job[2]) * len(job[3]) for job in jobs)
+        self.counter = runner.Progress(f"{cell} constraint searches", planned, every=1, unit="points")
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             list(pool.map(lambda job: self.chain(*job), jobs))
         return self

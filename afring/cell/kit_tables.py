@@ -5,8 +5,9 @@ import re
 import statistics
 from pathlib import Path
 
-from . import bench, liberty
-from . import kit as kits
+from ..spice import kit as kits
+from . import liberty
+from .measure import BenchError
 
 DELAY_TABLES = liberty.DELAY_TABLES
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -20,6 +21,13 @@ TOKEN = re.compile(r"""
 """, re.S | re.X)
 CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
 UNIT = re.compile(r"\s*([-+\d.eE]+)\s*([A-Za-z]+)\s*")
+
+# header of the kit's typical library: thresholds and the templates of the grids
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE, PULSE_TEMPLATE = "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"
 
 
 class KitTableError(ValueError):
@@ -39,7 +47,7 @@ class Group:
 
 def kit_liberty():
     """The kit's typical Liberty file."""
-    return kits.Kit().folder / bench.KIT_LIBERTY
+    return kits.Kit().folder / kits.KIT_LIBERTY
 
 
 def tokens(text, where):
@@ -296,3 +304,49 @@ def median_error(cell_result, kit_tables):
     if not errors:
         raise KitTableError(f"cell {name}: no delay or transition table has a kit table to compare with")
     return 100 * statistics.median(errors), len(errors), skipped
+
+
+def library_header(path):
+    """The text of a Liberty file before its first cell group."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"Liberty file {path} does not exist")
+    text = path.read_text(errors="replace")
+    first_cell = re.search(r"(?m)^\s*cell\s*\(", text)
+    return text[:first_cell.start()] if first_cell else text
+
+
+def template_axes(path, header, name, axes):
+    """The index lists of a lu_table_template of a header."""
+    template = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", header, re.S)
+    if not template:
+        raise BenchError(f"{path}: the header has no lu_table_template {name}")
+    found = []
+    for axis in axes:
+        index = re.search(rf'{axis}\s*\(\s*"([^"]+)"\s*\)', template[1])
+        if not index:
+            raise BenchError(f"{path}: {name} has no {axis}")
+        found.append([float(word) for word in index[1].split(",")])
+    return found
+
+
+def kit_header(path):
+    """Thresholds, slew derating and the delay template's index grid from the header of a Liberty file."""
+    header = library_header(path)
+    thresholds = {}
+    for name in THRESHOLDS:
+        found = re.search(rf"(?m)^\s*{name}\s*:\s*([-+\d.eE]+)\s*;", header)
+        if not found:
+            raise BenchError(f"{path}: the header has no {name}")
+        thresholds[name] = float(found[1])
+    slews, loads = template_axes(path, header, DELAY_TEMPLATE, ("index_1", "index_2"))
+    return thresholds, slews, loads
+
+
+def kit_constraint_grid(path):
+    """(constrained slews, related slews, pulse slews) in ns from the constraint and pulse-width templates of the header
+    of a Liberty file."""
+    header = library_header(path)
+    constrained, related = template_axes(path, header, CONSTRAINT_TEMPLATE, ("index_1", "index_2"))
+    pulses, = template_axes(path, header, PULSE_TEMPLATE, ("index_1",))
+    return constrained, related, pulses

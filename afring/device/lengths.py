@@ -95,3 +95,20 @@ def eq9_lines(lengths_m, thetas, bs, mu0, cox, width_m):
         mu0=mobility,
         length_count=len(lengths),
     )
+
+
+def eq9_study(results):
+    """Eq. 9 lines of the step 1 to 4 theta and b for each device and width."""
+    groups = {}
+    for result in results:
+        geometry = result["geometry"]
+        groups.setdefault((geometry.device, geometry.width, geometry.fingers), []).append(result)
+    studies = []
+    for (device, width, fingers), mine in sorted(groups.items()):
+        if len({result["geometry"].length for result in mine}) < 2:
+            continue
+        four = [result["four_step"] for result in mine]
+        line = eq9_lines([result["geometry"].length * 1e-6 for result in mine], [p["theta"] for p in four],
+                                 [p["b"] for p in four], [p["mu0"] for p in four], mine[0]["cox"], width * 1e-6)
+        studies.append(((device, width, fingers), line))
+    return studies

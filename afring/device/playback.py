@@ -7,9 +7,10 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import charge, katto, kit as kits, runner, sweep
+from ..spice import kit as kits, runner
+from . import charge, katto, sweep
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SOURCE = ROOT / "veriloga/katto_mos.va"
 COMPILED = ROOT / "build/osdi/katto_mos.osdi"
 MODULE = "katto_mos"
@@ -176,7 +177,7 @@ def summary(times):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m afring.playback",
+    parser = argparse.ArgumentParser(prog="python3 -m afring.device.playback",
                                      description="Time the first-run DC sweep with PSP and with the compiled model")
     parser.add_argument("--models", default="build/models/tt/sg13_lv_nmos.json")
     parser.add_argument("--runs", default="build/runs/bench-osdi")

@@ -1,0 +1,1 @@
+"""Cell playback and Liberty"""

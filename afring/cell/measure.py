@@ -1,0 +1,132 @@
+"""Waveform measurement of the cell benches"""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from ..spice.netlist import logical_lines
+
+# transient: fixed maximum step of the single-input cells and of the sequential cells, ramp start, and settling time
+# after the ramp per pF of load and in all
+MAX_STEP = 1e-12
+SEQUENTIAL_STEP = 2e-12
+RAMP_START = 50e-12
+SETTLE, SETTLE_PER_PF = 0.5e-9, 25e-9
+
+# bounds between model sets and between table points: a point misses when it is off by more than both
+BOUND_RELATIVE, BOUND_ABSOLUTE = 0.05, 2e-12
+
+# the specification's bound on leakage against the transistor-level runs, as a factor either way
+LEAKAGE_FACTOR = 1.35
+
+# rounds of added index points, and the output level that counts as settled at the end of a run
+ADD_ROUNDS = 4
+SETTLED = 0.01
+
+# share of the supply within which an output counts as at a rail
+RAIL_SHARE = 0.1
+
+
+class BenchError(ValueError):
+    pass
+
+
+def subckt_ports(netlist, cell):
+    """Port names of a cell's subcircuit line."""
+    for line in logical_lines(Path(netlist).read_text(errors="replace")):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise BenchError(f"{netlist} holds no subcircuit {cell}")
+
+
+def port_nodes(ports, nodes):
+    """The instance's node list in port order; every port needs a node."""
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"no bench node for port {', '.join(missing)}")
+    return " ".join(nodes[port] for port in ports)
+
+
+@dataclasses.dataclass(frozen=True)
+class Side:
+    """One model set of a bench: its header, the include of its cells and the line that loads a compiled model."""
+    name: str
+    header: str
+    cells: str
+    load_model: str = ""
+
+
+def ramp_time(slew, thresholds, rising):
+    """Full 0-100% time of a straight ramp whose table slew is slew (ns), in seconds."""
+    edge = "rise" if rising else "fall"
+    share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+    return thresholds["slew_derate_from_library"] * slew * 1e-9 / share
+
+
+def snapped_slew(slew, thresholds):
+    """The table slew nearest slew (ns) whose full ramp lasts a whole number of maximum steps for both edges.
+
+    ngspice can stop with a time step too small at a ramp corner or a stop time that falls between two steps, so a
+    slew that the benches choose themselves (a point between grid points) is moved to such a ramp; the kit's slews
+    already are, and the stop time is rounded up to a whole step."""
+    ramp = round(ramp_time(slew, thresholds, True) / MAX_STEP) * MAX_STEP
+    snapped = slew * ramp / ramp_time(slew, thresholds, True)
+    if abs(ramp_time(snapped, thresholds, False) / MAX_STEP - round(ramp_time(snapped, thresholds, False) / MAX_STEP)) > 1e-6:
+        raise BenchError(f"slew {slew:g} ns has no ramp of whole steps for both edges")
+    return float(round(snapped, 9))
+
+
+def crossing(time, voltage, level, rising, after=0.0):
+    """First time after after at which the waveform crosses level in the given sense, interpolated."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if rising:
+        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level) & (time[1:] > after))[0]
+    else:
+        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level) & (time[1:] > after))[0]
+    if index.size == 0:
+        return None
+    i = index[0]
+    return float(time[i] + (level - voltage[i]) / (voltage[i + 1] - voltage[i]) * (time[i + 1] - time[i]))
+
+
+@dataclasses.dataclass
+class Edge:
+    delay: float
+    transition: float
+    output_rising: bool
+    input_charge: float
+
+
+def measure_edge(time, vin, vout, iin, vdd, thresholds, rising, folder="edge"):
+    """Delay and output transition of one edge in seconds, by the library's thresholds, and the charge into the input."""
+    time, vin, vout = (np.asarray(vector, float) for vector in (time, vin, vout))
+    if time.size < 3 or not all(np.all(np.isfinite(vector)) for vector in (vin, vout)):
+        raise BenchError(f"{folder}: waveform is too short or not finite")
+    output_rising = vout[-1] > vout[0]
+    start, end = (0.0, vdd) if output_rising else (vdd, 0.0)
+    if abs(vout[0] - start) > SETTLED * vdd or abs(vout[-1] - end) > SETTLED * vdd:
+        raise BenchError(f"{folder}: output does not go from rail to rail within {100 * SETTLED:g}% "
+                         f"({vout[0]:.4f} V to {vout[-1]:.4f} V)")
+    in_edge, out_edge = ("rise" if rising else "fall"), ("rise" if output_rising else "fall")
+    t_in = crossing(time, vin, thresholds[f"input_threshold_pct_{in_edge}"] / 100 * vdd, rising)
+    t_out = crossing(time, vout, thresholds[f"output_threshold_pct_{out_edge}"] / 100 * vdd, output_rising)
+    low = thresholds[f"slew_lower_threshold_pct_{out_edge}"] / 100 * vdd
+    high = thresholds[f"slew_upper_threshold_pct_{out_edge}"] / 100 * vdd
+    first, second = (low, high) if output_rising else (high, low)
+    t_first = crossing(time, vout, first, output_rising)
+    t_second = crossing(time, vout, second, output_rising, after=t_first or 0.0)
+    if None in (t_in, t_out, t_first, t_second):
+        raise BenchError(f"{folder}: a threshold crossing is missing")
+    transition = (t_second - t_first) / thresholds["slew_derate_from_library"]
+    current = np.asarray(iin, float)
+    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)))
+    return Edge(t_out - t_in, transition, bool(output_rising), charge)
+
+
+def misses(value, reference):
+    """True where value is off reference by more than 5% and by more than 2 ps (seconds)."""
+    value, reference = np.asarray(value, float), np.asarray(reference, float)
+    difference = np.abs(value - reference)
+    return (difference > BOUND_RELATIVE * np.abs(reference)) & (difference > BOUND_ABSOLUTE)
