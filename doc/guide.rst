@@ -6,7 +6,7 @@ afring fits the eight-parameter channel-current model of Katto 2006 ("A compact 
 Extraction
 ----------
 
-``make extract`` sweeps every geometry of ``afring/geometries.toml`` at tt and 25 C and fits it. You can run the steps yourself:
+``make extract`` sweeps every geometry of ``afring/device/geometries.toml`` at tt and 25 C and fits it. You can run the steps yourself:
 
 .. code-block:: sh
 
@@ -54,7 +54,7 @@ The parameters are VT, theta, b, mu0, delta, eta, b0 and b1.
      - every fit point with VGt >= -0.35 V
      - all eight parameters of the written form, minimising the worst relative error weighted by 1/5% above threshold and 1/20% below
 
-Step 5 starts from steps 1 to 4 and keeps delta at zero or above, because it enters as the square of its variable. It runs a fixed sequence: least squares, then least squares on the errors raised to the powers 4, 8 and 16 (at most 400 evaluations each), then 100 iterations of SLSQP on the epigraph form of the minimax problem. VGt in the weights is taken from the step 1 threshold, which the refinement does not move. Steps 1 to 4 give the reference parameter set, and step 5 gives the written one.
+Step 5 starts from steps 1 to 4 and keeps delta at zero or above, because it enters as the square of its variable. It runs a fixed sequence: least squares, then least squares on the errors raised to the powers 4, 8 and 16 (at most 400 evaluations each), then 100 iterations of SLSQP on the epigraph form of the minimax problem. VGt in the weights and in the gate is taken from the step 1 threshold, which is fixed for each geometry before the refinement and kept as ``gate_vt``. The refinement does move the VT of the written set (0.3500 V against a step 1 VT of 0.3659 V on the synthetic data of ``tests/test_review_cases.py::test_gate_threshold_is_step_one``), and a VGt taken from the refined VT would let the fit move held-out points from the 5% bound to the 20% one. Steps 1 to 4 give the reference parameter set, and step 5 gives the written one.
 
 NA is solved from eta with the body factor G = beta 2 q eps_Si NA / Cox^2 and U_F = ln(NA/ni) (Katto 2006, Section 2.5), and a_sub follows from NA.
 
@@ -81,7 +81,7 @@ NA is solved from eta with the body factor G = beta 2 q eps_Si NA / Cox^2 and U_
 Reference form and written form
 -------------------------------
 
-The reference form is the paper's model as printed: Eq. 8 in the linear region, Eq. 11 with VDsat from Eq. 10 in saturation, Eq. 14 below threshold, and logarithmic averaging over ``|beta VGt| < 2``. ``tests/test_paper.py`` checks each equation against a hand calculation.
+The reference form is the paper's model as printed: Eq. 8 in the linear region, Eq. 11 with VDsat from Eq. 10 in saturation, Eq. 14 below threshold, and logarithmic averaging over ``|beta VGt| < 2``. ``tests/test_paper.py`` checks each equation against a hand calculation. In the run of ``reports/extract-tt.md`` the reference form's worst held-out error above threshold is 55.8% to 64.1% on every swept geometry, more than ten times the 5% bound. A better fit of the same form cannot close this gap. In the design review of the plan, a parameter-free best line of Eq. 11 still missed by 6.9% to 8.1% at VGt = 0.06 to 0.12 V, and a bridge built on PSP's own end values missed by 7.4% to 12.9%.
 
 The written form keeps the eight parameters, the regions and the bridge, and adds changes that add no fitted parameter:
 
@@ -91,7 +91,7 @@ The written form keeps the eight parameters, the regions and the bridge, and add
 * The ratio fades across the bridge with a smoothstep, s^2 (3 - 2 s), so ln I meets the above-threshold current with a continuous slope.
 * The saturation factor of Eq. 11 divides by VGe + 1/beta in place of VGt, because delta/VGe alone raises the output conductance too steeply as VGe falls towards threshold.
 
-The written form carries no current at VD = 0, and a negative VD exchanges source and drain, so the current is odd in VD. The exchange is made on the real terminals, so the exchanged source keeps the bulk where it is and sees forward body bias through the body factor (see Body factor). A set is written only if its current rises with VG and does not fall with VD on a 5 mV grid up to 1.4 V, past the 1.32 V supplies of the cell benches.
+The written form carries no current at VD = 0, and a negative VD exchanges source and drain, so the current is odd in VD. The bridge ratio is taken at no less than 1 uV of VD, because at VD = 0 it would be ln(0/0). Current and gds are continuous at VD = 0, but the second derivative of the current changes sign there, which a Gummel symmetry test will show. DC and Newton convergence need only continuous first derivatives. The exchange is made on the real terminals, so the exchanged source keeps the bulk where it is and sees forward body bias through the body factor (see Body factor). A set is written only if its current rises with VG and does not fall with VD on a 5 mV grid up to 1.4 V, past the 1.32 V supplies of the cell benches.
 
 Each change was kept because it lowered the worst weighted error on the fit points of the first run, before the band run existed. The table below is generated by ``doc/change_table.py``, which refines every swept geometry with each step in turn on the fit points of both runs, and held-out points played no part in it. With the band run's fit points every change still lowers the worst weighted error, except the saturation floor, which leaves the worst over all geometries unchanged to four decimals, because that worst belongs to a long geometry that the floor does not touch. The floor lowers the worst of the eleven geometries at L = 0.13 um, the lengths of every cell, from 0.853 to 0.764, and it stays. Before the band run the worst geometry of the last steps was ``lv_pmos_w0p42_l5``, whose PSP current at VD = 20 mV steps by about 20% between VGt = -0.26 V and -0.235 V, which no smooth form follows.
 
@@ -146,7 +146,7 @@ The slope step at the lower bridge edge therefore stays, and it is listed as ``m
 The gate
 --------
 
-For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of both runs of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows from the results of its run. CI never rewrites them. The sign-off bench prints ``lv_nmos_left_out_listed`` and ``lv_pmos_left_out_listed``, which are 1 only when the geometries left out are exactly those that the committed rows name, with the same errors to the rows' rounding and the same shape faults, so a change that leaves out more or fewer geometries fails until you rerun ``make extract`` and commit the rows.
+For each device type the gate figure is the worst relative error ``|I - I_PSP| / I_PSP`` over the held-out points of both runs of every written geometry. The bound is 5% for VGt >= 0 and 20% for -0.3 V <= VGt < 0, with VGt taken from the step 1 threshold. A geometry whose written form misses either bound is left out of ``build/models/tt/DEVICE.json`` and stands in ``signoff/pending`` under ``extract:spec:lv_nmos_left_out`` or ``extract:spec:lv_pmos_left_out``, with its measured errors and the commit of the run. ``afring extract --pending signoff/pending`` rewrites these two rows from the results of its run. CI never rewrites them. The sign-off bench prints ``lv_nmos_left_out_listed`` and ``lv_pmos_left_out_listed``, which are 1 only when the geometries left out are exactly those that the committed rows name, with the same errors to the rows' rounding and the same shape faults, so a change that leaves out more or fewer geometries fails until you rerun ``make extract`` and commit the rows. Both ``*_left_out_listed`` keys are accuracy keys, so CI refuses a pending row that would waive them.
 
 The gate counts the held-out points in the band just above threshold (0 <= VGt < 50 mV) and those under the VT line (VD < 20 mV), inside the gate's domain, over the written geometries of each device type. The bench prints them as ``lv_nmos_band_held_out_points`` and ``lv_nmos_low_vd_held_out_points`` (and the PMOS pair), and locked spec rows hold each count at 2,000 or more, so a change that drops the band run fails. The extraction report gives the written form's error histogram and worst errors on both sets of points. The band point nearest VT lies at VGt = 0 after VGt is rounded to 1 nV, so it is judged against the 5% bound.
 
@@ -159,16 +159,16 @@ The paper leaves out the substrate bias (Katto 2006, Section 1), but the cells s
 
    \Delta V_T = \gamma \left(\sqrt{\phi + V_{SB}} - \sqrt{\phi}\right), \qquad \phi = 2 U_F / \beta
 
-with U_F = ln(NA/ni) from the NA of the written set. Under forward bias, phi + VSB is held smoothly above 50 mV, so the shift stays finite. The body factor gamma is the ninth fitted quantity, an addition beyond the paper in the same way as the charges, and it is fitted per geometry with the eight parameters held, on the fit points of the rows 0.2, 0.4 and 0.6 V, by a bounded scalar search of the worst weighted error (60 iterations, gamma from 0 to 1.5 V^0.5). The rows 0.1, 0.3 and 0.5 V are held out. Each row gets its own threshold by the step 1 method on its raw VD = 20 mV line before any fit, and that threshold grades the row's points against the 5% or 20% bound. The fitted gamma never moves a point from one side to the other. The suggested shift from the NA that eta implies overshoots the PSP body effect about threefold, because eta carries short-channel effects, and it is not used.
+with U_F = ln(NA/ni) from the NA of the written set. Under forward bias, phi + VSB is held smoothly above 50 mV, so the shift stays finite. The body factor gamma is the ninth fitted quantity, an addition beyond the paper in the same way as the charges, and it is fitted per geometry with the eight parameters held, on the fit points of the rows 0.2, 0.4 and 0.6 V, by a bounded scalar search of the worst weighted error (60 iterations, gamma from 0 to 1.5 V^0.5). The rows 0.1, 0.3 and 0.5 V are held out. Each row gets its own threshold by the step 1 method on its raw VD = 20 mV line before any fit, and that threshold grades the row's points against the 5% or 20% bound. The fitted gamma never moves a point from one side to the other. The suggested shift from the NA that eta implies overshoots the PSP body effect about threefold, because eta carries short-channel effects, and it is not used. On ``sg13_lv_nmos`` 0.74/0.13 um at VGS = 0.66 V, VDS = 0.6 V and VSB = 0.1 V, the current of PSP falls by 10.5%, that of the written form by 11.0% with the fitted factor and by 29.7% with the shift from NA (``tests/test_review_cases.py::test_body_bias_against_psp`` and ``test_body_shift_from_na_overshoots``).
 
 The reverse-VD exchange is made on the real terminals, so the bulk stays where it is: at VD < 0 the exchanged source is the drain node, and its VSB is VSB + VD. At VG = 0.6 V and VD = -0.1 V on ``sg13_lv_nmos`` 0.74/0.13 um the written form is within 0.4% of PSP. Forward body bias is neither fitted nor held out, and a review run of the same device found the written form 4.4% under PSP at VG = 0.9 V and VD = -0.1 V, 9.9% over at VD = -0.6 V, and 10.5% under in weak inversion (VG = 0.3 V) at VSB = -0.3 V.
 
-The specification's gate stays at VSB = 0, so the body-biased rows decide nothing about which geometry is written. The bench prints their worst held-out errors for each device type (``lv_nmos_body_above_vt_worst_pct`` and so on) against stretch rows at 5% and 20%, which gate nothing, and their point counts against rows that need at least 500. Their consequence is gated by the cell comparisons of Release 2 (ring period, arcs, setup and hold). The extraction report gives a histogram per held-out row.
+The specification's gate stays at VSB = 0, so the body-biased rows decide nothing about which geometry is written. The bench prints their worst held-out errors for each device type (``lv_nmos_body_above_vt_worst_pct`` and so on) against stretch rows at 5% and 20%, which gate nothing, and their point counts against rows that need at least 500. Their consequence is gated by the cell comparisons of Release 2 (ring period, arcs, setup and hold). The extraction report gives a histogram per held-out row. In the run of ``reports/extract-tt.md`` the worst held-out errors over the written geometries are 13.36% above and 42.36% below threshold for ``sg13_lv_nmos`` and 14.55% and 39.48% for ``sg13_lv_pmos``, all on the row at VSB = 0.5 V and far past the bounds of the gate.
 
 Cell region
 -----------
 
-A slow-slew hold of a flip-flop is decided by the device of the master latch that is just turning on, below threshold and with its drain near a rail (plan, Device budget for cell timing). The extraction therefore prints a cell-region figure beside the gate: the worst error of the written form for -0.25 V <= VGt < 0 at VSB = 0, 0.1 and 0.2 V, on every geometry that the transistors of the plan's seven cells use. The geometries are read at run time from the kit's ``sg13g2_stdcell.spice`` (``--cells`` takes another netlist), and a cell geometry that was not swept is an error. Each row's VGt comes from its own step 1 threshold. The VSB = 0 points are those of the first run and the band run, the row at 0.1 V is a held-out body row with no fit point, and the row at 0.2 V is a fit row of the body factor whose lattice points are fit points. The bench prints ``lv_nmos_cell_region_worst_pct`` and ``lv_pmos_cell_region_worst_pct`` over held-out points, against stretch rows at 5% that gate nothing, and ``..._cell_region_fit_worst_pct`` over fit points, and the extraction report gives the figure of each cell geometry with the place of its worst point.
+A slow-slew hold of a flip-flop is decided by the device of the master latch that is just turning on, below threshold and with its drain near a rail (architecture plan, Release 2, Device budget for cell timing). The extraction therefore prints a cell-region figure beside the gate: the worst error of the written form for -0.25 V <= VGt < 0 at VSB = 0, 0.1 and 0.2 V, on every geometry that the transistors of the seven cells of the architecture plan use. The geometries are read at run time from the kit's ``sg13g2_stdcell.spice`` (``--cells`` takes another netlist), and a cell geometry that was not swept is an error. Each row's VGt comes from its own step 1 threshold. The VSB = 0 points are those of the first run and the band run, the row at 0.1 V is a held-out body row with no fit point, and the row at 0.2 V is a fit row of the body factor whose lattice points are fit points. The bench prints ``lv_nmos_cell_region_worst_pct`` and ``lv_pmos_cell_region_worst_pct`` over held-out points, against stretch rows at 5% that gate nothing, and ``..._cell_region_fit_worst_pct`` over fit points, and the extraction report gives the figure of each cell geometry with the place of its worst point.
 
 The eleven cell geometries are all 0.13 um long. In the extraction run of ``reports/extract-tt.md`` the held-out figure is 22.94% for NMOS and 18.52% for PMOS, both on the row at VSB = 0.2 V, against 16.13% and 16.25% for the inverter's own devices at VSB = 0. The worst points lie at VGt = -0.13 to -0.19 V, except at VSB = 0 for PMOS, where they lie at VD = 5 mV just below the bridge (VGt = -0.068 V). Around VGt = -0.15 V PSP's ln I bends from the sub-threshold slope (eta of about 1.42 for the 0.74/0.13 um NMOS and 1.49 for the 1.0/0.13 um PMOS at VGt < -0.2 V, read from the raw sweeps by a probe outside the project) towards strong inversion, and the straight line of Eq. 14 with one fitted eta (1.55 for the inverter's NMOS) runs under it up to the lower bridge edge, where the written form's slope steps (``miss:bridge-gm-step``). On the body-biased rows the sub-threshold slope of PSP is steeper still, while the written form moves only its threshold with VSB.
 
@@ -207,7 +207,7 @@ For each device and width, the step 1 to 4 values of theta and b are fitted agai
 Charge model
 ------------
 
-The current model of Katto 2006 has no charges, and a transient cannot run without them. afring adds a small charge model per device type, fitted on PSP C-V runs of the cell geometries. It is written in ``afring/charge.py`` as numpy functions that carry over line for line into Verilog-A. Every function is smooth and has no branch on bias, so the four terminal charges can be passed to ``ddt()`` unconditionally.
+The current model of Katto 2006 has no charges, and a transient cannot run without them. afring adds a small charge model per device type, fitted on PSP C-V runs of the cell geometries. It is written in ``afring/device/charge.py`` as numpy functions that carry over line for line into Verilog-A. Every function is smooth and has no branch on bias, so the four terminal charges can be passed to ``ddt()`` unconditionally.
 
 The model works in the device's own magnitudes, like the current model, and the charge of a PMOS at the signed node voltages V is -Q(-V), with Q taken in magnitudes with the PMOS constants. Each instance brings its W, L, ng, AD, AS, PD and PS. The threshold VT is the step 1 threshold of its geometry (``four_step.vt`` in ``build/models/CORNER/DEVICE.json``), and Cox is the Cox of the same file, which comes from the 5 um device. Every other threshold-like quantity is a fitted constant. In the equations, softplus(x) = ln(1 + e^x), abs~(x) = sqrt(x^2 + a^2) - a with a = 0.01 V, and VGB = VG - VB. The channel is a linearised charge sheet, evaluated at both ends and split with the Ward-Dutton partition:
 
@@ -296,7 +296,7 @@ The charges take most of the evaluation time of the compiled model in a transien
      - V
      - built-in potential of both junction parts
 
-``make charge`` runs ``afring charge --corner tt --workers 2 --report reports/charge-tt.md``. It needs the DC model files of ``make extract``. The command runs ``decks/charge.cir`` for every geometry of the devices netlist at L = 0.13 um and for a length series, each in its own folder under ``build/runs/charge-CORNER/``, fits both device types and writes ``build/models/CORNER/charge-DEVICE.json`` for the Verilog-A model and the report. Each run instance is the subcircuit of the devices netlist, so the kit computes as, ad, ps and pd from w and ng, and the model takes the same values from the rule that ``afring/cv.py`` reads out of ``sg13g2_moslv_mod.lib``.
+``make charge`` runs ``afring charge --corner tt --workers 2 --report reports/charge-tt.md``. It needs the DC model files of ``make extract``. The command runs ``decks/charge.cir`` for every geometry of the devices netlist at L = 0.13 um and for a length series, each in its own folder under ``build/runs/charge-CORNER/``, fits both device types and writes ``build/models/CORNER/charge-DEVICE.json`` for the Verilog-A model and the report. Each run instance is the subcircuit of the devices netlist, so the kit computes as, ad, ps and pd from w and ng, and the model takes the same values from the rule that ``afring/device/cv.py`` reads out of ``sg13g2_moslv_mod.lib``.
 
 .. list-table:: C-V sweeps of each geometry
    :header-rows: 1
@@ -347,12 +347,12 @@ Verilog-A model
      - instance
      - the cell netlist's instance line
 
-For a negative VDS in the device's own sense the module exchanges source and drain on the real terminals, so the bulk stays on its node. The charges are computed without the exchange, because the charge model is symmetric by itself, and ``ddt()`` is applied to them outside any branch. ``tests/test_veriloga.py`` compares the compiled current with ``katto.written`` at one operating point in each region (linear, saturation, bridge, sub-threshold, reverse VD and body-biased) for both device types, to 1e-6 relative, and ``tests/test_veriloga_charge.py`` compares the small-signal capacitances with ``charge.py``. The planted fault ``va-theta-b-swapped`` of ``signoff/extract.toml`` swaps theta and b in the module's denominator, and the agreement test must fail on it.
+For a negative VDS in the device's own sense the module exchanges source and drain on the real terminals, so the bulk stays on its node. The charges are computed without the exchange, because the charge model is symmetric by itself, and ``ddt()`` is applied to them outside any branch. ``tests/test_veriloga.py`` compares the compiled current with ``katto.written`` at one operating point in each region (linear, saturation, bridge, sub-threshold, reverse VD and body-biased) for both device types, to 1e-6 relative, and ``tests/test_veriloga_charge.py`` compares the small-signal capacitances with ``afring/device/charge.py``. The planted fault ``va-theta-b-swapped`` of ``signoff/extract.toml`` swaps theta and b in the module's denominator, and the agreement test must fail on it.
 
 Substitution
 ------------
 
-``afring/substitute.py`` reads a subcircuit from a cell netlist (the kit's ``sg13g2_stdcell.spice`` where it lies, or ``$SIGNOFF_NETLIST``) and replaces every ``sg13_lv_nmos`` and ``sg13_lv_pmos`` instance with a ``katto_mos`` instance of the same nodes. The instance takes the card of its own geometry (type, W, L and ng) and its own ad, as, pd, ps and ng. A geometry without a written set is an error that names the instance and the geometry, and so is an instance with ``m`` other than 1 or without its diffusions. The kit's netlists are read where they lie and are never copied into the repository.
+``afring/cell/substitute.py`` reads a subcircuit from a cell netlist (the kit's ``sg13g2_stdcell.spice`` where it lies, or ``$SIGNOFF_NETLIST``) and replaces every ``sg13_lv_nmos`` and ``sg13_lv_pmos`` instance with a ``katto_mos`` instance of the same nodes. The instance takes the card of its own geometry (type, W, L and ng) and its own ad, as, pd, ps and ng. A geometry without a written set is an error that names the instance and the geometry, and so is an instance with ``m`` other than 1 or without its diffusions. The kit's netlists are read where they lie and are never copied into the repository.
 
 Ring and inverter transfer
 --------------------------
@@ -361,16 +361,16 @@ Ring and inverter transfer
 
 The period is the mean interval between the rising crossings of VDD/2 on the first node, after the first two rising edges. A ring oscillates when it shows at least ten full periods after those edges. A ring that does not oscillate gives a period of 0 and an oscillation figure of 0, and its period error counts as 100%, so the bench never stops on it. The trip point is the input voltage at which the output equals the input, interpolated on a 1 mV sweep, and the peak current is the largest supply current of that sweep. The bench prints ``period_error_pct``, ``stages`` (the inverters counted in the ring netlist that was simulated), ``psp_oscillates``, ``compact_oscillates``, the edge counts, ``peak_current_error_pct`` and ``trip_point_error_mv``.
 
-Errors of the current and of the charges can cancel in the period. ``make ring`` therefore runs two more compact rings per supply, with every drain current and then every charge 1% higher, and the report splits the period error into the part of the current (the period's sensitivity to current times the signed peak-current error) and the rest, which it gives to the charges.
+Errors of the current and of the charges can cancel in the period. ``make ring`` therefore runs two more compact rings per supply, with every drain current and then every charge 1% higher, which give the period's sensitivity to each. The supply charge per period moves with the charges and hardly with the current, so the report gives the charges their sensitivity times the supply-charge error against PSP and gives the rest to the current. The peak-current error of the transfer sweep is taken at the trip point only and is not the current error over the swing, so it is shown beside the split and not used in it.
 
 Characterisation and Liberty
 ----------------------------
 
 The CI sample holds ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` only. A sample of ``sg13g2_sdfbbp_1`` (every delay table in full and the constraints at the fast corner, both model sets) took 703 s on six workers and 3897 s of ngspice processor time, about half an hour on the two cores of CI, where the sample of the other two cells already fills its 15 minutes, so the scan flip-flop is characterised by ``make liberty`` only.
 
-``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/kit_tables.py``, the afring table interpolated there).
+``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/cell/kit_tables.py``, the afring table interpolated there).
 
-The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
+The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. ngspice can give up a transient with "timestep too small" just before its stop time. The runner takes such a run as complete when it stopped within one maximum step of the stop time, and it fails every transient whose written time ends earlier. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
 
 A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the centre's load is added to the grid, in the next round its slew, for at most four rounds. ngspice can stop with a time step too small when a ramp corner falls between two steps, so an added slew is moved to the nearest ramp of whole picoseconds. Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
 
@@ -378,12 +378,12 @@ The input pin capacitance is the charge into the input over one edge divided by 
 
 Before the compact library is written, every table point of every compact arc is compared with the PSP value at the same point. An arc with a point off by more than 5% and more than 2 ps is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:CELL/RELATED/PIN`` for the sample, or ``arc:katto:`` for the full tables, with its worst point and error.
 
-``afring/liberty.py`` writes each library from the bench results and the cell descriptions of ``afring/cells.toml`` (pins, directions, functions, supplies and arcs, in Liberty's names): the units, the thresholds, one operating condition, the cell area from the kit's LEF, ``pg_pin`` groups, pin capacitances, ``timing`` groups with ``related_pin``, ``timing_type`` and ``timing_sense``, and ``leakage_power`` per state. ``liberty.interpolate`` is the one table interpolation of the project. ``liberty.map_with_yosys`` maps a design with Yosys and ABC onto a library. ABC refuses a library of fewer than three cell functions, so the mapping runs on a copy with four costly extra cells (inverter, buffer, two-input NAND and NOR), and any extra cell left in the result fails the mapping, as does any unmapped cell.
+``afring/cell/liberty.py`` writes each library from the bench results and the cell descriptions of ``afring/cell/cells.toml`` (pins, directions, functions, supplies and arcs, in Liberty's names): the units, the thresholds, one operating condition, the cell area from the kit's LEF, ``pg_pin`` groups, pin capacitances, ``timing`` groups with ``related_pin``, ``timing_type`` and ``timing_sense``, and ``leakage_power`` per state. ``liberty.interpolate`` is the one table interpolation of the project. ``liberty.map_with_yosys`` maps a design with Yosys and ABC onto a library. ABC refuses a library of fewer than three cell functions, so the mapping runs on a copy with four costly extra cells (inverter, buffer, two-input NAND and NOR), and any extra cell left in the result fails the mapping, as does any unmapped cell.
 
 Flip-flops
 ----------
 
-A cell with an ``ff`` group in ``afring/cells.toml`` is characterised by input sequences rather than single edges. The description names the state variables, ``clocked_on``, ``next_state``, ``clear`` and ``preset`` in Liberty's terms, and the benches take every role from it: the clock pin and its active edge, the data pin and the levels of the other inputs at which ``next_state`` follows it, and the active level of each asynchronous pin. Every input is a straight ramp placed by the time at which it crosses the library's input threshold, driven through 1 mOhm. A source placed directly on a pin can stop a settled run with a time step too small at the next ramp corner ("trouble with node vdd#branch"), and the resistor removes that. Every output carries the table's load.
+A cell with an ``ff`` group in ``afring/cell/cells.toml`` is characterised by input sequences rather than single edges. The description names the state variables, ``clocked_on``, ``next_state``, ``clear`` and ``preset`` in Liberty's terms, and the benches take every role from it: the clock pin and its active edge, the data pin and the levels of the other inputs at which ``next_state`` follows it, and the active level of each asynchronous pin. Every input is a straight ramp placed by the time at which it crosses the library's input threshold, driven through 1 mOhm. A source placed directly on a pin can stop a settled run with a time step too small at the next ramp corner ("trouble with node vdd#branch"), and the resistor removes that. Every output carries the table's load.
 
 .. list-table:: Runs of ``sg13g2_dfrbp_1``
    :header-rows: 1
@@ -432,6 +432,8 @@ Constraints
 
 A constraint table is named by the transition of the constrained pin, as Liberty names it. The hold ``rise_constraint`` is D rising after the clock edge, so the flip-flop must still store the 0 that D held before the edge, and the setup ``rise_constraint`` is D rising before it, to store a 1. The values are the time from the constrained pin's threshold crossing to the clock's (setup, recovery) or from the clock's to the constrained pin's (hold, removal), and the width between the two threshold crossings of a pulse.
 
+``tests/test_constraint.py::test_hold_rise_constraint_is_data_rising_after_the_clock`` builds PSP runs from this definition. A run 1 ps after the committed hold ``rise_constraint`` of the PSP sample library must pass and a run 1 ps before it must fail, so an exchange of the two hold tables (about -44 ps and -22 ps at the fast corner) fails the test. The 1 ps margin covers the different history of the hand-built runs, which moves the boundary by about 0.1 ps.
+
 .. list-table::
    :header-rows: 1
 
@@ -450,12 +452,14 @@ Each point is found by a bracketed search. The bracket is checked first by a pas
 
 Before the compact library is written, every compact constraint point is compared with the PSP value at the same point. An arc is kept only when its difference plus 0.5 ps, the brackets of the two searches, is within 3 ps at every point, because the ``compare`` bench searches PSP again. An arc that misses is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:`` or ``arc:katto:`` with its worst point.
 
-``python3 -m afring constraints --cell sg13g2_dfrbp_1 --timing-type setup_rising`` runs only the searches of the given constraint types at one point of the kit's constraint grid with both model sets, prints every difference and exits with 1 when the keep rule would leave an arc out. The point is the fast corner unless ``--point CONSTRAINED RELATED`` gives the indices into the kit's slews (``--point -1 0`` is a 2.51 ns data slew against an 18.6 ps clock, the slow-slew point of the cell-region changes); an index outside the grid is an error. The planted fault ``master-latch`` of ``signoff/sample_katto.toml`` gives XN8 of the master latch twice its length in the substitution step, and this command must report the ``setup_rising`` arc left out. Run by hand on a copy with the patch (commit f2782e5), it moved the compact setup of a stored 1 from PSP's 119.11 ps to 135.95 ps (+16.84 ps) and that of a stored 0 by +3.17 ps, so the stored 1 alone would catch it.
+The comparison is needed because the 5% device gate cannot hold 3 ps at slow slews. In the design review of the plan, a 5% change of NMOS current moved the setup of ``sg13g2_dfrbp_1`` by 17 ps at a 2.51 ns data slew and by 4 ps at 18.6 ps slews. At that data slew, 1 mV of inverter trip point cost 3.5 ps (design review of the plan, Review of the revised plan). For this reason the trip point and the peak current of ``sg13g2_inv_1`` are compared with PSP in the ring bench (see Ring and inverter transfer) before any cell is characterised.
+
+``python3 -m afring constraints --cell sg13g2_dfrbp_1 --timing-type setup_rising`` runs only the searches of the given constraint types at one point of the kit's constraint grid with both model sets, prints every difference and exits with 1 when the keep rule would leave an arc out. The point is the fast corner unless ``--point CONSTRAINED RELATED`` gives the indices into the kit's slews (``--point -1 0`` is a 2.51 ns data slew against an 18.6 ps clock, the slow-slew point of the cell-region changes); an index outside the grid is an error. The planted fault ``master-latch`` of ``signoff/sample_katto.toml`` gives XN8 of the master latch twice its length in the substitution step, and this command must report the ``setup_rising`` arc left out. Run by hand on a copy with the patch (commit f2782e5), it moved the compact setup of a stored 1 from PSP's 119.11 ps to 135.95 ps (+16.84 ps) and that of a stored 0 by +3.17 ps, so the stored 1 alone would catch it. The fault sits on XN8 because not every master-latch device moves setup past the bound. In the design review of the plan, doubling XN8 moved the fast-slew setup by +17.8 ps, while XN4 of the master transmission gate moved it by -0.5 ps and XN6 by +2.4 ps.
 
 Latches and clock gates
 -----------------------
 
-A latch is described by a ``latch`` group in ``afring/cells.toml`` with ``state``, ``enable``, ``data_in`` and, where the cell has them, ``clear`` and ``preset``, in Liberty's names. The enable must be one input pin or its inverse (``GATE`` in ``sg13g2_dlhq_1``, ``!GATE_N`` in ``sg13g2_dllrq_1``). The writer gives the group the keys of the description in that order, quoted as in the ``ff`` group, and a latch with both a clear and a preset takes ``clear_preset_var1`` and ``clear_preset_var2`` from its results, as a flip-flop does. The D to Q arc is described as ``combinational`` and the enable arc as ``rising_edge`` or ``falling_edge``, and OpenSTA turns them into its latch arcs.
+A latch is described by a ``latch`` group in ``afring/cell/cells.toml`` with ``state``, ``enable``, ``data_in`` and, where the cell has them, ``clear`` and ``preset``, in Liberty's names. The enable must be one input pin or its inverse (``GATE`` in ``sg13g2_dlhq_1``, ``!GATE_N`` in ``sg13g2_dllrq_1``). The writer gives the group the keys of the description in that order, quoted as in the ``ff`` group, and a latch with both a clear and a preset takes ``clear_preset_var1`` and ``clear_preset_var2`` from its results, as a flip-flop does. The D to Q arc is described as ``combinational`` and the enable arc as ``rising_edge`` or ``falling_edge``, and OpenSTA turns them into its latch arcs.
 
 A clock gate is described by ``clock_gate = { state = "IQ" }``, the name of the latched enable, and by four pin attributes, each on exactly one pin of the cell. Every pin must carry one of them, and the clock pin must also be a clock. The output has no ``function``, because the writer builds its ``state_function`` from the style of the results.
 
@@ -576,8 +580,34 @@ A mapping of ``designs/gated_latch.v`` runs in ``afring characterise`` onto ever
 Sign-off
 --------
 
-``signoff run signoff/extract.toml`` runs ``python3 -m afring extract`` as the command bench ``fit``, on the header and the devices netlist that signoff supplies, and judges the figures that it prints against the locked limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands in ``signoff/pending``. Two spec rows of the project's own check that the reported threshold keeps the device's sign: the worst difference between VT and a constant-current threshold read from the raw VD = 20 mV sweep must stay under 150 mV. The planted faults of the configuration (theta and b swapped in Eq. 8, the PMOS sign dropped, and theta and b swapped in the Verilog-A denominator) are patches under ``tests/faults/``.
+``signoff run signoff/extract.toml`` runs ``python3 -m afring extract`` as the command bench ``fit``, on the header and the devices netlist that signoff supplies, and judges the figures that it prints against the locked limits. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands in ``signoff/pending``. Two spec rows of the project's own check that the reported threshold keeps the device's sign: the worst difference between VT and a constant-current threshold read from the raw VD = 20 mV sweep must stay under 150 mV. The planted faults of the configuration (theta and b swapped in Eq. 8, the PMOS sign dropped, and theta and b swapped in the Verilog-A denominator) are patches under ``tests/cases/faults/``.
 
 ``signoff run signoff/ring.toml`` runs ``python3 -m afring ring`` as the command bench ``ring`` at five corners, tt at 1.08, 1.14, 1.20, 1.26 and 1.32 V. The PSP side includes ``$SIGNOFF_NETLIST`` as it is, and the compact side passes it through the substitution first, so both sides simulate the cell that signoff supplies. The period (10%) and the peak current (5%) are accuracy gates, and the trip point (1 mV) and a period goal of 1% are stretch rows, which gate nothing. The planted fault ``ring-ten-stages`` builds the ring of ten inverters, which latches, and the stage count and the oscillation figure must fail on it while the bench still prints them. The ring configuration reads the model sets under ``build/models/tt``, which ``make models`` makes without touching the committed report and pending rows.
 
 ``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. It also searches PSP again at every written compact constraint point, seeded from the PSP value of the characterisation, and prints ``setup_points_over_bound``, ``hold_points_over_bound``, ``recovery_removal_points_over_bound`` and ``pulse_width_points_over_bound`` (a difference over 3 ps) with the counts of the points compared, which locked rows bound. ``make ci`` runs all four configurations.
+
+Package layout
+--------------
+
+The package is split by stage of the data flow, and each folder imports only from the folders below it in the table. ``afring/cli.py`` sits on top. It parses the arguments, calls one function per subcommand and writes the rows of ``signoff/pending`` from what each stage returns, so no stage imports ``afring/pending.py``. Two import-linter contracts in ``pyproject.toml`` hold this: a ``layers`` contract (cli above cell above device above spice, with no import loop) and a ``forbidden`` contract that keeps the three stages from importing ``afring.pending``. ``tests/test_layers.py`` runs both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Stage
+     - Contents
+   * - ``afring/``
+     - command line
+     - ``cli.py`` and ``pending.py``
+   * - ``afring/cell/``
+     - substitution, cell benches, Liberty and the ring
+     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise`` and ``afring compare``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``report.py`` (Liberty and ring reports) and ``cells.toml``
+   * - ``afring/device/``
+     - sweeps, extraction, charge model and playback
+     - ``katto.py``, ``sweep.py``, ``extract.py``, ``lengths.py``, ``charge.py``, ``cv.py``, ``playback.py``, ``plot.py``, ``report.py`` (extraction and C-V reports) and ``geometries.toml``
+   * - ``afring/spice/``
+     - ngspice runs and the kit
+     - ``runner.py``, ``raw.py`` and ``kit.py``
+
+The fault patches of the sign-off configurations lie under ``tests/cases/faults/``, beside the other test decks.
