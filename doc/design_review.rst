@@ -535,9 +535,11 @@ timed-path and ring-inversion plan).
        rows from what each stage returns, and the patches moved to
        ``tests/cases/faults/``.
      - ``tests/test_layers.py::test_layers_contract`` (the import-linter
-       ``layers`` contract of ``pyproject.toml``, cli above cell above device
-       above spice with no import loop), which a planted upward import must
-       fail (``tests/test_layers.py::test_planted_import_breaks_a_contract``),
+       contracts of ``pyproject.toml``: ``layers`` with cli above cell above
+       device above spice, and ``acyclic_siblings`` against import loops),
+       which a planted upward import and a planted ``measure`` to ``delay``
+       loop must break
+       (``tests/test_layers.py::test_planted_import_breaks_a_contract``),
        and ``tests/test_layers.py::test_no_stage_imports_pending``
      - Built
    * - P10

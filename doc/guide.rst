@@ -589,7 +589,7 @@ Sign-off
 Package layout
 --------------
 
-The package is split by stage of the data flow, and each folder imports only from the folders below it in the table. ``afring/cli.py`` sits on top. It parses the arguments, calls one function per subcommand and writes the rows of ``signoff/pending`` from what each stage returns, so no stage imports ``afring/pending.py``. Two import-linter contracts in ``pyproject.toml`` hold this: a ``layers`` contract (cli above cell above device above spice, with no import loop) and a ``forbidden`` contract that keeps the three stages from importing ``afring.pending``. ``tests/test_layers.py`` runs both.
+The package is split by stage of the data flow, and each folder imports only from the folders below it in the table. ``afring/cli.py`` sits on top. It parses the arguments, calls one function per subcommand and writes the rows of ``signoff/pending`` from what each stage returns, so no stage imports ``afring/pending.py``. Three import-linter contracts in ``pyproject.toml`` hold this: a ``layers`` contract (cli above cell above device above spice), an ``acyclic_siblings`` contract under which no two modules import each other, directly or round a loop, and a ``forbidden`` contract that keeps the three stages from importing ``afring.pending``. ``tests/test_layers.py`` runs them and plants an upward import, a loop and an import of the pending list in a copy of the package, each of which must break its contract.
 
 .. list-table::
    :header-rows: 1
@@ -602,12 +602,12 @@ The package is split by stage of the data flow, and each folder imports only fro
      - ``cli.py`` and ``pending.py``
    * - ``afring/cell/``
      - substitution, cell benches, Liberty and the ring
-     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise`` and ``afring compare``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``report.py`` (Liberty and ring reports) and ``cells.toml``
+     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise``, ``afring compare`` and ``afring constraints``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``report.py`` (Liberty and ring reports) and ``cells.toml``
    * - ``afring/device/``
      - sweeps, extraction, charge model and playback
-     - ``katto.py``, ``sweep.py``, ``extract.py``, ``lengths.py``, ``charge.py``, ``cv.py``, ``playback.py``, ``plot.py``, ``report.py`` (extraction and C-V reports) and ``geometries.toml``
+     - ``katto.py``, ``sweep.py``, ``extract.py``, ``lengths.py``, ``charge.py``, ``cv.py``, ``playback.py``, ``plot.py``, ``report.py`` (the extraction report) and ``geometries.toml``
    * - ``afring/spice/``
      - ngspice runs and the kit
-     - ``runner.py``, ``raw.py`` and ``kit.py``
+     - ``runner.py`` (the only place ngspice starts, with the progress lines of long steps), ``raw.py``, ``kit.py`` (kit paths, corner headers and ``.spiceinit``) and ``netlist.py`` (SPICE numbers and subcircuits of a netlist file)
 
 The fault patches of the sign-off configurations lie under ``tests/cases/faults/``, beside the other test decks.

@@ -6,7 +6,7 @@ module katto_mos(d, g, s, b);
     inout d, g, s, b;
     electrical d, g, s, b;
 
-    // Constants of the written form in afring/katto.py
+    // Constants of the written form in afring/device/katto.py
     localparam real CHANNEL_SMOOTHING = 2.5;
     localparam real SMOOTH_VDSAT_EXPONENT = 3.0;
     localparam real SATURATION_FLOOR = 1.0;
@@ -14,7 +14,7 @@ module katto_mos(d, g, s, b);
     localparam real BODY_FLOOR = 0.05;
     localparam real BODY_ROUNDING = 0.01;
 
-    // Constants of the charge model in afring/charge.py
+    // Constants of the charge model in afring/device/charge.py
     localparam real ABS_ROUNDING = 0.01;
     localparam real PINCH_ROUNDING = 1e-3;
     localparam real ACCUMULATION_ROUNDING = 0.01;

@@ -10,8 +10,13 @@ import numpy as np
 
 from ..spice import kit as kits, runner
 from . import constraint, kit_tables, liberty, sequence, substitute
-from .delay import DELAY_TABLES, Characteriser, Sequential, cell_nodes
-from .measure import ADD_ROUNDS, LEAKAGE_FACTOR, BenchError, Side, misses
+from .delay import ADD_ROUNDS, DELAY_TABLES, Characteriser, Sequential, cell_nodes
+from .liberty import LIBRARIES
+from .measure import BenchError, Side, misses
+
+# the specification's bound on leakage against the transistor-level runs, as a factor either way
+LEAKAGE_FACTOR = 1.35
+
 
 def compare(reference, model):
     """Every delay and slew table point of the model's arcs against the reference at the same point.
@@ -174,11 +179,9 @@ def bench_sides(kit, args, runs, cells):
         raise BenchError(f"compiled model {args.osdi} does not exist; run make osdi")
     sides = {"psp": Side("psp", header, f'.include "{netlist.resolve()}"'),
              "compact": Side("compact", header, f'.include "{compact.resolve()}"',
-                                   f"pre_osdi {Path(args.osdi).resolve()}")}
+                             f"pre_osdi {Path(args.osdi).resolve()}")}
     return sides, netlist
 
-
-LIBRARIES = {"psp": "afring_psp", "compact": "afring_katto"}
 
 
 SAMPLE_CELLS = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
@@ -218,7 +221,7 @@ def command(args):
     seeds = committed_seeds(args, args.cell)
     runner.progress(f"characterising {', '.join(args.cell)} with PSP and the compact model on {args.workers} workers in {runs}")
     results, missed, log = characterise(kit, descriptions, args.cell, sides, args.vdd, thresholds, slews, loads,
-                                              runs, args.workers, netlist, grid, seeds)
+                                        runs, args.workers, netlist, grid, seeds)
     simulated = time.time() - started
     for line in log:
         runner.progress(f"  {line}")
@@ -237,12 +240,12 @@ def command(args):
     # leave out the compact leakage of a cell whose states miss PSP's by more than the bound
     leakage_left_out = {}
     for psp, compact in zip(results["psp"], results["compact"]):
-        misses = leakage_misses(psp, compact)
-        if misses:
-            leakage_left_out[compact["name"]] = misses
+        states = leakage_misses(psp, compact)
+        if states:
+            leakage_left_out[compact["name"]] = states
             runner.progress(f"  leakage of {compact['name']} left out of the compact library: "
                             + ", ".join(f"{when} {value:.1f} pW against PSP {target:.1f} pW ({100 * (ratio - 1):+.1f}%)"
-                                 for when, target, value, ratio in misses))
+                                      for when, target, value, ratio in states))
     runner.progress(f"compact against PSP: {over} of {compared} delay and slew points over the bound, "
                     f"{len(differences)} constraint points compared, {len(left_out)} arcs left out")
     for cell, *miss in missed:
@@ -390,11 +393,11 @@ def compare_command(args):
         description = descriptions[name]
         if any(group in description for group in liberty.STORAGE):
             arcs = compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds,
-                                                runs / name, netlist, checks)
+                                      runs / name, netlist, checks)
         else:
             nodes, _ = cell_nodes(name, description)
             characteriser = Characteriser(kit, sides, name, nodes, args.vdd, thresholds, runs / name,
-                                                args.workers, netlist)
+                                          args.workers, netlist)
             arcs = []
             for arc in written["arcs"]:
                 table = next(iter(arc["tables"].values()))
@@ -425,7 +428,7 @@ def compare_sequential(kit, sides, name, description, written, psp_cell, args, t
     if delays:
         table = next(iter(delays[0]["tables"].values()))
         characteriser = Sequential(kit, sides, name, description, args.vdd, thresholds, runs, args.workers,
-                                         netlist, table["index_1"][0])
+                                   netlist, table["index_1"][0])
         chosen = characteriser.groups(table["index_1"], table["index_2"])
         characteriser.grids = {}
         for arc in delays:

@@ -7,9 +7,12 @@ import numpy as np
 
 from ..device.sweep import render
 from ..spice import runner
-from . import constraint, liberty, logic, sequence
-from .measure import (ADD_ROUNDS, MAX_STEP, RAIL_SHARE, RAMP_START, SEQUENTIAL_STEP, SETTLE, SETTLE_PER_PF, SETTLED,
+from . import liberty, logic, sequence
+from .measure import (MAX_STEP, RAIL_SHARE, RAMP_START, SEQUENTIAL_STEP, SETTLE, SETTLE_PER_PF, SETTLED,
                       BenchError, crossing, measure_edge, misses, port_nodes, ramp_time, snapped_slew, subckt_ports)
+
+# rounds of added index points
+ADD_ROUNDS = 4
 
 
 def edge_job(folder, side, cell, ports, nodes, rising, slew, load, vdd, thresholds, max_step=MAX_STEP):
@@ -183,11 +186,7 @@ def cell_nodes(cell, description):
 # gap before a measured edge and after a fast set-up edge, and the settling time after the ramp of an edge of a
 # sequential cell; the outputs settle within 1% by 4 ns at 0.3 pF, and window_edge checks it on every run
 LEAD = 0.3e-9
-
-
 SEQUENTIAL_SETTLE, SEQUENTIAL_SETTLE_PER_PF = 0.5e-9, 12e-9
-
-
 STATE_LOAD = 0.001
 
 
@@ -222,8 +221,6 @@ STYLE_EVENTS = (("disabled", "clock", True), ("enabled in the high phase", "enab
                 ("disabled in the high phase", "enable", False), (None, "clock", False),
                 ("after a low phase with both low", "clock", True), ("test high in the high phase", "test", True),
                 (None, "clock", False), ("after a low phase with the test high", "clock", True))
-
-
 POSEDGE = {"disabled": 0, "enabled in the high phase": 0, "after a low phase with the enable high": 1,
            "disabled in the high phase": 1, "after a low phase with both low": 0,
            "after a low phase with the test high": 1}
@@ -675,7 +672,7 @@ class Sequential:
             jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
                                               stimulus, {pin: STATE_LOAD for pin in self.ff.outputs}, stop,
                                               f"state of {self.cell}", vectors="all"))
-        ends = runner.run_all(self.kit, jobs, self.workers)
+        ends = runner.run_all(self.kit, jobs, self.workers, f"{self.cell} leakage state runs")
 
         # hold each state at an operating point
         operating = []

@@ -22,6 +22,9 @@ DESCRIPTIONS = Path(__file__).with_name("cells.toml")
 LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 GENERATOR = "afring.cell.liberty"
 
+# library names of the two model sets
+LIBRARIES = {"psp": "afring_psp", "compact": "afring_katto"}
+
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",

@@ -17,11 +17,7 @@ SETTLE, SETTLE_PER_PF = 0.5e-9, 25e-9
 # bounds between model sets and between table points: a point misses when it is off by more than both
 BOUND_RELATIVE, BOUND_ABSOLUTE = 0.05, 2e-12
 
-# the specification's bound on leakage against the transistor-level runs, as a factor either way
-LEAKAGE_FACTOR = 1.35
-
-# rounds of added index points, and the output level that counts as settled at the end of a run
-ADD_ROUNDS = 4
+# output level that counts as settled at the end of a run
 SETTLED = 0.01
 
 # share of the supply within which an output counts as at a rail

@@ -7,7 +7,7 @@ import numpy as np
 
 from ..spice import runner
 from . import kit_tables
-from .characterise import LIBRARIES
+from .liberty import LIBRARIES
 from .measure import BenchError
 
 

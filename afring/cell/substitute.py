@@ -7,7 +7,7 @@ from ..device import katto, playback, sweep
 from ..spice import kit as kits, runner
 from ..spice.netlist import NetlistError, read_cell
 
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+DEVICES = sweep.KIT_DEVICES
 DIFFUSIONS = ("ad", "as", "pd", "ps")
 
 

@@ -15,7 +15,7 @@ from scipy import optimize
 from ..spice import kit as kits, runner
 from . import katto, lengths, report, sweep
 
-# The cells of the plan (Cells and benches)
+# the seven cells of the cell-region figure
 PLAN_CELLS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
               "sg13g2_slgcp_1")
 
@@ -482,8 +482,9 @@ def extract(sweep, device, band=None, body=None):
 # The extraction stage
 
 # the bounds, regions and bias rows that the report states
-LIMITS = report.Limits(REGIONS, BOUNDS, GATE_FLOOR, COVERAGE_BAND, COVERAGE_VD, BODY_FIT_ROWS, BODY_HELD_ROWS, CELL_BIASES,
-                       CELL_REGION, PLAN_CELLS)
+LIMITS = report.Limits(regions=REGIONS, bounds=BOUNDS, gate_floor=GATE_FLOOR, coverage_band=COVERAGE_BAND,
+                       coverage_vd=COVERAGE_VD, body_fit_rows=BODY_FIT_ROWS, body_held_rows=BODY_HELD_ROWS,
+                       cell_biases=CELL_BIASES, cell_region=CELL_REGION, plan_cells=PLAN_CELLS)
 
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
 
@@ -497,7 +498,7 @@ def _extract_one(item):
     result["cox"] = cox
     result["signed_vt"] = sweep.signed_threshold(geometry, result["four_step"]["vt"])
     result["cc_vt"] = constant_current_threshold(measured.signed_vg, measured.signed_lin,
-                                                         CONSTANT_CURRENT * geometry.width / geometry.length)
+                                                 CONSTANT_CURRENT * geometry.width / geometry.length)
     result["shape_faults"] = shape_faults(result["refined"], device)
     result["written_ok"] = passes(result["written"]["above"], result["written"]["below"]) and not result["shape_faults"]
     result["run_folder"] = measured.run

@@ -109,6 +109,6 @@ def eq9_study(results):
             continue
         four = [result["four_step"] for result in mine]
         line = eq9_lines([result["geometry"].length * 1e-6 for result in mine], [p["theta"] for p in four],
-                                 [p["b"] for p in four], [p["mu0"] for p in four], mine[0]["cox"], width * 1e-6)
+                         [p["b"] for p in four], [p["mu0"] for p in four], mine[0]["cox"], width * 1e-6)
         studies.append(((device, width, fingers), line))
     return studies

@@ -315,7 +315,7 @@ def instance(line, where):
     if parameters.get("m", 1.0) != 1.0:
         raise SweepError(f"{where}: {words[0]} has m = {parameters['m']:g}, which the compact model does not take")
     geometry = Geometry(words[at].lower(), round(parameters["w"] * 1e6, 6), round(parameters["l"] * 1e6, 6),
-                              int(parameters.get("ng", 1)))
+                        int(parameters.get("ng", 1)))
     return words[0], words[1:5], geometry, parameters
 
 
