@@ -72,10 +72,15 @@ test: install osdi
 	$(PYTHON) -m pytest -q
 	$(MAKE) ci
 
-# Print the pending list even when signoff fails, and fail on either
+# Print the pending list even when signoff fails, and fail on either; the progress lines of the benches that signoff
+# runs are followed from build/progress.log, since signoff prints a bench's output only when the bench ends
+PROGRESS = $(CURDIR)/build/progress.log
+
 ci: osdi models liberty-sample
-	status=0; for name in extract ring sample_psp sample_katto; do signoff run signoff/$$name.toml || status=1; done; \
-	    $(PYTHON) -m afring pending || status=1; exit $$status
+	mkdir -p build && : > $(PROGRESS) && { tail -n 0 -F $(PROGRESS) 2>/dev/null & follower=$$!; }; \
+	status=0; for name in extract ring sample_psp sample_katto; do \
+	    AFRING_PROGRESS=$(PROGRESS) signoff run signoff/$$name.toml || status=1; done; \
+	kill $$follower; $(PYTHON) -m afring pending || status=1; exit $$status
 
 # Benchmark: the whole extraction at tt on two cores
 bench-extract: install

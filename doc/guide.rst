@@ -586,6 +586,8 @@ Sign-off
 
 ``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. It also searches PSP again at every written compact constraint point, seeded from the PSP value of the characterisation, and prints ``setup_points_over_bound``, ``hold_points_over_bound``, ``recovery_removal_points_over_bound`` and ``pulse_width_points_over_bound`` (a difference over 3 ps) with the counts of the points compared, which locked rows bound. ``make ci`` runs all four configurations.
 
+The long steps print a line per group of runs on standard error, with the runs done out of those planned: every 20 runs of a delay, leakage, sweep or band group, every point of a constraint table, and every four runs of the rings (for example ``sg13g2_dfrbp_1 delay runs: 40 of 144 runs done``). signoff prints a bench's output only when the bench ends, so ``make ci`` sets ``AFRING_PROGRESS`` to ``build/progress.log``, to which every progress line is also appended, and follows that file into the CI log while signoff runs.
+
 Package layout
 --------------
 

@@ -155,6 +155,11 @@ def timed(kit, job):
 def progress(message):
     print(message, file=sys.stderr, flush=True)
 
+    # copy the line to a file that the CI log follows, because signoff keeps a bench's output until the bench ends
+    if os.environ.get("AFRING_PROGRESS"):
+        with open(os.environ["AFRING_PROGRESS"], "a") as log:
+            log.write(message + "\n")
+
 
 def commit():
     try:
