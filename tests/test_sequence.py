@@ -58,17 +58,17 @@ def crossings(waveform, level):
 # one ramp by hand
 
 def test_ramp_time():
-    print(f"0.1 ns table slew at 20-80%: {sequence.ramp_time(0.1, THRESHOLDS, True) / PS:.3f} ps")
-    assert sequence.ramp_time(0.1, THRESHOLDS, True) == pytest.approx(0.1e-9 / 0.6, rel=1e-12)
-    assert sequence.ramp_time(0.1, dict(THRESHOLDS, slew_derate_from_library=0.5), True) == \
+    print(f"0.1 ns table slew at 20-80%: {measure.ramp_time(0.1, THRESHOLDS, True) / PS:.3f} ps")
+    assert measure.ramp_time(0.1, THRESHOLDS, True) == pytest.approx(0.1e-9 / 0.6, rel=1e-12)
+    assert measure.ramp_time(0.1, dict(THRESHOLDS, slew_derate_from_library=0.5), True) == \
         pytest.approx(0.05e-9 / 0.6, rel=1e-12)
 
     # give the fall its own 10-90% so that a swapped edge shows
     wide_fall = dict(THRESHOLDS, slew_lower_threshold_pct_fall=10.0, slew_upper_threshold_pct_fall=90.0)
-    print(f"0.1 ns at 20-80% rise and 10-90% fall: {sequence.ramp_time(0.1, wide_fall, True) / PS:.3f} ps, "
-          f"{sequence.ramp_time(0.1, wide_fall, False) / PS:.3f} ps")
-    assert sequence.ramp_time(0.1, wide_fall, True) == pytest.approx(0.1e-9 / 0.6, rel=1e-12)
-    assert sequence.ramp_time(0.1, wide_fall, False) == pytest.approx(0.1e-9 / 0.8, rel=1e-12)
+    print(f"0.1 ns at 20-80% rise and 10-90% fall: {measure.ramp_time(0.1, wide_fall, True) / PS:.3f} ps, "
+          f"{measure.ramp_time(0.1, wide_fall, False) / PS:.3f} ps")
+    assert measure.ramp_time(0.1, wide_fall, True) == pytest.approx(0.1e-9 / 0.6, rel=1e-12)
+    assert measure.ramp_time(0.1, wide_fall, False) == pytest.approx(0.1e-9 / 0.8, rel=1e-12)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -395,7 +395,7 @@ def test_sequence_job_stop_in_whole_steps(flop, tmp_path, stop, steps):
 def test_sequence_job_refuses_a_port_without_node(flop, tmp_path):
     stimulus = Stimulus({"CLK": 0, "D": 1, "RESET_B": 1}, VDD, THRESHOLDS, STEP)
     print("a port without a bench node must raise")
-    with pytest.raises(SequenceError, match="no bench node for port VPW"):
+    with pytest.raises(measure.BenchError, match="no bench node for port VPW"):
         sequence.sequence_job(tmp_path, measure.Side("psp", "* header", "* cells"), FLOP,
                               ["CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS", "VPW"], sequence.bench_nodes(flop),
                               stimulus, {"Q": 0.005}, 1e-9, "missing port")

@@ -182,7 +182,7 @@ class Bench:
         self.references = {}
 
     def ramp(self, slew):
-        return sequence.ramp_time(slew, self.thresholds, True)
+        return measure.ramp_time(slew, self.thresholds, True)
 
     # Stimuli
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from ..device.sweep import render
 from . import liberty, logic
+from .measure import port_nodes, ramp_time
 
 # time resolution of every event, so that no two ramp corners fall closer than ngspice can step
 RESOLUTION = 1e-15
@@ -14,13 +15,6 @@ RESOLUTION = 1e-15
 
 class SequenceError(ValueError):
     pass
-
-
-def ramp_time(slew, thresholds, rising):
-    """Full 0-100% time of a straight ramp whose table slew is slew (ns), in seconds."""
-    edge = "rise" if rising else "fall"
-    share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
-    return thresholds["slew_derate_from_library"] * slew * 1e-9 / share
 
 
 @dataclasses.dataclass(frozen=True)
@@ -102,13 +96,6 @@ def sequence_job(folder, side, cell, ports, nodes, stimulus, loads, stop, title,
                   ports=port_nodes(ports, nodes), vdd=float(stimulus.vdd), sources=sources, loads=lines,
                   load_model=side.load_model, step=float(max_step), stop=stop, max_step=float(max_step), vectors=vectors)
     return (Path(folder), deck, ["sequence.raw"])
-
-
-def port_nodes(ports, nodes):
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise SequenceError(f"no bench node for port {', '.join(missing)}")
-    return " ".join(nodes[port] for port in ports)
 
 
 def bench_nodes(description):

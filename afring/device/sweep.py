@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..spice import runner
+from ..spice import kit as kits, runner
 from ..spice.netlist import read_cell, value
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
@@ -291,7 +291,7 @@ def read_cv(geometry, plots, folder):
 
 
 # transistors of the kit's cell netlists
-KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_DEVICES = kits.KITS["ihp-sg13g2"]["devices"]
 
 
 def instance(line, where):
