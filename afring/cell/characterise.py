@@ -183,7 +183,6 @@ def bench_sides(kit, args, runs, cells):
     return sides, netlist
 
 
-
 SAMPLE_CELLS = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
 
 
