@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices charge models ring osdi liberty-sample liberty-sample-update liberty test ci bench-extract \
+.PHONY: install extract devices charge models signoff-models ring osdi liberty-sample liberty-sample-update liberty test ci bench-extract \
 	bench-osdi bench-ring
 
 OSDI = build/osdi/katto_mos.osdi
@@ -24,13 +24,25 @@ charge: install
 	$(PYTHON) -m afring charge --corner $(CORNER) --workers $(CHARGE_WORKERS) --report reports/charge-$(CORNER).md
 
 # Model sets of the playback benches, remade when a source changes; the committed report and pending rows stay
+SOURCES = $(wildcard afring/*.py afring/*/*.py) $(wildcard decks/*.cir) signoff/devices.spice
+DC_MODELS = build/models/$(CORNER)/extraction.json
 MODELS = build/models/$(CORNER)/charge-sg13_lv_pmos.json
 models: $(MODELS)
 
-$(MODELS): $(wildcard afring/*.py afring/*/*.py) $(wildcard decks/*.cir) signoff/devices.spice
+$(DC_MODELS): $(SOURCES)
 	$(MAKE) install
 	$(PYTHON) -m afring extract --corner $(CORNER) --workers $(WORKERS) --out build/models
+
+$(MODELS): $(DC_MODELS) $(SOURCES)
 	$(PYTHON) -m afring charge --corner $(CORNER) --workers $(CHARGE_WORKERS)
+
+# Take the DC model sets that signoff's extraction bench wrote, so that CI extracts once
+SIGNOFF_MODELS = build/signoff/extract/spec/fit/$(CORNER)/models/$(CORNER)
+
+signoff-models:
+	@test -f $(SIGNOFF_MODELS)/extraction.json || { echo "no model files from signoff's extraction bench in $(SIGNOFF_MODELS)" >&2; exit 1; }
+	mkdir -p build/models/$(CORNER)
+	cp $(SIGNOFF_MODELS)/sg13_lv_nmos.json $(SIGNOFF_MODELS)/sg13_lv_pmos.json $(SIGNOFF_MODELS)/extraction.json build/models/$(CORNER)/
 
 # Ring and inverter transfer at the five supplies, with the report
 ring: install osdi models
@@ -76,9 +88,11 @@ test: install osdi
 # runs are followed from build/progress.log, since signoff prints a bench's output only when the bench ends
 PROGRESS = $(CURDIR)/build/progress.log
 
-ci: osdi models liberty-sample
+ci: osdi
 	mkdir -p build && : > $(PROGRESS) && { tail -n 0 -F $(PROGRESS) 2>/dev/null & follower=$$!; }; \
-	status=0; for name in extract ring sample_psp sample_katto; do \
+	status=0; AFRING_PROGRESS=$(PROGRESS) signoff run signoff/extract.toml || status=1; \
+	$(MAKE) signoff-models models liberty-sample || { kill $$follower; $(PYTHON) -m afring pending; exit 1; }; \
+	for name in ring sample_psp sample_katto paths; do \
 	    AFRING_PROGRESS=$(PROGRESS) signoff run signoff/$$name.toml || status=1; done; \
 	kill $$follower; $(PYTHON) -m afring pending || status=1; exit $$status
 

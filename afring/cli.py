@@ -4,7 +4,8 @@ import argparse
 import sys
 
 from . import pending
-from .cell import characterise, constraint, kit_tables, liberty, logic, report, ring, sequence, substitute
+from .cell import (characterise, constraint, design, kit_tables, liberty, logic, paths, report, ring, sequence,
+                   substitute)
 from .cell.measure import BenchError
 from .device import cv, extract, plot, sweep
 from .spice import kit as kits, netlist, runner
@@ -14,7 +15,8 @@ DEVICES_NETLIST = "signoff/devices.spice"
 # errors that end a command with its message and exit 1
 ERRORS = (kits.KitError, sweep.SweepError, runner.RunError, netlist.NetlistError, extract.ExtractError,
           pending.PendingError, ring.RingError, substitute.SubstituteError, BenchError, liberty.LibertyError,
-          constraint.ConstraintError, sequence.SequenceError, logic.LogicError, kit_tables.KitTableError)
+          constraint.ConstraintError, sequence.SequenceError, logic.LogicError, kit_tables.KitTableError,
+          design.DesignError, paths.PathError)
 
 
 def write_rows(path, rows, replaced=None):
@@ -44,6 +46,11 @@ def run_characterise(args):
     if args.pending:
         write_rows(args.pending, rows, replaced)
     return status
+
+
+def run_spef(args):
+    design.write_spef(args.verilog, args.spef)
+    return 0
 
 
 def main(argv=None):
@@ -144,6 +151,21 @@ def main(argv=None):
     drawing.add_argument("--temp", type=float, default=25.0)
     drawing.add_argument("--output", default="build/plots")
 
+    timing = commands.add_parser("paths", help="time a design's paths with OpenSTA against one PSP transient, write "
+                                 "and read back its SDF, and map the counter onto each library")
+    simulating(timing, "cell netlist (default the kit's sg13g2_stdcell.spice)")
+    timing.add_argument("--vdd", type=float, default=1.2)
+    timing.add_argument("--design", default="designs/pipeline.v")
+    timing.add_argument("--spef", default="designs/pipeline.spef")
+    timing.add_argument("--library", action="append", metavar="NAME=PATH",
+                        help="written library, repeated (default the two sample libraries under build/liberty/sample)")
+    timing.add_argument("--counter", default="designs/counter.v", help="RTL design mapped onto each library")
+    timing.add_argument("--report", help="markdown report of the paths")
+
+    parasitics = commands.add_parser("spef", help="write the lumped SPEF of a structural Verilog design")
+    parasitics.add_argument("verilog")
+    parasitics.add_argument("spef")
+
     listing = commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
     listing.add_argument("rest", nargs=argparse.REMAINDER)
 
@@ -155,7 +177,8 @@ def main(argv=None):
         return {"extract": run_extract, "devices": sweep.command, "plot": plot.command, "ring": ring.command,
                 "charge": cv.command, "substitute": substitute.command, "characterise": run_characterise,
                 "compare": characterise.compare_command, "liberty-report": report.liberty_report_command,
-                "constraints": characterise.constraints_command}[args.command](args)
+                "constraints": characterise.constraints_command, "paths": lambda args: paths.command(args)[0],
+                "spef": run_spef}[args.command](args)
     except ERRORS as problem:
         print(f"afring {args.command}: {problem}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import numpy as np
 from ..device.sweep import render
 from ..spice import runner
 from . import liberty, logic, sequence
-from .measure import (MAX_STEP, RAIL_SHARE, RAMP_START, SEQUENTIAL_STEP, SETTLE, SETTLE_PER_PF, SETTLED,
+from .measure import (BOUND_ABSOLUTE, BOUND_RELATIVE, MAX_STEP, RAIL_SHARE, RAMP_START, SEQUENTIAL_STEP, SETTLE, SETTLE_PER_PF, SETTLED,
                       BenchError, crossing, measure_edge, misses, port_nodes, ramp_time, snapped_slew, subckt_ports)
 
 # rounds of added index points
@@ -61,25 +61,44 @@ def midpoints(index):
     return (index[:-1] + index[1:]) / 2
 
 
+def excess(guess, found):
+    """|guess - found| over the larger of 5% of found and 2 ps, so that a miss is an excess above 1."""
+    return abs(guess - found) / max(BOUND_RELATIVE * abs(found), BOUND_ABSOLUTE)
+
+
 def grow(keys, slews, loads, run, value, label, thresholds, log):
     """(slews, loads, misses left) of tables that start on a grid and gain index points where bilinear interpolation
     misses a run at the centre of a grid cell. run(points) simulates (slew, load) points for every key, value(key, slew,
-    load) is a table's figure in seconds, and label(key) names a table in the log."""
+    load) is a table's figure in seconds, and label(key) names a table in the log.
+
+    A missed cell gains an index point on one axis only, the axis whose edge midpoints interpolate worse: the load
+    midpoint at the cell's two slews is run first, since the next grid holds it when a load is added, and the slew
+    midpoint at its two loads only when no load edge misses."""
     slews, loads = sorted(slews), sorted(loads)
+
+    def table(key):
+        return {"index_1": slews, "index_2": loads,
+                "values": [[value(key, slew, load) for load in loads] for slew in slews]}
+
+    def worst(points, tables):
+        return max(excess(liberty.interpolate(tables[key], slew, load), value(key, slew, load))
+                   for key in keys for slew, load in points)
+
     for round_number in range(ADD_ROUNDS + 1):
         run([(slew, load) for slew in slews for load in loads])
-        centres = [(snapped_slew(slew, thresholds), load) for slew in midpoints(slews) for load in midpoints(loads)]
-        run(centres)
-        added_slews, added_loads, missed = set(), set(), []
-        for key in keys:
-            table = {"index_1": slews, "index_2": loads,
-                     "values": [[value(key, slew, load) for load in loads] for slew in slews]}
-            for slew, load in centres:
-                guess, found = liberty.interpolate(table, slew, load), value(key, slew, load)
-                if misses(guess, found):
-                    missed.append((label(key), slew, load, guess, found))
-                    added_slews.add(float(slew))
-                    added_loads.add(float(load))
+        cells = [(low, high, snapped_slew(slew, thresholds), near, far, load)
+                 for low, high, slew in zip(slews, slews[1:], midpoints(slews))
+                 for near, far, load in zip(loads, loads[1:], midpoints(loads))]
+        run([(slew, load) for _, _, slew, _, _, load in cells])
+        tables = {key: table(key) for key in keys}
+        missed, missed_cells = [], []
+        for cell in cells:
+            slew, load = cell[2], cell[5]
+            found = [(label(key), slew, load, guess, value(key, slew, load)) for key in keys
+                     for guess in [liberty.interpolate(tables[key], slew, load)] if misses(guess, value(key, slew, load))]
+            if found:
+                missed += found
+                missed_cells.append(cell)
         for name, slew, load, guess, found in missed:
             log.append(f"round {round_number}: {name} at {slew:.5g} ns, {load:.5g} pF interpolates to "
                        f"{guess * 1e12:.2f} ps against {found * 1e12:.2f} ps")
@@ -88,11 +107,17 @@ def grow(keys, slews, loads, run, value, label, thresholds, log):
         if round_number == ADD_ROUNDS:
             return slews, loads, missed
 
-        # add loads in even rounds and slews in odd ones, since a light load bends the tables most
-        if round_number % 2 == 0:
-            loads = sorted(set(loads) | added_loads)
-        else:
-            slews = sorted(set(slews) | added_slews)
+        # find the axis of each miss on the edges of its cell
+        run(sorted({(slew, cell[5]) for cell in missed_cells for slew in cell[:2]}))
+        on_loads = {cell: worst([(slew, cell[5]) for slew in cell[:2]], tables) for cell in missed_cells}
+        rest = [cell for cell, score in on_loads.items() if score <= 1]
+        run(sorted({(cell[2], load) for cell in rest for load in cell[3:5]}))
+        on_slews = {cell: worst([(cell[2], load) for load in cell[3:5]], tables) for cell in rest}
+        grow_slews = {cell for cell, score in on_slews.items() if score > on_loads[cell]}
+        loads = sorted(set(loads) | {float(cell[5]) for cell in missed_cells if cell not in grow_slews})
+        slews = sorted(set(slews) | {float(cell[2]) for cell in grow_slews})
+        log.append(f"round {round_number}: {len(missed_cells)} cells missed, {len(missed_cells) - len(grow_slews)} "
+                   f"gain a load and {len(grow_slews)} a slew")
 
 
 TABLE_NAMES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}

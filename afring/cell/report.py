@@ -238,8 +238,10 @@ def liberty_markdown(results, reports, corner, full=None):
                    f"no gate current (`miss:gate-leakage`).")
     out += ["", "## Grid", "",
             "The delay tables start from the kit's 7x7 grid and gained points where bilinear interpolation between "
-            "points missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in "
-            "the next. The clock or enable arcs, the data arcs of a latch and the clear arcs grow their grids apart.", "",
+            "points missed a simulated point between them by more than 5% and 2 ps. A missed grid cell gains a point "
+            "only on the axis of its miss, which the midpoints of its edges show, and on both axes when neither edge "
+            "misses alone. The clock or enable arcs, the data arcs of a latch and the clear arcs grow their grids "
+            "apart.", "",
             "| cell | arc | slews | loads |", "|---|---|---|---|"]
     for cell in results["results"]["psp"]:
         for arc in cell["arcs"]:
