@@ -372,7 +372,7 @@ The CI sample holds ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` only. A sample of ``
 
 The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. ngspice can give up a transient with "timestep too small" just before its stop time. The runner takes such a run as complete when it stopped within one maximum step of the stop time, and it fails every transient whose written time ends earlier. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
 
-A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the centre's load is added to the grid, in the next round its slew, for at most four rounds. ngspice can stop with a time step too small when a ramp corner falls between two steps, so an added slew is moved to the nearest ramp of whole picoseconds. Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
+A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the cell gains a grid point on one axis, for at most four rounds. The axis is read from the midpoints of the cell's edges. The load midpoint is run at the cell's two slews first, and when one of them misses, the centre's load is added (the next grid holds these runs already). Otherwise the slew midpoint is run at the cell's two loads, and the axis whose edge midpoints interpolate worse, as a share of the bound, gains its centre value. The misses of the sample lie on the light-load column of the tables, where the delay bends with the load, so a grid grown on both axes in turn spent most of its runs on slews that no miss asked for. ngspice can stop with a time step too small when a ramp corner falls between two steps, so an added slew is moved to the nearest ramp of whole picoseconds. Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
 
 The input pin capacitance is the charge into the input over one edge divided by the supply, at the middle slew of the kit's grid and its lightest load, for the rising and the falling input, and ``capacitance`` is their mean. The charge is taken over the whole run, as signoff takes it, so it holds the Miller charge that still flows after the input ramp has ended. On ``sg13g2_inv_1`` this gives 3.75 fF, 31% over the 2.87 fF of the kit's tables, which agree with the charge within the input ramp at the fastest slew and lightest load. Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is 28% under PSP's, past the specification's factor of 1.35, and the compact library carries no leakage of the cell (``miss:gate-leakage``, see Flip-flops for the rule).
 
@@ -577,6 +577,25 @@ In the full tables (``make liberty`` at commit 6e56156, ``reports/liberty-tt.md`
 
 A mapping of ``designs/gated_latch.v`` runs in ``afring characterise`` onto every written library that holds a latch and a clock gate, and the mapped netlist is read by OpenSTA with no warning. Every written library is also read back with ``liberty.cell_kinds_with_sta``, and each cell must be the flip-flop, latch, clock gate or combinational cell that its description makes it.
 
+Timed paths
+-----------
+
+``designs/pipeline.v`` is a structural netlist of four ``sg13g2_dfrbp_1`` (``r1`` to ``r4``) joined by chains of 1, 3 and 7 ``sg13g2_inv_1``, with the Q of ``r2`` also driving four inverters. Every chain holds an odd count of inverters, so each D pin follows the inverse of the Q before it. ``designs/pipeline.spef`` gives every net a lumped wire capacitance of 1 fF plus 0.5 fF per input pin on the net. It is written by ``python3 -m afring spef designs/pipeline.v designs/pipeline.spef``, which you run again after an edit of the netlist (a test compares the two). The capacitance sits on the driver pin, and every load pin is tied to it by a 1 mOhm resistor, because OpenSTA drops the wire capacitance of a net whose loads no ``*RES`` line reaches, without a warning.
+
+``python3 -m afring paths`` times the three register-to-register paths, rising and falling at the D pin, in two ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - How
+   * - PSP transient
+     - one ngspice run of the whole design, rendered from the Verilog (``decks/design.cir``) with each cell's port order from the kit's SPICE file and the same wire capacitors. CLK is a ramp at the kit's first slew index (18.6 ps), ``rst_n`` is released at 0.25 ns and ``din`` toggles at every falling clock edge, with rising clock edges at 1, 2, 3 and 4 ns, so every D pin rises and falls twice after reset. An arrival runs from the CLK port's 50% crossing to the D pin's.
+   * - OpenSTA
+     - each written library with the Verilog and the SPEF, ``create_clock`` on the port, ``set_propagated_clock`` and ``set_input_transition`` at the same 18.6 ps, and ``report_checks -unconstrained -from [get_clocks clk] -rise_to PIN -digits 6`` (and ``-fall_to``). ``-unconstrained`` finds the path to a pin whose setup arc is left out of a library, and ``-from`` keeps the clear arc of ``rst_n`` out of the report.
+
+A path passes when OpenSTA's arrival lies within 10% of the transient's, for every time that the transient makes the edge. An edge that one side never makes counts in ``unmatched_edges`` and fails the command. OpenSTA then writes the SDF of each library (``write_sdf -digits 6``), and a fresh OpenSTA reads the Verilog, the library, the SPEF and the SDF, which must annotate every delay arc, and gives the same arrivals within 0.1 ps. Every error or warning of these reads counts in ``read_warnings``. Finally ``designs/counter.v``, a 4-bit Johnson counter with an asynchronous active-low reset, is mapped by Yosys onto each library (``dfflibmap``, then ABC), and every cell left unmapped counts. ``dfflibmap`` takes the inverted bit from ``Q_N``, so the counter maps onto four ``sg13g2_dfrbp_1`` and no gate. ``signoff/paths.toml`` runs the command as the bench ``paths`` with both sample libraries, and its locked spec rows bound the figures that it prints.
+
 Sign-off
 --------
 
@@ -584,7 +603,7 @@ Sign-off
 
 ``signoff run signoff/ring.toml`` runs ``python3 -m afring ring`` as the command bench ``ring`` at five corners, tt at 1.08, 1.14, 1.20, 1.26 and 1.32 V. The PSP side includes ``$SIGNOFF_NETLIST`` as it is, and the compact side passes it through the substitution first, so both sides simulate the cell that signoff supplies. The period (10%) and the peak current (5%) are accuracy gates, and the trip point (1 mV) and a period goal of 1% are stretch rows, which gate nothing. The planted fault ``ring-ten-stages`` builds the ring of ten inverters, which latches, and the stage count and the oscillation figure must fail on it while the bench still prints them. The ring configuration reads the model sets under ``build/models/tt``, which ``make models`` makes without touching the committed report and pending rows.
 
-``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. It also searches PSP again at every written compact constraint point, seeded from the PSP value of the characterisation, and prints ``setup_points_over_bound``, ``hold_points_over_bound``, ``recovery_removal_points_over_bound`` and ``pulse_width_points_over_bound`` (a difference over 3 ps) with the counts of the points compared, which locked rows bound. ``make ci`` runs all four configurations.
+``signoff/sample_psp.toml`` and ``signoff/sample_katto.toml`` sign off the two sample libraries, which ``make ci`` builds afresh, with ``[[rebuilt]]`` entries against the committed copies under ``liberty/sample/``. signoff simulates every library again with the kit's PSP netlist, so the arcs check of the compact library compares the compact model with direct transistor-level runs, and its ``reference`` check gives the median error against the kit's typical tables. The command bench ``compare`` of ``sample_katto.toml`` runs PSP again at every table point of the compact library's written arcs, on the header and netlist that signoff supplies, and prints ``points_over_bound`` and ``points_compared``. It also searches PSP again at every written compact constraint point, seeded from the PSP value of the characterisation, and prints ``setup_points_over_bound``, ``hold_points_over_bound``, ``recovery_removal_points_over_bound`` and ``pulse_width_points_over_bound`` (a difference over 3 ps) with the counts of the points compared, which locked rows bound. ``make ci`` first runs ``extract``, takes the DC model sets that its bench wrote (``make signoff-models``), so that CI extracts once, fits the charge model and builds the sample libraries, and then runs ``ring``, ``sample_psp``, ``sample_katto`` and ``paths``. The bench writes the same model files as ``make models``, to the last digit, since only the header differs and it loads the same MOS section.
 
 The long steps print a line per group of runs on standard error, with the runs done out of those planned: every 20 runs of a delay, leakage, sweep or band group, every point of a constraint table, and every four runs of the rings (for example ``sg13g2_dfrbp_1 delay runs: 40 of 144 runs done``). signoff prints a bench's output only when the bench ends, so ``make ci`` sets ``AFRING_PROGRESS`` to ``build/progress.log``, to which every progress line is also appended, and follows that file into the CI log while signoff runs.
 
@@ -604,7 +623,7 @@ The package is split by stage of the data flow, and each folder imports only fro
      - ``cli.py`` and ``pending.py``
    * - ``afring/cell/``
      - substitution, cell benches, Liberty and the ring
-     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise``, ``afring compare`` and ``afring constraints``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``report.py`` (Liberty and ring reports) and ``cells.toml``
+     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise``, ``afring compare`` and ``afring constraints``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``design.py`` (the structural Verilog reader, the SPEF writer and the PSP transient of a design), ``sta.py`` (OpenSTA arrivals, the SDF round trip and the Yosys mapping of the counter), ``paths.py`` (``afring paths``), ``report.py`` (Liberty and ring reports) and ``cells.toml``
    * - ``afring/device/``
      - sweeps, extraction, charge model and playback
      - ``katto.py``, ``sweep.py``, ``extract.py``, ``lengths.py``, ``charge.py``, ``cv.py``, ``playback.py``, ``plot.py``, ``report.py`` (the extraction report) and ``geometries.toml``
