@@ -160,13 +160,14 @@ def test_inverter_arrival_matches_hand_interpolation():
     slew, external = 0.075, 0.015
     wire = float(re.search(r"^\*D_NET y (\S+)$", (CASES / "inverter.spef").read_text(), re.M)[1])
     load = external + wire
-    assert rise["index_1"][1] < slew < rise["index_1"][2]
-    assert rise["index_2"][2] < load < rise["index_2"][3]
+    i = max(index for index, value in enumerate(rise["index_1"]) if value < slew)
+    j = max(index for index, value in enumerate(rise["index_2"]) if value < load)
+    assert rise["index_1"][i] < slew < rise["index_1"][i + 1] and rise["index_2"][j] < load < rise["index_2"][j + 1]
 
     # Interpolate each table between its four neighbouring points
     expected = {}
     for edge, table in (("rise", rise), ("fall", fall)):
-        i, j = 1, 2
+        assert table["index_1"] == rise["index_1"] and table["index_2"] == rise["index_2"]
         x0, x1 = table["index_1"][i:i + 2]
         y0, y1 = table["index_2"][j:j + 2]
         t, u = (slew - x0) / (x1 - x0), (load - y0) / (y1 - y0)
