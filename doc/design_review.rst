@@ -526,6 +526,61 @@ timed-path and ring-inversion plan).
      - Fix
      - Covered by
      - Status
+   * - P2
+     - ``make ci`` ran only the extraction, the ring and the two samples, so
+       the timed paths, SDF, mapping and Release 3 would gate nothing, and
+       the full-library configurations have no input in a clean clone.
+     - high
+     - ``make ci`` builds what the CI configurations judge and runs signoff
+       whole on each of them, ``paths`` included. ``psp`` and ``katto`` run
+       only under ``make signoff-full``, and a missing input fails with its
+       name.
+     - The CI log of ``.ci/run``, which shows every configuration with its
+       verdict (``reports/ci-time.md``). ``invert``, ``predicted_ff`` and
+       ``predicted_ss`` are not built yet.
+     - ``r3:inversion``, ``r3:proof-ff``, ``r3:proof-ss``,
+       ``psp:configuration``, ``katto:configuration``
+   * - P3
+     - ``report_checks`` without ``-unconstrained`` prints "No paths found"
+       at a pin whose setup arc is left out, so a listed constraint miss
+       would fail a timed path.
+     - high
+     - Arrivals are read with ``-unconstrained``.
+     - ``tests/test_sta.py::test_arrival_needs_no_setup_arc``, which deletes
+       the ``setup_rising`` arc of D from a copy of the compact sample library
+       and gets the same arrivals at ``r2/D``
+     - Built
+   * - P4
+     - An ideal clock takes its slew from ``set_clock_transition`` (0 by
+       default), so every CLK to Q would be read at 0 ps against an 18.6 ps
+       ramp.
+     - high
+     - ``set_propagated_clock`` with ``set_input_transition`` at the ramp's
+       slew, and arrivals measured from the CLK port.
+     - The ``paths`` bench of ``signoff/paths.toml`` (``psp_path_error`` and
+       ``compact_path_error``) and
+       ``tests/test_sta.py::test_inverter_arrival_matches_hand_interpolation``.
+       The gated register lands with ``designs/gated.v``.
+     - ``r2:timed-paths-full``
+   * - P5
+     - ``write_sdf`` keeps three digits of a 1 ns unit and ``report_checks``
+       two, so the 0.1 ps SDF round trip fails on every path of several
+       stages.
+     - high
+     - ``write_sdf -digits 6`` and reports at six digits.
+     - The ``sdf_difference`` row of ``signoff/paths.toml`` and
+       ``tests/test_sta.py::test_sdf_round_trip``
+     - Built
+   * - P6
+     - The predicted libraries hold no flip-flop in CI, and a library
+       without one cannot map the counter.
+     - medium
+     - ``sg13g2_inv_1`` only in the predicted CI libraries, and an
+       inverter-only design is mapped onto them.
+     - ``tests/test_sta.py::test_counter_needs_a_flip_flop``, which refuses
+       the counter on a library without a flip-flop. The inverter-only
+       mapping lands with the predicted libraries.
+     - ``r3:proof-ff``, ``r3:proof-ss``
    * - P9
      - After the layout change the plan still named flat file paths, stages
        would import the pending module from above, and the fault patches sat
