@@ -80,8 +80,14 @@ $(OSDI): veriloga/katto_mos.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Unit tests in two pytest processes at once, since most tests wait on one ngspice run; the first takes the files of
+# the long constraint searches and ring runs, the second every other file
+FIRST_TESTS = tests/test_constraint.py tests/test_ring.py
+
 test: install osdi
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(FIRST_TESTS) & first=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(addprefix --ignore=,$(FIRST_TESTS)); status=$$?; \
+	wait $$first || status=1; exit $$status
 	$(MAKE) ci
 
 # Print the pending list even when signoff fails, and fail on either; the progress lines of the benches that signoff

@@ -561,7 +561,7 @@ timed-path and ring-inversion plan).
        ``compact_path_error``) and
        ``tests/test_sta.py::test_inverter_arrival_matches_hand_interpolation``.
        The gated register lands with ``designs/gated.v``.
-     - ``r2:timed-paths-full``
+     - ``r2:timed-paths`` (narrowed to the seven cells)
    * - P5
      - ``write_sdf`` keeps three digits of a 1 ns unit and ``report_checks``
        two, so the 0.1 ps SDF round trip fails on every path of several
