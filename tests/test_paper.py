@@ -147,6 +147,20 @@ def test_na_from_eta_round_trip():
     assert na == pytest.approx(NA_LONG, rel=1e-9)
 
 
+def test_repeated_na_from_eta_is_the_first_bisection():
+    cox = katto.EPS_OX / TOX
+    beta = katto.thermal_beta(25.0)
+    eta = np.float64(katto.eta_from_na(NA_LONG * 1.37, cox, beta))
+    first = katto.na_from_eta(eta, cox, beta)
+    print(f"eta {eta:.9f}: NA {first:.9e} /m3, then from the cache {katto.na_from_eta(float(eta), cox, beta):.9e} /m3")
+    assert katto.na_from_eta(float(eta), cox, beta) == first == katto.na_from_eta(eta, cox, beta)
+    assert first == katto._na_from_eta.__wrapped__(float(eta), cox, beta, 60)
+    with pytest.raises(ValueError, match="must exceed 1"):
+        katto.na_from_eta(1.0, cox, beta)
+    with pytest.raises(ValueError, match="must exceed 1"):
+        katto.na_from_eta(1.0, cox, beta)
+
+
 # Table 1
 
 def test_table1_lines():

@@ -1,6 +1,7 @@
 """Katto 2006 channel-current model"""
 
 import dataclasses
+import functools
 
 import numpy as np
 
@@ -76,6 +77,12 @@ def a_sub_from_na(na, cox, beta):
 
 def na_from_eta(eta, cox, beta, iterations=60):
     """NA that gives this eta, by bisection in log NA over 1e20 to 1e27 1/m3."""
+    return _na_from_eta(float(eta), cox, beta, iterations)
+
+
+# keep the bisections of a fit, whose Jacobian steps repeat the same eta for every other parameter
+@functools.lru_cache(maxsize=4096)
+def _na_from_eta(eta, cox, beta, iterations):
     if not eta > 1:
         raise ValueError(f"eta must exceed 1 to give a doping density, got {eta}")
     low, high = np.log(1e20), np.log(1e27)
