@@ -178,20 +178,18 @@ def channel_integral(x, eta, beta):
     return scale**2 / 2 * softplus(x / scale) ** 2
 
 
-def effective_drive(vgt, eta, beta):
-    """VGe: VGt in strong inversion, positive everywhere."""
-    scale = CHANNEL_SMOOTHING * eta / beta
-    return scale * softplus(vgt / scale)
-
-
 def written_above(ai, p, beta, vgt, vd):
     """Above-threshold current of the written form, defined at every VGt."""
     theta, b, delta, eta = p["theta"], p["b"], p["delta"], p["eta"]
-    drive = effective_drive(vgt, eta, beta)
+
+    # VGe is VGt in strong inversion and positive everywhere, and shares its softplus with F(VGt)
+    scale = CHANNEL_SMOOTHING * eta / beta
+    ramp = softplus(vgt / scale)
+    drive = scale * ramp
     m = SMOOTH_VDSAT_EXPONENT
     vdsat = eq10(theta, b, drive)
     vdeff = vd / (1 + (vd / vdsat) ** m) ** (1 / m)
-    numerator = channel_integral(vgt, eta, beta) - channel_integral(vgt - vdeff, eta, beta)
+    numerator = scale**2 / 2 * ramp**2 - channel_integral(vgt - vdeff, eta, beta)
     saturation = 1 + delta * (vd - vdeff) / (drive + SATURATION_FLOOR / beta)
     return ai * numerator / (1 + theta * drive + b * vdeff) * saturation
 
