@@ -400,8 +400,8 @@ def compare_command(args):
             arcs = []
             for arc in written["arcs"]:
                 table = next(iter(arc["tables"].values()))
-                characteriser.run([("psp", rising, slew, load) for rising in (True, False)
-                                   for slew in table["index_1"] for load in table["index_2"]])
+                characteriser.run(longest_first([("psp", rising, slew, load) for rising in (True, False)
+                                                 for slew in table["index_1"] for load in table["index_2"]]))
                 arcs.append(characteriser.result("psp", table["index_1"], table["index_2"],
                                                  {key: arc[key] for key in ("pin", "related_pin", "timing_type",
                                                                             "timing_sense")}))
@@ -416,6 +416,33 @@ def compare_command(args):
         print(f"{kind}_points_compared = {points}")
         print(f"{kind}_points_over_bound = {beyond}")
     return 0
+
+
+def longest_first(points):
+    """Runs ordered by falling slew, then load (the last two items of each), so that no worker waits alone on a long
+    run at the end."""
+    return sorted(points, key=lambda point: (point[-2], point[-1]), reverse=True)
+
+
+def constraint_groups(arcs):
+    """(slews, related slews, pulse slews, arcs) of constraint searches that can share one pool: every arc whose table
+    grid is that of the first check or of the first pulse width, then one group for each other arc."""
+    def grid(arc):
+        table = next(iter(arc["tables"].values()))
+        return list(table["index_1"]), list(table.get("index_2", [None]))
+
+    checks = [arc for arc in arcs if constraint.check_kind(arc) != "min_pulse_width"]
+    pulses = [arc for arc in arcs if constraint.check_kind(arc) == "min_pulse_width"]
+    slews, related_slews = grid(checks[0]) if checks else ([], [None])
+    pulse_slews = grid(pulses[0])[0] if pulses else []
+    shared = [arc for arc in checks if grid(arc) == (slews, related_slews)]
+    shared += [arc for arc in pulses if grid(arc)[0] == pulse_slews]
+    groups = [(slews, related_slews, pulse_slews, shared)] if shared else []
+    for arc in arcs:
+        if arc not in shared:
+            index_1, index_2 = grid(arc)
+            groups.append((index_1, index_2, index_1, [arc]))
+    return groups
 
 
 def compare_sequential(kit, sides, name, description, written, psp_cell, args, thresholds, runs, netlist, checks):
@@ -433,9 +460,9 @@ def compare_sequential(kit, sides, name, description, written, psp_cell, args, t
         for arc in delays:
             table = next(iter(arc["tables"].values()))
             characteriser.grids[characteriser.arc_group(arc)] = (table["index_1"], table["index_2"])
-        characteriser.run([("psp", group, state, slew, load) for group, state in chosen
-                           if group in characteriser.grids for slew in characteriser.grids[group][0]
-                           for load in characteriser.grids[group][1]])
+        characteriser.run(longest_first([("psp", group, state, slew, load) for group, state in chosen
+                                         if group in characteriser.grids for slew in characteriser.grids[group][0]
+                                         for load in characteriser.grids[group][1]]))
         arcs = characteriser.result_arcs("psp", delays)
 
     # constraints, each point searched again with PSP
@@ -447,9 +474,8 @@ def compare_sequential(kit, sides, name, description, written, psp_cell, args, t
         log = []
         tables = constraint.Tables({"psp": bench_psp}, constraints, args.workers, log)
         seeds = constraint.cell_values(psp_cell)
-        for arc in constraints:
-            table = next(iter(arc["tables"].values()))
-            tables.build(table["index_1"], table.get("index_2", [None]), seeds, table["index_1"], [arc])
+        for slews, related_slews, pulse_slews, searched in constraint_groups(constraints):
+            tables.build(slews, related_slews, seeds, pulse_slews, searched)
         for line in log:
             runner.progress(f"  {line}")
         fresh = dict(written, arcs=[dict(arc, tables={table_name: tables.table("psp", arc, table_name, table["index_1"],
