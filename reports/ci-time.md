@@ -1,29 +1,30 @@
 # CI step times
 
-Measured by `.ci/run` on clean clones with `HOME` empty, held to two cores with `taskset -c 0,1`, so that `make` took two workers from `nproc`. The signoff benches run with two workers whatever the machine, and so does each fault copy. The clone of commit f2782e5 had no `../shared/lock` beside it, so signoff's `lock` check was not applicable there; the clone of commit 6b30b72 (the cell-region figure) had a copy of it and passed the check in every configuration. During the run of 6b30b72 the other six cores ran `make liberty` and a characterisation of `sg13g2_sdfbbp_1`, so its times include that contention. The clone of commit 7a914d3 (the latches and the clock gate) had a copy of `../shared` beside it and passed the `lock` check in every configuration, while the machine ran nothing else of the project's. The clone of commit 86b0f40 (the layout by release) ran on the machine of this session, whose cores are slower than those of the runs before it: the clone of d6661f6, whose afring code is that of 7a914d3, took 49 min 28 s there with the other six cores busy, of which 1262 s for the sample characterisation and 312 s for the unit tests. The 86b0f40 run had the machine to itself, and every line of its log carries the time at which it was written. The budget is that of the architecture plan (CI, Budgets).
+Measured by `.ci/run` on clean clones with `HOME` empty and a copy of `../shared` beside them, held to two cores with `taskset -c 0,1`, so that `make` took two workers from the affinity. The signoff benches run with two workers whatever the machine, and so does each fault copy. Every line of the logs carries the time at which it was written. The lines are those of the architecture plan (CI, Budgets), and each figure is read from the log of the run that heads its column.
 
-| Step | f2782e5 | 6b30b72 | 7a914d3 | 86b0f40 | Budget (2 cores) |
-|---|---|---|---|---|---|
-| `make install` | 11 s | 10 s | 10 s | 12 s | 5 min with the unit tests |
-| unit tests (`pytest`) | 125 s (693 passed, 4 expected failures) | 84 s (719 passed, 4 expected failures) | 210 s (951 passed, 4 expected failures) | 322 s (964 passed, 4 expected failures) | |
-| `make models`: extraction at tt, then the charge fit | 168 s and 15 s | 116 s and 9 s | 100 s and 11 s | 178 s and 15 s | |
-| `make liberty-sample`: `sg13g2_inv_1` in full and `sg13g2_dfrbp_1` with delays in full and the constraints at the fast corner, both model sets | 1112 s | 967 s | 893 s | 1204 s | 15 min |
-| signoff `extract`: spec (the extraction bench on two workers) | 158 s | 159 s | 128 s | 172 s | 5 min |
-| signoff `extract`: 3 planted faults | 166 s | 152 s | 154 s | 213 s | 8 min with the other faults |
-| signoff `ring`: spec at five supplies, and 2 planted faults | 29 s and 60 s | 28 s and 46 s | 33 s and 55 s | 39 s and 60 s | 3 min |
-| signoff `sample_psp` | 34 s | 57 s | 35 s | 31 s | 8 min with `sample_katto` |
-| signoff `sample_katto` without the `compare` bench | 69 s | 66 s | 90 s | 38 s | |
-| `compare` bench of `sample_katto`: PSP again at 1664 delay and slew points, and 9 constraint points searched again | 461 s | 492 s | 374 s | 485 s | 6 min |
-| fault `master-latch`: the two setup searches of the fast corner with both model sets | 36 s | 42 s | 30 s | 36 s | 8 min with the other faults |
-| whole `.ci/run` | 40 min 24 s | 36 min 19 s | 34 min 32 s | 47 min 14 s | 60 min |
+The run of 86b0f40 is the last before the cut. The runs of 0b903db and 94116f2 are after it, on the same machine, which ran nothing else of the project's during them. Between those two, the compare bench's constraint searches were put into one pool of workers and the fits of the extraction share a softplus, which changes no figure of the model files.
 
-Two lines overrun their budget in the first two runs. There the sample characterisation took 16 to 18.5 min against 15 min and the compare bench 7.7 to 8.2 min against 6 min, because the flip-flop's delay tables grew from the kit's 7x7 grid to 13 slews by 9 loads for the clock arcs and 7 by 8 for the clear arcs, each clear point at two side states, and every PSP point of them is run again by the compare bench. The whole run stays inside 60 minutes with 20 minutes to spare, and the faults take 4.4 min of their 8. In the run of 7a914d3 the sample characterisation took 893 s (14.9 min), just inside its 15 min, and the compare bench 374 s (6.2 min), still over its 6 min. The unit tests grew by the second simulations of the latches and the clock gate, whose 13 searches run on as many threads as the machine has cores, and install and tests took 3.7 of their 5 min.
+| Line of the plan | 86b0f40 | 0b903db | 94116f2 | Budget (2 cores) |
+|---|---|---|---|---|
+| install and unit tests | 12 s and 322 s (5.6 min) | 10 s and 189 s (3.3 min) | 12 s and 203 s (3.6 min) | 5 min |
+| DC extraction at tt and the charge fit (`make models` before, the charge fit alone after) | 178 s and 15 s (3.2 min) | 30 s, of which the charge fit 13 s (the DC sets come from signoff's bench) | 35 s, of which the charge fit 15 s | 3 min |
+| extraction at tt under signoff, with its three faults | 172 s and 213 s (6.4 min) | 176 s and 182 s (5.97 min) | 136 s and 179 s (5.25 min) | 6 min |
+| ring and inverter DC, five supplies, both model sets, with two faults | 39 s and 60 s | 45 s and 67 s | 38 s and 69 s | 3 min |
+| sample characterisation, both model sets | 1204 s (20.1 min) | 793 s (13.2 min) | 834 s (13.9 min) | 15 min |
+| compare bench of the compact sample | 485 s (8.1 min) | 452 s (7.5 min) | 344 s (5.7 min) | 6 min |
+| signoff on the two sample libraries without the compare bench, and the master-latch fault | 31 s, 38 s and 36 s | 33 s and 40 s | 34 s and 26 s | 3 min |
+| timed paths, SDF and Yosys mapping (`paths.toml`) | not built | 30 s | 26 s | 3 min |
+| whole `.ci/run` | 47 min 14 s | 34 min 30 s | 32 min 39 s | 60 min |
 
-On the slower machine of the 86b0f40 run every simulation line is longer. Install and unit tests took 5.6 min against 5, the extraction of `make models` 3.2 min against 3, the extraction under signoff with its faults 6.4 min against 6, the sample characterisation 20.1 min against 15 and the compare bench 8.1 min against 6. The clone of d6661f6, whose code predates the layout change, took alike times on the same machine (312 s of unit tests, 167 s of extraction and 1262 s of sample characterisation, with the other cores busy), so the overruns come with the machine rather than with the layout change. The whole run stays inside 60 minutes with 13 minutes to spare.
+Two levers of the plan brought the overrunning lines back. The delay grids now grow only on the axis of each miss (user guide, Characterisation and Liberty). The misses of the sample lie on the light-load column, so `sg13g2_inv_1` went from 14 slews by 9 loads to 8 by 10, and the clock arcs of `sg13g2_dfrbp_1` from 13 by 9 to 7 by 9, while its clear arcs stayed at 7 by 8. The compact library now holds 1048 delay and slew points in place of 1664, none over the bound, and no between-point miss is left. `make ci` runs signoff's extraction first and takes the DC model sets that its bench writes, which are equal to those of `make models` in every value, so CI extracts twice (the bench and the PMOS sign fault) in place of three times. The extraction's fits also keep the doping bisection of each eta, which the Jacobian steps of the other parameters repeat, and share one softplus between VGe and F(VGt). Neither changes a bit of the model files (compared value by value against the sets of `make models` of commit 71f0cd3), and together they cut the fits of the 77 geometries under signoff from 88 s (CI of ab52449) to 52 s (CI of 94116f2) on two workers. The unit tests run in two pytest processes at once, because most tests wait on a single ngspice run, and took 203 s in place of 322 s.
+
+Every line of 94116f2 is inside its budget, the compare bench by 16 s. The same command alone on two cores of this machine, with no signoff check beside it, took 328 s (a run that then stopped on a since-mended error in its last step, after every simulation) and 398 s, so the host moves this line by about 20% from run to run, and a slow run can take it past 6 min. In the run of 0b903db, before its constraint searches shared one pool, it took 452 s.
+
+The paths bench runs one PSP transient of `designs/pipeline.v` (22 to 26 s), the OpenSTA runs of both libraries with their SDF round trips, and two Yosys mappings.
 
 ## Silent stretches of the CI log
 
-Before the progress lines, the clone of d6661f6 printed one line at the start of the sample characterisation and nothing more for 1263 s, and inside signoff nothing for 441 s (the compare bench) and 239 s (the extraction faults), read from the size of its log sampled every 2 s. In the run of 86b0f40 the longest silent stretch is 98 s, inside the unit tests, where pytest prints one dot per test and one test runs that long. Outside the unit tests it is 54 s, between two lines of 20 delay runs of `sg13g2_dfrbp_1` in the compare bench.
+Before the progress lines, the clone of d6661f6 printed one line at the start of the sample characterisation and nothing more for 1263 s, and inside signoff nothing for 441 s (the compare bench) and 239 s (the extraction faults), read from the size of its log sampled every 2 s. In the run of 94116f2 the longest silent stretch is 102 s, inside the unit tests, where the two pytest processes print one dot per test and a long search runs in each. Outside the unit tests it is 43 s, between two progress lines of the compare bench's `sg13g2_dfrbp_1` delay runs.
 
 The `.ci/run` of commit 4376ab6, whose code is that of f2782e5, on six cores of this 8-core machine (`taskset -c 2-7`) took the times below for the steps that depend on the worker count.
 
