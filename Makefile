@@ -52,8 +52,9 @@ ring: install osdi models
 liberty-sample: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --out build/liberty/sample
 
-# The report takes the full tables of 'make liberty' where they have been built
-FULL_RESULTS = $(if $(wildcard build/liberty/full/results_$(CORNER).json),--full build/liberty/full/results_$(CORNER).json)
+# The report takes the full tables of 'make liberty' where they have been built, and else keeps those it holds
+FULL_RESULTS = $(if $(wildcard build/liberty/full/results_$(CORNER).json),--full build/liberty/full/results_$(CORNER).json,\
+	--keep-full reports/liberty-$(CORNER).md)
 
 # Renew the committed sample libraries, the compact library's arc rows and the report from one run
 liberty-sample-update: install osdi models

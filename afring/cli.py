@@ -135,7 +135,10 @@ def main(argv=None):
     reporting.add_argument("--results", default="build/liberty/sample/results_tt.json")
     reporting.add_argument("--signoff", default="build/signoff", help="folder of signoff's configuration folders")
     reporting.add_argument("--report", default="reports/liberty-tt.md")
-    reporting.add_argument("--full", help="results of the full tables of 'make liberty'")
+    kept = reporting.add_mutually_exclusive_group()
+    kept.add_argument("--full", help="results of the full tables of 'make liberty'")
+    kept.add_argument("--keep-full", help="earlier report whose full-table section is kept, when the results of "
+                      "'make liberty' are not at hand")
 
     substituting = commands.add_parser("substitute", help="replace the kit's transistors of cells with the compact model")
     substituting.add_argument("--kit", default="ihp-sg13g2")

@@ -368,7 +368,7 @@ Characterisation and Liberty
 
 The CI sample holds ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` only. A sample of ``sg13g2_sdfbbp_1`` (every delay table in full and the constraints at the fast corner, both model sets) took 703 s on six workers and 3897 s of ngspice processor time, about half an hour on the two cores of CI, where the sample of the other two cells already fills its 15 minutes, so the scan flip-flop is characterised by ``make liberty`` only.
 
-``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/cell/kit_tables.py``, the afring table interpolated there).
+``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. When the results of ``make liberty`` are not under ``build/liberty/full``, the report keeps the full-table section that it holds, with the run that the section names (``afring liberty-report --keep-full``). ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/cell/kit_tables.py``, the afring table interpolated there).
 
 The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. ngspice can give up a transient with "timestep too small" just before its stop time. The runner takes such a run as complete when it stopped within one maximum step of the stop time, and it fails every transient whose written time ends earlier. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
 

@@ -3,6 +3,7 @@
 import pytest
 
 from afring.cell import report
+from afring.cell.measure import BenchError
 
 PS = 1e-12
 
@@ -32,3 +33,23 @@ def test_worst_constraint_refuses_a_delay_arc():
     rows = [["cell_a", "Q", "CLK", "rising_edge", "cell_rise", 0.0186, 0.001, 100 * PS, 102 * PS, 2 * PS]]
     with pytest.raises(ValueError, match="no constraint"):
         report.worst_constraints(full(rows))
+
+
+# kept full-table section
+
+def test_full_section_is_kept_as_it_stands(tmp_path):
+    earlier = tmp_path / "liberty-tt.md"
+    section = "\n## Full tables\n\n`make liberty` at commit 6e56156.\n\n### a table\n\n| a | b |\n"
+    earlier.write_text("# Libraries at tt\n\nold sample part\n" + section)
+    kept = report.full_section(earlier)
+    print(repr(kept[:40]))
+    assert kept == section
+
+
+@pytest.mark.parametrize("text", [None, "# Libraries at tt\n\n## Grid\n\nno full tables\n", "## Full tables heading only"])
+def test_missing_full_section_fails(tmp_path, text):
+    earlier = tmp_path / "liberty-tt.md"
+    if text is not None:
+        earlier.write_text(text)
+    with pytest.raises(BenchError, match="full-table section"):
+        report.full_section(earlier)

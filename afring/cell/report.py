@@ -196,7 +196,7 @@ def liberty_markdown(results, reports, corner, full=None):
            "## Against the kit's tables", "",
            "signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the "
            "same points and reports the median error. The figures below are read from the `report.json` of the "
-           "signoff runs that `make liberty-sample-update` makes right after this characterisation.", "",
+           "signoff runs that `make ci` or `make liberty-sample-update` makes right after this characterisation.", "",
            "| library | configuration | verdict | median error against the kit (%) | bound (%) |", "|---|---|---|---|---|"]
     for name, (library, data) in reports.items():
         figure = data["figures"].get(f"kit_median_error_{corner}_plain_pct")
@@ -280,11 +280,25 @@ def liberty_report_command(args):
         if not path.is_file():
             raise BenchError(f"{path} does not exist; run signoff run signoff/{name}.toml first")
         reports[name] = (f"{library}_{args.corner}", json.loads(path.read_text()))
-    full = None
+    full, kept = None, ""
     if args.full:
         if not Path(args.full).is_file():
             raise BenchError(f"{args.full} does not exist; run make liberty first")
         full = json.loads(Path(args.full).read_text())
-    Path(args.report).write_text(liberty_markdown(results, reports, args.corner, full))
+    elif args.keep_full:
+        kept = full_section(args.keep_full)
+    Path(args.report).write_text(liberty_markdown(results, reports, args.corner, full) + kept)
     runner.progress(f"wrote {args.report}")
     return 0
+
+
+def full_section(path):
+    """The full-table section of an earlier report, as it stands, with the run that it names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist, so it has no full-table section to keep")
+    text = path.read_text()
+    start = text.find("\n## Full tables\n")
+    if start < 0:
+        raise BenchError(f"{path} holds no full-table section to keep")
+    return text[start:]

@@ -183,12 +183,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11919698");
+          values ("0.11919753");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11800508");
+          values ("0.11800503");
         }
       }
       timing () {
@@ -197,12 +197,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.045147301");
+          values ("-0.045147077");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.022921704");
+          values ("-0.022921851");
         }
       }
     }
@@ -219,7 +219,7 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12824291");
+          values ("0.12824303");
         }
       }
       timing () {

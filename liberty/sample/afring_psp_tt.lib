@@ -241,12 +241,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11910895");
+          values ("0.1191085");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.1184947");
+          values ("0.11849438");
         }
       }
       timing () {
@@ -255,12 +255,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.043550322");
+          values ("-0.043550098");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.021578541");
+          values ("-0.02157766");
         }
       }
     }
@@ -277,7 +277,7 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12834867");
+          values ("0.12834784");
         }
       }
       timing () {

@@ -1,15 +1,15 @@
 # Libraries at tt
 
-The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 2 --out build/liberty/sample` at commit 6e56156 on 2026-12-20, with 2 workers in 1365 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
+The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 2 --out build/liberty/sample` at commit 94116f2 on 2026-12-21, with 2 workers in 834 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
 
 ## Against the kit's tables
 
-signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the same points and reports the median error. The figures below are read from the `report.json` of the signoff runs that `make liberty-sample-update` makes right after this characterisation.
+signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the same points and reports the median error. The figures below are read from the `report.json` of the signoff runs that `make ci` or `make liberty-sample-update` makes right after this characterisation.
 
 | library | configuration | verdict | median error against the kit (%) | bound (%) |
 |---|---|---|---|---|
-| afring_psp_tt | sample_psp | PASS | 2.81 | 25 |
-| afring_katto_tt | sample_katto | PASS | 2.48 | 25 |
+| afring_psp_tt | sample_psp | PASS | 2.92 | 25 |
+| afring_katto_tt | sample_katto | PASS | 2.51 | 25 |
 
 | configuration | figure | value |
 |---|---|---|
@@ -18,22 +18,22 @@ signoff's `reference` check compares every delay and slew of a library with the 
 
 ## Compact sample against PSP
 
-Before the compact library is written, every delay and slew point of every compact arc is compared with the PSP value at the same point. A point misses when it is off by more than 5% and by more than 2 ps. 0 of 1664 points miss.
+Before the compact library is written, every delay and slew point of every compact arc is compared with the PSP value at the same point. A point misses when it is off by more than 5% and by more than 2 ps. 0 of 1048 points miss.
 
 | cell | arc | table | points | worst error (%) | at slew (ns) | at load (pF) | worst difference (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A to Y (combinational) | cell_fall | 126 | +1.04 | 1.8852 | 0.18 | 17.95 |
-| sg13g2_inv_1 | A to Y (combinational) | fall_transition | 126 | -2.09 | 0.0186 | 0.001 | 12.72 |
-| sg13g2_inv_1 | A to Y (combinational) | cell_rise | 126 | +0.78 | 0.0186 | 0.3 | 10.31 |
-| sg13g2_inv_1 | A to Y (combinational) | rise_transition | 126 | -1.55 | 0.0186 | 0.001 | 12.62 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_rise | 117 | +0.76 | 2.5074 | 0.3 | 10.17 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_fall | 117 | +0.78 | 2.5074 | 0.0234 | 8.42 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | rise_transition | 117 | -1.54 | 2.5074 | 0.001 | 11.80 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | fall_transition | 117 | -0.56 | 0.0186 | 0.3 | 5.00 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_rise | 117 | +0.87 | 2.5074 | 0.0234 | 10.22 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 117 | +0.86 | 2.5074 | 0.0648 | 9.57 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 117 | -0.97 | 0.0186 | 0.3 | 11.76 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 117 | +1.10 | 0.4854 | 0.0122 | 4.66 |
+| sg13g2_inv_1 | A to Y (combinational) | cell_fall | 80 | +1.03 | 1.263 | 0.108 | 17.95 |
+| sg13g2_inv_1 | A to Y (combinational) | fall_transition | 80 | -2.09 | 0.0186 | 0.001 | 12.72 |
+| sg13g2_inv_1 | A to Y (combinational) | cell_rise | 80 | +0.78 | 0.0186 | 0.3 | 10.31 |
+| sg13g2_inv_1 | A to Y (combinational) | rise_transition | 80 | -1.55 | 0.0186 | 0.001 | 12.62 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_rise | 63 | +0.76 | 2.5074 | 0.3 | 10.17 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_fall | 63 | +0.78 | 2.5074 | 0.0234 | 8.41 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | rise_transition | 63 | -1.54 | 2.5074 | 0.001 | 11.80 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | fall_transition | 63 | -0.56 | 0.0186 | 0.3 | 5.00 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_rise | 63 | +0.87 | 2.5074 | 0.0234 | 10.22 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 63 | +0.86 | 2.5074 | 0.0648 | 9.57 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 63 | -0.97 | 0.0186 | 0.3 | 11.76 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 63 | +1.10 | 0.3294 | 0.0122 | 4.66 |
 | sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +0.71 | 2.5074 | 0.3 | 9.93 |
 | sg13g2_dfrbp_1 | RESET_B to Q (clear) | fall_transition | 56 | -0.60 | 0.6408 | 0.001 | 5.00 |
 | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +0.84 | 0.0186 | 0.039 | 11.65 |
@@ -57,7 +57,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 118.50 | 118.00 | -0.49 | 5 | 6 |
+| 0.0186 | 0.0186 | 118.49 | 118.01 | -0.49 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) rise_constraint
 
@@ -130,7 +130,7 @@ Arc kept.
 | sg13g2_dfrbp_1 | D fall_capacitance (fF) | 1.720 | 1.720 | -0.01 |
 | sg13g2_dfrbp_1 | RESET_B capacitance (fF) | 3.982 | 3.813 | -4.25 |
 | sg13g2_dfrbp_1 | RESET_B rise_capacitance (fF) | 3.893 | 3.813 | -2.06 |
-| sg13g2_dfrbp_1 | RESET_B fall_capacitance (fF) | 4.071 | 3.813 | -6.33 |
+| sg13g2_dfrbp_1 | RESET_B fall_capacitance (fF) | 4.071 | 3.813 | -6.34 |
 | sg13g2_dfrbp_1 | leakage at !CLK&!D&!RESET_B&!Q&Q_N (pW) | 454.29 | 312.51 | -31.21 |
 | sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&!Q&Q_N (pW) | 481.89 | 341.42 | -29.15 |
 | sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&Q&!Q_N (pW) | 610.58 | 478.51 | -21.63 |
@@ -150,13 +150,13 @@ The compact library carries no leakage of sg13g2_dfrbp_1, whose compact leakage 
 
 ## Grid
 
-The delay tables start from the kit's 7x7 grid and gained points where bilinear interpolation between points missed a simulated point between them by more than 5% and 2 ps, loads in one round and slews in the next. The clock or enable arcs, the data arcs of a latch and the clear arcs grow their grids apart.
+The delay tables start from the kit's 7x7 grid and gained points where bilinear interpolation between points missed a simulated point between them by more than 5% and 2 ps. A missed grid cell gains a point only on the axis of its miss, which the midpoints of its edges show, and on both axes when neither edge misses alone. The clock or enable arcs, the data arcs of a latch and the clear arcs grow their grids apart.
 
 | cell | arc | slews | loads |
 |---|---|---|---|
-| sg13g2_inv_1 | A to Y (combinational) | 14 | 9 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 13 | 9 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 13 | 9 |
+| sg13g2_inv_1 | A to Y (combinational) | 8 | 10 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 | 9 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 | 9 |
 | sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 | 8 |
 | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 | 8 |
 
