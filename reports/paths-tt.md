@@ -1,6 +1,6 @@
 # Timed paths at tt
 
-The paths of `designs/pipeline.v` were timed by OpenSTA with each library and the design's SPEF, and compared with one PSP transient of the whole design (`afring paths --workers 2 --library psp=liberty/sample/afring_psp_tt.lib --library katto=liberty/sample/afring_katto_tt.lib --runs build/runs/paths-report --report reports/paths-tt.md`, commit 6d54da2, 19 s of which 19 s for the transient). Each arrival is taken from the clock port's 50% crossing to the D pin's, and a path passes within 10% of the transient's arrival.
+The paths of `designs/pipeline.v` were timed by OpenSTA with each library and the design's SPEF, and compared with one PSP transient of the whole design (`afring paths --workers 2 --library psp=liberty/sample/afring_psp_tt.lib --library katto=liberty/sample/afring_katto_tt.lib --runs build/runs/paths-report --report reports/paths-tt.md`, commit c6323a8, 28 s of which 28 s for the transient). Each arrival is taken from the clock port's 50% crossing to the D pin's, and a path passes within 10% of the transient's arrival.
 
 | Pin | Edge | PSP transient (ps) | psp OpenSTA (ps) | psp error (%) | katto OpenSTA (ps) | katto error (%) |
 |---|---|---|---|---|---|---|
