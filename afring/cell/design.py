@@ -9,7 +9,7 @@ import numpy as np
 from ..device.sweep import render
 from ..spice import kit as kits, runner
 from . import kit_tables, liberty, sequence
-from .measure import MAX_STEP, BenchError, ramp_time, subckt_ports
+from .measure import MAX_STEP, BenchError, crossings, ramp_time, subckt_ports
 
 # wire capacitance of a net: a fixed part and a part per fanout pin, in farads
 WIRE_CAP, PIN_CAP = 1e-15, 0.5e-15
@@ -421,17 +421,6 @@ def transient_job(folder, design, plan, header, netlist, slew, vdd, thresholds):
                   vdd=float(vdd), sources=sources, instances=instances, wires=wires, step=float(plan.max_step),
                   stop=float(plan.stop), max_step=float(plan.max_step), vectors=vectors)
     return (Path(folder), deck, ["design.raw"])
-
-
-def crossings(time, voltage, level, rising, after=0.0):
-    """Every time later than after at which the waveform crosses level in the given sense, interpolated."""
-    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
-    if rising:
-        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
-    else:
-        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level))[0]
-    found = time[index] + (level - voltage[index]) / (voltage[index + 1] - voltage[index]) * (time[index + 1] - time[index])
-    return [float(moment) for moment in found if moment > after]
 
 
 def arrivals(time, clock, pins, vdd, thresholds, release=0.0):

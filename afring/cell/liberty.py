@@ -871,13 +871,14 @@ def existing_library(path):
     return path, library_cells(path.read_text(errors="replace"))
 
 
-def run_sta(script, subject, timeout):
-    """Output of an OpenSTA script, which must exit cleanly and warn of nothing."""
+def run_sta(script, subject, timeout, quiet=True):
+    """Output of an OpenSTA script, which must exit cleanly, and warn of nothing unless quiet is False, where the
+    caller counts the warnings."""
     with tempfile.TemporaryDirectory(prefix="afring-sta-", dir="/tmp") as folder:
         path = Path(folder) / "script.tcl"
         path.write_text(script + "exit\n")
-        status, output = run_tool([tool("sta"), "-no_splash", "-exit", str(path)], folder, timeout)
-    if status != 0 or MESSAGE.search(output):
+        status, output = run_tool([tool("sta"), "-no_init", "-no_splash", "-exit", str(path)], folder, timeout)
+    if status != 0 or (quiet and MESSAGE.search(output)):
         raise LibertyError(f"OpenSTA on {subject} exited {status}:\n{output.strip()}")
     return output
 

@@ -74,17 +74,33 @@ def snapped_slew(slew, thresholds):
     return float(round(snapped, 9))
 
 
-def crossing(time, voltage, level, rising, after=0.0):
-    """First time after after at which the waveform crosses level in the given sense, interpolated."""
+def crossing_steps(time, voltage, level, rising):
+    """(time, voltage, indices of the steps that cross level in the given sense) as arrays."""
     time, voltage = np.asarray(time, float), np.asarray(voltage, float)
     if rising:
-        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level) & (time[1:] > after))[0]
+        index = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
     else:
-        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level) & (time[1:] > after))[0]
+        index = np.nonzero((voltage[:-1] > level) & (voltage[1:] <= level))[0]
+    return time, voltage, index
+
+
+def interpolated(time, voltage, level, index):
+    return time[index] + (level - voltage[index]) / (voltage[index + 1] - voltage[index]) * (time[index + 1] - time[index])
+
+
+def crossing(time, voltage, level, rising, after=0.0):
+    """First time after after at which the waveform crosses level in the given sense, interpolated."""
+    time, voltage, index = crossing_steps(time, voltage, level, rising)
+    index = index[time[index + 1] > after]
     if index.size == 0:
         return None
-    i = index[0]
-    return float(time[i] + (level - voltage[i]) / (voltage[i + 1] - voltage[i]) * (time[i + 1] - time[i]))
+    return float(interpolated(time, voltage, level, index[0]))
+
+
+def crossings(time, voltage, level, rising, after=0.0):
+    """Every time later than after at which the waveform crosses level in the given sense, interpolated."""
+    time, voltage, index = crossing_steps(time, voltage, level, rising)
+    return [float(moment) for moment in interpolated(time, voltage, level, index) if moment > after]
 
 
 @dataclasses.dataclass

@@ -12,8 +12,6 @@ from . import design, sta
 # a path passes when OpenSTA's arrival lies within this share of the transient's
 BOUND_PCT = 10.0
 
-EDGES = ("rise", "fall")
-
 DEFAULT_LIBRARIES = ["psp=build/liberty/sample/afring_psp_tt.lib", "katto=build/liberty/sample/afring_katto_tt.lib"]
 
 
@@ -71,7 +69,7 @@ def command(args):
         if not path.is_file():
             raise PathError(f"{path} does not exist")
     chip = design.read_verilog(args.design)
-    pins = [(f"{instance}/{pin}", edge) for instance, pin in design.compared_pins(chip) for edge in EDGES]
+    pins = [(f"{instance}/{pin}", edge) for instance, pin in design.compared_pins(chip) for edge in sta.EDGES]
     runs = Path(args.runs or f"build/runs/paths-{args.corner}")
     runs.mkdir(parents=True, exist_ok=True)
     slew, _ = design.clock_slew(kit)
@@ -110,9 +108,9 @@ def command(args):
             runner.progress(f"  {pin} {edge}: no arrival in the transient or in OpenSTA with {name}")
     figures["unmatched_edges"] += unpaired
     figures["read_warnings"] = sum(len(trip.library.messages) + len(trip.annotated.messages) for trip in timed.values())
-    differences = [abs(moved) for trip in timed.values()
-                   for moved in sta.differences(trip.library.arrivals, trip.annotated.arrivals).values()]
-    figures["sdf_worst_difference_ps"] = max(differences) * 1e12
+    moved = {name: max(map(abs, sta.differences(trip.library.arrivals, trip.annotated.arrivals).values()))
+             for name, trip in timed.items()}
+    figures["sdf_worst_difference_ps"] = max(moved.values()) * 1e12
     figures["sdf_files_read"] = sum(trip.sdf.is_file() for trip in timed.values())
     figures["unmapped_cells"] = sum(sum(mapping.unmapped.values()) for mapping in mappings.values())
     figures["libraries_mapped"] = len(mappings)
@@ -128,7 +126,7 @@ def command(args):
     if args.report:
         record = {"command": "afring " + " ".join(args.argv), "commit": source, "seconds": round(time.time() - started, 1),
                   "transient_seconds": round(run.wall, 1)}
-        Path(args.report).write_text(report_text(args.design, rows, timed, mappings, figures, record))
+        Path(args.report).write_text(report_text(args.design, rows, timed, moved, mappings, figures, record))
     if figures["unmatched_edges"]:
         raise PathError(f"{figures['unmatched_edges']} path edges were not made by both the transient and OpenSTA")
     return 0, figures
@@ -154,7 +152,7 @@ def path_lines(rows):
     return ["paths, arrival from the CLK port's 50% crossing to the D pin's:", *path_table(rows)]
 
 
-def report_text(verilog, rows, timed, mappings, figures, record):
+def report_text(verilog, rows, timed, moved, mappings, figures, record):
     lines = ["# Timed paths at tt", "",
              f"The paths of `{verilog}` were timed by OpenSTA with each library and the design's SPEF, and compared with "
              f"one PSP transient of the whole design (`{record['command']}`, commit {record['commit']}, "
@@ -165,9 +163,8 @@ def report_text(verilog, rows, timed, mappings, figures, record):
              "| Library | Worst SDF difference (ps) | OpenSTA messages | Counter cells | Unmapped cells |",
              "|---|---|---|---|---|"]
     for name, trip in timed.items():
-        moved = max(abs(value) for value in sta.differences(trip.library.arrivals, trip.annotated.arrivals).values())
         cells = ", ".join(f"{count} {cell}" for cell, count in mappings[name].cells.items())
-        lines.append(f"| {name} | {moved * 1e12:.4f} | {len(trip.library.messages) + len(trip.annotated.messages)} | "
+        lines.append(f"| {name} | {moved[name] * 1e12:.4f} | {len(trip.library.messages) + len(trip.annotated.messages)} | "
                      f"{cells} | {sum(mappings[name].unmapped.values())} |")
     lines += ["", "## Figures", "", "| Figure | Value |", "|---|---|",
               *(f"| {name} | {value:.6g} |" for name, value in figures.items())]

@@ -2,7 +2,6 @@
 
 import collections
 import re
-import tempfile
 from pathlib import Path
 
 from . import kit_tables, liberty
@@ -136,20 +135,7 @@ def check_sdf_annotation(lines, sdf):
         raise StaError(f"{sdf} annotated {annotated} of {total} delay arcs")
 
 
-# OpenSTA runs
-
-def run_opensta(script, subject, timeout):
-    """Output of an OpenSTA script, which must exit cleanly; unlike liberty.run_sta, its warnings are left to the
-    caller to count."""
-    with tempfile.TemporaryDirectory(prefix="afring-sta-", dir="/tmp") as folder:
-        path = Path(folder) / "script.tcl"
-        path.write_text(script)
-        status, output = liberty.run_tool([liberty.tool("sta"), "-no_init", "-no_splash", "-exit", str(path)],
-                                          folder, timeout)
-    if status != 0:
-        raise StaError(f"OpenSTA on {subject} exited {status}:\n{output.strip()}")
-    return output
-
+# Inputs
 
 def existing(path, what):
     path = Path(path).resolve()
@@ -211,7 +197,10 @@ def arrivals(library, verilog, top, spef, paths, slew, clock=CLOCK, period=PERIO
 
     # Run OpenSTA and sort its output by step
     script = timing_script(files, top, paths, float(slew), clock, float(period), list(constraints), write_sdf)
-    output = run_opensta(script, f"{files['verilog']} with {files['liberty']}", timeout)
+    try:
+        output = liberty.run_sta(script, f"{files['verilog']} with {files['liberty']}", timeout, quiet=False)
+    except liberty.LibertyError as error:
+        raise StaError(str(error)) from None
     sections = split_output(output)
     if sections[-1][0] != ("step", "end"):
         raise StaError(f"OpenSTA stopped before the end of its script:\n{output.strip()}")
