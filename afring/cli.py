@@ -4,8 +4,8 @@ import argparse
 import sys
 
 from . import pending
-from .cell import (characterise, constraint, design, kit_tables, liberty, logic, paths, report, ring, sequence,
-                   substitute)
+from .cell import (characterise, constraint, design, kit_tables, liberty, logic, paths, ports, report, ring, sequence,
+                   substitute, waveform)
 from .cell.measure import BenchError
 from .device import cv, extract, plot, sweep
 from .spice import kit as kits, netlist, runner
@@ -16,7 +16,7 @@ DEVICES_NETLIST = "signoff/devices.spice"
 ERRORS = (kits.KitError, sweep.SweepError, runner.RunError, netlist.NetlistError, extract.ExtractError,
           pending.PendingError, ring.RingError, substitute.SubstituteError, BenchError, liberty.LibertyError,
           constraint.ConstraintError, sequence.SequenceError, logic.LogicError, kit_tables.KitTableError,
-          design.DesignError, paths.PathError)
+          design.DesignError, paths.PathError, ports.PortError, waveform.WaveformError)
 
 
 def write_rows(path, rows, replaced=None):
@@ -160,6 +160,8 @@ def main(argv=None):
     timing.add_argument("--vdd", type=float, default=1.2)
     timing.add_argument("--design", default="designs/pipeline.v")
     timing.add_argument("--spef", default="designs/pipeline.spef")
+    timing.add_argument("--buffered", default="designs/pipeline_buffered.v",
+                        help="the design with buffered clock and data, its SPEF beside it with the suffix .spef")
     timing.add_argument("--library", action="append", metavar="NAME=PATH",
                         help="written library, repeated (default the two sample libraries under build/liberty/sample)")
     timing.add_argument("--counter", default="designs/counter.v", help="RTL design mapped onto each library")

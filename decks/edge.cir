@@ -2,10 +2,10 @@
 {header}
 {cells}
 
-* cell under test, its supply, the input ramp and the load
+* cell under test, its supply, the input edge ({shape}) and the load
 xdut {ports} {cell}
 vdd vdd 0 {vdd}
-vin in 0 pwl(0 {start_level} {ramp_start} {start_level} {ramp_end} {end_level})
+vin in 0 {source}
 cload out 0 {load}p
 
 .control

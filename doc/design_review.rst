@@ -375,11 +375,12 @@ cell timing).
      - The input capacitance over the whole run holds the Miller charge,
        3.75 fF on ``sg13g2_inv_1`` against the kit's 2.87 fF.
      - medium
-     - Kept as the specification and signoff define it, and stated in the
-       user guide.
-     - ``doc/guide.rst`` (Characterisation and Liberty) and signoff's
-       capacitance item
-     - Stated
+     - Capacitance is the mean of the charge to the 50% crossing and over
+       the edge (2.93 fF on ``sg13g2_inv_1``), and the tables take a real
+       driver's edge; port paths within 6.74%, pipelines within 4.03%.
+     - ``tests/test_bench.py::test_pin_capacitance_by_hand``, the port
+       paths of the bench ``paths`` (``reports/paths-tt.md``)
+     - Fixed
    * - X4
      - The user guide said that the reverse-VD exchange moves the bulk with
        the source, and the R2 row named ``r2:trip-point``.

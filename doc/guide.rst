@@ -368,13 +368,13 @@ Characterisation and Liberty
 
 The CI sample holds ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` only. A sample of ``sg13g2_sdfbbp_1`` (every delay table in full and the constraints at the fast corner, both model sets) took 703 s on six workers and 3897 s of ngspice processor time, about half an hour on the two cores of CI, where the sample of the other two cells already fills its 15 minutes, so the scan flip-flop is characterised by ``make liberty`` only.
 
-``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. When the results of ``make liberty`` are not under ``build/liberty/full``, the report keeps the full-table section that it holds, with the run that the section names (``afring liberty-report --keep-full``). ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/cell/kit_tables.py``, the afring table interpolated there).
+``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. When the results of ``make liberty`` are not under ``build/liberty/full``, the report keeps the full-table section that it holds, with the run that the section names (``afring liberty-report --keep-full``). The full-table section now in the report comes from ``make liberty`` at commit 6e56156, whose tables took straight input ramps and whose capacitance was the charge over the whole run; ``make liberty`` has not been run with the driver waveform and the present capacitance. ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/cell/kit_tables.py``, the afring table interpolated there).
 
-The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. The input is a straight ramp whose 20-80% time is the table's slew, and the output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. ngspice can give up a transient with "timestep too small" just before its stop time. The runner takes such a run as complete when it stopped within one maximum step of the stop time, and it fails every transient whose written time ends earlier. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
+The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. Every input edge is the driver waveform of the libraries (``afring/cell/waveform.py``): the rising and the falling output of ``sg13g2_inv_1``, driven by a straight ramp at the kit's second slew index (96.6 ps) into four of its own inputs, from one PSP run at the start of each characterisation, taken at 2%, 5%, 10% to 90% in tenths, 95% and 98% of the swing and continued to 0 and 100% along its first and last segment, which leaves out the slow approach of the last 2% to the rail, a tenth of each bench run at the slow slews, that no threshold of the tables reaches. An edge is that waveform scaled so that its time between the slew thresholds (20% and 80%) is the table's slew, and placed by its 50% crossing. Both model sets take the same edges, and both libraries carry them as ``normalized_driver_waveform`` groups (``afring_driver_rise`` and ``afring_driver_fall``, a row for each slew of the tables), which every cell names with ``driver_waveform_rise`` and ``driver_waveform_fall``, so that signoff simulates the tables with the same edges. Against a straight ramp of the same slew, the waveform starts slowly, makes its first half faster, stalls around 60% to 70% where the four loads switch and pull on it through their gate-drain overlap, and takes about twice as long after its 50% crossing as before it. A cell inside a design is driven by another cell, whose edge has this form, so the tables are made with it. The output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. ngspice can give up a transient with "timestep too small" just before its stop time. The runner takes such a run as complete when it stopped within one maximum step of the stop time, and it fails every transient whose written time ends earlier. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
 
-A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the cell gains a grid point on one axis, for at most four rounds. The axis is read from the midpoints of the cell's edges. The load midpoint is run at the cell's two slews first, and when one of them misses, the centre's load is added (the next grid holds these runs already). Otherwise the slew midpoint is run at the cell's two loads, and the axis whose edge midpoints interpolate worse, as a share of the bound, gains its centre value. The misses of the sample lie on the light-load column of the tables, where the delay bends with the load, so a grid grown on both axes in turn spent most of its runs on slews that no miss asked for. ngspice can stop with a time step too small when a ramp corner falls between two steps, so an added slew is moved to the nearest ramp of whole picoseconds. Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
+A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the cell gains a grid point on one axis, for at most four rounds. The axis is read from the midpoints of the cell's edges. The load midpoint is run at the cell's two slews first, and when one of them misses, the centre's load is added (the next grid holds these runs already). Otherwise the slew midpoint is run at the cell's two loads, and the axis whose edge midpoints interpolate worse, as a share of the bound, gains its centre value. The misses of the sample lie on the light-load column of the tables, where the delay bends with the load, so a grid grown on both axes in turn spent most of its runs on slews that no miss asked for. The driver waveform puts corners between the steps at every slew, so an added slew is kept to the nearest femtosecond (``measure.snapped_slew`` moves it to a straight ramp of whole picoseconds only for a library of straight ramps). Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
 
-The input pin capacitance is the charge into the input over one edge divided by the supply, at the middle slew of the kit's grid and its lightest load, for the rising and the falling input, and ``capacitance`` is their mean. The charge is taken over the whole run, as signoff takes it, so it holds the Miller charge that still flows after the input ramp has ended. On ``sg13g2_inv_1`` this gives 3.75 fF, 31% over the 2.87 fF of the kit's tables, which agree with the charge within the input ramp at the fastest slew and lightest load. Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is 28% under PSP's, past the specification's factor of 1.35, and the compact library carries no leakage of the cell (``miss:gate-leakage``, see Flip-flops for the rule).
+The input pin capacitance is taken from one edge each way at the first slew of the kit's grid and its lightest load (``delay.capacitance``). It is the mean of two figures: the charge that the pin draws from the start of its edge to the edge's 50% crossing over half the swing, which is the load that a driving cell sees up to its own delay threshold, and the charge over the whole edge over the swing, which also holds the charge that the cell's own switching draws through its gate-drain overlap while the edge goes on, and which slows the driver's edge after its 50% crossing. A table lookup takes one capacitance for both the driver's delay and its output slew, and the mean serves both. The charge that flows after the edge has ended is left out, because neither the driver's delay nor its slew sees it. signoff's capacitance check takes the charge over the whole run, which holds it, so both sample configurations declare this definition under ``[models] differs``. On ``sg13g2_inv_1`` A the capacitance is 2.93 fF (2.99 fF rising, 2.86 fF falling), against the kit's 2.87 fF, and on ``sg13g2_dfrbp_1`` it is 2.76 fF on CLK, 1.21 fF on D and 3.68 fF on RESET_B (the PSP sample library, from the run that ``reports/liberty-tt.md`` names). The port paths of ``afring paths`` check the definition against whole paths (Timed paths). Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is 28% under PSP's, past the specification's factor of 1.35, and the compact library carries no leakage of the cell (``miss:gate-leakage``, see Flip-flops for the rule).
 
 Before the compact library is written, every table point of every compact arc is compared with the PSP value at the same point. An arc with a point off by more than 5% and more than 2 ps is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:CELL/RELATED/PIN`` for the sample, or ``arc:katto:`` for the full tables, with its worst point and error.
 
@@ -383,7 +383,7 @@ Before the compact library is written, every table point of every compact arc is
 Flip-flops
 ----------
 
-A cell with an ``ff`` group in ``afring/cell/cells.toml`` is characterised by input sequences rather than single edges. The description names the state variables, ``clocked_on``, ``next_state``, ``clear`` and ``preset`` in Liberty's terms, and the benches take every role from it: the clock pin and its active edge, the data pin and the levels of the other inputs at which ``next_state`` follows it, and the active level of each asynchronous pin. Every input is a straight ramp placed by the time at which it crosses the library's input threshold, driven through 1 mOhm. A source placed directly on a pin can stop a settled run with a time step too small at the next ramp corner ("trouble with node vdd#branch"), and the resistor removes that. Every output carries the table's load.
+A cell with an ``ff`` group in ``afring/cell/cells.toml`` is characterised by input sequences rather than single edges. The description names the state variables, ``clocked_on``, ``next_state``, ``clear`` and ``preset`` in Liberty's terms, and the benches take every role from it: the clock pin and its active edge, the data pin and the levels of the other inputs at which ``next_state`` follows it, and the active level of each asynchronous pin. Every input edge is the driver waveform, placed by the time at which it crosses the library's input threshold, driven through 1 mOhm. An edge that starts before the one before it on the same pin has ended takes over where the two meet, the lower of the two for a falling edge and the higher for a rising one, so that a pulse narrower than its edges turns there. A source placed directly on a pin can stop a settled run with a time step too small at the next ramp corner ("trouble with node vdd#branch"), and the resistor removes that. Every output carries the table's load.
 
 .. list-table:: Runs of ``sg13g2_dfrbp_1``
    :header-rows: 1
@@ -397,7 +397,7 @@ A cell with an ``ff`` group in ``afring/cell/cells.toml`` is characterised by in
    * - setup, hold, recovery, removal, pulse width
      - one run per trial of a search, with every output at 5 fF
    * - input capacitance
-     - each input rising and falling at the middle slew of the grid, with the other inputs quiet, as charge over swing of each edge
+     - each input rising and falling at the first slew of the grid, with the other inputs quiet, by the rule of ``delay.capacitance``
    * - leakage
      - each of the 12 states (every input state with either stored value, and the cleared value only while RESET_B is low) reached by a transient, then held at an operating point by node sets of the cell's nets at the transient's end
 
@@ -582,7 +582,9 @@ Timed paths
 
 ``designs/pipeline.v`` is a structural netlist of four ``sg13g2_dfrbp_1`` (``r1`` to ``r4``) joined by chains of 1, 3 and 7 ``sg13g2_inv_1``, with the Q of ``r2`` also driving four inverters. Every chain holds an odd count of inverters, so each D pin follows the inverse of the Q before it. ``designs/pipeline.spef`` gives every net a lumped wire capacitance of 1 fF plus 0.5 fF per input pin on the net. It is written by ``python3 -m afring spef designs/pipeline.v designs/pipeline.spef``, which you run again after an edit of the netlist (a test compares the two). The capacitance sits on the driver pin, and every load pin is tied to it by a 1 mOhm resistor, because OpenSTA drops the wire capacitance of a net whose loads no ``*RES`` line reaches, without a warning.
 
-``python3 -m afring paths`` times the three register-to-register paths, rising and falling at the D pin, in two ways:
+``designs/pipeline_buffered.v`` is the same pipeline with its clock and its data input each driven through two ``sg13g2_inv_1``, so that every register pin is driven by a cell, and ``designs/pipeline_buffered.spef`` is written the same way. The transient finds the clock port of a design through buffers and inverters (``design.source_port``), and a D pin that an input port drives through them alone starts its path at the port, so it is not compared.
+
+``python3 -m afring paths`` times the three register-to-register paths of each pipeline, rising and falling at the D pin, in two ways:
 
 .. list-table::
    :header-rows: 1
@@ -590,11 +592,13 @@ Timed paths
    * - Side
      - How
    * - PSP transient
-     - one ngspice run of the whole design, rendered from the Verilog (``decks/design.cir``) with each cell's port order from the kit's SPICE file and the same wire capacitors. CLK is a ramp at the kit's first slew index (18.6 ps), ``rst_n`` is released at 0.25 ns and ``din`` toggles at every falling clock edge, with rising clock edges at 1, 2, 3 and 4 ns, so every D pin rises and falls twice after reset. An arrival runs from the CLK port's 50% crossing to the D pin's.
+     - one ngspice run of the whole design, rendered from the Verilog (``decks/design.cir``) with each cell's port order from the kit's SPICE file and the same wire capacitors. Every port is driven by the libraries' driver waveform, which both must carry alike. CLK makes edges at the kit's first slew index (18.6 ps), ``rst_n`` is released at 0.25 ns and ``din`` toggles at every falling clock edge, with rising clock edges at 1, 2, 3 and 4 ns, so every D pin rises and falls twice after reset. An arrival runs from the CLK port's 50% crossing to the D pin's.
    * - OpenSTA
      - each written library with the Verilog and the SPEF, ``create_clock`` on the port, ``set_propagated_clock`` and ``set_input_transition`` at the same 18.6 ps, and ``report_checks -unconstrained -from [get_clocks clk] -rise_to PIN -digits 6`` (and ``-fall_to``). ``-unconstrained`` finds the path to a pin whose setup arc is left out of a library, and ``-from`` keeps the clear arc of ``rst_n`` out of the report.
 
-A path passes when OpenSTA's arrival lies within 10% of the transient's, for every time that the transient makes the edge. An edge that one side never makes counts in ``unmatched_edges`` and fails the command. OpenSTA then writes the SDF of each library (``write_sdf -digits 6``), and a fresh OpenSTA reads the Verilog, the library, the SPEF and the SDF, which must annotate every delay arc, and gives the same arrivals within 0.1 ps. Every error or warning of these reads counts in ``read_warnings``. Finally ``designs/counter.v``, a 4-bit Johnson counter with an asynchronous active-low reset, is mapped by Yosys onto each library (``dfflibmap``, then ABC), and every cell left unmapped counts. ``dfflibmap`` takes the inverted bit from ``Q_N``, so the counter maps onto four ``sg13g2_dfrbp_1`` and no gate. ``signoff/paths.toml`` runs the command as the bench ``paths`` with both sample libraries, and its locked spec rows bound the figures that it prints.
+A path passes when OpenSTA's arrival lies within 10% of the transient's, for every time that the transient makes the edge. The paths of ``designs/pipeline.v`` give the figures that signoff bounds, and those of the buffered pipeline fail the command when one misses (``buffered_psp_worst_error_pct`` and ``buffered_katto_worst_error_pct``).
+
+``designs/ports.v`` holds the port paths: each port ``a_*`` drives one ``sg13g2_inv_1`` whose output drives one or four pins of one kind, with no wire, ``sg13g2_dfrbp_1`` D (CLK held low by ``clk``, RESET_B held high by ``hold``), ``sg13g2_dfrbp_1`` RESET_B (CLK low, D high) or ``sg13g2_inv_1`` A, each load inverter's output an open output port. ``afring/cell/ports.py`` times every case at two port slews, the kit's first and third slew index (18.6 ps and 174 ps): one PSP transient per slew drives each port by the libraries' driver waveform at that slew, rising at 0.5 ns and falling at 1.5 ns, and OpenSTA reads each library and the Verilog with no SPEF, ``create_clock`` on ``clk``, ``set_input_transition`` at the slew, ``set_input_delay 0`` and ``set_output_delay 0``, and reports ``-from`` the port. An arrival runs from the port's 50% crossing to the endpoint's: the register pin (D rising and falling, RESET_B rising as it releases), or the first load inverter's output port for an A pin. The command prints ``psp_port_worst_error_pct``, ``katto_port_worst_error_pct`` and ``port_edges_compared`` (20 edges with each library), which locked rows bound at 10%. An edge that one side never makes counts in ``unmatched_edges`` and fails the command. OpenSTA then writes the SDF of each library (``write_sdf -digits 6``), and a fresh OpenSTA reads the Verilog, the library, the SPEF and the SDF, which must annotate every delay arc, and gives the same arrivals within 0.1 ps. Every error or warning of these reads counts in ``read_warnings``. Finally ``designs/counter.v``, a 4-bit Johnson counter with an asynchronous active-low reset, is mapped by Yosys onto each library (``dfflibmap``, then ABC), and every cell left unmapped counts. ``dfflibmap`` takes the inverted bit from ``Q_N``, so the counter maps onto four ``sg13g2_dfrbp_1`` and no gate. ``signoff/paths.toml`` runs the command as the bench ``paths`` with both sample libraries, and its locked spec rows bound the figures that it prints.
 
 Sign-off
 --------
@@ -623,7 +627,7 @@ The package is split by stage of the data flow, and each folder imports only fro
      - ``cli.py`` and ``pending.py``
    * - ``afring/cell/``
      - substitution, cell benches, Liberty and the ring
-     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise``, ``afring compare`` and ``afring constraints``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``design.py`` (the structural Verilog reader, the SPEF writer and the PSP transient of a design), ``sta.py`` (OpenSTA arrivals, the SDF round trip and the Yosys mapping of the counter), ``paths.py`` (``afring paths``), ``report.py`` (Liberty and ring reports) and ``cells.toml``
+     - ``substitute.py``, ``logic.py``, ``sequence.py``, ``delay.py`` (combinational and sequential delay benches), ``measure.py`` (crossings, subcircuit ports and step constants shared by the delay and constraint benches), ``waveform.py`` (the driver waveform of the input edges: its PSP run, its scaling to a slew and its Liberty groups), ``constraint.py``, ``characterise.py`` (the characterisation that drives the benches, with the bodies of ``afring characterise``, ``afring compare`` and ``afring constraints``), ``liberty.py``, ``kit_tables.py``, ``ring.py``, ``design.py`` (the structural Verilog reader, the SPEF writer and the PSP transient of a design), ``sta.py`` (OpenSTA arrivals, the SDF round trip and the Yosys mapping of the counter), ``paths.py`` (``afring paths``), ``ports.py`` (the port paths of ``designs/ports.v``), ``report.py`` (Liberty and ring reports) and ``cells.toml``
    * - ``afring/device/``
      - sweeps, extraction, charge model and playback
      - ``katto.py``, ``sweep.py``, ``extract.py``, ``lengths.py``, ``charge.py``, ``cv.py``, ``playback.py``, ``plot.py``, ``report.py`` (the extraction report) and ``geometries.toml``

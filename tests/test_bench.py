@@ -77,6 +77,44 @@ def test_edge_by_hand(rising):
     assert abs(edge.input_charge) == pytest.approx(0.3e-15, rel=1e-3)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_pin_capacitance_by_hand(rising):
+    """A linear 3 fF pin on a 100 ps ramp from 100 ps, and 2 fC more drawn from 160 ps to 200 ps, while the edge goes
+    on, as a cell's own switching would draw: 1.8 fC by the 50% crossing at 150 ps, 5.6 fC by the edge's end at 200 ps
+    and 8.6 fC in all, with 3 fC more after the edge. The capacitance is the mean of 1.8 fC over 0.6 V and 5.6 fC over
+    1.2 V: (3 + 4.667) / 2 = 3.833 fF."""
+    vdd = 1.2
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    vin = piecewise(TIME, [(0, low), (100e-12, low), (200e-12, high), (2e-9, high)])
+    vout = piecewise(TIME, [(0, high), (150e-12, high), (350e-12, low), (2e-9, low)])
+    ramp = np.where((TIME > 100e-12) & (TIME < 200e-12), 3e-15 * vdd / 100e-12, 0.0)
+    miller = np.where((TIME > 160e-12) & (TIME < 200e-12), 2e-15 / 40e-12, 0.0)
+    after = np.where((TIME > 300e-12) & (TIME < 400e-12), 3e-15 / 100e-12, 0.0)
+    current = (ramp + miller + after) * (1 if rising else -1)
+    edge = measure.measure_edge(TIME, vin, vout, current, vdd, THRESHOLDS, rising, edge_end=200e-12)
+    found = delay.capacitance(edge.charge_to_threshold, edge.charge_over_edge, THRESHOLDS, rising, vdd)
+    print(f"{'rise' if rising else 'fall'}: {edge.charge_to_threshold * 1e15:.4f} fC to 50%, "
+          f"{edge.charge_over_edge * 1e15:.4f} fC over the edge, {edge.input_charge * 1e15:.4f} fC in all: {found * 1e3:.4f} fF")
+    assert abs(edge.charge_to_threshold) == pytest.approx(1.8e-15, rel=2e-3)
+    assert abs(edge.charge_over_edge) == pytest.approx(5.6e-15, rel=2e-3)
+    assert abs(edge.input_charge) == pytest.approx(8.6e-15, rel=2e-3)
+    assert found == pytest.approx(3.8333e-3, rel=2e-3)
+
+
+def test_capacitance_takes_the_swing_made_by_the_threshold():
+    """At a 40% falling threshold the edge has made 60% of its swing: 1.8 fC over 0.72 V is 2.5 fF, and with 3.6 fC
+    over the edge the capacitance is (2.5 + 3) / 2 = 2.75 fF."""
+    thresholds = dict(THRESHOLDS, input_threshold_pct_fall=40.0)
+    assert delay.capacitance(-1.8e-15, -3.6e-15, thresholds, False, 1.2) == pytest.approx(2.75e-3, rel=1e-9)
+    assert delay.capacitance(1.8e-15, 3.6e-15, thresholds, True, 1.2) == pytest.approx(3.0e-3, rel=1e-9)
+
+
+def test_charge_before_refuses_a_moment_outside_the_run():
+    assert measure.charge_before(TIME, np.full_like(TIME, 1e-6), 1e-9) == pytest.approx(1e-15, rel=1e-9)
+    with pytest.raises(measure.BenchError, match="outside the run"):
+        measure.charge_before(TIME, np.zeros_like(TIME), 3e-9)
+
+
 def test_edge_refuses_bad_waveforms():
     vin = piecewise(TIME, [(0, 0.0), (100e-12, 0.0), (200e-12, 1.2), (2e-9, 1.2)])
     unsettled = piecewise(TIME, [(0, 1.2), (150e-12, 1.2), (2e-9, 0.05)])

@@ -1,10 +1,12 @@
 """Timed paths against the transient"""
 
 import argparse
+from pathlib import Path
 
 import pytest
 
-from afring.cell import paths
+from afring.cell import paths, waveform
+from test_waveform import BENT, THRESHOLDS
 
 PS = 1e-12
 
@@ -72,7 +74,7 @@ def arguments(tmp_path, **changes):
     values = dict(kit="ihp-sg13g2", corner="tt", temp=25.0, vdd=1.2, workers=1, netlist=None, header=None,
                   runs=str(tmp_path / "runs"), design="designs/pipeline.v", spef="designs/pipeline.spef",
                   library=["psp=liberty/sample/afring_psp_tt.lib", "katto=liberty/sample/afring_katto_tt.lib"],
-                  counter="designs/counter.v", report=None, argv=[])
+                  counter="designs/counter.v", buffered="designs/pipeline_buffered.v", report=None, argv=[])
     values.update(changes)
     return argparse.Namespace(**values)
 
@@ -83,6 +85,25 @@ def arguments(tmp_path, **changes):
 def test_missing_input_fails_before_any_run(tmp_path, change):
     with pytest.raises(paths.PathError, match="does not exist"):
         paths.command(arguments(tmp_path, **change))
+    assert not (tmp_path / "runs").exists()
+
+
+def test_buffered_design_needs_its_spef(tmp_path):
+    verilog = tmp_path / "pipeline_buffered.v"
+    verilog.write_text(Path("designs/pipeline_buffered.v").read_text())
+    with pytest.raises(paths.PathError, match="pipeline_buffered.spef does not exist"):
+        paths.command(arguments(tmp_path, buffered=str(verilog)))
+    assert not (tmp_path / "runs").exists()
+
+
+def test_libraries_with_different_waveforms_fail(tmp_path):
+    """One transient serves every library, so their driver waveforms must be the same."""
+    text = Path("liberty/sample/afring_psp_tt.lib").read_text()
+    lines = waveform.liberty_lines(waveform.Thresholds(THRESHOLDS, BENT), [0.0186])
+    bent = tmp_path / "bent.lib"
+    bent.write_text(text.replace("  cell (", "\n".join(lines) + "\n  cell (", 1))
+    with pytest.raises(paths.PathError, match="different driver waveforms"):
+        paths.command(arguments(tmp_path, library=[f"psp={bent}", "katto=liberty/sample/afring_katto_tt.lib"]))
     assert not (tmp_path / "runs").exists()
 
 

@@ -53,3 +53,10 @@ def test_missing_full_section_fails(tmp_path, text):
         earlier.write_text(text)
     with pytest.raises(BenchError, match="full-table section"):
         report.full_section(earlier)
+
+
+def test_edge_source_is_read_from_the_results():
+    assert report.edge_source({"run": {"waveform": {"source": "a driver run"}}}) == "a driver run"
+    for results in ({}, {"run": {}}, {"run": {"waveform": {"rise": []}}}):
+        with pytest.raises(ValueError, match="no driver waveform"):
+            report.edge_source(results)

@@ -179,7 +179,7 @@ def test_narrow_pulse_turns_where_the_ramps_meet(rising):
 
 
 @pytest.mark.parametrize("width, expected", [
-    (20.0, [(0.0, 0.0), (90.0, 0.0), (110.0, VDD), (110.0, VDD), (130.0, 0.0)]),
+    (20.0, [(0.0, 0.0), (90.0, 0.0), (110.0, VDD), (130.0, 0.0)]),
     (19.9, [(0.0, 0.0), (90.0, 0.0), (109.95, 0.9975 * VDD), (129.9, 0.0)]),
 ])
 def test_pulse_is_cut_only_where_ramps_overlap(width, expected):

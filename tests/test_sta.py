@@ -151,6 +151,18 @@ def test_arrival_needs_no_setup_arc(tmp_path):
     assert found["cut"] == found["whole"]
 
 
+def by_hand(table, slew, load):
+    """A table (ns) interpolated in s between its four points around slew and load, both inside the grid."""
+    i = max(index for index, value in enumerate(table["index_1"]) if value < slew)
+    j = max(index for index, value in enumerate(table["index_2"]) if value < load)
+    x0, x1 = table["index_1"][i:i + 2]
+    y0, y1 = table["index_2"][j:j + 2]
+    t, u = (slew - x0) / (x1 - x0), (load - y0) / (y1 - y0)
+    values = table["values"]
+    return ((1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j]
+            + (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1]) * 1e-9
+
+
 def test_inverter_arrival_matches_hand_interpolation():
     library = SAMPLES / "afring_katto_tt.lib"
     tables = kit_tables.read_cell(library, "sg13g2_inv_1")
@@ -165,15 +177,8 @@ def test_inverter_arrival_matches_hand_interpolation():
     assert rise["index_1"][i] < slew < rise["index_1"][i + 1] and rise["index_2"][j] < load < rise["index_2"][j + 1]
 
     # Interpolate each table between its four neighbouring points
-    expected = {}
-    for edge, table in (("rise", rise), ("fall", fall)):
-        assert table["index_1"] == rise["index_1"] and table["index_2"] == rise["index_2"]
-        x0, x1 = table["index_1"][i:i + 2]
-        y0, y1 = table["index_2"][j:j + 2]
-        t, u = (slew - x0) / (x1 - x0), (load - y0) / (y1 - y0)
-        values = table["values"]
-        expected[edge] = ((1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j]
-                          + (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1]) * 1e-9
+    assert fall["index_1"] == rise["index_1"] and fall["index_2"] == rise["index_2"]
+    expected = {edge: by_hand(table, slew, load) for edge, table in (("rise", rise), ("fall", fall))}
     print(f"slew {slew} ns, load {load:.4f} pF: hand rise {expected['rise'] * 1e12:.4f} ps, "
           f"fall {expected['fall'] * 1e12:.4f} ps")
     assert abs(expected["rise"] - expected["fall"]) > 1e-12
@@ -188,6 +193,32 @@ def test_inverter_arrival_matches_hand_interpolation():
         assert arrival.startpoint == "a"
         assert arrival.time == pytest.approx(expected[edge], abs=0.01e-12)
     assert not timing.messages
+
+
+def test_port_path_without_spef_matches_hand_interpolation():
+    """A path from its own start port with no SPEF: the inverter's tables at the external load alone."""
+    library = SAMPLES / "afring_psp_tt.lib"
+    tables = kit_tables.read_cell(library, "sg13g2_inv_1")
+    slew, load = 0.075, 0.015
+    expected = {edge: by_hand(tables[("Y", "A", "combinational", None, kind)], slew, load)
+                for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall"))}
+    constraints = ["set_input_delay 0 -clock clk [get_ports a]", f"set_load {load} [get_ports y]"]
+    timing = sta.arrivals(library, CASES / "inverter.v", "inverter", None, [("y", edge, "a") for edge in sta.EDGES],
+                          slew, constraints=constraints)
+    for edge in sta.EDGES:
+        print(f"y {edge} from port a, no SPEF: {timing.arrivals[('y', edge)].time * 1e12:.4f} ps, hand "
+              f"{expected[edge] * 1e12:.4f} ps")
+        assert timing.arrivals[("y", edge)].time == pytest.approx(expected[edge], abs=0.01e-12)
+    assert expected["rise"] != pytest.approx(expected["fall"], abs=1e-12)
+
+
+@pytest.mark.parametrize("paths, message", [([("y", "rise"), ("y", "rise", "a")], "asked for twice"),
+                                            ([("y", "rise", "a b")], "needs a pin name"),
+                                            ([("y", "up")], "needs a pin name")])
+def test_bad_paths_fail(paths, message):
+    library = SAMPLES / "afring_psp_tt.lib"
+    with pytest.raises(sta.StaError, match=message):
+        sta.arrivals(library, CASES / "inverter.v", "inverter", None, paths, 0.075)
 
 
 # SDF

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from ..spice import kit as kits, runner
-from . import constraint, kit_tables, liberty, sequence, substitute
+from . import constraint, kit_tables, liberty, sequence, substitute, waveform
 from .delay import ADD_ROUNDS, DELAY_TABLES, Characteriser, Sequential, cell_nodes
 from .liberty import LIBRARIES
-from .measure import BenchError, Side, misses
+from .measure import BenchError, Side, misses, subckt_ports
 
 # the specification's bound on leakage against the transistor-level runs, as a factor either way
 LEAKAGE_FACTOR = 1.35
@@ -75,9 +75,9 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
         missed += [(cell, *miss) for miss in left]
         log += [f"{cell}: {line}" for line in characteriser.log]
 
-        # Capacitance at the middle slew of the kit's grid and its lightest load, and leakage
+        # Capacitance at the first slew of the kit's grid and its lightest load, and leakage
         for side in sides:
-            rise, fall = characteriser.pin_capacitance(side, slews[len(slews) // 2], loads[0])
+            rise, fall = characteriser.pin_capacitance(side, slews[0], loads[0])
             leakage = characteriser.leakage(side, "in")
             arcs = [characteriser.result(side, cell_slews, cell_loads, dict(arc)) for arc in description["arcs"]]
             results[side].append({"name": cell,
@@ -92,7 +92,7 @@ def characterise(kit, descriptions, cells, sides, vdd, thresholds, slews, loads,
 def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, runs, workers, netlist, constraint_grid,
                seeds):
     """({side: cell result}, misses left, log) of a cell with an ff, latch or clock_gate group: delay tables on the
-    grown grid, constraint tables on constraint_grid, input capacitance at the middle slew, leakage of every state
+    grown grid, constraint tables on constraint_grid, input capacitance at the first slew, leakage of every state
     and a clock gate's style."""
     characteriser = Sequential(kit, sides, cell, description, vdd, thresholds, runs, workers, netlist, slews[0])
 
@@ -119,7 +119,7 @@ def sequential(kit, cell, description, sides, vdd, thresholds, slews, loads, run
     for side in sides:
         if characteriser.ff.clear is not None and characteriser.ff.preset is not None:
             characteriser.both[side] = characteriser.clear_preset(side)
-        capacitances = characteriser.pin_capacitances(side, slews[len(slews) // 2])
+        capacitances = characteriser.pin_capacitances(side, slews[0])
         arcs = characteriser.result_arcs(side)
         for arc in checks:
             grid = pulses if constraint.check_kind(arc) == "min_pulse_width" else constrained
@@ -186,6 +186,27 @@ def bench_sides(kit, args, runs, cells):
 SAMPLE_CELLS = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
 
 
+def input_edge(kit, sides, netlist, vdd, thresholds, slews, runs):
+    """The thresholds with the driver waveform of every input edge of the benches, from one PSP run of the driver
+    cell at the kit's second slew index; both model sets take the same edges."""
+    ports = subckt_ports(netlist, waveform.DRIVER_CELL)
+    driver = waveform.driver_waveform(kit, sides["psp"], ports, vdd, slews[1], thresholds, Path(runs) / "driver")
+    runner.progress(f"input edges: {driver.source}")
+    return waveform.Thresholds(thresholds, driver)
+
+
+def stored_edge(thresholds, data):
+    """The thresholds with the driver waveform that a characterisation's results hold, which must be there."""
+    found = data.get("run", {}).get("waveform")
+    if not isinstance(found, dict) or set(found) != {"rise", "fall", "source"}:
+        raise BenchError("the results hold no driver waveform of the characterisation's input edges (run.waveform)")
+    try:
+        driver = waveform.Waveform(tuple(map(tuple, found["rise"])), tuple(map(tuple, found["fall"])), found["source"])
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"the results' driver waveform can't be read: {error}") from None
+    return waveform.Thresholds(thresholds, driver)
+
+
 def constraint_grid(kit, args, slews):
     """(constrained slews, related slews, pulse slews): the fast corner of the grid in the sample, else the kit's."""
     if args.constraints == "full":
@@ -216,6 +237,7 @@ def command(args):
     descriptions = liberty.load_descriptions()
     runs = Path(args.runs or f"build/runs/characterise-{args.corner}")
     sides, netlist = bench_sides(kit, args, runs, args.cell)
+    thresholds = input_edge(kit, sides, netlist, args.vdd, thresholds, slews, runs)
     grid = constraint_grid(kit, args, slews)
     seeds = committed_seeds(args, args.cell)
     runner.progress(f"characterising {', '.join(args.cell)} with PSP and the compact model on {args.workers} workers in {runs}")
@@ -267,7 +289,9 @@ def command(args):
     run = {"command": "afring " + " ".join(args.argv), "commit": source, "corner": args.corner,
            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "workers": args.workers,
            "seconds": round(time.time() - started, 1), "simulation_seconds": round(simulated, 1),
-           "constraints": args.constraints}
+           "constraints": args.constraints,
+           "waveform": {"rise": thresholds.waveform.rise, "fall": thresholds.waveform.fall,
+                        "source": thresholds.waveform.source}}
     (out / f"results_{args.corner}.json").write_text(json.dumps(
         {"run": run, "results": results, "left_out": left_out, "points_compared": compared, "points_over_bound": over,
          "constraint_differences": differences, "rows": rows, "leakage_left_out": leakage_left_out,
@@ -342,6 +366,7 @@ def constraints_command(args):
     descriptions = liberty.load_descriptions()
     runs = Path(args.runs or f"build/runs/constraints-{args.corner}")
     sides, netlist = bench_sides(kit, args, runs, [args.cell])
+    thresholds = input_edge(kit, sides, netlist, args.vdd, thresholds, slews, runs)
     description = descriptions[args.cell]
     arcs = [arc for arc in description["arcs"] if arc["timing_type"] in args.timing_type]
     if not arcs or len({arc["timing_type"] for arc in arcs}) != len(set(args.timing_type)):
@@ -378,6 +403,7 @@ def compare_command(args):
     kit = kits.Kit(args.kit)
     data = json.loads(Path(args.results).read_text())
     thresholds, _, _ = kit_tables.kit_header(kit.folder / kits.KIT_LIBERTY)
+    thresholds = stored_edge(thresholds, data)
     descriptions = liberty.load_descriptions()
     left_out = {tuple(item) for item in data["left_out"]}
     runs = Path(args.runs or f"build/runs/compare-{args.corner}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..spice import runner
-from . import logic, measure, sequence
+from . import logic, measure, sequence, waveform
 
 # pass criteria: an edge to output at most 10% over its far value, or a held output within 10% of the supply of its
 # rail
@@ -183,6 +183,15 @@ class Bench:
 
     def ramp(self, slew):
         return measure.ramp_time(slew, self.thresholds, True)
+
+    def lead(self, slew):
+        """The longer time from the start of an input edge at slew slew (ns) to its threshold crossing, of either
+        sense, in seconds."""
+        return max(waveform.span(slew, self.thresholds, rising)[0] for rising in (True, False))
+
+    def tail(self, slew):
+        """The longer time from an input edge's threshold crossing to its end, of either sense, in seconds."""
+        return max(waveform.span(slew, self.thresholds, rising)[1] for rising in (True, False))
 
     # Stimuli
 
@@ -413,11 +422,10 @@ class Bench:
 
     def far_value(self, arc, constrained, related):
         kind = check_kind(arc)
-        half = (self.ramp(constrained) + self.ramp(related)) / 2
         if kind in ("setup", "recovery"):
-            return half + FAR
+            return self.tail(constrained) + self.lead(related) + FAR
         if kind == "hold":
-            return half + FAR
+            return self.tail(related) + self.lead(constrained) + FAR
         raise ConstraintError(f"{arc['timing_type']} has no far value")
 
     def reference(self, arc, table, constrained, related, folder):

@@ -7,9 +7,9 @@ import numpy as np
 
 from ..device.sweep import render
 from ..spice import runner
-from . import liberty, logic, sequence
+from . import liberty, logic, sequence, waveform
 from .measure import (BOUND_ABSOLUTE, BOUND_RELATIVE, MAX_STEP, RAIL_SHARE, RAMP_START, SEQUENTIAL_STEP, SETTLE, SETTLE_PER_PF, SETTLED,
-                      BenchError, crossing, measure_edge, misses, port_nodes, ramp_time, snapped_slew, subckt_ports)
+                      BenchError, charge_before, crossing, measure_edge, misses, port_nodes, ramp_time, snapped_slew, subckt_ports)
 
 # rounds of added index points
 ADD_ROUNDS = 4
@@ -17,19 +17,23 @@ ADD_ROUNDS = 4
 
 def edge_job(folder, side, cell, ports, nodes, rising, slew, load, vdd, thresholds, max_step=MAX_STEP):
     """A transient of one input edge at table slew slew (ns) and load (pF)."""
-    ramp = ramp_time(slew, thresholds, rising)
-    stop = np.ceil((RAMP_START + ramp + SETTLE + SETTLE_PER_PF * load) / max_step) * max_step
-    levels = (0.0, float(vdd)) if rising else (float(vdd), 0.0)
+    lead, tail = waveform.span(slew, thresholds, rising)
+    stop = np.ceil((RAMP_START + lead + tail + SETTLE + SETTLE_PER_PF * load) / max_step) * max_step
+    times, volts = waveform.levels(slew, thresholds, rising, RAMP_START + lead, vdd)
+    source = " ".join(f"{float(moment)!r} {float(level)!r}" for moment, level in [(0.0, float(volts[0])), *zip(times, volts)])
     deck = render("edge.cir", edge="rising" if rising else "falling", cell=cell, slew=float(slew), load=float(load),
                   header=side.header, cells=side.cells, ports=port_nodes(ports, nodes), vdd=float(vdd),
-                  start_level=levels[0], end_level=levels[1], ramp_start=RAMP_START, ramp_end=RAMP_START + ramp,
+                  source=f"pwl({source})", shape=waveform.waveform_of(thresholds).source,
                   load_model=side.load_model, step=float(max_step), stop=float(stop), max_step=float(max_step))
     return (Path(folder), deck, ["edge.raw"])
 
 
-def read_edge(plots, vdd, thresholds, rising, folder):
+def read_edge(plots, vdd, thresholds, rising, folder, slew=None):
+    """The edge of an edge run; with the run's table slew (ns), the charge over the input edge is taken up to the
+    edge's end."""
     plot = plots["edge.raw"][0]
-    return measure_edge(plot["time"], plot["v(in)"], plot["v(out)"], plot["i(vin)"], vdd, thresholds, rising, folder)
+    end = None if slew is None else RAMP_START + ramp_time(slew, thresholds, rising)
+    return measure_edge(plot["time"], plot["v(in)"], plot["v(out)"], plot["i(vin)"], vdd, thresholds, rising, folder, end)
 
 
 def leakage_job(folder, side, cell, ports, nodes, inputs, vdd):
@@ -144,7 +148,7 @@ class Characteriser:
                                  load, self.vdd, self.thresholds))
         done = runner.run_all(self.kit, jobs, self.workers, f"{self.cell} delay runs")
         for point, job, plots in zip(wanted, jobs, done):
-            self.edges[point] = read_edge(plots, self.vdd, self.thresholds, point[1], job[0])
+            self.edges[point] = read_edge(plots, self.vdd, self.thresholds, point[1], job[0], point[2])
         return len(wanted)
 
     def grid(self, side, rising, slews, loads, figure):
@@ -180,11 +184,11 @@ class Characteriser:
         return dict(arc, tables=tables)
 
     def pin_capacitance(self, side, slew, load):
-        """(rise, fall) input capacitance in pF as charge over swing, from the runs at slew and load."""
+        """(rise, fall) input capacitance in pF from the runs at slew and load (capacitance)."""
         self.run([(side, True, slew, load), (side, False, slew, load)])
-        rise = abs(self.edges[side, True, slew, load].input_charge) / self.vdd * 1e12
-        fall = abs(self.edges[side, False, slew, load].input_charge) / self.vdd * 1e12
-        return rise, fall
+        return tuple(capacitance(self.edges[side, rising, slew, load].charge_to_threshold,
+                                 self.edges[side, rising, slew, load].charge_over_edge, self.thresholds, rising,
+                                 self.vdd) for rising in (True, False))
 
     def leakage(self, side, input_node):
         """{state: leakage power in pW} with the input low and high."""
@@ -193,6 +197,18 @@ class Characteriser:
         plots = runner.run_all(self.kit, jobs, self.workers)
         return {level: read_leakage(plot, {"vdd": self.vdd, f"v{input_node}": level * self.vdd}, job[0]) * 1e12
                 for level, plot, job in zip((0, 1), plots, jobs)}
+
+
+def capacitance(to_threshold, over_edge, thresholds, rising, vdd):
+    """An input pin's capacitance in pF from the charge (C) that it draws from the start of its input edge to the
+    edge's input-threshold crossing and to the edge's end: the mean of the first over the swing made by the crossing,
+    the load that a driving cell sees up to its own delay threshold, and the second over the whole swing, which holds
+    the charge that the cell's own switching draws through its gate-drain overlap while the edge goes on and that
+    slows the driver's edge after its threshold. A table lookup takes one capacitance for both the driver's delay and
+    its output slew, and the mean serves both; the charge that flows after the edge has ended is left out."""
+    share = thresholds[f"input_threshold_pct_{'rise' if rising else 'fall'}"] / 100
+    made = share if rising else 1 - share
+    return (abs(to_threshold) / made + abs(over_edge)) / 2 / vdd * 1e12
 
 
 def cell_nodes(cell, description):
@@ -305,15 +321,19 @@ class Sequential:
     def ramp_time(self, slew, rising=True):
         return ramp_time(slew, self.thresholds, rising)
 
+    def lead(self, slew, rising):
+        """Time from the start of an input edge at table slew slew (ns) to its threshold crossing, in seconds."""
+        return waveform.span(slew, self.thresholds, rising)[0]
+
     # Clock arcs
 
     def clock_run(self, slew, load):
         """(stimulus, stop, [(clock ramp, output levels after it, window end)]) of the clock arcs at one slew and
         load."""
         ff = self.ff
-        half, settle = self.ramp_time(slew) / 2, settle_time(load)
+        settle = settle_time(load)
         if ff.kind == "clock_gate":
-            return self.gated_clock_run(slew, half, settle)
+            return self.gated_clock_run(slew, settle)
         data = ff.data
         levels, _ = ff.sensitised(data, ff.capture)
         if ff.kind == "latch" and ff.clear is None and ff.preset is None:
@@ -334,18 +354,18 @@ class Sequential:
             if number:
                 start.ramp(ff.clock, time, not ff.clock_rising, self.fast)
             time = start.ramp(data, time + LEAD, ff.data_level(data, value, levels) == 1, self.fast)
-            clock_time = time + LEAD + half
+            clock_time = time + LEAD + self.lead(slew, ff.clock_rising)
             time = start.ramp(ff.clock, clock_time, ff.clock_rising, slew) + settle
             captures.append((start.ramps[-1], {pin: ff.output_level(pin, value) for pin in ff.outputs}, time))
         return start, time, captures
 
-    def gated_clock_run(self, slew, half, settle):
+    def gated_clock_run(self, slew, settle):
         """A rising and a falling clock edge at the table slew with the enable latched high."""
         ff = self.ff
         start = self.stimulus(ff.storing(1))
         captures, time = [], 0.0
         for rising in (True, False):
-            time = start.ramp(ff.clock, time + LEAD + half, rising, slew) + settle
+            time = start.ramp(ff.clock, time + LEAD + self.lead(slew, rising), rising, slew) + settle
             captures.append((start.ramps[-1], {pin: int(rising) for pin in ff.outputs}, time))
         return start, time, captures
 
@@ -355,9 +375,10 @@ class Sequential:
         ff = self.ff
         levels, _ = ff.sensitised(ff.data, ff.capture)
         start = self.stimulus(ff.storing(0) | {ff.clock: int(ff.clock_rising)})
-        captures, time, half, settle = [], 0.0, self.ramp_time(slew) / 2, settle_time(load)
+        captures, time, settle = [], 0.0, settle_time(load)
         for value in (1, 0):
-            time = start.ramp(ff.data, time + LEAD + half, ff.data_level(ff.data, value, levels) == 1, slew) + settle
+            rising = ff.data_level(ff.data, value, levels) == 1
+            time = start.ramp(ff.data, time + LEAD + self.lead(slew, rising), rising, slew) + settle
             captures.append((start.ramps[-1], {pin: ff.output_level(pin, value) for pin in ff.outputs}, time))
         return start, time, captures
 
@@ -394,7 +415,7 @@ class Sequential:
             if start.level(name) != value:
                 time = start.ramp(name, time + LEAD / 3, value == 1, self.fast)
         window = time + LEAD / 3
-        time = start.ramp(pin, window + LEAD + self.ramp_time(slew) / 2, level == 1, slew)
+        time = start.ramp(pin, window + LEAD + self.lead(slew, level == 1), level == 1, slew)
         return start, time + settle_time(load), window
 
     def side_states(self, kind):
@@ -615,18 +636,17 @@ class Sequential:
     # Input capacitance and leakage
 
     def pin_capacitances(self, side, slew):
-        """{pin: (rise, fall)} input capacitance in pF as charge over swing of one edge each way at slew, with the
-        other inputs quiet and the lightest load."""
+        """{pin: (rise, fall)} input capacitance in pF of one edge each way at slew (capacitance), with the other
+        inputs quiet and the lightest load."""
         jobs, windows = [], []
         for pin in self.ff.inputs:
             initial = self.ff.idle()
             stimulus = self.stimulus(initial)
             rising = initial[pin] == 0
             first = stimulus.ramp(pin, LEAD + self.ramp_time(slew), rising, slew) + LEAD
-            stimulus.ramp(pin, first + self.ramp_time(slew) / 2, not rising, slew)
+            stimulus.ramp(pin, first + self.lead(slew, not rising), not rising, slew)
             stop = stimulus.end() + LEAD
-            edges = [stimulus.corners(ramp)[0] for ramp in stimulus.ramps] + [stop]
-            windows.append((rising, edges))
+            windows.append((rising, [(*stimulus.corners(ramp), ramp.time, ramp.rising) for ramp in stimulus.ramps]))
             name = f"{side}-capacitance-{pin}-s{slew:.6g}".replace(".", "p")
             jobs.append(sequence.sequence_job(self.runs / name, self.sides[side], self.cell, self.ports, self.nodes,
                                               stimulus, {pin: 0.0 for pin in self.ff.outputs}, stop,
@@ -638,10 +658,11 @@ class Sequential:
             if not np.all(np.isfinite(current)):
                 raise BenchError(f"{job[0]}: current of {pin} is not finite")
             charges = []
-            for start, end in zip(edges[:-1], edges[1:]):
-                inside = (time >= start) & (time <= end)
-                pieces = (current[inside][1:] + current[inside][:-1]) / 2 * np.diff(time[inside])
-                charges.append(abs(float(np.sum(pieces))) / self.vdd * 1e12)
+            for start, end, crossing_time, edge_rising in edges:
+                before = charge_before(time, current, start)
+                charges.append(capacitance(charge_before(time, current, crossing_time) - before,
+                                           charge_before(time, current, end) - before, self.thresholds, edge_rising,
+                                           self.vdd))
             capacitances[pin] = tuple(charges) if rising else tuple(reversed(charges))
         return capacitances
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from ..device.sweep import render
 from ..spice import kit as kits, runner
-from . import kit_tables, liberty, sequence
+from . import kit_tables, liberty, sequence, waveform
 from .measure import MAX_STEP, BenchError, crossings, ramp_time, subckt_ports
 
 # wire capacitance of a net: a fixed part and a part per fanout pin, in farads
@@ -305,11 +305,31 @@ def registers(design):
             if "ff" in design.cells[instance.cell] or "latch" in design.cells[instance.cell]]
 
 
+def source_port(design, net):
+    """The input port that drives net, directly or through a row of cells of one input each (buffers and inverters),
+    else None."""
+    seen = set()
+    while net not in seen:
+        seen.add(net)
+        if design.ports.get(net) == "input":
+            return net
+        drivers = [driver for driver in design.drivers(net) if not isinstance(driver, str)]
+        if len(drivers) != 1:
+            return None
+        instance = design.instance(drivers[0][0])
+        inputs = [pin for pin in instance.pins if design.direction(instance, pin) == "input"]
+        if len(inputs) != 1 or "ff" in design.cells[instance.cell] or "latch" in design.cells[instance.cell]:
+            return None
+        net = instance.pins[inputs[0]]
+    return None
+
+
 def compared_pins(design):
-    """(instance, pin) of every register data pin that a cell drives, in instance order."""
+    """(instance, pin) of every register data pin that a cell drives, in instance order, leaving out those that an
+    input port drives through buffers or inverters alone, whose paths start at the port and not at the clock."""
     pins = []
     for instance, storage in registers(design):
-        if design.ports.get(instance.pins[storage.data]) != "input":
+        if source_port(design, instance.pins[storage.data]) is None:
             pins.append((instance.name, storage.data))
     return pins
 
@@ -332,8 +352,13 @@ def schedule(design):
     if not registered:
         raise DesignError(f"{design.path}: the design holds no register")
 
-    # find the clock port and the reset ports from the register pins that they drive
-    clocks = {instance.pins[storage.clock] for instance, storage in registered} & set(design.ports)
+    # find the clock port and the reset ports from the register pins that they drive, through buffers and inverters
+    clocks = {source_port(design, instance.pins[storage.clock]) for instance, storage in registered}
+    if None in clocks:
+        unclocked = [instance.name for instance, storage in registered
+                     if source_port(design, instance.pins[storage.clock]) is None]
+        raise DesignError(f"{design.path}: no input port drives the clock of {', '.join(unclocked)} through buffers "
+                          "and inverters alone")
     if len(clocks) != 1:
         raise DesignError(f"{design.path}: the registers are clocked by {len(clocks)} ports ({', '.join(sorted(clocks))}), "
                           "and the transient drives exactly one")
@@ -355,8 +380,8 @@ def schedule(design):
 
 
 def stimulus(plan, slew, vdd, thresholds):
-    """Straight ramps of the input ports: the reset released once, the clock starting high, and the data toggled
-    at each falling clock edge before a rising one."""
+    """Edges of the input ports by the thresholds' driver waveform: the reset released once, the clock starting
+    high, and the data toggled at each falling clock edge before a rising one."""
     initial = {plan.clock: 1, **plan.resets} | {port: 0 for port in plan.data}
     ramps = sequence.Stimulus(initial, vdd, thresholds, plan.max_step)
     for port, level in plan.resets.items():
@@ -408,7 +433,7 @@ def check_node_names(design):
 
 def transient_job(folder, design, plan, header, netlist, slew, vdd, thresholds):
     """A transient of the whole design: every instance on the supplies, the wire capacitance on every net and the
-    ports driven by ramps at table slew slew (ns)."""
+    ports driven by edges at table slew slew (ns)."""
     check_node_names(design)
     ports = {cell: subckt_ports(netlist, cell) for cell in design.cells}
     ramps = stimulus(plan, slew, vdd, thresholds)
@@ -467,9 +492,11 @@ def clock_slew(kit):
     return slews[0], thresholds
 
 
-def simulate(kit, design, folder, corner="tt", temp=25, header=None, netlist=None, vdd=VDD):
-    """Run the transient of a design in one run folder and measure its arrivals; a failed run raises."""
+def simulate(kit, design, folder, corner="tt", temp=25, header=None, netlist=None, vdd=VDD, driver=None):
+    """Run the transient of a design in one run folder and measure its arrivals, its ports driven by the driver
+    waveform (by default a straight ramp); a failed run raises."""
     slew, thresholds = clock_slew(kit)
+    thresholds = waveform.Thresholds(thresholds, driver or waveform.STRAIGHT)
     netlist = Path(netlist or kit.folder / kits.KIT_CELLS)
     if not netlist.is_file():
         raise DesignError(f"cell netlist {netlist} does not exist")

@@ -17,6 +17,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from ..spice import kit as kits
+from . import waveform
 
 DESCRIPTIONS = Path(__file__).with_name("cells.toml")
 LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -691,7 +692,7 @@ def state_function(description, style):
     return f"{clock}&({state}|{test})"
 
 
-def cell_lines(cell, description, skipped, templates, lef):
+def cell_lines(cell, description, skipped, templates, lef, shaped=False):
     name = cell["name"]
     where = f"results of {name}"
     check_keys(cell, ("name", "pins", "leakage", "arcs"), where, optional=("clear_preset", "clock_gate"))
@@ -708,6 +709,9 @@ def cell_lines(cell, description, skipped, templates, lef):
 
     # Write area and leakage
     lines = [f"  cell ({name}) {{", f"    area : {number(area(name, lef), 'area')};"]
+    if shaped:
+        lines += [f'    driver_waveform_rise : "{waveform.NAMES[True]}";',
+                  f'    driver_waveform_fall : "{waveform.NAMES[False]}";']
     if style:
         lines.append(f'    clock_gating_integrated_cell : "{style}";')
     if states:
@@ -798,7 +802,8 @@ def write(header, cells, descriptions, left_out=(), lef=None):
     templates = {}
     body = []
     for cell in cells:
-        body += cell_lines(cell, descriptions[cell["name"]], skipped, templates, lef)
+        body += cell_lines(cell, descriptions[cell["name"]], skipped, templates, lef,
+                           not waveform.waveform_of(header["thresholds"]).straight)
 
     name = header["name"]
     lines = [f"/* Written by {GENERATOR} */",
@@ -825,6 +830,9 @@ def write(header, cells, descriptions, left_out=(), lef=None):
         lines += [f'    index_{axis} ("{", ".join(number(value, template) for value in index)}");'
                   for axis, index in enumerate(indexes, 1)]
         lines.append("  }")
+    slews = sorted({value for _, variables, indexes in templates.values()
+                    if variables[0] == "input_net_transition" for value in indexes[0]})
+    lines += waveform.liberty_lines(header["thresholds"], slews)
     return "\n".join(lines + body + ["}"]) + "\n"
 
 

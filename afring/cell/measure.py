@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ..spice.netlist import logical_lines
+from . import waveform
 
 # transient: fixed maximum step of the single-input cells and of the sequential cells, ramp start, and settling time
 # after the ramp per pF of load and in all
@@ -55,10 +56,14 @@ class Side:
 
 
 def ramp_time(slew, thresholds, rising):
-    """Full 0-100% time of a straight ramp whose table slew is slew (ns), in seconds."""
-    edge = "rise" if rising else "fall"
-    share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
-    return thresholds["slew_derate_from_library"] * slew * 1e-9 / share
+    """Full 0-100% time in seconds of an input edge whose table slew is slew (ns), by the thresholds' driver waveform
+    (a straight ramp needs the slew thresholds alone)."""
+    if waveform.waveform_of(thresholds).straight:
+        edge = "rise" if rising else "fall"
+        share = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
+        return thresholds["slew_derate_from_library"] * slew * 1e-9 / share
+    lead, tail = waveform.span(slew, thresholds, rising)
+    return lead + tail
 
 
 def snapped_slew(slew, thresholds):
@@ -66,7 +71,10 @@ def snapped_slew(slew, thresholds):
 
     ngspice can stop with a time step too small at a ramp corner or a stop time that falls between two steps, so a
     slew that the benches choose themselves (a point between grid points) is moved to such a ramp; the kit's slews
-    already are, and the stop time is rounded up to a whole step."""
+    already are, and the stop time is rounded up to a whole step. A shaped driver waveform has corners between the
+    steps at every slew, so its slews are kept to the nearest femtosecond."""
+    if not waveform.waveform_of(thresholds).straight:
+        return float(round(slew, 6))
     ramp = round(ramp_time(slew, thresholds, True) / MAX_STEP) * MAX_STEP
     snapped = slew * ramp / ramp_time(slew, thresholds, True)
     if abs(ramp_time(snapped, thresholds, False) / MAX_STEP - round(ramp_time(snapped, thresholds, False) / MAX_STEP)) > 1e-6:
@@ -105,14 +113,19 @@ def crossings(time, voltage, level, rising, after=0.0):
 
 @dataclasses.dataclass
 class Edge:
+    """Delay and output transition in seconds, and the charge into the input over the whole run, up to the input's
+    threshold crossing and up to the end of the input edge, in coulombs."""
     delay: float
     transition: float
     output_rising: bool
     input_charge: float
+    charge_to_threshold: float = 0.0
+    charge_over_edge: float = 0.0
 
 
-def measure_edge(time, vin, vout, iin, vdd, thresholds, rising, folder="edge"):
-    """Delay and output transition of one edge in seconds, by the library's thresholds, and the charge into the input."""
+def measure_edge(time, vin, vout, iin, vdd, thresholds, rising, folder="edge", edge_end=None):
+    """Delay and output transition of one edge in seconds, by the library's thresholds, and the charge into the input;
+    edge_end is the time at which the input edge ends (default the end of the run)."""
     time, vin, vout = (np.asarray(vector, float) for vector in (time, vin, vout))
     if time.size < 3 or not all(np.all(np.isfinite(vector)) for vector in (vin, vout)):
         raise BenchError(f"{folder}: waveform is too short or not finite")
@@ -133,8 +146,21 @@ def measure_edge(time, vin, vout, iin, vdd, thresholds, rising, folder="edge"):
         raise BenchError(f"{folder}: a threshold crossing is missing")
     transition = (t_second - t_first) / thresholds["slew_derate_from_library"]
     current = np.asarray(iin, float)
-    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)))
-    return Edge(t_out - t_in, transition, bool(output_rising), charge)
+    pieces = (current[1:] + current[:-1]) / 2 * np.diff(time)
+    charge = float(np.sum(pieces))
+    return Edge(t_out - t_in, transition, bool(output_rising), charge, charge_before(time, current, t_in),
+                charge_before(time, current, time[-1] if edge_end is None else edge_end))
+
+
+def charge_before(time, current, moment):
+    """The charge that current carries from the start of the run to moment (a time inside the run), in coulombs."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= moment <= time[-1]:
+        raise BenchError(f"{moment * 1e9:.4f} ns lies outside the run ({time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns)")
+    inside = time < moment
+    times = np.append(time[inside], moment)
+    currents = np.append(current[inside], np.interp(moment, time, current))
+    return float(np.sum((currents[1:] + currents[:-1]) / 2 * np.diff(times)))
 
 
 def misses(value, reference):

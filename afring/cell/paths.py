@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..spice import kit as kits
 from ..spice import runner
-from . import design, sta
+from . import design, ports, sta, waveform
 
 # a path passes when OpenSTA's arrival lies within this share of the transient's
 BOUND_PCT = 10.0
@@ -59,55 +59,86 @@ def library_arguments(values):
     return libraries
 
 
+def buffered_spef(verilog):
+    """The SPEF beside a design's Verilog, which must exist."""
+    path = Path(verilog).with_suffix(".spef")
+    if not path.is_file():
+        raise PathError(f"{path} does not exist; write it with python3 -m afring spef {verilog} {path}")
+    return path
+
+
+def measured_arrivals(run):
+    return {(f"{instance}/{pin}", edge): times for (instance, pin), edges in run.arrivals.items()
+            for edge, times in edges.items()}
+
+
 def command(args):
-    """Time a design's paths with each library against one PSP transient, write and read back each SDF and map the
-    counter onto each library; prints the figures that signoff's spec rows bound and returns (status, figures)."""
+    """Time a design's paths and those of its buffered form with each library against one PSP transient each, time
+    the port paths of the port design against PSP transients at two port slews, write and read back each SDF and
+    map the counter onto each library; prints the figures that signoff's spec rows bound and returns (status,
+    figures)."""
     started, source = time.time(), runner.commit()
     kit = kits.Kit(args.kit)
     libraries = library_arguments(args.library or DEFAULT_LIBRARIES)
     for path in [*libraries.values(), Path(args.spef), Path(args.counter)]:
         if not path.is_file():
             raise PathError(f"{path} does not exist")
+    drivers = {waveform.read(path) for path in libraries.values()}
+    if len(drivers) != 1:
+        raise PathError("the libraries carry different driver waveforms, and one transient serves them all")
+    driver = drivers.pop()
     chip = design.read_verilog(args.design)
+    buffered = design.read_verilog(args.buffered)
+    buffered_spef_path = buffered_spef(args.buffered)
     pins = [(f"{instance}/{pin}", edge) for instance, pin in design.compared_pins(chip) for edge in sta.EDGES]
+    buffered_pins = [(f"{instance}/{pin}", edge) for instance, pin in design.compared_pins(buffered) for edge in sta.EDGES]
     runs = Path(args.runs or f"build/runs/paths-{args.corner}")
     runs.mkdir(parents=True, exist_ok=True)
     slew, _ = design.clock_slew(kit)
 
-    # Run the transient beside the OpenSTA and Yosys runs
-    runner.progress(f"timing {len(pins)} path edges of {args.design} with {', '.join(map(str, libraries.values()))} "
-                    f"against one PSP transient in {runs}")
+    # Run the transients beside the OpenSTA and Yosys runs
+    runner.progress(f"timing {len(pins)} path edges of {args.design} and {len(buffered_pins)} of {args.buffered} with "
+                    f"{', '.join(map(str, libraries.values()))} against a PSP transient each, and the port paths of "
+                    f"{ports.PORT_DESIGN}, in {runs}; input edges: {driver.source}")
+    settings = (args.corner, args.temp, args.header, args.netlist, args.vdd, driver)
     with ThreadPoolExecutor(max_workers=max(1, int(args.workers))) as pool:
-        transient = pool.submit(design.simulate, kit, chip, runs / "transient", args.corner, args.temp, args.header,
-                                args.netlist, args.vdd)
-        timed, mappings = {}, {}
+        transient = pool.submit(design.simulate, kit, chip, runs / "transient", *settings)
+        buffered_transient = pool.submit(design.simulate, kit, buffered, runs / "buffered", *settings)
+        timed, mappings, buffered_timed = {}, {}, {}
         for name, library in libraries.items():
             timed[name] = sta.sdf_round_trip(library, args.design, chip.module, args.spef, runs / f"{name}.sdf", pins,
                                              slew)
             runner.progress(f"  OpenSTA with {library}: SDF written and read back")
+            buffered_timed[name] = sta.arrivals(library, args.buffered, buffered.module, buffered_spef_path,
+                                                buffered_pins, slew)
             mappings[name] = sta.map_counter(args.counter, library)
             runner.progress(f"  {args.counter} mapped onto {library}: "
                             + ", ".join(f"{count} {cell}" for cell, count in mappings[name].cells.items()))
+        port_rows, port_messages, port_wall, _ = ports.run(kit, libraries, runs, args, pool)
         run = transient.result()
-    runner.progress(f"  PSP transient took {run.wall:.1f} s")
+        buffered_run = buffered_transient.result()
+    runner.progress(f"  PSP transients took {run.wall:.1f} s ({args.design}), {buffered_run.wall:.1f} s "
+                    f"({args.buffered}) and {port_wall:.1f} s ({ports.PORT_DESIGN}, two port slews)")
 
-    # Compare each library with the transient
-    measured = {(f"{instance}/{pin}", edge): times for (instance, pin), edges in run.arrivals.items()
-                for edge, times in edges.items()}
-    unpaired = sum(len(times) for edges in run.unpaired.values() for times in edges.values())
-    figures, rows = {}, {}
-    for name, trip in timed.items():
-        computed = {key: arrival.time for key, arrival in trip.library.arrivals.items()}
-        rows[name], unmatched = compare(measured, computed)
-        compared = {row[:2] for row in rows[name]}
-        figures[f"{name}_worst_error_pct"] = abs(worst(rows[name])[4]) if rows[name] else math.nan
-        figures[f"{name}_edges_compared"] = len(compared)
-        figures.setdefault("unmatched_edges", 0)
-        figures["unmatched_edges"] += len(unmatched)
-        for pin, edge in unmatched:
-            runner.progress(f"  {pin} {edge}: no arrival in the transient or in OpenSTA with {name}")
-    figures["unmatched_edges"] += unpaired
-    figures["read_warnings"] = sum(len(trip.library.messages) + len(trip.annotated.messages) for trip in timed.values())
+    # Compare each library with the transients
+    figures, rows, buffered_rows = {}, {}, {}
+    unpaired = sum(len(times) for found in (run, buffered_run) for edges in found.unpaired.values()
+                   for times in edges.values())
+    figures["unmatched_edges"] = unpaired
+    for name in libraries:
+        for prefix, found, computed, table in (("", run, timed[name].library, rows),
+                                               ("buffered_", buffered_run, buffered_timed[name], buffered_rows)):
+            table[name], unmatched = compare(measured_arrivals(found), {key: arrival.time for key, arrival
+                                                                        in computed.arrivals.items()})
+            figures[f"{prefix}{name}_worst_error_pct"] = abs(worst(table[name])[4]) if table[name] else math.nan
+            figures[f"{prefix}{name}_edges_compared"] = len({row[:2] for row in table[name]})
+            figures["unmatched_edges"] += len(unmatched)
+            for pin, edge in unmatched:
+                runner.progress(f"  {pin} {edge}: no arrival in the transient or in OpenSTA with {name}")
+        figures[f"{name}_port_worst_error_pct"] = abs(ports.worst(port_rows[name])[7])
+    figures["port_edges_compared"] = min(len(port_rows[name]) for name in libraries)
+    figures["read_warnings"] = (sum(len(trip.library.messages) + len(trip.annotated.messages) for trip in timed.values())
+                                + sum(len(timing.messages) for timing in buffered_timed.values()) + len(port_messages))
     moved = {name: max(map(abs, sta.differences(trip.library.arrivals, trip.annotated.arrivals).values()))
              for name, trip in timed.items()}
     figures["sdf_worst_difference_ps"] = max(moved.values()) * 1e12
@@ -116,20 +147,42 @@ def command(args):
     figures["libraries_mapped"] = len(mappings)
 
     # Print the paths, the messages and the figures
-    for line in path_lines(rows):
+    for line in path_lines(rows) + [f"paths of {args.buffered}:", *path_table(buffered_rows)]:
         runner.progress(line)
-    for name, trip in timed.items():
-        for message in trip.library.messages + trip.annotated.messages:
-            runner.progress(f"  OpenSTA with {name}, {message.step}: {message.text}")
+    runner.progress(f"port paths of {ports.PORT_DESIGN}, arrival from the port's 50% crossing to the endpoint's:")
+    for line in ports.table(port_rows):
+        runner.progress(line)
+    messages = [(name, message) for name, trip in timed.items() for message in trip.library.messages + trip.annotated.messages]
+    messages += [(name, message) for name, timing in buffered_timed.items() for message in timing.messages]
+    messages += [("a port run", message) for message in port_messages]
+    for name, message in messages:
+        runner.progress(f"  OpenSTA with {name}, {message.step}: {message.text}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.report:
         record = {"command": "afring " + " ".join(args.argv), "commit": source, "seconds": round(time.time() - started, 1),
-                  "transient_seconds": round(run.wall, 1)}
-        Path(args.report).write_text(report_text(args.design, rows, timed, moved, mappings, figures, record))
+                  "transient_seconds": round(run.wall + buffered_run.wall + port_wall, 1),
+                  "buffered": args.buffered, "waveform": driver.source}
+        Path(args.report).write_text(report_text(args.design, rows, timed, moved, mappings, figures, record,
+                                                 buffered_rows, port_rows))
     if figures["unmatched_edges"]:
         raise PathError(f"{figures['unmatched_edges']} path edges were not made by both the transient and OpenSTA")
+    over = buffered_misses(figures, libraries)
+    if over:
+        raise PathError(f"the paths of {args.buffered} miss the {BOUND_PCT:g}% bound with "
+                        + ", ".join(f"{name} ({error:.2f}%)" for name, error in over.items()))
     return 0, figures
+
+
+def buffered_misses(figures, names):
+    """{library name: worst error in %} of the libraries whose buffered paths miss the bound or were not compared."""
+    return {name: figures[f"buffered_{name}_worst_error_pct"] for name in names
+            if not figures[f"buffered_{name}_worst_error_pct"] <= BOUND_PCT}
+
+
+def worst_port_row(rows):
+    """(library name, port row) of the greatest port-path error over every library."""
+    return max(((name, ports.worst(found)) for name, found in rows.items()), key=lambda item: abs(item[1][7]))
 
 
 def path_table(rows):
@@ -152,13 +205,22 @@ def path_lines(rows):
     return ["paths, arrival from the CLK port's 50% crossing to the D pin's:", *path_table(rows)]
 
 
-def report_text(verilog, rows, timed, moved, mappings, figures, record):
+def report_text(verilog, rows, timed, moved, mappings, figures, record, buffered_rows, port_rows):
     lines = ["# Timed paths at tt", "",
-             f"The paths of `{verilog}` were timed by OpenSTA with each library and the design's SPEF, and compared with "
-             f"one PSP transient of the whole design (`{record['command']}`, commit {record['commit']}, "
-             f"{record['seconds']:.0f} s of which {record['transient_seconds']:.0f} s for the transient). Each arrival is "
+             f"The paths of `{verilog}` and of `{record['buffered']}` (the same pipeline with its clock and data input "
+             "each driven through two `sg13g2_inv_1`) were timed by OpenSTA with each library and the design's SPEF, and "
+             f"compared with one PSP transient of each whole design (`{record['command']}`, commit {record['commit']}, "
+             f"{record['seconds']:.0f} s, with {record['transient_seconds']:.0f} s of transients run side by side). Each "
+             "arrival is "
              "taken from the clock port's 50% crossing to the D pin's, and a path passes within "
-             f"{BOUND_PCT:g}% of the transient's arrival.", "", *path_table(rows), "",
+             f"{BOUND_PCT:g}% of the transient's arrival. The transients drive every port by the libraries' input edge "
+             f"({record['waveform']}).", "", *path_table(rows), "",
+             f"## Buffered clock and data (`{record['buffered']}`)", "", *path_table(buffered_rows), "",
+             f"## Port paths (`{ports.PORT_DESIGN}`)", "",
+             "Each port drives one `sg13g2_inv_1` into one or four pins of a kind, with no wire; OpenSTA sets the port's "
+             "transition and no wire, and one PSP transient at each port slew drives the port by the libraries' input "
+             "edge at that slew. The arrival runs from the port's 50% crossing to the endpoint's: the register pin, or "
+             "the output port of the first load inverter.", "", *ports.table(port_rows), "",
              "## SDF and mapping", "",
              "| Library | Worst SDF difference (ps) | OpenSTA messages | Counter cells | Unmapped cells |",
              "|---|---|---|---|---|"]

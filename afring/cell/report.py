@@ -184,6 +184,14 @@ def full_cells(full):
     return [cell["name"] for cell in full["results"]["psp"]]
 
 
+def edge_source(results):
+    """The source of the driver waveform of a characterisation's input edges, which its results must hold."""
+    found = results.get("run", {}).get("waveform", {}).get("source")
+    if not found:
+        raise ValueError("the characterisation's results hold no driver waveform (run.waveform)")
+    return found
+
+
 def liberty_markdown(results, reports, corner, full=None):
     """Median errors against the kit's tables from signoff's reports, the compact sample library against PSP, and the
     constraint tables of the full run where one is given."""
@@ -191,8 +199,13 @@ def liberty_markdown(results, reports, corner, full=None):
            f"The sample libraries under `liberty/sample/` are written by {run_line(results)}. Every table comes "
            "from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the "
            "compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids "
-           "of its delay, constraint and pulse-width templates, and nothing else. The sample holds the delays of both "
-           "cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.", "",
+           "of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is "
+           f"the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, "
+           f"{edge_source(results)}, scaled to each slew. A pin's capacitance is the mean of the charge that it "
+           "draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the "
+           "swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample "
+           "holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the "
+           "grid.", "",
            "## Against the kit's tables", "",
            "signoff's `reference` check compares every delay and slew of a library with the kit's typical tables at the "
            "same points and reports the median error. The figures below are read from the `report.json` of the "

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from ..device.sweep import render
-from . import liberty, logic
-from .measure import port_nodes, ramp_time
+from . import liberty, logic, waveform
+from .measure import port_nodes
 
 # time resolution of every event, so that no two ramp corners fall closer than ngspice can step
 RESOLUTION = 1e-15
@@ -26,8 +26,9 @@ class Ramp:
 
 
 class Stimulus:
-    """Straight input ramps of a cell's pins. A ramp is placed by the time at which it crosses the library's input
-    threshold, so that a constraint is the difference of two such times."""
+    """Input edges of a cell's pins, each the thresholds' driver waveform (a straight ramp unless the thresholds carry
+    another). An edge is placed by the time at which it crosses the library's input threshold, so that a constraint
+    is the difference of two such times."""
 
     def __init__(self, initial, vdd, thresholds, step):
         self.initial, self.vdd, self.thresholds, self.step = dict(initial), float(vdd), thresholds, float(step)
@@ -51,36 +52,57 @@ class Stimulus:
         return self.corners(ramp)[1]
 
     def corners(self, ramp):
-        full = ramp_time(ramp.slew, self.thresholds, ramp.rising)
-        share = self.thresholds[f"input_threshold_pct_{'rise' if ramp.rising else 'fall'}"] / 100
-        start = ramp.time - (share if ramp.rising else 1 - share) * full
-        return start, start + full
+        """(start, end) of a ramp's edge in seconds."""
+        lead, tail = waveform.span(ramp.slew, self.thresholds, ramp.rising)
+        return ramp.time - lead, ramp.time + tail
 
     def waveform(self, pin):
-        """The pin's pwl() source value. A ramp that starts before the one before it ends cuts it short, so that a
-        pulse narrower than its ramps turns where the two ramps meet."""
-        level = self.initial[pin] * self.vdd
-        points = [(0.0, level)]
+        """The pin's pwl() source value. Each edge is the thresholds' driver waveform from the pin's level to the other
+        rail; an edge that starts before the one before it ends takes over where the two meet (the lower of the two
+        for a falling edge, the higher for a rising one), so that a pulse narrower than its edges turns there."""
+        times, values = np.array([0.0]), np.array([self.initial[pin] * self.vdd])
         for ramp in sorted((ramp for ramp in self.ramps if ramp.pin == pin), key=lambda ramp: ramp.time):
-            start, end = (round(corner / RESOLUTION) * RESOLUTION for corner in self.corners(ramp))
-            if start < 0:
+            edge_times, edge_values = waveform.levels(ramp.slew, self.thresholds, ramp.rising, ramp.time, self.vdd)
+            edge_times = np.round(edge_times / RESOLUTION) * RESOLUTION
+            if edge_times[0] < 0:
                 raise SequenceError(f"ramp of {pin} at {ramp.time * 1e9:.4f} ns starts before the run")
-            target = self.vdd if ramp.rising else 0.0
-            if start < points[-1][0]:
-                (before, low), (last, high) = points[-2], points[-1]
-                slope, own = (high - low) / (last - before), (target - (self.vdd - target)) / (end - start)
-                meet = (self.vdd - target - low + slope * before - own * start) / (slope - own)
-                if not before < meet < last:
-                    raise SequenceError(f"ramp of {pin} at {ramp.time * 1e9:.4f} ns does not meet the one before it")
-                meet = round(meet / RESOLUTION) * RESOLUTION
-                points[-1] = (meet, low + slope * (meet - before))
-            else:
-                points.append((start, points[-1][1]))
-            points.append((end, target))
-        return "pwl(" + " ".join(f"{time!r} {value!r}" for time, value in points) + ")"
+            times, values = combined(times, values, edge_times, edge_values, ramp.rising)
+        for ramp in (ramp for ramp in self.ramps if ramp.pin == pin):
+            share = self.thresholds[f"input_threshold_pct_{'rise' if ramp.rising else 'fall'}"] / 100
+            if abs(np.interp(ramp.time, times, values) - share * self.vdd) > 1e-3 * self.vdd:
+                raise SequenceError(f"ramp of {pin} at {ramp.time * 1e9:.4f} ns does not meet the one before it before "
+                                    "its threshold crossing")
+        return "pwl(" + " ".join(f"{float(time)!r} {float(value)!r}" for time, value in zip(times, values)) + ")"
 
     def end(self):
         return max((self.corners(ramp)[1] for ramp in self.ramps), default=0.0)
+
+
+def combined(times, values, edge_times, edge_values, rising):
+    """The points of the higher (rising) or lower (falling) of a piecewise-linear waveform, held at its last value,
+    and an edge, held at its first value before it and its last after it."""
+    grid = np.unique(np.concatenate([times, edge_times]))
+    old, new = np.interp(grid, times, values), np.interp(grid, edge_times, edge_values)
+    gap = old - new
+    extra = []
+    for index in np.nonzero(gap[:-1] * gap[1:] < 0)[0]:
+        share = gap[index] / (gap[index] - gap[index + 1])
+        extra.append(round(float(grid[index] + share * (grid[index + 1] - grid[index])) / RESOLUTION) * RESOLUTION)
+    grid = np.unique(np.concatenate([grid, extra]))
+    old, new = np.interp(grid, times, values), np.interp(grid, edge_times, edge_values)
+    return simplified(grid, np.maximum(old, new) if rising else np.minimum(old, new))
+
+
+def simplified(times, values, volts=1e-9):
+    """The points of a piecewise-linear waveform less those that lie on the line through their neighbours."""
+    kept = [0]
+    for index in range(1, len(times) - 1):
+        before, after = kept[-1], index + 1
+        line = values[before] + (values[after] - values[before]) * (times[index] - times[before]) / (times[after] - times[before])
+        if abs(values[index] - line) > volts:
+            kept.append(index)
+    kept.append(len(times) - 1)
+    return times[kept], values[kept]
 
 
 def sequence_job(folder, side, cell, ports, nodes, stimulus, loads, stop, title, vectors=None):

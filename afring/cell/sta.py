@@ -149,22 +149,26 @@ def timing_script(files, top, paths, slew, clock, period, constraints, write_sdf
     of every step."""
     lines = ["puts {afring step liberty}", f"read_liberty {{{files['liberty']}}}",
              "puts {afring step verilog}", f"read_verilog {{{files['verilog']}}}",
-             "puts {afring step link}", f"link_design {top}",
-             "puts {afring step spef}", f"read_spef {{{files['spef']}}}"]
+             "puts {afring step link}", f"link_design {top}"]
+    if "spef" in files:
+        lines += ["puts {afring step spef}", f"read_spef {{{files['spef']}}}"]
     if "sdf" in files:
         lines += ["puts {afring step sdf}", f"read_sdf {{{files['sdf']}}}",
                   "puts {afring step sdf_annotation}", "report_annotated_delay"]
-    lines += ["puts {afring step annotation}", "report_parasitic_annotation -report_unannotated", FANOUT_TCL]
+    if "spef" in files:
+        lines += ["puts {afring step annotation}", "report_parasitic_annotation -report_unannotated", FANOUT_TCL]
 
     # Clock the design from its port, with the clock's slew on every input
     lines += ["puts {afring step constraints}", "set_cmd_units -time ns -capacitance pF",
               f"create_clock -name {clock} -period {period:.9g} [get_ports {clock}]",
               "set_propagated_clock [all_clocks]", f"set_input_transition {slew:.9g} [all_inputs]", *constraints]
 
-    # Report only paths launched by the clock, so that the clear arc from the reset port is never taken
-    for pin, edge in paths:
+    # Report the paths launched by the clock, so that the clear arc from the reset port is never taken, or those from
+    # the path's own start port
+    for pin, edge, *start in paths:
+        origin = f"[get_ports {{{start[0]}}}]" if start else f"[get_clocks {clock}]"
         lines += [f"puts {{afring report {pin} {edge}}}",
-                  f"report_checks -unconstrained -from [get_clocks {clock}] -{edge}_to {{{pin}}} -digits {DIGITS}"]
+                  f"report_checks -unconstrained -from {origin} -{edge}_to {{{pin}}} -digits {DIGITS}"]
     if write_sdf:
         lines += ["puts {afring step write_sdf}", f"write_sdf -digits {DIGITS} -no_timestamp {{{write_sdf}}}"]
     return "\n".join(lines) + "\nputs {afring step end}\n"
@@ -172,22 +176,26 @@ def timing_script(files, top, paths, slew, clock, period, constraints, write_sdf
 
 def arrivals(library, verilog, top, spef, paths, slew, clock=CLOCK, period=PERIOD, sdf=None, write_sdf=None,
              constraints=(), timeout=liberty.STA_TIMEOUT):
-    """Arrival of each (pin, edge) of paths launched by the clock, from one OpenSTA run that reads a library, a
-    Verilog netlist, its SPEF and optionally an SDF.
+    """Arrival of each (pin, edge) of paths launched by the clock, or of each (pin, edge, start port) of paths from
+    that port, from one OpenSTA run that reads a library, a Verilog netlist, its SPEF (None for a design with no
+    wire) and optionally an SDF.
 
     The slew and period are in ns, constraints are extra SDC lines, and write_sdf is a path for the design's SDF.
     Returns a Timing of Arrival by (pin, edge) in s, the errors and warnings that OpenSTA printed, and the reports.
     """
-    files = {"liberty": existing(library, "library"), "verilog": existing(verilog, "Verilog netlist"),
-             "spef": existing(spef, "SPEF")}
+    files = {"liberty": existing(library, "library"), "verilog": existing(verilog, "Verilog netlist")}
+    if spef is not None:
+        files["spef"] = existing(spef, "SPEF")
     if sdf is not None:
         files["sdf"] = existing(sdf, "SDF")
     if not liberty.NAME.match(top) or not liberty.NAME.match(clock):
         raise StaError(f"top module {top!r} or clock port {clock!r} is not a Verilog name")
     paths = [tuple(path) for path in paths]
-    for pin, edge in paths:
-        if not PIN.match(pin) or edge not in EDGES:
-            raise StaError(f"path {pin!r} {edge!r} needs a pin name and an edge of {EDGES}")
+    for path in paths:
+        if len(path) not in (2, 3) or not all(PIN.match(str(name)) for name in path[:1] + path[2:]) or path[1] not in EDGES:
+            raise StaError(f"path {path!r} needs a pin name, an edge of {EDGES} and optionally a start port")
+    if len({path[:2] for path in paths}) != len(paths):
+        raise StaError("a pin and edge is asked for twice")
     if not paths:
         raise StaError("no path was asked for")
     if write_sdf is not None:
@@ -216,7 +224,7 @@ def arrivals(library, verilog, top, spef, paths, slew, clock=CLOCK, period=PERIO
             check_annotation(lines, files["spef"])
         elif name == "sdf_annotation":
             check_sdf_annotation(lines, files["sdf"])
-    found = {path: parse_report(reports.get(path, ""), *path) for path in paths}
+    found = {path[:2]: parse_report(reports.get(path[:2], ""), *path[:2]) for path in paths}
     if write_sdf is not None and not write_sdf.is_file():
         raise StaError(f"OpenSTA wrote no SDF at {write_sdf}")
     return Timing(found, messages, reports)

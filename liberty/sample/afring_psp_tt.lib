@@ -28,11 +28,11 @@ library (afring_psp_tt) {
     temperature : 25;
   }
   default_operating_conditions : afring_psp_tt;
-  lu_table_template (delay_8x10) {
+  lu_table_template (delay_10x11) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+    index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   lu_table_template (mpw_constraint_1) {
     variable_1 : constrained_pin_transition;
@@ -56,8 +56,44 @@ library (afring_psp_tt) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (driver_waveform_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+  }
+  normalized_driver_waveform (driver_waveform_template) {
+    driver_waveform_name : "afring_driver_rise";
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 1");
+    values ("0, 0.0013102716, 0.003275679, 0.0054880646, 0.0085239529, 0.010785427, 0.012715783, 0.014600102, 0.016987817, 0.024236014, 0.027123953, 0.030740506, 0.034072367, 0.038320727, 0.041152968", \
+            "0, 0.0040576153, 0.010144038, 0.016995297, 0.026396757, 0.033400031, 0.03937791, 0.04521322, 0.052607433, 0.075053462, 0.083996757, 0.095196404, 0.10551443, 0.11867064, 0.12744145", \
+            "0, 0.006804959, 0.017012398, 0.028502529, 0.044269562, 0.056014635, 0.066040036, 0.075826338, 0.08822705, 0.12587091, 0.14086956, 0.1596523, 0.17695648, 0.19902055, 0.21372993", \
+            "0, 0.01225738, 0.030643449, 0.051339959, 0.079740205, 0.10089593, 0.1189541, 0.1365816, 0.15891829, 0.226724, 0.2537402, 0.28757247, 0.31874149, 0.35848422, 0.38497937", \
+            "0, 0.023204488, 0.058011219, 0.097191853, 0.15095646, 0.19100643, 0.22519242, 0.2585631, 0.30084876, 0.42921198, 0.48035646, 0.54440444, 0.60341062, 0.67864772, 0.72880578", \
+            "0, 0.034172729, 0.085431823, 0.14313226, 0.22231019, 0.28129089, 0.33163583, 0.38078009, 0.44305323, 0.63209087, 0.70741019, 0.80173222, 0.8886293, 0.99942929, 1.0732959", \
+            "0, 0.04514097, 0.11285243, 0.18907268, 0.29366393, 0.37157535, 0.43807925, 0.50299708, 0.5852577, 0.83496976, 0.93446393, 1.05906, 1.173848, 1.3202109, 1.4177861", \
+            "0, 0.088971669, 0.22242917, 0.37265729, 0.5788039, 0.73236527, 0.86344271, 0.99139405, 1.1535276, 1.6457035, 1.8418039, 2.0873795, 2.3136236, 2.602101, 2.7944193", \
+            "0, 0.13280237, 0.33200592, 0.5562419, 0.86394388, 1.0931552, 1.2888062, 1.479791, 1.7217975, 2.4564373, 2.7491439, 3.115699, 3.4533992, 3.8839911, 4.1710524", \
+            "0, 0.17663307, 0.44158267, 0.73982651, 1.1490838, 1.4539451, 1.7141696, 1.968188, 2.2900673, 3.267171, 3.6564838, 4.1440185, 4.5931748, 5.1658813, 5.5476855");
+  }
+  normalized_driver_waveform (driver_waveform_template) {
+    driver_waveform_name : "afring_driver_fall";
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+    index_2 ("0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 1");
+    values ("0, 0.0014064796, 0.003516199, 0.0059392145, 0.0092976855, 0.011823656, 0.014017443, 0.016083456, 0.018251971, 0.022066313, 0.027897686, 0.031316372, 0.034126729, 0.037626588, 0.039959827", \
+            "0, 0.0043555498, 0.010888874, 0.018392406, 0.028792833, 0.036615194, 0.043408855, 0.04980683, 0.056522232, 0.068334388, 0.086392833, 0.096979734, 0.10568277, 0.11652105, 0.12374656", \
+            "0, 0.0073046199, 0.01826155, 0.030845598, 0.04828798, 0.061406732, 0.072800267, 0.083530205, 0.094792494, 0.11460246, 0.14488798, 0.1626431, 0.17723882, 0.19541551, 0.2075333", \
+            "0, 0.01315739, 0.032893475, 0.055560393, 0.086978349, 0.1106084, 0.13113092, 0.15045813, 0.17074424, 0.2064268, 0.26097835, 0.29295961, 0.31925005, 0.35199066, 0.37381774", \
+            "0, 0.0249083, 0.062270751, 0.10518157, 0.16465901, 0.20939314, 0.24824439, 0.28483281, 0.32323652, 0.39078728, 0.49405901, 0.55460285, 0.60437337, 0.66635474, 0.70767565", \
+            "0, 0.036681896, 0.09170474, 0.15489854, 0.24248964, 0.30836859, 0.36558395, 0.4194669, 0.47602317, 0.57550368, 0.72758964, 0.8167512, 0.89004712, 0.98132569, 1.0421781", \
+            "0, 0.048455491, 0.12113873, 0.20461552, 0.32032026, 0.40734403, 0.48292351, 0.55410099, 0.62880983, 0.76022007, 0.96112026, 1.0788995, 1.1757209, 1.2962966, 1.3766805", \
+            "0, 0.095504503, 0.23876126, 0.40329182, 0.63134284, 0.80286441, 0.95182958, 1.0921185, 1.2393677, 1.4983738, 1.8943428, 2.1264827, 2.317315, 2.5549667, 2.7134012", \
+            "0, 0.14255351, 0.35638379, 0.60196812, 0.94236542, 1.1983848, 1.4207357, 1.630136, 1.8499256, 2.2365276, 2.8275654, 3.1740659, 3.4589091, 3.8136368, 4.0501219", \
+            "0, 0.18960253, 0.47400632, 0.80064443, 1.253388, 1.5939052, 1.8896417, 2.1681536, 2.4604834, 2.9746813, 3.760788, 4.221649, 4.6005033, 5.0723068, 5.3868425");
+  }
   cell (sg13g2_inv_1) {
     area : 5.4432;
+    driver_waveform_rise : "afring_driver_rise";
+    driver_waveform_fall : "afring_driver_fall";
     cell_leakage_power : 60.09375;
     leakage_power () {
       when : "!A";
@@ -79,9 +115,9 @@ library (afring_psp_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0037490169;
-      rise_capacitance : 0.0037490631;
-      fall_capacitance : 0.0037489707;
+      capacitance : 0.0029256446;
+      rise_capacitance : 0.0029868029;
+      fall_capacitance : 0.0028644863;
     }
     pin (Y) {
       direction : output;
@@ -92,107 +128,117 @@ library (afring_psp_tt) {
         related_pin : "A";
         timing_type : combinational;
         timing_sense : negative_unate;
-        cell_rise (delay_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.019406003, 0.027721075, 0.035774154, 0.051545494, 0.0826548, 0.12573776, 0.19684152, 0.31579512, 0.51398364, 0.84425581", \
-                  "0.03184141, 0.043703814, 0.052200008, 0.06794735, 0.099175876, 0.14238902, 0.21361056, 0.33265401, 0.53090451, 0.86121689", \
-                  "0.039319584, 0.055455028, 0.067127964, 0.084762033, 0.11593894, 0.15917288, 0.23044383, 0.34954128, 0.54783619, 0.87818056", \
-                  "0.049287879, 0.07188921, 0.08844385, 0.11351141, 0.14953983, 0.19273758, 0.26400749, 0.3831412, 0.58148395, 0.91187057", \
-                  "0.061863708, 0.093472343, 0.11720818, 0.15367293, 0.20625813, 0.25979244, 0.33176532, 0.45085749, 0.64919227, 0.97959698", \
-                  "0.076551853, 0.12020775, 0.15366037, 0.20619116, 0.28360688, 0.36294492, 0.46129716, 0.58703542, 0.78530056, 1.1155992", \
-                  "0.091669431, 0.15119402, 0.1974804, 0.27133161, 0.38289556, 0.49998183, 0.64671343, 0.83016655, 1.0576643, 1.3880566", \
-                  "0.10320337, 0.18326608, 0.24639946, 0.3483143, 0.50494448, 0.67300259, 0.88859513, 1.1626247, 1.5033269, 1.9245612");
+        cell_rise (delay_10x11) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.021297599, 0.02574098, 0.029839154, 0.037860808, 0.053590367, 0.084665762, 0.12773089, 0.19882342, 0.31777029, 0.51595449, 0.84622391", \
+                  "0.031943889, 0.040296119, 0.046856537, 0.057032749, 0.074130285, 0.10534512, 0.14853313, 0.21973126, 0.33875756, 0.53699673, 0.86730197", \
+                  "0.037579224, 0.047792662, 0.056610549, 0.071356063, 0.092500848, 0.1261716, 0.16942852, 0.24068749, 0.35976779, 0.55804887, 0.8883836", \
+                  "0.045437246, 0.058190586, 0.069165851, 0.088407299, 0.11971361, 0.16306591, 0.21068925, 0.28235792, 0.40151905, 0.59986, 0.93023951", \
+                  "0.0552921, 0.071803223, 0.086180981, 0.11066054, 0.1513833, 0.2162143, 0.28104023, 0.36366188, 0.48540369, 0.6838805, 1.0143264", \
+                  "0.062588652, 0.081224557, 0.097863182, 0.12681917, 0.17394453, 0.2501088, 0.33423026, 0.43444451, 0.56791982, 0.76806614, 1.0986145", \
+                  "0.068724298, 0.088930629, 0.10711746, 0.13932056, 0.19255511, 0.27692383, 0.37266916, 0.4947806, 0.642993, 0.85212416, 1.1829053", \
+                  "0.084243589, 0.11167038, 0.13491359, 0.17464801, 0.24352839, 0.35518907, 0.47917833, 0.65028752, 0.87949827, 1.1522177, 1.5171763", \
+                  "0.093141613, 0.12591317, 0.15382616, 0.20105619, 0.27871957, 0.40891975, 0.55607752, 0.75433227, 1.0298549, 1.3890245, 1.8164468", \
+                  "0.09879383, 0.13586635, 0.16756065, 0.22137784, 0.3078221, 0.45071367, 0.61622763, 0.83856338, 1.1461366, 1.5645087, 2.0785303");
         }
-        cell_fall (delay_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.01805112, 0.024774574, 0.031203327, 0.043750005, 0.068491618, 0.10276933, 0.1593544, 0.25403196, 0.41178311, 0.67467408", \
-                  "0.030659809, 0.041029928, 0.048482664, 0.061066931, 0.085940544, 0.1203279, 0.17700048, 0.27174052, 0.4295331, 0.69245041", \
-                  "0.038745313, 0.05297641, 0.063213398, 0.078639512, 0.10357422, 0.13798283, 0.19469431, 0.28947166, 0.44729295, 0.71023005", \
-                  "0.050113884, 0.070338014, 0.085010446, 0.10708825, 0.13860282, 0.1732513, 0.2299428, 0.32473466, 0.48257974, 0.74553815", \
-                  "0.065530446, 0.094433681, 0.1158252, 0.14834651, 0.19480022, 0.24171564, 0.30112626, 0.39579117, 0.55357816, 0.81651576", \
-                  "0.085786083, 0.12658582, 0.15739868, 0.20514061, 0.27449632, 0.34481547, 0.43130376, 0.53893619, 0.69636922, 0.95906931", \
-                  "0.11174379, 0.16842677, 0.21196063, 0.28054742, 0.38248031, 0.48786793, 0.61848577, 0.78034519, 0.9795504, 1.2449773", \
-                  "0.14457403, 0.22194501, 0.28235769, 0.37887779, 0.5250568, 0.67946221, 0.87469419, 1.1197306, 1.421347, 1.7912393");
+        cell_fall (delay_10x11) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.021119609, 0.024935362, 0.028322056, 0.03471895, 0.047227124, 0.071936931, 0.10619798, 0.16277165, 0.25744181, 0.41518828, 0.6780763", \
+                  "0.035787546, 0.042898529, 0.048307529, 0.056907655, 0.071299309, 0.09661408, 0.13095084, 0.18758529, 0.28229925, 0.44007485, 0.70298148", \
+                  "0.042057333, 0.053728675, 0.062344669, 0.074593665, 0.092388885, 0.12079555, 0.15580849, 0.21245912, 0.30719013, 0.46497982, 0.72789648", \
+                  "0.049898447, 0.064641789, 0.077405825, 0.098844282, 0.12648572, 0.16296166, 0.20309713, 0.2619653, 0.35668064, 0.51446219, 0.77737633", \
+                  "0.060596971, 0.078446222, 0.094576195, 0.12295696, 0.16947425, 0.23013641, 0.28466226, 0.3544268, 0.45617342, 0.61400473, 0.87684407", \
+                  "0.06960918, 0.088844519, 0.10675282, 0.13912315, 0.19383954, 0.2781787, 0.35161703, 0.43620475, 0.54880706, 0.71393117, 0.97665035", \
+                  "0.078009742, 0.098106822, 0.11704307, 0.15200076, 0.21255905, 0.30975425, 0.40650552, 0.50901257, 0.63483185, 0.81094914, 1.076577", \
+                  "0.10223406, 0.12953696, 0.15250915, 0.19220111, 0.26516711, 0.39070118, 0.534714, 0.72238518, 0.92195049, 1.1525711, 1.4604259", \
+                  "0.11940357, 0.15231881, 0.18017775, 0.22696218, 0.30523571, 0.44564468, 0.61309962, 0.84260175, 1.1343882, 1.439809, 1.8023385", \
+                  "0.13310954, 0.17055462, 0.20238178, 0.25605734, 0.34157386, 0.49057918, 0.67384108, 0.93108621, 1.2812552, 1.6789253, 2.1112258");
         }
-        rise_transition (delay_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.010959132, 0.021915885, 0.033100448, 0.055477684, 0.10023152, 0.16257224, 0.26567248, 0.43831296, 0.72604506, 1.205598", \
-                  "0.020348938, 0.027681389, 0.036144141, 0.056009242, 0.10023156, 0.16257178, 0.26567221, 0.43831276, 0.72604515, 1.2055978", \
-                  "0.028022778, 0.037808232, 0.045003308, 0.061389215, 0.10110365, 0.1625721, 0.26567269, 0.43831284, 0.72604495, 1.2055979", \
-                  "0.040245234, 0.054085126, 0.064112942, 0.07963216, 0.11178415, 0.16583648, 0.26567272, 0.43831294, 0.72604506, 1.2055979", \
-                  "0.05936416, 0.079642997, 0.09434148, 0.11649391, 0.14905033, 0.19165061, 0.27670301, 0.43876938, 0.72604514, 1.2055978", \
-                  "0.08974862, 0.11892959, 0.14066717, 0.17378275, 0.22107074, 0.2696644, 0.33743252, 0.47152754, 0.73138007, 1.2055979", \
-                  "0.13957463, 0.18064132, 0.21190795, 0.26061623, 0.33171841, 0.40377221, 0.49308562, 0.60908725, 0.81784553, 1.2313775", \
-                  "0.22535231, 0.28135932, 0.32527173, 0.39495969, 0.49916932, 0.60755188, 0.74198104, 0.90891096, 1.119126, 1.4439319");
+        rise_transition (delay_10x11) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.012190605, 0.017008571, 0.022272076, 0.033113075, 0.055474578, 0.10023257, 0.16257251, 0.26567269, 0.43831264, 0.7260451, 1.2055979", \
+                  "0.023407085, 0.028713126, 0.032938077, 0.041093485, 0.058926647, 0.10097017, 0.16257185, 0.26567254, 0.43831255, 0.72604511, 1.2055979", \
+                  "0.029239585, 0.03751653, 0.044046716, 0.053505044, 0.06999527, 0.10588735, 0.16422523, 0.26567236, 0.43831263, 0.72604511, 1.2055979", \
+                  "0.038165207, 0.048582228, 0.05763755, 0.073079638, 0.094282147, 0.12762405, 0.17605896, 0.27008234, 0.43847859, 0.72604507, 1.2055979", \
+                  "0.051491579, 0.06485475, 0.076480541, 0.096827941, 0.13026654, 0.17584956, 0.22325465, 0.30004472, 0.45104712, 0.72783292, 1.2055979", \
+                  "0.062432672, 0.077842484, 0.091374566, 0.11483744, 0.15422998, 0.21509494, 0.27180309, 0.34878749, 0.48068063, 0.74001827, 1.2063887", \
+                  "0.072414723, 0.089165682, 0.1041756, 0.13032365, 0.17410988, 0.24414923, 0.31514497, 0.39837752, 0.52508356, 0.76235417, 1.2143268", \
+                  "0.10952964, 0.12864063, 0.14662844, 0.17976349, 0.23638241, 0.3278158, 0.4318973, 0.56736594, 0.7220141, 0.93571454, 1.3074326", \
+                  "0.14241229, 0.16536781, 0.18467871, 0.22081613, 0.28563726, 0.3919748, 0.51361727, 0.67951102, 0.89126021, 1.1334343, 1.4859282", \
+                  "0.17275014, 0.19900597, 0.22119508, 0.25914679, 0.32891207, 0.4473149, 0.58185885, 0.76862829, 1.0216351, 1.3171888, 1.6872178");
         }
-        fall_transition (delay_8x10) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0082228159, 0.016180775, 0.024487359, 0.041103259, 0.074342667, 0.12064443, 0.19721533, 0.32543637, 0.53913642, 0.8953026", \
-                  "0.016603823, 0.022289901, 0.028015697, 0.042070461, 0.074342263, 0.12064427, 0.19721573, 0.32543608, 0.5391365, 0.89530251", \
-                  "0.023725857, 0.031422751, 0.03711825, 0.048021189, 0.076005472, 0.12064373, 0.19721594, 0.32543632, 0.53913644, 0.89530252", \
-                  "0.035418853, 0.046535656, 0.054414617, 0.066477142, 0.088009617, 0.12572644, 0.19741232, 0.32543609, 0.5391365, 0.89530246", \
-                  "0.054199595, 0.07098762, 0.082802679, 0.10029212, 0.12543008, 0.15409538, 0.21233844, 0.3276921, 0.53913622, 0.89530261", \
-                  "0.08447978, 0.10962777, 0.12769045, 0.15451199, 0.19195337, 0.22966506, 0.27786984, 0.36745317, 0.55031384, 0.89530261", \
-                  "0.13443317, 0.17125485, 0.19831856, 0.23925815, 0.29714954, 0.35447581, 0.4242698, 0.5124114, 0.64919255, 0.93592482", \
-                  "0.22051209, 0.27259331, 0.31209711, 0.37306687, 0.46123368, 0.55011106, 0.65785561, 0.78918331, 0.95138902, 1.1705981");
+        fall_transition (delay_10x11) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ("0.0094325603, 0.012983737, 0.016778134, 0.024703551, 0.041104107, 0.074344151, 0.12064325, 0.19721594, 0.3254362, 0.53913649, 0.89530247", \
+                  "0.021999052, 0.024539068, 0.026578025, 0.032210299, 0.045529433, 0.075925134, 0.12084019, 0.19721592, 0.32543643, 0.53913641, 0.89530254", \
+                  "0.031931183, 0.037390499, 0.040706116, 0.045425409, 0.05547828, 0.081805083, 0.12386658, 0.19776407, 0.32543653, 0.53913623, 0.89530261", \
+                  "0.04139687, 0.053583826, 0.06245539, 0.071987781, 0.082847032, 0.10211554, 0.13738866, 0.2049025, 0.32730437, 0.53913624, 0.89530261", \
+                  "0.052778704, 0.069254683, 0.083889411, 0.10746871, 0.13387188, 0.15806268, 0.18294006, 0.23712216, 0.34485615, 0.54539922, 0.89530255", \
+                  "0.062499589, 0.080477956, 0.097029104, 0.12643034, 0.17063088, 0.21126178, 0.24059901, 0.2829472, 0.37715179, 0.56274506, 0.90135986", \
+                  "0.071838134, 0.090492776, 0.10816289, 0.14039135, 0.19360123, 0.25693093, 0.29659339, 0.33924729, 0.41956128, 0.58898726, 0.91446057", \
+                  "0.10987121, 0.12821732, 0.14692291, 0.18387616, 0.25168311, 0.36438123, 0.47284756, 0.55829943, 0.63852512, 0.75812412, 1.0228981", \
+                  "0.14462193, 0.16660292, 0.18486051, 0.22199571, 0.29503229, 0.42481026, 0.57246547, 0.73337903, 0.85894564, 0.98360109, 1.194615", \
+                  "0.17671884, 0.20222969, 0.22333406, 0.25975136, 0.33426352, 0.47334705, 0.64113624, 0.85763272, 1.0516537, 1.2122892, 1.4028331");
         }
       }
     }
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
-    cell_leakage_power : 527.66276;
+    driver_waveform_rise : "afring_driver_rise";
+    driver_waveform_fall : "afring_driver_fall";
+    cell_leakage_power : 527.66283;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q&Q_N";
-      value : 454.2936;
+      value : 454.29357;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q&Q_N";
-      value : 481.88912;
+      value : 481.8893;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q&!Q_N";
-      value : 610.5833;
+      value : 610.58366;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q&Q_N";
-      value : 453.31954;
+      value : 453.31944;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q&Q_N";
-      value : 592.90396;
+      value : 592.90415;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q&!Q_N";
-      value : 586.10487;
+      value : 586.1048;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q&Q_N";
-      value : 453.52917;
+      value : 453.52918;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q&Q_N";
-      value : 486.23181;
+      value : 486.23177;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q&!Q_N";
-      value : 594.24926;
+      value : 594.24945;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q&Q_N";
-      value : 452.55526;
+      value : 452.55531;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q&Q_N";
-      value : 561.53063;
+      value : 561.53092;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q&!Q_N";
-      value : 604.76263;
+      value : 604.76246;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -212,19 +258,19 @@ library (afring_psp_tt) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003749019;
-      rise_capacitance : 0.0037489409;
-      fall_capacitance : 0.0037490972;
+      capacitance : 0.0027639729;
+      rise_capacitance : 0.0028184965;
+      fall_capacitance : 0.0027094493;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
-          values ("0.10486475");
+          values ("0.10661475");
         }
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
-          values ("0.12786401");
+          values ("0.12661401");
         }
       }
     }
@@ -232,21 +278,21 @@ library (afring_psp_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0017203323;
-      rise_capacitance : 0.0017203893;
-      fall_capacitance : 0.0017202753;
+      capacitance : 0.0012050697;
+      rise_capacitance : 0.0011795527;
+      fall_capacitance : 0.0012305868;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.1191085");
+          values ("0.11849983");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11849438");
+          values ("0.11701391");
         }
       }
       timing () {
@@ -255,12 +301,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.043550098");
+          values ("-0.044322055");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.02157766");
+          values ("-0.020771151");
         }
       }
     }
@@ -268,16 +314,16 @@ library (afring_psp_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0039821198;
-      rise_capacitance : 0.0038932997;
-      fall_capacitance : 0.0040709399;
+      capacitance : 0.0036845221;
+      rise_capacitance : 0.0036445006;
+      fall_capacitance : 0.0037245436;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12834784");
+          values ("0.12794952");
         }
       }
       timing () {
@@ -310,46 +356,46 @@ library (afring_psp_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.17897444, 0.19200982, 0.20674361, 0.23727673, 0.28013851, 0.35109031, 0.46992717, 0.66803626, 0.998258", \
-                  "0.21225298, 0.22528238, 0.24001699, 0.27054679, 0.31340765, 0.38436008, 0.50319721, 0.70130681, 1.0315289", \
-                  "0.2389906, 0.25203056, 0.26676725, 0.29729246, 0.34015166, 0.41110301, 0.52994027, 0.7280502, 1.0582727", \
-                  "0.2789906, 0.2920409, 0.3067675, 0.33728092, 0.38013549, 0.45108278, 0.56992001, 0.76803002, 1.0982526", \
-                  "0.33617584, 0.34923924, 0.36395328, 0.39444743, 0.43728909, 0.50823394, 0.62706997, 0.82518087, 1.1554043", \
-                  "0.4164397, 0.42937657, 0.44401353, 0.47444192, 0.51725551, 0.58818534, 0.70701762, 0.9051275, 1.2353508", \
-                  "0.52702462, 0.53937486, 0.55375752, 0.58398173, 0.62669669, 0.69756999, 0.81637341, 1.0144684, 1.3446843");
+          values ("0.18247337, 0.19551023, 0.21024516, 0.24077535, 0.28363866, 0.35458967, 0.47342687, 0.67153609, 1.0017579", \
+                  "0.22529947, 0.23833294, 0.25306311, 0.28359283, 0.32645371, 0.39740535, 0.5162429, 0.71435243, 1.0445746", \
+                  "0.25674603, 0.26979131, 0.28452339, 0.31504403, 0.3579015, 0.42885175, 0.54768895, 0.745799, 1.0760216", \
+                  "0.29796459, 0.31103581, 0.32575628, 0.35625671, 0.39910326, 0.47004823, 0.58888679, 0.78699713, 1.1172203", \
+                  "0.34365842, 0.35664629, 0.37131619, 0.40177386, 0.44459791, 0.51553517, 0.63436925, 0.83247923, 1.1627025", \
+                  "0.40136536, 0.41414365, 0.42871431, 0.45909242, 0.50188323, 0.57280073, 0.69162674, 0.88973339, 1.2199545", \
+                  "0.48558773, 0.49804867, 0.51248333, 0.54275328, 0.58549247, 0.65638053, 0.77519013, 0.97328793, 1.3035052");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.15897879, 0.17228393, 0.18498842, 0.20983536, 0.2441255, 0.30067934, 0.39531856, 0.55295589, 0.81528757", \
-                  "0.19244713, 0.20575451, 0.21845906, 0.24330519, 0.27759641, 0.33415165, 0.42879371, 0.58646184, 0.84890328", \
-                  "0.21888261, 0.2321889, 0.24489443, 0.26974198, 0.30403373, 0.36058964, 0.4552336, 0.61292227, 0.87545225", \
-                  "0.2573332, 0.27063774, 0.28334277, 0.30819433, 0.34248703, 0.39904242, 0.49368781, 0.65139981, 0.91405928", \
-                  "0.31023886, 0.32354397, 0.33624915, 0.36109916, 0.39539472, 0.45195198, 0.54659831, 0.7043251, 0.96711908", \
-                  "0.37972307, 0.39302935, 0.40573352, 0.4305836, 0.46488082, 0.52143989, 0.6160869, 0.77381808, 1.0366847", \
-                  "0.46925826, 0.48255195, 0.49524813, 0.52009553, 0.55439145, 0.61095153, 0.70560044, 0.86333322, 1.1262128");
+          values ("0.16248493, 0.17579267, 0.18849565, 0.21334237, 0.2476333, 0.30418727, 0.39882631, 0.55646909, 0.81881765", \
+                  "0.20534131, 0.21864616, 0.23135062, 0.25619888, 0.29049003, 0.34704451, 0.44168797, 0.59936677, 0.86185256", \
+                  "0.23615324, 0.24945755, 0.26216431, 0.28701292, 0.32130493, 0.37786098, 0.47250583, 0.63020607, 0.89279457", \
+                  "0.2726403, 0.28594029, 0.29864665, 0.32349945, 0.35779358, 0.41434942, 0.50899597, 0.66671643, 0.92943875", \
+                  "0.31082112, 0.32412634, 0.33682901, 0.3616819, 0.39597789, 0.45253499, 0.54718215, 0.70491201, 0.96774708", \
+                  "0.35958068, 0.37288377, 0.38558752, 0.41043846, 0.44473444, 0.50129312, 0.59594136, 0.75367264, 1.0165484", \
+                  "0.43443617, 0.44773757, 0.46043699, 0.48528547, 0.51958212, 0.57614203, 0.67079041, 0.82852273, 1.091402");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.019272456, 0.037243787, 0.05835455, 0.10241735, 0.16445935, 0.26732523, 0.43980515, 0.72746831, 1.2070012", \
-                  "0.019297773, 0.037253738, 0.058354978, 0.10241754, 0.16445884, 0.26732468, 0.43980531, 0.72746806, 1.207001", \
-                  "0.0193152, 0.037261229, 0.058351849, 0.10241624, 0.16445754, 0.26732373, 0.43980529, 0.72746769, 1.2070012", \
-                  "0.019350209, 0.037269317, 0.058354254, 0.10241667, 0.16446247, 0.2673246, 0.43980484, 0.72746803, 1.2070016", \
-                  "0.019380296, 0.037290265, 0.05836086, 0.10242042, 0.16446021, 0.2673248, 0.43980577, 0.72746768, 1.2070015", \
-                  "0.019571518, 0.037385882, 0.058412964, 0.10243891, 0.16447283, 0.26733029, 0.4398066, 0.7274688, 1.2070012", \
-                  "0.020587904, 0.037856552, 0.058645987, 0.10253411, 0.16452382, 0.26735723, 0.43981658, 0.72747121, 1.207002");
+          values ("0.019300792, 0.037256781, 0.058344777, 0.10241267, 0.16445964, 0.26732372, 0.4398043, 0.72746812, 1.2070015", \
+                  "0.019288159, 0.037250901, 0.058357191, 0.10241851, 0.16446055, 0.26732584, 0.43980536, 0.72746842, 1.2070014", \
+                  "0.01931269, 0.037269544, 0.058347845, 0.10241474, 0.1644601, 0.26732405, 0.43980513, 0.72746789, 1.2070016", \
+                  "0.019351574, 0.037279886, 0.058364269, 0.10242155, 0.16446103, 0.26732594, 0.43980591, 0.72746823, 1.2070011", \
+                  "0.019470392, 0.037334594, 0.058397552, 0.10243212, 0.1644656, 0.26733006, 0.43980699, 0.72746874, 1.2070018", \
+                  "0.019790835, 0.037492721, 0.058467651, 0.10246106, 0.16448508, 0.26733594, 0.43981016, 0.72747013, 1.2070013", \
+                  "0.020370443, 0.037745009, 0.058592703, 0.1025109, 0.16451318, 0.26735119, 0.43981573, 0.7274711, 1.2070018");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.015233229, 0.029984293, 0.04559508, 0.077935688, 0.12376684, 0.2000644, 0.32815071, 0.54180903, 0.89796187", \
-                  "0.015251653, 0.029964442, 0.045591471, 0.07792837, 0.12376552, 0.20006285, 0.32815122, 0.54180963, 0.89796163", \
-                  "0.015247246, 0.029967162, 0.045591867, 0.077929247, 0.12376568, 0.20006308, 0.32815108, 0.5418096, 0.89796159", \
-                  "0.015246462, 0.029979107, 0.045581985, 0.077935606, 0.12376326, 0.20006356, 0.32815181, 0.54180937, 0.89796183", \
-                  "0.015267959, 0.029962116, 0.045588187, 0.07793257, 0.1237659, 0.20006312, 0.32815213, 0.54180974, 0.89796127", \
-                  "0.015259493, 0.029954269, 0.04558309, 0.077929591, 0.12376564, 0.20006373, 0.32815258, 0.54180889, 0.89796173", \
-                  "0.015204114, 0.029950114, 0.04555154, 0.077916305, 0.12375321, 0.20006109, 0.32815162, 0.54180913, 0.89796159");
+          values ("0.015257835, 0.029975772, 0.045583682, 0.077935498, 0.12376214, 0.20006305, 0.328152, 0.54180971, 0.89796134", \
+                  "0.015229714, 0.029981829, 0.045592475, 0.077934676, 0.12376608, 0.20006417, 0.32815068, 0.54180903, 0.89796184", \
+                  "0.01526029, 0.029968951, 0.045589781, 0.077931634, 0.12376592, 0.20006345, 0.32815071, 0.5418095, 0.89796163", \
+                  "0.015245185, 0.029985452, 0.045582638, 0.077937653, 0.12376692, 0.20006283, 0.32815187, 0.54180978, 0.89796161", \
+                  "0.015257622, 0.029979083, 0.045578696, 0.077936543, 0.12376843, 0.20006617, 0.32815198, 0.54180972, 0.89796136", \
+                  "0.015220232, 0.029971857, 0.045583532, 0.077929636, 0.12376589, 0.20006588, 0.32815208, 0.54180859, 0.89796157", \
+                  "0.015225261, 0.029951103, 0.045561688, 0.077921073, 0.12375613, 0.20006282, 0.32815265, 0.5418096, 0.89796132");
         }
       }
       timing () {
@@ -359,24 +405,24 @@ library (afring_psp_tt) {
         cell_fall (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.23623407, 0.26001291, 0.28461283, 0.31882808, 0.3753384, 0.46992997, 0.62755134, 0.8899334", \
-                  "0.26942633, 0.29320055, 0.31780107, 0.35201591, 0.40852603, 0.50311915, 0.66075948, 0.92321619", \
-                  "0.29812335, 0.32189719, 0.34649849, 0.38071264, 0.43722215, 0.53181597, 0.68946973, 0.95198715", \
-                  "0.35573635, 0.3817011, 0.40654896, 0.44086944, 0.49749095, 0.59222857, 0.75003834, 1.0127489", \
-                  "0.44702307, 0.47294916, 0.49780086, 0.53213164, 0.58877032, 0.68353686, 0.84140686, 1.1043065", \
-                  "0.57249936, 0.59833048, 0.62317567, 0.65751192, 0.71416698, 0.80896255, 0.96688823, 1.2299619", \
-                  "0.73958922, 0.76524849, 0.7900711, 0.82440027, 0.88105707, 0.97586754, 1.1338299, 1.3970081");
+          values ("0.23843253, 0.26220829, 0.28681027, 0.32102504, 0.37753491, 0.47212683, 0.62975409, 0.8921578", \
+                  "0.27681377, 0.30058992, 0.32518985, 0.3594047, 0.41591488, 0.51050849, 0.66815426, 0.93063473", \
+                  "0.30944458, 0.33541551, 0.36026005, 0.39458005, 0.45120007, 0.54593091, 0.70371469, 0.96632317", \
+                  "0.36978662, 0.39574741, 0.42059739, 0.45492688, 0.5115605, 0.60631476, 0.76414973, 1.0269065", \
+                  "0.44581423, 0.47171032, 0.49656414, 0.53090402, 0.5875581, 0.68234601, 0.84024638, 1.1031916", \
+                  "0.54290661, 0.56871933, 0.59356103, 0.62789854, 0.68455638, 0.77935591, 0.93728953, 1.2003766", \
+                  "0.67159545, 0.69726018, 0.72208168, 0.75640682, 0.81305739, 0.90785857, 1.0658088, 1.3289725");
         }
         fall_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.017907463, 0.046616148, 0.078576898, 0.1241871, 0.2003088, 0.32825497, 0.54183519, 0.89796805", \
-                  "0.017924285, 0.046619463, 0.078577924, 0.12418556, 0.20030893, 0.3282552, 0.54183524, 0.89796776", \
-                  "0.017936473, 0.046621312, 0.078579523, 0.12418541, 0.20031005, 0.32825536, 0.5418352, 0.89796791", \
-                  "0.017903763, 0.046625541, 0.078575327, 0.12418997, 0.20031084, 0.32825425, 0.54183498, 0.89796809", \
-                  "0.017973119, 0.046636908, 0.078587222, 0.12419142, 0.20031171, 0.32825461, 0.54183399, 0.89796824", \
-                  "0.018001393, 0.046662015, 0.078595665, 0.12420085, 0.20031674, 0.32825606, 0.54183365, 0.89796719", \
-                  "0.018116926, 0.04670673, 0.078621781, 0.12421295, 0.20032268, 0.3282585, 0.54183473, 0.89796797");
+          values ("0.017937572, 0.046621253, 0.078579601, 0.12418565, 0.20031015, 0.3282554, 0.54183521, 0.8979678", \
+                  "0.017915023, 0.046617737, 0.078577351, 0.12418658, 0.20030841, 0.32825507, 0.54183522, 0.89796786", \
+                  "0.017926571, 0.046620493, 0.078578488, 0.12418593, 0.2003091, 0.32825528, 0.54183525, 0.89796772", \
+                  "0.01794501, 0.046633534, 0.078581259, 0.12418918, 0.20030962, 0.32825454, 0.54183514, 0.89796784", \
+                  "0.017948277, 0.046647597, 0.07858876, 0.12419598, 0.20031267, 0.32825549, 0.54183359, 0.89796736", \
+                  "0.018025423, 0.046657828, 0.078599969, 0.12419785, 0.20031624, 0.32825764, 0.54183536, 0.89796739", \
+                  "0.018054422, 0.046683666, 0.078611193, 0.12420806, 0.2003193, 0.32825675, 0.54183488, 0.89796778");
         }
       }
     }
@@ -392,46 +438,46 @@ library (afring_psp_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.12271171, 0.14938957, 0.16995593, 0.20471528, 0.24901883, 0.32057686, 0.43976606, 0.63810866, 0.96848672", \
-                  "0.15619451, 0.18286285, 0.20342152, 0.23816899, 0.28246347, 0.35401838, 0.47320854, 0.67155397, 1.0019356", \
-                  "0.18262871, 0.20930058, 0.22985569, 0.2645947, 0.30888283, 0.3804348, 0.49962672, 0.69797621, 1.0283622", \
-                  "0.22106665, 0.24775276, 0.26830721, 0.30303398, 0.34731343, 0.41886332, 0.53805669, 0.7364112, 1.0668027", \
-                  "0.27396237, 0.30065459, 0.32121129, 0.3559529, 0.40023855, 0.47178649, 0.59097768, 0.78933877, 1.1197378", \
-                  "0.34351809, 0.37011337, 0.39064781, 0.42538821, 0.46968368, 0.54123357, 0.66043351, 0.85880154, 1.1892063", \
-                  "0.43315187, 0.4595881, 0.48000333, 0.51464136, 0.55890817, 0.63044957, 0.74964045, 0.94800675, 1.2784202");
+          values ("0.12621871, 0.15289682, 0.17346296, 0.20822223, 0.25252456, 0.32408348, 0.44327199, 0.64161464, 0.97199294", \
+                  "0.16908882, 0.19575618, 0.21631335, 0.25105566, 0.29534743, 0.36690087, 0.4860926, 0.68443963, 1.0148229", \
+                  "0.1998964, 0.22657433, 0.24712939, 0.28186028, 0.32614297, 0.39769232, 0.51688529, 0.71523739, 1.0456267", \
+                  "0.23635711, 0.26305409, 0.28361298, 0.31834625, 0.36262635, 0.43417437, 0.55336995, 0.75173096, 1.082129", \
+                  "0.27457969, 0.30122274, 0.32176979, 0.35651529, 0.40080967, 0.47236059, 0.59155913, 0.78992266, 1.1203253", \
+                  "0.32341237, 0.34995887, 0.37046947, 0.40519359, 0.44949145, 0.52104398, 0.64024042, 0.83860612, 1.1690107", \
+                  "0.39831616, 0.42478889, 0.44524558, 0.4799266, 0.5242134, 0.59576461, 0.71495739, 0.91331782, 1.2437201");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.13655226, 0.16885959, 0.19179497, 0.22624182, 0.26564786, 0.32495899, 0.42066153, 0.5787392, 0.841793", \
-                  "0.16980892, 0.20212172, 0.22506618, 0.25952832, 0.2989435, 0.35826014, 0.45396513, 0.61204354, 0.87509752", \
-                  "0.19656941, 0.22882803, 0.25176781, 0.28624388, 0.32567401, 0.38500214, 0.4807151, 0.63879853, 0.90185542", \
-                  "0.23655694, 0.26876832, 0.29172325, 0.326239, 0.36569709, 0.42504685, 0.5207755, 0.67886911, 0.94193238", \
-                  "0.29372746, 0.32585156, 0.34878648, 0.38332498, 0.42282192, 0.48221314, 0.57798242, 0.73610071, 0.99917603", \
-                  "0.37335328, 0.40590596, 0.42895991, 0.46359364, 0.50315032, 0.56259733, 0.65839785, 0.81653737, 1.0796349", \
-                  "0.48106623, 0.51607759, 0.53994987, 0.57511984, 0.61490807, 0.6745029, 0.77038211, 0.92855956, 1.191674");
+          values ("0.14004806, 0.17235869, 0.19529608, 0.2297423, 0.26914896, 0.32846035, 0.42416336, 0.58224091, 0.8452945", \
+                  "0.18286225, 0.21515415, 0.23809612, 0.27256571, 0.31198763, 0.37130883, 0.46701655, 0.62509672, 0.88815202", \
+                  "0.2143159, 0.24655741, 0.26950338, 0.3039962, 0.34344002, 0.40277875, 0.49849871, 0.65658634, 0.91964618", \
+                  "0.25557872, 0.28766853, 0.31059862, 0.34512606, 0.38461287, 0.44398996, 0.53974451, 0.69785218, 0.9609243", \
+                  "0.30085762, 0.33322356, 0.35622626, 0.39083072, 0.43036943, 0.48979858, 0.58558254, 0.7437134, 1.0067994", \
+                  "0.35756532, 0.39074207, 0.41401074, 0.44879039, 0.48840984, 0.54790026, 0.64372446, 0.80186867, 1.0649662", \
+                  "0.44024675, 0.47475059, 0.49848934, 0.53359164, 0.57335948, 0.63294461, 0.72882025, 0.88700032, 1.1501291");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.024706237, 0.048957623, 0.069868642, 0.11035899, 0.16892677, 0.2695949, 0.44136388, 0.72893776, 1.2084678", \
-                  "0.024686953, 0.048935815, 0.069842342, 0.1103484, 0.16892228, 0.26959193, 0.44136282, 0.72893829, 1.2084678", \
-                  "0.024679648, 0.048929344, 0.069837815, 0.11034956, 0.16892483, 0.26959304, 0.44136305, 0.72893819, 1.2084678", \
-                  "0.02468681, 0.048941871, 0.069854104, 0.11035475, 0.16892276, 0.26959535, 0.44136398, 0.72893826, 1.2084672", \
-                  "0.024686567, 0.0489692, 0.069894741, 0.11039846, 0.16895849, 0.26960182, 0.44135816, 0.72893288, 1.2084676", \
-                  "0.024587872, 0.048904601, 0.069868256, 0.11041036, 0.16898602, 0.26962174, 0.44136502, 0.72893392, 1.2084643", \
-                  "0.024631338, 0.048717959, 0.069629794, 0.11022352, 0.16888514, 0.26958197, 0.44134052, 0.7289174, 1.2084583");
+          values ("0.024714988, 0.048961683, 0.069873498, 0.11036411, 0.16892474, 0.26959523, 0.44136354, 0.72893848, 1.2084675", \
+                  "0.024673386, 0.048925797, 0.069843695, 0.11034846, 0.16892296, 0.26959389, 0.44136377, 0.72893753, 1.2084678", \
+                  "0.024685681, 0.048928742, 0.069839531, 0.11035007, 0.16892452, 0.26959402, 0.44136365, 0.72893807, 1.2084678", \
+                  "0.024682636, 0.048970082, 0.069893982, 0.11038576, 0.16894502, 0.26959819, 0.44136104, 0.72893638, 1.2084677", \
+                  "0.024620381, 0.04893857, 0.069895175, 0.11041843, 0.16898414, 0.26961765, 0.44136045, 0.72893249, 1.2084652", \
+                  "0.024539966, 0.048840741, 0.069813938, 0.1103794, 0.16897689, 0.26962135, 0.44135899, 0.72892659, 1.2084612", \
+                  "0.024576779, 0.04875722, 0.069708348, 0.11030409, 0.16894126, 0.26961055, 0.44134715, 0.72890842, 1.2084428");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.031445475, 0.055526689, 0.072380624, 0.10077271, 0.14056751, 0.21072323, 0.33437784, 0.54586329, 0.90141826", \
-                  "0.031485984, 0.055579093, 0.072426165, 0.10080024, 0.14058159, 0.21072894, 0.33437984, 0.54586325, 0.90141822", \
-                  "0.03147565, 0.055613099, 0.07246605, 0.10082667, 0.14059395, 0.21073239, 0.33438045, 0.54586406, 0.90141805", \
-                  "0.031626615, 0.055781624, 0.072621587, 0.10094265, 0.14064555, 0.21075075, 0.33438515, 0.5458668, 0.90141921", \
-                  "0.031974901, 0.05602391, 0.072815418, 0.10106128, 0.1407194, 0.21080752, 0.33442636, 0.54589197, 0.90142584", \
-                  "0.033872858, 0.057232753, 0.073676282, 0.10155314, 0.14098053, 0.21093068, 0.3344776, 0.54590893, 0.90144046", \
-                  "0.039640615, 0.061849697, 0.07716045, 0.10367884, 0.14220912, 0.2115924, 0.33480504, 0.54604454, 0.90149311");
+          values ("0.031434198, 0.05552108, 0.072376379, 0.100778, 0.14057141, 0.21072474, 0.33437609, 0.54586376, 0.90141776", \
+                  "0.031498602, 0.055595891, 0.072443208, 0.10081013, 0.14058539, 0.21073095, 0.33438057, 0.54586404, 0.9014184", \
+                  "0.031535419, 0.055679598, 0.072533294, 0.1008777, 0.14061635, 0.2107407, 0.33438171, 0.54586536, 0.90141836", \
+                  "0.031754123, 0.055891757, 0.07271805, 0.10099821, 0.14067939, 0.21077629, 0.33440305, 0.54587565, 0.90142136", \
+                  "0.033040216, 0.056697331, 0.073297382, 0.10134185, 0.14088022, 0.21089169, 0.33446975, 0.54590785, 0.90143819", \
+                  "0.035258692, 0.058328994, 0.074503313, 0.10205593, 0.14128994, 0.21111655, 0.33458586, 0.54595955, 0.90146249", \
+                  "0.038159533, 0.060805902, 0.076433175, 0.10328858, 0.14202235, 0.21153031, 0.3348104, 0.54608635, 0.90154835");
         }
       }
       timing () {
@@ -441,24 +487,24 @@ library (afring_psp_tt) {
         cell_rise (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.19189808, 0.25024902, 0.28837926, 0.33455748, 0.40704118, 0.52657449, 0.72509343, 1.0555911", \
-                  "0.22564444, 0.28343639, 0.32156498, 0.36774532, 0.44023258, 0.55976937, 0.75828881, 1.0887852", \
-                  "0.25920925, 0.31212855, 0.3502539, 0.39643531, 0.46892731, 0.58846952, 0.78699165, 1.1174883", \
-                  "0.31996378, 0.36578596, 0.39979279, 0.4439153, 0.51552628, 0.63482544, 0.83328016, 1.1637707", \
-                  "0.41100751, 0.45705124, 0.49106161, 0.5351746, 0.60681138, 0.72616685, 0.92469299, 1.2552593", \
-                  "0.53595691, 0.58255735, 0.61662247, 0.66075374, 0.732399, 0.85177791, 1.0503346, 1.3809927", \
-                  "0.70217984, 0.74972875, 0.78387933, 0.82800831, 0.899648, 1.0190614, 1.2177036, 1.5484197");
+          values ("0.19404238, 0.25244572, 0.29057596, 0.33675471, 0.40923809, 0.52877145, 0.72729014, 1.0577876", \
+                  "0.23565517, 0.29082316, 0.32895096, 0.37513225, 0.4476221, 0.56716094, 0.76568125, 1.0961775", \
+                  "0.2736904, 0.319519, 0.35640817, 0.40259064, 0.47508625, 0.5946319, 0.79315628, 1.1236537", \
+                  "0.3339261, 0.37982809, 0.4138356, 0.45796125, 0.52959408, 0.64892476, 0.84741531, 1.1779415", \
+                  "0.40957941, 0.45587123, 0.48991571, 0.5340478, 0.60569222, 0.7250605, 0.92361194, 1.254223", \
+                  "0.50623744, 0.5529977, 0.58708838, 0.63123117, 0.70289053, 0.82228934, 1.0208604, 1.3514947", \
+                  "0.63422715, 0.68174006, 0.715891, 0.76002222, 0.83166199, 0.95107277, 1.1497087, 1.4804222");
         }
         rise_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.035523625, 0.081883506, 0.12009612, 0.17605472, 0.27445497, 0.44464384, 0.73159872, 1.2110039", \
-                  "0.035530683, 0.081886542, 0.12009951, 0.17605599, 0.27445432, 0.44464353, 0.73159891, 1.2110039", \
-                  "0.035536561, 0.081896146, 0.12010704, 0.17605976, 0.27445451, 0.44464324, 0.73159907, 1.2110038", \
-                  "0.035589499, 0.081935646, 0.12012649, 0.17607004, 0.27446124, 0.44464572, 0.73159865, 1.211004", \
-                  "0.035767525, 0.082036979, 0.12017251, 0.1760554, 0.27441948, 0.44461525, 0.7315975, 1.2110047", \
-                  "0.036203885, 0.082299467, 0.12035338, 0.17616327, 0.27444402, 0.44454012, 0.7314766, 1.2109135", \
-                  "0.037187599, 0.082759499, 0.12061902, 0.17629843, 0.27450499, 0.44459108, 0.73149013, 1.2108341");
+          values ("0.035535145, 0.081890769, 0.12009974, 0.17605627, 0.27445373, 0.44464296, 0.73159909, 1.2110038", \
+                  "0.035527667, 0.081886213, 0.12010081, 0.1760566, 0.27445487, 0.44464377, 0.73159881, 1.2110039", \
+                  "0.035554816, 0.081904155, 0.12011544, 0.17606436, 0.27445705, 0.44464417, 0.73159906, 1.2110039", \
+                  "0.03566193, 0.081974288, 0.12014206, 0.17606732, 0.27445206, 0.44464384, 0.73159956, 1.2110045", \
+                  "0.035848702, 0.082103341, 0.12021516, 0.17607081, 0.27439687, 0.44455926, 0.73153834, 1.2109777", \
+                  "0.036209334, 0.082302134, 0.12036566, 0.17618365, 0.27447329, 0.44457743, 0.73147221, 1.210865", \
+                  "0.036859105, 0.082602292, 0.12052713, 0.17625173, 0.2744895, 0.44459568, 0.73151733, 1.2108803");
         }
       }
     }

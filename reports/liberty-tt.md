@@ -1,6 +1,6 @@
 # Libraries at tt
 
-The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 2 --out build/liberty/sample` at commit 94116f2 on 2026-12-21, with 2 workers in 834 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
+The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 22dee44+changes on 2026-12-21, with 8 workers in 272 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
 
 ## Against the kit's tables
 
@@ -8,36 +8,36 @@ signoff's `reference` check compares every delay and slew of a library with the 
 
 | library | configuration | verdict | median error against the kit (%) | bound (%) |
 |---|---|---|---|---|
-| afring_psp_tt | sample_psp | PASS | 2.92 | 25 |
+| afring_psp_tt | sample_psp | PASS | 2.48 | 25 |
 | afring_katto_tt | sample_katto | PASS | 2.51 | 25 |
 
 | configuration | figure | value |
 |---|---|---|
-| sample_psp | kit_median_error_tt_constraints_pct | 6.24 |
-| sample_katto | kit_median_error_tt_constraints_pct | 6.69 |
+| sample_psp | kit_median_error_tt_constraints_pct | 5.35 |
+| sample_katto | kit_median_error_tt_constraints_pct | 5.38 |
 
 ## Compact sample against PSP
 
-Before the compact library is written, every delay and slew point of every compact arc is compared with the PSP value at the same point. A point misses when it is off by more than 5% and by more than 2 ps. 0 of 1048 points miss.
+Before the compact library is written, every delay and slew point of every compact arc is compared with the PSP value at the same point. A point misses when it is off by more than 5% and by more than 2 ps. 0 of 1168 points miss.
 
 | cell | arc | table | points | worst error (%) | at slew (ns) | at load (pF) | worst difference (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A to Y (combinational) | cell_fall | 80 | +1.03 | 1.263 | 0.108 | 17.95 |
-| sg13g2_inv_1 | A to Y (combinational) | fall_transition | 80 | -2.09 | 0.0186 | 0.001 | 12.72 |
-| sg13g2_inv_1 | A to Y (combinational) | cell_rise | 80 | +0.78 | 0.0186 | 0.3 | 10.31 |
-| sg13g2_inv_1 | A to Y (combinational) | rise_transition | 80 | -1.55 | 0.0186 | 0.001 | 12.62 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_rise | 63 | +0.76 | 2.5074 | 0.3 | 10.17 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_fall | 63 | +0.78 | 2.5074 | 0.0234 | 8.41 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | rise_transition | 63 | -1.54 | 2.5074 | 0.001 | 11.80 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | fall_transition | 63 | -0.56 | 0.0186 | 0.3 | 5.00 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_rise | 63 | +0.87 | 2.5074 | 0.0234 | 10.22 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 63 | +0.86 | 2.5074 | 0.0648 | 9.57 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 63 | -0.97 | 0.0186 | 0.3 | 11.76 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 63 | +1.10 | 0.3294 | 0.0122 | 4.66 |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +0.71 | 2.5074 | 0.3 | 9.93 |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | fall_transition | 56 | -0.60 | 0.6408 | 0.001 | 5.00 |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +0.84 | 0.0186 | 0.039 | 11.65 |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | rise_transition | 56 | -0.95 | 2.5074 | 0.3 | 11.56 |
+| sg13g2_inv_1 | A to Y (combinational) | cell_fall | 110 | +0.96 | 1.8852 | 0.3 | 19.93 |
+| sg13g2_inv_1 | A to Y (combinational) | fall_transition | 110 | +1.88 | 1.8852 | 0.0122 | 15.51 |
+| sg13g2_inv_1 | A to Y (combinational) | cell_rise | 110 | +0.87 | 0.0576 | 0.0024 | 14.27 |
+| sg13g2_inv_1 | A to Y (combinational) | rise_transition | 110 | -1.24 | 0.0186 | 0.001 | 12.17 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_rise | 63 | +0.74 | 2.5074 | 0.3 | 9.61 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_fall | 63 | +0.75 | 1.263 | 0.039 | 7.96 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | rise_transition | 63 | -1.42 | 2.5074 | 0.001 | 11.80 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | fall_transition | 63 | -0.56 | 0.0966 | 0.3 | 5.00 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_rise | 63 | +0.87 | 0.6408 | 0.0234 | 9.76 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 63 | +0.84 | 2.5074 | 0.0648 | 9.09 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 63 | -0.97 | 0.0966 | 0.3 | 11.76 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 63 | +1.09 | 0.174 | 0.0122 | 4.65 |
+| sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +0.72 | 2.5074 | 0.3 | 9.60 |
+| sg13g2_dfrbp_1 | RESET_B to Q (clear) | fall_transition | 56 | -0.66 | 1.263 | 0.001 | 5.00 |
+| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +0.83 | 0.0186 | 0.039 | 11.32 |
+| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | rise_transition | 56 | -0.95 | 1.263 | 0.3 | 11.56 |
 
 ## Sample constraints against PSP
 
@@ -49,7 +49,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 119.11 | 119.20 | +0.09 | 5 | 8 |
+| 0.0186 | 0.0186 | 118.50 | 118.53 | +0.03 | 6 | 8 |
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) fall_constraint
 
@@ -57,7 +57,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 118.49 | 118.01 | -0.49 | 5 | 6 |
+| 0.0186 | 0.0186 | 117.01 | 116.44 | -0.57 | 6 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) rise_constraint
 
@@ -65,7 +65,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -43.55 | -45.15 | -1.60 | 5 | 6 |
+| 0.0186 | 0.0186 | -44.32 | -45.94 | -1.62 | 6 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) fall_constraint
 
@@ -73,7 +73,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -21.58 | -22.92 | -1.34 | 5 | 6 |
+| 0.0186 | 0.0186 | -20.77 | -21.97 | -1.19 | 7 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (recovery_rising) rise_constraint
 
@@ -81,7 +81,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 128.35 | 128.24 | -0.10 | 5 | 6 |
+| 0.0186 | 0.0186 | 127.95 | 127.78 | -0.17 | 4 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (removal_rising) rise_constraint
 
@@ -97,7 +97,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 104.86 | 104.36 | -0.50 | 6 | 8 |
+| 0.0186 |  | 106.61 | 106.11 | -0.50 | 8 | 8 |
 
 ### sg13g2_dfrbp_1 CLK to CLK (min_pulse_width) fall_constraint
 
@@ -105,7 +105,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 127.86 | 127.86 | +0.00 | 6 | 8 |
+| 0.0186 |  | 126.61 | 126.61 | +0.00 | 8 | 8 |
 
 ### sg13g2_dfrbp_1 RESET_B to RESET_B (min_pulse_width) fall_constraint
 
@@ -117,20 +117,20 @@ Arc kept.
 
 | cell | figure | PSP | compact | difference (%) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A capacitance (fF) | 3.749 | 3.740 | -0.23 |
-| sg13g2_inv_1 | A rise_capacitance (fF) | 3.749 | 3.741 | -0.23 |
-| sg13g2_inv_1 | A fall_capacitance (fF) | 3.749 | 3.740 | -0.24 |
+| sg13g2_inv_1 | A capacitance (fF) | 2.926 | 2.927 | +0.06 |
+| sg13g2_inv_1 | A rise_capacitance (fF) | 2.987 | 2.990 | +0.11 |
+| sg13g2_inv_1 | A fall_capacitance (fF) | 2.864 | 2.865 | +0.02 |
 | sg13g2_inv_1 | leakage at !A (pW) | 40.66 | 37.49 | -7.79 |
 | sg13g2_inv_1 | leakage at A (pW) | 79.53 | 57.22 | -28.05 |
-| sg13g2_dfrbp_1 | CLK capacitance (fF) | 3.749 | 3.740 | -0.23 |
-| sg13g2_dfrbp_1 | CLK rise_capacitance (fF) | 3.749 | 3.740 | -0.23 |
-| sg13g2_dfrbp_1 | CLK fall_capacitance (fF) | 3.749 | 3.740 | -0.23 |
-| sg13g2_dfrbp_1 | D capacitance (fF) | 1.720 | 1.720 | -0.01 |
-| sg13g2_dfrbp_1 | D rise_capacitance (fF) | 1.720 | 1.720 | -0.01 |
-| sg13g2_dfrbp_1 | D fall_capacitance (fF) | 1.720 | 1.720 | -0.01 |
-| sg13g2_dfrbp_1 | RESET_B capacitance (fF) | 3.982 | 3.813 | -4.25 |
-| sg13g2_dfrbp_1 | RESET_B rise_capacitance (fF) | 3.893 | 3.813 | -2.06 |
-| sg13g2_dfrbp_1 | RESET_B fall_capacitance (fF) | 4.071 | 3.813 | -6.34 |
+| sg13g2_dfrbp_1 | CLK capacitance (fF) | 2.764 | 2.760 | -0.15 |
+| sg13g2_dfrbp_1 | CLK rise_capacitance (fF) | 2.818 | 2.810 | -0.29 |
+| sg13g2_dfrbp_1 | CLK fall_capacitance (fF) | 2.709 | 2.709 | +0.00 |
+| sg13g2_dfrbp_1 | D capacitance (fF) | 1.205 | 1.207 | +0.18 |
+| sg13g2_dfrbp_1 | D rise_capacitance (fF) | 1.180 | 1.182 | +0.21 |
+| sg13g2_dfrbp_1 | D fall_capacitance (fF) | 1.231 | 1.232 | +0.15 |
+| sg13g2_dfrbp_1 | RESET_B capacitance (fF) | 3.685 | 3.667 | -0.49 |
+| sg13g2_dfrbp_1 | RESET_B rise_capacitance (fF) | 3.645 | 3.611 | -0.92 |
+| sg13g2_dfrbp_1 | RESET_B fall_capacitance (fF) | 3.725 | 3.722 | -0.06 |
 | sg13g2_dfrbp_1 | leakage at !CLK&!D&!RESET_B&!Q&Q_N (pW) | 454.29 | 312.51 | -31.21 |
 | sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&!Q&Q_N (pW) | 481.89 | 341.42 | -29.15 |
 | sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&Q&!Q_N (pW) | 610.58 | 478.51 | -21.63 |
@@ -154,7 +154,7 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 | cell | arc | slews | loads |
 |---|---|---|---|
-| sg13g2_inv_1 | A to Y (combinational) | 8 | 10 |
+| sg13g2_inv_1 | A to Y (combinational) | 10 | 11 |
 | sg13g2_dfrbp_1 | CLK to Q (rising_edge) | 7 | 9 |
 | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | 7 | 9 |
 | sg13g2_dfrbp_1 | RESET_B to Q (clear) | 7 | 8 |
