@@ -197,3 +197,16 @@ def test_missing_or_garbled_stored_edge_fails(stored):
     from afring.cell import characterise
     with pytest.raises(measure.BenchError, match="driver waveform"):
         characterise.stored_edge(THRESHOLDS, {"run": {"waveform": stored}} if stored is not None else {"run": {}})
+
+
+@pytest.mark.parametrize("drift, fails", [(0.0009, False), (0.0011, True)])
+def test_shape_limit_on_a_moving_end(drift, fails):
+    """An edge whose output still drifts by a share of its swing over the last tenth of its part of the run: 0.1% of
+    the swing is the limit."""
+    time = np.linspace(0, 1e-9, 10001)
+    voltage = np.interp(time, [0, 0.3e-9, 0.4e-9, 0.9e-9, 1e-9], [0.0, 0.0, 1.2 * (1 - drift), 1.2 * (1 - drift), 1.2])
+    if fails:
+        with pytest.raises(waveform.WaveformError, match="last tenth"):
+            waveform.shape(time, voltage, True)
+    else:
+        assert waveform.shape(time, voltage, True)[-1][1] == 1.0
