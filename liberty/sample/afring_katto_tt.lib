@@ -229,12 +229,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11853323");
+          values ("0.11853226");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11644133");
+          values ("0.11644236");
         }
       }
       timing () {
@@ -243,12 +243,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.045942055");
+          values ("-0.045947806");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.02196548");
+          values ("-0.021968072");
         }
       }
     }
@@ -265,7 +265,7 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12778202");
+          values ("0.12778135");
         }
       }
       timing () {

@@ -287,12 +287,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11849983");
+          values ("0.11849319");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11701391");
+          values ("0.11697428");
         }
       }
       timing () {
@@ -301,12 +301,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.044322055");
+          values ("-0.044334118");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.020771151");
+          values ("-0.020664561");
         }
       }
     }
@@ -323,7 +323,7 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12794952");
+          values ("0.12795761");
         }
       }
       timing () {

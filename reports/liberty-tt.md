@@ -1,6 +1,6 @@
 # Libraries at tt
 
-The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 22dee44+changes on 2026-12-21, with 8 workers in 272 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
+The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 37b2749 on 2026-12-21, with 8 workers in 314 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
 
 ## Against the kit's tables
 
@@ -49,7 +49,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 118.50 | 118.53 | +0.03 | 6 | 8 |
+| 0.0186 | 0.0186 | 118.49 | 118.53 | +0.04 | 5 | 8 |
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) fall_constraint
 
@@ -57,7 +57,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 117.01 | 116.44 | -0.57 | 6 | 6 |
+| 0.0186 | 0.0186 | 116.97 | 116.44 | -0.53 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) rise_constraint
 
@@ -65,7 +65,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -44.32 | -45.94 | -1.62 | 6 | 6 |
+| 0.0186 | 0.0186 | -44.33 | -45.95 | -1.61 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) fall_constraint
 
@@ -73,7 +73,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -20.77 | -21.97 | -1.19 | 7 | 6 |
+| 0.0186 | 0.0186 | -20.66 | -21.97 | -1.30 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (recovery_rising) rise_constraint
 
@@ -81,7 +81,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 127.95 | 127.78 | -0.17 | 4 | 6 |
+| 0.0186 | 0.0186 | 127.96 | 127.78 | -0.18 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (removal_rising) rise_constraint
 
@@ -97,7 +97,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 106.61 | 106.11 | -0.50 | 8 | 8 |
+| 0.0186 |  | 106.61 | 106.11 | -0.50 | 6 | 8 |
 
 ### sg13g2_dfrbp_1 CLK to CLK (min_pulse_width) fall_constraint
 
@@ -105,7 +105,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 126.61 | 126.61 | +0.00 | 8 | 8 |
+| 0.0186 |  | 126.61 | 126.61 | +0.00 | 6 | 8 |
 
 ### sg13g2_dfrbp_1 RESET_B to RESET_B (min_pulse_width) fall_constraint
 
