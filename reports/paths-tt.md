@@ -1,6 +1,6 @@
 # Timed paths at tt
 
-The paths of `designs/pipeline.v` and of `designs/pipeline_buffered.v` (the same pipeline with its clock and data input each driven through two `sg13g2_inv_1`) were timed by OpenSTA with each library and the design's SPEF, and compared with one PSP transient of each whole design (`afring paths --workers 4 --report reports/paths-tt.md`, commit 22dee44+changes, 34 s of which 114 s for the transients). Each arrival is taken from the clock port's 50% crossing to the D pin's, and a path passes within 10% of the transient's arrival. The transients drive every port by the libraries' input edge (the library's normalized_driver_waveform groups).
+The paths of `designs/pipeline.v` and of `designs/pipeline_buffered.v` (the same pipeline with its clock and data input each driven through two `sg13g2_inv_1`) were timed by OpenSTA with each library and the design's SPEF, and compared with one PSP transient of each whole design (`afring paths --workers 4 --report reports/paths-tt.md`, commit cc845ea, 32 s, with 112 s of transients run side by side). Each arrival is taken from the clock port's 50% crossing to the D pin's, and a path passes within 10% of the transient's arrival. The transients drive every port by the libraries' input edge (the library's normalized_driver_waveform groups).
 
 | Pin | Edge | PSP transient (ps) | psp OpenSTA (ps) | psp error (%) | katto OpenSTA (ps) | katto error (%) |
 |---|---|---|---|---|---|---|
