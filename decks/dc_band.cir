@@ -14,6 +14,10 @@ vd d 0 0
 .control
 set num_threads=1
 
+* band at the drain voltages of 0.5 to 1.5 mV, where the channel is nearly at VD = 0
+dc vg {band_start} {band_stop} {band_step} vd {tiny_start} {tiny_stop} {tiny_step}
+write band_tiny.raw v(g) v(d) i(vd)
+
 * band at the lowest drain voltages and the VT line
 dc vg {band_start} {band_stop} {band_step} vd {low_start} {vd_lin} {low_step}
 write band_low.raw v(g) v(d) i(vd)

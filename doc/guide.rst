@@ -16,7 +16,7 @@ Extraction
 
 The devices netlist holds one subcircuit per geometry (for example ``lv_nmos_w0p74_l0p13``) and one subcircuit per device type with a 5 um by 5 um transistor for Cox. The same netlist is what ``signoff`` hands to the extraction bench, so the project's own runs and the sign-off runs simulate the same instances.
 
-Each geometry gets two DC runs. In the first, VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. The second run, the band run, is made after step 1 and is centred on the step 1 threshold. It sweeps VG in 2.5 mV steps from VT - 150 mV to VT + 100 mV at VD = 5, 10 and 15 mV and at every drain row of the first run, and it adds the rows VD = 5, 10 and 15 mV on the first run's 25 mV gate grid. The band reaches 150 mV below VT because drain-induced barrier lowering moves the onset of conduction at VD = 1.2 V about 105 mV (NMOS) and 113 mV (PMOS) below the step 1 threshold. The cells cross this band on every input edge, and every output settles through VD = 0, which the 25 mV grid samples too coarsely.
+Each geometry gets two DC runs. In the first, VG is swept from 0 to 1.325 V in 25 mV steps, once at VD = 20 mV and once for VD from 25 mV to 1.325 V in 25 mV steps, with source and bulk tied to ground. The second run, the band run, is made after step 1 and is centred on the step 1 threshold. It sweeps VG in 2.5 mV steps from VT - 150 mV to VT + 100 mV at VD = 0.5, 1, 1.5, 5, 10 and 15 mV and at every drain row of the first run, and it adds the rows VD = 5, 10 and 15 mV on the first run's 25 mV gate grid. The band reaches 150 mV below VT because drain-induced barrier lowering moves the onset of conduction at VD = 1.2 V about 105 mV (NMOS) and 113 mV (PMOS) below the step 1 threshold. The cells cross this band on every input edge, and every output settles through VD = 0, which the 25 mV grid samples too coarsely.
 
 Every DC run sets ``abstol`` to 1 fA. With ngspice's default of 1 pA, a sweep accepts a point whose current is still off by about that much, which moved the sub-threshold currents of the long PMOS devices by up to 19% at the gate's floor (``sg13_lv_pmos`` 0.42/5 um at VG = -0.1 V and VD = -20 mV, 2.8 pA). Tightening ``reltol`` as well changed no current by more than 1e-7, but it stalled the sweep of ``sg13_lv_pmos`` 2.24/5 um, so it keeps its default. PMOS runs use negative voltages. The sweep is mirrored to magnitudes in one function (``sweep.mirror``) where the raw file is read, and a PMOS threshold is reported as a negative voltage. Every run has its own folder under ``build/runs/``, with the rendered deck, a copy of the kit's ``.spiceinit`` and the raw files. A run that fails, prints an ngspice error or leaves no raw file stops the extraction with an error that names its folder.
 
@@ -25,7 +25,7 @@ Cox is the gate capacitance per area of the 5 um device at ``|VG|`` = 1.2 V from
 Fit points and held-out points
 ------------------------------
 
-A bias point of the first run is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. In the band run, the fit rows are those of the first run and the row VD = 10 mV. On these rows every fourth band point (10 mV apart, starting at VT - 150 mV) is a fit point, and the 10 mV row also takes the 50 mV lattice points of its 25 mV grid outside the band. The rows VD = 5 and 15 mV are held out whole, so the gate keeps points on both sides of the lowest fit row. Every other point is held out and used only by the gate. Steps 1 to 4 use the first run's fit points, as the paper does, and step 5 uses the fit points of both runs. A geometry has 756 fit points in the first run and about 750 in the band run. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that the held-out points at the gate's floor lie between fit points. Note that the held-out row VD = 1.325 V and column VG = 1.325 V lie 25 mV beyond the last fit point, where the written form extrapolates, and many geometries have their worst above-threshold error there.
+A bias point of the first run is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. In the band run, the fit rows are those of the first run and the rows VD = 1.5 mV and 10 mV. On these rows every fourth band point (10 mV apart, starting at VT - 150 mV) is a fit point, and the 10 mV row also takes the 50 mV lattice points of its 25 mV grid outside the band. The rows VD = 0.5, 1, 5 and 15 mV are held out whole, so the gate keeps points on both sides of each low fit row and below the lowest one. Below threshold the written form's drain factor saturates with VD faster than PSP's current, which is already in moderate inversion at the bridge's lower edge, so the error of a fit on the higher rows grows as VD falls, towards the ratio of the two channel conductances at VD = 0. The 1.5 mV fit row pins that conductance. The gate compares the model with PSP's drain current, and the compact model carries no gate current. On long PMOS devices far below threshold, PSP's gate current is no longer small against its drain current at VD under about 2 mV, but the rows under 5 mV lie inside the band, within 150 mV of VT, so the gate takes no point there. Every other point is held out and used only by the gate. Steps 1 to 4 use the first run's fit points, as the paper does, and step 5 uses the fit points of both runs. A geometry has 756 fit points in the first run and about 750 in the band run. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that the held-out points at the gate's floor lie between fit points. Note that the held-out row VD = 1.325 V and column VG = 1.325 V lie 25 mV beyond the last fit point, where the written form extrapolates, and many geometries have their worst above-threshold error there.
 
 The four steps and the refinement
 ---------------------------------

@@ -11,6 +11,7 @@ NMOS = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
 PMOS = sweep.Geometry("sg13_lv_pmos", 1.12, 0.13)
 VT = 0.4613
 COARSE = np.round(np.arange(54) * sweep.VG_STEP, 12)
+TINY = np.array([0.0005, 0.001, 0.0015])
 LOW = np.array([0.005, 0.010, 0.015])
 UPPER = np.round(sweep.VD_START + np.arange(53) * sweep.VD_STEP, 12)
 FINE = sweep.band_start(VT) + sweep.BAND_STEP * np.arange(101)
@@ -28,7 +29,8 @@ def nested(geometry, vg, vd):
 
 def plots(geometry, vt=VT):
     fine = sweep.band_start(vt) + sweep.BAND_STEP * np.arange(101)
-    return {"band_low.raw": [nested(geometry, fine, np.r_[LOW, sweep.VD_LIN])],
+    return {"band_tiny.raw": [nested(geometry, fine, TINY)],
+            "band_low.raw": [nested(geometry, fine, np.r_[LOW, sweep.VD_LIN])],
             "band.raw": [nested(geometry, fine, UPPER)],
             "low.raw": [nested(geometry, COARSE, LOW)]}
 
@@ -89,27 +91,29 @@ def test_ten_millivolt_row_on_its_lattices():
     assert coarse.size == 27 - 5
     assert not low[[0, 2]].any()
     assert not low[1][~extract.on_lattice(band.low.vg)].any()
-    assert not fine[[0, 2]].any()
+    rows = {round(float(vd), 4): index for index, vd in enumerate(band.fine.vd)}
+    assert not fine[[rows[0.0005], rows[0.001], rows[0.005], rows[0.015]]].any()
     assert not fine[row][~extract.on_lattice(band.fine.vg - sweep.band_start(VT), extract.BAND_LATTICE)].any()
 
 
 def test_band_fit_rows():
     band = band_of()
     fine, _ = extract.band_fit_masks(band)
-    rows = {round(vd, 3): int(mask.sum()) for vd, mask in zip(band.fine.vd, fine)}
+    rows = {round(vd, 4): int(mask.sum()) for vd, mask in zip(band.fine.vd, fine)}
     print(f"band fit points per row: {rows}")
-    assert rows[0.02] == rows[0.05] == rows[1.3] == 26
+    assert rows[0.0015] == rows[0.02] == rows[0.05] == rows[1.3] == 26
+    assert rows[0.0005] == rows[0.001] == rows[0.005] == rows[0.015] == 0
     assert rows[0.025] == rows[0.075] == rows[1.325] == 0
-    assert sum(rows.values()) == 28 * 26
+    assert sum(rows.values()) == 29 * 26
 
 
 def test_fit_and_held_out_split_counts():
     band = band_of()
     first = sweep.Sweep(NMOS, COARSE, np.r_[sweep.VD_LIN, UPPER], magnitude(*np.meshgrid(COARSE, np.r_[sweep.VD_LIN, UPPER])), "first")
     fit, held = extract.split(first, band, VT)
-    total = 54 * 54 + 101 * 57 + 54 * 3
+    total = 54 * 54 + 101 * 60 + 54 * 3
     print(f"fit {fit.vg.size}, held out {held.vg.size}, of {total}")
-    assert fit.vg.size == 756 + 28 * 26 + 22
+    assert fit.vg.size == 756 + 29 * 26 + 22
     assert fit.vg.size + held.vg.size == total
 
 
@@ -119,8 +123,8 @@ def test_fit_and_held_out_split_counts():
 def test_read_band_grid(geometry):
     band = sweep.read_band(geometry, plots(geometry), "band", VT)
     print(f"{geometry.name}: fine {band.fine.current.shape}, low {band.low.current.shape}, VD {band.fine.vd[:5]}")
-    assert band.fine.current.shape == (57, 101) and band.low.current.shape == (3, 54)
-    assert np.allclose(band.fine.vd[:5], [0.005, 0.01, 0.015, 0.02, 0.025])
+    assert band.fine.current.shape == (60, 101) and band.low.current.shape == (3, 54)
+    assert np.allclose(band.fine.vd[:8], [0.0005, 0.001, 0.0015, 0.005, 0.01, 0.015, 0.02, 0.025])
     row, column = 30, 37
     assert band.fine.current[row, column] == pytest.approx(magnitude(band.fine.vg[column], band.fine.vd[row]), rel=1e-12)
 

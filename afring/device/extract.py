@@ -22,9 +22,10 @@ PLAN_CELLS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp
 LATTICE = 0.05
 VT_LINE = 0.02
 
-# band run: fit lattice of the gate inside the band, and the one fit row under the VT line
+# band run: fit lattice of the gate inside the band, and the fit rows under the VT line
 BAND_LATTICE = 0.01
 LOW_FIT_VD = 0.01
+TINY_FIT_VD = 0.0015
 
 # body run: fit and held-out rows of VSB, search range of gamma and its iteration count
 BODY_FIT_ROWS = (0.2, 0.4, 0.6)
@@ -79,9 +80,10 @@ def fit_mask(sweep):
 
 
 def fit_row(vd):
-    """Drain rows that carry fit points: the 50 mV lattice, the VT line and the 10 mV row."""
+    """Drain rows that carry fit points: the 50 mV lattice, the VT line and the 10 mV and 1.5 mV rows."""
     vd = np.asarray(vd, float)
-    return on_lattice(vd) | (np.abs(vd - VT_LINE) < 1e-9) | (np.abs(vd - LOW_FIT_VD) < 1e-9)
+    low = (np.abs(vd - LOW_FIT_VD) < 1e-9) | (np.abs(vd - TINY_FIT_VD) < 1e-9)
+    return on_lattice(vd) | (np.abs(vd - VT_LINE) < 1e-9) | low
 
 
 def band_fit_masks(band):

@@ -21,6 +21,7 @@ VD_START, VD_STOP, VD_STEP = 0.025, 1.325, 0.025
 # band run around the step 1 threshold, and the drain rows under the VT line
 BAND_BELOW, BAND_ABOVE, BAND_STEP = 0.15, 0.10, 0.0025
 LOW_START, LOW_STOP, LOW_STEP = 0.005, 0.015, 0.005
+TINY_START, TINY_STOP, TINY_STEP = 0.0005, 0.0015, 0.0005
 
 # source-bulk biases of the body run, as magnitudes
 BODY_BIASES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
@@ -166,9 +167,10 @@ def band_job(geometry, vt, header, netlist, folder):
     deck = render("dc_band.cir", subckt=geometry.name, header=header, netlist=netlist,
                   band_start=s * band_start(vt), band_stop=s * (float(vt) + BAND_ABOVE), band_step=s * BAND_STEP,
                   low_start=s * LOW_START, low_stop=s * LOW_STOP, low_step=s * LOW_STEP, vd_lin=s * VD_LIN,
+                  tiny_start=s * TINY_START, tiny_stop=s * TINY_STOP, tiny_step=s * TINY_STEP,
                   vd_start=s * VD_START, vd_stop=s * VD_STOP, vd_step=s * VD_STEP,
                   vg_stop=s * VG_STOP, vg_step=s * VG_STEP)
-    return (Path(folder) / f"{geometry.name}-band", deck, ["band_low.raw", "band.raw", "low.raw"])
+    return (Path(folder) / f"{geometry.name}-band", deck, ["band_tiny.raw", "band_low.raw", "band.raw", "low.raw"])
 
 
 def body_job(geometry, header, netlist, folder):
@@ -255,8 +257,10 @@ def read_band(geometry, plots, folder, vt):
     upper_vd = VD_START + VD_STEP * np.arange(rows)
     coarse_vg = VG_STEP * np.arange(int(round(VG_STOP / VG_STEP)) + 1)
 
-    fine_vd = np.concatenate([low_vd, [VD_LIN], upper_vd])
-    fine = np.vstack([_grid(geometry, plots["band_low.raw"][0], band_vg, np.r_[low_vd, VD_LIN], folder, "band_low.raw"),
+    tiny_vd = TINY_START + TINY_STEP * np.arange(int(round((TINY_STOP - TINY_START) / TINY_STEP)) + 1)
+    fine_vd = np.concatenate([tiny_vd, low_vd, [VD_LIN], upper_vd])
+    fine = np.vstack([_grid(geometry, plots["band_tiny.raw"][0], band_vg, tiny_vd, folder, "band_tiny.raw"),
+                      _grid(geometry, plots["band_low.raw"][0], band_vg, np.r_[low_vd, VD_LIN], folder, "band_low.raw"),
                       _grid(geometry, plots["band.raw"][0], band_vg, upper_vd, folder, "band.raw")])
     low = _grid(geometry, plots["low.raw"][0], coarse_vg, low_vd, folder, "low.raw")
     return Band(geometry, float(vt), Sweep(geometry, band_vg, fine_vd, fine, str(folder)),
