@@ -479,8 +479,8 @@ cell timing).
      - ``make liberty-sample-update`` at commit 1233bf9,
        ``tests/test_bench.py::test_leakage_bound_either_way`` and the
        ``rebuilt`` check of ``sample_katto``
-     - Built. ``miss:gate-leakage`` lists the compact leakage of both
-       cells.
+     - Built. ``miss:gate-leakage`` lists the flip-flop's compact
+       leakage; the inverter's is inside the factor (ratio 0.743).
    * - Z2
      - The halved-step test of the RESET_B pulse measured the wrong crossing
        of Q.

@@ -374,7 +374,7 @@ The benches read the delay and slew thresholds, the slew derating and the 7x7 in
 
 A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the cell gains a grid point on one axis, for at most four rounds. The axis is read from the midpoints of the cell's edges. The load midpoint is run at the cell's two slews first, and when one of them misses, the centre's load is added (the next grid holds these runs already). Otherwise the slew midpoint is run at the cell's two loads, and the axis whose edge midpoints interpolate worse, as a share of the bound, gains its centre value. The misses of the sample lie on the light-load column of the tables, where the delay bends with the load, so a grid grown on both axes in turn spent most of its runs on slews that no miss asked for. The driver waveform puts corners between the steps at every slew, so an added slew is kept to the nearest femtosecond (``measure.snapped_slew`` moves it to a straight ramp of whole picoseconds only for a library of straight ramps). Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.
 
-The input pin capacitance is taken from one edge each way at the first slew of the kit's grid and its lightest load (``delay.capacitance``). It is the mean of two figures: the charge that the pin draws from the start of its edge to the edge's 50% crossing over half the swing, which is the load that a driving cell sees up to its own delay threshold, and the charge over the whole edge over the swing, which also holds the charge that the cell's own switching draws through its gate-drain overlap while the edge goes on, and which slows the driver's edge after its 50% crossing. A table lookup takes one capacitance for both the driver's delay and its output slew, and the mean serves both. The charge that flows after the edge has ended is left out, because neither the driver's delay nor its slew sees it. signoff's capacitance check takes the charge over the whole run, which holds it, so both sample configurations declare this definition under ``[models] differs``. On ``sg13g2_inv_1`` A the capacitance is 2.93 fF (2.99 fF rising, 2.86 fF falling), against the kit's 2.87 fF, and on ``sg13g2_dfrbp_1`` it is 2.76 fF on CLK, 1.21 fF on D and 3.68 fF on RESET_B (the PSP sample library, from the run that ``reports/liberty-tt.md`` names). The port paths of ``afring paths`` check the definition against whole paths (Timed paths). Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is 28% under PSP's, past the specification's factor of 1.35, and the compact library carries no leakage of the cell (``miss:gate-leakage``, see Flip-flops for the rule).
+The input pin capacitance is taken from one edge each way at the first slew of the kit's grid and its lightest load (``delay.capacitance``). It is the mean of two figures: the charge that the pin draws from the start of its edge to the edge's 50% crossing over half the swing, which is the load that a driving cell sees up to its own delay threshold, and the charge over the whole edge over the swing, which also holds the charge that the cell's own switching draws through its gate-drain overlap while the edge goes on, and which slows the driver's edge after its 50% crossing. A table lookup takes one capacitance for both the driver's delay and its output slew, and the mean serves both. The charge that flows after the edge has ended is left out, because neither the driver's delay nor its slew sees it. signoff's capacitance check takes the charge over the whole run, which holds it, so both sample configurations declare this definition under ``[models] differs``. On ``sg13g2_inv_1`` A the capacitance is 2.93 fF (2.99 fF rising, 2.86 fF falling), against the kit's 2.87 fF, and on ``sg13g2_dfrbp_1`` it is 2.76 fF on CLK, 1.21 fF on D and 3.68 fF on RESET_B (the PSP sample library, from the run that ``reports/liberty-tt.md`` names). The port paths of ``afring paths`` check the definition against whole paths (Timed paths). Leakage is the power that every source delivers at each input state, the supply and the input driver, from an operating point, because the gate current of the input devices flows from the driver, and ``cell_leakage_power`` is the mean of the states. The compact model has no gate current, so its leakage at A = 1 is 25.70% under PSP's, just inside the specification's factor of 1.35 (25.93% under), and the compact library carries the cell's leakage (see Flip-flops for the rule).
 
 Before the compact library is written, every table point of every compact arc is compared with the PSP value at the same point. An arc with a point off by more than 5% and more than 2 ps is left out of the compact library and stands in ``signoff/pending`` under ``arc:sample_katto:CELL/RELATED/PIN`` for the sample, or ``arc:katto:`` for the full tables, with its worst point and error.
 
@@ -423,7 +423,7 @@ The clear and preset arcs of ``sg13g2_sdfbbp_1`` are screened at the 16 levels o
 
 A cell with both ``clear`` and ``preset`` gets ``clear_preset_var1`` and ``clear_preset_var2`` from its own runs: one asserts RESET_B and then SET_B, the other the reverse order, and each state variable's letter is read from its output at the end (within 10% of a rail). The two orders must agree, and the letters of each model set are written into that library. In a leakage state with both asserted, the outputs must stand at those letters.
 
-The leakage of each state is compared with PSP's before the compact library is written, and a cell whose compact leakage is off PSP's by more than the specification's factor of 1.35 in any state is written without leakage in the compact library. The compact model carries no gate current, so the compact leakage of ``sg13g2_dfrbp_1`` is 19% to 35% under PSP's, past the factor in 7 of its 12 states, and is left out with that of ``sg13g2_inv_1`` (``miss:gate-leakage``).
+The leakage of each state is compared with PSP's before the compact library is written, and a cell whose compact leakage is off PSP's by more than the specification's factor of 1.35 in any state is written without leakage in the compact library. The compact model carries no gate current, so the compact leakage of ``sg13g2_dfrbp_1`` is 18% to 33% under PSP's, past the factor in 7 of its 12 states, and is left out (``miss:gate-leakage``).
 
 The slowest side state of the clear arcs changes across the grid (CLK low at the fast slews, CLK high at the slow ones, by up to 23% at 2.5 ns), so every side state is run at the four corners of the grid, every state that is the slowest at a corner is run on the whole grid, and each table takes the largest value at each point. The clock arcs and the clear arcs grow their grids apart, by the between-point rule of the single-input cells. The maximum step of the flip-flop runs is 2 ps. Halving it moves no delay or transition of the clock and clear arcs by more than 0.1 ps at the grid's corners of 18.6 ps, 1 fF and 2.51 ns, 0.3 pF (``tests/test_bench.py::test_flip_flop_halved_time_step``), and no crossing of Q that a constraint run's checked edge causes by more than 0.05 ps (``tests/test_constraint.py::test_halved_time_step``, one point of each check).
 

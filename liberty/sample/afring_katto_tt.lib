@@ -94,6 +94,15 @@ library (afring_katto_tt) {
     area : 5.4432;
     driver_waveform_rise : "afring_driver_rise";
     driver_waveform_fall : "afring_driver_fall";
+    cell_leakage_power : 48.290302;
+    leakage_power () {
+      when : "!A";
+      value : 37.489516;
+    }
+    leakage_power () {
+      when : "A";
+      value : 59.091089;
+    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -106,9 +115,9 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0029274995;
-      rise_capacitance : 0.0029900464;
-      fall_capacitance : 0.0028649526;
+      capacitance : 0.0029268876;
+      rise_capacitance : 0.0029898998;
+      fall_capacitance : 0.0028638754;
     }
     pin (Y) {
       direction : output;
@@ -122,58 +131,58 @@ library (afring_katto_tt) {
         cell_rise (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.021452498, 0.025913931, 0.030044568, 0.038127996, 0.053979803, 0.085294274, 0.12869356, 0.20033768, 0.32020936, 0.51993561, 0.85277534", \
-                  "0.032213952, 0.040645185, 0.047214594, 0.057404256, 0.074556995, 0.1059581, 0.14945064, 0.2211832, 0.34112381, 0.54089859, 0.87377028", \
-                  "0.037847993, 0.048175863, 0.057087668, 0.071928025, 0.093107795, 0.12687638, 0.1703726, 0.24211969, 0.36208605, 0.56188603, 0.89477734", \
-                  "0.045737732, 0.058583697, 0.069673418, 0.089116877, 0.12068909, 0.16413008, 0.21190316, 0.28388255, 0.40382074, 0.60361488, 0.93651226", \
-                  "0.055682663, 0.072289169, 0.0867559, 0.11142073, 0.1525616, 0.21799636, 0.28295527, 0.36583394, 0.4879907, 0.68766365, 1.0204694", \
-                  "0.063001371, 0.081807489, 0.098544538, 0.12767065, 0.17518109, 0.25211876, 0.33689319, 0.43731906, 0.57120335, 0.77213795, 1.1047847", \
-                  "0.069159804, 0.089545686, 0.10789229, 0.14027915, 0.19386083, 0.2790407, 0.37573288, 0.49840145, 0.6469609, 0.8567069, 1.1892609", \
-                  "0.084645349, 0.11235917, 0.13580659, 0.17589727, 0.24528368, 0.35760457, 0.48268881, 0.65551405, 0.88641948, 1.1597256, 1.5257746", \
-                  "0.09338023, 0.12654815, 0.1547537, 0.20240249, 0.28076397, 0.41178701, 0.55987334, 0.75997203, 1.0382314, 1.3995272, 1.8278184", \
-                  "0.098809488, 0.13636685, 0.16842917, 0.22278677, 0.30996527, 0.45404496, 0.62045683, 0.84442267, 1.1550782, 1.5774625, 2.0927969");
+          values ("0.021487991, 0.025953603, 0.030091372, 0.038188325, 0.054066168, 0.085431348, 0.12890067, 0.20066037, 0.32072475, 0.52077269, 0.85414857", \
+                  "0.032300136, 0.040740519, 0.047302945, 0.057498164, 0.074667581, 0.10612074, 0.1496845, 0.22153291, 0.34166716, 0.54176398, 0.87517201", \
+                  "0.037960463, 0.048308257, 0.057232861, 0.07207797, 0.093261902, 0.12706406, 0.17063202, 0.24249594, 0.36265666, 0.56277914, 0.89620707", \
+                  "0.045893306, 0.058760535, 0.069875448, 0.089354281, 0.12095638, 0.16440135, 0.21222308, 0.28431068, 0.40444461, 0.60456232, 0.93799707", \
+                  "0.05590158, 0.072548732, 0.087045833, 0.11175393, 0.15297829, 0.21849404, 0.28344681, 0.36640021, 0.48871809, 0.68871761, 1.0220633", \
+                  "0.063264319, 0.082127306, 0.098906252, 0.12809482, 0.17569591, 0.25277364, 0.33761707, 0.43805437, 0.57206971, 0.77329611, 1.1064856", \
+                  "0.069476518, 0.089913405, 0.108313, 0.14077807, 0.19446376, 0.27981508, 0.37665401, 0.49934222, 0.64798509, 0.85796865, 1.1910671", \
+                  "0.085165352, 0.11293146, 0.13642127, 0.17661819, 0.24619002, 0.35874424, 0.48407877, 0.65720721, 0.88828502, 1.1616447, 1.5280629", \
+                  "0.094086456, 0.12732114, 0.15558061, 0.20331486, 0.28189326, 0.41324236, 0.56161625, 0.76212409, 1.0408404, 1.4022912, 1.8307336", \
+                  "0.099693139, 0.13732916, 0.16945521, 0.22391486, 0.31126912, 0.45575947, 0.62254365, 0.84692682, 1.1582021, 1.5811751, 2.0964608");
         }
         cell_fall (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.021030945, 0.024874466, 0.028274427, 0.034712612, 0.047309903, 0.072197942, 0.10670532, 0.16368532, 0.2590346, 0.41791237, 0.68268551", \
-                  "0.035795919, 0.04301904, 0.048497494, 0.057190969, 0.071699529, 0.097120546, 0.13167125, 0.18869204, 0.28407313, 0.44297266, 0.70775994", \
-                  "0.042031989, 0.05388877, 0.062617255, 0.075034064, 0.093023254, 0.12165783, 0.15680331, 0.21379618, 0.30916668, 0.46806378, 0.73285119", \
-                  "0.049824048, 0.064749821, 0.077687911, 0.099417838, 0.12739736, 0.16428356, 0.20476583, 0.26387093, 0.35912769, 0.51795609, 0.78270493", \
-                  "0.060520018, 0.078509029, 0.094794505, 0.12351167, 0.17066932, 0.23196884, 0.28711354, 0.3575599, 0.45988502, 0.61848946, 0.88302266", \
-                  "0.069557237, 0.088912276, 0.10695749, 0.13962673, 0.19499306, 0.28033011, 0.354622, 0.44014746, 0.55378637, 0.71962805, 0.98381549", \
-                  "0.077990334, 0.098192367, 0.11725574, 0.15248986, 0.2136643, 0.31211221, 0.40981982, 0.51362281, 0.64073722, 0.81817721, 1.0848654", \
-                  "0.10229937, 0.12973477, 0.15281202, 0.19272797, 0.266226, 0.39292852, 0.53868087, 0.72842671, 0.93028544, 1.1634616, 1.4740583", \
-                  "0.11955407, 0.15260898, 0.18059244, 0.22758726, 0.30633592, 0.44782825, 0.61694135, 0.84927447, 1.1440371, 1.4531996, 1.8196139", \
-                  "0.13334387, 0.17093992, 0.202896, 0.25680989, 0.34271981, 0.49278843, 0.67760476, 0.93769895, 1.2924848, 1.6936192, 2.1311546");
+          values ("0.02103254, 0.024875866, 0.028275613, 0.034713577, 0.047310612, 0.072198408, 0.10670564, 0.16368552, 0.25903472, 0.41791245, 0.68268555", \
+                  "0.035796157, 0.043019972, 0.048498571, 0.057192072, 0.071700489, 0.097121263, 0.13167179, 0.18869241, 0.28407338, 0.44297281, 0.70776003", \
+                  "0.042025967, 0.053885178, 0.06261561, 0.075033757, 0.093023447, 0.12165817, 0.15680362, 0.21379642, 0.30916686, 0.46806389, 0.73285126", \
+                  "0.049809548, 0.064734464, 0.077674161, 0.099408914, 0.12739355, 0.16428189, 0.20476488, 0.26387036, 0.35912732, 0.51795584, 0.78270477", \
+                  "0.060498773, 0.078481868, 0.094763538, 0.12347907, 0.17064344, 0.231958, 0.28710741, 0.35755599, 0.45988248, 0.61848768, 0.88302143", \
+                  "0.069531894, 0.088879645, 0.10691849, 0.13957908, 0.19494413, 0.28030007, 0.35460625, 0.44013813, 0.55378024, 0.71962399, 0.98381261", \
+                  "0.077956628, 0.098155168, 0.11721145, 0.15243323, 0.21359671, 0.31205494, 0.40978909, 0.51360551, 0.64072639, 0.81816993, 1.0848604", \
+                  "0.10219807, 0.12965511, 0.15274155, 0.19265008, 0.26612111, 0.39279313, 0.53855041, 0.72834261, 0.93024091, 1.1634346, 1.4740401", \
+                  "0.11936973, 0.15245563, 0.18046172, 0.2274799, 0.30621042, 0.44765273, 0.61673434, 0.84908491, 1.1439261, 1.4531387, 1.8195759", \
+                  "0.13306951, 0.17070516, 0.20269036, 0.25664626, 0.34257327, 0.49258817, 0.67734814, 0.93742134, 1.2922611, 1.6935079, 2.1310898");
         }
         rise_transition (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.012039643, 0.016819509, 0.022025994, 0.032776284, 0.054930923, 0.099248249, 0.16097597, 0.26306316, 0.43400794, 0.71891446, 1.1937573", \
-                  "0.023370676, 0.028611187, 0.03276114, 0.040764981, 0.058353665, 0.099939675, 0.16097616, 0.26306283, 0.43400775, 0.71891445, 1.1937573", \
-                  "0.029262686, 0.0375097, 0.043994919, 0.053320986, 0.06952081, 0.10488173, 0.16257227, 0.26306272, 0.43400786, 0.71891443, 1.1937573", \
-                  "0.038235808, 0.048657656, 0.057706732, 0.073094799, 0.094091922, 0.12685363, 0.17449586, 0.26739426, 0.43411708, 0.71891441, 1.1937572", \
-                  "0.051635448, 0.064998392, 0.076636564, 0.09698411, 0.13037755, 0.17562779, 0.22225857, 0.29765581, 0.4466777, 0.72051653, 1.1937573", \
-                  "0.062704332, 0.078070826, 0.091595972, 0.1150714, 0.15446301, 0.21517903, 0.27135072, 0.34701725, 0.47663324, 0.73272649, 1.1943611", \
-                  "0.072762787, 0.089519851, 0.10448766, 0.13062419, 0.17442609, 0.24441245, 0.31508142, 0.39720067, 0.52158828, 0.75532556, 1.2021572", \
-                  "0.10982443, 0.1291842, 0.14736125, 0.18048263, 0.23698553, 0.32844221, 0.43249651, 0.56762931, 0.72080966, 0.93081325, 1.2962394", \
-                  "0.14256297, 0.1658524, 0.18539944, 0.22193789, 0.28666803, 0.39287393, 0.5145581, 0.68037899, 0.89145397, 1.1308463, 1.4770112", \
-                  "0.17273675, 0.19937225, 0.22186733, 0.26028952, 0.33048727, 0.44854167, 0.58308929, 0.76986783, 1.0225713, 1.3164121, 1.6807452");
+          values ("0.012041408, 0.016831015, 0.022047055, 0.032812979, 0.054991159, 0.099359472, 0.1611553, 0.26335746, 0.43449358, 0.71971906, 1.1950934", \
+                  "0.023385533, 0.02861407, 0.032755886, 0.040755497, 0.058393395, 0.10004131, 0.16115599, 0.26335765, 0.43449372, 0.71971908, 1.1950934", \
+                  "0.029290951, 0.037540171, 0.04401324, 0.053320741, 0.069523463, 0.10495226, 0.16273512, 0.26335768, 0.43449379, 0.71971909, 1.1950934", \
+                  "0.038281612, 0.048708016, 0.057764958, 0.073146767, 0.094108604, 0.12686343, 0.17459208, 0.26764919, 0.43459471, 0.71971885, 1.1950933", \
+                  "0.051689758, 0.065075601, 0.076730769, 0.097094499, 0.13050255, 0.17567869, 0.22228931, 0.29776336, 0.44706825, 0.72128374, 1.1950934", \
+                  "0.062762608, 0.078160999, 0.091705831, 0.11521519, 0.15463485, 0.21532846, 0.27141668, 0.34706911, 0.4768723, 0.73341443, 1.1956671", \
+                  "0.072817484, 0.08961143, 0.10461076, 0.13078621, 0.17463897, 0.24465683, 0.31523061, 0.3972714, 0.52170628, 0.7558953, 1.2033886", \
+                  "0.10983989, 0.12924341, 0.14748019, 0.18067624, 0.23727922, 0.32885476, 0.43297099, 0.56802742, 0.72098822, 0.93096734, 1.296972", \
+                  "0.1425586, 0.16587992, 0.1854643, 0.22212156, 0.2869937, 0.39336654, 0.51519602, 0.68110487, 0.89197999, 1.1310857, 1.4773093", \
+                  "0.17270726, 0.1993836, 0.22190682, 0.2604284, 0.3308143, 0.44909521, 0.58385322, 0.77077506, 1.0235383, 1.3169253, 1.6810517");
         }
         fall_transition (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0093342813, 0.012833361, 0.016586438, 0.024446845, 0.040754534, 0.073801688, 0.11983653, 0.19596796, 0.32344803, 0.5359167, 0.89003062", \
-                  "0.022258532, 0.024777746, 0.026762845, 0.032264008, 0.045347572, 0.075418739, 0.12000709, 0.19596767, 0.32344832, 0.5359169, 0.89003048", \
-                  "0.032361121, 0.037866239, 0.04119994, 0.045877153, 0.055707398, 0.081564522, 0.12314492, 0.19647631, 0.32344788, 0.53591673, 0.89003063", \
-                  "0.042008964, 0.054415631, 0.063350404, 0.072942418, 0.08378447, 0.10270603, 0.13729817, 0.20392574, 0.32527883, 0.53591684, 0.89003057", \
-                  "0.053650004, 0.070380934, 0.085273035, 0.10925235, 0.13572399, 0.15997428, 0.18449694, 0.23761036, 0.34370999, 0.54226992, 0.8900306", \
-                  "0.063571762, 0.081881179, 0.098708128, 0.12858203, 0.17333009, 0.21414401, 0.24345947, 0.28512261, 0.37747274, 0.56046387, 0.89604646", \
-                  "0.073064296, 0.092106797, 0.11010163, 0.14285713, 0.19690827, 0.26060542, 0.30049653, 0.34282761, 0.42164977, 0.58801405, 0.90977889", \
-                  "0.11157713, 0.13034929, 0.14953444, 0.18728638, 0.25628647, 0.37074818, 0.48010044, 0.56599838, 0.64617309, 0.76384006, 1.0234358", \
-                  "0.14679502, 0.16919116, 0.18785174, 0.22599006, 0.30057774, 0.43254478, 0.58246628, 0.74431479, 0.87062526, 0.99480301, 1.202093", \
-                  "0.17931567, 0.205304, 0.2268038, 0.264136, 0.3404998, 0.48219771, 0.65263859, 0.87217503, 1.0665527, 1.2277976, 1.4162028");
+          values ("0.0093336587, 0.012832902, 0.016586178, 0.024446721, 0.040754539, 0.073801691, 0.11983653, 0.19596796, 0.32344803, 0.5359167, 0.89003063", \
+                  "0.022257083, 0.024776285, 0.026761315, 0.032263086, 0.045347104, 0.075418618, 0.12000706, 0.19596767, 0.32344832, 0.5359169, 0.89003049", \
+                  "0.032356573, 0.037865421, 0.041200101, 0.045877287, 0.055707209, 0.081564357, 0.12314486, 0.1964763, 0.32344788, 0.53591674, 0.89003064", \
+                  "0.041988614, 0.054402241, 0.063345013, 0.072943913, 0.083788554, 0.10270785, 0.13729877, 0.2039259, 0.32527887, 0.53591684, 0.89003057", \
+                  "0.053614763, 0.070339813, 0.085235191, 0.10922853, 0.13572512, 0.15998554, 0.18450554, 0.2376135, 0.3437109, 0.54227017, 0.8900306", \
+                  "0.06353903, 0.081829781, 0.098648703, 0.12852712, 0.17330678, 0.21415458, 0.24347799, 0.28513434, 0.37747702, 0.56046512, 0.89604677", \
+                  "0.073038395, 0.092057176, 0.11003519, 0.1427778, 0.19684999, 0.26060387, 0.30051864, 0.34285201, 0.4216603, 0.58801765, 0.90977985", \
+                  "0.11157273, 0.13032783, 0.14948588, 0.18719012, 0.2561384, 0.37062118, 0.48006412, 0.56603072, 0.6462275, 0.76387314, 1.0234478", \
+                  "0.14676714, 0.16918767, 0.18783578, 0.22591864, 0.30041684, 0.43231507, 0.58229277, 0.74428605, 0.87068702, 0.99488459, 1.2021341", \
+                  "0.17924282, 0.20528366, 0.22680098, 0.26409672, 0.34035497, 0.48192183, 0.652344, 0.87201376, 1.0665795, 1.2279051, 1.4163005");
         }
       }
     }
@@ -200,9 +209,9 @@ library (afring_katto_tt) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0027598832;
-      rise_capacitance : 0.0028102942;
-      fall_capacitance : 0.0027094723;
+      capacitance : 0.0027595634;
+      rise_capacitance : 0.0028102308;
+      fall_capacitance : 0.002708896;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -212,7 +221,7 @@ library (afring_katto_tt) {
         }
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
-          values ("0.12661401");
+          values ("0.12611401");
         }
       }
     }
@@ -220,21 +229,21 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0012072018;
-      rise_capacitance : 0.0011820011;
-      fall_capacitance : 0.0012324025;
+      capacitance : 0.0012069819;
+      rise_capacitance : 0.0011819867;
+      fall_capacitance : 0.0012319771;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11853226");
+          values ("0.11864359");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11644236");
+          values ("0.11618618");
         }
       }
       timing () {
@@ -243,12 +252,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.045947806");
+          values ("-0.045980684");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.021968072");
+          values ("-0.022081059");
         }
       }
     }
@@ -256,16 +265,16 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0036665751;
-      rise_capacitance : 0.0036108402;
-      fall_capacitance : 0.0037223101;
+      capacitance : 0.003666908;
+      rise_capacitance : 0.003611191;
+      fall_capacitance : 0.003722625;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12778135");
+          values ("0.1279805");
         }
       }
       timing () {
@@ -274,7 +283,7 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.10225");
+          values ("-0.1025");
         }
       }
       timing () {
@@ -282,7 +291,7 @@ library (afring_katto_tt) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
-          values ("0.098631104");
+          values ("0.098881104");
         }
       }
     }
@@ -298,46 +307,46 @@ library (afring_katto_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.1822211, 0.19543676, 0.21036706, 0.24117458, 0.28437445, 0.35587112, 0.47562356, 0.67526707, 1.008054", \
-                  "0.22552547, 0.23873573, 0.25366579, 0.28447053, 0.32766822, 0.39916377, 0.51891759, 0.71856175, 1.0513488", \
-                  "0.25719439, 0.27041456, 0.28533693, 0.31613921, 0.35933068, 0.43082603, 0.55057994, 0.75022428, 1.0830116", \
-                  "0.29882522, 0.31206298, 0.32697299, 0.35775223, 0.40093561, 0.47242571, 0.59217863, 0.79182385, 1.1246119", \
-                  "0.34506105, 0.35821699, 0.37307697, 0.40381194, 0.44697342, 0.51845509, 0.63820606, 0.83785037, 1.1706388", \
-                  "0.40347634, 0.41641706, 0.43118415, 0.46184423, 0.50497149, 0.57643546, 0.69617703, 0.89581829, 1.2286048", \
-                  "0.48869552, 0.50128508, 0.51591851, 0.54646656, 0.58954476, 0.66097759, 0.78070328, 0.98033624, 1.313119");
+          values ("0.18242738, 0.19565906, 0.21061223, 0.24147254, 0.28474027, 0.35635313, 0.47629874, 0.67626408, 1.0095869", \
+                  "0.22573203, 0.23895898, 0.25391429, 0.28476853, 0.32803696, 0.39964828, 0.51959545, 0.71956106, 1.0528841", \
+                  "0.25740539, 0.27063856, 0.28558671, 0.31643859, 0.35970058, 0.43131026, 0.55125755, 0.75122384, 1.0845476", \
+                  "0.29901663, 0.31227128, 0.32720772, 0.35803601, 0.40128971, 0.47289501, 0.59284095, 0.79280808, 1.1261324", \
+                  "0.34520724, 0.35838114, 0.37326754, 0.40405189, 0.44728482, 0.51888167, 0.63882492, 0.83879144, 1.172116", \
+                  "0.40358256, 0.41654297, 0.43133694, 0.46204771, 0.50524531, 0.57682445, 0.69675966, 0.89672291, 1.2300457", \
+                  "0.48876474, 0.50137407, 0.51603325, 0.5466328, 0.58978204, 0.66133123, 0.78125018, 0.98120488, 1.3145239");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.16303723, 0.17656862, 0.18944658, 0.21453298, 0.24908935, 0.30605415, 0.40137162, 0.56013874, 0.82434096", \
-                  "0.20631916, 0.21985655, 0.23273372, 0.25782237, 0.29237988, 0.34934481, 0.44466631, 0.60347198, 0.86781785", \
-                  "0.23732204, 0.25085403, 0.26373343, 0.2888228, 0.32338075, 0.38034722, 0.4756705, 0.63449908, 0.898953", \
-                  "0.27424618, 0.28777873, 0.30065873, 0.32575101, 0.36031097, 0.41727818, 0.51260317, 0.67145323, 0.93604859", \
-                  "0.31284041, 0.3263726, 0.33925032, 0.36434232, 0.39890454, 0.45587302, 0.55119857, 0.7100589, 0.97477496", \
-                  "0.36198543, 0.37551981, 0.38839663, 0.4134868, 0.44805021, 0.50501901, 0.60034612, 0.75920816, 1.0239682", \
-                  "0.43738018, 0.45090814, 0.46378216, 0.48886895, 0.52343281, 0.58040318, 0.67573113, 0.83459359, 1.0993577");
+          values ("0.16318998, 0.17672244, 0.18960036, 0.21468637, 0.24924331, 0.30620771, 0.4015251, 0.56029145, 0.82449043", \
+                  "0.20648579, 0.22002095, 0.23289731, 0.25798643, 0.29254374, 0.34950878, 0.44482996, 0.60363532, 0.86797867", \
+                  "0.23749349, 0.25102596, 0.26390534, 0.28899426, 0.32355269, 0.38051875, 0.47584195, 0.63467016, 0.89912218", \
+                  "0.27441836, 0.28794857, 0.30082766, 0.32592041, 0.36048018, 0.41744736, 0.51277218, 0.67162221, 0.93621649", \
+                  "0.31299559, 0.32652518, 0.33940286, 0.36449437, 0.39905674, 0.45602492, 0.55135046, 0.71021075, 0.97492642", \
+                  "0.3621346, 0.37566835, 0.38854453, 0.41363502, 0.44819822, 0.50516675, 0.60049378, 0.75935575, 1.0241157", \
+                  "0.43748987, 0.45101805, 0.46389149, 0.48897852, 0.52354224, 0.58051227, 0.67584015, 0.8347025, 1.0994666");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.019042282, 0.037002783, 0.057926299, 0.10153989, 0.16294196, 0.2647749, 0.43554798, 0.72038251, 1.1952045", \
-                  "0.019037297, 0.03699518, 0.057939946, 0.10154449, 0.16294552, 0.26477375, 0.43554953, 0.72038247, 1.1952044", \
-                  "0.019070144, 0.037012089, 0.057937041, 0.10154025, 0.16294252, 0.2647746, 0.43554846, 0.7203827, 1.1952045", \
-                  "0.019091245, 0.037023177, 0.057945246, 0.10154801, 0.16294345, 0.26477643, 0.43554815, 0.72038307, 1.1952048", \
-                  "0.019222451, 0.037082636, 0.057975272, 0.10155832, 0.16295287, 0.2647792, 0.43555136, 0.7203831, 1.1952049", \
-                  "0.019520343, 0.03721882, 0.05804455, 0.10158235, 0.16296679, 0.26478824, 0.43555308, 0.72038412, 1.195205", \
-                  "0.020081439, 0.037460242, 0.058164376, 0.10164016, 0.16300101, 0.26480158, 0.43555974, 0.72038531, 1.1952047");
+          values ("0.01904495, 0.03703668, 0.057987229, 0.10165115, 0.16312294, 0.26507122, 0.43603708, 0.72118947, 1.1965431", \
+                  "0.019028573, 0.037036356, 0.058000341, 0.10165849, 0.16312774, 0.26507234, 0.43603681, 0.72119004, 1.1965439", \
+                  "0.019069985, 0.03704722, 0.058004579, 0.10165852, 0.16312867, 0.26507029, 0.43603815, 0.72119059, 1.1965435", \
+                  "0.019093279, 0.037055671, 0.058004654, 0.10166067, 0.16312894, 0.26507208, 0.43603828, 0.72119055, 1.1965438", \
+                  "0.019221192, 0.037114782, 0.058040457, 0.10167281, 0.16313712, 0.26507435, 0.43603872, 0.7211898, 1.196544", \
+                  "0.019513053, 0.037249509, 0.058108797, 0.1016993, 0.16315264, 0.26508401, 0.43604243, 0.7211919, 1.1965441", \
+                  "0.020069637, 0.037491372, 0.058222829, 0.10175346, 0.16318354, 0.26510024, 0.43604773, 0.72119233, 1.1965439");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.015232011, 0.030054125, 0.045597697, 0.07773753, 0.12326905, 0.1991005, 0.32643784, 0.53886247, 0.89295869", \
-                  "0.015246866, 0.030037146, 0.045584989, 0.077734743, 0.12326479, 0.19909719, 0.32643706, 0.53886158, 0.89295832", \
-                  "0.015221036, 0.030050216, 0.04559261, 0.077736976, 0.12326722, 0.19909968, 0.32643775, 0.53886234, 0.89296219", \
-                  "0.015256175, 0.030042232, 0.045589001, 0.077739205, 0.12326833, 0.19909997, 0.32643585, 0.53886157, 0.89296162", \
-                  "0.015252112, 0.030048547, 0.04558991, 0.077738177, 0.12327295, 0.19910234, 0.32643684, 0.53886133, 0.89296184", \
-                  "0.015218331, 0.030022448, 0.04558767, 0.077723588, 0.12326952, 0.19910209, 0.32643804, 0.53886212, 0.89296148", \
-                  "0.015196337, 0.030024093, 0.045578965, 0.077719371, 0.12326498, 0.1991011, 0.3264384, 0.53886089, 0.89296096");
+          values ("0.015231074, 0.030053403, 0.045600187, 0.077737247, 0.12327069, 0.19910168, 0.32643855, 0.53886327, 0.8929596", \
+                  "0.015244069, 0.030044017, 0.045582442, 0.077736706, 0.12326543, 0.19909912, 0.32643822, 0.53886272, 0.89295934", \
+                  "0.015214521, 0.030049563, 0.045595762, 0.077737215, 0.1232693, 0.19910108, 0.32643854, 0.53886325, 0.89296301", \
+                  "0.01525231, 0.030049441, 0.045586345, 0.077739953, 0.12327059, 0.19910008, 0.32643705, 0.53886222, 0.89296267", \
+                  "0.01524609, 0.030051536, 0.045594597, 0.077738827, 0.12327414, 0.19910383, 0.32643787, 0.53886215, 0.8929628", \
+                  "0.015231962, 0.030015309, 0.045585968, 0.077726541, 0.12326996, 0.19910244, 0.32643842, 0.53886276, 0.89296253", \
+                  "0.015192615, 0.03002188, 0.045579855, 0.07771893, 0.12326614, 0.19910191, 0.32643896, 0.5388571, 0.89296184");
         }
       }
       timing () {
@@ -347,24 +356,24 @@ library (afring_katto_tt) {
         cell_fall (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.2394848, 0.26367197, 0.28854501, 0.32304755, 0.37997786, 0.47524817, 0.63399761, 0.89825691", \
-                  "0.27789261, 0.30207827, 0.32695002, 0.36145236, 0.41838297, 0.51365489, 0.67242443, 0.93676397", \
-                  "0.31042328, 0.33678397, 0.36186177, 0.39644516, 0.45347817, 0.54889241, 0.70780842, 0.97228448", \
-                  "0.37093376, 0.39729018, 0.42237322, 0.45696732, 0.51401474, 0.60945365, 0.76842437, 1.0330566", \
-                  "0.44729878, 0.47360453, 0.49869328, 0.53329998, 0.59037091, 0.68584698, 0.8448894, 1.1097242", \
-                  "0.54530738, 0.57152731, 0.59660795, 0.63121278, 0.68828902, 0.78377954, 0.94285967, 1.2078485", \
-                  "0.676092, 0.70218158, 0.72724009, 0.76183586, 0.81890551, 0.91439919, 1.0734989, 1.3385728");
+          values ("0.23962026, 0.26380488, 0.28867825, 0.32318036, 0.38011045, 0.4753809, 0.63412987, 0.89838641", \
+                  "0.27829905, 0.30248243, 0.32735521, 0.36185701, 0.41878706, 0.51405933, 0.67282845, 0.93716588", \
+                  "0.31099718, 0.33736313, 0.36243884, 0.39702264, 0.45405348, 0.54946644, 0.70838002, 0.97285205", \
+                  "0.37217791, 0.39853239, 0.42361566, 0.45820848, 0.51525527, 0.61069271, 0.76966143, 1.0342905", \
+                  "0.44926226, 0.4755669, 0.50065478, 0.53526077, 0.59233081, 0.68780586, 0.84684671, 1.1116791", \
+                  "0.54772128, 0.57394398, 0.59902265, 0.63362766, 0.69070271, 0.78619242, 0.94527147, 1.2102586", \
+                  "0.67902681, 0.70511043, 0.73017003, 0.76476428, 0.82183316, 0.91732609, 1.0764252, 1.3414971");
         }
         fall_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.017859586, 0.046649638, 0.078427647, 0.12374685, 0.19938606, 0.32655793, 0.53889074, 0.8929661", \
-                  "0.017877035, 0.046654509, 0.07843014, 0.1237475, 0.19938641, 0.32655854, 0.53889224, 0.89296967", \
-                  "0.017874608, 0.046654326, 0.078429025, 0.12374778, 0.19938657, 0.32655846, 0.53889219, 0.89296957", \
-                  "0.01786098, 0.046655765, 0.078436002, 0.12374856, 0.19938658, 0.32655839, 0.53889221, 0.89296971", \
-                  "0.017925984, 0.046665645, 0.078445704, 0.12374884, 0.19938921, 0.32655853, 0.53889038, 0.89296878", \
-                  "0.017906347, 0.046679745, 0.078452067, 0.12375764, 0.19939152, 0.32655931, 0.53889176, 0.89296885", \
-                  "0.017969814, 0.046709269, 0.078468145, 0.12376637, 0.19939557, 0.32656108, 0.53889188, 0.89296863");
+          values ("0.017851299, 0.046647133, 0.078429073, 0.12374602, 0.19938582, 0.32655824, 0.53889129, 0.89296686", \
+                  "0.017855519, 0.046648489, 0.078428588, 0.12374631, 0.19938602, 0.32655839, 0.53889274, 0.89297025", \
+                  "0.017830647, 0.046648135, 0.078433286, 0.12374381, 0.19938435, 0.32655773, 0.53889197, 0.89296984", \
+                  "0.017893052, 0.046661082, 0.078437186, 0.12374616, 0.19938517, 0.32655699, 0.53889211, 0.89296988", \
+                  "0.017893102, 0.04667156, 0.078439715, 0.123754, 0.19938863, 0.32655949, 0.53889133, 0.89296905", \
+                  "0.017950644, 0.046689082, 0.078448185, 0.1237599, 0.19939316, 0.3265615, 0.53889324, 0.89297002", \
+                  "0.0179935, 0.046711883, 0.078466725, 0.12376791, 0.1993968, 0.32656237, 0.53889304, 0.89296978");
         }
       }
     }
@@ -380,46 +389,46 @@ library (afring_katto_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.12674083, 0.15385154, 0.17474947, 0.20983855, 0.25443955, 0.3264876, 0.44655261, 0.64640602, 0.97933515", \
-                  "0.17004128, 0.19714332, 0.21803058, 0.25310164, 0.29769162, 0.36973496, 0.48980216, 0.68966052, 1.0225949", \
-                  "0.20103906, 0.2281476, 0.24903315, 0.28409234, 0.32867309, 0.40071222, 0.52078118, 0.72064488, 1.0535861", \
-                  "0.2379362, 0.26507003, 0.28595975, 0.32102324, 0.36560265, 0.43763993, 0.55771084, 0.75758249, 1.0905329", \
-                  "0.27656239, 0.30364902, 0.32452894, 0.35960979, 0.40420468, 0.47624439, 0.59631748, 0.79619228, 1.1291472", \
-                  "0.32577943, 0.35277284, 0.37361963, 0.40868316, 0.45328183, 0.52532425, 0.64539528, 0.84527236, 1.1782299", \
-                  "0.40122945, 0.42813643, 0.44892856, 0.48395126, 0.52854147, 0.60058335, 0.72065252, 0.92052364, 1.2534772");
+          values ("0.12688625, 0.15401989, 0.17494528, 0.2100896, 0.25475952, 0.32692316, 0.44718283, 0.64735939, 0.98082573", \
+                  "0.17019552, 0.19732266, 0.21823811, 0.2533654, 0.29802457, 0.37018343, 0.49044469, 0.69062598, 1.0240978", \
+                  "0.20120072, 0.2283345, 0.24924825, 0.2843636, 0.32901352, 0.40116819, 0.52143125, 0.72161803, 1.0550966", \
+                  "0.2380951, 0.26525487, 0.28617309, 0.32129292, 0.36594163, 0.4380942, 0.55835961, 0.75855401, 1.0920415", \
+                  "0.27670339, 0.30381685, 0.32472567, 0.35986249, 0.4045265, 0.47668212, 0.5969489, 0.79714698, 1.1306389", \
+                  "0.32591467, 0.35293684, 0.373813, 0.40893238, 0.45360156, 0.52575955, 0.64602474, 0.84622474, 1.179719", \
+                  "0.40132592, 0.42826147, 0.44908377, 0.48416306, 0.52882272, 0.60098061, 0.72124433, 0.92143802, 1.254929");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.13952027, 0.17234455, 0.19576924, 0.23084267, 0.27077552, 0.33065359, 0.4270864, 0.58629968, 0.85123861", \
-                  "0.18281102, 0.21561598, 0.23905067, 0.27414482, 0.31409498, 0.37398364, 0.47042226, 0.62963756, 0.89457774", \
-                  "0.21448298, 0.24723653, 0.27067001, 0.30579208, 0.34576359, 0.40566941, 0.50212034, 0.66134319, 0.92628837", \
-                  "0.2561531, 0.28874871, 0.31216616, 0.34732239, 0.38733935, 0.4472848, 0.54377027, 0.70301365, 0.96797095", \
-                  "0.30203236, 0.33482372, 0.35830234, 0.39353229, 0.43360362, 0.49360578, 0.59012437, 0.74939184, 1.0143633", \
-                  "0.35954915, 0.39301687, 0.41673202, 0.45212626, 0.49228015, 0.55234875, 0.64891043, 0.8081904, 1.0731736", \
-                  "0.44326887, 0.47795265, 0.5021004, 0.53780354, 0.57810551, 0.63826995, 0.73488376, 0.89420188, 1.1592218");
+          values ("0.13965312, 0.17250132, 0.19593638, 0.23101762, 0.27095483, 0.330836, 0.42727011, 0.58648312, 0.85142194", \
+                  "0.18294694, 0.2157744, 0.23921934, 0.27432177, 0.31427635, 0.37416802, 0.47060786, 0.62982324, 0.89476307", \
+                  "0.21461938, 0.24739546, 0.27084043, 0.30596926, 0.34594557, 0.40585458, 0.50230663, 0.66152945, 0.92647425", \
+                  "0.25627428, 0.28889266, 0.31232123, 0.34748453, 0.38750596, 0.44745437, 0.54394087, 0.70318383, 0.96814097", \
+                  "0.30211096, 0.33492335, 0.35841184, 0.39364831, 0.43372419, 0.49372893, 0.59024883, 0.74951605, 1.0144872", \
+                  "0.35959423, 0.39307681, 0.41679929, 0.45219827, 0.49235564, 0.55242598, 0.64898813, 0.80826778, 1.0732505", \
+                  "0.44327986, 0.47797332, 0.50212599, 0.53783216, 0.57813653, 0.63830258, 0.73491699, 0.89423439, 1.159253");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.024661957, 0.049070963, 0.069850367, 0.10974907, 0.16751312, 0.2670748, 0.43713666, 0.72188965, 1.1967071", \
-                  "0.024646411, 0.049038492, 0.06982786, 0.10974196, 0.16750586, 0.26707327, 0.43713606, 0.72188889, 1.196707", \
-                  "0.024629314, 0.049043125, 0.069825248, 0.10974098, 0.16750935, 0.26707349, 0.43713658, 0.72188951, 1.1967113", \
-                  "0.024667461, 0.049086092, 0.069877146, 0.1097801, 0.16753043, 0.26707973, 0.43713361, 0.72188696, 1.1967108", \
-                  "0.024603123, 0.049063497, 0.069886802, 0.10981803, 0.16757711, 0.26709724, 0.43713168, 0.72188284, 1.1967081", \
-                  "0.02452552, 0.048977115, 0.069811999, 0.10978685, 0.16757595, 0.26710379, 0.43712956, 0.72187719, 1.1967049", \
-                  "0.02452947, 0.048873464, 0.069701019, 0.1097083, 0.16754768, 0.26709706, 0.43712094, 0.72185635, 1.1966841");
+          values ("0.02464788, 0.049090026, 0.069903196, 0.10985555, 0.16769371, 0.26737015, 0.43762544, 0.72269974, 1.1980502", \
+                  "0.024642468, 0.049064684, 0.069886753, 0.10985227, 0.16768707, 0.26736716, 0.43762575, 0.72270026, 1.1980501", \
+                  "0.024618672, 0.049065051, 0.069880533, 0.10985084, 0.1676917, 0.26736994, 0.43762474, 0.72269959, 1.1980543", \
+                  "0.024664862, 0.049113272, 0.069936461, 0.10988851, 0.16771384, 0.26737275, 0.43762447, 0.72269827, 1.198054", \
+                  "0.024599702, 0.049090723, 0.0699444, 0.10992641, 0.16775766, 0.26739352, 0.43762239, 0.72269429, 1.1980512", \
+                  "0.024531378, 0.049007683, 0.069877856, 0.10990187, 0.16775427, 0.26739815, 0.43762017, 0.72268875, 1.1980481", \
+                  "0.024528675, 0.048905995, 0.069761306, 0.10982169, 0.16772881, 0.26739223, 0.43761044, 0.72266415, 1.1980277");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.031541591, 0.056083609, 0.073160539, 0.10153393, 0.14099336, 0.21048378, 0.33316727, 0.54329368, 0.89676479", \
-                  "0.031603289, 0.056160201, 0.073226255, 0.10157886, 0.14101192, 0.21049476, 0.33316961, 0.5432937, 0.8967651", \
-                  "0.031647742, 0.056238261, 0.073322956, 0.10164772, 0.14104044, 0.21050165, 0.33317382, 0.54329534, 0.89676509", \
-                  "0.031874449, 0.056452988, 0.073505109, 0.10177738, 0.1411093, 0.21054279, 0.33319635, 0.54330814, 0.89676788", \
-                  "0.03306887, 0.057224164, 0.074074496, 0.10211986, 0.14131732, 0.21066794, 0.33327116, 0.54334354, 0.89678683", \
-                  "0.035243991, 0.058768234, 0.075229204, 0.10283471, 0.14173719, 0.21091014, 0.33339645, 0.5434007, 0.89681422", \
-                  "0.038283584, 0.06119998, 0.077123618, 0.10406335, 0.14249022, 0.21133558, 0.33363254, 0.54354051, 0.89691205");
+          values ("0.031563172, 0.056114729, 0.073193687, 0.1015623, 0.14101245, 0.21049617, 0.33317524, 0.54329776, 0.89676694", \
+                  "0.03162966, 0.056194588, 0.073255668, 0.1016012, 0.14102917, 0.2105076, 0.33317817, 0.5432982, 0.89676764", \
+                  "0.031677593, 0.056277244, 0.073354285, 0.10167348, 0.141059, 0.21051571, 0.33318162, 0.54329929, 0.89676787", \
+                  "0.03190326, 0.056487025, 0.073535286, 0.10180012, 0.14112884, 0.21055683, 0.33320398, 0.54331215, 0.89677056", \
+                  "0.033083683, 0.057253143, 0.074100563, 0.10214121, 0.14133377, 0.21068079, 0.33327887, 0.54334761, 0.8967892", \
+                  "0.035242474, 0.058783915, 0.075244724, 0.10284928, 0.14174924, 0.21091899, 0.33340191, 0.54340364, 0.8968162", \
+                  "0.038269974, 0.061205695, 0.077130744, 0.10407115, 0.14249806, 0.21134199, 0.3336364, 0.54354172, 0.896912");
         }
       }
       timing () {
@@ -429,24 +438,24 @@ library (afring_katto_tt) {
         cell_rise (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.19517755, 0.25430699, 0.29293256, 0.33956661, 0.41260881, 0.53302066, 0.73303941, 1.0660855", \
-                  "0.23645466, 0.29270933, 0.33133343, 0.37797046, 0.45101837, 0.57143585, 0.771458, 1.1045025", \
-                  "0.27462717, 0.32116889, 0.35878597, 0.40542421, 0.47847822, 0.59890232, 0.79892842, 1.1319739", \
-                  "0.3350328, 0.38165391, 0.41595326, 0.46037944, 0.53251482, 0.65273585, 0.85275059, 1.18584", \
-                  "0.41103999, 0.45804995, 0.49239331, 0.53682681, 0.60897523, 0.72923681, 0.92931778, 1.2624997", \
-                  "0.50862584, 0.55608681, 0.59048208, 0.63492799, 0.70709128, 0.82738424, 1.027486, 1.3606956", \
-                  "0.63873686, 0.68693525, 0.72139612, 0.76583178, 0.83797596, 0.95828205, 1.1584529, 1.4917459");
+          values ("0.19529269, 0.25449118, 0.29316563, 0.33986782, 0.41302678, 0.53363343, 0.73397506, 1.0675579", \
+                  "0.23669283, 0.29316577, 0.33183779, 0.37854278, 0.4517078, 0.57231982, 0.77266486, 1.106246", \
+                  "0.2751984, 0.32178516, 0.35959832, 0.40630408, 0.47947563, 0.60009418, 0.80044334, 1.1340255", \
+                  "0.33627288, 0.38293478, 0.41728021, 0.46177355, 0.53402441, 0.65443864, 0.85477411, 1.1883982", \
+                  "0.41299075, 0.46005141, 0.49444134, 0.53894321, 0.61120743, 0.7316633, 0.93206629, 1.2657834", \
+                  "0.51102861, 0.55854435, 0.59298641, 0.63750098, 0.70978081, 0.83026764, 1.0306909, 1.3644363", \
+                  "0.64165318, 0.68990754, 0.72441628, 0.76891905, 0.84117933, 0.9616793, 1.1621726, 1.4960014");
         }
         rise_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.035386346, 0.08203938, 0.11992341, 0.17513862, 0.27231945, 0.44066627, 0.72475256, 1.1994457", \
-                  "0.035394128, 0.082048342, 0.11992182, 0.17513786, 0.2723181, 0.4406669, 0.72475486, 1.1994507", \
-                  "0.035413831, 0.082062505, 0.11993733, 0.17514599, 0.27232101, 0.44066735, 0.72475496, 1.1994506", \
-                  "0.035508009, 0.082122546, 0.1199693, 0.17515168, 0.2723169, 0.44066768, 0.72475593, 1.1994514", \
-                  "0.035732409, 0.082256251, 0.12004814, 0.17515825, 0.27226269, 0.44057933, 0.72469192, 1.1994245", \
-                  "0.036035378, 0.082443438, 0.12019561, 0.17527242, 0.27234335, 0.44059918, 0.72462236, 1.1993036", \
-                  "0.036651768, 0.082742226, 0.12036515, 0.17535021, 0.27236353, 0.44062022, 0.72467214, 1.1993223");
+          values ("0.035385698, 0.082082325, 0.12002033, 0.17530869, 0.27261349, 0.44115939, 0.72556645, 1.2007908", \
+                  "0.035386723, 0.082086993, 0.12002373, 0.17531014, 0.27261351, 0.44115929, 0.72556861, 1.2007955", \
+                  "0.035403365, 0.082106042, 0.12003908, 0.17531668, 0.27261568, 0.44116012, 0.72556888, 1.2007957", \
+                  "0.035541989, 0.082174974, 0.12006744, 0.17532504, 0.27261159, 0.44116009, 0.7255698, 1.2007962", \
+                  "0.035720331, 0.08230749, 0.12014404, 0.17532959, 0.27255486, 0.44107239, 0.72550674, 1.2007695", \
+                  "0.036052009, 0.082500981, 0.12029095, 0.17544341, 0.27263705, 0.44109189, 0.72543575, 1.2006488", \
+                  "0.036671527, 0.082797482, 0.1204637, 0.17552199, 0.27265786, 0.44111407, 0.72548642, 1.2006671");
         }
       }
     }
