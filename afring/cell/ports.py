@@ -1,7 +1,6 @@
 """Timed paths from an input port through one cell into cell pins"""
 
 import dataclasses
-import time
 from pathlib import Path
 
 import numpy as np

@@ -9,9 +9,9 @@ import numpy as np
 from ..device.sweep import render
 from ..spice import runner
 
-# shares of the swing at which the driver waveform is taken, from the first 2% to the last; the edge is continued
-# to share 0 and 1 along its first and its last segment, which leaves out the slow approach of the last 2% to the
-# rail, a tenth of each bench run at the slow slews, that no threshold of the tables reaches
+# shares of the swing at which the driver waveform is taken; the edge is continued to share 0 and 1 along its first
+# and its last segment, which leaves out the slow approach of the last 2% to the rail, where no threshold of the
+# tables lies and which would lengthen every bench run
 SHARES = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
 
 # the driver run: sg13g2_inv_1 driven by a straight ramp at the kit's second slew index (0.0966 ns) into four
