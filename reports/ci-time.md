@@ -22,7 +22,7 @@ Every line of 94116f2 is inside its budget, the compare bench by 16 s. The run o
 
 The paths bench runs one PSP transient of `designs/pipeline.v` (22 to 26 s), the OpenSTA runs of both libraries with their SDF round trips, and two Yosys mappings. From 968c817 on it also runs the transient of `designs/pipeline_buffered.v` and two transients of `designs/ports.v`, which took it to 71 s.
 
-In the run of 4a2229a every input edge of the benches is the driver waveform and the extraction fits the band's 1.5 mV row (user guide, Characterisation and Liberty, and Fit points and held-out points). The driver waveform takes about twice as long after its 50% crossing as a straight ramp of the same slew, and the grid of `sg13g2_inv_1` grew from 8 slews by 10 loads to 10 by 11, so the sample characterisation took 919 s, 19 s over its 15 min, with 1779 s of ngspice processor time, and the compare bench 449 s, over its 6 min as before. Both lines stand in `miss:ci-budget`. The extraction under signoff took 126 s and 143 s, inside its line.
+In the run of 4a2229a every input edge of the benches is the driver waveform and the extraction fits the band's 1.5 mV row (user guide, Characterisation and Liberty, and Fit points and held-out points). A rising edge of the driver waveform lasts 221 ps at a 0.1 ns slew against 167 ps of a straight ramp, and the grid of `sg13g2_inv_1` grew from 8 slews by 10 loads to 10 by 11, so the sample characterisation took 919 s, 19 s over its 15 min, with 1779 s of ngspice processor time, and the compare bench 449 s, over its 6 min as before. Both lines stand in `miss:ci-budget`. The extraction under signoff took 126 s and 143 s, inside its line.
 
 ## Silent stretches of the CI log
 
