@@ -30,7 +30,8 @@ def test_cases_of_the_port_design():
 
 
 @pytest.mark.parametrize("name, message", [("two_cells.v", "drives 2 pins"), ("mixed_loads.v", "2 kinds of pin"),
-                                           ("no_output.v", "drives no output port"), ("no_hold.v", "no input port hold")])
+                                           ("no_output.v", "drives no output port"), ("no_hold.v", "no input port hold"),
+                                           ("flop_driver.v", "does not invert")])
 def test_bad_port_design_fails(name, message):
     chip = design.read_verilog(CASES / name)
     with pytest.raises(ports.PortError, match=message) as error:
@@ -88,8 +89,6 @@ def test_compare_gives_the_sign_and_refuses_a_gap():
 def test_worst_takes_the_largest_magnitude(order):
     rows = [("a", "x", 1, 0.0186, "rise", 1.0, 1.1, 9.5), ("b", "x", 1, 0.0186, "fall", 1.0, 0.9, -10.5)][::order]
     assert ports.worst(rows)[0] == "b"
-    named = {"psp": [rows[0]], "katto": [rows[1]]}
-    assert paths.worst_port_row(dict(list(named.items())[::order]))[0] == ("katto" if rows[1][0] == "b" else "psp")
     with pytest.raises(ports.PortError):
         ports.worst([])
 

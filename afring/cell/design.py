@@ -434,17 +434,23 @@ def check_node_names(design):
 def transient_job(folder, design, plan, header, netlist, slew, vdd, thresholds):
     """A transient of the whole design: every instance on the supplies, the wire capacitance on every net and the
     ports driven by edges at table slew slew (ns)."""
+    wires = "\n".join(f"cw_{net} {node(net)} 0 {float(farads)!r}" for net, farads in wire_capacitance(design).items())
+    return design_job(folder, design, stimulus(plan, slew, vdd, thresholds), header, netlist, vdd, wires, plan.stop,
+                      plan.max_step)
+
+
+def design_job(folder, design, edges, header, netlist, vdd, wires, stop, max_step=MAX_STEP):
+    """A transient of a design: every instance on the supplies, the wire lines given and each port of the stimulus
+    driven through 1 mOhm."""
     check_node_names(design)
     ports = {cell: subckt_ports(netlist, cell) for cell in design.cells}
-    ramps = stimulus(plan, slew, vdd, thresholds)
-    sources = "\n".join(f"vin_{port} {node(port)}_source 0 {ramps.waveform(port)}\n"
-                        f"rin_{port} {node(port)}_source {node(port)} 1m" for port in ramps.initial)
+    sources = "\n".join(f"vin_{port} {node(port)}_source 0 {edges.waveform(port)}\n"
+                        f"rin_{port} {node(port)}_source {node(port)} 1m" for port in edges.initial)
     instances = "\n".join(instance_line(design, instance, ports[instance.cell]) for instance in design.instances)
-    wires = "\n".join(f"cw_{net} {node(net)} 0 {float(farads)!r}" for net, farads in wire_capacitance(design).items())
     vectors = " ".join(f"v({node(net)})" for net in design.nets)
     deck = render("design.cir", module=design.module, header=header, cells=f'.include "{Path(netlist).resolve()}"',
-                  vdd=float(vdd), sources=sources, instances=instances, wires=wires, step=float(plan.max_step),
-                  stop=float(plan.stop), max_step=float(plan.max_step), vectors=vectors)
+                  vdd=float(vdd), sources=sources, instances=instances, wires=wires, step=float(max_step),
+                  stop=float(stop), max_step=float(max_step), vectors=vectors)
     return (Path(folder), deck, ["design.raw"])
 
 

@@ -146,10 +146,8 @@ def measure_edge(time, vin, vout, iin, vdd, thresholds, rising, folder="edge", e
         raise BenchError(f"{folder}: a threshold crossing is missing")
     transition = (t_second - t_first) / thresholds["slew_derate_from_library"]
     current = np.asarray(iin, float)
-    pieces = (current[1:] + current[:-1]) / 2 * np.diff(time)
-    charge = float(np.sum(pieces))
-    return Edge(t_out - t_in, transition, bool(output_rising), charge, charge_before(time, current, t_in),
-                charge_before(time, current, time[-1] if edge_end is None else edge_end))
+    return Edge(t_out - t_in, transition, bool(output_rising), charge_before(time, current, time[-1]),
+                charge_before(time, current, t_in), charge_before(time, current, time[-1] if edge_end is None else edge_end))
 
 
 def charge_before(time, current, moment):

@@ -114,7 +114,7 @@ def command(args):
             mappings[name] = sta.map_counter(args.counter, library)
             runner.progress(f"  {args.counter} mapped onto {library}: "
                             + ", ".join(f"{count} {cell}" for cell, count in mappings[name].cells.items()))
-        port_rows, port_messages, port_wall, _ = ports.run(kit, libraries, runs, args, pool)
+        port_rows, port_messages, port_wall = ports.run(kit, libraries, driver, runs, args, pool)
         run = transient.result()
         buffered_run = buffered_transient.result()
     runner.progress(f"  PSP transients took {run.wall:.1f} s ({args.design}), {buffered_run.wall:.1f} s "
@@ -178,11 +178,6 @@ def buffered_misses(figures, names):
     """{library name: worst error in %} of the libraries whose buffered paths miss the bound or were not compared."""
     return {name: figures[f"buffered_{name}_worst_error_pct"] for name in names
             if not figures[f"buffered_{name}_worst_error_pct"] <= BOUND_PCT}
-
-
-def worst_port_row(rows):
-    """(library name, port row) of the greatest port-path error over every library."""
-    return max(((name, ports.worst(found)) for name, found in rows.items()), key=lambda item: abs(item[1][7]))
 
 
 def path_table(rows):

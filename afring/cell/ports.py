@@ -5,10 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..device.sweep import render
 from ..spice import kit as kits, runner
 from . import design, kit_tables, sequence, sta, waveform
-from .measure import MAX_STEP, BenchError, crossing, subckt_ports
+from .measure import MAX_STEP, BenchError, crossing
 
 PORT_DESIGN = "designs/ports.v"
 
@@ -51,6 +50,10 @@ def cases(chip):
         if len(drivers) != 1:
             raise PortError(f"{chip.path}: port {port} drives {len(drivers)} pins, not one cell")
         driver = chip.instance(drivers[0][0])
+        senses = {arc.get("timing_sense") for arc in chip.cells[driver.cell]["arcs"] if arc["related_pin"] == drivers[0][1]}
+        if senses != {"negative_unate"}:
+            raise PortError(f"{chip.path}: the cell {driver.name} on port {port} does not invert, and the port's rise "
+                            "is taken to make the load pin fall")
         outputs = [pin for pin in driver.pins if chip.direction(driver, pin) == "output" and driver.pins[pin]]
         if len(outputs) != 1:
             raise PortError(f"{chip.path}: the cell {driver.name} on port {port} has {len(outputs)} driven outputs")
@@ -65,7 +68,7 @@ def cases(chip):
         if "ff" in description or "latch" in description:
             storage = sequence.storage(cell, description)
             asynchronous = {name: level for name, level in filter(None, (storage.clear, storage.preset))}
-            edges = {"rise" if asynchronous[pin] == 0 else "fall": None} if pin in asynchronous else {"rise": None, "fall": None}
+            edges = ["rise" if asynchronous[pin] == 0 else "fall"] if pin in asynchronous else list(sta.EDGES)
             found.append(Case(port, f"{cell}/{pin}", len(loads), f"{first.name}/{pin}", net,
                               {edge: edge for edge in edges}))
             continue
@@ -93,21 +96,12 @@ def port_edges(chip, driven):
 def transient_job(folder, chip, driven, header, netlist, slew, vdd, thresholds):
     """A transient of the port design with no wire, every driven port making a rise and a fall at table slew slew
     (ns) by the thresholds' driver waveform."""
-    design.check_node_names(chip)
     edges = sequence.Stimulus(port_edges(chip, driven), vdd, thresholds, MAX_STEP)
     for port in driven:
         edges.ramp(port, FIRST, True, slew)
         edges.ramp(port, SECOND, False, slew)
     stop = float(np.ceil((edges.end() + SETTLE) / MAX_STEP) * MAX_STEP)
-    ports = {cell: subckt_ports(netlist, cell) for cell in chip.cells}
-    sources = "\n".join(f"vin_{port} {design.node(port)}_source 0 {edges.waveform(port)}\n"
-                        f"rin_{port} {design.node(port)}_source {design.node(port)} 1m" for port in edges.initial)
-    instances = "\n".join(design.instance_line(chip, instance, ports[instance.cell]) for instance in chip.instances)
-    vectors = " ".join(f"v({design.node(net)})" for net in chip.nets)
-    deck = render("design.cir", module=chip.module, header=header, cells=f'.include "{Path(netlist).resolve()}"',
-                  vdd=float(vdd), sources=sources, instances=instances, wires="* none", step=float(MAX_STEP),
-                  stop=stop, max_step=float(MAX_STEP), vectors=vectors)
-    return Path(folder), deck, ["design.raw"]
+    return design.design_job(folder, chip, edges, header, netlist, vdd, "* none", stop)
 
 
 def arrivals(plot, found, vdd, thresholds):
@@ -172,13 +166,9 @@ def compare(found, slew, transient, timed):
     return rows
 
 
-def run(kit, libraries, runs, args, pool):
+def run(kit, libraries, driver, runs, args, pool):
     """({library name: rows}, [OpenSTA messages], transient seconds) of the port design at each port slew: one PSP
-    transient per slew, driven by the libraries' own driver waveform, which must be the same for all."""
-    sources = {waveform.read(path) for path in libraries.values()}
-    if len(sources) != 1:
-        raise PortError("the libraries carry different driver waveforms, and one transient serves them all")
-    driver = sources.pop()
+    transient per slew, its ports driven by the libraries' driver waveform."""
     chip = design.read_verilog(PORT_DESIGN)
     found = cases(chip)
     _, slews, _ = kit_tables.kit_header(kit.folder / kits.KIT_LIBERTY)
@@ -195,7 +185,7 @@ def run(kit, libraries, runs, args, pool):
         for name in libraries:
             rows[name] += compare(found, slew, measured, timed[name, slew].arrivals)
     messages = [message for timing in timed.values() for message in timing.messages]
-    return rows, messages, wall, driver
+    return rows, messages, wall
 
 
 def worst(rows):
