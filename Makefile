@@ -2,7 +2,8 @@ PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: install extract devices charge models signoff-models ring osdi liberty-sample liberty-sample-update liberty test ci bench-extract \
+.PHONY: install extract devices charge models signoff-models ring osdi liberty-sample liberty-sample-update liberty \
+	constraints-slow test ci bench-extract \
 	bench-osdi bench-ring
 
 OSDI = build/osdi/katto_mos.osdi
@@ -56,6 +57,12 @@ liberty-sample: install osdi models
 FULL_RESULTS = $(if $(wildcard build/liberty/full/results_$(CORNER).json),--full build/liberty/full/results_$(CORNER).json,\
 	--keep-full reports/liberty-$(CORNER).md)
 
+# The report takes the slow-slew points of 'make constraints-slow' where they have been searched, and else keeps those
+# it holds; the fresh records also set or drop the pending row of their misses
+SLOW = build/liberty/slow/$(CORNER)
+SLOW_RESULTS = $(if $(wildcard $(SLOW)/*.json),--slow $(SLOW) --pending signoff/pending,\
+	--keep-slow reports/liberty-$(CORNER).md)
+
 # Renew the committed sample libraries, the compact library's arc rows and the report from one run
 liberty-sample-update: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --out build/liberty/sample --pending signoff/pending
@@ -63,7 +70,21 @@ liberty-sample-update: install osdi models
 	cp build/liberty/sample/afring_psp_$(CORNER).lib build/liberty/sample/afring_katto_$(CORNER).lib liberty/sample/
 	signoff run signoff/sample_psp.toml
 	signoff run signoff/sample_katto.toml
-	$(PYTHON) -m afring liberty-report --corner $(CORNER) $(FULL_RESULTS)
+	$(PYTHON) -m afring liberty-report --corner $(CORNER) $(FULL_RESULTS) $(SLOW_RESULTS)
+
+# Setup and hold of a latch and a flip-flop at the slowest constrained slew of the kit's grid by its slowest and its
+# fastest related slew, with both model sets, outside CI; a point whose arc the keep rule would leave out ends its
+# search with status 1, which the loop reads from the record that it still writes
+SLOW_CELLS = sg13g2_dllrq_1 sg13g2_dfrbp_1
+SLOW_POINTS = -1,-1 -1,0
+
+constraints-slow: install osdi models
+	rm -rf $(SLOW) && mkdir -p $(SLOW)
+	for cell in $(SLOW_CELLS); do for point in $(SLOW_POINTS); do \
+	    record=$(SLOW)/$$cell-$${point%,*}_$${point#*,}.json; \
+	    $(PYTHON) -m afring constraints --corner $(CORNER) --workers $(WORKERS) --cell $$cell \
+	        --timing-type setup_rising --timing-type hold_rising --point $${point%,*} $${point#*,} \
+	        --runs build/runs/slow-$(CORNER) --results $$record || test -f $$record || exit 1; done; done
 
 # Full tables of the cells built so far with both model sets on all cores, outside CI: delays on the grown 7x7 grid
 # and constraints on the kit's 4x4 grid, with the arc rows of the full compact library and the report
@@ -72,7 +93,7 @@ FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_d
 liberty: install osdi models
 	$(PYTHON) -m afring characterise --corner $(CORNER) --workers $(WORKERS) --constraints full --out build/liberty/full \
 	    --runs build/runs/liberty-$(CORNER) --pending signoff/pending $(addprefix --cell ,$(FULL_CELLS))
-	$(PYTHON) -m afring liberty-report --corner $(CORNER) --full build/liberty/full/results_$(CORNER).json
+	$(PYTHON) -m afring liberty-report --corner $(CORNER) --full build/liberty/full/results_$(CORNER).json $(SLOW_RESULTS)
 
 # Compiled compact model for ngspice
 osdi: $(OSDI)

@@ -128,6 +128,7 @@ def main(argv=None):
     checking.add_argument("--seeds", help="committed PSP library whose constraint values seed the PSP searches")
     checking.add_argument("--point", type=int, nargs=2, default=(0, 0), metavar=("CONSTRAINED", "RELATED"),
                           help="indices into the kit's constraint grid, -1 the last (default 0 0, the fast corner)")
+    checking.add_argument("--results", help="write every compared point with its run here, as JSON")
     comparing.add_argument("--results", default="build/liberty/sample/results_tt.json")
 
     reporting = commands.add_parser("liberty-report", help="write the sample library report from signoff's reports")
@@ -139,6 +140,11 @@ def main(argv=None):
     kept.add_argument("--full", help="results of the full tables of 'make liberty'")
     kept.add_argument("--keep-full", help="earlier report whose full-table section is kept, when the results of "
                       "'make liberty' are not at hand")
+    slow = reporting.add_mutually_exclusive_group()
+    slow.add_argument("--slow", help="folder of the records of 'make constraints-slow'")
+    slow.add_argument("--keep-slow", help="earlier report whose slow-slew section is kept, when the records of "
+                      "'make constraints-slow' are not at hand")
+    reporting.add_argument("--pending", help="with --slow, set or drop the pending row of the slow-slew misses here")
 
     substituting = commands.add_parser("substitute", help="replace the kit's transistors of cells with the compact model")
     substituting.add_argument("--kit", default="ihp-sg13g2")

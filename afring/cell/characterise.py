@@ -394,7 +394,25 @@ def constraints_command(args):
         print(f"left out: {cell} {kind} of {pin} to {related}")
     for key, reason in rows.items():
         print(f"{key}  {reason}")
+    if args.results:
+        run = {"command": "afring " + " ".join(args.argv), "commit": runner.commit(), "corner": args.corner,
+               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
+               "edge": thresholds.waveform.source}
+        Path(args.results).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.results).write_text(json.dumps(point_results(args.cell, list(args.point), run, found), indent=1) + "\n")
     return 1 if removed else 0
+
+
+def point_results(cell, point, run, found):
+    """The record of one grid point's constraint searches: every compared point of each arc, values in seconds and
+    slews in ns, with the run that made them."""
+    points = [{"pin": pin, "related_pin": related_pin, "timing_type": kind, "table": name, "constrained": constrained,
+               "related": related, "psp": psp, "compact": compact, "difference": difference}
+              for (pin, related_pin, kind), found_points in found.items()
+              for name, constrained, related, psp, compact, difference in found_points]
+    if not points:
+        raise BenchError(f"{cell}: the searches at grid point {point} compared no constraint point")
+    return {"run": run, "cell": cell, "point": point, "points": points}
 
 
 def compare_command(args):

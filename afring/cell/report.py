@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import pending
 from ..spice import runner
-from . import kit_tables
+from . import constraint, kit_tables
 from .liberty import LIBRARIES
 from .measure import BenchError
 
@@ -192,7 +193,7 @@ def edge_source(results):
     return found
 
 
-def liberty_markdown(results, reports, corner, full=None):
+def liberty_markdown(results, reports, corner, full=None, slow=""):
     """Median errors against the kit's tables from signoff's reports, the compact sample library against PSP, and the
     constraint tables of the full run where one is given."""
     out = [f"# Libraries at {corner}", "",
@@ -262,6 +263,8 @@ def liberty_markdown(results, reports, corner, full=None):
                 table = next(iter(arc["tables"].values()))
                 out.append(f"| {cell['name']} | {arc_label(arc)} | {len(table['index_1'])} | {len(table['index_2'])} |")
     out.append(f"\n{len(results['between_point_misses'])} between-point misses were left after the last round.")
+    if slow:
+        out.append(slow.rstrip("\n"))
 
     if full is not None:
         sections, runs = constraint_sections(full, "###")
@@ -293,6 +296,16 @@ def liberty_report_command(args):
         if not path.is_file():
             raise BenchError(f"{path} does not exist; run signoff run signoff/{name}.toml first")
         reports[name] = (f"{library}_{args.corner}", json.loads(path.read_text()))
+    if args.pending and not args.slow:
+        raise BenchError("--pending sets the row of the slow-slew records, so it needs --slow")
+    if args.slow:
+        listed = pending.read(args.pending) if args.pending else []
+        records = slow_records(args.slow)
+        slow = "\n".join(slow_lines(records, listed))
+        if args.pending:
+            pending.set_row(args.pending, SLOW_ROW, slow_row(records, listed))
+    else:
+        slow = slow_section(args.keep_slow) if args.keep_slow else ""
     full, kept = None, ""
     if args.full:
         if not Path(args.full).is_file():
@@ -300,7 +313,7 @@ def liberty_report_command(args):
         full = json.loads(Path(args.full).read_text())
     elif args.keep_full:
         kept = full_section(args.keep_full)
-    Path(args.report).write_text(liberty_markdown(results, reports, args.corner, full) + kept)
+    Path(args.report).write_text(liberty_markdown(results, reports, args.corner, full, slow) + kept)
     runner.progress(f"wrote {args.report}")
     return 0
 
@@ -311,7 +324,128 @@ def full_section(path):
     if not path.is_file():
         raise BenchError(f"{path} does not exist, so it has no full-table section to keep")
     text = path.read_text()
-    start = text.find("\n## Full tables\n")
+    start = text.find(f"\n{FULL_HEADING}\n")
     if start < 0:
         raise BenchError(f"{path} holds no full-table section to keep")
     return text[start:]
+
+
+# Slow-slew constraint points of make constraints-slow
+
+SLOW_HEADING = "## Slow-slew constraint points"
+SLOW_ROW = "miss:slow-constraints"
+FULL_HEADING = "## Full tables"
+RECORD_KEYS = {"pin", "related_pin", "timing_type", "table", "constrained", "related", "psp", "compact", "difference"}
+
+
+def slow_records(folder):
+    """The records that 'afring constraints --results' wrote into a folder, all of one run's commit and corner."""
+    paths = sorted(Path(folder).glob("*.json"))
+    if not paths:
+        raise BenchError(f"{folder} holds no constraint records; run make constraints-slow")
+    records = []
+    for path in paths:
+        try:
+            data = json.loads(path.read_text())
+            run, points = data["run"], data["points"]
+            if not points or any(set(point) != RECORD_KEYS for point in points):
+                raise KeyError("points")
+            for point in points:
+                if abs(point["compact"] - point["psp"] - point["difference"]) > 1e-15:
+                    raise ValueError(f"difference {point['difference']!r} is not compact minus PSP")
+            for key in ("command", "commit", "corner", "date", "edge"):
+                run[key]
+            data["cell"], data["point"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"{path} is no record of afring constraints ({error})") from None
+        records.append(data)
+    runs = {(record["run"]["commit"], record["run"]["corner"]) for record in records}
+    if len(runs) != 1:
+        raise BenchError(f"{folder} holds records of more than one commit or corner: {sorted(runs)}")
+    return records
+
+
+def listed_arcs(rows):
+    """{(cell, related pin, pin, timing type)} of the arcs that stand left out of the full compact library."""
+    found = set()
+    for row in rows:
+        if row.key.startswith("arc:katto:"):
+            parts = row.key.removeprefix("arc:katto:").split("/")
+            if len(parts) != 4:
+                raise BenchError(f"pending row {row.key} does not name cell/related pin/pin/timing type")
+            found.add(tuple(parts))
+    return found
+
+
+def slow_points(records, rows):
+    """[(cell, point, verdict)] of every record's points; the verdict is 'holds', 'misses' or 'arc left out', the last
+    for a miss on an arc that stands left out of the full compact library."""
+    listed = listed_arcs(rows)
+    found = []
+    for record in records:
+        for point in record["points"]:
+            if abs(point["difference"]) <= constraint.BOUND:
+                verdict = "holds"
+            elif (record["cell"], point["related_pin"], point["pin"], point["timing_type"]) in listed:
+                verdict = "arc left out"
+            else:
+                verdict = "misses"
+            found.append((record["cell"], point, verdict))
+    return found
+
+
+def slow_where(point):
+    return f"{point['constrained']:g} by {point['related']:g} ns"
+
+
+def slow_lines(records, rows):
+    """The report's section of the slow-slew constraint points."""
+    found = slow_points(records, rows)
+    cells = sorted({record["cell"] for record in records})
+    runs = sorted({(record["cell"], tuple(record["point"]), record["run"]["command"]) for record in records})
+    run = records[0]["run"]
+    words = {"holds": "yes", "misses": "no", "arc left out": "no, arc left out of the full compact library"}
+    out = ["", SLOW_HEADING, "",
+           f"`make constraints-slow` searches the setup and hold of {' and '.join(f'`{cell}`' for cell in cells)} at "
+           f"the slowest constrained slew of the kit's grid by its slowest and its fastest related slew, with PSP and "
+           f"with the written sets of the model file, at commit {run['commit']} on {run['date']} at {run['corner']}. "
+           f"Every input edge is the driver waveform, {run['edge']}, scaled to each slew. A point misses when the "
+           f"compact value is more than {constraint.BOUND * 1e12:g} ps from PSP's. The runs:", ""]
+    out += [f"- `{command}`" for _, _, command in runs]
+    out += ["", "| cell | arc | table | constrained by related slew | PSP (ps) | compact (ps) | difference (ps) | "
+            f"within {constraint.BOUND * 1e12:g} ps |", "|---|---|---|---|---|---|---|---|"]
+    for cell, point, verdict in found:
+        out.append(f"| {cell} | {point['related_pin']} to {point['pin']} ({point['timing_type']}) | {point['table']} | "
+                   f"{slow_where(point)} | {point['psp'] * 1e12:.2f} | {point['compact'] * 1e12:.2f} | "
+                   f"{point['difference'] * 1e12:+.2f} | {words[verdict]} |")
+    misses = sum(verdict == "misses" for _, _, verdict in found)
+    left = sum(verdict == "arc left out" for _, _, verdict in found)
+    out += ["", f"{misses} of {len(found)} points miss on arcs that the full compact library keeps"
+            + (f", and {left} more on arcs that it leaves out." if left else ".")]
+    return out
+
+
+def slow_row(records, rows):
+    """The reason of the pending row of the slow-slew misses on arcs that the full compact library keeps, or None."""
+    missed = [(cell, point) for cell, point, verdict in slow_points(records, rows) if verdict == "misses"]
+    if not missed:
+        return None
+    run = records[0]["run"]
+    names = "; ".join(f"{cell} {point['timing_type']} {point['table']} of {point['pin']} at {slow_where(point)} "
+                      f"{point['difference'] * 1e12:+.2f} ps" for cell, point in missed)
+    return (f"the compact setup and hold miss PSP's by more than {constraint.BOUND * 1e12:g} ps at {len(missed)} "
+            f"slow-slew points of arcs that the full compact library keeps: {names} (make constraints-slow at "
+            f"{run['corner']}, commit {run['commit']}, reports/liberty-tt.md)")
+
+
+def slow_section(path):
+    """The slow-slew section of an earlier report, as it stands, with the run that it names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist, so it has no slow-slew section to keep")
+    text = path.read_text()
+    start = text.find(f"\n{SLOW_HEADING}\n")
+    if start < 0:
+        raise BenchError(f"{path} holds no slow-slew section to keep")
+    end = text.find(f"\n{FULL_HEADING}\n", start)
+    return text[start:] if end < 0 else text[start:end + 1]
