@@ -370,6 +370,8 @@ The CI sample holds ``sg13g2_inv_1`` and ``sg13g2_dfrbp_1`` only. A sample of ``
 
 ``make liberty-sample`` characterises the cells of the CI sample (``sg13g2_inv_1`` and ``sg13g2_dfrbp_1``) twice, with the kit's PSP netlist and with the same netlist after substitution, and writes ``build/liberty/sample/afring_psp_tt.lib`` and ``afring_katto_tt.lib``. The sample holds every delay table in full and the constraint tables of the flip-flop at the fast corner of the grid (18.6 ps by 18.6 ps). ``make liberty-sample-update`` also rewrites the compact sample library's ``arc:sample_katto:`` rows of ``signoff/pending``, copies both libraries to ``liberty/sample/``, runs both sample configurations and writes ``reports/liberty-tt.md``. When the results of ``make liberty`` are not under ``build/liberty/full``, the report keeps the full-table section that it holds, with the run that the section names (``afring liberty-report --keep-full``). The full-table section now in the report comes from ``make liberty`` at commit 6e56156, whose tables took straight input ramps and whose capacitance was the charge over the whole run; ``make liberty`` has not been run with the driver waveform and the present capacitance. ``make liberty`` builds the full tables of the cells of ``FULL_CELLS`` in the Makefile (``sg13g2_inv_1``, ``sg13g2_dfrbp_1``, ``sg13g2_dfrbp_2``, ``sg13g2_sdfbbp_1``, ``sg13g2_dlhq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1``) with both model sets on every core, outside CI, reads both libraries back with OpenSTA and Yosys, which must list every cell with its group and warn of nothing, maps ``designs/gated_latch.v`` onto both, rewrites the ``arc:katto:`` rows and adds every constraint point to the same report, with each cell's median error against the kit's typical tables at the kit's own grid points (``afring/cell/kit_tables.py``, the afring table interpolated there).
 
+``make constraints-slow`` searches the setup and hold of ``sg13g2_dllrq_1`` and ``sg13g2_dfrbp_1`` at the slowest constrained slew of the kit's grid (2.51 ns) by its slowest and its fastest related slew (2.51 ns and 18.6 ps), with both model sets and the written sets of the model file, by ``afring constraints --point -1 -1`` and ``--point -1 0`` with ``--results``, outside CI, in about four minutes on eight workers. A change of the written form's sub-threshold shape shows first at these corners, while the sample's constraints at 18.6 ps by 18.6 ps hardly move. ``make liberty-sample-update`` and ``make liberty`` then write the records as the section Slow-slew constraint points of ``reports/liberty-tt.md`` and set or drop ``miss:slow-constraints`` in ``signoff/pending``, which names every point more than 3 ps from PSP on an arc that the full compact library keeps. A miss on an arc that the full library leaves out is marked so in the table and stands under its ``arc:katto:`` row. Without the records, the report keeps the section that it holds (``afring liberty-report --keep-slow``).
+
 The benches read the delay and slew thresholds, the slew derating and the 7x7 index grid of the delay template from the header of the kit's typical Liberty file, and nothing else from it. Every input edge is the driver waveform of the libraries (``afring/cell/waveform.py``): the rising and the falling output of ``sg13g2_inv_1``, driven by a straight ramp at the kit's second slew index (96.6 ps) into four of its own inputs, from one PSP run at the start of each characterisation, taken at 2%, 5%, 10% to 90% in tenths, 95% and 98% of the swing and continued to 0 and 100% along its first and last segment, which leaves out the slow approach of the last 2% to the rail, where no threshold of the tables lies and which would lengthen every bench run. An edge is that waveform scaled so that its time between the slew thresholds (20% and 80%) is the table's slew, and placed by its 50% crossing. Both model sets take the same edges, and both libraries carry them as ``normalized_driver_waveform`` groups (``afring_driver_rise`` and ``afring_driver_fall``, a row for each slew of the tables), which every cell names with ``driver_waveform_rise`` and ``driver_waveform_fall``, so that signoff simulates the tables with the same edges. Against a straight ramp of the same slew, the waveform starts slowly, makes its first half faster, stalls around 60% to 70% where the four loads switch and pull on it through their gate-drain overlap, and takes 1.5 to 1.8 times as long after its 50% crossing as before it. A cell inside a design is driven by another cell, whose edge has this form, so the tables are made with it. The output drives a capacitor of the table's load. One transient per input edge, slew and load gives the delay (input 50% to output 50%) and the output transition (20% to 80%). The maximum step is fixed at 1 ps, and the stop time is rounded up to whole steps. ngspice can give up a transient with "timestep too small" just before its stop time. The runner takes such a run as complete when it stopped within one maximum step of the stop time, and it fails every transient whose written time ends earlier. Halving the step moved no delay or transition at the grid's corners by more than 0.03 ps (``tests/test_bench.py::test_halved_time_step``).
 
 A table starts on the kit's grid. At the centre of every grid cell a further run is compared with the bilinear interpolation of the table, as STA tools interpolate, and where it misses by more than 5% and 2 ps, the cell gains a grid point on one axis, for at most four rounds. The axis is read from the midpoints of the cell's edges. The load midpoint is run at the cell's two slews first, and when one of them misses, the centre's load is added (the next grid holds these runs already). Otherwise the slew midpoint is run at the cell's two loads, and the axis whose edge midpoints interpolate worse, as a share of the bound, gains its centre value. The misses of the sample lie on the light-load column of the tables, where the delay bends with the load, so a grid grown on both axes in turn spent most of its runs on slews that no miss asked for. The driver waveform puts corners between the steps at every slew, so an added slew is kept to the nearest femtosecond (``measure.snapped_slew`` moves it to a straight ramp of whole picoseconds only for a library of straight ramps). Both model sets share one grid, so that every point of the compact library has a PSP value at the same point.

@@ -115,9 +115,9 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0029268876;
-      rise_capacitance : 0.0029898998;
-      fall_capacitance : 0.0028638754;
+      capacitance : 0.0029268883;
+      rise_capacitance : 0.002989924;
+      fall_capacitance : 0.0028638526;
     }
     pin (Y) {
       direction : output;
@@ -131,58 +131,58 @@ library (afring_katto_tt) {
         cell_rise (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.021487991, 0.025953603, 0.030091372, 0.038188325, 0.054066168, 0.085431348, 0.12890067, 0.20066037, 0.32072475, 0.52077269, 0.85414857", \
-                  "0.032300136, 0.040740519, 0.047302945, 0.057498164, 0.074667581, 0.10612074, 0.1496845, 0.22153291, 0.34166716, 0.54176398, 0.87517201", \
-                  "0.037960463, 0.048308257, 0.057232861, 0.07207797, 0.093261902, 0.12706406, 0.17063202, 0.24249594, 0.36265666, 0.56277914, 0.89620707", \
-                  "0.045893306, 0.058760535, 0.069875448, 0.089354281, 0.12095638, 0.16440135, 0.21222308, 0.28431068, 0.40444461, 0.60456232, 0.93799707", \
-                  "0.05590158, 0.072548732, 0.087045833, 0.11175393, 0.15297829, 0.21849404, 0.28344681, 0.36640021, 0.48871809, 0.68871761, 1.0220633", \
-                  "0.063264319, 0.082127306, 0.098906252, 0.12809482, 0.17569591, 0.25277364, 0.33761707, 0.43805437, 0.57206971, 0.77329611, 1.1064856", \
-                  "0.069476518, 0.089913405, 0.108313, 0.14077807, 0.19446376, 0.27981508, 0.37665401, 0.49934222, 0.64798509, 0.85796865, 1.1910671", \
-                  "0.085165352, 0.11293146, 0.13642127, 0.17661819, 0.24619002, 0.35874424, 0.48407877, 0.65720721, 0.88828502, 1.1616447, 1.5280629", \
-                  "0.094086456, 0.12732114, 0.15558061, 0.20331486, 0.28189326, 0.41324236, 0.56161625, 0.76212409, 1.0408404, 1.4022912, 1.8307336", \
-                  "0.099693139, 0.13732916, 0.16945521, 0.22391486, 0.31126912, 0.45575947, 0.62254365, 0.84692682, 1.1582021, 1.5811751, 2.0964608");
+          values ("0.021487928, 0.02595356, 0.030091335, 0.038188295, 0.054066143, 0.085431323, 0.12890064, 0.20066034, 0.32072472, 0.52077266, 0.85414852", \
+                  "0.032300138, 0.040740502, 0.047302918, 0.057498137, 0.074667556, 0.10612071, 0.14968453, 0.22153288, 0.34166713, 0.54176394, 0.87517196", \
+                  "0.03796052, 0.048308293, 0.057232883, 0.072077963, 0.093261882, 0.12706404, 0.170632, 0.24249591, 0.36265663, 0.5627791, 0.89620702", \
+                  "0.045893432, 0.058760622, 0.069875518, 0.089354328, 0.12095639, 0.16440133, 0.21222305, 0.28431065, 0.40444458, 0.60456228, 0.93799703", \
+                  "0.055901788, 0.072548895, 0.087045966, 0.11175403, 0.15297835, 0.21849406, 0.2834468, 0.36640019, 0.48871806, 0.68871758, 1.0220632", \
+                  "0.063264575, 0.082127517, 0.098906432, 0.12809495, 0.17569601, 0.25277369, 0.33761709, 0.43805436, 0.57206968, 0.77329608, 1.1064856", \
+                  "0.069476826, 0.089913651, 0.10831321, 0.14077824, 0.19446388, 0.27981515, 0.37665405, 0.49934222, 0.64798507, 0.85796862, 1.1910671", \
+                  "0.085165811, 0.11293182, 0.13642158, 0.17661844, 0.24619021, 0.35874437, 0.48407886, 0.65720726, 0.88828503, 1.1616447, 1.5280629", \
+                  "0.094087033, 0.1273216, 0.155581, 0.20331517, 0.2818935, 0.41324254, 0.56161638, 0.76212418, 1.0408405, 1.4022912, 1.8307336", \
+                  "0.099693819, 0.13732969, 0.16945567, 0.22391523, 0.3112694, 0.45575969, 0.62254381, 0.84692693, 1.1582021, 1.5811751, 2.0964608");
         }
         cell_fall (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.02103254, 0.024875866, 0.028275613, 0.034713577, 0.047310612, 0.072198408, 0.10670564, 0.16368552, 0.25903472, 0.41791245, 0.68268555", \
-                  "0.035796157, 0.043019972, 0.048498571, 0.057192072, 0.071700489, 0.097121263, 0.13167179, 0.18869241, 0.28407338, 0.44297281, 0.70776003", \
-                  "0.042025967, 0.053885178, 0.06261561, 0.075033757, 0.093023447, 0.12165817, 0.15680362, 0.21379642, 0.30916686, 0.46806389, 0.73285126", \
-                  "0.049809548, 0.064734464, 0.077674161, 0.099408914, 0.12739355, 0.16428189, 0.20476488, 0.26387036, 0.35912732, 0.51795584, 0.78270477", \
-                  "0.060498773, 0.078481868, 0.094763538, 0.12347907, 0.17064344, 0.231958, 0.28710741, 0.35755599, 0.45988248, 0.61848768, 0.88302143", \
-                  "0.069531894, 0.088879645, 0.10691849, 0.13957908, 0.19494413, 0.28030007, 0.35460625, 0.44013813, 0.55378024, 0.71962399, 0.98381261", \
-                  "0.077956628, 0.098155168, 0.11721145, 0.15243323, 0.21359671, 0.31205494, 0.40978909, 0.51360551, 0.64072639, 0.81816993, 1.0848604", \
-                  "0.10219807, 0.12965511, 0.15274155, 0.19265008, 0.26612111, 0.39279313, 0.53855041, 0.72834261, 0.93024091, 1.1634346, 1.4740401", \
-                  "0.11936973, 0.15245563, 0.18046172, 0.2274799, 0.30621042, 0.44765273, 0.61673434, 0.84908491, 1.1439261, 1.4531387, 1.8195759", \
-                  "0.13306951, 0.17070516, 0.20269036, 0.25664626, 0.34257327, 0.49258817, 0.67734814, 0.93742134, 1.2922611, 1.6935079, 2.1310898");
+          values ("0.021032596, 0.024875936, 0.028275689, 0.034713665, 0.047310711, 0.072198512, 0.10670574, 0.16368563, 0.25903483, 0.41791256, 0.68268566", \
+                  "0.03579626, 0.043020075, 0.048498668, 0.057192165, 0.071700581, 0.097121357, 0.13167188, 0.18869252, 0.28407348, 0.44297292, 0.70776014", \
+                  "0.042026031, 0.053885287, 0.062615729, 0.075033867, 0.093023546, 0.12165827, 0.15680372, 0.21379652, 0.30916696, 0.468064, 0.73285137", \
+                  "0.04980959, 0.064734532, 0.077674248, 0.099409037, 0.12739367, 0.16428199, 0.20476498, 0.26387045, 0.35912742, 0.51795595, 0.78270487", \
+                  "0.060498805, 0.078481909, 0.094763596, 0.12347915, 0.17064355, 0.23195813, 0.28710752, 0.35755609, 0.45988255, 0.61848776, 0.88302153", \
+                  "0.069531927, 0.088879679, 0.10691853, 0.13957913, 0.19494422, 0.28030019, 0.35460637, 0.44013824, 0.55378034, 0.71962409, 0.98381271", \
+                  "0.077956662, 0.098155199, 0.11721148, 0.15243328, 0.21359679, 0.31205505, 0.40978922, 0.51360563, 0.6407265, 0.81817003, 1.0848605", \
+                  "0.1021981, 0.12965515, 0.15274159, 0.19265012, 0.26612116, 0.3927932, 0.53855051, 0.72834274, 0.93024104, 1.1634347, 1.4740402", \
+                  "0.11936979, 0.15245567, 0.18046176, 0.22747994, 0.30621046, 0.44765279, 0.61673441, 0.84908502, 1.1439262, 1.4531389, 1.819576", \
+                  "0.1330696, 0.17070522, 0.2026904, 0.2566463, 0.34257332, 0.49258822, 0.6773482, 0.93742143, 1.2922612, 1.693508, 2.1310899");
         }
         rise_transition (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.012041408, 0.016831015, 0.022047055, 0.032812979, 0.054991159, 0.099359472, 0.1611553, 0.26335746, 0.43449358, 0.71971906, 1.1950934", \
-                  "0.023385533, 0.02861407, 0.032755886, 0.040755497, 0.058393395, 0.10004131, 0.16115599, 0.26335765, 0.43449372, 0.71971908, 1.1950934", \
-                  "0.029290951, 0.037540171, 0.04401324, 0.053320741, 0.069523463, 0.10495226, 0.16273512, 0.26335768, 0.43449379, 0.71971909, 1.1950934", \
-                  "0.038281612, 0.048708016, 0.057764958, 0.073146767, 0.094108604, 0.12686343, 0.17459208, 0.26764919, 0.43459471, 0.71971885, 1.1950933", \
-                  "0.051689758, 0.065075601, 0.076730769, 0.097094499, 0.13050255, 0.17567869, 0.22228931, 0.29776336, 0.44706825, 0.72128374, 1.1950934", \
-                  "0.062762608, 0.078160999, 0.091705831, 0.11521519, 0.15463485, 0.21532846, 0.27141668, 0.34706911, 0.4768723, 0.73341443, 1.1956671", \
-                  "0.072817484, 0.08961143, 0.10461076, 0.13078621, 0.17463897, 0.24465683, 0.31523061, 0.3972714, 0.52170628, 0.7558953, 1.2033886", \
-                  "0.10983989, 0.12924341, 0.14748019, 0.18067624, 0.23727922, 0.32885476, 0.43297099, 0.56802742, 0.72098822, 0.93096734, 1.296972", \
-                  "0.1425586, 0.16587992, 0.1854643, 0.22212156, 0.2869937, 0.39336654, 0.51519602, 0.68110487, 0.89197999, 1.1310857, 1.4773093", \
-                  "0.17270726, 0.1993836, 0.22190682, 0.2604284, 0.3308143, 0.44909521, 0.58385322, 0.77077506, 1.0235383, 1.3169253, 1.6810517");
+          values ("0.012041499, 0.016831114, 0.022047165, 0.032813097, 0.054991274, 0.099359586, 0.16115541, 0.26335756, 0.43449368, 0.71971915, 1.1950934", \
+                  "0.023385571, 0.028614105, 0.032755912, 0.040755526, 0.058393467, 0.10004141, 0.16115614, 0.26335776, 0.43449382, 0.71971917, 1.1950935", \
+                  "0.02929097, 0.03754019, 0.044013268, 0.05332076, 0.069523488, 0.10495232, 0.16273521, 0.26335779, 0.43449389, 0.71971918, 1.1950935", \
+                  "0.038281635, 0.048708028, 0.057764966, 0.073146777, 0.094108617, 0.12686345, 0.17459213, 0.26764927, 0.4345948, 0.71971894, 1.1950934", \
+                  "0.051689823, 0.065075623, 0.076730782, 0.097094504, 0.13050269, 0.1756787, 0.22228932, 0.29776339, 0.44706831, 0.72128382, 1.1950935", \
+                  "0.062762728, 0.078161059, 0.091705861, 0.1152152, 0.15463485, 0.21532846, 0.27141668, 0.34706912, 0.47687233, 0.73341449, 1.1956672", \
+                  "0.072817652, 0.089611527, 0.10461082, 0.13078623, 0.17463897, 0.24465683, 0.31523061, 0.3972714, 0.52170629, 0.75589533, 1.2033887", \
+                  "0.10984018, 0.12924362, 0.14748035, 0.18067633, 0.23727925, 0.32885476, 0.43297098, 0.56802742, 0.72098822, 0.93096734, 1.296972", \
+                  "0.14255898, 0.16588021, 0.18546452, 0.22212172, 0.28699378, 0.39336655, 0.51519602, 0.68110486, 0.89197998, 1.1310857, 1.4773093", \
+                  "0.1727077, 0.19938394, 0.2219071, 0.26042861, 0.33081442, 0.44909525, 0.58385322, 0.77077505, 1.0235383, 1.3169253, 1.6810517");
         }
         fall_transition (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0093336587, 0.012832902, 0.016586178, 0.024446721, 0.040754539, 0.073801691, 0.11983653, 0.19596796, 0.32344803, 0.5359167, 0.89003063", \
-                  "0.022257083, 0.024776285, 0.026761315, 0.032263086, 0.045347104, 0.075418618, 0.12000706, 0.19596767, 0.32344832, 0.5359169, 0.89003049", \
-                  "0.032356573, 0.037865421, 0.041200101, 0.045877287, 0.055707209, 0.081564357, 0.12314486, 0.1964763, 0.32344788, 0.53591674, 0.89003064", \
-                  "0.041988614, 0.054402241, 0.063345013, 0.072943913, 0.083788554, 0.10270785, 0.13729877, 0.2039259, 0.32527887, 0.53591684, 0.89003057", \
-                  "0.053614763, 0.070339813, 0.085235191, 0.10922853, 0.13572512, 0.15998554, 0.18450554, 0.2376135, 0.3437109, 0.54227017, 0.8900306", \
-                  "0.06353903, 0.081829781, 0.098648703, 0.12852712, 0.17330678, 0.21415458, 0.24347799, 0.28513434, 0.37747702, 0.56046512, 0.89604677", \
-                  "0.073038395, 0.092057176, 0.11003519, 0.1427778, 0.19684999, 0.26060387, 0.30051864, 0.34285201, 0.4216603, 0.58801765, 0.90977985", \
-                  "0.11157273, 0.13032783, 0.14948588, 0.18719012, 0.2561384, 0.37062118, 0.48006412, 0.56603072, 0.6462275, 0.76387314, 1.0234478", \
-                  "0.14676714, 0.16918767, 0.18783578, 0.22591864, 0.30041684, 0.43231507, 0.58229277, 0.74428605, 0.87068702, 0.99488459, 1.2021341", \
-                  "0.17924282, 0.20528366, 0.22680098, 0.26409672, 0.34035497, 0.48192183, 0.652344, 0.87201376, 1.0665795, 1.2279051, 1.4163005");
+          values ("0.0093337041, 0.012832933, 0.016586204, 0.024446746, 0.040754567, 0.07380172, 0.11983656, 0.19596799, 0.32344806, 0.53591673, 0.89003065", \
+                  "0.022257316, 0.024776431, 0.026761408, 0.032263131, 0.045347129, 0.075418644, 0.12000709, 0.1959677, 0.32344835, 0.53591693, 0.89003051", \
+                  "0.032356918, 0.037865666, 0.041200286, 0.045877402, 0.055707253, 0.081564382, 0.12314488, 0.19647632, 0.32344791, 0.53591676, 0.89003066", \
+                  "0.041989022, 0.0544026, 0.063345322, 0.07294413, 0.083788676, 0.10270789, 0.1372988, 0.20392592, 0.3252789, 0.53591687, 0.8900306", \
+                  "0.053615286, 0.070340253, 0.085235583, 0.10922888, 0.13572536, 0.15998566, 0.18450561, 0.23761353, 0.34371093, 0.5422702, 0.89003063", \
+                  "0.063539641, 0.081830289, 0.098649155, 0.12852751, 0.1733071, 0.21415477, 0.24347811, 0.28513439, 0.37747705, 0.56046515, 0.8960468", \
+                  "0.073039067, 0.092057747, 0.1100357, 0.14277823, 0.19685035, 0.26060412, 0.3005188, 0.3428521, 0.42166034, 0.58801767, 0.90977987", \
+                  "0.11157363, 0.13032857, 0.14948655, 0.18719068, 0.25613886, 0.37062154, 0.48006441, 0.56603091, 0.64622761, 0.76387318, 1.0234478", \
+                  "0.14676824, 0.16918856, 0.18783655, 0.2259193, 0.30041738, 0.43231549, 0.58229313, 0.74428632, 0.8706872, 0.99488468, 1.2021341", \
+                  "0.17924408, 0.20528468, 0.22680186, 0.26409746, 0.34035557, 0.4819223, 0.65234439, 0.87201409, 1.0665797, 1.2279052, 1.4163006");
         }
       }
     }
@@ -209,9 +209,9 @@ library (afring_katto_tt) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0027595634;
-      rise_capacitance : 0.0028102308;
-      fall_capacitance : 0.002708896;
+      capacitance : 0.002759569;
+      rise_capacitance : 0.0028102669;
+      fall_capacitance : 0.0027088712;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -229,21 +229,21 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0012069819;
-      rise_capacitance : 0.0011819867;
-      fall_capacitance : 0.0012319771;
+      capacitance : 0.001206982;
+      rise_capacitance : 0.0011819974;
+      fall_capacitance : 0.0012319666;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11864359");
+          values ("0.11864288");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11618618");
+          values ("0.11618751");
         }
       }
       timing () {
@@ -252,12 +252,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.045980684");
+          values ("-0.045979343");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.022081059");
+          values ("-0.022086217");
         }
       }
     }
@@ -265,16 +265,16 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003666908;
-      rise_capacitance : 0.003611191;
-      fall_capacitance : 0.003722625;
+      capacitance : 0.0036669493;
+      rise_capacitance : 0.0036112702;
+      fall_capacitance : 0.0037226283;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.1279805");
+          values ("0.12798098");
         }
       }
       timing () {
@@ -307,46 +307,46 @@ library (afring_katto_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.18242738, 0.19565906, 0.21061223, 0.24147254, 0.28474027, 0.35635313, 0.47629874, 0.67626408, 1.0095869", \
-                  "0.22573203, 0.23895898, 0.25391429, 0.28476853, 0.32803696, 0.39964828, 0.51959545, 0.71956106, 1.0528841", \
-                  "0.25740539, 0.27063856, 0.28558671, 0.31643859, 0.35970058, 0.43131026, 0.55125755, 0.75122384, 1.0845476", \
-                  "0.29901663, 0.31227128, 0.32720772, 0.35803601, 0.40128971, 0.47289501, 0.59284095, 0.79280808, 1.1261324", \
-                  "0.34520724, 0.35838114, 0.37326754, 0.40405189, 0.44728482, 0.51888167, 0.63882492, 0.83879144, 1.172116", \
-                  "0.40358256, 0.41654297, 0.43133694, 0.46204771, 0.50524531, 0.57682445, 0.69675966, 0.89672291, 1.2300457", \
-                  "0.48876474, 0.50137407, 0.51603325, 0.5466328, 0.58978204, 0.66133123, 0.78125018, 0.98120488, 1.3145239");
+          values ("0.18242836, 0.19565994, 0.21061307, 0.24147339, 0.28474112, 0.35635398, 0.47629961, 0.67626492, 1.0095877", \
+                  "0.22573297, 0.23895983, 0.2539151, 0.28476934, 0.32803778, 0.39964892, 0.51959624, 0.71956191, 1.052885", \
+                  "0.25740631, 0.27063939, 0.28558753, 0.3164394, 0.3597014, 0.43131106, 0.55125836, 0.75122465, 1.0845484", \
+                  "0.29901756, 0.31227211, 0.32720854, 0.35803655, 0.40129024, 0.4728957, 0.59284174, 0.79280893, 1.1261332", \
+                  "0.3452082, 0.35838201, 0.37326839, 0.4040532, 0.44728561, 0.51888257, 0.63882584, 0.83879232, 1.1721168", \
+                  "0.4035836, 0.41654393, 0.43133789, 0.46204866, 0.50524627, 0.57682547, 0.6967606, 0.89672387, 1.2300467", \
+                  "0.48876597, 0.50137521, 0.51603436, 0.54663458, 0.58978293, 0.66133237, 0.7812513, 0.98120602, 1.3145251");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.16318998, 0.17672244, 0.18960036, 0.21468637, 0.24924331, 0.30620771, 0.4015251, 0.56029145, 0.82449043", \
-                  "0.20648579, 0.22002095, 0.23289731, 0.25798643, 0.29254374, 0.34950878, 0.44482996, 0.60363532, 0.86797867", \
-                  "0.23749349, 0.25102596, 0.26390534, 0.28899426, 0.32355269, 0.38051875, 0.47584195, 0.63467016, 0.89912218", \
-                  "0.27441836, 0.28794857, 0.30082766, 0.32592041, 0.36048018, 0.41744736, 0.51277218, 0.67162221, 0.93621649", \
-                  "0.31299559, 0.32652518, 0.33940286, 0.36449437, 0.39905674, 0.45602492, 0.55135046, 0.71021075, 0.97492642", \
-                  "0.3621346, 0.37566835, 0.38854453, 0.41363502, 0.44819822, 0.50516675, 0.60049378, 0.75935575, 1.0241157", \
-                  "0.43748987, 0.45101805, 0.46389149, 0.48897852, 0.52354224, 0.58051227, 0.67584015, 0.8347025, 1.0994666");
+          values ("0.16319066, 0.17672311, 0.18960103, 0.21468704, 0.24924398, 0.30620838, 0.40152577, 0.5602921, 0.8244911", \
+                  "0.20648645, 0.22002157, 0.23289793, 0.25798706, 0.29254437, 0.34950941, 0.44483059, 0.60363594, 0.8679793", \
+                  "0.23749409, 0.25102653, 0.26390592, 0.28899484, 0.32355327, 0.38051933, 0.47584254, 0.63467075, 0.89912277", \
+                  "0.27441882, 0.28794898, 0.30082808, 0.32592083, 0.36048061, 0.41744779, 0.51277261, 0.67162264, 0.9362169", \
+                  "0.31299587, 0.32652542, 0.33940311, 0.36449462, 0.39905699, 0.45602517, 0.55135072, 0.710211, 0.97492667", \
+                  "0.36213472, 0.37566844, 0.38854462, 0.41363513, 0.44819832, 0.50516685, 0.60049388, 0.75935585, 1.0241158", \
+                  "0.43748984, 0.45101799, 0.46389144, 0.48897848, 0.5235422, 0.58051222, 0.6758401, 0.83470246, 1.0994666");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.01904495, 0.03703668, 0.057987229, 0.10165115, 0.16312294, 0.26507122, 0.43603708, 0.72118947, 1.1965431", \
-                  "0.019028573, 0.037036356, 0.058000341, 0.10165849, 0.16312774, 0.26507234, 0.43603681, 0.72119004, 1.1965439", \
-                  "0.019069985, 0.03704722, 0.058004579, 0.10165852, 0.16312867, 0.26507029, 0.43603815, 0.72119059, 1.1965435", \
-                  "0.019093279, 0.037055671, 0.058004654, 0.10166067, 0.16312894, 0.26507208, 0.43603828, 0.72119055, 1.1965438", \
-                  "0.019221192, 0.037114782, 0.058040457, 0.10167281, 0.16313712, 0.26507435, 0.43603872, 0.7211898, 1.196544", \
-                  "0.019513053, 0.037249509, 0.058108797, 0.1016993, 0.16315264, 0.26508401, 0.43604243, 0.7211919, 1.1965441", \
-                  "0.020069637, 0.037491372, 0.058222829, 0.10175346, 0.16318354, 0.26510024, 0.43604773, 0.72119233, 1.1965439");
+          values ("0.019045005, 0.037036689, 0.057987329, 0.10165125, 0.16312307, 0.26507135, 0.43603722, 0.72118955, 1.1965432", \
+                  "0.019028738, 0.037036409, 0.058000398, 0.1016586, 0.16312787, 0.26507229, 0.43603691, 0.7211902, 1.196544", \
+                  "0.019070028, 0.037047239, 0.058004661, 0.10165864, 0.1631288, 0.26507043, 0.43603827, 0.72119071, 1.1965436", \
+                  "0.019093333, 0.037055679, 0.058004707, 0.1016605, 0.16312879, 0.26507208, 0.43603838, 0.72119071, 1.1965439", \
+                  "0.019221242, 0.03711479, 0.058040534, 0.10167338, 0.16313718, 0.26507449, 0.4360389, 0.72118993, 1.1965441", \
+                  "0.019513054, 0.037249516, 0.058108876, 0.10169942, 0.16315278, 0.2650842, 0.43604254, 0.72119204, 1.1965441", \
+                  "0.020069647, 0.037491394, 0.058222867, 0.10175429, 0.16318343, 0.26510037, 0.43604785, 0.72119246, 1.1965441");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.015231074, 0.030053403, 0.045600187, 0.077737247, 0.12327069, 0.19910168, 0.32643855, 0.53886327, 0.8929596", \
-                  "0.015244069, 0.030044017, 0.045582442, 0.077736706, 0.12326543, 0.19909912, 0.32643822, 0.53886272, 0.89295934", \
-                  "0.015214521, 0.030049563, 0.045595762, 0.077737215, 0.1232693, 0.19910108, 0.32643854, 0.53886325, 0.89296301", \
-                  "0.01525231, 0.030049441, 0.045586345, 0.077739953, 0.12327059, 0.19910008, 0.32643705, 0.53886222, 0.89296267", \
-                  "0.01524609, 0.030051536, 0.045594597, 0.077738827, 0.12327414, 0.19910383, 0.32643787, 0.53886215, 0.8929628", \
-                  "0.015231962, 0.030015309, 0.045585968, 0.077726541, 0.12326996, 0.19910244, 0.32643842, 0.53886276, 0.89296253", \
-                  "0.015192615, 0.03002188, 0.045579855, 0.07771893, 0.12326614, 0.19910191, 0.32643896, 0.5388571, 0.89296184");
+          values ("0.015231194, 0.03005344, 0.045600229, 0.077737275, 0.12327072, 0.1991017, 0.32643856, 0.53886328, 0.89295961", \
+                  "0.015244187, 0.030044082, 0.0455825, 0.077736742, 0.12326546, 0.19909914, 0.32643824, 0.53886273, 0.89295936", \
+                  "0.015214625, 0.030049603, 0.045595804, 0.077737245, 0.12326933, 0.19910111, 0.32643856, 0.53886327, 0.89296302", \
+                  "0.015252435, 0.0300495, 0.045586373, 0.077739985, 0.12327062, 0.1991001, 0.32643706, 0.53886224, 0.89296269", \
+                  "0.01524622, 0.030051586, 0.045594639, 0.07773886, 0.12327417, 0.19910385, 0.32643789, 0.53886217, 0.89296282", \
+                  "0.015232112, 0.030015356, 0.045586005, 0.077726576, 0.12326999, 0.19910246, 0.32643844, 0.53886278, 0.89296254", \
+                  "0.015192755, 0.030021933, 0.045579894, 0.077718965, 0.12326617, 0.19910194, 0.32643898, 0.53885713, 0.89296185");
         }
       }
       timing () {
@@ -356,24 +356,24 @@ library (afring_katto_tt) {
         cell_fall (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.23962026, 0.26380488, 0.28867825, 0.32318036, 0.38011045, 0.4753809, 0.63412987, 0.89838641", \
-                  "0.27829905, 0.30248243, 0.32735521, 0.36185701, 0.41878706, 0.51405933, 0.67282845, 0.93716588", \
-                  "0.31099718, 0.33736313, 0.36243884, 0.39702264, 0.45405348, 0.54946644, 0.70838002, 0.97285205", \
-                  "0.37217791, 0.39853239, 0.42361566, 0.45820848, 0.51525527, 0.61069271, 0.76966143, 1.0342905", \
-                  "0.44926226, 0.4755669, 0.50065478, 0.53526077, 0.59233081, 0.68780586, 0.84684671, 1.1116791", \
-                  "0.54772128, 0.57394398, 0.59902265, 0.63362766, 0.69070271, 0.78619242, 0.94527147, 1.2102586", \
-                  "0.67902681, 0.70511043, 0.73017003, 0.76476428, 0.82183316, 0.91732609, 1.0764252, 1.3414971");
+          values ("0.23962173, 0.26380633, 0.2886797, 0.32318181, 0.3801119, 0.47538235, 0.63413132, 0.89838786", \
+                  "0.27830071, 0.30248408, 0.32735686, 0.36185865, 0.41878871, 0.51406098, 0.67283009, 0.93716753", \
+                  "0.31100012, 0.33736607, 0.36244179, 0.39702558, 0.45405642, 0.54946938, 0.70838296, 0.97285499", \
+                  "0.37218182, 0.39853626, 0.42361952, 0.45821234, 0.51525912, 0.61069658, 0.76966529, 1.0342944", \
+                  "0.44926757, 0.47557218, 0.50066007, 0.53526605, 0.5923361, 0.68781111, 0.84685198, 1.1116844", \
+                  "0.54772786, 0.57395061, 0.59902927, 0.6336343, 0.69070933, 0.78619906, 0.9452781, 1.2102652", \
+                  "0.67903553, 0.70511903, 0.73017865, 0.7647729, 0.82184179, 0.9173347, 1.0764338, 1.3415057");
         }
         fall_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.017851299, 0.046647133, 0.078429073, 0.12374602, 0.19938582, 0.32655824, 0.53889129, 0.89296686", \
-                  "0.017855519, 0.046648489, 0.078428588, 0.12374631, 0.19938602, 0.32655839, 0.53889274, 0.89297025", \
-                  "0.017830647, 0.046648135, 0.078433286, 0.12374381, 0.19938435, 0.32655773, 0.53889197, 0.89296984", \
-                  "0.017893052, 0.046661082, 0.078437186, 0.12374616, 0.19938517, 0.32655699, 0.53889211, 0.89296988", \
-                  "0.017893102, 0.04667156, 0.078439715, 0.123754, 0.19938863, 0.32655949, 0.53889133, 0.89296905", \
-                  "0.017950644, 0.046689082, 0.078448185, 0.1237599, 0.19939316, 0.3265615, 0.53889324, 0.89297002", \
-                  "0.0179935, 0.046711883, 0.078466725, 0.12376791, 0.1993968, 0.32656237, 0.53889304, 0.89296978");
+          values ("0.01785129, 0.046647138, 0.078429129, 0.12374604, 0.19938584, 0.32655825, 0.53889131, 0.89296687", \
+                  "0.017855501, 0.046648492, 0.078428648, 0.12374634, 0.19938604, 0.3265584, 0.53889275, 0.89297027", \
+                  "0.017830718, 0.046648213, 0.078433348, 0.12374383, 0.19938437, 0.32655776, 0.53889198, 0.89296986", \
+                  "0.017893053, 0.046661096, 0.078437246, 0.12374612, 0.19938519, 0.32655702, 0.53889212, 0.89296989", \
+                  "0.017893548, 0.046671528, 0.078439718, 0.12375403, 0.19938867, 0.32655951, 0.53889133, 0.89296906", \
+                  "0.0179505, 0.046689057, 0.078448152, 0.12375992, 0.19939318, 0.32656151, 0.53889325, 0.89297003", \
+                  "0.017993155, 0.046711794, 0.078466816, 0.12376792, 0.19939681, 0.32656238, 0.53889305, 0.89296979");
         }
       }
     }
@@ -389,46 +389,46 @@ library (afring_katto_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.12688625, 0.15401989, 0.17494528, 0.2100896, 0.25475952, 0.32692316, 0.44718283, 0.64735939, 0.98082573", \
-                  "0.17019552, 0.19732266, 0.21823811, 0.2533654, 0.29802457, 0.37018343, 0.49044469, 0.69062598, 1.0240978", \
-                  "0.20120072, 0.2283345, 0.24924825, 0.2843636, 0.32901352, 0.40116819, 0.52143125, 0.72161803, 1.0550966", \
-                  "0.2380951, 0.26525487, 0.28617309, 0.32129292, 0.36594163, 0.4380942, 0.55835961, 0.75855401, 1.0920415", \
-                  "0.27670339, 0.30381685, 0.32472567, 0.35986249, 0.4045265, 0.47668212, 0.5969489, 0.79714698, 1.1306389", \
-                  "0.32591467, 0.35293684, 0.373813, 0.40893238, 0.45360156, 0.52575955, 0.64602474, 0.84622474, 1.179719", \
-                  "0.40132592, 0.42826147, 0.44908377, 0.48416306, 0.52882272, 0.60098061, 0.72124433, 0.92143802, 1.254929");
+          values ("0.1268866, 0.15402015, 0.17494559, 0.21008994, 0.25475985, 0.32692348, 0.44718314, 0.64735972, 0.98082604", \
+                  "0.17019582, 0.19732289, 0.21823838, 0.25336571, 0.29802486, 0.37018371, 0.49044497, 0.69062626, 1.024098", \
+                  "0.20120097, 0.22833468, 0.24924847, 0.28436385, 0.32901377, 0.40116843, 0.52143149, 0.72161826, 1.0550968", \
+                  "0.23809518, 0.26525489, 0.28617316, 0.32129302, 0.36594173, 0.43809428, 0.55835969, 0.75855409, 1.0920416", \
+                  "0.2767033, 0.3038167, 0.32472557, 0.35986243, 0.40452643, 0.47668204, 0.59694881, 0.79714688, 1.1306388", \
+                  "0.32591443, 0.35293655, 0.37381275, 0.40893217, 0.45360134, 0.52575932, 0.64602451, 0.84622451, 1.1797187", \
+                  "0.40132553, 0.42826102, 0.44908338, 0.48416271, 0.52882236, 0.60098024, 0.72124396, 0.92143763, 1.2549286");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.13965312, 0.17250132, 0.19593638, 0.23101762, 0.27095483, 0.330836, 0.42727011, 0.58648312, 0.85142194", \
-                  "0.18294694, 0.2157744, 0.23921934, 0.27432177, 0.31427635, 0.37416802, 0.47060786, 0.62982324, 0.89476307", \
-                  "0.21461938, 0.24739546, 0.27084043, 0.30596926, 0.34594557, 0.40585458, 0.50230663, 0.66152945, 0.92647425", \
-                  "0.25627428, 0.28889266, 0.31232123, 0.34748453, 0.38750596, 0.44745437, 0.54394087, 0.70318383, 0.96814097", \
-                  "0.30211096, 0.33492335, 0.35841184, 0.39364831, 0.43372419, 0.49372893, 0.59024883, 0.74951605, 1.0144872", \
-                  "0.35959423, 0.39307681, 0.41679929, 0.45219827, 0.49235564, 0.55242598, 0.64898813, 0.80826778, 1.0732505", \
-                  "0.44327986, 0.47797332, 0.50212599, 0.53783216, 0.57813653, 0.63830258, 0.73491699, 0.89423439, 1.159253");
+          values ("0.13965406, 0.17250237, 0.19593742, 0.23101854, 0.27095565, 0.33083674, 0.42727096, 0.58648382, 0.85142263", \
+                  "0.18294784, 0.21577541, 0.23922034, 0.27432266, 0.31427714, 0.37416873, 0.4706085, 0.62982388, 0.89476371", \
+                  "0.21462028, 0.24739646, 0.27084143, 0.30597013, 0.34594635, 0.40585526, 0.50230729, 0.66153008, 0.92647492", \
+                  "0.25627519, 0.28889366, 0.31232222, 0.34748534, 0.38750673, 0.44745506, 0.54394155, 0.70318454, 0.96814166", \
+                  "0.3021119, 0.33492439, 0.35841287, 0.39364925, 0.43372503, 0.49372976, 0.59024952, 0.74951674, 1.0144879", \
+                  "0.35959525, 0.39307793, 0.41680041, 0.45219927, 0.49235655, 0.55242682, 0.64898901, 0.8082685, 1.0732513", \
+                  "0.44328105, 0.47797459, 0.50212728, 0.53783334, 0.57813753, 0.63830359, 0.73491796, 0.89423542, 1.159254");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.02464788, 0.049090026, 0.069903196, 0.10985555, 0.16769371, 0.26737015, 0.43762544, 0.72269974, 1.1980502", \
-                  "0.024642468, 0.049064684, 0.069886753, 0.10985227, 0.16768707, 0.26736716, 0.43762575, 0.72270026, 1.1980501", \
-                  "0.024618672, 0.049065051, 0.069880533, 0.10985084, 0.1676917, 0.26736994, 0.43762474, 0.72269959, 1.1980543", \
-                  "0.024664862, 0.049113272, 0.069936461, 0.10988851, 0.16771384, 0.26737275, 0.43762447, 0.72269827, 1.198054", \
-                  "0.024599702, 0.049090723, 0.0699444, 0.10992641, 0.16775766, 0.26739352, 0.43762239, 0.72269429, 1.1980512", \
-                  "0.024531378, 0.049007683, 0.069877856, 0.10990187, 0.16775427, 0.26739815, 0.43762017, 0.72268875, 1.1980481", \
-                  "0.024528675, 0.048905995, 0.069761306, 0.10982169, 0.16772881, 0.26739223, 0.43761044, 0.72266415, 1.1980277");
+          values ("0.024648005, 0.049090069, 0.06990332, 0.10985573, 0.16769386, 0.2673703, 0.43762561, 0.72269991, 1.1980503", \
+                  "0.024642615, 0.049064741, 0.06988689, 0.10985245, 0.16768723, 0.26736731, 0.43762591, 0.72270042, 1.1980503", \
+                  "0.024618848, 0.049065104, 0.069880666, 0.10985102, 0.16769185, 0.26737009, 0.4376249, 0.72269975, 1.1980545", \
+                  "0.024665016, 0.049113338, 0.069936605, 0.1098887, 0.16771399, 0.2673729, 0.43762463, 0.72269843, 1.1980541", \
+                  "0.02459985, 0.049090795, 0.06994455, 0.1099266, 0.16775781, 0.26739366, 0.43762256, 0.72269445, 1.1980513", \
+                  "0.024531503, 0.049007762, 0.069878014, 0.10990206, 0.16775443, 0.26739829, 0.43762033, 0.72268892, 1.1980482", \
+                  "0.024528806, 0.048906068, 0.069761471, 0.10982189, 0.16772897, 0.26739238, 0.4376106, 0.7226643, 1.1980279");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.031563172, 0.056114729, 0.073193687, 0.1015623, 0.14101245, 0.21049617, 0.33317524, 0.54329776, 0.89676694", \
-                  "0.03162966, 0.056194588, 0.073255668, 0.1016012, 0.14102917, 0.2105076, 0.33317817, 0.5432982, 0.89676764", \
-                  "0.031677593, 0.056277244, 0.073354285, 0.10167348, 0.141059, 0.21051571, 0.33318162, 0.54329929, 0.89676787", \
-                  "0.03190326, 0.056487025, 0.073535286, 0.10180012, 0.14112884, 0.21055683, 0.33320398, 0.54331215, 0.89677056", \
-                  "0.033083683, 0.057253143, 0.074100563, 0.10214121, 0.14133377, 0.21068079, 0.33327887, 0.54334761, 0.8967892", \
-                  "0.035242474, 0.058783915, 0.075244724, 0.10284928, 0.14174924, 0.21091899, 0.33340191, 0.54340364, 0.8968162", \
-                  "0.038269974, 0.061205695, 0.077130744, 0.10407115, 0.14249806, 0.21134199, 0.3336364, 0.54354172, 0.896912");
+          values ("0.031563442, 0.05611493, 0.073193716, 0.10156214, 0.14101223, 0.210496, 0.33317521, 0.54329774, 0.89676692", \
+                  "0.031629956, 0.056194806, 0.07325568, 0.10160101, 0.14102895, 0.21050742, 0.33317804, 0.54329817, 0.89676761", \
+                  "0.031677908, 0.056277489, 0.073354315, 0.10167331, 0.14105879, 0.2105155, 0.33318153, 0.54329924, 0.89676785", \
+                  "0.031903567, 0.056487247, 0.073535309, 0.10179984, 0.14112858, 0.21055664, 0.33320389, 0.54331212, 0.89677054", \
+                  "0.033083957, 0.057253374, 0.074100596, 0.10214117, 0.14133364, 0.21068076, 0.33327876, 0.54334755, 0.89678918", \
+                  "0.035242687, 0.058784154, 0.075244766, 0.10284913, 0.14174904, 0.2109188, 0.33340187, 0.54340358, 0.89681616", \
+                  "0.038270107, 0.061205924, 0.07713081, 0.10407137, 0.14249774, 0.21134182, 0.3336363, 0.5435417, 0.89691197");
         }
       }
       timing () {
@@ -438,24 +438,24 @@ library (afring_katto_tt) {
         cell_rise (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.19529269, 0.25449118, 0.29316563, 0.33986782, 0.41302678, 0.53363343, 0.73397506, 1.0675579", \
-                  "0.23669283, 0.29316577, 0.33183779, 0.37854278, 0.4517078, 0.57231982, 0.77266486, 1.106246", \
-                  "0.2751984, 0.32178516, 0.35959832, 0.40630408, 0.47947563, 0.60009418, 0.80044334, 1.1340255", \
-                  "0.33627288, 0.38293478, 0.41728021, 0.46177355, 0.53402441, 0.65443864, 0.85477411, 1.1883982", \
-                  "0.41299075, 0.46005141, 0.49444134, 0.53894321, 0.61120743, 0.7316633, 0.93206629, 1.2657834", \
-                  "0.51102861, 0.55854435, 0.59298641, 0.63750098, 0.70978081, 0.83026764, 1.0306909, 1.3644363", \
-                  "0.64165318, 0.68990754, 0.72441628, 0.76891905, 0.84117933, 0.9616793, 1.1621726, 1.4960014");
+          values ("0.19529381, 0.25449225, 0.29316675, 0.33986895, 0.4130279, 0.53363455, 0.73397618, 1.067559", \
+                  "0.2366952, 0.29316704, 0.33183912, 0.37854411, 0.45170912, 0.57232114, 0.77266618, 1.1062473", \
+                  "0.27520105, 0.32178771, 0.35960011, 0.40630587, 0.47947742, 0.60009596, 0.80044512, 1.1340273", \
+                  "0.33627649, 0.38293824, 0.41728366, 0.46177697, 0.53402783, 0.65444205, 0.85477752, 1.1884016", \
+                  "0.41299577, 0.46005629, 0.49444621, 0.53894805, 0.61121226, 0.73166813, 0.93207111, 1.2657882", \
+                  "0.51103505, 0.55855056, 0.59299259, 0.63750716, 0.70978697, 0.83027379, 1.030697, 1.3644424", \
+                  "0.64166148, 0.68991571, 0.72442441, 0.76892715, 0.84118743, 0.9616874, 1.1621807, 1.4960095");
         }
         rise_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.035385698, 0.082082325, 0.12002033, 0.17530869, 0.27261349, 0.44115939, 0.72556645, 1.2007908", \
-                  "0.035386723, 0.082086993, 0.12002373, 0.17531014, 0.27261351, 0.44115929, 0.72556861, 1.2007955", \
-                  "0.035403365, 0.082106042, 0.12003908, 0.17531668, 0.27261568, 0.44116012, 0.72556888, 1.2007957", \
-                  "0.035541989, 0.082174974, 0.12006744, 0.17532504, 0.27261159, 0.44116009, 0.7255698, 1.2007962", \
-                  "0.035720331, 0.08230749, 0.12014404, 0.17532959, 0.27255486, 0.44107239, 0.72550674, 1.2007695", \
-                  "0.036052009, 0.082500981, 0.12029095, 0.17544341, 0.27263705, 0.44109189, 0.72543575, 1.2006488", \
-                  "0.036671527, 0.082797482, 0.1204637, 0.17552199, 0.27265786, 0.44111407, 0.72548642, 1.2006671");
+          values ("0.03538585, 0.082082456, 0.12002057, 0.17530888, 0.27261368, 0.4411596, 0.72556668, 1.200791", \
+                  "0.035386879, 0.082087121, 0.12002397, 0.17531033, 0.2726137, 0.44115951, 0.72556884, 1.2007957", \
+                  "0.035403483, 0.08210625, 0.12003931, 0.17531686, 0.27261587, 0.44116033, 0.72556911, 1.2007959", \
+                  "0.035542116, 0.082175113, 0.1200677, 0.17532492, 0.27261179, 0.44116031, 0.72557002, 1.2007964", \
+                  "0.035720628, 0.082307637, 0.12014431, 0.17532981, 0.27255509, 0.44107263, 0.72550698, 1.2007697", \
+                  "0.036052145, 0.082501067, 0.12029124, 0.17544362, 0.27263726, 0.44109213, 0.72543599, 1.200649", \
+                  "0.036671538, 0.082797703, 0.12046397, 0.17552219, 0.27265807, 0.4411143, 0.72548667, 1.2006673");
         }
       }
     }

@@ -1,6 +1,6 @@
 # Libraries at tt
 
-The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 9793d7f on 2026-12-21, with 8 workers in 446 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
+The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 8893884 on 2026-12-21, with 8 workers in 109 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
 
 ## Against the kit's tables
 
@@ -34,9 +34,9 @@ Before the compact library is written, every delay and slew point of every compa
 | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 63 | +0.85 | 2.5074 | 0.0648 | 9.12 |
 | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 63 | -0.86 | 0.0966 | 0.3 | 10.42 |
 | sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 63 | +1.13 | 0.174 | 0.0122 | 4.65 |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +1.13 | 2.5074 | 0.0122 | 12.52 |
+| sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +1.13 | 2.5074 | 0.0122 | 12.53 |
 | sg13g2_dfrbp_1 | RESET_B to Q (clear) | fall_transition | 56 | -0.56 | 0.0186 | 0.3 | 5.00 |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +1.20 | 2.5074 | 0.0122 | 15.58 |
+| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +1.20 | 2.5074 | 0.0122 | 15.59 |
 | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | rise_transition | 56 | -0.84 | 1.263 | 0.3 | 10.22 |
 
 ## Sample constraints against PSP
@@ -73,7 +73,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -20.67 | -22.08 | -1.41 | 5 | 6 |
+| 0.0186 | 0.0186 | -20.66 | -22.09 | -1.43 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (recovery_rising) rise_constraint
 
@@ -159,6 +159,36 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 | sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | 7 | 8 |
 
 0 between-point misses were left after the last round.
+
+## Slow-slew constraint points
+
+`make constraints-slow` searches the setup and hold of `sg13g2_dfrbp_1` and `sg13g2_dllrq_1` at the slowest constrained slew of the kit's grid by its slowest and its fastest related slew, with PSP and with the written sets of the model file, at commit 8893884 on 2026-12-21 at tt. Every input edge is the driver waveform, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A point misses when the compact value is more than 3 ps from PSP's. The runs:
+
+- `afring constraints --corner tt --workers 8 --cell sg13g2_dfrbp_1 --timing-type setup_rising --timing-type hold_rising --point -1 -1 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dfrbp_1--1_-1.json`
+- `afring constraints --corner tt --workers 8 --cell sg13g2_dfrbp_1 --timing-type setup_rising --timing-type hold_rising --point -1 0 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dfrbp_1--1_0.json`
+- `afring constraints --corner tt --workers 8 --cell sg13g2_dllrq_1 --timing-type setup_rising --timing-type hold_rising --point -1 -1 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dllrq_1--1_-1.json`
+- `afring constraints --corner tt --workers 8 --cell sg13g2_dllrq_1 --timing-type setup_rising --timing-type hold_rising --point -1 0 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dllrq_1--1_0.json`
+
+| cell | arc | table | constrained by related slew | PSP (ps) | compact (ps) | difference (ps) | within 3 ps |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | rise_constraint | 2.5074 by 2.5074 ns | 308.32 | 311.83 | +3.51 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 301.94 | 304.82 | +2.88 | yes |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | rise_constraint | 2.5074 by 2.5074 ns | -244.81 | -248.45 | -3.64 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | fall_constraint | 2.5074 by 2.5074 ns | -192.37 | -198.08 | -5.71 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | rise_constraint | 2.5074 by 0.0186 ns | 529.43 | 530.89 | +1.46 | yes |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | fall_constraint | 2.5074 by 0.0186 ns | 550.03 | 553.78 | +3.75 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | rise_constraint | 2.5074 by 0.0186 ns | -260.02 | -265.16 | -5.14 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | fall_constraint | 2.5074 by 0.0186 ns | -277.65 | -286.90 | -9.26 | no, arc left out of the full compact library |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | rise_constraint | 2.5074 by 2.5074 ns | 109.05 | 108.87 | -0.18 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 289.35 | 293.47 | +4.12 | no |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | rise_constraint | 2.5074 by 2.5074 ns | -104.39 | -104.14 | +0.25 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | fall_constraint | 2.5074 by 2.5074 ns | -241.09 | -245.09 | -4.00 | no |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | rise_constraint | 2.5074 by 0.0186 ns | 320.41 | 321.35 | +0.95 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | fall_constraint | 2.5074 by 0.0186 ns | 284.44 | 286.99 | +2.55 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | rise_constraint | 2.5074 by 0.0186 ns | -313.68 | -314.43 | -0.75 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | fall_constraint | 2.5074 by 0.0186 ns | -279.21 | -281.71 | -2.50 | yes |
+
+2 of 16 points miss on arcs that the full compact library keeps, and 6 more on arcs that it leaves out.
 
 ## Full tables
 
