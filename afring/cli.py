@@ -48,6 +48,13 @@ def run_characterise(args):
     return status
 
 
+def run_liberty_report(args):
+    status, rows = report.liberty_report_command(args, listed_rows(args.pending) if args.pending else None)
+    if args.pending:
+        write_rows(args.pending, rows)
+    return status
+
+
 def run_spef(args):
     design.write_spef(args.verilog, args.spef)
     return 0
@@ -187,7 +194,7 @@ def main(argv=None):
             return pending.main(args.rest)
         return {"extract": run_extract, "devices": sweep.command, "plot": plot.command, "ring": ring.command,
                 "charge": cv.command, "substitute": substitute.command, "characterise": run_characterise,
-                "compare": characterise.compare_command, "liberty-report": report.liberty_report_command,
+                "compare": characterise.compare_command, "liberty-report": run_liberty_report,
                 "constraints": characterise.constraints_command, "paths": lambda args: paths.command(args)[0],
                 "spef": run_spef}[args.command](args)
     except ERRORS as problem:

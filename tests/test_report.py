@@ -81,14 +81,14 @@ def record(folder, name, points, cell="cell_a", run=RUN):
 
 
 def rows(*keys):
-    return [report.pending.Row(key, "left out of katto: a measured figure", 1) for key in keys]
+    return {key: "left out of katto: a measured figure" for key in keys}
 
 
 def test_slow_point_just_past_the_bound_misses(tmp_path):
     record(tmp_path, "a", [point("D", "setup_rising", "rise_constraint", 100, 103),
                            point("D", "setup_rising", "fall_constraint", 100, 103.01),
                            point("D", "hold_rising", "fall_constraint", -100, -103.01)])
-    found = report.slow_points(report.slow_records(tmp_path), [])
+    found = report.slow_points(report.slow_records(tmp_path), {})
     print([(item[1]["table"], item[2]) for item in found])
     assert [verdict for _, _, verdict in found] == ["holds", "misses", "misses"]
 
@@ -109,12 +109,12 @@ def test_slow_miss_on_a_listed_arc_is_marked_and_left_out_of_the_row(tmp_path):
     print("\n".join(lines))
     assert "| cell_a | CLK to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 289.35 | 293.47 | +4.12 | no |" in lines
     assert lines[-1] == "1 of 2 points miss on arcs that the full compact library keeps, and 1 more on arcs that it leaves out."
-    assert report.slow_row(records, listed + rows("arc:katto:cell_a/CLK/D/setup_rising")) is None
+    assert report.slow_row(records, listed | rows("arc:katto:cell_a/CLK/D/setup_rising")) is None
 
 
 def test_slow_row_is_dropped_when_every_point_holds(tmp_path):
     record(tmp_path, "a", [point("D", "setup_rising", "fall_constraint", 100, 97)])
-    assert report.slow_row(report.slow_records(tmp_path), []) is None
+    assert report.slow_row(report.slow_records(tmp_path), {}) is None
 
 
 @pytest.mark.parametrize("garble", ["text", "no points", "swapped difference", "key missing", "no edge"])

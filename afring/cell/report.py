@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import pending
 from ..spice import runner
 from . import constraint, kit_tables
 from .liberty import LIBRARIES
@@ -287,8 +286,10 @@ def liberty_markdown(results, reports, corner, full=None, slow=""):
     return "\n".join(out) + "\n"
 
 
-def liberty_report_command(args):
-    """Write the library report from the bench results and signoff's reports of both sample libraries."""
+def liberty_report_command(args, listed=None):
+    """Write the library report from the bench results and signoff's reports of both sample libraries; returns the exit
+    status and the pending row of the slow-slew misses (None to drop it) where fresh records are given. listed maps each
+    key of the pending list to its reason."""
     results = json.loads(Path(args.results).read_text())
     reports = {}
     for name, library in (("sample_psp", LIBRARIES["psp"]), ("sample_katto", LIBRARIES["compact"])):
@@ -298,12 +299,11 @@ def liberty_report_command(args):
         reports[name] = (f"{library}_{args.corner}", json.loads(path.read_text()))
     if args.pending and not args.slow:
         raise BenchError("--pending sets the row of the slow-slew records, so it needs --slow")
+    rows = {}
     if args.slow:
-        listed = pending.read(args.pending) if args.pending else []
         records = slow_records(args.slow)
-        slow = "\n".join(slow_lines(records, listed))
-        if args.pending:
-            pending.set_row(args.pending, SLOW_ROW, slow_row(records, listed))
+        slow = "\n".join(slow_lines(records, listed or {}))
+        rows[SLOW_ROW] = slow_row(records, listed or {})
     else:
         slow = slow_section(args.keep_slow) if args.keep_slow else ""
     full, kept = None, ""
@@ -315,7 +315,7 @@ def liberty_report_command(args):
         kept = full_section(args.keep_full)
     Path(args.report).write_text(liberty_markdown(results, reports, args.corner, full, slow) + kept)
     runner.progress(f"wrote {args.report}")
-    return 0
+    return 0, rows
 
 
 def full_section(path):
@@ -365,28 +365,29 @@ def slow_records(folder):
     return records
 
 
-def listed_arcs(rows):
-    """{(cell, related pin, pin, timing type)} of the arcs that stand left out of the full compact library."""
+def listed_arcs(listed):
+    """{(cell, related pin, pin, timing type)} of the arcs that stand left out of the full compact library, from the
+    keys of the pending list."""
     found = set()
-    for row in rows:
-        if row.key.startswith("arc:katto:"):
-            parts = row.key.removeprefix("arc:katto:").split("/")
+    for key in listed:
+        if key.startswith("arc:katto:"):
+            parts = key.removeprefix("arc:katto:").split("/")
             if len(parts) != 4:
-                raise BenchError(f"pending row {row.key} does not name cell/related pin/pin/timing type")
+                raise BenchError(f"pending row {key} does not name cell/related pin/pin/timing type")
             found.add(tuple(parts))
     return found
 
 
-def slow_points(records, rows):
+def slow_points(records, listed):
     """[(cell, point, verdict)] of every record's points; the verdict is 'holds', 'misses' or 'arc left out', the last
     for a miss on an arc that stands left out of the full compact library."""
-    listed = listed_arcs(rows)
+    arcs = listed_arcs(listed)
     found = []
     for record in records:
         for point in record["points"]:
             if abs(point["difference"]) <= constraint.BOUND:
                 verdict = "holds"
-            elif (record["cell"], point["related_pin"], point["pin"], point["timing_type"]) in listed:
+            elif (record["cell"], point["related_pin"], point["pin"], point["timing_type"]) in arcs:
                 verdict = "arc left out"
             else:
                 verdict = "misses"
@@ -398,9 +399,9 @@ def slow_where(point):
     return f"{point['constrained']:g} by {point['related']:g} ns"
 
 
-def slow_lines(records, rows):
+def slow_lines(records, listed):
     """The report's section of the slow-slew constraint points."""
-    found = slow_points(records, rows)
+    found = slow_points(records, listed)
     cells = sorted({record["cell"] for record in records})
     runs = sorted({(record["cell"], tuple(record["point"]), record["run"]["command"]) for record in records})
     run = records[0]["run"]
@@ -425,9 +426,9 @@ def slow_lines(records, rows):
     return out
 
 
-def slow_row(records, rows):
+def slow_row(records, listed):
     """The reason of the pending row of the slow-slew misses on arcs that the full compact library keeps, or None."""
-    missed = [(cell, point) for cell, point, verdict in slow_points(records, rows) if verdict == "misses"]
+    missed = [(cell, point) for cell, point, verdict in slow_points(records, listed) if verdict == "misses"]
     if not missed:
         return None
     run = records[0]["run"]
