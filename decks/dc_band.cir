@@ -14,7 +14,7 @@ vd d 0 0
 .control
 set num_threads=1
 
-* band at the drain voltages of 0.5 to 1.5 mV, where the channel is nearly at VD = 0
+* band at the drain voltages of 0.5 and 1 mV, where the channel is nearly at VD = 0
 dc vg {band_start} {band_stop} {band_step} vd {tiny_start} {tiny_stop} {tiny_step}
 write band_tiny.raw v(g) v(d) i(vd)
 

@@ -11,7 +11,7 @@ NMOS = sweep.Geometry("sg13_lv_nmos", 0.74, 0.13)
 PMOS = sweep.Geometry("sg13_lv_pmos", 1.12, 0.13)
 VT = 0.4613
 COARSE = np.round(np.arange(54) * sweep.VG_STEP, 12)
-TINY = np.array([0.0005, 0.001, 0.0015])
+TINY = np.array([0.0005, 0.001])
 LOW = np.array([0.005, 0.010, 0.015])
 UPPER = np.round(sweep.VD_START + np.arange(53) * sweep.VD_STEP, 12)
 FINE = sweep.band_start(VT) + sweep.BAND_STEP * np.arange(101)
@@ -68,6 +68,31 @@ def test_zero_vgt_counts_above_on_the_band_grid():
     assert (above, below) == (0.06, 0.01)
 
 
+def test_gate_below_threshold_starts_at_five_millivolts():
+    """A point below threshold just under 5 mV goes to the low-VD figure, one at 5 mV stays in the gate."""
+    vgt = np.array([0.1, -0.1, -0.1, -0.2, -0.1])
+    vd = np.array([0.0005, 0.005, 0.00499, 0.0005, 0.001])
+    errors = np.array([0.04, 0.15, 0.25, -0.21, 0.205])
+    above, below = extract.worst(errors, vgt, vd)
+    low = extract.low_vd_worst(errors, vgt, vd)
+    print(f"gate {above} / {below}, under 5 mV {low}")
+    assert (above, below) == (0.04, 0.15)
+    assert low == (0.25, 0.00499)
+    assert extract.low_vd_worst(errors[::-1], vgt[::-1], vd[::-1]) == (0.25, 0.00499)
+    assert extract.worst(errors, vgt) == (0.04, 0.25)
+
+
+def test_low_vd_figure_is_none_without_such_rows_and_refuses_garble():
+    vgt, vd = np.array([0.1, -0.1]), np.array([0.02, 0.005])
+    assert extract.low_vd_worst(np.array([0.01, 0.3]), vgt, vd) is None
+    with pytest.raises(extract.ExtractError, match="differ in shape"):
+        extract.low_vd_worst(np.array([0.01]), vgt, vd)
+    with pytest.raises(extract.ExtractError, match="not finite"):
+        extract.low_vd_worst(np.array([0.01, np.nan]), vgt, np.array([0.02, 0.001]))
+    with pytest.raises(extract.ExtractError, match="no held-out point"):
+        extract.worst(np.array([0.01, 0.3]), vgt, np.array([0.02, 0.001]))
+
+
 # fit points of the band run
 
 def band_of(vt=VT):
@@ -101,19 +126,19 @@ def test_band_fit_rows():
     fine, _ = extract.band_fit_masks(band)
     rows = {round(vd, 4): int(mask.sum()) for vd, mask in zip(band.fine.vd, fine)}
     print(f"band fit points per row: {rows}")
-    assert rows[0.0015] == rows[0.02] == rows[0.05] == rows[1.3] == 26
+    assert rows[0.01] == rows[0.02] == rows[0.05] == rows[1.3] == 26
     assert rows[0.0005] == rows[0.001] == rows[0.005] == rows[0.015] == 0
     assert rows[0.025] == rows[0.075] == rows[1.325] == 0
-    assert sum(rows.values()) == 29 * 26
+    assert sum(rows.values()) == 28 * 26
 
 
 def test_fit_and_held_out_split_counts():
     band = band_of()
     first = sweep.Sweep(NMOS, COARSE, np.r_[sweep.VD_LIN, UPPER], magnitude(*np.meshgrid(COARSE, np.r_[sweep.VD_LIN, UPPER])), "first")
     fit, held = extract.split(first, band, VT)
-    total = 54 * 54 + 101 * 60 + 54 * 3
+    total = 54 * 54 + 101 * 59 + 54 * 3
     print(f"fit {fit.vg.size}, held out {held.vg.size}, of {total}")
-    assert fit.vg.size == 756 + 29 * 26 + 22
+    assert fit.vg.size == 756 + 28 * 26 + 22
     assert fit.vg.size + held.vg.size == total
 
 
@@ -123,8 +148,8 @@ def test_fit_and_held_out_split_counts():
 def test_read_band_grid(geometry):
     band = sweep.read_band(geometry, plots(geometry), "band", VT)
     print(f"{geometry.name}: fine {band.fine.current.shape}, low {band.low.current.shape}, VD {band.fine.vd[:5]}")
-    assert band.fine.current.shape == (60, 101) and band.low.current.shape == (3, 54)
-    assert np.allclose(band.fine.vd[:8], [0.0005, 0.001, 0.0015, 0.005, 0.01, 0.015, 0.02, 0.025])
+    assert band.fine.current.shape == (59, 101) and band.low.current.shape == (3, 54)
+    assert np.allclose(band.fine.vd[:7], [0.0005, 0.001, 0.005, 0.01, 0.015, 0.02, 0.025])
     row, column = 30, 37
     assert band.fine.current[row, column] == pytest.approx(magnitude(band.fine.vg[column], band.fine.vd[row]), rel=1e-12)
 

@@ -133,7 +133,7 @@ def test_read_body_refuses_garbled(case, message):
 
 def result(length, above, below, written=True, points=100):
     return {"geometry": sweep.Geometry("sg13_lv_nmos", 0.74, length), "written_ok": written,
-            "written": {"above": 0.01, "below": 0.1, "points": 10, "band_points": 2, "low_vd_points": 1},
+            "written": {"above": 0.01, "below": 0.1, "points": 10, "band_points": 2, "low_vd_points": 1, "low_vd": None},
             "body": {"above": above, "below": below, "points": points}, "signed_vt": 0.5, "cc_vt": 0.5}
 
 

@@ -88,7 +88,8 @@ def test_worst_refuses_bad_input(errors, vgt, message):
 def result(model, width, length, above, below, points=40, signed_vt=0.4, cc_vt=0.4):
     return {
         "geometry": sweep.Geometry(model, width, length),
-        "written": {"above": above, "below": below, "points": points, "band_points": points // 4, "low_vd_points": points // 8},
+        "written": {"above": above, "below": below, "points": points, "band_points": points // 4, "low_vd_points": points // 8,
+                    "low_vd": None},
         "body": {"above": 0.05, "below": 0.2, "points": points},
         "written_ok": extract.passes(above, below),
         "signed_vt": signed_vt,
@@ -122,6 +123,18 @@ def test_figures_take_worst_of_written(order, second, above, below, points, left
     assert values["lv_nmos_low_vd_held_out_points"] == low
     assert values["lv_nmos_geometries_swept"] == 2
     assert values["lv_nmos_geometries_left_out"] == left_out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_low_vd_figure_takes_the_worst_written_geometry(order):
+    """The figure under 5 mV takes the worst written geometry, and neither a left-out one nor one without such rows."""
+    results = [nmos(0.13, 0.01, 0.12), nmos(0.18, 0.01, 0.12), nmos(0.26, 0.01, 0.12), nmos(5, 0.06, 0.12)]
+    for item, low in zip(results, [(0.2136, 0.0005), (0.2056, 0.001), None, (0.5, 0.0005)]):
+        item["written"]["low_vd"] = low
+    values = extract.figures(results[::order])
+    print("figures", values)
+    assert values["lv_nmos_low_vd_below_vt_worst_pct"] == 21.36
+    assert "lv_pmos_low_vd_below_vt_worst_pct" not in extract.figures([pmos(0.13, 0.01, 0.12)])
 
 
 def test_figures_device_with_nothing_written():

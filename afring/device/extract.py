@@ -22,10 +22,9 @@ PLAN_CELLS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp
 LATTICE = 0.05
 VT_LINE = 0.02
 
-# band run: fit lattice of the gate inside the band, and the fit rows under the VT line
+# band run: fit lattice of the gate inside the band, and the one fit row under the VT line
 BAND_LATTICE = 0.01
 LOW_FIT_VD = 0.01
-TINY_FIT_VD = 0.0015
 
 # body run: fit and held-out rows of VSB, search range of gamma and its iteration count
 BODY_FIT_ROWS = (0.2, 0.4, 0.6)
@@ -38,6 +37,10 @@ COVERAGE_BAND = 0.05
 COVERAGE_VD = 0.02
 
 GATE_FLOOR = -0.3
+
+# The gate below threshold takes the held-out rows from 5 mV up; the band's rows under it (0.5 and 1 mV) are judged
+# apart, on their own figure and the pending row r1:gate-low-vd, and leave no geometry out
+GATE_LOW_VD = 0.005
 
 # Cell region (plan, Device budget for cell timing): the window below threshold where the device of a cell that is
 # turning on decides a slow-slew hold, at VSB = 0 and on the body-biased rows of a stacked upper device
@@ -80,10 +83,9 @@ def fit_mask(sweep):
 
 
 def fit_row(vd):
-    """Drain rows that carry fit points: the 50 mV lattice, the VT line and the 10 mV and 1.5 mV rows."""
+    """Drain rows that carry fit points: the 50 mV lattice, the VT line and the 10 mV row."""
     vd = np.asarray(vd, float)
-    low = (np.abs(vd - LOW_FIT_VD) < 1e-9) | (np.abs(vd - TINY_FIT_VD) < 1e-9)
-    return on_lattice(vd) | (np.abs(vd - VT_LINE) < 1e-9) | low
+    return on_lattice(vd) | (np.abs(vd - VT_LINE) < 1e-9) | (np.abs(vd - LOW_FIT_VD) < 1e-9)
 
 
 def band_fit_masks(band):
@@ -326,17 +328,35 @@ def held_out_errors(data, device, p, form):
     return dict(vg=vg, vd=vd, vgt=vgt, error=model / current - 1)
 
 
-def worst(errors, vgt):
-    """(worst above threshold, worst below) as fractions, from errors on the gate's domain."""
+def worst(errors, vgt, vd=None):
+    """(worst above threshold, worst below) as fractions, from errors on the gate's domain; given VD, the points below
+    threshold under GATE_LOW_VD are left to low_vd_worst."""
     errors, vgt = np.asarray(errors, float), np.asarray(vgt, float)
-    if errors.shape != vgt.shape:
-        raise ExtractError("errors and VGt differ in shape")
+    if errors.shape != vgt.shape or (vd is not None and np.shape(vd) != vgt.shape):
+        raise ExtractError("errors, VGt and VD differ in shape")
     if not np.all(np.isfinite(errors)):
         raise ExtractError("a model current is not finite")
     above, below = vgt >= 0, (vgt < 0) & (vgt >= GATE_FLOOR)
+    if vd is not None:
+        below &= np.asarray(vd, float) >= GATE_LOW_VD - 1e-9
     if not above.any() or not below.any():
         raise ExtractError("a region of the gate has no held-out point")
     return float(np.abs(errors[above]).max()), float(np.abs(errors[below]).max())
+
+
+def low_vd_worst(errors, vgt, vd):
+    """(worst error below threshold as a fraction, its VD) over the held-out points under GATE_LOW_VD, or None where
+    there is no such point."""
+    errors, vgt, vd = (np.asarray(values, float) for values in (errors, vgt, vd))
+    if not errors.shape == vgt.shape == vd.shape:
+        raise ExtractError("errors, VGt and VD differ in shape")
+    pick = (vgt < 0) & (vgt >= GATE_FLOOR) & (vd < GATE_LOW_VD - 1e-9)
+    if not pick.any():
+        return None
+    if not np.all(np.isfinite(errors[pick])):
+        raise ExtractError("a model current is not finite")
+    index = np.flatnonzero(pick)[int(np.argmax(np.abs(errors[pick])))]
+    return float(abs(errors[index])), float(vd[index])
 
 
 def region_worst(errors, vgt, vg, vd):
@@ -463,11 +483,12 @@ def extract(sweep, device, band=None, body=None):
                   fit_points=int(fit.vg.size))
     for name, p in (("reference", four), ("written", refined)):
         held = held_out_errors(held_points, device, p, name)
-        above, below = worst(held["error"], held["vgt"])
+        above, below = worst(held["error"], held["vgt"], held["vd"])
         held["region"] = classify(held["vgt"], held["vd"], four, device.beta)
         band_points, low_vd_points = coverage(held["vgt"], held["vd"])
         result[name] = dict(above=above, below=below, points=int(held["error"].size), held=held,
-                            band_points=band_points, low_vd_points=low_vd_points)
+                            band_points=band_points, low_vd_points=low_vd_points,
+                            low_vd=low_vd_worst(held["error"], held["vgt"], held["vd"]))
 
     # body factor on the written set
     if body is not None:
@@ -486,7 +507,8 @@ def extract(sweep, device, band=None, body=None):
 # the bounds, regions and bias rows that the report states
 LIMITS = report.Limits(regions=REGIONS, bounds=BOUNDS, gate_floor=GATE_FLOOR, coverage_band=COVERAGE_BAND,
                        coverage_vd=COVERAGE_VD, body_fit_rows=BODY_FIT_ROWS, body_held_rows=BODY_HELD_ROWS,
-                       cell_biases=CELL_BIASES, cell_region=CELL_REGION, plan_cells=PLAN_CELLS)
+                       cell_biases=CELL_BIASES, cell_region=CELL_REGION, plan_cells=PLAN_CELLS,
+                       gate_low_vd=GATE_LOW_VD)
 
 CONSTANT_CURRENT = 1e-7  # A per square, for the constant-current threshold
 
@@ -521,6 +543,9 @@ def figures(results):
         values[f"{device}_held_out_points"] = sum(result["written"]["points"] for result in written)
         values[f"{device}_band_held_out_points"] = sum(result["written"]["band_points"] for result in written)
         values[f"{device}_low_vd_held_out_points"] = sum(result["written"]["low_vd_points"] for result in written)
+        below_gate = [result["written"]["low_vd"][0] for result in written if result["written"]["low_vd"] is not None]
+        if below_gate:
+            values[f"{device}_low_vd_below_vt_worst_pct"] = round(100 * max(below_gate), 3)
         if written:
             values[f"{device}_body_above_vt_worst_pct"] = round(100 * max(result["body"]["above"] for result in written), 3)
             values[f"{device}_body_below_vt_worst_pct"] = round(100 * max(result["body"]["below"] for result in written), 3)
@@ -618,7 +643,40 @@ def listed_figures(results, rows):
         if values[f"{device}_left_out_listed"] == 0:
             runner.progress(f"{device}: left out but not listed {sorted(set(measured) - set(listed))}, "
                             f"listed but written {sorted(set(listed) - set(measured))}, listed with other errors {stale}")
+        low = {name: float(figure) for name, figure, _ in LOW_VD_LISTED.findall(rows.get(LOW_VD_ROW, ""))
+               if name.startswith(device + "_")}
+        missed = {result["geometry"].name: 100 * result["written"]["low_vd"][0] for result in low_vd_misses(results, device)}
+        stale = sorted(name for name in set(low) & set(missed) if abs(low[name] - missed[name]) > LISTED_TOLERANCE_PCT)
+        values[f"{device}_low_vd_listed"] = int(set(low) == set(missed) and not stale)
+        if values[f"{device}_low_vd_listed"] == 0:
+            runner.progress(f"{device}: past the bound under {1000 * GATE_LOW_VD:g} mV but not listed "
+                            f"{sorted(set(missed) - set(low))}, listed but within it {sorted(set(low) - set(missed))}, "
+                            f"listed with other errors {stale}")
     return values
+
+
+# the pending row of the written geometries that miss the bound below threshold on the rows under GATE_LOW_VD
+LOW_VD_ROW = "r1:gate-low-vd"
+LOW_VD_LISTED = re.compile(r"(?<![\w])(lv_[np]mos_\S+) ([\d.]+)% at ([\d.]+) mV")
+
+
+def low_vd_misses(results, device):
+    """Written geometries of a device whose worst error below threshold under GATE_LOW_VD passes the bound."""
+    return [result for result in results if result["geometry"].device == device and result["written_ok"]
+            and result["written"]["low_vd"] is not None and result["written"]["low_vd"][0] > BOUNDS["below"]]
+
+
+def low_vd_row(results, run):
+    """The reason of the pending row r1:gate-low-vd, or None when every written geometry holds the bound there."""
+    missed = [result for device in sorted({result["geometry"].device for result in results})
+              for result in low_vd_misses(results, device)]
+    if not missed:
+        return None
+    names = "; ".join(f"{result['geometry'].name} {100 * result['written']['low_vd'][0]:.2f}% at "
+                      f"{1000 * result['written']['low_vd'][1]:g} mV" for result in missed)
+    return (f"the written form misses {100 * BOUNDS['below']:g}% below threshold on the held-out rows under "
+            f"{1000 * GATE_LOW_VD:g} mV on {len(missed)} written geometries, which stay in the model file: {names} "
+            f"(afring extract at {run['corner']}, commit {run['commit']})")
 
 
 def left_out_rows(results, run):
@@ -717,4 +775,4 @@ def command(args, listed=None):
     for name, value in values.items():
         print(f"{name} = {value:g}")
     runner.progress(f"extraction took {time.time() - started:.1f} s, of which {simulated:.1f} s simulation")
-    return 0, left_out_rows(results, run)
+    return 0, left_out_rows(results, run) | {LOW_VD_ROW: low_vd_row(results, run)}

@@ -21,6 +21,7 @@ class Limits:
     cell_biases: tuple
     cell_region: tuple
     plan_cells: tuple
+    gate_low_vd: float
 
 
 def bin_labels():
@@ -101,7 +102,7 @@ def _region(found):
 
 
 def _where(found):
-    return "-" if found is None else f"{found[1]:+.3f} / {found[3]:.3f}"
+    return "-" if found is None else f"{found[1]:+.3f} / {found[3]:.4g}"
 
 
 def cell_region_lines(results, cells, limits):
@@ -153,15 +154,21 @@ def markdown(results, run, figures, limits, lines_eq9=(), cells=None):
            "Errors are |I_model - I_PSP| / I_PSP on the held-out points of both DC runs (the 25 mV grid and the band run), "
            "with VGt taken from the step 1 threshold. "
            f"A geometry is written when its written form stays within {100 * limits.bounds['above']:g}% above threshold "
-           f"and {100 * limits.bounds['below']:g}% for {limits.gate_floor:g} V <= VGt < 0.", "",
+           f"and {100 * limits.bounds['below']:g}% for {limits.gate_floor:g} V <= VGt < 0 on the rows from "
+           f"{1000 * limits.gate_low_vd:g} mV up. Below threshold the held-out rows under {1000 * limits.gate_low_vd:g} mV "
+           "are judged apart: they decide nothing about which geometry is written, and the written geometries that "
+           "miss the bound there stand in the pending row `r1:gate-low-vd`.", "",
            "## Geometries", "",
-           "| geometry | VT step 1 (V) | reference above (%) | reference below (%) | written above (%) | written below (%) | held-out points | written |",
-           "|---|---|---|---|---|---|---|---|"]
+           "| geometry | VT step 1 (V) | reference above (%) | reference below (%) | written above (%) | written below (%) | "
+           f"written below, VD < {1000 * limits.gate_low_vd:g} mV (%) | held-out points | written |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         geometry = result["geometry"]
+        low = result["written"].get("low_vd")
         out.append(f"| {geometry.name} | {result['signed_vt']:.3f} | {100 * result['reference']['above']:.1f} | "
                    f"{100 * result['reference']['below']:.1f} | {100 * result['written']['above']:.2f} | "
-                   f"{100 * result['written']['below']:.2f} | {result['written']['points']} | {'yes' if result['written_ok'] else 'no'} |")
+                   f"{100 * result['written']['below']:.2f} | {'-' if low is None else f'{100 * low[0]:.2f}'} | "
+                   f"{result['written']['points']} | {'yes' if result['written_ok'] else 'no'} |")
     out += ["", "## Gate figures", "", "| figure | value |", "|---|---|"]
     out += [f"| {name} | {value:g} |" for name, value in figures.items()]
     out += ["", "## Held-out error histograms", "",

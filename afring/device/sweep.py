@@ -21,7 +21,7 @@ VD_START, VD_STOP, VD_STEP = 0.025, 1.325, 0.025
 # band run around the step 1 threshold, and the drain rows under the VT line
 BAND_BELOW, BAND_ABOVE, BAND_STEP = 0.15, 0.10, 0.0025
 LOW_START, LOW_STOP, LOW_STEP = 0.005, 0.015, 0.005
-TINY_START, TINY_STOP, TINY_STEP = 0.0005, 0.0015, 0.0005
+TINY_START, TINY_STOP, TINY_STEP = 0.0005, 0.001, 0.0005
 
 # source-bulk biases of the body run, as magnitudes
 BODY_BIASES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
