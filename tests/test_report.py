@@ -108,7 +108,7 @@ def test_slow_miss_on_a_listed_arc_is_marked_and_left_out_of_the_row(tmp_path):
     lines = report.slow_lines(records, listed)
     print("\n".join(lines))
     assert "| cell_a | CLK to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 289.35 | 293.47 | +4.12 | no |" in lines
-    assert lines[-1] == "1 of 2 points miss on arcs that the full compact library keeps, and 1 more on arcs that it leaves out."
+    assert lines[-1] == "1 of 2 points miss on arcs that the full compact library keeps, and 1 on arcs that it leaves out."
     assert report.slow_row(records, listed | rows("arc:katto:cell_a/CLK/D/setup_rising")) is None
 
 

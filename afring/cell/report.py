@@ -422,7 +422,7 @@ def slow_lines(records, listed):
     misses = sum(verdict == "misses" for _, _, verdict in found)
     left = sum(verdict == "arc left out" for _, _, verdict in found)
     out += ["", f"{misses} of {len(found)} points miss on arcs that the full compact library keeps"
-            + (f", and {left} more on arcs that it leaves out." if left else ".")]
+            + (f", and {left} on arcs that it leaves out." if left else ".")]
     return out
 
 
