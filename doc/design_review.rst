@@ -479,8 +479,8 @@ cell timing).
      - ``make liberty-sample-update`` at commit 1233bf9,
        ``tests/test_bench.py::test_leakage_bound_either_way`` and the
        ``rebuilt`` check of ``sample_katto``
-     - Built. ``miss:gate-leakage`` lists the flip-flop's compact
-       leakage; the inverter's is inside the factor (ratio 0.743).
+     - Built. ``miss:gate-leakage`` lists the compact leakage of both
+       cells (inverter ratio 0.72).
    * - Z2
      - The halved-step test of the RESET_B pulse measured the wrong crossing
        of Q.
@@ -512,6 +512,13 @@ cell timing).
      - ``tests/test_sequence.py::test_time_step_too_small_at_the_stop_time``,
        ``tests/test_sequence.py::test_written_time_short_of_the_stop_fails``
      - Built
+   * - Z6
+     - A 1.5 mV fit row moved compact setup and hold of ``sg13g2_dllrq_1``
+       at 2.51 ns slews to +4.12 and -4.00 ps.
+     - high
+     - Fit row undone; rows under 5 mV judged apart.
+     - ``make constraints-slow`` (``reports/liberty-tt.md``)
+     - Fixed; ``r1:gate-low-vd`` lists 11 geometries.
 
 The rows below come from the review of the plan as revised with the package
 layout and the timed paths (design review of the plan, Review of the

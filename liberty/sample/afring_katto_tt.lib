@@ -94,15 +94,6 @@ library (afring_katto_tt) {
     area : 5.4432;
     driver_waveform_rise : "afring_driver_rise";
     driver_waveform_fall : "afring_driver_fall";
-    cell_leakage_power : 48.290302;
-    leakage_power () {
-      when : "!A";
-      value : 37.489516;
-    }
-    leakage_power () {
-      when : "A";
-      value : 59.091089;
-    }
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -115,9 +106,9 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0029268883;
-      rise_capacitance : 0.002989924;
-      fall_capacitance : 0.0028638526;
+      capacitance : 0.0029275003;
+      rise_capacitance : 0.0029900707;
+      fall_capacitance : 0.0028649299;
     }
     pin (Y) {
       direction : output;
@@ -131,58 +122,58 @@ library (afring_katto_tt) {
         cell_rise (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.021487928, 0.02595356, 0.030091335, 0.038188295, 0.054066143, 0.085431323, 0.12890064, 0.20066034, 0.32072472, 0.52077266, 0.85414852", \
-                  "0.032300138, 0.040740502, 0.047302918, 0.057498137, 0.074667556, 0.10612071, 0.14968453, 0.22153288, 0.34166713, 0.54176394, 0.87517196", \
-                  "0.03796052, 0.048308293, 0.057232883, 0.072077963, 0.093261882, 0.12706404, 0.170632, 0.24249591, 0.36265663, 0.5627791, 0.89620702", \
-                  "0.045893432, 0.058760622, 0.069875518, 0.089354328, 0.12095639, 0.16440133, 0.21222305, 0.28431065, 0.40444458, 0.60456228, 0.93799703", \
-                  "0.055901788, 0.072548895, 0.087045966, 0.11175403, 0.15297835, 0.21849406, 0.2834468, 0.36640019, 0.48871806, 0.68871758, 1.0220632", \
-                  "0.063264575, 0.082127517, 0.098906432, 0.12809495, 0.17569601, 0.25277369, 0.33761709, 0.43805436, 0.57206968, 0.77329608, 1.1064856", \
-                  "0.069476826, 0.089913651, 0.10831321, 0.14077824, 0.19446388, 0.27981515, 0.37665405, 0.49934222, 0.64798507, 0.85796862, 1.1910671", \
-                  "0.085165811, 0.11293182, 0.13642158, 0.17661844, 0.24619021, 0.35874437, 0.48407886, 0.65720726, 0.88828503, 1.1616447, 1.5280629", \
-                  "0.094087033, 0.1273216, 0.155581, 0.20331517, 0.2818935, 0.41324254, 0.56161638, 0.76212418, 1.0408405, 1.4022912, 1.8307336", \
-                  "0.099693819, 0.13732969, 0.16945567, 0.22391523, 0.3112694, 0.45575969, 0.62254381, 0.84692693, 1.1582021, 1.5811751, 2.0964608");
+          values ("0.021452434, 0.025913888, 0.030044532, 0.038127967, 0.053979779, 0.08529425, 0.12869353, 0.20033766, 0.32020934, 0.51993559, 0.85277531", \
+                  "0.032213954, 0.040645168, 0.047214568, 0.057404228, 0.074556971, 0.10595808, 0.14945061, 0.22118317, 0.34112379, 0.54089856, 0.87377026", \
+                  "0.03784805, 0.048175899, 0.05708769, 0.071928018, 0.093107774, 0.12687636, 0.17037257, 0.24211966, 0.36208603, 0.561886, 0.89477731", \
+                  "0.045737859, 0.058583783, 0.069673487, 0.089116922, 0.1206891, 0.16413006, 0.21190314, 0.28388253, 0.40382071, 0.60361485, 0.93651223", \
+                  "0.055682869, 0.07228932, 0.086756032, 0.11142083, 0.15256166, 0.21799638, 0.28295525, 0.36583392, 0.48799067, 0.68766362, 1.0204694", \
+                  "0.063001626, 0.081807698, 0.098544714, 0.12767078, 0.17518118, 0.25211881, 0.33689321, 0.43731905, 0.57120332, 0.77213792, 1.1047847", \
+                  "0.069160109, 0.089545928, 0.1078925, 0.14027931, 0.19386094, 0.27904077, 0.37573292, 0.49840145, 0.64696088, 0.85670688, 1.1892608", \
+                  "0.084645801, 0.11235953, 0.13580689, 0.17589752, 0.24528387, 0.3576047, 0.48268889, 0.6555141, 0.88641949, 1.1597256, 1.5257745", \
+                  "0.0933808, 0.1265486, 0.15475408, 0.2024028, 0.2807642, 0.41178717, 0.55987345, 0.75997211, 1.0382315, 1.3995272, 1.8278184", \
+                  "0.098810158, 0.13636738, 0.16842962, 0.22278713, 0.30996553, 0.45404516, 0.62045698, 0.84442277, 1.1550782, 1.5774626, 2.0927968");
         }
         cell_fall (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.021032596, 0.024875936, 0.028275689, 0.034713665, 0.047310711, 0.072198512, 0.10670574, 0.16368563, 0.25903483, 0.41791256, 0.68268566", \
-                  "0.03579626, 0.043020075, 0.048498668, 0.057192165, 0.071700581, 0.097121357, 0.13167188, 0.18869252, 0.28407348, 0.44297292, 0.70776014", \
-                  "0.042026031, 0.053885287, 0.062615729, 0.075033867, 0.093023546, 0.12165827, 0.15680372, 0.21379652, 0.30916696, 0.468064, 0.73285137", \
-                  "0.04980959, 0.064734532, 0.077674248, 0.099409037, 0.12739367, 0.16428199, 0.20476498, 0.26387045, 0.35912742, 0.51795595, 0.78270487", \
-                  "0.060498805, 0.078481909, 0.094763596, 0.12347915, 0.17064355, 0.23195813, 0.28710752, 0.35755609, 0.45988255, 0.61848776, 0.88302153", \
-                  "0.069531927, 0.088879679, 0.10691853, 0.13957913, 0.19494422, 0.28030019, 0.35460637, 0.44013824, 0.55378034, 0.71962409, 0.98381271", \
-                  "0.077956662, 0.098155199, 0.11721148, 0.15243328, 0.21359679, 0.31205505, 0.40978922, 0.51360563, 0.6407265, 0.81817003, 1.0848605", \
-                  "0.1021981, 0.12965515, 0.15274159, 0.19265012, 0.26612116, 0.3927932, 0.53855051, 0.72834274, 0.93024104, 1.1634347, 1.4740402", \
-                  "0.11936979, 0.15245567, 0.18046176, 0.22747994, 0.30621046, 0.44765279, 0.61673441, 0.84908502, 1.1439262, 1.4531389, 1.819576", \
-                  "0.1330696, 0.17070522, 0.2026904, 0.2566463, 0.34257332, 0.49258822, 0.6773482, 0.93742143, 1.2922612, 1.693508, 2.1310899");
+          values ("0.021031001, 0.024874536, 0.028274504, 0.0347127, 0.047310001, 0.072198046, 0.10670543, 0.16368542, 0.25903471, 0.41791248, 0.68268562", \
+                  "0.035796022, 0.043019144, 0.04849759, 0.057191062, 0.071699621, 0.097120639, 0.13167135, 0.18869214, 0.28407324, 0.44297276, 0.70776005", \
+                  "0.042032053, 0.053888878, 0.062617374, 0.075034174, 0.093023353, 0.12165792, 0.15680341, 0.21379628, 0.30916679, 0.46806388, 0.7328513", \
+                  "0.04982409, 0.064749889, 0.077687999, 0.099417962, 0.12739748, 0.16428366, 0.20476593, 0.26387102, 0.35912779, 0.5179562, 0.78270503", \
+                  "0.06052005, 0.078509071, 0.094794562, 0.12351175, 0.17066943, 0.23196897, 0.28711365, 0.35756, 0.4598851, 0.61848954, 0.88302277", \
+                  "0.069557271, 0.088912311, 0.10695753, 0.13962679, 0.19499314, 0.28033024, 0.35462213, 0.44014756, 0.55378647, 0.71962815, 0.98381559", \
+                  "0.077990369, 0.098192399, 0.11725577, 0.15248991, 0.21366437, 0.31211232, 0.40981996, 0.51362292, 0.64073732, 0.81817731, 1.0848655", \
+                  "0.10229942, 0.12973481, 0.15281206, 0.19272801, 0.26622605, 0.3929286, 0.53868097, 0.72842684, 0.93028557, 1.1634617, 1.4740584", \
+                  "0.11955413, 0.15260903, 0.18059248, 0.2275873, 0.30633596, 0.44782831, 0.61694143, 0.84927458, 1.1440372, 1.4531998, 1.819614", \
+                  "0.13334397, 0.17093999, 0.20289605, 0.25680994, 0.34271986, 0.49278848, 0.67760483, 0.93769905, 1.292485, 1.6936193, 2.1311547");
         }
         rise_transition (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.012041499, 0.016831114, 0.022047165, 0.032813097, 0.054991274, 0.099359586, 0.16115541, 0.26335756, 0.43449368, 0.71971915, 1.1950934", \
-                  "0.023385571, 0.028614105, 0.032755912, 0.040755526, 0.058393467, 0.10004141, 0.16115614, 0.26335776, 0.43449382, 0.71971917, 1.1950935", \
-                  "0.02929097, 0.03754019, 0.044013268, 0.05332076, 0.069523488, 0.10495232, 0.16273521, 0.26335779, 0.43449389, 0.71971918, 1.1950935", \
-                  "0.038281635, 0.048708028, 0.057764966, 0.073146777, 0.094108617, 0.12686345, 0.17459213, 0.26764927, 0.4345948, 0.71971894, 1.1950934", \
-                  "0.051689823, 0.065075623, 0.076730782, 0.097094504, 0.13050269, 0.1756787, 0.22228932, 0.29776339, 0.44706831, 0.72128382, 1.1950935", \
-                  "0.062762728, 0.078161059, 0.091705861, 0.1152152, 0.15463485, 0.21532846, 0.27141668, 0.34706912, 0.47687233, 0.73341449, 1.1956672", \
-                  "0.072817652, 0.089611527, 0.10461082, 0.13078623, 0.17463897, 0.24465683, 0.31523061, 0.3972714, 0.52170629, 0.75589533, 1.2033887", \
-                  "0.10984018, 0.12924362, 0.14748035, 0.18067633, 0.23727925, 0.32885476, 0.43297098, 0.56802742, 0.72098822, 0.93096734, 1.296972", \
-                  "0.14255898, 0.16588021, 0.18546452, 0.22212172, 0.28699378, 0.39336655, 0.51519602, 0.68110486, 0.89197998, 1.1310857, 1.4773093", \
-                  "0.1727077, 0.19938394, 0.2219071, 0.26042861, 0.33081442, 0.44909525, 0.58385322, 0.77077505, 1.0235383, 1.3169253, 1.6810517");
+          values ("0.012039734, 0.016819609, 0.022026105, 0.032776403, 0.054931041, 0.099248367, 0.16097609, 0.26306327, 0.43400805, 0.71891457, 1.1937574", \
+                  "0.023370715, 0.028611224, 0.032761168, 0.04076501, 0.058353739, 0.099939778, 0.16097628, 0.26306295, 0.43400787, 0.71891456, 1.1937574", \
+                  "0.029262705, 0.03750972, 0.043994944, 0.053321005, 0.069520837, 0.10488179, 0.16257237, 0.26306283, 0.43400797, 0.71891455, 1.1937574", \
+                  "0.03823583, 0.048657668, 0.057706741, 0.073094811, 0.094091937, 0.12685365, 0.1744959, 0.26739435, 0.43411719, 0.71891453, 1.1937573", \
+                  "0.051635511, 0.064998422, 0.076636578, 0.096984115, 0.13037755, 0.1756278, 0.22225858, 0.29765584, 0.44667778, 0.72051664, 1.1937574", \
+                  "0.062704453, 0.078070885, 0.091596001, 0.11507141, 0.15446301, 0.21517912, 0.27135073, 0.34701726, 0.47663328, 0.73272657, 1.1943612", \
+                  "0.072762954, 0.089519947, 0.10448771, 0.13062421, 0.17442623, 0.24441245, 0.31508142, 0.39720068, 0.5215883, 0.75532562, 1.2021573", \
+                  "0.10982473, 0.12918441, 0.1473614, 0.18048272, 0.23698555, 0.32844221, 0.4324965, 0.56762931, 0.72080966, 0.93081326, 1.2962394", \
+                  "0.14256334, 0.16585269, 0.18539967, 0.22193804, 0.28666811, 0.39287403, 0.5145581, 0.68037898, 0.89145396, 1.1308463, 1.4770112", \
+                  "0.17273718, 0.19937259, 0.22186761, 0.26028972, 0.33048738, 0.44854171, 0.5830893, 0.76986782, 1.0225713, 1.3164121, 1.6807452");
         }
         fall_transition (delay_10x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0093337041, 0.012832933, 0.016586204, 0.024446746, 0.040754567, 0.07380172, 0.11983656, 0.19596799, 0.32344806, 0.53591673, 0.89003065", \
-                  "0.022257316, 0.024776431, 0.026761408, 0.032263131, 0.045347129, 0.075418644, 0.12000709, 0.1959677, 0.32344835, 0.53591693, 0.89003051", \
-                  "0.032356918, 0.037865666, 0.041200286, 0.045877402, 0.055707253, 0.081564382, 0.12314488, 0.19647632, 0.32344791, 0.53591676, 0.89003066", \
-                  "0.041989022, 0.0544026, 0.063345322, 0.07294413, 0.083788676, 0.10270789, 0.1372988, 0.20392592, 0.3252789, 0.53591687, 0.8900306", \
-                  "0.053615286, 0.070340253, 0.085235583, 0.10922888, 0.13572536, 0.15998566, 0.18450561, 0.23761353, 0.34371093, 0.5422702, 0.89003063", \
-                  "0.063539641, 0.081830289, 0.098649155, 0.12852751, 0.1733071, 0.21415477, 0.24347811, 0.28513439, 0.37747705, 0.56046515, 0.8960468", \
-                  "0.073039067, 0.092057747, 0.1100357, 0.14277823, 0.19685035, 0.26060412, 0.3005188, 0.3428521, 0.42166034, 0.58801767, 0.90977987", \
-                  "0.11157363, 0.13032857, 0.14948655, 0.18719068, 0.25613886, 0.37062154, 0.48006441, 0.56603091, 0.64622761, 0.76387318, 1.0234478", \
-                  "0.14676824, 0.16918856, 0.18783655, 0.2259193, 0.30041738, 0.43231549, 0.58229313, 0.74428632, 0.8706872, 0.99488468, 1.2021341", \
-                  "0.17924408, 0.20528468, 0.22680186, 0.26409746, 0.34035557, 0.4819223, 0.65234439, 0.87201409, 1.0665797, 1.2279052, 1.4163006");
+          values ("0.0093343267, 0.012833393, 0.016586464, 0.02444687, 0.040754563, 0.073801717, 0.11983656, 0.19596799, 0.32344806, 0.53591672, 0.89003065", \
+                  "0.022258765, 0.024777892, 0.026762938, 0.032264053, 0.045347597, 0.075418765, 0.12000712, 0.1959677, 0.32344835, 0.53591693, 0.89003051", \
+                  "0.032361466, 0.037866484, 0.041200126, 0.045877268, 0.055707442, 0.081564547, 0.12314495, 0.19647634, 0.32344791, 0.53591676, 0.89003066", \
+                  "0.042009373, 0.05441599, 0.063350713, 0.072942635, 0.083784592, 0.10270607, 0.13729819, 0.20392576, 0.32527886, 0.53591687, 0.8900306", \
+                  "0.053650527, 0.070381374, 0.085273427, 0.1092527, 0.13572423, 0.15997441, 0.184497, 0.23761039, 0.34371002, 0.54226995, 0.89003063", \
+                  "0.063572374, 0.081881686, 0.09870858, 0.12858242, 0.17333041, 0.21414421, 0.24345958, 0.28512266, 0.37747276, 0.56046389, 0.89604649", \
+                  "0.073064968, 0.092107284, 0.11010213, 0.14285756, 0.19690863, 0.26060567, 0.3004967, 0.34282769, 0.42164981, 0.58801407, 0.90977892", \
+                  "0.11157804, 0.13035004, 0.14953511, 0.18728694, 0.25628693, 0.37074854, 0.48010073, 0.56599858, 0.6461732, 0.7638401, 1.0234358", \
+                  "0.14679612, 0.16919204, 0.18785251, 0.22599072, 0.30057827, 0.43254519, 0.58246664, 0.74431507, 0.87062543, 0.9948031, 1.2020931", \
+                  "0.17931693, 0.20530502, 0.22680468, 0.26413674, 0.3405004, 0.48219818, 0.65263898, 0.87217536, 1.0665529, 1.2277977, 1.4162029");
         }
       }
     }
@@ -209,9 +200,9 @@ library (afring_katto_tt) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.002759569;
-      rise_capacitance : 0.0028102669;
-      fall_capacitance : 0.0027088712;
+      capacitance : 0.0027598888;
+      rise_capacitance : 0.0028103303;
+      fall_capacitance : 0.0027094474;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -221,7 +212,7 @@ library (afring_katto_tt) {
         }
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
-          values ("0.12611401");
+          values ("0.12661401");
         }
       }
     }
@@ -229,21 +220,21 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.001206982;
-      rise_capacitance : 0.0011819974;
-      fall_capacitance : 0.0012319666;
+      capacitance : 0.0012072019;
+      rise_capacitance : 0.0011820118;
+      fall_capacitance : 0.0012323921;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11864288");
+          values ("0.11853335");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11618751");
+          values ("0.1164443");
         }
       }
       timing () {
@@ -252,12 +243,12 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.045979343");
+          values ("-0.045945979");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.022086217");
+          values ("-0.021969031");
         }
       }
     }
@@ -265,16 +256,16 @@ library (afring_katto_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0036669493;
-      rise_capacitance : 0.0036112702;
-      fall_capacitance : 0.0037226283;
+      capacitance : 0.0036666164;
+      rise_capacitance : 0.0036109194;
+      fall_capacitance : 0.0037223133;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12798098");
+          values ("0.12778271");
         }
       }
       timing () {
@@ -283,7 +274,7 @@ library (afring_katto_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.1025");
+          values ("-0.10225");
         }
       }
       timing () {
@@ -291,7 +282,7 @@ library (afring_katto_tt) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_1) {
           index_1 ("0.0186");
-          values ("0.098881104");
+          values ("0.098631104");
         }
       }
     }
@@ -307,46 +298,46 @@ library (afring_katto_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.18242836, 0.19565994, 0.21061307, 0.24147339, 0.28474112, 0.35635398, 0.47629961, 0.67626492, 1.0095877", \
-                  "0.22573297, 0.23895983, 0.2539151, 0.28476934, 0.32803778, 0.39964892, 0.51959624, 0.71956191, 1.052885", \
-                  "0.25740631, 0.27063939, 0.28558753, 0.3164394, 0.3597014, 0.43131106, 0.55125836, 0.75122465, 1.0845484", \
-                  "0.29901756, 0.31227211, 0.32720854, 0.35803655, 0.40129024, 0.4728957, 0.59284174, 0.79280893, 1.1261332", \
-                  "0.3452082, 0.35838201, 0.37326839, 0.4040532, 0.44728561, 0.51888257, 0.63882584, 0.83879232, 1.1721168", \
-                  "0.4035836, 0.41654393, 0.43133789, 0.46204866, 0.50524627, 0.57682547, 0.6967606, 0.89672387, 1.2300467", \
-                  "0.48876597, 0.50137521, 0.51603436, 0.54663458, 0.58978293, 0.66133237, 0.7812513, 0.98120602, 1.3145251");
+          values ("0.18222208, 0.19543764, 0.21036791, 0.24117544, 0.28437507, 0.35587199, 0.47562443, 0.67526796, 1.0080548", \
+                  "0.22552641, 0.23873657, 0.25366661, 0.28447135, 0.32766882, 0.39916453, 0.51891842, 0.71856257, 1.0513497", \
+                  "0.25719533, 0.2704154, 0.28533774, 0.31614002, 0.3593315, 0.43082685, 0.55058078, 0.75022515, 1.0830125", \
+                  "0.29882618, 0.31206382, 0.32697381, 0.35775305, 0.40093668, 0.47242661, 0.59217946, 0.79182471, 1.1246128", \
+                  "0.34506201, 0.35821787, 0.37307784, 0.4038128, 0.4469746, 0.51845599, 0.63820693, 0.83785123, 1.1706397", \
+                  "0.40347739, 0.41641803, 0.43118511, 0.46184519, 0.50497246, 0.57643649, 0.69617814, 0.8958193, 1.2286058", \
+                  "0.48869676, 0.50128622, 0.51591964, 0.54646769, 0.58954591, 0.66097874, 0.78070449, 0.9803374, 1.3131201");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.16319066, 0.17672311, 0.18960103, 0.21468704, 0.24924398, 0.30620838, 0.40152577, 0.5602921, 0.8244911", \
-                  "0.20648645, 0.22002157, 0.23289793, 0.25798706, 0.29254437, 0.34950941, 0.44483059, 0.60363594, 0.8679793", \
-                  "0.23749409, 0.25102653, 0.26390592, 0.28899484, 0.32355327, 0.38051933, 0.47584254, 0.63467075, 0.89912277", \
-                  "0.27441882, 0.28794898, 0.30082808, 0.32592083, 0.36048061, 0.41744779, 0.51277261, 0.67162264, 0.9362169", \
-                  "0.31299587, 0.32652542, 0.33940311, 0.36449462, 0.39905699, 0.45602517, 0.55135072, 0.710211, 0.97492667", \
-                  "0.36213472, 0.37566844, 0.38854462, 0.41363513, 0.44819832, 0.50516685, 0.60049388, 0.75935585, 1.0241158", \
-                  "0.43748984, 0.45101799, 0.46389144, 0.48897848, 0.5235422, 0.58051222, 0.6758401, 0.83470246, 1.0994666");
+          values ("0.16303791, 0.17656928, 0.18944725, 0.21453365, 0.24909003, 0.30605482, 0.40137229, 0.56013941, 0.82434163", \
+                  "0.20631981, 0.21985717, 0.23273434, 0.257823, 0.29238051, 0.34934545, 0.44466694, 0.6034726, 0.86781848", \
+                  "0.23732264, 0.25085461, 0.26373401, 0.28882339, 0.32338134, 0.3803478, 0.47567109, 0.63449967, 0.8989536", \
+                  "0.27424663, 0.28777914, 0.30065915, 0.32575143, 0.3603114, 0.4172786, 0.5126036, 0.67145365, 0.93604902", \
+                  "0.31284068, 0.32637284, 0.33925057, 0.36434257, 0.39890479, 0.45587327, 0.55119882, 0.71005915, 0.97477522", \
+                  "0.36198555, 0.3755199, 0.38839673, 0.41348691, 0.44805032, 0.50501912, 0.60034622, 0.75920826, 1.0239683", \
+                  "0.43738015, 0.45090808, 0.46378211, 0.48886891, 0.52343276, 0.58040314, 0.67573107, 0.83459359, 1.0993577");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.019045005, 0.037036689, 0.057987329, 0.10165125, 0.16312307, 0.26507135, 0.43603722, 0.72118955, 1.1965432", \
-                  "0.019028738, 0.037036409, 0.058000398, 0.1016586, 0.16312787, 0.26507229, 0.43603691, 0.7211902, 1.196544", \
-                  "0.019070028, 0.037047239, 0.058004661, 0.10165864, 0.1631288, 0.26507043, 0.43603827, 0.72119071, 1.1965436", \
-                  "0.019093333, 0.037055679, 0.058004707, 0.1016605, 0.16312879, 0.26507208, 0.43603838, 0.72119071, 1.1965439", \
-                  "0.019221242, 0.03711479, 0.058040534, 0.10167338, 0.16313718, 0.26507449, 0.4360389, 0.72118993, 1.1965441", \
-                  "0.019513054, 0.037249516, 0.058108876, 0.10169942, 0.16315278, 0.2650842, 0.43604254, 0.72119204, 1.1965441", \
-                  "0.020069647, 0.037491394, 0.058222867, 0.10175429, 0.16318343, 0.26510037, 0.43604785, 0.72119246, 1.1965441");
+          values ("0.019042375, 0.037002809, 0.057926344, 0.10154, 0.16294185, 0.26477505, 0.43554812, 0.72038268, 1.1952046", \
+                  "0.019037301, 0.036995167, 0.057940013, 0.10154461, 0.16294543, 0.26477383, 0.43554967, 0.72038261, 1.1952046", \
+                  "0.019070216, 0.037012122, 0.057937134, 0.10154038, 0.16294266, 0.26477472, 0.43554863, 0.72038288, 1.1952047", \
+                  "0.019091325, 0.037023198, 0.057945308, 0.10154813, 0.16294382, 0.26477664, 0.43554828, 0.72038324, 1.195205", \
+                  "0.01922252, 0.037082655, 0.057975359, 0.10155844, 0.16295332, 0.26477938, 0.43555149, 0.72038322, 1.195205", \
+                  "0.019520388, 0.037218836, 0.058044638, 0.10158248, 0.16296694, 0.26478846, 0.43555336, 0.72038429, 1.1952051", \
+                  "0.020081462, 0.037460273, 0.058164421, 0.10164028, 0.16300115, 0.26480173, 0.43555994, 0.72038548, 1.1952049");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.015231194, 0.03005344, 0.045600229, 0.077737275, 0.12327072, 0.1991017, 0.32643856, 0.53886328, 0.89295961", \
-                  "0.015244187, 0.030044082, 0.0455825, 0.077736742, 0.12326546, 0.19909914, 0.32643824, 0.53886273, 0.89295936", \
-                  "0.015214625, 0.030049603, 0.045595804, 0.077737245, 0.12326933, 0.19910111, 0.32643856, 0.53886327, 0.89296302", \
-                  "0.015252435, 0.0300495, 0.045586373, 0.077739985, 0.12327062, 0.1991001, 0.32643706, 0.53886224, 0.89296269", \
-                  "0.01524622, 0.030051586, 0.045594639, 0.07773886, 0.12327417, 0.19910385, 0.32643789, 0.53886217, 0.89296282", \
-                  "0.015232112, 0.030015356, 0.045586005, 0.077726576, 0.12326999, 0.19910246, 0.32643844, 0.53886278, 0.89296254", \
-                  "0.015192755, 0.030021933, 0.045579894, 0.077718965, 0.12326617, 0.19910194, 0.32643898, 0.53885713, 0.89296185");
+          values ("0.015232141, 0.03005417, 0.045597744, 0.07773756, 0.12326908, 0.19910053, 0.32643786, 0.53886248, 0.8929587", \
+                  "0.015247001, 0.030037218, 0.045585015, 0.077734781, 0.12326482, 0.19909721, 0.32643707, 0.5388616, 0.89295834", \
+                  "0.015221149, 0.030050263, 0.045592657, 0.077737008, 0.12326725, 0.1990997, 0.32643776, 0.53886235, 0.8929622", \
+                  "0.01525631, 0.030042297, 0.045589032, 0.077739239, 0.12326836, 0.19909998, 0.32643587, 0.53886158, 0.89296164", \
+                  "0.015252247, 0.030048599, 0.045589954, 0.077738211, 0.12327298, 0.19910237, 0.32643686, 0.53886133, 0.89296186", \
+                  "0.015218484, 0.030022495, 0.045587709, 0.077723621, 0.12326955, 0.19910211, 0.32643805, 0.53886213, 0.8929615", \
+                  "0.015196476, 0.030024146, 0.045579004, 0.077719408, 0.12326501, 0.19910112, 0.32643841, 0.5388612, 0.89296095");
         }
       }
       timing () {
@@ -356,24 +347,24 @@ library (afring_katto_tt) {
         cell_fall (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.23962173, 0.26380633, 0.2886797, 0.32318181, 0.3801119, 0.47538235, 0.63413132, 0.89838786", \
-                  "0.27830071, 0.30248408, 0.32735686, 0.36185865, 0.41878871, 0.51406098, 0.67283009, 0.93716753", \
-                  "0.31100012, 0.33736607, 0.36244179, 0.39702558, 0.45405642, 0.54946938, 0.70838296, 0.97285499", \
-                  "0.37218182, 0.39853626, 0.42361952, 0.45821234, 0.51525912, 0.61069658, 0.76966529, 1.0342944", \
-                  "0.44926757, 0.47557218, 0.50066007, 0.53526605, 0.5923361, 0.68781111, 0.84685198, 1.1116844", \
-                  "0.54772786, 0.57395061, 0.59902927, 0.6336343, 0.69070933, 0.78619906, 0.9452781, 1.2102652", \
-                  "0.67903553, 0.70511903, 0.73017865, 0.7647729, 0.82184179, 0.9173347, 1.0764338, 1.3415057");
+          values ("0.23948626, 0.26367342, 0.28854646, 0.323049, 0.3799793, 0.47524962, 0.63399906, 0.89825835", \
+                  "0.27789426, 0.30207991, 0.32695167, 0.361454, 0.41838462, 0.51365654, 0.67242607, 0.93676561", \
+                  "0.3104262, 0.33678692, 0.36186472, 0.39644811, 0.45348112, 0.54889536, 0.70781136, 0.97228742", \
+                  "0.37093759, 0.39729404, 0.42237707, 0.45697118, 0.5140186, 0.6094575, 0.76842822, 1.0330604", \
+                  "0.44730406, 0.47360977, 0.49869854, 0.53330523, 0.59037617, 0.68585221, 0.84489464, 1.1097294", \
+                  "0.54531409, 0.57153391, 0.59661453, 0.63121936, 0.68829561, 0.78378613, 0.94286625, 1.2078551", \
+                  "0.67610052, 0.70219014, 0.72724863, 0.76184443, 0.81891406, 0.91440774, 1.0735074, 1.3385814");
         }
         fall_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.01785129, 0.046647138, 0.078429129, 0.12374604, 0.19938584, 0.32655825, 0.53889131, 0.89296687", \
-                  "0.017855501, 0.046648492, 0.078428648, 0.12374634, 0.19938604, 0.3265584, 0.53889275, 0.89297027", \
-                  "0.017830718, 0.046648213, 0.078433348, 0.12374383, 0.19938437, 0.32655776, 0.53889198, 0.89296986", \
-                  "0.017893053, 0.046661096, 0.078437246, 0.12374612, 0.19938519, 0.32655702, 0.53889212, 0.89296989", \
-                  "0.017893548, 0.046671528, 0.078439718, 0.12375403, 0.19938867, 0.32655951, 0.53889133, 0.89296906", \
-                  "0.0179505, 0.046689057, 0.078448152, 0.12375992, 0.19939318, 0.32656151, 0.53889325, 0.89297003", \
-                  "0.017993155, 0.046711794, 0.078466816, 0.12376792, 0.19939681, 0.32656238, 0.53889305, 0.89296979");
+          values ("0.017859596, 0.046649651, 0.078427708, 0.12374689, 0.19938608, 0.32655794, 0.53889079, 0.89296611", \
+                  "0.017877089, 0.046654538, 0.078430158, 0.12374753, 0.19938643, 0.32655855, 0.53889225, 0.89296968", \
+                  "0.01787462, 0.046654343, 0.078429032, 0.12374782, 0.1993866, 0.32655848, 0.5388922, 0.89296959", \
+                  "0.017861375, 0.046655827, 0.078436028, 0.12374861, 0.19938662, 0.32655841, 0.53889223, 0.89296973", \
+                  "0.01792609, 0.046665786, 0.078445768, 0.12374884, 0.19938922, 0.32655854, 0.5388904, 0.89296879", \
+                  "0.017906324, 0.04667988, 0.078452131, 0.12375765, 0.19939153, 0.32655931, 0.53889177, 0.89296886", \
+                  "0.017970585, 0.046709417, 0.078468226, 0.12376637, 0.19939558, 0.32656109, 0.53889189, 0.89296864");
         }
       }
     }
@@ -389,46 +380,46 @@ library (afring_katto_tt) {
         cell_rise (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.1268866, 0.15402015, 0.17494559, 0.21008994, 0.25475985, 0.32692348, 0.44718314, 0.64735972, 0.98082604", \
-                  "0.17019582, 0.19732289, 0.21823838, 0.25336571, 0.29802486, 0.37018371, 0.49044497, 0.69062626, 1.024098", \
-                  "0.20120097, 0.22833468, 0.24924847, 0.28436385, 0.32901377, 0.40116843, 0.52143149, 0.72161826, 1.0550968", \
-                  "0.23809518, 0.26525489, 0.28617316, 0.32129302, 0.36594173, 0.43809428, 0.55835969, 0.75855409, 1.0920416", \
-                  "0.2767033, 0.3038167, 0.32472557, 0.35986243, 0.40452643, 0.47668204, 0.59694881, 0.79714688, 1.1306388", \
-                  "0.32591443, 0.35293655, 0.37381275, 0.40893217, 0.45360134, 0.52575932, 0.64602451, 0.84622451, 1.1797187", \
-                  "0.40132553, 0.42826102, 0.44908338, 0.48416271, 0.52882236, 0.60098024, 0.72124396, 0.92143763, 1.2549286");
+          values ("0.12674117, 0.15385181, 0.17474978, 0.2098389, 0.25443988, 0.32648793, 0.44655293, 0.64640635, 0.97933548", \
+                  "0.17004158, 0.19714355, 0.21803085, 0.25310194, 0.29769192, 0.36973525, 0.48980245, 0.68966081, 1.0225952", \
+                  "0.20103931, 0.22814779, 0.24903338, 0.2840926, 0.32867334, 0.40071246, 0.52078142, 0.72064512, 1.0535864", \
+                  "0.23793629, 0.26507006, 0.28595982, 0.32102334, 0.36560275, 0.43764002, 0.55771093, 0.75758257, 1.090533", \
+                  "0.2765623, 0.30364887, 0.32452884, 0.35960973, 0.40420461, 0.47624431, 0.5963174, 0.79619219, 1.1291471", \
+                  "0.32577919, 0.35277254, 0.37361939, 0.40868295, 0.45328161, 0.52532403, 0.64539506, 0.84527213, 1.1782296", \
+                  "0.40122906, 0.42813598, 0.44892817, 0.48395091, 0.52854112, 0.60058299, 0.72065217, 0.92052346, 1.2534768");
         }
         cell_fall (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.13965406, 0.17250237, 0.19593742, 0.23101854, 0.27095565, 0.33083674, 0.42727096, 0.58648382, 0.85142263", \
-                  "0.18294784, 0.21577541, 0.23922034, 0.27432266, 0.31427714, 0.37416873, 0.4706085, 0.62982388, 0.89476371", \
-                  "0.21462028, 0.24739646, 0.27084143, 0.30597013, 0.34594635, 0.40585526, 0.50230729, 0.66153008, 0.92647492", \
-                  "0.25627519, 0.28889366, 0.31232222, 0.34748534, 0.38750673, 0.44745506, 0.54394155, 0.70318454, 0.96814166", \
-                  "0.3021119, 0.33492439, 0.35841287, 0.39364925, 0.43372503, 0.49372976, 0.59024952, 0.74951674, 1.0144879", \
-                  "0.35959525, 0.39307793, 0.41680041, 0.45219927, 0.49235655, 0.55242682, 0.64898901, 0.8082685, 1.0732513", \
-                  "0.44328105, 0.47797459, 0.50212728, 0.53783334, 0.57813753, 0.63830359, 0.73491796, 0.89423542, 1.159254");
+          values ("0.13952121, 0.1723456, 0.19577028, 0.2308436, 0.27077625, 0.33065434, 0.42708713, 0.5863004, 0.85123936", \
+                  "0.18281194, 0.21561699, 0.23905168, 0.27414571, 0.3140957, 0.37398433, 0.47042292, 0.62963822, 0.89457835", \
+                  "0.21448389, 0.24723754, 0.27067102, 0.30579296, 0.34576438, 0.40567018, 0.50212102, 0.66134386, 0.92628905", \
+                  "0.25615402, 0.28874972, 0.31216716, 0.34732327, 0.38734024, 0.44728559, 0.54377095, 0.70301426, 0.96797151", \
+                  "0.30203331, 0.33482477, 0.35830337, 0.39353321, 0.43360448, 0.49360653, 0.59012514, 0.74939258, 1.014364", \
+                  "0.35955018, 0.393018, 0.41673314, 0.45212727, 0.49228107, 0.55234956, 0.64891126, 0.8081911, 1.0731743", \
+                  "0.44327006, 0.47795393, 0.5021017, 0.53780473, 0.57810661, 0.63827097, 0.73488474, 0.89420281, 1.1592227");
         }
         rise_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.024648005, 0.049090069, 0.06990332, 0.10985573, 0.16769386, 0.2673703, 0.43762561, 0.72269991, 1.1980503", \
-                  "0.024642615, 0.049064741, 0.06988689, 0.10985245, 0.16768723, 0.26736731, 0.43762591, 0.72270042, 1.1980503", \
-                  "0.024618848, 0.049065104, 0.069880666, 0.10985102, 0.16769185, 0.26737009, 0.4376249, 0.72269975, 1.1980545", \
-                  "0.024665016, 0.049113338, 0.069936605, 0.1098887, 0.16771399, 0.2673729, 0.43762463, 0.72269843, 1.1980541", \
-                  "0.02459985, 0.049090795, 0.06994455, 0.1099266, 0.16775781, 0.26739366, 0.43762256, 0.72269445, 1.1980513", \
-                  "0.024531503, 0.049007762, 0.069878014, 0.10990206, 0.16775443, 0.26739829, 0.43762033, 0.72268892, 1.1980482", \
-                  "0.024528806, 0.048906068, 0.069761471, 0.10982189, 0.16772897, 0.26739238, 0.4376106, 0.7226643, 1.1980279");
+          values ("0.024662088, 0.049071011, 0.069850496, 0.10974924, 0.16751327, 0.26707495, 0.43713684, 0.72188983, 1.1967073", \
+                  "0.024646563, 0.049038555, 0.069828002, 0.10974214, 0.16750601, 0.26707342, 0.43713624, 0.72188907, 1.1967072", \
+                  "0.024629455, 0.049043183, 0.069825387, 0.10974117, 0.1675095, 0.26707364, 0.43713676, 0.7218897, 1.1967115", \
+                  "0.024667617, 0.049086161, 0.069877294, 0.10978029, 0.16753059, 0.26707988, 0.43713379, 0.72188714, 1.196711", \
+                  "0.024603272, 0.049063571, 0.069886955, 0.10981822, 0.16757727, 0.2670974, 0.43713186, 0.72188303, 1.1967083", \
+                  "0.024525642, 0.048977195, 0.069812159, 0.10978705, 0.16757611, 0.26710395, 0.43712974, 0.72187738, 1.1967051", \
+                  "0.024529598, 0.048873556, 0.069701185, 0.10970851, 0.16754784, 0.26709722, 0.43712113, 0.72185689, 1.1966842");
         }
         fall_transition (delay_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.031563442, 0.05611493, 0.073193716, 0.10156214, 0.14101223, 0.210496, 0.33317521, 0.54329774, 0.89676692", \
-                  "0.031629956, 0.056194806, 0.07325568, 0.10160101, 0.14102895, 0.21050742, 0.33317804, 0.54329817, 0.89676761", \
-                  "0.031677908, 0.056277489, 0.073354315, 0.10167331, 0.14105879, 0.2105155, 0.33318153, 0.54329924, 0.89676785", \
-                  "0.031903567, 0.056487247, 0.073535309, 0.10179984, 0.14112858, 0.21055664, 0.33320389, 0.54331212, 0.89677054", \
-                  "0.033083957, 0.057253374, 0.074100596, 0.10214117, 0.14133364, 0.21068076, 0.33327876, 0.54334755, 0.89678918", \
-                  "0.035242687, 0.058784154, 0.075244766, 0.10284913, 0.14174904, 0.2109188, 0.33340187, 0.54340358, 0.89681616", \
-                  "0.038270107, 0.061205924, 0.07713081, 0.10407137, 0.14249774, 0.21134182, 0.3336363, 0.5435417, 0.89691197");
+          values ("0.031541868, 0.056083816, 0.073160576, 0.10153378, 0.140993, 0.2104836, 0.33316717, 0.54329366, 0.89676478", \
+                  "0.031603595, 0.056160427, 0.073226273, 0.10157868, 0.14101159, 0.21049454, 0.33316948, 0.54329365, 0.89676507", \
+                  "0.031648067, 0.056238515, 0.073322977, 0.10164755, 0.14104022, 0.21050159, 0.33317373, 0.54329531, 0.89676508", \
+                  "0.031874767, 0.056453218, 0.073505138, 0.10177722, 0.14110923, 0.21054273, 0.33319626, 0.5433081, 0.89676784", \
+                  "0.033069095, 0.057224402, 0.074074535, 0.10211971, 0.1413171, 0.21066778, 0.33327111, 0.54334348, 0.89678681", \
+                  "0.035244209, 0.058768449, 0.075229251, 0.10283456, 0.14173699, 0.2109099, 0.33339639, 0.54340061, 0.89681419", \
+                  "0.038283719, 0.061200214, 0.077123688, 0.10406321, 0.14249003, 0.21133541, 0.33363242, 0.54354047, 0.89691202");
         }
       }
       timing () {
@@ -438,24 +429,24 @@ library (afring_katto_tt) {
         cell_rise (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.19529381, 0.25449225, 0.29316675, 0.33986895, 0.4130279, 0.53363455, 0.73397618, 1.067559", \
-                  "0.2366952, 0.29316704, 0.33183912, 0.37854411, 0.45170912, 0.57232114, 0.77266618, 1.1062473", \
-                  "0.27520105, 0.32178771, 0.35960011, 0.40630587, 0.47947742, 0.60009596, 0.80044512, 1.1340273", \
-                  "0.33627649, 0.38293824, 0.41728366, 0.46177697, 0.53402783, 0.65444205, 0.85477752, 1.1884016", \
-                  "0.41299577, 0.46005629, 0.49444621, 0.53894805, 0.61121226, 0.73166813, 0.93207111, 1.2657882", \
-                  "0.51103505, 0.55855056, 0.59299259, 0.63750716, 0.70978697, 0.83027379, 1.030697, 1.3644424", \
-                  "0.64166148, 0.68991571, 0.72442441, 0.76892715, 0.84118743, 0.9616874, 1.1621807, 1.4960095");
+          values ("0.19517867, 0.25430806, 0.29293369, 0.33956774, 0.41260994, 0.53302179, 0.73304048, 1.0660866", \
+                  "0.23645703, 0.29271061, 0.33133475, 0.37797178, 0.4510197, 0.57143717, 0.77145933, 1.1045038", \
+                  "0.27462981, 0.32117144, 0.35878775, 0.405426, 0.47848001, 0.5989041, 0.79893021, 1.1319756", \
+                  "0.33503636, 0.38165738, 0.41595671, 0.46038288, 0.53251824, 0.65273927, 0.852754, 1.1858434", \
+                  "0.41104498, 0.45805479, 0.49239814, 0.53683162, 0.60898004, 0.72924163, 0.92932258, 1.2625045", \
+                  "0.5086322, 0.55609298, 0.59048821, 0.6349341, 0.70709738, 0.82739035, 1.0274921, 1.3607017", \
+                  "0.63874522, 0.68694338, 0.72140422, 0.76583985, 0.83798402, 0.95829009, 1.158461, 1.491754");
         }
         rise_transition (delay_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.03538585, 0.082082456, 0.12002057, 0.17530888, 0.27261368, 0.4411596, 0.72556668, 1.200791", \
-                  "0.035386879, 0.082087121, 0.12002397, 0.17531033, 0.2726137, 0.44115951, 0.72556884, 1.2007957", \
-                  "0.035403483, 0.08210625, 0.12003931, 0.17531686, 0.27261587, 0.44116033, 0.72556911, 1.2007959", \
-                  "0.035542116, 0.082175113, 0.1200677, 0.17532492, 0.27261179, 0.44116031, 0.72557002, 1.2007964", \
-                  "0.035720628, 0.082307637, 0.12014431, 0.17532981, 0.27255509, 0.44107263, 0.72550698, 1.2007697", \
-                  "0.036052145, 0.082501067, 0.12029124, 0.17544362, 0.27263726, 0.44109213, 0.72543599, 1.200649", \
-                  "0.036671538, 0.082797703, 0.12046397, 0.17552219, 0.27265807, 0.4411143, 0.72548667, 1.2006673");
+          values ("0.035386505, 0.082039518, 0.11992366, 0.17513882, 0.27231966, 0.4406665, 0.72475283, 1.1994459", \
+                  "0.03539425, 0.08204849, 0.11992208, 0.17513804, 0.2723183, 0.44066713, 0.72475511, 1.1994509", \
+                  "0.035413927, 0.082062644, 0.1199376, 0.1751462, 0.27232122, 0.44066758, 0.72475521, 1.1994509", \
+                  "0.035508125, 0.082122765, 0.11996952, 0.17515186, 0.2723171, 0.44066791, 0.72475618, 1.1994517", \
+                  "0.035732554, 0.082256463, 0.12004837, 0.17515847, 0.27226282, 0.44057958, 0.72469219, 1.1994248", \
+                  "0.036035416, 0.082443631, 0.12019587, 0.17527262, 0.27234356, 0.44059941, 0.72462263, 1.1993039", \
+                  "0.036651718, 0.082742422, 0.12036542, 0.17535041, 0.27236375, 0.44062048, 0.72467239, 1.1993226");
         }
       }
     }

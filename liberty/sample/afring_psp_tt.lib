@@ -287,12 +287,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11849319");
+          values ("0.1184927");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.11697443");
+          values ("0.116974");
         }
       }
       timing () {
@@ -301,12 +301,12 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.044336482");
+          values ("-0.044336472");
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("-0.020661216");
+          values ("-0.020667058");
         }
       }
     }
@@ -323,7 +323,7 @@ library (afring_psp_tt) {
         rise_constraint (constraint_1x1) {
           index_1 ("0.0186");
           index_2 ("0.0186");
-          values ("0.12795744");
+          values ("0.12795741");
         }
       }
       timing () {

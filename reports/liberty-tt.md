@@ -1,6 +1,6 @@
 # Libraries at tt
 
-The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 8893884 on 2026-12-21, with 8 workers in 109 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
+The sample libraries under `liberty/sample/` are written by `afring characterise --corner tt --workers 8 --out build/liberty/sample --pending signoff/pending` at commit 4f4e6f7 on 2026-12-21, with 8 workers in 103 s. Every table comes from the project's own ngspice runs of the kit's cell netlist, once with the PSP devices and once with the compact model. The kit's typical Liberty file gives the thresholds, the slew derating and the index grids of its delay, constraint and pulse-width templates, and nothing else. Every input edge of the benches is the driver waveform that both libraries carry in their `normalized_driver_waveform` groups, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A pin's capacitance is the mean of the charge that it draws up to its input edge's 50% crossing over half the swing and the charge over the whole edge over the swing, at the first slew and the lightest load (user guide, Characterisation and Liberty). The sample holds the delays of both cells in full and the constraints of `sg13g2_dfrbp_1` at the fast corner of the grid.
 
 ## Against the kit's tables
 
@@ -9,12 +9,12 @@ signoff's `reference` check compares every delay and slew of a library with the 
 | library | configuration | verdict | median error against the kit (%) | bound (%) |
 |---|---|---|---|---|
 | afring_psp_tt | sample_psp | PASS | 2.48 | 25 |
-| afring_katto_tt | sample_katto | PASS | 2.50 | 25 |
+| afring_katto_tt | sample_katto | PASS | 2.51 | 25 |
 
 | configuration | figure | value |
 |---|---|---|
 | sample_psp | kit_median_error_tt_constraints_pct | 5.35 |
-| sample_katto | kit_median_error_tt_constraints_pct | 5.48 |
+| sample_katto | kit_median_error_tt_constraints_pct | 5.38 |
 
 ## Compact sample against PSP
 
@@ -22,22 +22,22 @@ Before the compact library is written, every delay and slew point of every compa
 
 | cell | arc | table | points | worst error (%) | at slew (ns) | at load (pF) | worst difference (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A to Y (combinational) | cell_fall | 110 | +0.96 | 1.8852 | 0.3 | 19.86 |
-| sg13g2_inv_1 | A to Y (combinational) | fall_transition | 110 | +1.83 | 1.8852 | 0.0122 | 15.62 |
-| sg13g2_inv_1 | A to Y (combinational) | cell_rise | 110 | +1.15 | 2.5074 | 0.0066 | 17.93 |
-| sg13g2_inv_1 | A to Y (combinational) | rise_transition | 110 | -1.22 | 0.0186 | 0.001 | 10.94 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_rise | 63 | +0.85 | 2.5074 | 0.3 | 11.02 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_fall | 63 | +0.78 | 1.263 | 0.039 | 8.06 |
-| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | rise_transition | 63 | -1.48 | 2.5074 | 0.001 | 10.46 |
+| sg13g2_inv_1 | A to Y (combinational) | cell_fall | 110 | +0.96 | 1.8852 | 0.3 | 19.93 |
+| sg13g2_inv_1 | A to Y (combinational) | fall_transition | 110 | +1.88 | 1.8852 | 0.0122 | 15.51 |
+| sg13g2_inv_1 | A to Y (combinational) | cell_rise | 110 | +0.87 | 0.0576 | 0.0024 | 14.27 |
+| sg13g2_inv_1 | A to Y (combinational) | rise_transition | 110 | -1.24 | 0.0186 | 0.001 | 12.17 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_rise | 63 | +0.74 | 2.5074 | 0.3 | 9.61 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | cell_fall | 63 | +0.75 | 1.263 | 0.039 | 7.96 |
+| sg13g2_dfrbp_1 | CLK to Q (rising_edge) | rise_transition | 63 | -1.42 | 2.5074 | 0.001 | 11.80 |
 | sg13g2_dfrbp_1 | CLK to Q (rising_edge) | fall_transition | 63 | -0.56 | 0.0966 | 0.3 | 5.00 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_rise | 63 | +0.94 | 0.6408 | 0.0234 | 11.21 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 63 | +0.85 | 2.5074 | 0.0648 | 9.12 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 63 | -0.86 | 0.0966 | 0.3 | 10.42 |
-| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 63 | +1.13 | 0.174 | 0.0122 | 4.65 |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +1.13 | 2.5074 | 0.0122 | 12.53 |
-| sg13g2_dfrbp_1 | RESET_B to Q (clear) | fall_transition | 56 | -0.56 | 0.0186 | 0.3 | 5.00 |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +1.20 | 2.5074 | 0.0122 | 15.59 |
-| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | rise_transition | 56 | -0.84 | 1.263 | 0.3 | 10.22 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_rise | 63 | +0.87 | 0.6408 | 0.0234 | 9.76 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | cell_fall | 63 | +0.84 | 2.5074 | 0.0648 | 9.09 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | rise_transition | 63 | -0.97 | 0.0966 | 0.3 | 11.76 |
+| sg13g2_dfrbp_1 | CLK to Q_N (rising_edge) | fall_transition | 63 | +1.09 | 0.174 | 0.0122 | 4.65 |
+| sg13g2_dfrbp_1 | RESET_B to Q (clear) | cell_fall | 56 | +0.72 | 2.5074 | 0.3 | 9.61 |
+| sg13g2_dfrbp_1 | RESET_B to Q (clear) | fall_transition | 56 | -0.66 | 1.263 | 0.001 | 5.00 |
+| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | cell_rise | 56 | +0.84 | 0.0186 | 0.039 | 11.33 |
+| sg13g2_dfrbp_1 | RESET_B to Q_N (preset) | rise_transition | 56 | -0.95 | 1.263 | 0.3 | 11.56 |
 
 ## Sample constraints against PSP
 
@@ -49,7 +49,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 118.49 | 118.64 | +0.15 | 5 | 8 |
+| 0.0186 | 0.0186 | 118.49 | 118.53 | +0.04 | 5 | 8 |
 
 ### sg13g2_dfrbp_1 CLK to D (setup_rising) fall_constraint
 
@@ -57,7 +57,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 116.97 | 116.19 | -0.79 | 5 | 6 |
+| 0.0186 | 0.0186 | 116.97 | 116.44 | -0.53 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) rise_constraint
 
@@ -65,7 +65,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -44.34 | -45.98 | -1.64 | 5 | 6 |
+| 0.0186 | 0.0186 | -44.34 | -45.95 | -1.61 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to D (hold_rising) fall_constraint
 
@@ -73,7 +73,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -20.66 | -22.09 | -1.43 | 5 | 6 |
+| 0.0186 | 0.0186 | -20.67 | -21.97 | -1.30 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (recovery_rising) rise_constraint
 
@@ -81,7 +81,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 127.96 | 127.98 | +0.02 | 5 | 8 |
+| 0.0186 | 0.0186 | 127.96 | 127.78 | -0.17 | 5 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to RESET_B (removal_rising) rise_constraint
 
@@ -89,7 +89,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -101.50 | -102.50 | -1.00 | 4 | 6 |
+| 0.0186 | 0.0186 | -101.50 | -102.25 | -0.75 | 4 | 6 |
 
 ### sg13g2_dfrbp_1 CLK to CLK (min_pulse_width) rise_constraint
 
@@ -105,7 +105,7 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 126.61 | 126.11 | -0.50 | 6 | 8 |
+| 0.0186 |  | 126.61 | 126.61 | +0.00 | 6 | 8 |
 
 ### sg13g2_dfrbp_1 RESET_B to RESET_B (min_pulse_width) fall_constraint
 
@@ -113,36 +113,38 @@ Arc kept.
 
 | constrained slew (ns) | related slew (ns) | PSP (ps) | compact (ps) | difference (ps) | PSP runs | compact runs |
 |---|---|---|---|---|---|---|
-| 0.0186 |  | 98.38 | 98.88 | +0.50 | 9 | 11 |
+| 0.0186 |  | 98.38 | 98.63 | +0.25 | 9 | 11 |
 
 | cell | figure | PSP | compact | difference (%) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | A capacitance (fF) | 2.926 | 2.927 | +0.04 |
-| sg13g2_inv_1 | A rise_capacitance (fF) | 2.987 | 2.990 | +0.10 |
-| sg13g2_inv_1 | A fall_capacitance (fF) | 2.864 | 2.864 | -0.02 |
+| sg13g2_inv_1 | A capacitance (fF) | 2.926 | 2.928 | +0.06 |
+| sg13g2_inv_1 | A rise_capacitance (fF) | 2.987 | 2.990 | +0.11 |
+| sg13g2_inv_1 | A fall_capacitance (fF) | 2.864 | 2.865 | +0.02 |
 | sg13g2_inv_1 | leakage at !A (pW) | 40.66 | 37.49 | -7.79 |
-| sg13g2_inv_1 | leakage at A (pW) | 79.53 | 59.09 | -25.70 |
-| sg13g2_dfrbp_1 | CLK capacitance (fF) | 2.764 | 2.760 | -0.16 |
+| sg13g2_inv_1 | leakage at A (pW) | 79.53 | 57.22 | -28.05 |
+| sg13g2_dfrbp_1 | CLK capacitance (fF) | 2.764 | 2.760 | -0.15 |
 | sg13g2_dfrbp_1 | CLK rise_capacitance (fF) | 2.818 | 2.810 | -0.29 |
-| sg13g2_dfrbp_1 | CLK fall_capacitance (fF) | 2.709 | 2.709 | -0.02 |
-| sg13g2_dfrbp_1 | D capacitance (fF) | 1.205 | 1.207 | +0.16 |
+| sg13g2_dfrbp_1 | CLK fall_capacitance (fF) | 2.709 | 2.709 | -0.00 |
+| sg13g2_dfrbp_1 | D capacitance (fF) | 1.205 | 1.207 | +0.18 |
 | sg13g2_dfrbp_1 | D rise_capacitance (fF) | 1.180 | 1.182 | +0.21 |
-| sg13g2_dfrbp_1 | D fall_capacitance (fF) | 1.231 | 1.232 | +0.11 |
-| sg13g2_dfrbp_1 | RESET_B capacitance (fF) | 3.685 | 3.667 | -0.48 |
-| sg13g2_dfrbp_1 | RESET_B rise_capacitance (fF) | 3.645 | 3.611 | -0.91 |
-| sg13g2_dfrbp_1 | RESET_B fall_capacitance (fF) | 3.725 | 3.723 | -0.05 |
-| sg13g2_dfrbp_1 | leakage at !CLK&!D&!RESET_B&!Q&Q_N (pW) | 454.29 | 317.56 | -30.10 |
-| sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&!Q&Q_N (pW) | 481.89 | 346.47 | -28.10 |
-| sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&Q&!Q_N (pW) | 610.58 | 486.81 | -20.27 |
-| sg13g2_dfrbp_1 | leakage at !CLK&D&!RESET_B&!Q&Q_N (pW) | 453.32 | 329.38 | -27.34 |
-| sg13g2_dfrbp_1 | leakage at !CLK&D&RESET_B&!Q&Q_N (pW) | 592.90 | 484.95 | -18.21 |
-| sg13g2_dfrbp_1 | leakage at !CLK&D&RESET_B&Q&!Q_N (pW) | 586.10 | 441.60 | -24.66 |
-| sg13g2_dfrbp_1 | leakage at CLK&!D&!RESET_B&!Q&Q_N (pW) | 453.53 | 302.17 | -33.37 |
-| sg13g2_dfrbp_1 | leakage at CLK&!D&RESET_B&!Q&Q_N (pW) | 486.23 | 341.38 | -29.79 |
-| sg13g2_dfrbp_1 | leakage at CLK&!D&RESET_B&Q&!Q_N (pW) | 594.25 | 455.24 | -23.39 |
-| sg13g2_dfrbp_1 | leakage at CLK&D&!RESET_B&!Q&Q_N (pW) | 452.56 | 313.99 | -30.62 |
-| sg13g2_dfrbp_1 | leakage at CLK&D&RESET_B&!Q&Q_N (pW) | 561.53 | 419.40 | -25.31 |
-| sg13g2_dfrbp_1 | leakage at CLK&D&RESET_B&Q&!Q_N (pW) | 604.76 | 446.69 | -26.14 |
+| sg13g2_dfrbp_1 | D fall_capacitance (fF) | 1.231 | 1.232 | +0.15 |
+| sg13g2_dfrbp_1 | RESET_B capacitance (fF) | 3.685 | 3.667 | -0.49 |
+| sg13g2_dfrbp_1 | RESET_B rise_capacitance (fF) | 3.645 | 3.611 | -0.92 |
+| sg13g2_dfrbp_1 | RESET_B fall_capacitance (fF) | 3.725 | 3.722 | -0.06 |
+| sg13g2_dfrbp_1 | leakage at !CLK&!D&!RESET_B&!Q&Q_N (pW) | 454.29 | 312.51 | -31.21 |
+| sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&!Q&Q_N (pW) | 481.89 | 341.42 | -29.15 |
+| sg13g2_dfrbp_1 | leakage at !CLK&!D&RESET_B&Q&!Q_N (pW) | 610.58 | 478.51 | -21.63 |
+| sg13g2_dfrbp_1 | leakage at !CLK&D&!RESET_B&!Q&Q_N (pW) | 453.32 | 324.33 | -28.45 |
+| sg13g2_dfrbp_1 | leakage at !CLK&D&RESET_B&!Q&Q_N (pW) | 592.90 | 482.35 | -18.65 |
+| sg13g2_dfrbp_1 | leakage at !CLK&D&RESET_B&Q&!Q_N (pW) | 586.10 | 439.69 | -24.98 |
+| sg13g2_dfrbp_1 | leakage at CLK&!D&!RESET_B&!Q&Q_N (pW) | 453.53 | 297.02 | -34.51 |
+| sg13g2_dfrbp_1 | leakage at CLK&!D&RESET_B&!Q&Q_N (pW) | 486.23 | 336.22 | -30.85 |
+| sg13g2_dfrbp_1 | leakage at CLK&!D&RESET_B&Q&!Q_N (pW) | 594.25 | 452.81 | -23.80 |
+| sg13g2_dfrbp_1 | leakage at CLK&D&!RESET_B&!Q&Q_N (pW) | 452.56 | 308.83 | -31.76 |
+| sg13g2_dfrbp_1 | leakage at CLK&D&RESET_B&!Q&Q_N (pW) | 561.53 | 416.13 | -25.89 |
+| sg13g2_dfrbp_1 | leakage at CLK&D&RESET_B&Q&!Q_N (pW) | 604.76 | 444.89 | -26.44 |
+
+The compact library carries no leakage of sg13g2_inv_1, whose compact leakage misses PSP's by more than a factor of 1.35 in 1 of its 2 states, because the compact model has no gate current (`miss:gate-leakage`).
 
 The compact library carries no leakage of sg13g2_dfrbp_1, whose compact leakage misses PSP's by more than a factor of 1.35 in 7 of its 12 states, because the compact model has no gate current (`miss:gate-leakage`).
 
@@ -162,7 +164,7 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 ## Slow-slew constraint points
 
-`make constraints-slow` searches the setup and hold of `sg13g2_dfrbp_1` and `sg13g2_dllrq_1` at the slowest constrained slew of the kit's grid by its slowest and its fastest related slew, with PSP and with the written sets of the model file, at commit 8893884 on 2026-12-21 at tt. Every input edge is the driver waveform, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A point misses when the compact value is more than 3 ps from PSP's. The runs:
+`make constraints-slow` searches the setup and hold of `sg13g2_dfrbp_1` and `sg13g2_dllrq_1` at the slowest constrained slew of the kit's grid by its slowest and its fastest related slew, with PSP and with the written sets of the model file, at commit 4f4e6f7 on 2026-12-21 at tt. Every input edge is the driver waveform, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A point misses when the compact value is more than 3 ps from PSP's. The runs:
 
 - `afring constraints --corner tt --workers 8 --cell sg13g2_dfrbp_1 --timing-type setup_rising --timing-type hold_rising --point -1 -1 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dfrbp_1--1_-1.json`
 - `afring constraints --corner tt --workers 8 --cell sg13g2_dfrbp_1 --timing-type setup_rising --timing-type hold_rising --point -1 0 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dfrbp_1--1_0.json`
@@ -171,24 +173,24 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 | cell | arc | table | constrained by related slew | PSP (ps) | compact (ps) | difference (ps) | within 3 ps |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK to D (setup_rising) | rise_constraint | 2.5074 by 2.5074 ns | 308.32 | 311.83 | +3.51 | no, arc left out of the full compact library |
-| sg13g2_dfrbp_1 | CLK to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 301.94 | 304.82 | +2.88 | yes |
-| sg13g2_dfrbp_1 | CLK to D (hold_rising) | rise_constraint | 2.5074 by 2.5074 ns | -244.81 | -248.45 | -3.64 | no, arc left out of the full compact library |
-| sg13g2_dfrbp_1 | CLK to D (hold_rising) | fall_constraint | 2.5074 by 2.5074 ns | -192.37 | -198.08 | -5.71 | no, arc left out of the full compact library |
-| sg13g2_dfrbp_1 | CLK to D (setup_rising) | rise_constraint | 2.5074 by 0.0186 ns | 529.43 | 530.89 | +1.46 | yes |
-| sg13g2_dfrbp_1 | CLK to D (setup_rising) | fall_constraint | 2.5074 by 0.0186 ns | 550.03 | 553.78 | +3.75 | no, arc left out of the full compact library |
-| sg13g2_dfrbp_1 | CLK to D (hold_rising) | rise_constraint | 2.5074 by 0.0186 ns | -260.02 | -265.16 | -5.14 | no, arc left out of the full compact library |
-| sg13g2_dfrbp_1 | CLK to D (hold_rising) | fall_constraint | 2.5074 by 0.0186 ns | -277.65 | -286.90 | -9.26 | no, arc left out of the full compact library |
-| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | rise_constraint | 2.5074 by 2.5074 ns | 109.05 | 108.87 | -0.18 | yes |
-| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 289.35 | 293.47 | +4.12 | no |
-| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | rise_constraint | 2.5074 by 2.5074 ns | -104.39 | -104.14 | +0.25 | yes |
-| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | fall_constraint | 2.5074 by 2.5074 ns | -241.09 | -245.09 | -4.00 | no |
-| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | rise_constraint | 2.5074 by 0.0186 ns | 320.41 | 321.35 | +0.95 | yes |
-| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | fall_constraint | 2.5074 by 0.0186 ns | 284.44 | 286.99 | +2.55 | yes |
-| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | rise_constraint | 2.5074 by 0.0186 ns | -313.68 | -314.43 | -0.75 | yes |
-| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | fall_constraint | 2.5074 by 0.0186 ns | -279.21 | -281.71 | -2.50 | yes |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | rise_constraint | 2.5074 by 2.5074 ns | 308.32 | 310.59 | +2.27 | yes |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 301.94 | 302.16 | +0.23 | yes |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | rise_constraint | 2.5074 by 2.5074 ns | -244.81 | -247.49 | -2.67 | yes |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | fall_constraint | 2.5074 by 2.5074 ns | -192.37 | -195.79 | -3.42 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | rise_constraint | 2.5074 by 0.0186 ns | 529.43 | 529.93 | +0.50 | yes |
+| sg13g2_dfrbp_1 | CLK to D (setup_rising) | fall_constraint | 2.5074 by 0.0186 ns | 550.03 | 551.16 | +1.14 | yes |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | rise_constraint | 2.5074 by 0.0186 ns | -260.02 | -264.40 | -4.38 | no, arc left out of the full compact library |
+| sg13g2_dfrbp_1 | CLK to D (hold_rising) | fall_constraint | 2.5074 by 0.0186 ns | -277.65 | -285.49 | -7.84 | no, arc left out of the full compact library |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | rise_constraint | 2.5074 by 2.5074 ns | 109.05 | 108.76 | -0.29 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | fall_constraint | 2.5074 by 2.5074 ns | 289.35 | 291.85 | +2.50 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | rise_constraint | 2.5074 by 2.5074 ns | -104.39 | -103.89 | +0.50 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | fall_constraint | 2.5074 by 2.5074 ns | -241.09 | -243.34 | -2.25 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | rise_constraint | 2.5074 by 0.0186 ns | 320.41 | 321.44 | +1.04 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (setup_rising) | fall_constraint | 2.5074 by 0.0186 ns | 284.44 | 285.74 | +1.30 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | rise_constraint | 2.5074 by 0.0186 ns | -313.68 | -314.55 | -0.88 | yes |
+| sg13g2_dllrq_1 | GATE_N to D (hold_rising) | fall_constraint | 2.5074 by 0.0186 ns | -279.21 | -280.46 | -1.25 | yes |
 
-2 of 16 points miss on arcs that the full compact library keeps, and 6 more on arcs that it leaves out.
+0 of 16 points miss on arcs that the full compact library keeps, and 3 on arcs that it leaves out.
 
 ## Full tables
 
