@@ -377,7 +377,7 @@ cell timing).
      - medium
      - Capacitance is the mean of the charge to the 50% crossing and over
        the edge (2.93 fF on ``sg13g2_inv_1``), and the tables take a real
-       driver's edge; port paths within 6.80%, pipelines within 4.02%.
+       driver's edge; port paths within 6.74%, pipelines within 4.02%.
      - ``tests/test_bench.py::test_pin_capacitance_by_hand``, the port
        paths of the bench ``paths`` (``reports/paths-tt.md``)
      - Fixed
