@@ -318,16 +318,23 @@ def liberty_report_command(args, listed=None):
     return 0, rows
 
 
-def full_section(path):
-    """The full-table section of an earlier report, as it stands, with the run that it names."""
+def kept_section(path, heading, what, until=None):
+    """One section of an earlier report, from its heading to the heading until or to the end, as it stands, with the
+    run that it names."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"{path} does not exist, so it has no full-table section to keep")
+        raise BenchError(f"{path} does not exist, so it has no {what} section to keep")
     text = path.read_text()
-    start = text.find(f"\n{FULL_HEADING}\n")
+    start = text.find(f"\n{heading}\n")
     if start < 0:
-        raise BenchError(f"{path} holds no full-table section to keep")
-    return text[start:]
+        raise BenchError(f"{path} holds no {what} section to keep")
+    end = text.find(f"\n{until}\n", start) if until else -1
+    return text[start:] if end < 0 else text[start:end + 1]
+
+
+def full_section(path):
+    """The full-table section of an earlier report."""
+    return kept_section(path, FULL_HEADING, "full-table")
 
 
 # Slow-slew constraint points of make constraints-slow
@@ -440,13 +447,5 @@ def slow_row(records, listed):
 
 
 def slow_section(path):
-    """The slow-slew section of an earlier report, as it stands, with the run that it names."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} does not exist, so it has no slow-slew section to keep")
-    text = path.read_text()
-    start = text.find(f"\n{SLOW_HEADING}\n")
-    if start < 0:
-        raise BenchError(f"{path} holds no slow-slew section to keep")
-    end = text.find(f"\n{FULL_HEADING}\n", start)
-    return text[start:] if end < 0 else text[start:end + 1]
+    """The slow-slew section of an earlier report, which ends where the full-table section starts."""
+    return kept_section(path, SLOW_HEADING, "slow-slew", FULL_HEADING)

@@ -11,7 +11,7 @@ make extract    # installs afring, sweeps the LV devices at tt and prints the he
 make test       # installs afring, compiles the Verilog-A model, runs the unit tests and signs off the extraction, the ring, the sample libraries and the timed paths
 ```
 
-`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. `make charge` fits the charge model on C-V runs and writes `reports/charge-tt.md`, `make osdi` compiles `veriloga/katto_mos.va`, `make ring` runs the 11-stage ring of `sg13g2_inv_1` and its DC transfer with PSP and with the compact model and writes `reports/ring-tt.md`, and `make liberty-sample` writes the sample libraries of both model sets under `build/liberty/sample/`, with `sg13g2_inv_1` and `sg13g2_dfrbp_1` (`make liberty-sample-update` renews the committed copies under `liberty/sample/` and `reports/liberty-tt.md`). `make liberty` builds the full tables of the seven cells (`sg13g2_inv_1`, both `sg13g2_dfrbp` flip-flops, the scan flip-flop `sg13g2_sdfbbp_1`, the latches `sg13g2_dlhq_1` and `sg13g2_dllrq_1` and the clock gate `sg13g2_slgcp_1`), their constraints on the kit's 4x4 grid, on all cores, maps `designs/gated_latch.v` onto both libraries with Yosys and adds the tables to the same report. Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`. `python3 -m afring paths` times the register-to-register paths of `designs/pipeline.v` and of its form with buffered clock and data, `designs/pipeline_buffered.v`, and the paths from each input port of `designs/ports.v` through one inverter into cell pins, with OpenSTA and each sample library against PSP transients, writes and reads back the SDF and maps `designs/counter.v` with Yosys (`reports/paths-tt.md`). After `pip install -e ".[plot]"`, `python3 -m afring plot` draws the model against PSP for every geometry under `build/plots/`.
+`make extract` writes `build/models/tt/DEVICE.json`, `reports/extract-tt.md`, and the rows of `signoff/pending` for geometries that miss a bound. `make charge` fits the charge model on C-V runs and writes `reports/charge-tt.md`, `make osdi` compiles `veriloga/katto_mos.va`, `make ring` runs the 11-stage ring of `sg13g2_inv_1` and its DC transfer with PSP and with the compact model and writes `reports/ring-tt.md`, and `make liberty-sample` writes the sample libraries of both model sets under `build/liberty/sample/`, with `sg13g2_inv_1` and `sg13g2_dfrbp_1` (`make liberty-sample-update` renews the committed copies under `liberty/sample/` and `reports/liberty-tt.md`). `make liberty` builds the full tables of the seven cells (`sg13g2_inv_1`, both `sg13g2_dfrbp` flip-flops, the scan flip-flop `sg13g2_sdfbbp_1`, the latches `sg13g2_dlhq_1` and `sg13g2_dllrq_1` and the clock gate `sg13g2_slgcp_1`), their constraints on the kit's 4x4 grid, on all cores, maps `designs/gated_latch.v` onto both libraries with Yosys and adds the tables to the same report. `make constraints-slow` searches the setup and hold of `sg13g2_dllrq_1` and `sg13g2_dfrbp_1` at the slowest data slew of the kit's grid with both model sets, and the next `make liberty-sample-update` reports them. Set `WORKERS=2` to use two workers, and `CORNER=ss` for another MOS corner of `cornerMOSlv.lib`. `python3 -m afring paths` times the register-to-register paths of `designs/pipeline.v` and of its form with buffered clock and data, `designs/pipeline_buffered.v`, and the paths from each input port of `designs/ports.v` through one inverter into cell pins, with OpenSTA and each sample library against PSP transients, writes and reads back the SDF and maps `designs/counter.v` with Yosys (`reports/paths-tt.md`). After `pip install -e ".[plot]"`, `python3 -m afring plot` draws the model against PSP for every geometry under `build/plots/`.
 
 ## Tools
 
