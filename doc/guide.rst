@@ -25,7 +25,7 @@ Cox is the gate capacitance per area of the 5 um device at ``|VG|`` = 1.2 V from
 Fit points and held-out points
 ------------------------------
 
-A bias point of the first run is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. In the band run, the fit rows are those of the first run and the row VD = 10 mV. On these rows every fourth band point (10 mV apart, starting at VT - 150 mV) is a fit point, and the 10 mV row also takes the 50 mV lattice points of its 25 mV grid outside the band. The rows VD = 0.5, 1, 5 and 15 mV are held out whole, so the gate keeps points on both sides of the 10 mV fit row and below it. Below threshold the written form's drain factor saturates with VD faster than PSP's current, which is already in moderate inversion at the bridge's lower edge, so the error of the fit grows as VD falls, towards the ratio of the two channel conductances at VD = 0. On the rows at 0.5 and 1 mV the written form misses 20% below threshold on 11 written geometries, all at 0.5 mV: 5 NMOS (worst ``lv_nmos_w0p55_l1``, 21.36%) and 6 PMOS (worst ``lv_pmos_w0p42_l0p18``, 22.09%), two of them geometries of the seven cells (the run of ``reports/extract-tt.md``). Below threshold the gate therefore takes the rows from 5 mV up, and the rows under 5 mV are judged apart and listed (see The gate). A fit row at 1.5 mV holds 20% there, but it moves the compact setup and hold of ``sg13g2_dllrq_1`` at 2.51 ns slews past 3 ps (Design review findings, Z6). The gate compares the model with PSP's drain current, and the compact model carries no gate current. On long PMOS devices far below threshold, PSP's gate current is no longer small against its drain current at VD under about 2 mV, but the rows under 5 mV lie inside the band, within 150 mV of VT, so the gate takes no point there. Every other point is held out and used only by the gate. Steps 1 to 4 use the first run's fit points, as the paper does, and step 5 uses the fit points of both runs. A geometry has 756 fit points in the first run and about 750 in the band run. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that the held-out points at the gate's floor lie between fit points. Note that the held-out row VD = 1.325 V and column VG = 1.325 V lie 25 mV beyond the last fit point, where the written form extrapolates, and many geometries have their worst above-threshold error there.
+A bias point of the first run is a fit point when VG and VD both lie on the 50 mV lattice, or when VD = 20 mV. In the band run, the fit rows are those of the first run and the row VD = 10 mV. On these rows every fourth band point (10 mV apart, starting at VT - 150 mV) is a fit point, and the 10 mV row also takes the 50 mV lattice points of its 25 mV grid outside the band. The rows VD = 0.5, 1, 5 and 15 mV are held out whole, so the gate keeps points on both sides of the 10 mV fit row and below it. Below threshold the written form's drain factor saturates with VD faster than PSP's current, which is already in moderate inversion at the bridge's lower edge, so the error of the fit grows as VD falls, towards the ratio of the two channel conductances at VD = 0. On the rows at 0.5 and 1 mV the written form misses 20% below threshold on 11 written geometries, all at 0.5 mV: 5 NMOS (worst ``lv_nmos_w0p55_l1``, 21.36%) and 6 PMOS (worst ``lv_pmos_w0p42_l0p18``, 22.09%), four of them geometries of the seven cells, the 0.13 um PMOS devices 0.42, 0.64, 0.84 and 1 um wide (the run of ``reports/extract-tt.md``). Below threshold the gate therefore takes the rows from 5 mV up, and the rows under 5 mV are judged apart and listed (see The gate). A fit row at 1.5 mV holds 20% there, but it moves the compact setup and hold of ``sg13g2_dllrq_1`` at 2.51 ns slews past 3 ps (Design review findings, Z6). The gate compares the model with PSP's drain current, and the compact model carries no gate current. On long PMOS devices far below threshold, PSP's gate current is no longer small against its drain current at VD under about 2 mV, but the rows under 5 mV lie inside the band, within 150 mV of VT, so the gate takes no point there. Every other point is held out and used only by the gate. Steps 1 to 4 use the first run's fit points, as the paper does, and step 5 uses the fit points of both runs. A geometry has 756 fit points in the first run and about 750 in the band run. The fit uses points down to VGt = -0.35 V, one lattice pitch below the gate's floor, so that the held-out points at the gate's floor lie between fit points. Note that the held-out row VD = 1.325 V and column VG = 1.325 V lie 25 mV beyond the last fit point, where the written form extrapolates, and many geometries have their worst above-threshold error there.
 
 The four steps and the refinement
 ---------------------------------
