@@ -109,9 +109,15 @@ def test_low_vd_row_leaves_out_geometries_left_out_of_the_model_file():
 @pytest.mark.parametrize("low, expected", [(LOW, (1, 1)), ({"lv_nmos_w0p74_l0p13": 0.2001}, (1, 0)),
                                            (dict(LOW, lv_nmos_w0p74_l0p26=0.21), (0, 1)),
                                            (dict(LOW, lv_nmos_w0p74_l0p13=0.2011), (0, 1)),
-                                           (dict(LOW, lv_pmos_w1p12_l0p13=0.2199), (1, 0))])
+                                           (dict(LOW, lv_pmos_w1p12_l0p13=0.2199), (1, 0)),
+                                           ("at 1 mV", (0, 1))])
 def test_low_vd_row_must_name_the_misses_and_their_errors(tmp_path, low, expected):
-    results = results_with(set(), low=low)
+    """A geometry missing from the row, listed but within the bound, or listed with another error or drain voltage."""
+    moved = low == "at 1 mV"
+    results = results_with(set(), low=LOW if moved else low)
+    results[2]["written"]["low_vd"] = (results[2]["written"]["low_vd"][0], 0.001)
+    if moved:
+        results[0]["written"]["low_vd"] = (0.2001, 0.001)
     values = extract.listed_figures(results, cli.listed_rows(pending_file(tmp_path, LOW_ROW)))
     print(low, values)
     assert (values["lv_nmos_low_vd_listed"], values["lv_pmos_low_vd_listed"]) == expected

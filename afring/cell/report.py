@@ -414,9 +414,9 @@ def slow_lines(records, listed):
     run = records[0]["run"]
     words = {"holds": "yes", "misses": "no", "arc left out": "no, arc left out of the full compact library"}
     out = ["", SLOW_HEADING, "",
-           f"`make constraints-slow` searches the setup and hold of {' and '.join(f'`{cell}`' for cell in cells)} at "
-           f"the slowest constrained slew of the kit's grid by its slowest and its fastest related slew, with PSP and "
-           f"with the written sets of the model file, at commit {run['commit']} on {run['date']} at {run['corner']}. "
+           f"The constraint points of {' and '.join(f'`{cell}`' for cell in cells)} below were searched by the runs "
+           f"below (`make constraints-slow`), with PSP and with the written sets of the model file, at commit "
+           f"{run['commit']} on {run['date']} at {run['corner']}. "
            f"Every input edge is the driver waveform, {run['edge']}, scaled to each slew. A point misses when the "
            f"compact value is more than {constraint.BOUND * 1e12:g} ps from PSP's. The runs:", ""]
     out += [f"- `{command}`" for _, _, command in runs]

@@ -643,10 +643,12 @@ def listed_figures(results, rows):
         if values[f"{device}_left_out_listed"] == 0:
             runner.progress(f"{device}: left out but not listed {sorted(set(measured) - set(listed))}, "
                             f"listed but written {sorted(set(listed) - set(measured))}, listed with other errors {stale}")
-        low = {name: float(figure) for name, figure, _ in LOW_VD_LISTED.findall(rows.get(LOW_VD_ROW, ""))
+        low = {name: (float(figure), float(vd)) for name, figure, vd in LOW_VD_LISTED.findall(rows.get(LOW_VD_ROW, ""))
                if name.startswith(device + "_")}
-        missed = {result["geometry"].name: 100 * result["written"]["low_vd"][0] for result in low_vd_misses(results, device)}
-        stale = sorted(name for name in set(low) & set(missed) if abs(low[name] - missed[name]) > LISTED_TOLERANCE_PCT)
+        missed = {result["geometry"].name: (100 * result["written"]["low_vd"][0], 1000 * result["written"]["low_vd"][1])
+                  for result in low_vd_misses(results, device)}
+        stale = sorted(name for name in set(low) & set(missed)
+                       if abs(low[name][0] - missed[name][0]) > LISTED_TOLERANCE_PCT or abs(low[name][1] - missed[name][1]) > 1e-6)
         values[f"{device}_low_vd_listed"] = int(set(low) == set(missed) and not stale)
         if values[f"{device}_low_vd_listed"] == 0:
             runner.progress(f"{device}: past the bound under {1000 * GATE_LOW_VD:g} mV but not listed "

@@ -164,7 +164,7 @@ def markdown(results, run, figures, limits, lines_eq9=(), cells=None):
            "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         geometry = result["geometry"]
-        low = result["written"].get("low_vd")
+        low = result["written"]["low_vd"]
         out.append(f"| {geometry.name} | {result['signed_vt']:.3f} | {100 * result['reference']['above']:.1f} | "
                    f"{100 * result['reference']['below']:.1f} | {100 * result['written']['above']:.2f} | "
                    f"{100 * result['written']['below']:.2f} | {'-' if low is None else f'{100 * low[0]:.2f}'} | "
