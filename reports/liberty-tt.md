@@ -164,7 +164,7 @@ The delay tables start from the kit's 7x7 grid and gained points where bilinear 
 
 ## Slow-slew constraint points
 
-`make constraints-slow` searches the setup and hold of `sg13g2_dfrbp_1` and `sg13g2_dllrq_1` at the slowest constrained slew of the kit's grid by its slowest and its fastest related slew, with PSP and with the written sets of the model file, at commit 4f4e6f7 on 2026-12-21 at tt. Every input edge is the driver waveform, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A point misses when the compact value is more than 3 ps from PSP's. The runs:
+The constraint points of `sg13g2_dfrbp_1` and `sg13g2_dllrq_1` below were searched by the runs below (`make constraints-slow`), with PSP and with the written sets of the model file, at commit 4f4e6f7 on 2026-12-21 at tt. Every input edge is the driver waveform, the output of sg13g2_inv_1 driven by a straight ramp of 0.0966 ns into 4 of its own inputs, from a PSP run, scaled to each slew. A point misses when the compact value is more than 3 ps from PSP's. The runs:
 
 - `afring constraints --corner tt --workers 8 --cell sg13g2_dfrbp_1 --timing-type setup_rising --timing-type hold_rising --point -1 -1 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dfrbp_1--1_-1.json`
 - `afring constraints --corner tt --workers 8 --cell sg13g2_dfrbp_1 --timing-type setup_rising --timing-type hold_rising --point -1 0 --runs build/runs/slow-tt --results build/liberty/slow/tt/sg13g2_dfrbp_1--1_0.json`
